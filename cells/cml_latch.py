@@ -3,14 +3,19 @@ from knurl.devices import Box, Canvas, nmos, nmos_length, rppd, snap, square, vi
 
 NAME = "cml_latch"
 
-# device sizes: total width, length, fingers; the tail is split into two mirrored halves
-TAIL = {"w": 16.0, "l": 0.5, "ng": 8}
-CLOCK = {"w": 8.0, "l": 0.13, "ng": 4}
-DATA = {"w": 8.0, "l": 0.13, "ng": 4}
-LATCH = {"w": 8.0, "l": 0.13, "ng": 4}
-LOAD = {"w": 0.5, "l": 3.3}
+# sizes for I0 = 100 uA and a 300 mV swing; the tail is split into two mirrored halves
+TAIL = {"w": 32.0, "l": 0.5, "ng": 16}
+CLOCK = {"w": 16.0, "l": 0.13, "ng": 8}
+DATA = {"w": 10.68, "l": 0.13, "ng": 6}
+LATCH = {"w": 10.68, "l": 0.13, "ng": 6}
+LOAD = {"w": 0.5, "l": 5.63}
 
-PINS = {"data": ("D", "D_N"), "clock": ("CK", "CK_N"), "output": ("Q", "Q_N")}
+PIN_USE = {
+    "D": ("INPUT", "SIGNAL"), "D_N": ("INPUT", "SIGNAL"),
+    "CK": ("INPUT", "SIGNAL"), "CK_N": ("INPUT", "SIGNAL"),
+    "Q": ("OUTPUT", "SIGNAL"), "Q_N": ("OUTPUT", "SIGNAL"),
+    "VBN": ("INPUT", "ANALOG"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+}
 
 # row and channel heights
 ACTIV_TOP = 4.75
