@@ -1,0 +1,120 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from knurl import spec as cml_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# bench figure -> key of the cell's least values at a DC case
+LEAST_AT_CASE = {"tail_vds_v": "tail_vds_v", "tail_ua": "tail_current_ua", "swing_mv": "swing_bcs_mv"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def header(corner, pdk_root):
+    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models"
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]
+
+
+def deck_text(bench, netlist, corner, pdk_root):
+    lines = Path(bench).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{bench} has no title line")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    title = f"* {Path(bench).stem} at {corner.name}"
+    return "\n".join([title] + header(corner, pdk_root) + [f".include {Path(netlist).resolve()}"] + body + [".end", ""])
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchError(f"figure {name} has no numeric value: {value!r}") from None
+    if not figures:
+        raise BenchError("the run printed no figures")
+    return figures
+
+
+def run(deck, folder, pdk_root):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}): {' | '.join(errors[:3])}")
+    return parse_figures(result.stdout)
+
+
+def judge(figures, least):
+    """Each figure that has a least value at this case, as (name, value, least, met)."""
+    rows = []
+    for figure, key in LEAST_AT_CASE.items():
+        if key not in least:
+            raise BenchError(f"no least value {key} for figure {figure}")
+        if figure not in figures:
+            raise BenchError(f"the run did not print {figure}")
+        rows.append((figure, figures[figure], least[key], figures[figure] >= least[key]))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a cell's DC bench at the specification's extra DC cases")
+    parser.add_argument("cell")
+    parser.add_argument("--bench", default=None)
+    parser.add_argument("--out", default=str(ROOT / "build" / "dc"))
+    args = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    try:
+        spec = cml_spec.load()
+        if args.cell not in spec.least:
+            raise BenchError(f"spec has no least values for {args.cell}")
+        bench = Path(args.bench or ROOT / "benches" / f"{args.cell.removeprefix('cml_')}_dc.sp")
+        netlist = ROOT / "build" / "extracted" / f"{args.cell}.spice"
+        if not netlist.is_file():
+            raise BenchError(f"no extracted netlist {netlist}; run signoff extract first")
+        if not spec.dc_cases:
+            raise BenchError("spec has no [[dc_case]] entries")
+        failed = 0
+        for case in spec.dc_cases:
+            figures = run(deck_text(bench, netlist, case, pdk_root), Path(args.out) / args.cell / case.name, pdk_root)
+            print(f"{args.cell} {bench.stem} at {case.name}: "
+                  + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
+            for figure, value, least, met in judge(figures, spec.least[args.cell]):
+                print(f"  {'met ' if met else 'FAIL'} {figure} {value:.4g} (least {least:g})")
+                failed += not met
+    except (BenchError, cml_spec.SpecError) as error:
+        raise SystemExit(f"dcbench: {error}")
+    if failed:
+        raise SystemExit(f"dcbench: {failed} figure(s) below their least value")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

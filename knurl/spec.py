@@ -1,0 +1,126 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec" / "cml.toml"
+PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
+RESISTOR_CORNERS = {"typ", "bcs", "wcs"}
+LEAST_KEYS = {"swing_mv", "swing_bcs_mv", "tail_vds_v", "tail_current_ua"}
+
+
+class SpecError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+
+
+@dataclass(frozen=True)
+class Spec:
+    i0_ua: float
+    target_swing_mv: float
+    level_shift_mv: dict
+    symmetry_pct: float
+    symmetry_rails: tuple
+    least: dict
+    corners: tuple
+    dc_cases: tuple
+
+    def corner(self, name):
+        for corner in self.corners + self.dc_cases:
+            if corner.name == name:
+                return corner
+        raise SpecError(f"no corner or DC case named {name}")
+
+
+def number(table, key, where, low=None, high=None, low_open=False):
+    if key not in table:
+        raise SpecError(f"{where}.{key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where}.{key} is not a number: {value!r}")
+    if low is not None and (value <= low if low_open else value < low):
+        raise SpecError(f"{where}.{key} = {value} is below its range ({'above' if low_open else 'at least'} {low})")
+    if high is not None and value > high:
+        raise SpecError(f"{where}.{key} = {value} is above its range (at most {high})")
+    return float(value)
+
+
+def section(data, key, where="spec"):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise SpecError(f"{where}.{key} is missing or not a table")
+    return value
+
+
+def corner_entry(entry, where):
+    if not isinstance(entry, dict):
+        raise SpecError(f"{where} is not a table")
+    for key in ("name", "process", "res"):
+        if not isinstance(entry.get(key), str):
+            raise SpecError(f"{where}.{key} is missing or not text")
+    if entry["process"] not in PROCESSES:
+        raise SpecError(f"{where}.process {entry['process']!r} is not one of {sorted(PROCESSES)}")
+    if entry["res"] not in RESISTOR_CORNERS:
+        raise SpecError(f"{where}.res {entry['res']!r} is not one of {sorted(RESISTOR_CORNERS)}")
+    return Corner(name=entry["name"], process=entry["process"], vdd=number(entry, "vdd", where, 0.5, 1.5),
+                  temp=number(entry, "temp", where, -55, 175), res=entry["res"])
+
+
+def parse(data):
+    bias = section(data, "bias")
+    i0 = number(bias, "i0_ua", "bias", 0, 1000, low_open=True)
+    swing = number(bias, "target_swing_mv", "bias", 0, 600, low_open=True)
+
+    shifts = section(data, "level_shift_mv")
+    if set(shifts) - {"L1", "L2", "LC"} or "L1" not in shifts or "LC" not in shifts:
+        raise SpecError(f"level_shift_mv must name L1, LC and optionally L2, found {sorted(shifts)}")
+    level_shift = {key: number(shifts, key, "level_shift_mv", 0, 600) for key in shifts}
+
+    symmetry = section(data, "symmetry")
+    tolerance = number(symmetry, "tolerance_pct", "symmetry", 0, 100, low_open=True)
+    rails = symmetry.get("rails")
+    if not isinstance(rails, list) or not rails or not all(isinstance(rail, str) for rail in rails):
+        raise SpecError("symmetry.rails must be a list of net names")
+
+    least = {}
+    for cell, values in section(data, "least").items():
+        where = f"least.{cell}"
+        if not isinstance(values, dict):
+            raise SpecError(f"{where} is not a table")
+        unknown = set(values) - LEAST_KEYS
+        if unknown:
+            raise SpecError(f"{where} has unknown keys {sorted(unknown)}")
+        least[cell] = {key: number(values, key, where, 0, low_open=True) for key in values}
+
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise SpecError("spec has no [[corner]] entries")
+    corners = tuple(corner_entry(entry, f"corner[{index}]") for index, entry in enumerate(corners))
+    cases = tuple(corner_entry(entry, f"dc_case[{index}]") for index, entry in enumerate(data.get("dc_case", [])))
+    names = [corner.name for corner in corners + cases]
+    if len(names) != len(set(names)):
+        raise SpecError(f"corner names repeat: {names}")
+    return Spec(i0_ua=i0, target_swing_mv=swing, level_shift_mv=level_shift, symmetry_pct=tolerance,
+                symmetry_rails=tuple(rails), least=least, corners=corners, dc_cases=cases)
+
+
+def load(path=SPEC):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"cannot read {path}: {error}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path} is not valid TOML: {error}") from None
+    return parse(data)
