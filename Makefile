@@ -4,9 +4,12 @@ CONFIG := signoff/knurl.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: library gds lef extract dc check test signoff clean
+.PHONY: setup library gds lef extract dc check test symmetry signoff clean
 
-library: gds lef extract dc
+library: setup gds lef extract dc
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 gds:
 	$(PYTHON) -m knurl.build $(CELLS)
@@ -25,10 +28,13 @@ dc: extract
 test:
 	$(PYTHON) -m pytest -q tests
 
+symmetry: extract
+	$(PYTHON) -m knurl.symmetry $(CELLS) --pending signoff/pending
+
 signoff:
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test symmetry signoff
 
 clean:
 	rm -rf build

@@ -18,13 +18,16 @@ Vckl ckl 0 {vdd - shift_lc - swing}
 Vssh vssh 0 0
 Xhigh d dn ckh ckl qh qnh vbn vdd vssh cml_latch
 
-* replica bias: one data, clock and tail device held at the on-side voltages
+* replica bias: one data, clock and tail device held at the on-side voltages;
+* the RC filter keeps the regulation loop from ringing in transient runs
 Iref vdd rd {i0}
 Xrd rd vdd rs 0 sg13_lv_nmos w=10.68u l=0.13u ng=6
 Xrc rs ckh rt 0 sg13_lv_nmos w=16u l=0.13u ng=8
 Xrt rt vbn 0 0 sg13_lv_nmos w=32u l=0.5u ng=16
 Vref ref 0 {vdd - swing}
-Breg vbn 0 V = 0.6 + 0.5 * tanh(20 * (v(rd) - v(ref)))
+Breg regulated 0 V = 0.6 + 0.5 * tanh(20 * (v(rd) - v(ref)))
+Rfilter regulated vbn 100k
+Cfilter vbn 0 10p
 
 .control
 op

@@ -1,0 +1,23 @@
+import os
+from pathlib import Path
+
+import pytest
+
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+from knurl import build, rules as kit_rules  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return kit_rules.load()
+
+
+@pytest.fixture(scope="session")
+def latch(rules):
+    return build.load_cell("cml_latch").build(rules).cell
+
+
+@pytest.fixture(scope="session")
+def latch_gds(rules, tmp_path_factory):
+    return build.write_gds("cml_latch", tmp_path_factory.mktemp("gds"), rules)

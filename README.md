@@ -1,0 +1,39 @@
+# knurl-divide
+
+knurl-divide is a MOS current-mode logic (CML) cell library for IHP SG13G2 and the 4/5 dual-modulus prescaler slice built from it. Every cell runs from 1.2 V on sg13_lv_nmos devices with rppd loads and has no NWell. The layout of each cell is generated in Python with the project's own device primitives, and each cell is signed off by the `signoff` command.
+
+## Setting up and running
+
+On a fresh machine of the project's kind, two commands build the library and run the tests:
+
+```
+make library
+make check
+```
+
+`make library` installs the Python packages of requirements.txt, writes the GDS of every cell into build/gds, writes the LEF abstracts into build/lef and refreshes the committed copies in lef/, extracts every cell with `signoff extract`, and runs the DC bench of each cell at the extra DC cases of spec/cml.toml. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
+
+The project needs these tools on the machine: `signoff`, ngspice 45, Magic, Netgen and KLayout, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` counts as signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+CI runs `.ci/run`, which installs the packages that the flow uses and then calls the two commands above, printing the time of each stage.
+
+## Source tree
+
+| path | contents |
+|---|---|
+| spec/cml.toml | supply corners, I0, target swing, level shifts, least DC figures, symmetry tolerance |
+| cells/NAME.cdl | hand-written schematic of each cell |
+| cells/NAME.py | layout source of each cell |
+| knurl/rules.py | rule table read from the kit's DRC values |
+| knurl/devices.py | layer table and device primitives (sg13_lv_nmos, rppd, ptap1, vias) |
+| knurl/template.py | rails, VBN rail, site grid, pin tracks, side keep-out |
+| knurl/lef.py | LEF abstract written from the GDS |
+| knurl/dcbench.py | DC bench runs at the extra DC cases |
+| knurl/symmetry.py | capacitance of each pair to the rails, from the extracted netlist |
+| benches/ | ngspice decks that signoff runs as benches |
+| lef/, verilog/ | committed views |
+| signoff/knurl.toml, signoff/pending | sign-off configuration and the open items |
+| doc/design_review.rst | review table of the plan |
+| tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
+
+Python packages are pinned in requirements.txt. Python 3.11 is used as installed on the machine.
