@@ -72,7 +72,8 @@ def compare(ports, coupling, rails, tolerance_pct):
             second = coupling.get(frozenset((complement, rail)), 0.0)
             largest = max(first, second)
             mismatch = 0.0 if largest == 0 else abs(first - second) / largest * 100
-            rows.append((true_net, complement, rail, first, second, mismatch, mismatch <= tolerance_pct))
+            # rounded so that a mismatch equal to the tolerance is not lost to float error
+            rows.append((true_net, complement, rail, first, second, mismatch, round(mismatch, 9) <= tolerance_pct))
     return rows
 
 

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn, by reviewers who saw only the specification and the plan and worked concrete cases through it as schematic ngspice decks with estimated capacitances. A second reading of the plan added cases 15 to 17. The table keeps each failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the cell or step that will carry it, and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 1.08 V, 125 C with rppd wcs, 4 um pairs and a mirrored 12/0.5 um tail, the top pair's source sits at 0.436 V, the tails get 0.144 to 0.167 V and 75 to 82 uA, and the swing falls to 206 to 266 mV.
+     - blocker
+     - Switching pairs sized for gm/ID of 14 or more at I0/2, the headroom budget built down from the top pair, a replica bias that holds the clock and tail devices at their real voltages, and least DC figures stated per cell.
+     - Signoff bench latch_dc with rows latch_tail_vds, latch_tail_current and latch_swing at both locked corners; ``knurl.dcbench`` runs the same deck at ss with rppd bcs. Later stacked cells get their own DC bench.
+   * - 2
+     - With 8 fF per output and one cml_buf_2 on six clock pairs the prescaler divides 5.66 and 5.13 at 2 GHz at the slow corner, and the clock swing drops to 218 mV.
+     - blocker
+     - Two cml_buf_2, each on three clock pairs, and Q3's outside loads behind one cml_buf_1. A slice schematic with estimated routing must divide at 2.6 GHz or more at slow before layout.
+     - Not built yet: the slice schematic bench and prescaler_ratio on the extracted slice (pending rows for cml_prescaler45).
+   * - 3
+     - cml_to_cmos at slow: the stage's tail gets 0.048 V and 33 uA, the outputs sit at 0.70 and 1.08 V, and Y misses 10% of the rails.
+     - blocker
+     - Tailless middle stage with its sources on VSS.
+     - Not built yet: the converter DC and transient bench into sg13g2_inv_1, with cml_to_cmos.
+   * - 4
+     - A divide-by-2 driven by a slow sine does not divide at 0.1 and 0.25 GHz, so a toggle-rate search that starts low stops at its first step.
+     - major
+     - Square drive with the buffer's waveform, a stated start state, a fixed grid then a bisection of fixed count, and the top of the dividing band as the figure.
+     - Not built yet: the toggle-rate measurement and its tests come with the characteriser of cml_latch.
+   * - 5
+     - The slice has no power-up state, so its Verilog stays X and the extracted slice leaves the balanced point only through solver noise.
+     - major
+     - ``start`` states in signoff, the same initial values in Verilog, settling cycles skipped, and one escape-time run from the balanced point.
+     - Not built yet: signoff logic of the slice and the escape-time bench.
+   * - 6
+     - A CML cell draws a constant current, so supply energy less leakage is near zero while signoff also subtracts the load's CV², which differs by far more than a factor of 1.35.
+     - major
+     - Pin energy as signoff defines it.
+     - Not built yet: the characteriser test against a hand calculation, then signoff arcs.
+   * - 7
+     - Every cell is a block, so signoff's abutment check judges none of them, and an Activ or pSD edge 0.1 um from a side breaks Act.b against the cell's own mirror.
+     - major
+     - A side keep-out of half the kit's spacing rule in the template, and an abutment array of every cell pair.
+     - The keep-out is tested in tests/test_template.py. The abutment array waits for a second cell (pending row).
+   * - 8
+     - With widths fixed at the 100 uA sizes, the 200 uA column of the study starves its tail, and at 150 mV a divide-by-2 never divides.
+     - major
+     - Widths scale with I0, measured tail current and swing are printed at every point, and a point that never divides is recorded as such.
+     - Not built yet: the study (pending row). The schematic sweep that set the first operating point held current density in the same way.
+   * - 9
+     - 1 mA along 80 um of 0.6 um Metal1 fed from one end raises the far VSS by about 7 mV, and the default C-only extraction does not see it.
+     - major
+     - The slice extracted with ``parasitics = "rc"``, rails fed at both ends, cml_bias at the centre, end-cell tail currents printed.
+     - Not built yet: prescaler_ratio on the RC-extracted slice.
+   * - 10
+     - 5 by 5 setup and hold tables need about 14,400 runs, 36 minutes on 8 cores, which puts CI over 60 minutes.
+     - major
+     - One-dimensional constraint tables, and budgets written from measured run times.
+     - .ci/run prints the time of every stage. The constraint tables come with the characteriser.
+   * - 11
+     - The slice current was budgeted at about 1 mA, but converters, bias, output buffer and the second clock buffer add 0.6 to 0.8 mA.
+     - minor
+     - Current listed cell by cell, core energy beside whole-slice energy.
+     - Not built yet: the study report.
+   * - 12
+     - A second class of cml_dffand and an extra clock buffer bring the library to 13 or 14 cells, over the 8 to 12 allowed.
+     - minor
+     - One class per pin, fixed per cell, and no cell built twice.
+     - The cells list of signoff/knurl.toml.
+   * - 13
+     - A Metal2 or Metal4 crossover jog between adjacent 0.42 um tracks is 0.142 um², under the 0.144 um² minimum area.
+     - minor
+     - Crossover jogs sized to the minimum area.
+     - Not built yet: the router unit test and signoff drc of the slice.
+   * - 14
+     - In a merged-AND latch the B_N device drains into one output only, so the two outputs cannot be mirror images.
+     - minor
+     - A matching dummy device on the other output.
+     - Not built yet: ``knurl.symmetry`` on the extracted cml_dffand.
+   * - 15
+     - The gm/ID rule of 14 and the 2 GHz slow-corner speed were planned at 8 um pairs and 150 to 200 uA, where an 8 um pair only reaches gm/ID of 11.4 at the slow corner (75 uA per side).
+     - major
+     - Pair widths follow the current density that gives gm/ID of 14 at the slow corner (about 0.107 um per uA), which gives a cross-coupled loop gain of 2.27 at slow and 1.89 with rppd bcs. Width, swing and I0 were chosen together from a slow-corner divide-by-2 sweep.
+     - The sizing runs of the first cell (schematic, 5 fF per output). The slice schematic sweep that must confirm the point is not built yet (pending row library:operating_point).
+   * - 16
+     - Nothing selected the operating point with the least energy per input cycle. The plan fixed 300 mV, left 150 uA out of the grid and let the study only report.
+     - major
+     - The divide-by-2 sweep of 100, 150 and 200 uA at 240 and 300 mV put I0 at 100 uA and 300 mV in spec/cml.toml: it divides to 3.0 GHz at slow with 5 fF per output, at 109 fJ per input cycle against 163 fJ at 150 uA. At equal current 240 mV was slower, not faster.
+     - The same runs. The slice sweep and the extracted study must confirm or move the point (pending rows).
+   * - 17
+     - The symmetry check compared capacitance to VDD and VSS only, so a Metal2 jog under the VBN rail on one output would pass.
+     - major
+     - ``knurl.symmetry`` compares each pair's extracted capacitance to VDD, VSS and VBN against the tolerance in spec/cml.toml.
+     - tests/test_symmetry.py, including a case where only the VBN capacitance differs. On the extracted cml_latch the check finds Q/Q_N outside the tolerance to VDD and VBN, which stands in signoff/pending.

@@ -1,0 +1,110 @@
+from pathlib import Path
+
+import pytest
+
+from knurl import symmetry
+
+CASES = Path(__file__).parent / "cases"
+RAILS = ("VDD", "VSS", "VBN")
+
+
+def netlist(tmp_path, body, ports="Q Q_N VBN VDD VSS", cell="pairs"):
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(f".subckt {cell} {ports}\n{body}\n.ends\n")
+    return path
+
+
+def failures(rows):
+    return [(row[0], row[2]) for row in rows if not row[6]]
+
+
+def test_only_vbn_differs():
+    ports, coupling = symmetry.read_netlist(CASES / "symmetry_vbn_only.spice", "pairs")
+    rows = symmetry.compare(ports, coupling, RAILS, 5.0)
+    assert failures(rows) == [("Q", "VBN")]
+    vbn = [row for row in rows if row[0] == "Q" and row[2] == "VBN"][0]
+    assert vbn[3] == pytest.approx(0.3e-15) and vbn[4] == pytest.approx(0.9e-15)
+    assert vbn[5] == pytest.approx(66.667, abs=0.01)
+
+
+def test_vdd_and_vss_alone_miss_it():
+    ports, coupling = symmetry.read_netlist(CASES / "symmetry_vbn_only.spice", "pairs")
+    assert failures(symmetry.compare(ports, coupling, ("VDD", "VSS"), 5.0)) == []
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.06), (1.06, 1.0)])
+def test_unequal_in_both_orders(tmp_path, first, second):
+    path = netlist(tmp_path, f"C0 Q VSS {first}f\nC1 Q_N VSS {second}f")
+    rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), ("VSS",), 5.0)
+    assert rows[0][5] == pytest.approx(0.06 / 1.06 * 100)
+    assert not rows[0][6]
+
+
+@pytest.mark.parametrize("second, met", [(0.95, True), (0.949, False)])
+def test_tolerance_edge(tmp_path, second, met):
+    path = netlist(tmp_path, f"C0 Q VSS 1.0f\nC1 Q_N VSS {second}f")
+    rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), ("VSS",), 5.0)
+    assert rows[0][6] is met
+
+
+def test_capacitor_on_one_side_only(tmp_path):
+    path = netlist(tmp_path, "C0 Q VBN 0.2f\nC1 Q VSS 1f\nC2 Q_N VSS 1f")
+    rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), RAILS, 5.0)
+    assert failures(rows) == [("Q", "VBN")]
+
+
+def test_parallel_capacitors_add(tmp_path):
+    path = netlist(tmp_path, "C0 Q VSS 0.5f\nC1 VSS Q 0.5f\nC2 Q_N VSS 1f")
+    rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), ("VSS",), 1.0)
+    assert rows[0][6]
+
+
+@pytest.mark.parametrize("body, message", [
+    ("C0 Q VSS lots", "not a number"),
+    ("C0 Q VSS 1f extra", "not understood"),
+    ("C0 Q VSS 1q", "unknown unit"),
+    ("X0 Q Q_N VSS VSS sg13_lv_nmos w=1u l=0.13u", "no capacitors"),
+])
+def test_garbled_netlist(tmp_path, body, message):
+    with pytest.raises(symmetry.SymmetryError, match=message):
+        symmetry.read_netlist(netlist(tmp_path, body), "pairs")
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(symmetry.SymmetryError, match="no extracted netlist"):
+        symmetry.read_netlist(tmp_path / "absent.spice", "pairs")
+
+
+def test_wrong_cell(tmp_path):
+    with pytest.raises(symmetry.SymmetryError, match="not other"):
+        symmetry.read_netlist(netlist(tmp_path, "C0 Q VSS 1f"), "other")
+
+
+def test_rail_not_a_port(tmp_path):
+    path = netlist(tmp_path, "C0 Q VSS 1f\nC1 Q_N VSS 1f", ports="Q Q_N VDD VSS")
+    with pytest.raises(symmetry.SymmetryError, match="not ports"):
+        symmetry.compare(*symmetry.read_netlist(path, "pairs"), RAILS, 5.0)
+
+
+def test_no_pair(tmp_path):
+    path = netlist(tmp_path, "C0 Y VSS 1f", ports="Y VBN VDD VSS")
+    with pytest.raises(symmetry.SymmetryError, match="no differential pair"):
+        symmetry.compare(*symmetry.read_netlist(path, "pairs"), RAILS, 5.0)
+
+
+def test_listed_miss_and_stale_row(tmp_path, capsys):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "pairs.spice").write_text((CASES / "symmetry_vbn_only.spice").read_text())
+    pending = tmp_path / "pending"
+
+    pending.write_text("library:symmetry:pairs:Q/Q_N:VBN   Q_N has a longer wire under VBN\n")
+    symmetry.main(["pairs", "--netlists", str(extracted), "--pending", str(pending)])
+    assert "miss pairs Q/Q_N to VBN" in capsys.readouterr().out
+
+    pending.write_text("library:symmetry:pairs:Q/Q_N:VDD   stale row\n")
+    with pytest.raises(SystemExit, match="outside the tolerance or wrongly listed"):
+        symmetry.main(["pairs", "--netlists", str(extracted), "--pending", str(pending)])
+
+    with pytest.raises(SystemExit, match="no pending list"):
+        symmetry.main(["pairs", "--netlists", str(extracted), "--pending", str(tmp_path / "absent")])
