@@ -146,11 +146,21 @@ def build(rules):
             canvas.pin("Metal2", net, Box(column - template.TRACK_WIDTH / 2, 3.2,
                                           column + template.TRACK_WIDTH / 2, CLOCK_LINE_Y + HALF_PAD))
         else:
-            line_y = CROSS_Y[net]
+            # Each cross-coupling line runs half its length at either height, jogging at its
+            # midpoint, so that Q and Q_N see the same rails although the lines must cross.
+            near_y = CROSS_Y[net]
+            far_y = [height for other, height in CROSS_Y.items() if other != net][0]
             column = riser_column[net]
+            jog = snap((strip.cx + column) / 2)
+            canvas.rect("Metal3.drawing", min(jog, column) - HALF_PAD, near_y - HALF_PAD,
+                        max(jog, column) + HALF_PAD, near_y + HALF_PAD)
+            via(canvas, rules, "Via2", jog, near_y)
+            canvas.rect("Metal2.drawing", jog - HALF_PAD, min(near_y, far_y), jog + HALF_PAD, max(near_y, far_y))
+            via(canvas, rules, "Via2", jog, far_y)
+            canvas.rect("Metal3.drawing", min(strip.cx, jog) - HALF_PAD, far_y - HALF_PAD,
+                        max(strip.cx, jog) + HALF_PAD, far_y + HALF_PAD)
             via(canvas, rules, "Via1", strip.cx, y)
-            canvas.rect("Metal2.drawing", strip.cx - HALF_PAD, y - HALF_PAD, strip.cx + HALF_PAD, line_y + HALF_PAD)
-            via(canvas, rules, "Via2", strip.cx, line_y)
-            canvas.rect("Metal3.drawing", min(strip.cx, column) - HALF_PAD, line_y - HALF_PAD,
-                        max(strip.cx, column) + HALF_PAD, line_y + HALF_PAD)
+            canvas.rect("Metal2.drawing", strip.cx - HALF_PAD, y - HALF_PAD, strip.cx + HALF_PAD,
+                        max(CROSS_Y.values()) + HALF_PAD)
+            via(canvas, rules, "Via2", strip.cx, far_y)
     return canvas

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shutil
@@ -10,7 +11,7 @@ from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 
 # bench figure -> key of the cell's least values at a DC case
 LEAST_AT_CASE = {"tail_vds_v": "tail_vds_v", "tail_ua": "tail_current_ua", "swing_mv": "swing_bcs_mv"}
@@ -47,9 +48,12 @@ def parse_figures(text):
             continue
         name, value = match.groups()
         try:
-            figures[name] = float(value)
+            number = float(value.strip())
         except ValueError:
-            raise BenchError(f"figure {name} has no numeric value: {value!r}") from None
+            raise BenchError(f"figure {name} has no numeric value: {value.strip()!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"figure {name} is not finite: {value.strip()!r}")
+        figures[name] = number
     if not figures:
         raise BenchError("the run printed no figures")
     return figures

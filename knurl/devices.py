@@ -161,6 +161,8 @@ def nmos(canvas, rules, x0, y0, finger_width, length, fingers, stripe_width=0.21
     """
     if fingers < 1 or finger_width < rules["Act_a"] or length < rules["Gat_a"]:
         raise ValueError(f"nmos size out of rules: w={finger_width} l={length} ng={fingers}")
+    if snap(finger_width) != round(finger_width, 6) or snap(length) != round(length, 6):
+        raise ValueError(f"nmos size off the {GRID} um grid: w={finger_width} l={length}")
     enclosure = rules["Cnt_c"]
     contact = rules["Cnt_a"]
     to_gate = rules["Cnt_f"]
@@ -199,7 +201,7 @@ def nmos(canvas, rules, x0, y0, finger_width, length, fingers, stripe_width=0.21
             for cy in centres:
                 canvas.box("Cont.drawing", square(sx, cy, contact))
         top = centres[-1] + contact / 2 + rules["M1_c1"]
-        bottom = centres[0] - contact / 2 + rules["M1_c1"] * 0 - rules["M1_c1"]
+        bottom = centres[0] - contact / 2 - rules["M1_c1"]
         stripes.append({"x": sx, "terminal": "S" if index % 2 == 0 else "D", "top": snap(top), "bottom": snap(bottom),
                         "width": stripe_width})
     return Nmos(activ=activ, gate_strip=strip, stripes=stripes, length=length, finger_width=finger_width,

@@ -41,7 +41,6 @@ def labels(cell, layer):
 
 
 def pin_boxes(cell, metal):
-    """Pin shapes of one metal by net, named by the pin label inside each."""
     shapes = boxes(cell, f"{metal}.pin")
     found = {}
     for net, x, y in labels(cell, f"{metal}.pin"):

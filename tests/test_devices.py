@@ -182,3 +182,9 @@ def test_ptap_contacts(tap, rules):
 
 def test_ptap_on_grid(tap):
     assert off_grid(tap) == []
+
+
+@pytest.mark.parametrize("width, length", [(1.78, 0.1325), (1.7825, 0.13)])
+def test_nmos_off_grid_size_fails(rules, width, length):
+    with pytest.raises(ValueError, match="grid"):
+        nmos(Canvas("offgrid"), rules, 0, 0, width, length, 2)

@@ -117,7 +117,7 @@ def test_frame_two_sites(rules):
     assert frame.width == 0.96
 
 
-@pytest.mark.xfail(strict=True, reason="frame accepts one site but its ptap strip has no room for a contact")
+@pytest.mark.xfail(strict=True, reason="listed miss library:template:one_site: the ptap1 strip of a one-site frame has no room for a contact")
 def test_frame_one_site(rules):
     frame = template.frame(Canvas("frame"), rules, 1)
     assert frame.width == 0.48
