@@ -1,5 +1,7 @@
+import functools
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -133,8 +135,14 @@ def test_deck_layout(bcs):
     assert [line.strip().lower() for line in lines].count(".end") == 1
 
 
-needs_netlist = pytest.mark.skipif(not NETLIST.is_file() or shutil.which("ngspice") is None,
-                                   reason="no extracted cml_latch netlist or no ngspice")
+def needs_netlist(test):
+    # a missing netlist or simulator fails the test rather than skipping it
+    @functools.wraps(test)
+    def checked(*args, **kwargs):
+        assert NETLIST.is_file(), f"{NETLIST} is missing: run make library first"
+        assert shutil.which("ngspice"), "ngspice is not on PATH"
+        return test(*args, **kwargs)
+    return checked
 
 
 def load_resistance(corner, folder, volts):
@@ -170,3 +178,22 @@ def test_swing_matches_hand_calculation(tmp_path, bcs):
 def test_figure_line_with_more_than_a_number(line):
     with pytest.raises(BenchError, match="no numeric value"):
         dcbench.parse_figures(f"swing_mv_ok = 1.0\n{line}\n")
+
+
+def sheet_resistance(corner_name):
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    text = (models / "cornerRES.lib").read_text()
+    block = text.split(f".LIB {corner_name}\n", 1)[1].split(".ENDL", 1)[0]
+    return float(re.search(r"rsh_rppd\s*=\s*([0-9.]+)", block).group(1))
+
+
+@needs_netlist
+def test_swing_against_sheet_resistance(tmp_path, bcs):
+    pdk_root = os.environ["PDK_ROOT"]
+    figures = dcbench.run(dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root), tmp_path / "bench", pdk_root)
+
+    # I0 times the drawn body, rsh * l / w, leaving out the head and contact resistance
+    ohms = sheet_resistance("res_bcs") * 5.63 / 0.5
+    expected = cml_spec.load().i0_ua * 1e-6 * ohms * 1e3
+    assert 250 < expected < 280
+    assert figures["swing_mv"] == pytest.approx(expected, rel=0.08)
