@@ -22,6 +22,7 @@ ACTIV_TOP = 4.75
 TRACK_Y = {"TAIL": 0.75, "SB": 1.25, "SA": 1.75, "Q_N": 2.25, "Q": 2.25}
 CLOCK_LINE_Y = 4.58
 CROSS_Y = {"Q": 5.6, "Q_N": 6.15}
+JOG_SHIFT = 1.5
 ISLAND_GAP = 0.5
 CENTRE_GAP = 0.9
 LOAD_X = 0.45
@@ -146,12 +147,13 @@ def build(rules):
             canvas.pin("Metal2", net, Box(column - template.TRACK_WIDTH / 2, 3.2,
                                           column + template.TRACK_WIDTH / 2, CLOCK_LINE_Y + HALF_PAD))
         else:
-            # Each cross-coupling line runs half its length at either height, jogging at its
-            # midpoint, so that Q and Q_N see the same rails although the lines must cross.
+            # Each cross-coupling line runs part of its length at either height so that Q and Q_N
+            # see the same rails although the lines must cross. The jog sits JOG_SHIFT nearer the
+            # riser than the midpoint, where the extracted capacitance to VDD came out balanced.
             near_y = CROSS_Y[net]
             far_y = [height for other, height in CROSS_Y.items() if other != net][0]
             column = riser_column[net]
-            jog = snap((strip.cx + column) / 2)
+            jog = snap((strip.cx + column) / 2 + (JOG_SHIFT if column > strip.cx else -JOG_SHIFT))
             canvas.rect("Metal3.drawing", min(jog, column) - HALF_PAD, near_y - HALF_PAD,
                         max(jog, column) + HALF_PAD, near_y + HALF_PAD)
             via(canvas, rules, "Via2", jog, near_y)

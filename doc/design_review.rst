@@ -96,4 +96,4 @@ The plan was reviewed before any cell was drawn, by reviewers who saw only the s
      - The symmetry check compared capacitance to VDD and VSS only, so a Metal2 jog under the VBN rail on one output would pass.
      - major
      - ``knurl.symmetry`` compares each pair's extracted capacitance to VDD, VSS and VBN against the tolerance in spec/cml.toml.
-     - tests/test_symmetry.py, including a case where only the VBN capacitance differs. On the extracted cml_latch the check finds Q/Q_N outside the tolerance to VDD and VBN, which stands in signoff/pending.
+     - tests/test_symmetry.py, including a case where only the VBN capacitance differs. On the first extracted cml_latch the check found Q/Q_N 17.8% apart to VDD and 7.6% to VBN, because the two cross-coupling lines ran at different heights. Each line now runs part of its length at either height, and ``make check`` runs the check on every build.

@@ -23,13 +23,13 @@ def case(name):
 
 
 def test_normal_output():
-    figures = dcbench.parse_figures(case("ngspice_normal.log"))
+    figures = dcbench.parse_figures(case("ngspice_normal.out"))
     assert figures == {"tail_vds_v": 0.199659, "tail_ua": 93.8442, "tail_high_ua": 100.057, "swing_mv": 272.664}
 
 
 def test_no_figures():
     with pytest.raises(BenchError, match="no figures"):
-        dcbench.parse_figures(case("ngspice_no_figures.log"))
+        dcbench.parse_figures(case("ngspice_no_figures.out"))
 
 
 def test_empty_output():
@@ -37,20 +37,20 @@ def test_empty_output():
         dcbench.parse_figures("")
 
 
-@pytest.mark.parametrize("name, figure", [("ngspice_nan_ind.log", "swing_mv"), ("ngspice_dashes.log", "tail_ua")])
+@pytest.mark.parametrize("name, figure", [("ngspice_nan_ind.out", "swing_mv"), ("ngspice_dashes.out", "tail_ua")])
 def test_garbled_value(name, figure):
     with pytest.raises(BenchError, match=figure):
         dcbench.parse_figures(case(name))
 
 
-@pytest.mark.parametrize("name", ["ngspice_nan.log", "ngspice_inf.log"])
+@pytest.mark.parametrize("name", ["ngspice_nan.out", "ngspice_inf.out"])
 def test_not_finite_value(name):
     with pytest.raises(BenchError, match="swing_mv"):
         dcbench.parse_figures(case(name))
 
 
 def test_partial_output():
-    figures = dcbench.parse_figures(case("ngspice_partial.log"))
+    figures = dcbench.parse_figures(case("ngspice_partial.out"))
     with pytest.raises(BenchError, match="swing_mv"):
         dcbench.judge(figures, LEAST)
 
