@@ -147,7 +147,7 @@ def build(rules):
             canvas.pin("Metal2", net, Box(column - template.TRACK_WIDTH / 2, 3.2,
                                           column + template.TRACK_WIDTH / 2, CLOCK_LINE_Y + HALF_PAD))
         else:
-            # Each cross-coupling line runs part of its length at either height so that Q and Q_N
+            # each cross-coupling line runs part of its length at either height so that Q and Q_N
             # see the same rails although the lines must cross. The jog sits JOG_SHIFT nearer the
             # riser than the midpoint, where the extracted capacitance to VDD came out balanced.
             near_y = CROSS_Y[net]

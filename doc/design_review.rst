@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any cell was drawn, by reviewers who saw only the specification and the plan and worked concrete cases through it as schematic ngspice decks with estimated capacitances. A second reading of the plan added cases 15 to 17. The table keeps each failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the cell or step that will carry it, and the item stands in signoff/pending.
+The findings below come from the design review of the plan, made before any cell was drawn, in which concrete cases were worked through as schematic ngspice decks with estimated capacitances. Cases 15 to 17 come from a second reading of the plan. Each row keeps the failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the cell or step that will carry it, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

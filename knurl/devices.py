@@ -247,7 +247,7 @@ def rppd(canvas, rules, x0, y0, width, length):
 
 
 def ptap(canvas, rules, x0, y0, x1, y1):
-    """ptap1 strip tied to the Metal1 above it; returns the Metal1 box over its contacts."""
+    """ptap1 strip tied to the Metal1 above it; returns its Activ box."""
     activ = canvas.rect("Activ.drawing", x0, y0, x1, y1)
     canvas.box("Substrate.drawing", activ)
     overlap = rules["pSD_c1"]
