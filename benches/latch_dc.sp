@@ -1,5 +1,4 @@
 * cml_latch DC bench: tail drain voltage at the clock crossing, tail current and swing
-.param i0 = 100u
 .param swing = 0.3
 .param shift_lc = 0.24
 
@@ -18,16 +17,7 @@ Vckl ckl 0 {vdd - shift_lc - swing}
 Vssh vssh 0 0
 Xhigh d dn ckh ckl qh qnh vbn vdd vssh cml_latch
 
-* replica bias: one data, clock and tail device held at the on-side voltages;
-* the RC filter keeps the regulation loop from ringing in transient runs
-Iref vdd rd {i0}
-Xrd rd vdd rs 0 sg13_lv_nmos w=10.68u l=0.13u ng=6
-Xrc rs ckh rt 0 sg13_lv_nmos w=16u l=0.13u ng=8
-Xrt rt vbn 0 0 sg13_lv_nmos w=32u l=0.5u ng=16
-Vref ref 0 {vdd - swing}
-Breg regulated 0 V = 0.6 + 0.5 * tanh(20 * (v(rd) - v(ref)))
-Rfilter regulated vbn 100k
-Cfilter vbn 0 10p
+Xbias vdd vbn 0 replica_bias
 
 .control
 op

@@ -5,12 +5,14 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
+CONFIG = ROOT / "signoff" / "knurl.toml"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 
 # bench figure -> key of the cell's least values at a DC case
@@ -31,13 +33,27 @@ def header(corner, pdk_root):
     ]
 
 
-def deck_text(bench, netlist, corner, pdk_root):
+def spice_includes(config=CONFIG):
+    """Files that signoff includes in every simulation, from the [spice] table of the configuration."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read {config}: {error}") from None
+    paths = [ROOT / name for name in data.get("spice", {}).get("include", [])]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise BenchError(f"spice includes missing: {' '.join(missing)}")
+    return paths
+
+
+def deck_text(bench, netlist, corner, pdk_root, includes=()):
     lines = Path(bench).read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError(f"{bench} has no title line")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     title = f"* {Path(bench).stem} at {corner.name}"
-    return "\n".join([title] + header(corner, pdk_root) + [f".include {Path(netlist).resolve()}"] + body + [".end", ""])
+    sources = [f".include {Path(path).resolve()}" for path in list(includes) + [netlist]]
+    return "\n".join([title] + header(corner, pdk_root) + sources + body + [".end", ""])
 
 
 def parse_figures(text):
@@ -108,7 +124,8 @@ def main(argv=None):
             raise BenchError("spec has no [[dc_case]] entries")
         failed = 0
         for case in spec.dc_cases:
-            figures = run(deck_text(bench, netlist, case, pdk_root), Path(args.out) / args.cell / case.name, pdk_root)
+            deck = deck_text(bench, netlist, case, pdk_root, spice_includes())
+            figures = run(deck, Path(args.out) / args.cell / case.name, pdk_root)
             print(f"{args.cell} {bench.stem} at {case.name}: "
                   + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
             for figure, value, least, met in judge(figures, spec.least[args.cell]):

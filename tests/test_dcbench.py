@@ -164,7 +164,7 @@ def load_resistance(corner, folder, volts):
 @needs_netlist
 def test_swing_matches_hand_calculation(tmp_path, bcs):
     pdk_root = os.environ["PDK_ROOT"]
-    figures = dcbench.run(dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root), tmp_path / "bench", pdk_root)
+    figures = dcbench.run(dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root, dcbench.spice_includes()), tmp_path / "bench", pdk_root)
     swing = cml_spec.load().target_swing_mv / 1000
     resistance = load_resistance(bcs, tmp_path / "load", swing)
     assert 2000 < resistance < 4000
@@ -190,10 +190,28 @@ def sheet_resistance(corner_name):
 @needs_netlist
 def test_swing_against_sheet_resistance(tmp_path, bcs):
     pdk_root = os.environ["PDK_ROOT"]
-    figures = dcbench.run(dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root), tmp_path / "bench", pdk_root)
+    figures = dcbench.run(dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root, dcbench.spice_includes()), tmp_path / "bench", pdk_root)
 
     # I0 times the drawn body, rsh * l / w, leaving out the head and contact resistance
     ohms = sheet_resistance("res_bcs") * 5.63 / 0.5
     expected = cml_spec.load().i0_ua * 1e-6 * ohms * 1e3
     assert 250 < expected < 280
     assert figures["swing_mv"] == pytest.approx(expected, rel=0.08)
+
+
+def test_spice_includes_read_from_configuration():
+    assert [path.name for path in dcbench.spice_includes()] == ["replica_bias.sp"]
+
+
+def test_spice_include_missing(tmp_path):
+    config = tmp_path / "knurl.toml"
+    config.write_text('[spice]\ninclude = ["benches/absent.sp"]\n')
+    with pytest.raises(BenchError, match="absent.sp"):
+        dcbench.spice_includes(config)
+
+
+def test_configuration_garbled(tmp_path):
+    config = tmp_path / "knurl.toml"
+    config.write_text("[spice\n")
+    with pytest.raises(BenchError, match="cannot read"):
+        dcbench.spice_includes(config)
