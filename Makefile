@@ -1,12 +1,15 @@
 PYTHON ?= python3
 CELLS := cml_latch
+SEQUENTIAL := cml_latch
 CONFIG := signoff/knurl.toml
+WORKERS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
-.PHONY: setup library gds lef extract dc check test symmetry signoff clean
+.PHONY: setup library gds lef extract dc characterise toggle liberty verilog datasheet views waveform \
+	check test symmetry signoff clean
 
-library: setup gds lef extract dc
+library: setup gds lef extract dc characterise toggle liberty verilog datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,14 +19,42 @@ gds:
 
 lef: gds
 	$(PYTHON) -m knurl.lef $(CELLS)
-	mkdir -p lef
-	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
 
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
 dc: extract
 	$(PYTHON) -m knurl.dcbench cml_latch
+
+characterise: extract
+	@start=$$(date +%s); \
+	$(PYTHON) -m knurl.characterise $(CELLS) --workers $(WORKERS) && \
+	echo "characterisation of $(CELLS) took $$(( $$(date +%s) - start )) s on $(WORKERS) workers"
+
+toggle: extract
+	@start=$$(date +%s); \
+	$(PYTHON) -m knurl.toggle $(SEQUENTIAL) --workers $(WORKERS) && \
+	echo "toggle-rate search of $(SEQUENTIAL) took $$(( $$(date +%s) - start )) s on $(WORKERS) workers"
+
+liberty: characterise lef
+	$(PYTHON) -m knurl.liberty $(CELLS)
+
+verilog: liberty
+	$(PYTHON) -m knurl.verilog $(CELLS)
+
+datasheet: characterise toggle
+	$(PYTHON) -m knurl.datasheet $(CELLS)
+
+# committed views are refreshed by hand only; CI never runs this, so that signoff's
+# rebuilt check compares them with what CI has just built
+views:
+	mkdir -p lef lib verilog doc
+	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; done
+	cp build/lib/*.lib lib/
+	cp build/doc/datasheet.md doc/datasheet.md
+
+waveform: extract
+	$(PYTHON) -m knurl.driver
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -31,7 +31,7 @@ The findings below come from the design review of the plan, made before any cell
      - A divide-by-2 driven by a slow sine does not divide at 0.1 and 0.25 GHz, so a toggle-rate search that starts low stops at its first step.
      - major
      - Square drive with the buffer's waveform, a stated start state, a fixed grid then a bisection of fixed count, and the top of the dividing band as the figure.
-     - Not built yet: the toggle-rate measurement and its tests come with the characteriser of cml_latch.
+     - ``knurl.toggle`` drives two extracted cml_latch through a CML buffer stage from a stated start state, over the grid and bisection of spec/cml.toml. tests/test_measure.py covers a grid with no dividing point, the band choice and a case just past the swing limit; tests/test_characterise.py checks one rate by fixed-frequency runs at 0.95 and 1.05 times it.
    * - 5
      - The slice has no power-up state, so its Verilog stays X and the extracted slice leaves the balanced point only through solver noise.
      - major
@@ -41,7 +41,7 @@ The findings below come from the design review of the plan, made before any cell
      - A CML cell draws a constant current, so supply energy less leakage is near zero while signoff also subtracts the load's CV², which differs by far more than a factor of 1.35.
      - major
      - Pin energy as signoff defines it.
-     - Not built yet: the characteriser test against a hand calculation, then signoff arcs.
+     - tests/test_characterise.py compares the Liberty energy of the D arc with the load term of both outputs, by hand, at both corners; signoff arcs compares each pin's energy with its own runs.
    * - 7
      - Every cell is a block, so signoff's abutment check judges none of them, and an Activ or pSD edge 0.1 um from a side breaks Act.b against the cell's own mirror.
      - major
@@ -61,7 +61,7 @@ The findings below come from the design review of the plan, made before any cell
      - 5 by 5 setup and hold tables need about 14,400 runs, 36 minutes on 8 cores, which puts CI over 60 minutes.
      - major
      - One-dimensional constraint tables, and budgets written from measured run times.
-     - .ci/run prints the time of every stage. The constraint tables come with the characteriser.
+     - The setup and hold tables of ``knurl.characterise`` are one-dimensional over the clock slew. ``make characterise`` and ``make toggle`` print their run counts and times, and .ci/run prints the time of every stage.
    * - 11
      - The slice current was budgeted at about 1 mA, but converters, bias, output buffer and the second clock buffer add 0.6 to 0.8 mA.
      - minor

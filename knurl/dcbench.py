@@ -1,36 +1,21 @@
 import argparse
-import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+from knurl import ngspice
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
 CONFIG = ROOT / "signoff" / "knurl.toml"
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 
 # bench figure -> key of the cell's least values at a DC case
 LEAST_AT_CASE = {"tail_vds_v": "tail_vds_v", "tail_ua": "tail_current_ua", "swing_mv": "swing_bcs_mv"}
 
 
-class BenchError(Exception):
-    pass
-
-
-def header(corner, pdk_root):
-    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models"
-    return [
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-    ]
+BenchError = ngspice.SpiceError
+header = ngspice.header
+parse_figures = ngspice.parse_figures
 
 
 def spice_includes(config=CONFIG):
@@ -56,41 +41,8 @@ def deck_text(bench, netlist, corner, pdk_root, includes=()):
     return "\n".join([title] + header(corner, pdk_root) + sources + body + [".end", ""])
 
 
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value.strip())
-        except ValueError:
-            raise BenchError(f"figure {name} has no numeric value: {value.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"figure {name} is not finite: {value.strip()!r}")
-        figures[name] = number
-    if not figures:
-        raise BenchError("the run printed no figures")
-    return figures
-
-
 def run(deck, folder, pdk_root):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}): {' | '.join(errors[:3])}")
-    return parse_figures(result.stdout)
+    return parse_figures(ngspice.run(deck, folder, pdk_root))
 
 
 def judge(figures, least):
@@ -111,8 +63,8 @@ def main(argv=None):
     parser.add_argument("--bench", default=None)
     parser.add_argument("--out", default=str(ROOT / "build" / "dc"))
     args = parser.parse_args(argv)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
+        pdk_root = ngspice.pdk_root()
         spec = cml_spec.load()
         if args.cell not in spec.least:
             raise BenchError(f"spec has no least values for {args.cell}")

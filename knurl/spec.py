@@ -33,6 +33,7 @@ class Spec:
     least: dict
     corners: tuple
     dc_cases: tuple
+    toggle: dict = None
 
     def corner(self, name):
         for corner in self.corners + self.dc_cases:
@@ -75,6 +76,33 @@ def corner_entry(entry, where):
                   temp=number(entry, "temp", where, -55, 175), res=entry["res"])
 
 
+TOGGLE_NUMBERS = {"design_ghz": (0, 100), "resolution_ghz": (0, 10), "clock_edge_ps": (0, 1000)}
+TOGGLE_COUNTS = {"settle_cycles": (1, 1000), "measure_cycles": (4, 1000)}
+
+
+def toggle_table(data):
+    """Frequency search of the divide-by-2 benches: grid, design frequency, resolution, cycles."""
+    if "toggle" not in data:
+        return None
+    table = section(data, "toggle")
+    unknown = set(table) - set(TOGGLE_NUMBERS) - set(TOGGLE_COUNTS) - {"grid_ghz"}
+    if unknown:
+        raise SpecError(f"toggle has unknown keys {sorted(unknown)}")
+    result = {key: number(table, key, "toggle", low, high, low_open=True) for key, (low, high) in TOGGLE_NUMBERS.items()}
+    for key, (low, high) in TOGGLE_COUNTS.items():
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+            raise SpecError(f"toggle.{key} must be a whole number from {low} to {high}, found {value!r}")
+        result[key] = value
+    grid = table.get("grid_ghz")
+    if (not isinstance(grid, list) or len(grid) < 2
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in grid)
+            or any(second <= first for first, second in zip(grid, grid[1:]))):
+        raise SpecError("toggle.grid_ghz must be two or more rising frequencies above zero")
+    result["grid_ghz"] = [float(value) for value in grid]
+    return result
+
+
 def parse(data):
     bias = section(data, "bias")
     i0 = number(bias, "i0_ua", "bias", 0, 1000, low_open=True)
@@ -110,7 +138,7 @@ def parse(data):
     if len(names) != len(set(names)):
         raise SpecError(f"corner names repeat: {names}")
     return Spec(i0_ua=i0, target_swing_mv=swing, level_shift_mv=level_shift, symmetry_pct=tolerance,
-                symmetry_rails=tuple(rails), least=least, corners=corners, dc_cases=cases)
+                symmetry_rails=tuple(rails), least=least, corners=corners, dc_cases=cases, toggle=toggle_table(data))
 
 
 def load(path=SPEC):

@@ -97,6 +97,15 @@ RANGES = [
     (("corner", 1, "temp"), 175.0001, False),
     (("dc_case", 0, "vdd"), 1.5001, False),
     (("dc_case", 0, "temp"), 175.0001, False),
+    (("toggle", "design_ghz"), 0.0, False),
+    (("toggle", "design_ghz"), 1e-9, True),
+    (("toggle", "resolution_ghz"), 10.0, True),
+    (("toggle", "resolution_ghz"), 10.0001, False),
+    (("toggle", "settle_cycles"), 0, False),
+    (("toggle", "settle_cycles"), 1, True),
+    (("toggle", "measure_cycles"), 3, False),
+    (("toggle", "measure_cycles"), 4, True),
+    (("toggle", "measure_cycles"), 4.0, False),
 ]
 
 
@@ -109,6 +118,30 @@ def test_range_edges(data, path, value, valid):
     else:
         with pytest.raises(SpecError, match=str(path[-1])):
             cml_spec.parse(data)
+
+
+def test_toggle_table_read(data):
+    toggle = cml_spec.parse(data).toggle
+    assert toggle["design_ghz"] == 2.0
+    assert toggle["grid_ghz"][0] < toggle["design_ghz"] < toggle["grid_ghz"][-1]
+
+
+def test_toggle_table_may_be_absent(data):
+    del data["toggle"]
+    assert cml_spec.parse(data).toggle is None
+
+
+@pytest.mark.parametrize("grid", [[2.0], [1.0, 1.0], [2.0, 1.0], [0.0, 1.0], [1.0, "2"], "1, 2"])
+def test_toggle_grid_garbled(data, grid):
+    data["toggle"]["grid_ghz"] = grid
+    with pytest.raises(SpecError, match="grid_ghz"):
+        cml_spec.parse(data)
+
+
+def test_toggle_unknown_key(data):
+    data["toggle"]["steps"] = 7
+    with pytest.raises(SpecError, match="steps"):
+        cml_spec.parse(data)
 
 
 @pytest.mark.parametrize("table", ["bias", "level_shift_mv", "symmetry", "least", "corner"])

@@ -1,0 +1,46 @@
+Characterisation
+================
+
+Every timing, power and capacitance figure of the Liberty libraries comes from ngspice runs on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's .spiceinit, the corner libraries of spec/cml.toml, and the bias fixture and level table of the cell's entry in signoff/knurl.toml. ``make characterise`` runs ``python3 -m knurl.characterise``, which writes build/char/CELL/CORNER.json. ``knurl.liberty`` turns those files into one library per corner (build/lib/knurl_CORNER.lib), ``knurl.verilog`` writes the Verilog models from the typical library, and ``knurl.datasheet`` writes doc/datasheet.md.
+
+Runs
+----
+
+Each run is one ngspice process held to one thread, in a folder of its own under build/char/CELL/CORNER. The runs of every corner go to one pool of ``nproc`` workers. A run that prints an ngspice error, exits non-zero or writes no waveform stops the characterisation with a message; no table entry is ever left at zero.
+
+A deck holds one or more copies of the cell, each with its own supply source and its own loads, and one bias fixture that they share. The fixture's output is filtered far below the time scale of a run, so each copy sees the bias of a copy alone. The operating point starts from the fixture's own solution and from the stored state of each copy, so that the bistable latch starts where the run means it to.
+
+Inputs are driven at the levels of their pin class by the edge of a CML buffer stage: a stage with the latch's input pair, tail and loads, driven by another such stage and loaded by one cml_latch data pair. ``make waveform`` measures that edge at the typical corner and prints it in units of its 20 to 80% slew. The same shape stands in the ``[models]`` table of signoff/knurl.toml, so that signoff drives the cell as the characteriser does. The edge is scaled to each slew of the tables.
+
+Thresholds
+----------
+
+An input crosses its threshold at 50% of its stated swing, that is half way between the two levels of its class. An output is measured against the swing that it actually makes in the run, from its value before the input edge to its value at the end of the window: the delay ends at 50% of that swing, and the slew runs from 20 to 80%. Each window must end with the output moving by less than 1% of its swing, or the run fails.
+
+Tables
+------
+
+Delay and slew tables are five input slews (20, 60, 120, 220 and 400 ps) by five loads on each output of the pair (1, 6, 16, 35 and 70 fF). Where the second difference along either axis shows that a straight line between two points misses the curve by more than 3%, the midpoint joins the table, at most two on each axis.
+
+Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). Both searches of one data edge share every run. Each bisection starts from a bracket of 50 ps plus half the driver edge on either side of the clock edge and halves it a fixed number of times, the least that leaves 2 ps, and both verdicts must have been seen in it.
+
+Pin capacitance is the charge that the input source delivers over an edge, divided by the step of its level, averaged over the edges with the latch open and closed. The capacitance of VBN is the charge over a 20 mV step from the fixture's level.
+
+The latch's timing arcs are D to Q and Q_N (combinational, while CK is high) and CK to Q and Q_N (rising edge). The state of a pair is one bit, so D_N and CK_N carry capacitance but no arc.
+
+Power
+-----
+
+Leakage is the power of every source in four static states, the bias fixture's supply included, as signoff counts it; so the fixture's 100 uA reference shows in every state. The datasheet gives the cell's own tail current apart from it.
+
+The energy of an edge is the energy from the supplies over its window beyond the static power at the start of the window, less the C·VDD² of the load on the output that rises, as signoff defines pin energy. A CML cell draws its tail current whatever it does, so the supplies give nearly the same energy in every state, and what is left is close to the load term with its sign turned. The energy of the pair is carried by the true output alone, so that a tool that sums the pins counts it once. Energies of the data pin with the latch closed and of the clock pin with the output standing are written as input pin power.
+
+Toggle rate
+-----------
+
+``make toggle`` runs ``python3 -m knurl.toggle``. Two extracted cells form a divide-by-2: the master is open while the clock is low and takes the slave's complement output. The clock comes from a CML buffer stage with a common-mode resistor, which puts it at the LC levels, driven by a square wave with 20 ps edges at the L1 levels. The run starts from a stated state (slave holding 0, master passing 1), skips the settling cycles of the ``[toggle]`` table of spec/cml.toml and judges the measured cycles. A point passes where both latches divide by exactly 2 and every output swings per side by at least the cell's least DC swing of spec/cml.toml. The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. The energy per input cycle of the divide-by-2 at the design frequency is VDD times the average supply current of the two cells over the measured cycles, divided by the frequency.
+
+Checks
+------
+
+signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it.

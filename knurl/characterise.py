@@ -1,0 +1,663 @@
+import argparse
+import math
+import os
+import shutil
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from knurl import config, measure, ngspice
+from knurl import spec as cml_spec
+from knurl.benchdeck import Deck, DeckError, check_netlist, complement, fixture_operating_point, save
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "char"
+
+SLEWS_NS = (0.02, 0.06, 0.12, 0.22, 0.4)
+CONSTRAINT_SLEWS_NS = (0.02, 0.12, 0.4)
+LOADS_PF = (0.001, 0.006, 0.016, 0.035, 0.07)
+
+# linear interpolation error, as a share of the value, above which a midpoint joins the table
+BEND_SHARE = 0.03
+BEND_POINTS = 2
+
+# constraint search: bracket half width (BRACKET_NS plus BRACKET_EDGE of the driver edge), and
+# the width left after the last step; signoff tries a constraint some ps late and early, so 2 ps
+# is enough. The step count of each search follows from its bracket alone.
+BRACKET_NS = 0.05
+BRACKET_EDGE = 0.5
+RESOLUTION_NS = 0.002
+
+# a standing output may move by half its swing (hold); a captured one ends past half its swing
+HOLD_SHARE = 0.5
+CAPTURE_SHARE = 0.5
+
+# output capacitance of the cell alone, used with the load resistance only to size run windows;
+# each window is checked for settling after the run
+WINDOW_FARAD = 55e-15
+WINDOW_TAUS = 7
+SETTLED_SHARE = 0.01
+RESOLVE_NS = 1.2
+CLOSED_NS = 2.0
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A latch transparent while enable is high: data to output, and enable rising to output."""
+    name: str
+    data: str
+    enable: str
+    output: str
+
+    @property
+    def inputs(self):
+        return (self.data, self.enable)
+
+    @property
+    def outputs(self):
+        return (self.output, complement(self.output))
+
+
+CELLS = {"cml_latch": Latch(name="cml_latch", data="D", enable="CK", output="Q")}
+
+
+def family(cell):
+    if cell not in CELLS:
+        raise CharacteriseError(f"no characterisation recipe for cell {cell}")
+    return CELLS[cell]
+
+
+@dataclass
+class Context:
+    cell: str
+    corner: object
+    setup: object
+    netlist: Path
+    includes: list
+    waveform: list
+    folder: Path
+    swing: float
+    fixture_nodes: dict
+
+    def deck(self, title):
+        recipe = family(self.cell)
+        return Deck(title, self.setup, self.corner, self.netlist, self.includes, self.waveform, recipe.inputs,
+                    recipe.outputs, self.fixture_nodes)
+
+    def guesses(self, state_high):
+        """Starting voltages of the outputs for a stored state."""
+        recipe = family(self.cell)
+        high, low = self.corner.vdd, self.corner.vdd - self.swing
+        true_out, false_out = recipe.outputs
+        return {true_out: high if state_high else low, false_out: low if state_high else high}
+
+
+FIXTURES = {}
+
+
+def context(cell, corner_name, folder, netlist=None):
+    spec = cml_spec.load()
+    corner = spec.corner(corner_name)
+    data = config.load()
+    setup = config.cell(cell, data)
+    netlist = Path(netlist or ROOT / "build" / "extracted" / f"{cell}.spice")
+    check_netlist(netlist, cell, setup.ports)
+    includes = config.includes(data)
+    key = (cell, corner_name, str(folder))
+    if key not in FIXTURES:
+        FIXTURES[key] = fixture_operating_point(setup, corner, includes, Path(folder) / f"fixture_{os.getpid()}")
+    return Context(cell=cell, corner=corner, setup=setup, netlist=netlist, includes=includes,
+                   waveform=config.waveform(data), folder=Path(folder), swing=spec.target_swing_mv / 1000,
+                   fixture_nodes=FIXTURES[key])
+
+
+def duration(waveform, slew):
+    shape = measure.scaled_waveform(waveform, slew)
+    return shape[0][0], shape[-1][0]
+
+
+def load_ohm():
+    spec = cml_spec.load()
+    return spec.target_swing_mv / spec.i0_ua * 1e3
+
+
+def phase(waveform, slew, load):
+    lead, tail = duration(waveform, slew)
+    return 0.3e-9 + (tail - lead) + WINDOW_TAUS * load_ohm() * (WINDOW_FARAD + load)
+
+
+def quiet_phase(waveform, slew, rest=0.6e-9):
+    lead, tail = duration(waveform, slew)
+    return rest + (tail - lead)
+
+
+def step_for(slew):
+    """Largest time step. The source breakpoints set the step along each edge; 20 ps moved no delay
+    or slew of the clock arc by more than 0.4 ps against 10 ps, which itself was within 0.2 ps of 2 ps."""
+    del slew
+    return 20e-12
+
+
+def settled(waves, instance, pin, start, stop, swing):
+    """The output may move no more than a small share of swing over the last tenth of the window."""
+    time_axis = waves.time
+    tail = stop - 0.1 * (stop - start)
+    value = waves.voltage(instance, pin)
+    inside = (time_axis >= tail) & (time_axis <= stop)
+    drift = float(np.ptp(value[inside])) if np.any(inside) else math.inf
+    if drift > SETTLED_SHARE * swing:
+        raise CharacteriseError(f"{pin} of instance {instance.name} still moves {drift * 1e3:.3g} mV at the end of "
+                                f"its window; lengthen the window")
+
+
+def edge_energy(waves, instance, start, stop):
+    """Energy from the supplies over a window beyond the static power at its start."""
+    power = waves.supply_power(instance)
+    static = measure.value_at(waves.time, power, start)
+    return measure.integral(waves.time, power - static, start, stop)
+
+
+def edge_charge(waves, instance, pin, start, stop):
+    """Charge that an input source delivers over a window."""
+    return -measure.integral(waves.time, waves.current(instance, pin), start, stop)
+
+
+# arcs
+
+def data_arc_run(ctx, slew, loads):
+    """Data edges with the latch transparent: one rising and one falling edge of the data pair."""
+    recipe = family(ctx.cell)
+    lead, _ = duration(ctx.waveform, slew)
+    length = phase(ctx.waveform, slew, max(loads))
+    first = -lead + 0.2e-9
+    second = first + length
+    stop = second + length
+    deck = ctx.deck(f"{ctx.cell} {recipe.data} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps")
+    for index, load in enumerate(loads):
+        deck.add(f"l{index}", {recipe.data: False, recipe.enable: True},
+                 [(first, recipe.data, True, slew), (second, recipe.data, False, slew)],
+                 {pin: load for pin in recipe.outputs}, ctx.guesses(False))
+    waves = deck.run(ctx.folder / f"data_{slew * 1e12:g}ps", stop, step_for(slew))
+    windows = [(first + lead - 0.05e-9, second + lead - 0.05e-9, True), (second + lead - 0.05e-9, stop, False)]
+    return measure_arcs(ctx, waves, deck, windows, recipe.data, loads, slew)
+
+
+def clock_arc_run(ctx, slew, loads):
+    """Enable edges: the latch closes, data moves, the latch opens onto the new data."""
+    recipe = family(ctx.cell)
+    lead, _ = duration(ctx.waveform, slew)
+    long_phase = phase(ctx.waveform, slew, max(loads))
+    short_phase = quiet_phase(ctx.waveform, slew)
+    # the data pair's common source floats while the latch is closed and drifts for nanoseconds,
+    # so the opening delay depends on how long ago the latch closed and the data moved
+    closed_phase = quiet_phase(ctx.waveform, slew, CLOSED_NS * 1e-9)
+    plan = [
+        ("close", recipe.enable, False, closed_phase),
+        ("data_rise_closed", recipe.data, True, closed_phase),
+        ("open_rise", recipe.enable, True, long_phase),
+        ("close_after_rise", recipe.enable, False, closed_phase),
+        ("data_fall_closed", recipe.data, False, closed_phase),
+        ("open_fall", recipe.enable, True, long_phase),
+        ("close_quiet", recipe.enable, False, short_phase),
+        ("open_quiet", recipe.enable, True, short_phase),
+    ]
+    moment = 0.2e-9 - lead
+    events, windows = [], {}
+    for name, pin, high, length in plan:
+        events.append((moment, pin, high, slew))
+        windows[name] = (moment + lead - 0.05e-9, moment + length + lead - 0.05e-9)
+        moment += length
+    stop = moment
+    deck = ctx.deck(f"{ctx.cell} {recipe.enable} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps")
+    for index, load in enumerate(loads):
+        deck.add(f"l{index}", {recipe.data: False, recipe.enable: True}, events,
+                 {pin: load for pin in recipe.outputs}, ctx.guesses(False))
+    waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, step_for(slew))
+    arcs = measure_arcs(ctx, waves, deck, [windows["open_rise"] + (True,), windows["open_fall"] + (True,)],
+                        recipe.enable, loads, slew)
+
+    # the input pins alone, with the outputs standing, at the first load
+    instance = deck.instances[0]
+    quiet = {}
+    for name, pin in (("data_rise_closed", recipe.data), ("data_fall_closed", recipe.data),
+                      ("close", recipe.enable), ("close_after_rise", recipe.enable),
+                      ("close_quiet", recipe.enable), ("open_quiet", recipe.enable)):
+        start, end = windows[name]
+        quiet[name] = {"energy": edge_energy(waves, instance, start, end),
+                       "charge": {side: edge_charge(waves, instance, side, start, end)
+                                  for side in (pin, complement(pin))},
+                       "step": level_step(deck, pin)}
+    arcs["quiet"] = quiet
+    return arcs
+
+
+def level_step(deck, pin):
+    return deck.level(pin, True) - deck.level(pin, False)
+
+
+def measure_arcs(ctx, waves, deck, windows, related, loads, slew):
+    """Delay, slew and energy of each output edge in each window, for every load instance."""
+    recipe = family(ctx.cell)
+    true_out, false_out = recipe.outputs
+    level = (deck.level(related, True) + deck.level(related, False)) / 2
+    vdd = ctx.corner.vdd
+    rows = []
+    for instance, load in zip(deck.instances, loads):
+        row = {"load_pf": round(load * 1e12, 6), "edges": []}
+        for start, stop, related_rises in windows:
+            source = waves.voltage(instance, related)
+            result = {"related_rises": related_rises}
+            for pin in (true_out, false_out):
+                found = measure.edge(waves.time, source, waves.voltage(instance, pin), level, related_rises,
+                                     start, stop)
+                settled(waves, instance, pin, start, stop, found["swing"])
+                result[pin] = found
+            # as signoff counts it, the load's C VDD^2 of the output that rises in this edge is taken off
+            result["energy"] = edge_energy(waves, instance, start, stop) - load * vdd ** 2
+            result["charge"] = {side: edge_charge(waves, instance, side, start, stop)
+                                for side in (related, complement(related))}
+            result["step"] = level_step(deck, related)
+            row["edges"].append(result)
+        rows.append(row)
+    return {"slew_ns": round(slew * 1e9, 6), "related": related, "rows": rows}
+
+
+# constraints
+
+def constraint_run(ctx, edge_rises, points, folder):
+    """One step of the constraint searches: one copy of the cell for each (kind, slew, offset).
+
+    edge_rises is the sense of the data edge. The latch closes at the same moment in every
+    copy; the data edge lies offset before it (setup) or after it (hold). A setup copy works
+    where the output takes the new data, a hold copy where no output moves by more than
+    HOLD_SHARE of its swing.
+    """
+    recipe = family(ctx.cell)
+    widest = max(slew for _, slew, _ in points)
+    lead, tail = duration(ctx.waveform, widest)
+    reach = max(abs(offset) for _, _, offset in points)
+    close = 0.3e-9 - lead + reach
+    stop = close + reach + (tail - lead) + RESOLVE_NS * 1e-9
+    deck = ctx.deck(f"{ctx.cell} setup and hold of {recipe.data} at {ctx.corner.name}")
+    for index, (kind, slew, offset) in enumerate(points):
+        moment = close - offset if kind == "setup" else close + offset
+        events = [(close, recipe.enable, False, slew), (moment, recipe.data, edge_rises, slew)]
+        deck.add(f"c{index}", {recipe.data: not edge_rises, recipe.enable: True}, events,
+                 {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs}, ctx.guesses(not edge_rises))
+    waves = deck.run(folder, stop, step_for(widest))
+    start = 0.1e-9
+    verdicts = []
+    for instance, (kind, _, _) in zip(deck.instances, points):
+        difference = waves.differential(instance, recipe.output)
+        before = measure.value_at(waves.time, difference, start)
+        swing = abs(before)
+        if swing < 0.05:
+            raise CharacteriseError(f"instance {instance.name} starts with no output swing ({swing * 1e3:.3g} mV)")
+        if kind == "setup":
+            after = float(difference[-1])
+            verdicts.append(after * before < 0 and abs(after) > CAPTURE_SHARE * swing)
+        else:
+            # each output swings by the magnitude of the differential level
+            moves = max(measure.excursion(waves.time, waves.voltage(instance, pin), start, stop, swing)
+                        for pin in recipe.outputs)
+            verdicts.append(moves <= HOLD_SHARE)
+    return verdicts
+
+
+def steps_for(width):
+    """Halvings that bring a bracket of this width (s) within the resolution."""
+    return max(1, math.ceil(math.log2(width / (RESOLUTION_NS * 1e-9))))
+
+
+def constraint_search(ctx, edge_rises, slew):
+    """Setup and hold of one data edge at one slew, bisected side by side in the same runs.
+
+    Both searches share every run, since both are a data edge near the closing edge; the
+    step count follows from the bracket, which spans the whole driver edge on either side.
+    """
+    sense = "rise" if edge_rises else "fall"
+    folder = ctx.folder / f"constraint_{sense}_{slew * 1e12:g}ps"
+    kinds = ("setup", "hold")
+    count = [0]
+
+    def evaluate(offsets):
+        count[0] += 1
+        points = [(kinds[index % len(kinds)], slew, offset) for index, offset in enumerate(offsets)]
+        return constraint_run(ctx, edge_rises, points, folder / f"step{count[0]:02d}")
+
+    lead, tail = duration(ctx.waveform, slew)
+    reach = BRACKET_NS * 1e-9 + BRACKET_EDGE * (tail - lead)
+    values = measure.bisect_many(evaluate, [-reach, -reach], [reach, reach], steps_for(2 * reach),
+                                 RESOLUTION_NS * 1e-9, check_ends=False)
+    return [{"kind": kind, "data_rises": edge_rises, "slews_ns": [round(slew * 1e9, 6)],
+             "values_ns": [value * 1e9], "steps": count[0] if kind == "setup" else 0}
+            for kind, value in zip(kinds, values)]
+
+
+# static figures
+
+def static_run(ctx):
+    """Static power in four states, the output swing and the cell's own supply current."""
+    recipe = family(ctx.cell)
+    slew = SLEWS_NS[0] * 1e-9
+    deck = ctx.deck(f"{ctx.cell} static states at {ctx.corner.name}")
+    states = {
+        f"{recipe.enable}&!{recipe.data}&!IQ": ({recipe.data: False, recipe.enable: True}, []),
+        f"{recipe.enable}&{recipe.data}&IQ": ({recipe.data: True, recipe.enable: True}, []),
+        f"!{recipe.enable}&{recipe.data}&!IQ": ({recipe.data: False, recipe.enable: True},
+                                                 [(0.3e-9, recipe.enable, False, slew),
+                                                  (1.0e-9, recipe.data, True, slew)]),
+        f"!{recipe.enable}&!{recipe.data}&IQ": ({recipe.data: True, recipe.enable: True},
+                                                 [(0.3e-9, recipe.enable, False, slew),
+                                                  (1.0e-9, recipe.data, False, slew)]),
+    }
+    for index, (when, (initial, events)) in enumerate(states.items()):
+        deck.add(f"s{index}", initial, events, {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs},
+                 ctx.guesses(initial[recipe.data]))
+    stop = 4e-9
+    waves = deck.run(ctx.folder / "static", stop, 5e-12)
+    result = {"leakage_nw": {}, "swing_mv": {}, "cell_current_ua": {}}
+    for instance, when in zip(deck.instances, states):
+        power = waves.supply_power(instance) + waves.fixture_power()
+        inputs = 0.0
+        for pin in recipe.inputs:
+            for side in (pin, complement(pin)):
+                inputs += -waves.voltage(instance, side)[-1] * waves.current(instance, side)[-1]
+        result["leakage_nw"][when] = (power[-1] + inputs) * 1e9
+        difference = waves.differential(instance, recipe.output)
+        result["swing_mv"][when] = abs(difference[-1]) * 1e3
+        result["cell_current_ua"][when] = -waves.table[f"i(v{instance.node('VDD')})"][-1] * 1e6
+        settled(waves, instance, recipe.output, 0.0, stop, abs(difference[-1]))
+    return result
+
+
+def bias_capacitance_run(ctx):
+    """Charge over a 20 mV step on VBN from the fixture's own level, with the latch transparent."""
+    recipe = family(ctx.cell)
+    deck = ctx.deck(f"{ctx.cell} VBN capacitance at {ctx.corner.name}")
+    deck.add("b0", {recipe.data: False, recipe.enable: True}, guesses=ctx.guesses(False))
+    fixture = deck.fixture()
+    moved = [" ".join("vbn_fixture" if word == "vbn" else word for word in line.split()) for line in fixture]
+    step = 0.02
+    stepped = f"bstep vbn 0 v = v(vbn_fixture) + {step} * (time > 1e-9 ? min((time - 1e-9) / 20e-12, 1) : 0)"
+    text = deck.render(3e-9, 5e-12)
+    for line, replacement in zip(fixture, moved):
+        text = text.replace(f"\n{line}\n", f"\n{replacement}\n", 1)
+    text = text.replace(".control", f"{stepped}\n.control", 1)
+    text = text.replace(f"wrdata wave.txt {' '.join(deck.vectors())}", "wrdata wave.txt i(bstep)")
+    folder = ctx.folder / "vbn"
+    ngspice.run(text, folder)
+    table = ngspice.read_table(folder / "wave.txt", ["i(bstep)"])
+    charge = -measure.integral(table["time"], table["i(bstep)"] - table["i(bstep)"][0], 0.9e-9, 3e-9)
+    return {"VBN": abs(charge) / step}
+
+
+# the whole characterisation of one cell at one corner
+
+def tables_from(arc_runs):
+    """Delay, slew and energy tables (slew by load) of the true and false outputs."""
+    slews = sorted({run["slew_ns"] for run in arc_runs})
+    result = {}
+    for run in sorted(arc_runs, key=lambda run: run["slew_ns"]):
+        for row in run["rows"]:
+            for edge in row["edges"]:
+                for pin, found in edge.items():
+                    if not isinstance(found, dict) or "delay" not in found:
+                        continue
+                    key = (pin, "rise" if found["rising"] else "fall")
+                    table = result.setdefault(key, {"delay": {}, "slew": {}, "energy": {}})
+                    point = (run["slew_ns"], row["load_pf"])
+                    table["delay"][point] = found["delay"] * 1e9
+                    table["slew"][point] = found["slew"] * 1e9
+                    table["energy"][point] = edge["energy"] * 1e15
+    loads_pf = sorted({row["load_pf"] for run in arc_runs for row in run["rows"]})
+    return slews, loads_pf, result
+
+
+def grid(table, slews, loads):
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in table]
+    if missing:
+        raise CharacteriseError(f"no measurement at slew and load {missing[:3]}")
+    return [[table[(slew, load)] for load in loads] for slew in slews]
+
+
+def bend_points(values, axis):
+    """Midpoints of the intervals along axis where a straight line misses the curve by more than BEND_SHARE.
+
+    The miss is estimated from the second difference of neighbouring points.
+    """
+    values = np.asarray(values, dtype=float)
+    axis = np.asarray(axis, dtype=float)
+    misses = np.zeros(len(axis) - 1)
+    for index in range(1, len(axis) - 1):
+        left = (values[index] - values[index - 1]) / (axis[index] - axis[index - 1])
+        right = (values[index + 1] - values[index]) / (axis[index + 1] - axis[index])
+        curvature = abs(right - left) / ((axis[index + 1] - axis[index - 1]) / 2)
+        for interval in (index - 1, index):
+            width = axis[interval + 1] - axis[interval]
+            scale = max(abs(values[interval]), abs(values[interval + 1]), 1e-12)
+            misses[interval] = max(misses[interval], curvature * width ** 2 / 8 / scale)
+    order = [index for index in np.argsort(-misses) if misses[index] > BEND_SHARE][:BEND_POINTS]
+    return sorted(float((axis[index] + axis[index + 1]) / 2) for index in order)
+
+
+def timed(function, *arguments):
+    start = time.monotonic()
+    result = function(*arguments)
+    return result, time.monotonic() - start
+
+
+def run_jobs(jobs, pool, ledger=None):
+    """Results of every job in order; ledger collects (job name, seconds) pairs. Without a pool
+    the jobs run here, one after another."""
+    if pool is None:
+        found = [timed(function, *arguments) for function, arguments in jobs]
+    else:
+        futures = [pool.submit(timed, function, *arguments) for function, arguments in jobs]
+        found = [future.result() for future in futures]
+    if ledger is not None:
+        ledger += [(function.__name__, seconds) for (function, _), (_, seconds) in zip(jobs, found)]
+    return [result for result, _ in found]
+
+
+def job_data(cell, corner, folder, slew, loads):
+    return dict(data_arc_run(context(cell, corner, folder), slew, loads), cell=cell)
+
+
+def job_clock(cell, corner, folder, slew, loads):
+    return dict(clock_arc_run(context(cell, corner, folder), slew, loads), cell=cell)
+
+
+def job_constraint(cell, corner, folder, edge_rises, slew):
+    return constraint_search(context(cell, corner, folder), edge_rises, slew)
+
+
+def job_static(cell, corner, folder):
+    return static_run(context(cell, corner, folder))
+
+
+def job_bias(cell, corner, folder):
+    return bias_capacitance_run(context(cell, corner, folder))
+
+
+def characterise(cell, corner_name, pool, out=OUT):
+    folder = Path(out) / cell / corner_name
+    if folder.exists():
+        shutil.rmtree(folder)
+    context(cell, corner_name, folder)
+    recipe = family(cell)
+    slews = [value * 1e-9 for value in SLEWS_NS]
+    loads = [value * 1e-12 for value in LOADS_PF]
+
+    jobs = []
+    for slew in slews:
+        jobs.append((job_data, (cell, corner_name, folder, slew, loads)))
+        jobs.append((job_clock, (cell, corner_name, folder, slew, loads)))
+    # one deck per slew runs fastest: copies in one deck share every time step of every edge
+    for edge_rises in (True, False):
+        for slew in CONSTRAINT_SLEWS_NS:
+            jobs.append((job_constraint, (cell, corner_name, folder, edge_rises, slew * 1e-9)))
+    jobs.append((job_static, (cell, corner_name, folder)))
+    jobs.append((job_bias, (cell, corner_name, folder)))
+    ledger = []
+    results = run_jobs(jobs, pool, ledger)
+
+    data_runs = [result for (function, _), result in zip(jobs, results) if function is job_data]
+    clock_runs = [result for (function, _), result in zip(jobs, results) if function is job_clock]
+    constraints = [entry for (function, _), result in zip(jobs, results) if function is job_constraint
+                   for entry in result]
+    static = [result for (function, _), result in zip(jobs, results) if function is job_static][0]
+    bias = [result for (function, _), result in zip(jobs, results) if function is job_bias][0]
+
+    # extra points where a table bends sharply, along either axis
+    extra_slews, extra_loads = set(), set()
+    for runs in (data_runs, clock_runs):
+        table_slews, table_loads, tables = tables_from(runs)
+        for table in tables.values():
+            values = grid(table["delay"], table_slews, table_loads)
+            for row in values:
+                extra_loads.update(bend_points(row, table_loads))
+            for column in zip(*values):
+                extra_slews.update(bend_points(column, table_slews))
+    extra_slews = sorted(extra_slews)[:BEND_POINTS]
+    extra_loads = sorted(extra_loads)[:BEND_POINTS]
+    if extra_slews or extra_loads:
+        all_loads = sorted(set(LOADS_PF) | set(extra_loads))
+        jobs = []
+        for slew_ns in list(SLEWS_NS) + extra_slews:
+            needed = all_loads if slew_ns in extra_slews else extra_loads
+            if not needed:
+                continue
+            for function in (job_data, job_clock):
+                jobs.append((function, (cell, corner_name, folder / "extra", slew_ns * 1e-9,
+                                        [value * 1e-12 for value in needed])))
+        for (function, _), result in zip(jobs, run_jobs(jobs, pool, ledger)):
+            (data_runs if function is job_data else clock_runs).append(result)
+
+    result = assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, static, bias)
+    runs = len(ledger) - sum(1 for name, _ in ledger if name == "job_constraint")
+    runs += sum(entry["steps"] for entry in constraints)
+    seconds = {}
+    for name, spent in ledger:
+        seconds[name.removeprefix("job_")] = seconds.get(name.removeprefix("job_"), 0.0) + spent
+    print(f"{cell} at {corner_name}: {runs} ngspice runs, "
+          + ", ".join(f"{name} {spent:.0f} s" for name, spent in seconds.items()) + " of worker time")
+    return result
+
+
+def merge_runs(runs):
+    """Runs at the same slew, from the first pass and from extra loads, as one."""
+    merged = {}
+    for run in runs:
+        slot = merged.setdefault(run["slew_ns"], {"slew_ns": run["slew_ns"], "related": run["related"],
+                                                  "rows": [], "cell": run.get("cell")})
+        known = {row["load_pf"] for row in slot["rows"]}
+        slot["rows"] += [row for row in run["rows"] if row["load_pf"] not in known]
+        if "quiet" in run and "quiet" not in slot:
+            slot["quiet"] = run["quiet"]
+    return list(merged.values())
+
+
+def assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, static, bias):
+    corner = cml_spec.load().corner(corner_name)
+    result = {"cell": cell, "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, "arcs": [],
+              "constraints": [], "capacitance_pf": {}, "input_energy": [], "static": static}
+    for related, runs in ((recipe.data, merge_runs(data_runs)), (recipe.enable, merge_runs(clock_runs))):
+        slews, loads, tables = tables_from(runs)
+        for pin in recipe.outputs:
+            rise, fall = tables[(pin, "rise")], tables[(pin, "fall")]
+            missing = [point for point in ((s, l) for s in slews for l in loads)
+                       if point not in rise["delay"] or point not in fall["delay"]]
+            if missing:
+                raise CharacteriseError(f"{related} to {pin}: no measurement at {missing[:3]}")
+            arc = {"pin": pin, "related": related, "slews_ns": slews, "loads_pf": loads,
+                   "cell_rise": grid(rise["delay"], slews, loads), "rise_transition": grid(rise["slew"], slews, loads),
+                   "cell_fall": grid(fall["delay"], slews, loads), "fall_transition": grid(fall["slew"], slews, loads),
+                   "rise_energy": grid(rise["energy"], slews, loads),
+                   "fall_energy": grid(fall["energy"], slews, loads)}
+            if related == recipe.data:
+                arc.update(type="combinational",
+                           sense="positive_unate" if pin == recipe.output else "negative_unate")
+            else:
+                arc.update(type="rising_edge", sense="non_unate")
+            result["arcs"].append(arc)
+
+    for kind in ("setup", "hold"):
+        for edge_rises in (True, False):
+            parts = sorted((entry for entry in constraints if entry["kind"] == kind and entry["data_rises"] == edge_rises),
+                           key=lambda entry: entry["slews_ns"][0])
+            if not parts:
+                raise CharacteriseError(f"no {kind} search with the data {'rising' if edge_rises else 'falling'}")
+            result["constraints"].append({
+                "kind": kind, "data_rises": edge_rises,
+                "slews_ns": [value for part in parts for value in part["slews_ns"]],
+                "values_ns": [value for part in parts for value in part["values_ns"]],
+                "steps": sum(part["steps"] for part in parts)})
+
+    # pin capacitance, charge over swing in every state measured
+    charges = {}
+    for run in merge_runs(data_runs) + merge_runs(clock_runs):
+        for row in run["rows"][:1]:
+            for edge in row["edges"]:
+                for side, charge in edge["charge"].items():
+                    charges.setdefault(side, []).append(abs(charge) / edge["step"])
+        for quiet in run.get("quiet", {}).values():
+            for side, charge in quiet["charge"].items():
+                charges.setdefault(side, []).append(abs(charge) / quiet["step"])
+    for pin, values in charges.items():
+        result["capacitance_pf"][pin] = {"mean": float(np.mean(values)) * 1e12, "least": float(min(values)) * 1e12,
+                                         "most": float(max(values)) * 1e12, "count": len(values)}
+    result["capacitance_pf"]["VBN"] = {"mean": bias["VBN"] * 1e12, "least": bias["VBN"] * 1e12,
+                                       "most": bias["VBN"] * 1e12, "count": 1}
+
+    # energy of the inputs alone, with the outputs standing
+    for pin, rise_name, fall_name, when in (
+            (recipe.data, "data_rise_closed", "data_fall_closed", f"!{recipe.enable}"),
+            (recipe.enable, "open_quiet", "close_quiet", f"({recipe.data}&IQ)|(!{recipe.data}&!IQ)")):
+        slews = []
+        rises, falls = [], []
+        for run in sorted(merge_runs(clock_runs), key=lambda run: run["slew_ns"]):
+            slews.append(run["slew_ns"])
+            rises.append(run["quiet"][rise_name]["energy"] * 1e15)
+            falls.append(run["quiet"][fall_name]["energy"] * 1e15)
+        result["input_energy"].append({"pin": pin, "when": when, "slews_ns": slews, "rise": rises, "fall": falls})
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise a cell's extracted netlist at the spec's corners")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the spec)")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        corners = args.corner or [corner.name for corner in cml_spec.load().corners]
+        searches = [(cell, corner) for cell in args.cells for corner in corners]
+        start = time.monotonic()
+
+        # the corners share one pool of workers, so that their long runs overlap
+        def one(item):
+            return characterise(item[0], item[1], pool, args.out)
+
+        with ProcessPoolExecutor(max_workers=max(1, args.workers)) as pool, \
+                ThreadPoolExecutor(max_workers=len(searches)) as corners_at_once:
+            results = list(corners_at_once.map(one, searches))
+        for (cell, corner), result in zip(searches, results):
+            print(f"{cell} at {corner}: {save(args.out, cell, corner, result)}")
+        print(f"characterisation took {time.monotonic() - start:.0f} s on {args.workers} workers")
+    except (CharacteriseError, DeckError, measure.MeasureError, ngspice.SpiceError, config.ConfigError,
+            cml_spec.SpecError) as error:
+        raise SystemExit(f"characterise: {error}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

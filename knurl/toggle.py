@@ -1,0 +1,171 @@
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from knurl import config, driver, measure, ngspice
+from knurl import spec as cml_spec
+from knurl.benchdeck import check_netlist, fixture_operating_point, save
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "toggle"
+CLOCK_STAGE = "knurl_clock_stage"
+
+
+class ToggleError(Exception):
+    pass
+
+
+def settings():
+    spec = cml_spec.load()
+    if spec.toggle is None:
+        raise ToggleError("spec has no [toggle] table")
+    return spec, spec.toggle
+
+
+def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_nodes, least_vdd_swing, plan):
+    """Two cells as a divide-by-2, clocked through a CML buffer stage with a common-mode shift.
+
+    The buffer stage is driven by an ideal square wave at the L1 levels, so the clock at the
+    cells is the slew-limited output of a CML stage at the LC levels. The master is
+    transparent while the clock is low, and its data is the slave's complement output.
+    """
+    period = 1 / frequency
+    vdd = corner.vdd
+    low = config.level(setup.levels["D"][0], vdd)
+    high = config.level(setup.levels["D"][1], vdd)
+    shift = vdd - config.level(setup.levels["CK"][1], vdd)
+    i0 = cml_spec.load().i0_ua * 1e-6
+    edge = plan["clock_edge_ps"] * 1e-12
+    cycles = plan["settle_cycles"] + plan["measure_cycles"]
+    stop = cycles * period
+    swing = least_vdd_swing
+    lines = [f"* {cell} divide-by-2 at {corner.name}, {frequency * 1e-9:.6g} GHz"] + ngspice.header(corner)
+    lines += [f".include {Path(path).resolve()}" for path in includes + [netlist]]
+    lines += [driver.stage_subckt(CLOCK_STAGE, shift / i0)]
+    lines += ["vvss vss 0 0", f"vfix fix 0 {vdd:g}", f"vbuf buf 0 {vdd:g}", f"vcells cells 0 {vdd:g}"]
+    lines += [" ".join("fix" if word.upper() == "VDD" else word.lower() if word.upper() in ("VBN", "VSS") else word
+                       for word in line.split()) for line in setup.fixture.splitlines() if line.split()]
+    half = period / 2
+    lines += [
+        f"vin in 0 pulse({low:g} {high:g} {half:.6e} {edge:.4e} {edge:.4e} {half - edge:.6e} {period:.6e})",
+        f"vin_n in_n 0 pulse({high:g} {low:g} {half:.6e} {edge:.4e} {edge:.4e} {half - edge:.6e} {period:.6e})",
+        f"xclock in in_n ck ck_n vbn buf vss {CLOCK_STAGE}",
+        f"xmaster q_n q ck_n ck m m_n vbn cells vss {cell}",
+        f"xslave m m_n ck ck_n q q_n vbn cells vss {cell}",
+    ]
+    guesses = [f"v({node})={value:.6g}" for node, value in sorted(fixture_nodes.items())]
+    lines.append(".nodeset " + " ".join(guesses))
+    # stated start: slave holds 0, master passes its complement
+    lines.append(f".ic v(q)={vdd - swing:.4g} v(q_n)={vdd:.4g} v(m)={vdd:.4g} v(m_n)={vdd - swing:.4g}")
+    largest = min(period / 50, 10e-12)
+    lines += [
+        ".option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16",
+        ".control",
+        "set wr_singlescale",
+        "set numdgt=15",
+        f"tran 1e-12 {stop:.6e} 0 {largest:.4e}",
+        "wrdata wave.txt v(ck) v(ck_n) v(m) v(m_n) v(q) v(q_n) i(vcells)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), stop
+
+
+def judge(table, frequency, plan, least_swing):
+    """Whether both latches divide by 2 over the measured cycles, and the least per-side swing."""
+    period = 1 / frequency
+    start = plan["settle_cycles"] * period
+    stop = (plan["settle_cycles"] + plan["measure_cycles"]) * period
+    time_axis = table["time"]
+    clock = table["ck"] - table["ck_n"]
+    outputs = [table["q"] - table["q_n"], table["m"] - table["m_n"]]
+    divides = measure.divides(time_axis, clock, outputs, start, stop, 2)
+    least = measure.least_swing(time_axis, [table[name] for name in ("q", "q_n", "m", "m_n")], start, stop,
+                                2 * period)
+    return {"divides": divides, "least_swing_mv": least * 1e3, "passes": divides and least >= least_swing}
+
+
+def point(cell, corner_name, frequency, folder, netlist=None):
+    spec, plan = settings()
+    corner = spec.corner(corner_name)
+    data = config.load()
+    setup = config.cell(cell, data)
+    netlist = Path(netlist or ROOT / "build" / "extracted" / f"{cell}.spice")
+    check_netlist(netlist, cell, setup.ports)
+    includes = config.includes(data)
+    folder = Path(folder)
+    nodes = fixture_operating_point(setup, corner, includes, folder / "fixture")
+    deck, stop = divider_deck(cell, corner, frequency, setup, netlist, includes, nodes,
+                              spec.target_swing_mv / 1000, plan)
+    ngspice.run(deck, folder / "run")
+    table = ngspice.read_table(folder / "run" / "wave.txt", ["ck", "ck_n", "m", "m_n", "q", "q_n", "i_cells"])
+    least = spec.least[cell]["swing_mv"] / 1000
+    verdict = judge(table, frequency, plan, least)
+    period = 1 / frequency
+    start = plan["settle_cycles"] * period
+    current = -measure.integral(table["time"], table["i_cells"], start, stop) / (stop - start)
+    verdict["energy_fj"] = current * corner.vdd / frequency * 1e15
+    verdict["frequency_ghz"] = round(frequency * 1e-9, 9)
+    return verdict
+
+
+def _point(arguments):
+    return point(*arguments)
+
+
+def toggle(cell, corner_name, pool, out=OUT):
+    """The search at one corner; its runs go to pool, a thread pool shared by the corners."""
+    _, plan = settings()
+    folder = Path(out) / cell / corner_name
+    grid = [value * 1e9 for value in plan["grid_ghz"]]
+    records = []
+
+    def evaluate_many(frequencies):
+        tasks = [(cell, corner_name, frequency, folder / f"{frequency * 1e-9:.6f}GHz") for frequency in frequencies]
+        found = list(pool.map(_point, tasks))
+        records.extend(found)
+        return [entry["passes"] for entry in found]
+
+    result = measure.toggle_rate(evaluate_many, grid, plan["design_ghz"] * 1e9, plan["resolution_ghz"] * 1e9)
+    design = [entry for entry in records if abs(entry["frequency_ghz"] - plan["design_ghz"]) < 1e-9]
+    return {"cell": cell, "corner": corner_name, "rate_ghz": result["rate"] * 1e-9,
+            "least_swing_mv": cml_spec.load().least[cell]["swing_mv"], "design_ghz": plan["design_ghz"],
+            "grid_ghz": plan["grid_ghz"], "passed": result["passed"],
+            "band_top_ghz": plan["grid_ghz"][result["top_index"]],
+            "energy_fj_at_design": design[0]["energy_fj"] if design else None,
+            "points": sorted(records, key=lambda entry: entry["frequency_ghz"])}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="maximum toggle rate of a latch pair as a divide-by-2")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        corners = args.corner or [corner.name for corner in cml_spec.load().corners]
+        searches = [(cell, corner) for cell in args.cells for corner in corners]
+        start = time.monotonic()
+        # each run is an ngspice process, so threads are enough; the searches share the workers
+        with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool, \
+                ThreadPoolExecutor(max_workers=len(searches)) as searchers:
+            results = list(searchers.map(lambda item: toggle(item[0], item[1], pool, args.out), searches))
+        for (cell, corner), result in zip(searches, results):
+            save(args.out, cell, corner, result)
+            print(f"{cell} at {corner}: toggles to {result['rate_ghz']:.3f} GHz with every output at "
+                  f"{result['least_swing_mv']:g} mV or more")
+        print(f"toggle searches took {time.monotonic() - start:.0f} s on {args.workers} workers")
+    except (ToggleError, measure.MeasureError, ngspice.SpiceError, config.ConfigError, cml_spec.SpecError) as error:
+        raise SystemExit(f"toggle: {error}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+import json
+
+CELL = "cml_latch"
+TYPICAL = "typ_1p20V_25C"
+SLOW = "slow_1p08V_125C"
+CORNERS = {TYPICAL: (1.2, 25.0), SLOW: (1.08, 125.0)}
+
+# five slews by four loads, so a transposed table cannot pass for a right one
+SLEWS = [0.02, 0.06, 0.12, 0.22, 0.4]
+LOADS = [0.001, 0.006, 0.016, 0.035]
+ARCS = [
+    ("Q", "D", "positive_unate", "combinational"),
+    ("Q_N", "D", "negative_unate", "combinational"),
+    ("Q", "CK", "non_unate", "rising_edge"),
+    ("Q_N", "CK", "non_unate", "rising_edge"),
+]
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ENERGY_TABLES = ("rise_energy", "fall_energy")
+TRANSPARENT = ("CK&!D&!IQ", "CK&D&IQ")
+OPAQUE = ("!CK&!D&IQ", "!CK&D&!IQ")
+
+
+# the slew index moves the third decimal, the load index the fourth
+def grid(base):
+    return [[round(base + 0.001 * row + 0.0001 * column, 6) for column in range(len(LOADS))]
+            for row in range(len(SLEWS))]
+
+
+def line(middle, step=0.002):
+    return [round(middle + step * (position - len(SLEWS) // 2), 6) for position in range(len(SLEWS))]
+
+
+def arc(number, pin, related, sense, kind):
+    entry = {"pin": pin, "related": related, "sense": sense, "type": kind,
+             "slews_ns": list(SLEWS), "loads_pf": list(LOADS)}
+    for table_number, name in enumerate(DELAY_TABLES):
+        entry[name] = grid(0.1 * (number + 1) + 0.02 * table_number)
+    for table_number, name in enumerate(ENERGY_TABLES):
+        entry[name] = grid(20.0 + 10.0 * table_number + number)
+    return entry
+
+
+def constraint(kind, data_rises, middle):
+    return {"kind": kind, "data_rises": data_rises, "slews_ns": list(SLEWS), "steps": 59,
+            "values_ns": line(middle)}
+
+
+def capacitance(mean):
+    return {"count": 20, "least": round(mean * 0.8, 6), "mean": mean, "most": round(mean * 1.2, 6)}
+
+
+def result(corner=TYPICAL):
+    vdd, temp = CORNERS[corner]
+    return {
+        "cell": CELL,
+        "corner": corner,
+        "vdd": vdd,
+        "temp": temp,
+        "arcs": [arc(number, *fields) for number, fields in enumerate(ARCS)],
+        "constraints": [
+            constraint("setup", True, 0.013),
+            constraint("setup", False, 0.0098),
+            constraint("hold", True, -0.008),
+            constraint("hold", False, -0.006),
+        ],
+        "capacitance_pf": {"CK": capacitance(0.027), "CK_N": capacitance(0.0272), "D": capacitance(0.0158),
+                           "D_N": capacitance(0.0159), "VBN": capacitance(0.141)},
+        "input_energy": [
+            {"pin": "D", "when": "!CK", "slews_ns": list(SLEWS), "rise": [1.5, 2.5, 3.5, 4.5, 5.5],
+             "fall": [-0.5, -1.5, -2.5, -3.5, -4.5]},
+            {"pin": "CK", "when": "(D&IQ)|(!D&!IQ)", "slews_ns": list(SLEWS), "rise": [-3.7, -4.0, -4.5, -6.1, -8.3],
+             "fall": [0.9, 0.6, 0.2, -0.4, -3.1]},
+        ],
+        "static": {
+            "cell_current_ua": {OPAQUE[0]: 150.0, OPAQUE[1]: 150.0, TRANSPARENT[0]: 97.0, TRANSPARENT[1]: 104.0},
+            "leakage_nw": {OPAQUE[0]: 240000.0, OPAQUE[1]: 240000.0, TRANSPARENT[0]: 230000.0,
+                           TRANSPARENT[1]: 230000.0},
+            "swing_mv": {OPAQUE[0]: 200.0, OPAQUE[1]: 200.0, TRANSPARENT[0]: 293.0, TRANSPARENT[1]: 281.0},
+        },
+    }
+
+
+def toggle(corner=TYPICAL, rate=1.8046875, energy=110.89):
+    return {"cell": CELL, "corner": corner, "design_ghz": 2.0, "least_swing_mv": 250.0, "band_top_ghz": 1.5,
+            "rate_ghz": rate, "energy_fj_at_design": energy, "grid_ghz": [0.5, 1.0, 1.5, 2.0],
+            "passed": [True, True, True, False], "points": []}
+
+
+def save(folder, data, corner=None):
+    path = folder / CELL / f"{corner or data['corner']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+def lef(folder, width=12.5, height=4.0):
+    path = folder / f"{CELL}.lef"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"VERSION 5.8 ;\nMACRO {CELL}\n  CLASS BLOCK ;\n  SIZE {width} BY {height} ;\nEND {CELL}\n")
+    return path

@@ -1,0 +1,394 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from knurl import characterise, config, measure, ngspice, schematic, toggle, verilog
+from knurl import spec as cml_spec
+from knurl.benchdeck import DeckError, check_netlist
+from knurl.characterise import CharacteriseError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+BUILD = ROOT / "build"
+NETLIST = BUILD / "extracted" / "cml_latch.spice"
+PORTS = ("D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VDD", "VSS")
+TYPICAL = "typ_1p20V_25C"
+
+
+def built(path):
+    assert path.is_file(), f"{path} is missing: run make library first"
+    return path
+
+
+def liberty_cell(corner=TYPICAL):
+    library = verilog.parse(built(BUILD / "lib" / f"knurl_{corner}.lib").read_text())
+    (cell,) = verilog.find(library, "cell", "cml_latch")
+    return cell
+
+
+def arc_table(cell, pin, related, name):
+    (group,) = [child for child in verilog.find(cell, "pin", pin)]
+    for timing in verilog.find(group, "timing"):
+        if timing["attributes"]["related_pin"] == related:
+            (table,) = verilog.find(timing, name)
+            return table
+    raise AssertionError(f"no arc {related} to {pin}")
+
+
+def table_value(table, slew, load):
+    first = [float(value) for value in table["attributes"]["index_1"][0].split(",")]
+    second = [float(value) for value in table["attributes"]["index_2"][0].split(",")]
+    return verilog.values(table)[first.index(slew)][second.index(load)]
+
+
+# second simulation on the schematic netlist
+
+@pytest.fixture(scope="module")
+def schematic_arcs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("schematic")
+    netlist = schematic.write("cml_latch", folder)
+    ctx = characterise.context("cml_latch", TYPICAL, folder / "runs", netlist)
+    return {"data": characterise.data_arc_run(ctx, 0.12e-9, [0.016e-12]),
+            "clock": characterise.clock_arc_run(ctx, 0.12e-9, [0.016e-12])}
+
+
+def schematic_delays(run):
+    (row,) = run["rows"]
+    delays = {}
+    for edge in row["edges"]:
+        found = edge["Q"]
+        delays["rise" if found["rising"] else "fall"] = found["delay"]
+    return delays
+
+
+@pytest.mark.parametrize("related, run", [("D", "data"), ("CK", "clock")])
+def test_delay_against_schematic(schematic_arcs, related, run):
+    cell = liberty_cell()
+    extracted = {edge: table_value(arc_table(cell, "Q", related, f"cell_{edge}"), 0.12, 0.016) * 1e-9
+                 for edge in ("rise", "fall")}
+    plain = schematic_delays(schematic_arcs[run])
+
+    # the schematic lacks 71 fF of wiring, which slows the clock arc by up to a third, so the
+    # bounds admit that and still refuse a factor of 2 either way
+    for edge in ("rise", "fall"):
+        assert 0.55 * extracted[edge] < plain[edge] < 1.02 * extracted[edge], (edge, plain, extracted)
+
+    # a swapped rise and fall inverts the ratio, which differs from 1 by 16% or more
+    assert extracted["fall"] / extracted["rise"] == pytest.approx(plain["fall"] / plain["rise"], rel=0.15)
+
+
+def test_clock_arc_rise_and_fall_differ_enough_to_see_a_swap():
+    cell = liberty_cell()
+    rise = table_value(arc_table(cell, "Q", "CK", "cell_rise"), 0.12, 0.016)
+    fall = table_value(arc_table(cell, "Q", "CK", "cell_fall"), 0.12, 0.016)
+    assert abs(fall / rise - 1) > 0.16
+
+
+# energy against a hand calculation
+
+@pytest.mark.parametrize("corner", [TYPICAL, "slow_1p08V_125C"])
+def test_energy_against_hand_calculation(corner):
+    cell = liberty_cell(corner)
+    (group,) = verilog.find(cell, "pin", "Q")
+    (power,) = [child for child in verilog.find(group, "internal_power")
+                if child["attributes"]["related_pin"] == "D"]
+    load = 0.035
+    total = sum(table_value(table, 0.12, load) for table in (verilog.find(power, "rise_power")[0],
+                                                              verilog.find(power, "fall_power")[0]))
+    vdd = cml_spec.load().corner(corner).vdd
+
+    # the tail current is the same before and after a data edge, so the supplies give I VDD T
+    # in both; what is left is the load's C VDD^2 of both outputs, taken off once per edge
+    hand = -2 * load * 1e-12 * vdd ** 2
+    assert total * 1e-12 == pytest.approx(hand, rel=0.03)
+
+
+def test_energy_figures_are_femtojoules_in_the_result():
+    result = json.loads(built(BUILD / "char" / "cml_latch" / f"{TYPICAL}.json").read_text())
+    arc = next(arc for arc in result["arcs"] if arc["related"] == "D" and arc["pin"] == "Q")
+    column = arc["loads_pf"].index(0.07)
+    assert arc["rise_energy"][0][column] == pytest.approx(-0.07e-12 * 1.2 ** 2 * 1e15, rel=0.03)
+
+
+# pin capacitance of the bias input: a second method
+
+def test_bias_capacitance_against_ac(tmp_path):
+    ctx = characterise.context("cml_latch", TYPICAL, tmp_path)
+    transient = characterise.bias_capacitance_run(ctx)["VBN"]
+
+    corner = ctx.corner
+    vbn = ctx.fixture_nodes["vbn"]
+    lines = ["* VBN capacitance by AC"] + ngspice.header(corner)
+    lines += [f".include {path.resolve()}" for path in ctx.includes + [ctx.netlist]]
+    lines += [f"vvdd vdd 0 {corner.vdd}", "vvss vss 0 0", f"vck ck 0 {corner.vdd - 0.24}",
+              f"vck_n ck_n 0 {corner.vdd - 0.54}", f"vd d 0 {corner.vdd - 0.3}", f"vd_n d_n 0 {corner.vdd}",
+              f"vbias vbn 0 dc {vbn} ac 1", ".nodeset v(q)=0.9 v(q_n)=1.2",
+              "x1 d d_n ck ck_n q q_n vbn vdd vss cml_latch", ".control", "ac lin 1 100meg 100meg",
+              "let farad = -imag(i(vbias)) / (2 * pi * 100e6)", 'echo "vbn_farad = $&farad"', ".endc", ".end", ""]
+    output = ngspice.run("\n".join(lines), tmp_path / "ac")
+    small_signal = ngspice.parse_figures(output)["vbn_farad"]
+
+    # the transient step is 20 mV, so it sees the capacitance over a small range
+    assert transient == pytest.approx(small_signal, rel=0.1)
+    assert 50e-15 < transient < 500e-15
+
+
+# failing inputs
+
+@pytest.mark.parametrize("name, message", [
+    ("netlist_two_subckt.spice", "exactly one subcircuit"),
+    ("netlist_wrong_ports.spice", "ports"),
+    ("netlist_no_ends.spice", "no .ends"),
+    ("netlist_garbled_line.spice", "not understood"),
+    ("netlist_no_devices.spice", "no device"),
+])
+def test_garbled_netlist_fails(name, message):
+    with pytest.raises(DeckError, match=message):
+        check_netlist(CASES / name, "cml_latch", PORTS)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(DeckError, match="no extracted netlist"):
+        characterise.context("cml_latch", TYPICAL, tmp_path, tmp_path / "absent.spice")
+
+
+def test_garbled_netlist_fails_before_any_run(tmp_path):
+    with pytest.raises(DeckError):
+        characterise.context("cml_latch", TYPICAL, tmp_path, CASES / "netlist_garbled_line.spice")
+
+
+def test_ngspice_error_fails_the_run(tmp_path):
+    ctx = characterise.context("cml_latch", TYPICAL, tmp_path)
+    ctx.includes = ctx.includes + [CASES / "bench_bad_include.sp"]
+    with pytest.raises(ngspice.SpiceError, match="ngspice failed"):
+        characterise.data_arc_run(ctx, 0.12e-9, [0.001e-12])
+
+
+def test_run_without_waveform_fails(tmp_path):
+    deck = "* no measurement\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    ngspice.run(deck, tmp_path / "run")
+    with pytest.raises(ngspice.SpiceError, match="no waveform file"):
+        ngspice.read_table(tmp_path / "run" / "wave.txt", ["a"])
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(CharacteriseError, match="nokit_latch"):
+        characterise.family("nokit_latch")
+
+
+# table bends and search steps
+
+def test_bend_points_find_a_kink():
+    axis = [1, 2, 3, 4, 5]
+    values = [10, 10, 10, 20, 30]
+    assert characterise.bend_points(values, axis) == [2.5, 3.5]
+
+
+def test_bend_points_leave_a_straight_line():
+    assert characterise.bend_points([1, 3, 5, 7, 9], [1, 2, 3, 4, 5]) == []
+
+
+def test_bend_points_just_under_the_share():
+    axis = [0.0, 1.0, 2.0]
+    bend = characterise.BEND_SHARE * 8 * 100
+    assert characterise.bend_points([100, 100 + bend * 0.99 / 2, 100 + bend * 0.99], axis) == []
+
+
+def test_steps_for_resolution():
+    resolution = characterise.RESOLUTION_NS * 1e-9
+    assert characterise.steps_for(resolution * 1024) == 10
+    assert characterise.steps_for(resolution * 1025) == 11
+    assert resolution * 1025 / 2 ** characterise.steps_for(resolution * 1025) <= resolution
+
+
+# toggle rate
+
+def recorded_divider():
+    data = np.loadtxt(CASES / "divider_2ghz_typ.txt")
+    names = ["time", "ck", "ck_n", "m", "m_n", "q", "q_n"]
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def plan():
+    return cml_spec.load().toggle
+
+
+def test_recorded_divider_divides():
+    # resampled at 20 ps from the toggle run of two extracted latches at 2 GHz, typical corner
+    verdict = toggle.judge(recorded_divider(), 2e9, plan(), 0.2)
+    assert verdict["divides"] and verdict["passes"]
+    assert 200 < verdict["least_swing_mv"] < 250
+
+
+def test_recorded_divider_just_past_the_swing_limit():
+    least = toggle.judge(recorded_divider(), 2e9, plan(), 0.0)["least_swing_mv"] / 1000
+    assert toggle.judge(recorded_divider(), 2e9, plan(), least - 1e-4)["passes"]
+    assert not toggle.judge(recorded_divider(), 2e9, plan(), least + 1e-4)["passes"]
+
+
+def test_recorded_divider_too_short_for_its_window_fails():
+    with pytest.raises(measure.MeasureError, match="too few"):
+        toggle.judge(recorded_divider(), 1e9, plan(), 0.0)
+
+
+def test_recorded_divider_with_the_clock_for_an_output_does_not_divide():
+    table = dict(recorded_divider())
+    table["m"], table["m_n"] = table["ck"], table["ck_n"]
+    assert not toggle.judge(table, 2e9, plan(), 0.0)["divides"]
+
+
+def test_recorded_divider_least_swing_by_hand():
+    table = recorded_divider()
+    period = 1 / 2e9
+    start = plan()["settle_cycles"] * period
+    least = math.inf
+    for index in range(plan()["measure_cycles"] // 2):
+        low = start + index * 2 * period
+        inside = (table["time"] >= low) & (table["time"] <= low + 2 * period)
+        for name in ("q", "q_n", "m", "m_n"):
+            least = min(least, table[name][inside].max() - table[name][inside].min())
+    assert toggle.judge(table, 2e9, plan(), 0.0)["least_swing_mv"] == pytest.approx(least * 1e3)
+
+
+@pytest.mark.parametrize("corner", [TYPICAL])
+def test_toggle_rate_by_fixed_frequency_runs(tmp_path, corner):
+    result = json.loads(built(BUILD / "toggle" / "cml_latch" / f"{corner}.json").read_text())
+    rate = result["rate_ghz"] * 1e9
+    assert toggle.point("cml_latch", corner, 0.95 * rate, tmp_path / "under")["passes"]
+    assert not toggle.point("cml_latch", corner, 1.05 * rate, tmp_path / "over")["passes"]
+
+
+# datasheet figures against a hand calculation
+
+def rppd_ohms(corner):
+    models = ngspice.model_dir()
+    text = (models / "cornerRES.lib").read_text()
+    block = text.split(f".LIB res_{corner.res}\n", 1)[1].split(".ENDL", 1)[0]
+    sheet = float(re.search(r"rsh_rppd\s*=\s*([0-9.]+)", block).group(1))
+    return sheet * 5.63 / 0.5
+
+
+@pytest.mark.parametrize("corner_name", [TYPICAL, "slow_1p08V_125C"])
+def test_swing_is_tail_current_times_load(corner_name):
+    corner = cml_spec.load().corner(corner_name)
+    static = json.loads(built(BUILD / "char" / "cml_latch" / f"{corner_name}.json").read_text())["static"]
+    when = "CK&D&IQ"
+
+    # the whole tail current flows through one load, whose heads add a little to its body
+    expected = static["cell_current_ua"][when] * 1e-6 * rppd_ohms(corner) * 1e3
+    assert static["swing_mv"][when] == pytest.approx(expected, rel=0.08)
+
+
+# schematic netlist
+
+def test_schematic_gives_the_body_to_a_two_terminal_rppd():
+    text = ".subckt cell A B VSS\nXR1 A B rppd w=0.5u l=5u\nMN B A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n.ends\n"
+    lines = schematic.spice_from_cdl(text).splitlines()
+    assert lines[1] == "XR1 A B VSS rppd w=0.5u l=5u"
+    assert lines[2] == "XMN B A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1"
+
+
+def test_schematic_keeps_the_kit_form_of_rppd():
+    text = ".subckt cell A B VSS\nRR1 A B VSS rppd w=0.5u l=5u\n.ends\n"
+    assert schematic.spice_from_cdl(text).splitlines()[1] == "XRR1 A B VSS rppd w=0.5u l=5u"
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt cell A\nXR1 A rppd w=1u l=1u\n.ends\n", "terminals"),
+    (".subckt cell A B\nC1 A B 1f\n.ends\n", "no kit device"),
+    ("XR1 A B rppd w=1u l=1u\n", "outside"),
+    (".subckt cell A B\nXR1 A B rppd w=1u l=1u\n", "no closed"),
+])
+def test_schematic_garbled(text, message):
+    with pytest.raises(schematic.SchematicError, match=message):
+        schematic.spice_from_cdl(text)
+
+
+# driver waveform
+
+def test_committed_waveform_is_the_measured_one(tmp_path):
+    from knurl import driver
+
+    measured = driver.measure_waveform(TYPICAL, tmp_path)["points"]
+    committed = config.waveform()
+    assert [share for _, share in committed] == [share for _, share in measured]
+    for (first, _), (second, _) in zip(committed, measured):
+        assert first == pytest.approx(second, abs=0.02)
+
+
+# assembling tables from runs
+
+def synthetic_run(slew, loads, related="D"):
+    rows = []
+    for load in loads:
+        edges = []
+        for rising in (True, False):
+            delay = (100 + 1000 * load + 10 * slew + (5 if rising else 0)) * 1e-12
+            found = {"delay": delay, "slew": 2 * delay, "rising": rising, "swing": 0.3}
+            other = dict(found, rising=not rising)
+            edges.append({"Q": found, "Q_N": other, "energy": -(load * 1e-12) * 1.44, "charge": {}, "step": 0.3})
+        rows.append({"load_pf": load, "edges": edges})
+    return {"slew_ns": slew, "related": related, "rows": rows}
+
+
+def test_tables_take_an_extra_load_in_order():
+    runs = [synthetic_run(0.02, [0.001, 0.016]), synthetic_run(0.12, [0.001, 0.016])]
+    runs.append(synthetic_run(0.02, [0.006]))
+    runs.append(synthetic_run(0.12, [0.006]))
+    slews, loads, tables = characterise.tables_from(characterise.merge_runs(runs))
+    assert slews == [0.02, 0.12]
+    assert loads == [0.001, 0.006, 0.016]
+    rise = characterise.grid(tables[("Q", "rise")]["delay"], slews, loads)
+    fall = characterise.grid(tables[("Q", "fall")]["delay"], slews, loads)
+    assert rise[1][2] == pytest.approx((100 + 16 + 1.2 + 5) * 1e-3)
+    assert fall[0][1] == pytest.approx((100 + 6 + 0.2) * 1e-3)
+
+
+def test_tables_refuse_a_missing_point():
+    runs = [synthetic_run(0.02, [0.001, 0.016]), synthetic_run(0.12, [0.001])]
+    slews, loads, tables = characterise.tables_from(characterise.merge_runs(runs))
+    with pytest.raises(CharacteriseError, match="no measurement"):
+        characterise.grid(tables[("Q", "rise")]["delay"], slews, loads)
+
+
+# a recorded edge
+
+def recorded_edge():
+    data = np.loadtxt(CASES / "latch_edge_typ.txt")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def test_recorded_edge_senses():
+    # resampled at 10 ps from a data arc run at the typical corner: 120 ps slew, 16 fF on each output
+    time, data, true_out, false_out = recorded_edge()
+    rise = measure.edge(time, data, true_out, 1.05, True, 0.15e-9, 3.59e-9)
+    fall = measure.edge(time, data, false_out, 1.05, True, 0.15e-9, 3.59e-9)
+    assert rise["rising"] and not fall["rising"]
+    assert 0.28 < rise["swing"] < 0.32 and 0.28 < fall["swing"] < 0.32
+
+    # the output that falls is pulled by the tail, so it is faster than the one the load lifts
+    assert fall["delay"] < rise["delay"] and fall["slew"] < rise["slew"]
+
+
+def test_recorded_edge_by_hand():
+    time, data, true_out, _ = recorded_edge()
+    inside = (time > 0.15e-9) & (time < 3.59e-9)
+    low, high = true_out[time <= 0.15e-9][-1], true_out[inside][-1]
+
+    # both waveforms rise monotonically through the middle, so each can be inverted
+    rising = inside & (data > 0.91) & (data < 1.19)
+    t_in = np.interp(1.05, data[rising], time[rising])
+    middle = inside & (true_out > low + 0.1 * (high - low)) & (true_out < low + 0.9 * (high - low))
+    t_out = np.interp((low + high) / 2, true_out[middle], time[middle])
+    found = measure.edge(time, data, true_out, 1.05, True, 0.15e-9, 3.59e-9)
+    assert found["delay"] == pytest.approx(t_out - t_in, abs=0.2e-12)
+
+
+def test_recorded_edge_against_the_wrong_input_edge_fails():
+    time, data, true_out, _ = recorded_edge()
+    with pytest.raises(measure.MeasureError, match="falling crossing"):
+        measure.edge(time, data, true_out, 1.05, False, 0.15e-9, 3.59e-9)

@@ -1,0 +1,215 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from knurl import ngspice
+from knurl.ngspice import SpiceError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# figures
+
+def test_figures_normal():
+    figures = ngspice.parse_figures(case("ngspice_normal.out"))
+    assert figures == {"tail_vds_v": 0.199659, "tail_ua": 93.8442, "tail_high_ua": 100.057, "swing_mv": 272.664}
+
+
+@pytest.mark.parametrize("text, figure", [
+    ("swing_mv = 1.0\ntail_ua =\n", "tail_ua"),
+    ("tail_ua = 93.8 uA\n", "tail_ua"),
+    ("tail_ua = 1.0 2.0\n", "tail_ua"),
+])
+def test_figure_without_number(text, figure):
+    with pytest.raises(SpiceError, match=f"figure {figure} has no numeric value"):
+        ngspice.parse_figures(text)
+
+
+@pytest.mark.parametrize("name, figure", [("ngspice_nan_ind.out", "swing_mv"), ("ngspice_dashes.out", "tail_ua")])
+def test_figure_garbled_case(name, figure):
+    with pytest.raises(SpiceError, match=f"figure {figure} has no numeric value"):
+        ngspice.parse_figures(case(name))
+
+
+@pytest.mark.parametrize("name", ["ngspice_nan.out", "ngspice_inf.out"])
+def test_figure_not_finite_case(name):
+    with pytest.raises(SpiceError, match="swing_mv is not finite"):
+        ngspice.parse_figures(case(name))
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN", "1e999"])
+def test_figure_not_finite(value):
+    with pytest.raises(SpiceError, match="not finite"):
+        ngspice.parse_figures(f"delay_ps = 12.5\nslew_ps = {value}\n")
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", case("ngspice_no_figures.out")])
+def test_no_figures(text):
+    with pytest.raises(SpiceError, match="no figures"):
+        ngspice.parse_figures(text)
+
+
+def test_figure_named_error():
+    text = "Note: Simulation executed from .control section\nerror_margin = 3\nswing_mv = 272.664\n"
+    assert ngspice.parse_figures(text) == {"error_margin": 3.0, "swing_mv": 272.664}
+    assert ngspice.error_lines(text) == []
+
+
+def test_figure_forms():
+    text = "  delay_ps=12.5\nslew_ps = -3e-2\nenergy_fj =  1.5E+01  \n"
+    assert ngspice.parse_figures(text) == {"delay_ps": 12.5, "slew_ps": -0.03, "energy_fj": 15.0}
+
+
+# error lines
+
+@pytest.mark.parametrize("line", [
+    "Error on line 12 :",
+    "Error on line 12 or its substitute:",
+    "Error: no such vector v(xcross.tail)",
+    "error: unknown subckt: xdut in ck ck_n cml_latch",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-21: trouble with node \"q\"",
+    "Simulation interrupted due to error!",
+])
+def test_error_forms(line):
+    text = f"Circuit: * latch_dc at slow_rppd_bcs\n{line}\nswing_mv = 272.664\n"
+    assert ngspice.error_lines(text) == [line.strip()]
+
+
+@pytest.mark.parametrize("line", [
+    "error_margin = 3",
+    "note: no errors",
+    "Note: Simulation executed from .control section",
+    "Warning: singular matrix:  check node xcross.tail",
+    "relerror = 0.001",
+    "* latch_dc at slow_rppd_bcs",
+])
+def test_not_error(line):
+    assert ngspice.error_lines(f"{line}\n") == []
+
+
+def test_error_lines_of_cases():
+    assert ngspice.error_lines(case("ngspice_normal.out")) == []
+    assert ngspice.error_lines(case("ngspice_no_figures.out")) == [
+        "Error: no such vector v(xcross.tail)", "Error: no such vector i(vssx)"]
+    assert ngspice.error_lines(case("ngspice_partial.out")) == ["Error: no such vector swing_mv"]
+
+
+# waveform tables
+
+def table_file(folder, text):
+    path = folder / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_table():
+    table = ngspice.read_table(CASES / "edge_waveform.txt", ["input", "output"])
+    assert sorted(table) == ["input", "output", "time"]
+    assert len(table["time"]) == len(table["input"]) == len(table["output"]) == 157
+    assert table["time"][0] == 0.0
+    assert table["time"][-1] == pytest.approx(1e-9)
+    assert table["input"][6] == pytest.approx(1.05)
+    assert np.all(np.diff(table["time"]) > 0)
+
+
+def test_read_table_blank_lines(tmp_path):
+    path = table_file(tmp_path, "\n 0.0 1.0\n1e-12 1.1\n\n2e-12 1.2\n")
+    table = ngspice.read_table(path, ["q"])
+    assert list(table["q"]) == [1.0, 1.1, 1.2]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 1.0\n1e-12 1.1\n2e-12 nan(ind)\n", ":3 is not a row of numbers"),
+    ("0 1.0\n1e-12 1.1 0.5\n2e-12 1.2\n", ":2 has 3 columns, expected 2"),
+    ("0\n1e-12\n2e-12\n", ":1 has 1 columns, expected 2"),
+    ("time v(q)\n0 1.0\n1e-12 1.1\n2e-12 1.2\n", ":1 is not a row of numbers"),
+    ("0 1.0\n2e-12 1.1\n1e-12 1.2\n", "time column that does not increase"),
+    ("0 1.0\n1e-12 1.1\n1e-12 1.2\n", "time column that does not increase"),
+    ("0 1.0\n1e-12 1.1\n", "2 rows, too few"),
+    ("", "0 rows, too few"),
+    ("0 1.0\n1e-12 inf\n2e-12 1.2\n", "not finite"),
+])
+def test_read_table_bad(tmp_path, text, message):
+    with pytest.raises(SpiceError, match=message):
+        ngspice.read_table(table_file(tmp_path, text), ["q"])
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(SpiceError, match="no waveform file"):
+        ngspice.read_table(tmp_path / "wave.txt", ["q"])
+
+
+def test_read_table_folder(tmp_path):
+    with pytest.raises(SpiceError, match="no waveform file"):
+        ngspice.read_table(tmp_path, ["q"])
+
+
+# kit location
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        ngspice.pdk_root()
+
+
+def test_pdk_root_empty(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        ngspice.pdk_root()
+
+
+def test_pdk_root_without_kit(monkeypatch, tmp_path):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SpiceError, match="kit ihp-sg13g2 not found"):
+        ngspice.pdk_root()
+
+
+def test_pdk_root_kit_is_file(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SpiceError, match="not found"):
+        ngspice.pdk_root()
+
+
+def test_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    assert ngspice.pdk_root() == Path("/opt/pdk")
+    assert ngspice.model_dir().is_dir()
+
+
+def test_header(tmp_path):
+    corner = SimpleNamespace(process="ss", res="bcs", temp=125.0, vdd=1.08)
+    lines = ngspice.header(corner, tmp_path)
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    assert lines == [f".lib {models}/cornerMOSlv.lib mos_ss", f".lib {models}/cornerRES.lib res_bcs", ".temp 125",
+                     ".param vdd=1.08"]
+
+
+def fake_kit(root):
+    init = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init.parent.mkdir(parents=True)
+    init.write_text("set ngbehavior=hsa\n")
+    return root
+
+
+def test_prepare(tmp_path):
+    root = fake_kit(tmp_path / "pdk")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "stale.txt").write_text("old")
+    ngspice.prepare(folder, root)
+    assert sorted(path.name for path in folder.iterdir()) == [".spiceinit"]
+    assert (folder / ".spiceinit").read_text().splitlines() == ["set ngbehavior=hsa", "", "set num_threads=1"]
+
+
+def test_prepare_without_spiceinit(tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(SpiceError, match="spiceinit is missing"):
+        ngspice.prepare(tmp_path / "run", tmp_path)

@@ -1,0 +1,209 @@
+import re
+
+import pytest
+
+from characterisation import CELL, TYPICAL, lef, result, save
+from knurl import liberty, verilog
+from knurl.verilog import VerilogError
+
+SMALL = """library (small) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1, pf);
+  cell (one) {
+    area : 2.5;
+    pin (A) {
+      direction : input;
+    }
+  }
+}
+"""
+
+
+def library(tmp_path, data):
+    save(tmp_path / "char", data)
+    lef(tmp_path / "lef")
+    return liberty.write(TYPICAL, [CELL], tmp_path / "char", tmp_path / "lib", tmp_path / "lef")
+
+
+def model(tmp_path, data):
+    (path,) = verilog.write([CELL], library(tmp_path, data), tmp_path / "verilog")
+    assert path == tmp_path / "verilog" / f"{CELL}.v"
+    return path.read_text()
+
+
+def middle(rows):
+    return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+def specify(text):
+    paths = {(related, pin): (float(rise), float(fall)) for related, pin, rise, fall in
+             re.findall(r"^\s*\((\w+) => (\w+)\) = \(([-0-9.]+), ([-0-9.]+)\);$", text, re.M)}
+    checks = re.findall(r"^\s*\$setuphold\(negedge (\w+), (\w+), ([-0-9.]+), ([-0-9.]+)\);$", text, re.M)
+    return paths, checks
+
+
+def set_middle(data, kind, data_rises, value):
+    (entry,) = [entry for entry in data["constraints"] if entry["kind"] == kind and entry["data_rises"] == data_rises]
+    entry["values_ns"][len(entry["values_ns"]) // 2] = value
+
+
+# parse
+
+def test_parse_small():
+    parsed = verilog.parse(SMALL)
+    assert parsed["type"] == "library"
+    assert parsed["name"] == "small"
+    assert parsed["attributes"]["delay_model"] == "table_lookup"
+    assert parsed["attributes"]["capacitive_load_unit"] == ["1", "pf"]
+    (cell,) = verilog.find(parsed, "cell", "one")
+    assert cell["attributes"]["area"] == "2.5"
+    (pin,) = verilog.find(cell, "pin")
+    assert pin["name"] == "A"
+    assert pin["attributes"]["direction"] == "input"
+
+
+def test_parse_written_liberty(tmp_path):
+    data = result()
+    parsed = verilog.parse(library(tmp_path, data).read_text())
+    assert parsed["name"] == f"knurl_{TYPICAL}"
+    (cell,) = verilog.find(parsed, "cell", CELL)
+    assert {pin["name"] for pin in verilog.find(cell, "pin")} == {"D", "D_N", "CK", "CK_N", "VBN", "Q", "Q_N"}
+    (latch,) = verilog.find(cell, "latch")
+    assert latch["attributes"] == {"enable": "CK", "data_in": "D"}
+
+
+def test_middle_of_tables():
+    table = {"type": "cell_rise", "attributes": {"values": ["1, 2, 3", "4, 5, 6", "7, 8, 9", "10, 11, 12"]}}
+    assert verilog.middle(table) == 8.0
+    line = {"type": "rise_constraint", "attributes": {"values": ["1, 2, 3, 4, 5"]}}
+    assert verilog.middle(line) == 3.0
+
+
+GARBLED = {
+    "unclosed group": "library (x) {\n  cell (y) {\n    area : 1;\n  }\n",
+    "unclosed inner group": "library (x) {\n  cell (y) {\n    area : 1;\n}\n",
+    "attribute without semicolon": "library (x) {\n  cell (y) {\n    area : 1\n    dont_use : true;\n  }\n}\n",
+    "last attribute without semicolon": "library (x) {\n  cell (y) {\n    area : 1\n  }\n}\n",
+    "attribute cut short": "library (x) {\n  area :",
+    "group name without parenthesis": "library (x) {\n  cell (y {\n  }\n}\n",
+    "text after library": SMALL + "cell (z) {\n}\n",
+    "stray word after library": SMALL + "junk\n",
+    "starts with cell": "cell (y) {\n  area : 1;\n}\n",
+    "starts with comment only": "/* nothing here */\n",
+    "empty": "",
+    "header without brace": "library (x)\n",
+    "header cut short": "library (x",
+}
+
+
+@pytest.mark.parametrize("text", GARBLED.values(), ids=GARBLED.keys())
+def test_parse_garbled(text):
+    with pytest.raises(VerilogError):
+        verilog.parse(text)
+
+
+# write
+
+def test_specify_delays_are_middle_entries(tmp_path):
+    data = result()
+    paths, _ = specify(model(tmp_path, data))
+    expected = {(arc["related"], arc["pin"]): (middle(arc["cell_rise"]), middle(arc["cell_fall"]))
+                for arc in data["arcs"]}
+    assert set(paths) == set(expected)
+    for key, (rise, fall) in expected.items():
+        assert paths[key] == pytest.approx((rise, fall), abs=5e-5), key
+
+
+def test_specify_delays_follow_the_middle(tmp_path):
+    data = result()
+    data["arcs"][0]["cell_rise"][2][2] = 0.4321
+    data["arcs"][0]["cell_fall"][2][2] = 0.3456
+    data["arcs"][3]["cell_fall"][2][2] = 0.2468
+    paths, _ = specify(model(tmp_path, data))
+    assert paths[("D", "Q")] == (0.4321, 0.3456)
+    assert paths[("CK", "Q_N")][1] == 0.2468
+
+
+@pytest.mark.parametrize("rising, falling", [(0.0150, 0.0120), (0.0120, 0.0150)])
+def test_setup_is_larger_middle(tmp_path, rising, falling):
+    data = result()
+    set_middle(data, "setup", True, rising)
+    set_middle(data, "setup", False, falling)
+    _, checks = specify(model(tmp_path, data))
+    assert len(checks) == 1
+    enable, data_pin, setup, hold = checks[0]
+    assert (enable, data_pin) == ("CK", "D")
+    assert float(setup) == 0.015
+    assert float(hold) == -0.006
+
+
+@pytest.mark.parametrize("rising, falling", [(-0.0050, -0.0030), (-0.0030, -0.0050)])
+def test_hold_is_larger_middle(tmp_path, rising, falling):
+    data = result()
+    set_middle(data, "hold", True, rising)
+    set_middle(data, "hold", False, falling)
+    _, checks = specify(model(tmp_path, data))
+    _, _, setup, hold = checks[0]
+    assert float(hold) == -0.003
+    assert float(setup) == 0.013
+
+
+def test_module_ports_and_start(tmp_path):
+    text = model(tmp_path, result())
+    assert f"module {CELL} (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);" in text
+    assert "initial state = 1'b0;" in text
+    assert "assign Q = state;" in text
+    assert "assign Q_N = ~state;" in text
+    assert f"lib/knurl_{TYPICAL}.lib" in text
+
+
+def test_cell_missing_from_library(tmp_path):
+    path = library(tmp_path, result())
+    with pytest.raises(VerilogError, match="other_latch"):
+        verilog.write(["other_latch"], path, tmp_path / "verilog")
+
+
+def test_library_file_missing(tmp_path):
+    with pytest.raises(VerilogError, match="no Liberty file"):
+        verilog.write([CELL], tmp_path / "lib" / "knurl_nothing.lib", tmp_path / "verilog")
+
+
+def test_write_garbled_library(tmp_path):
+    path = library(tmp_path, result())
+    text = path.read_text()
+    path.write_text(text[:text.rindex("}")])
+    with pytest.raises(VerilogError, match="not closed"):
+        verilog.write([CELL], path, tmp_path / "verilog")
+
+
+def test_write_is_deterministic(tmp_path):
+    path = library(tmp_path, result())
+    (first,) = verilog.write([CELL], path, tmp_path / "first")
+    (second,) = verilog.write([CELL], path, tmp_path / "second")
+    assert first.read_text() == second.read_text()
+
+
+# start value
+
+def test_start_low():
+    assert verilog.start_value({"Q": "vdd - 0.3", "Q_N": "vdd"}, "Q", "Q_N") == 0
+
+
+def test_start_high():
+    assert verilog.start_value({"Q": "vdd", "Q_N": "vdd - 0.3"}, "Q", "Q_N") == 1
+
+
+def test_start_numbers():
+    assert verilog.start_value({"Q": 0.9, "Q_N": 1.2}, "Q", "Q_N") == 0
+
+
+@pytest.mark.parametrize("start", [{"Q": "vdd - 0.3", "Q_N": "vdd - 0.3"}, {"Q": "vdd", "Q_N": "vdd"}, {}],
+                         ids=["balanced low", "balanced high", "empty"])
+def test_start_rejected(start):
+    with pytest.raises(VerilogError):
+        verilog.start_value(start, "Q", "Q_N")
+
+
+def test_start_missing_output():
+    with pytest.raises(VerilogError, match="Q_N"):
+        verilog.start_value({"Q": "vdd"}, "Q", "Q_N")
