@@ -2,7 +2,8 @@ PYTHON ?= python3
 CELLS := cml_latch
 SEQUENTIAL := cml_latch
 CONFIG := signoff/knurl.toml
-WORKERS ?= $(shell nproc)
+# nproc alone would honour the OMP_NUM_THREADS=1 that holds each ngspice run to one thread
+WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 

@@ -44,6 +44,10 @@ SETTLED_SHARE = 0.01
 RESOLVE_NS = 1.2
 CLOSED_NS = 2.0
 
+# largest time step; the source breakpoints set the step along each edge. 20 ps moved no delay or
+# slew of the clock arc by more than 0.4 ps against 10 ps, which was within 0.2 ps of 2 ps
+LARGEST_STEP = 20e-12
+
 
 class CharacteriseError(Exception):
     pass
@@ -139,13 +143,6 @@ def quiet_phase(waveform, slew, rest=0.6e-9):
     return rest + (tail - lead)
 
 
-def step_for(slew):
-    """Largest time step. The source breakpoints set the step along each edge; 20 ps moved no delay
-    or slew of the clock arc by more than 0.4 ps against 10 ps, which itself was within 0.2 ps of 2 ps."""
-    del slew
-    return 20e-12
-
-
 def settled(waves, instance, pin, start, stop, swing):
     """The output may move no more than a small share of swing over the last tenth of the window."""
     time_axis = waves.time
@@ -185,7 +182,7 @@ def data_arc_run(ctx, slew, loads):
         deck.add(f"l{index}", {recipe.data: False, recipe.enable: True},
                  [(first, recipe.data, True, slew), (second, recipe.data, False, slew)],
                  {pin: load for pin in recipe.outputs}, ctx.guesses(False))
-    waves = deck.run(ctx.folder / f"data_{slew * 1e12:g}ps", stop, step_for(slew))
+    waves = deck.run(ctx.folder / f"data_{slew * 1e12:g}ps", stop, LARGEST_STEP)
     windows = [(first + lead - 0.05e-9, second + lead - 0.05e-9, True), (second + lead - 0.05e-9, stop, False)]
     return measure_arcs(ctx, waves, deck, windows, recipe.data, loads, slew)
 
@@ -220,7 +217,7 @@ def clock_arc_run(ctx, slew, loads):
     for index, load in enumerate(loads):
         deck.add(f"l{index}", {recipe.data: False, recipe.enable: True}, events,
                  {pin: load for pin in recipe.outputs}, ctx.guesses(False))
-    waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, step_for(slew))
+    waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, LARGEST_STEP)
     arcs = measure_arcs(ctx, waves, deck, [windows["open_rise"] + (True,), windows["open_fall"] + (True,)],
                         recipe.enable, loads, slew)
 
@@ -292,7 +289,7 @@ def constraint_run(ctx, edge_rises, points, folder):
         events = [(close, recipe.enable, False, slew), (moment, recipe.data, edge_rises, slew)]
         deck.add(f"c{index}", {recipe.data: not edge_rises, recipe.enable: True}, events,
                  {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs}, ctx.guesses(not edge_rises))
-    waves = deck.run(folder, stop, step_for(widest))
+    waves = deck.run(folder, stop, LARGEST_STEP)
     start = 0.1e-9
     verdicts = []
     for instance, (kind, _, _) in zip(deck.instances, points):
@@ -636,7 +633,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise a cell's extracted netlist at the spec's corners")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the spec)")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     try:

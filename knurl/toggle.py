@@ -147,7 +147,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="maximum toggle rate of a latch pair as a divide-by-2")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     try:
