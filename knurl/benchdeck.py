@@ -1,4 +1,6 @@
+import argparse
 import json
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -244,6 +246,16 @@ class Waves:
 
     def differential(self, instance, pin):
         return self.voltage(instance, pin) - self.voltage(instance, complement(pin))
+
+
+def corner_arguments(description, out, argv):
+    """Command line of a tool that runs cells at the spec's corners over a pool of workers."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the spec)")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--out", default=str(out))
+    return parser.parse_args(argv)
 
 
 def save(out, cell, corner, result):

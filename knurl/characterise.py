@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import shutil
@@ -12,7 +11,8 @@ import numpy as np
 
 from knurl import config, measure, ngspice
 from knurl import spec as cml_spec
-from knurl.benchdeck import Deck, DeckError, check_netlist, complement, fixture_operating_point, save
+from knurl.benchdeck import (Deck, DeckError, check_netlist, complement, corner_arguments, fixture_operating_point,
+                             save)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "char"
@@ -630,12 +630,7 @@ def assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, stat
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="characterise a cell's extracted netlist at the spec's corners")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the spec)")
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--out", default=str(OUT))
-    args = parser.parse_args(argv)
+    args = corner_arguments("characterise a cell's extracted netlist at the spec's corners", OUT, argv)
     try:
         corners = args.corner or [corner.name for corner in cml_spec.load().corners]
         searches = [(cell, corner) for cell in args.cells for corner in corners]

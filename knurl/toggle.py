@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -7,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from knurl import config, driver, measure, ngspice
+from knurl import characterise, config, driver, measure, ngspice
 from knurl import spec as cml_spec
-from knurl.benchdeck import check_netlist, fixture_operating_point, save
+from knurl.benchdeck import DeckError, corner_arguments, save
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "toggle"
@@ -94,16 +92,11 @@ def judge(table, frequency, plan, least_swing):
 
 def point(cell, corner_name, frequency, folder, netlist=None):
     spec, plan = settings()
-    corner = spec.corner(corner_name)
-    data = config.load()
-    setup = config.cell(cell, data)
-    netlist = Path(netlist or ROOT / "build" / "extracted" / f"{cell}.spice")
-    check_netlist(netlist, cell, setup.ports)
-    includes = config.includes(data)
     folder = Path(folder)
-    nodes = fixture_operating_point(setup, corner, includes, folder / "fixture")
-    deck, stop = divider_deck(cell, corner, frequency, setup, netlist, includes, nodes,
-                              spec.target_swing_mv / 1000, plan)
+    ctx = characterise.context(cell, corner_name, folder, netlist)
+    corner = ctx.corner
+    deck, stop = divider_deck(cell, corner, frequency, ctx.setup, ctx.netlist, ctx.includes, ctx.fixture_nodes,
+                              ctx.swing, plan)
     ngspice.run(deck, folder / "run")
     table = ngspice.read_table(folder / "run" / "wave.txt", ["ck", "ck_n", "m", "m_n", "q", "q_n", "i_cells"])
     least = spec.least[cell]["swing_mv"] / 1000
@@ -144,12 +137,7 @@ def toggle(cell, corner_name, pool, out=OUT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="maximum toggle rate of a latch pair as a divide-by-2")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--corner", action="append")
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--out", default=str(OUT))
-    args = parser.parse_args(argv)
+    args = corner_arguments("maximum toggle rate of a latch pair as a divide-by-2", OUT, argv)
     try:
         corners = args.corner or [corner.name for corner in cml_spec.load().corners]
         searches = [(cell, corner) for cell in args.cells for corner in corners]
@@ -163,7 +151,8 @@ def main(argv=None):
             print(f"{cell} at {corner}: toggles to {result['rate_ghz']:.3f} GHz with every output at "
                   f"{result['least_swing_mv']:g} mV or more")
         print(f"toggle searches took {time.monotonic() - start:.0f} s on {args.workers} workers")
-    except (ToggleError, measure.MeasureError, ngspice.SpiceError, config.ConfigError, cml_spec.SpecError) as error:
+    except (ToggleError, characterise.CharacteriseError, DeckError, measure.MeasureError, ngspice.SpiceError,
+            config.ConfigError, cml_spec.SpecError) as error:
         raise SystemExit(f"toggle: {error}")
 
 
