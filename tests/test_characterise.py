@@ -392,3 +392,17 @@ def test_recorded_edge_against_the_wrong_input_edge_fails():
     time, data, true_out, _ = recorded_edge()
     with pytest.raises(measure.MeasureError, match="falling crossing"):
         measure.edge(time, data, true_out, 1.05, False, 0.15e-9, 3.59e-9)
+
+
+@pytest.mark.parametrize("corner_name", [TYPICAL, "slow_1p08V_125C"])
+def test_divider_energy_against_hand_calculation(corner_name):
+    corner = cml_spec.load().corner(corner_name)
+    toggle_result = json.loads(built(BUILD / "toggle" / "cml_latch" / f"{corner_name}.json").read_text())
+    static = json.loads(built(BUILD / "char" / "cml_latch" / f"{corner_name}.json").read_text())["static"]
+    current = static["cell_current_ua"]["CK&D&IQ"] * 1e-6
+
+    # two tails at their static current over one input period; at the clock crossings the
+    # tails lose a few percent of it
+    hand = 2 * current * corner.vdd / (toggle_result["design_ghz"] * 1e9)
+    assert toggle_result["energy_fj_at_design"] * 1e-15 == pytest.approx(hand, rel=0.12)
+    assert toggle_result["energy_fj_at_design"] * 1e-15 < hand
