@@ -45,6 +45,27 @@ def check_netlist(path, cell, ports):
     return path
 
 
+def fixture_lines(setup, supply):
+    """The cell's bias fixture with its port names as nodes; its VDD goes to the node supply."""
+    lines = []
+    ports = {port.upper(): port for port in setup.ports}
+    for line in setup.fixture.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        mapped = [words[0]]
+        for word in words[1:]:
+            port = ports.get(word.upper())
+            if port is None:
+                mapped.append(word)
+            elif port.upper() == "VDD":
+                mapped.append(supply)
+            else:
+                mapped.append(port.lower())
+        lines.append(" ".join(mapped))
+    return lines
+
+
 @dataclass
 class Instance:
     name: str
@@ -126,23 +147,7 @@ class Deck:
         return lines
 
     def fixture(self):
-        lines = []
-        ports = {port.upper(): port for port in self.setup.ports}
-        for line in self.setup.fixture.splitlines():
-            words = line.split()
-            if not words:
-                continue
-            mapped = [words[0]]
-            for word in words[1:]:
-                port = ports.get(word.upper())
-                if port is None:
-                    mapped.append(word)
-                elif port.upper() == "VDD":
-                    mapped.append("fix")
-                else:
-                    mapped.append(port.lower())
-            lines.append(" ".join(mapped))
-        return lines
+        return fixture_lines(self.setup, "fix")
 
     def vectors(self):
         """Saved vectors in the order that wrdata writes them."""

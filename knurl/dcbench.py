@@ -1,9 +1,8 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
-from knurl import ngspice
+from knurl import config, ngspice
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,17 +17,12 @@ header = ngspice.header
 parse_figures = ngspice.parse_figures
 
 
-def spice_includes(config=CONFIG):
+def spice_includes(path=CONFIG):
     """Files that signoff includes in every simulation, from the [spice] table of the configuration."""
     try:
-        data = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read {config}: {error}") from None
-    paths = [ROOT / name for name in data.get("spice", {}).get("include", [])]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise BenchError(f"spice includes missing: {' '.join(missing)}")
-    return paths
+        return config.includes(config.load(path))
+    except config.ConfigError as error:
+        raise BenchError(str(error)) from None
 
 
 def deck_text(bench, netlist, corner, pdk_root, includes=()):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from knurl import build, config, measure, ngspice
+from knurl.benchdeck import fixture_lines
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,7 +80,7 @@ def measure_waveform(corner_name="typ_1p20V_25C", folder=OUT, netlist=None):
     lines = [f"* buffer stage edge at {corner.name}"] + ngspice.header(corner)
     lines += [f".include {path.resolve()}" for path in config.includes(data) + [netlist]]
     lines += [stage_subckt(), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
-    lines += [line.replace("VBN", "vbn") for line in setup.fixture.splitlines()]
+    lines += fixture_lines(setup, "vdd")
     lines += [
         f"va a 0 pwl(0 {low:g} {rise_at:.4e} {low:g} {rise_at + ramp:.4e} {high:g} {fall_at:.4e} {high:g} "
         f"{fall_at + ramp:.4e} {low:g})",

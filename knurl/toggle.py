@@ -7,7 +7,7 @@ import numpy as np
 
 from knurl import characterise, config, driver, measure, ngspice
 from knurl import spec as cml_spec
-from knurl.benchdeck import DeckError, corner_arguments, save
+from knurl.benchdeck import DeckError, corner_arguments, fixture_lines, save
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "toggle"
@@ -46,8 +46,7 @@ def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_node
     lines += [f".include {Path(path).resolve()}" for path in includes + [netlist]]
     lines += [driver.stage_subckt(CLOCK_STAGE, shift / i0)]
     lines += ["vvss vss 0 0", f"vfix fix 0 {vdd:g}", f"vbuf buf 0 {vdd:g}", f"vcells cells 0 {vdd:g}"]
-    lines += [" ".join("fix" if word.upper() == "VDD" else word.lower() if word.upper() in ("VBN", "VSS") else word
-                       for word in line.split()) for line in setup.fixture.splitlines() if line.split()]
+    lines += fixture_lines(setup, "fix")
     half = period / 2
     lines += [
         f"vin in 0 pulse({low:g} {high:g} {half:.6e} {edge:.4e} {edge:.4e} {half - edge:.6e} {period:.6e})",
