@@ -7,7 +7,7 @@ WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup library gds lef extract dc characterise toggle liberty verilog datasheet views waveform \
+.PHONY: setup library gds lef extract dc characterise toggle liberty verilog datasheet views waveform loopgain \
 	check test symmetry signoff clean
 
 library: setup gds lef extract dc characterise toggle liberty verilog datasheet
@@ -56,6 +56,9 @@ views:
 
 waveform: extract
 	$(PYTHON) -m knurl.driver
+
+loopgain:
+	$(PYTHON) -m knurl.loopgain cml_latch
 
 test:
 	$(PYTHON) -m pytest -q tests

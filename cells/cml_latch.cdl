@@ -8,6 +8,6 @@ MD Q_N D SA VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
 MDN Q D_N SA VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
 ML Q_N Q SB VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
 MLN Q Q_N SB VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-XRL VDD Q_N rppd w=0.5u l=5.63u
-XRR VDD Q rppd w=0.5u l=5.63u
+RRL VDD Q_N VSS rppd w=0.5u l=5.63u
+RRR VDD Q VSS rppd w=0.5u l=5.63u
 .ENDS

@@ -85,15 +85,15 @@ The findings below come from the design review of the plan, made before any cell
    * - 15
      - The gm/ID rule of 14 and the 2 GHz slow-corner speed were planned at 8 um pairs and 150 to 200 uA, where an 8 um pair only reaches gm/ID of 11.4 at the slow corner (75 uA per side).
      - major
-     - Pair widths follow the current density that gives gm/ID of 14 at the slow corner (about 0.107 um per uA), which gives a cross-coupled loop gain of 2.27 at slow and 1.89 with rppd bcs. Width, swing and I0 were chosen together from a slow-corner divide-by-2 sweep.
-     - The sizing runs of the first cell (schematic, 5 fF per output). The slice schematic sweep that must confirm the point is not built yet (pending row library:operating_point).
+     - Pair widths follow the current density that gives gm/ID of 14 at the slow corner (about 0.107 um per uA). Width, swing and I0 were chosen together from a slow-corner divide-by-2 sweep. The hold pair of cml_latch on an ideal 100 uA tail has a small-signal loop gain of 1.96 at slow and 1.66 with rppd bcs (``make loopgain``, schematic from the CDL). The figures of 2.27 and 1.89 given here before left out the output conductance and came from runs that were not kept, so they cannot be reproduced from the repository.
+     - ``make loopgain``, checked against the gm and gds of one hold device in tests/test_loopgain.py. The slice schematic sweep that must confirm the point is not built yet (pending row library:operating_point).
    * - 16
      - Nothing selected the operating point with the least energy per input cycle. The plan fixed 300 mV, left 150 uA out of the grid and let the study only report.
      - major
-     - The divide-by-2 sweep of 100, 150 and 200 uA at 240 and 300 mV put I0 at 100 uA and 300 mV in spec/cml.toml: it divides to 3.0 GHz at slow with 5 fF per output, at 109 fJ per input cycle against 163 fJ at 150 uA. At equal current 240 mV was slower, not faster.
-     - The same runs. The slice sweep and the extracted study must confirm or move the point (pending rows).
+     - A schematic divide-by-2 sweep of 100, 150 and 200 uA at 240 and 300 mV put I0 at 100 uA and 300 mV in spec/cml.toml. It gave 3.0 GHz at slow with 5 fF per output and 109 fJ per input cycle, against 163 fJ at 150 uA, and 240 mV was slower at equal current. The decks of that sweep were not kept, so these figures cannot be reproduced from the repository.
+     - None that can be rerun. The sizing bench of the loaded slice replaces the sweep, and the extracted study must confirm or move the point (pending rows library:operating_point and library:study:swing_i0).
    * - 17
      - The symmetry check compared capacitance to VDD and VSS only, so a Metal2 jog under the VBN rail on one output would pass.
      - major
      - ``knurl.symmetry`` compares each pair's extracted capacitance to VDD, VSS and VBN against the tolerance in spec/cml.toml.
-     - tests/test_symmetry.py, including a case where only the VBN capacitance differs. On the first extracted cml_latch the check found Q/Q_N 17.8% apart to VDD and 7.6% to VBN, because the two cross-coupling lines ran at different heights. Each line now runs part of its length at either height, and ``make check`` runs the check on every build.
+     - tests/test_symmetry.py, including a case where only the VBN capacitance differs. On the first extracted cml_latch (commit d6ec245, rerun by ``git worktree add ../old d6ec245`` and ``make gds extract`` then ``python3 -m knurl.symmetry cml_latch`` in that tree) the check found Q/Q_N 17.8% apart to VDD and 7.6% to VBN, because the two cross-coupling lines ran at different heights. Each line now runs part of its length at either height, and ``make check`` runs the check on every build.

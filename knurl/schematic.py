@@ -11,11 +11,11 @@ class SchematicError(Exception):
     pass
 
 
-def spice_from_cdl(text, body="VSS"):
+def spice_from_cdl(text):
     """An ngspice subcircuit from a cell's hand-written CDL.
 
-    MOS devices become calls of the kit's model subcircuits. An rppd written with two
-    terminals gets its body on the named net; one written in the kit's form keeps its own.
+    MOS devices and rppd resistors, both in the kit's CDL form with every terminal, become
+    calls of the kit's model subcircuits.
     """
     lines = []
     inside = False
@@ -45,8 +45,6 @@ def spice_from_cdl(text, body="VSS"):
         model = words[model_at].lower()
         nodes = words[1:model_at]
         parameters = [word for word in words[model_at + 1:] if not re.fullmatch(r"m=1", word, re.I)]
-        if model == "rppd" and len(nodes) == 2:
-            nodes.append(body)
         if len(nodes) != DEVICES[model]:
             raise SchematicError(f"line {number}: {model} needs {DEVICES[model]} terminals, found {len(nodes)}")
         name = words[0] if words[0][0] in "xX" else f"X{words[0]}"

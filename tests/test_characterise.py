@@ -285,11 +285,23 @@ def test_swing_is_tail_current_times_load(corner_name):
 
 # schematic netlist
 
-def test_schematic_gives_the_body_to_a_two_terminal_rppd():
-    text = ".subckt cell A B VSS\nXR1 A B rppd w=0.5u l=5u\nMN B A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n.ends\n"
-    lines = schematic.spice_from_cdl(text).splitlines()
-    assert lines[1] == "XR1 A B VSS rppd w=0.5u l=5u"
-    assert lines[2] == "XMN B A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1"
+def test_schematic_refuses_a_two_terminal_rppd():
+    text = ".subckt cell A B VSS\nXR1 A B rppd w=0.5u l=5u\n.ends\n"
+    with pytest.raises(schematic.SchematicError, match="rppd needs 3 terminals, found 2"):
+        schematic.spice_from_cdl(text)
+
+
+def test_schematic_mos_call():
+    text = ".subckt cell A B VSS\nMN B A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n.ends\n"
+    assert schematic.spice_from_cdl(text).splitlines()[1] == "XMN B A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1"
+
+
+def test_committed_cdl_writes_rppd_in_the_kit_form():
+    for path in sorted((schematic.ROOT / "cells").glob("*.cdl")):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if "rppd" in [word.lower() for word in words]:
+                assert words[0][0] in "rR" and len(words[1:words.index("rppd")]) == 3, line
 
 
 def test_schematic_keeps_the_kit_form_of_rppd():
@@ -301,7 +313,7 @@ def test_schematic_keeps_the_kit_form_of_rppd():
     (".subckt cell A\nXR1 A rppd w=1u l=1u\n.ends\n", "terminals"),
     (".subckt cell A B\nC1 A B 1f\n.ends\n", "no kit device"),
     ("XR1 A B rppd w=1u l=1u\n", "outside"),
-    (".subckt cell A B\nXR1 A B rppd w=1u l=1u\n", "no closed"),
+    (".subckt cell A B\nRR1 A B VSS rppd w=1u l=1u\n", "no closed"),
 ])
 def test_schematic_garbled(text, message):
     with pytest.raises(schematic.SchematicError, match=message):
