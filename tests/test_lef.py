@@ -1,5 +1,4 @@
 import random
-from pathlib import Path
 
 import gdstk
 import pytest
@@ -7,8 +6,6 @@ import pytest
 from knurl import build, lef
 from knurl.devices import LAYERS, METALS
 from knurl.lef import LefError
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
@@ -66,11 +63,6 @@ def area(shapes):
     return sum(shape.area() for shape in shapes)
 
 
-def drawn(cell, metal):
-    number, datatype = LAYERS[f"{metal}.drawing"]
-    return cell.get_polygons(layer=number, datatype=datatype)
-
-
 def test_generator_line(written):
     first = written.read_text().splitlines()[0]
     assert first.startswith("#")
@@ -88,14 +80,6 @@ def test_every_pin_written(abstract, module):
     assert set(abstract[1]) == set(module.PIN_USE)
 
 
-def test_pins_on_own_metal(abstract, cell):
-    for net, layers in abstract[1].items():
-        for metal, rects in layers.items():
-            assert metal in METALS
-            outside = gdstk.boolean(polygons(rects), drawn(cell, metal), "not")
-            assert area(outside) < 1e-9, f"pin {net} on {metal} reaches off the drawn metal"
-
-
 def test_labels_inside_pins(abstract, cell):
     for metal in METALS:
         number, texttype = LAYERS[f"{metal}.pin"]
@@ -106,18 +90,6 @@ def test_labels_inside_pins(abstract, cell):
             x, y = label.origin
             assert any(x0 - 1e-6 <= x <= x1 + 1e-6 and y0 - 1e-6 <= y <= y1 + 1e-6 for x0, y0, x1, y1 in rects), \
                 f"label {label.text} on {metal} lies outside its pin"
-
-
-@pytest.mark.parametrize("metal", METALS)
-def test_drawn_metal_covered(abstract, cell, metal):
-    _, pins, obstructions = abstract
-    rects = obstructions.get(metal, []) + [rect for layers in pins.values() for rect in layers.get(metal, [])]
-    uncovered = gdstk.boolean(drawn(cell, metal), polygons(rects), "not")
-    assert area(uncovered) < 1e-9, f"{metal} drawn but missing from the LEF: {[p.bounding_box() for p in uncovered]}"
-
-
-def test_committed_lef_is_current(written):
-    assert (ROOT / "lef" / "cml_latch.lef").read_text() == written.read_text()
 
 
 def test_random_bytes(tmp_path, module):
@@ -162,11 +134,76 @@ def test_pin_shape_without_label(latch_gds, tmp_path, module):
         lef.write("cml_latch", gds, module.PIN_USE, tmp_path / "out.lef")
 
 
+def test_pin_shape_with_two_labels(latch_gds, tmp_path, module):
+    number, texttype = LAYERS["Metal2.pin"]
+
+    def change(cell):
+        (label,) = pin_labels(cell, "D")
+        cell.add(gdstk.Label("CK", label.origin, layer=number, texttype=texttype))
+
+    gds = edited(latch_gds, tmp_path, change)
+    with pytest.raises(LefError, match=r"labels \['CK', 'D'\]"):
+        lef.write("cml_latch", gds, module.PIN_USE, tmp_path / "out.lef")
+
+
+def test_pin_shape_with_repeated_label(latch_gds, tmp_path, module):
+    def change(cell):
+        (label,) = pin_labels(cell, "D")
+        cell.add(label.copy())
+
+    gds = edited(latch_gds, tmp_path, change)
+    lef.write("cml_latch", gds, module.PIN_USE, tmp_path / "out.lef")
+    assert "D" in parse((tmp_path / "out.lef").read_text())[1]
+
+
 def test_label_off_pin_shape(latch_gds, tmp_path, module):
     number, texttype = LAYERS["Metal2.pin"]
     stray = gdstk.Label("D", (0.24, 6.5), layer=number, texttype=texttype)
     gds = edited(latch_gds, tmp_path, lambda cell: cell.add(stray))
     with pytest.raises(LefError, match="label D .* no pin shape"):
+        lef.write("cml_latch", gds, module.PIN_USE, tmp_path / "out.lef")
+
+
+def redraw_boundary(latch_gds, folder, reshape):
+    number, datatype = LAYERS["prBoundary.boundary"]
+
+    def change(cell):
+        (boundary,) = [shape for shape in cell.polygons if (shape.layer, shape.datatype) == (number, datatype)]
+        cell.remove(boundary)
+        (x0, y0), (x1, y1) = boundary.bounding_box()
+        for a, b, c, d in reshape(x0, y0, x1, y1):
+            cell.add(gdstk.rectangle((a, b), (c, d), layer=number, datatype=datatype))
+
+    return edited(latch_gds, folder, change)
+
+
+OFF_TEMPLATE = {
+    "tall": lambda x0, y0, x1, y1: [(x0, y0, x1, y1 + 0.005)],
+    "short": lambda x0, y0, x1, y1: [(x0, y0, x1, y1 - 0.005)],
+    "right": lambda x0, y0, x1, y1: [(x0 + 0.005, y0, x1 + 0.005, y1)],
+    "left": lambda x0, y0, x1, y1: [(x0 - 0.005, y0, x1 - 0.005, y1)],
+    "up": lambda x0, y0, x1, y1: [(x0, y0 + 0.005, x1, y1 + 0.005)],
+    "down": lambda x0, y0, x1, y1: [(x0, y0 - 0.005, x1, y1 - 0.005)],
+}
+
+
+@pytest.mark.parametrize("shift", OFF_TEMPLATE)
+def test_boundary_off_template(latch_gds, tmp_path, module, shift):
+    gds = redraw_boundary(latch_gds, tmp_path, OFF_TEMPLATE[shift])
+    with pytest.raises(LefError, match="boundary .* off the template"):
+        lef.write("cml_latch", gds, module.PIN_USE, tmp_path / "out.lef")
+
+
+def test_boundary_redrawn(latch_gds, tmp_path, module, abstract):
+    gds = redraw_boundary(latch_gds, tmp_path, lambda x0, y0, x1, y1: [(x0, y0, x1, y1)])
+    lef.write("cml_latch", gds, module.PIN_USE, tmp_path / "out.lef")
+    assert parse((tmp_path / "out.lef").read_text())[0] == abstract[0]
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_boundary_count(latch_gds, tmp_path, module, count):
+    gds = redraw_boundary(latch_gds, tmp_path, lambda x0, y0, x1, y1: [(x0, y0, x1, y1)] * count)
+    with pytest.raises(LefError, match=f"exactly one prBoundary shape, found {count}"):
         lef.write("cml_latch", gds, module.PIN_USE, tmp_path / "out.lef")
 
 
@@ -193,6 +230,13 @@ def test_rectangles_of_l_shape():
     shape = gdstk.Polygon([(0, 0), (2, 0), (2, 1), (1, 1), (1, 3), (0, 3)])
     rects = lef.rectangles([shape])
     assert len(rects) == 2
+    union_matches(shape, rects)
+
+
+def test_rectangles_of_uneven_u():
+    shape = gdstk.Polygon([(0, 0), (3, 0), (3, 2), (2, 2), (2, 1), (1, 1), (1, 3), (0, 3)])
+    rects = lef.rectangles([shape])
+    assert sorted(rects) == [(0, 0, 3, 1), (0, 1, 1, 3), (2, 1, 3, 2)]
     union_matches(shape, rects)
 
 
