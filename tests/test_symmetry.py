@@ -48,7 +48,7 @@ def test_tolerance_edge(tmp_path, second, met):
 
 
 def test_capacitor_on_one_side_only(tmp_path):
-    path = netlist(tmp_path, "C0 Q VBN 0.2f\nC1 Q VSS 1f\nC2 Q_N VSS 1f")
+    path = netlist(tmp_path, "C0 Q VBN 0.2f\nC1 Q VSS 1f\nC2 Q_N VSS 1f\nC3 Q VDD 0.5f\nC4 Q_N VDD 0.5f")
     rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), RAILS, 5.0)
     assert failures(rows) == [("Q", "VBN")]
 
@@ -59,10 +59,85 @@ def test_parallel_capacitors_add(tmp_path):
     assert rows[0][6]
 
 
+def extracted(tmp_path, case, cell):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / f"{cell}.spice").write_text((CASES / case).read_text())
+    return folder
+
+
+def test_no_rail_capacitance_fails(tmp_path, capsys):
+    ports, coupling = symmetry.read_netlist(CASES / "symmetry_rail_caps_missing.spice", "cml_latch")
+    rows = symmetry.compare(ports, coupling, RAILS, 5.0)
+    assert [(row[0], row[2]) for row in rows if row[6]] == [("D", "VSS")]
+    assert all(row.missing == (row[0], row[1]) for row in rows if not row[6])
+
+    folder = extracted(tmp_path, "symmetry_rail_caps_missing.spice", "cml_latch")
+    with pytest.raises(SystemExit, match="8 comparison"):
+        symmetry.main(["cml_latch", "--netlists", str(folder)])
+    out = capsys.readouterr().out
+    assert out.count("is missing on both sides") == 8
+    assert "FAIL cml_latch Q/Q_N to VSS: capacitance to VSS is missing on both sides; " \
+           "2.400 / 2.400 fF go to node 0" in out
+    assert [line for line in out.splitlines() if line.startswith("met")] == [
+        "met  cml_latch D/D_N to VSS: 0.700 / 0.700 fF, 0.0% (at most 5%)"]
+
+
+def test_both_missing_not_listable(tmp_path, capsys):
+    folder = extracted(tmp_path, "symmetry_rail_caps_missing.spice", "cml_latch")
+    pending = tmp_path / "pending"
+    pending.write_text("library:symmetry:cml_latch:Q/Q_N:VDD   hoped to pass\n")
+    with pytest.raises(SystemExit):
+        symmetry.main(["cml_latch", "--netlists", str(folder), "--pending", str(pending)])
+    assert "FAIL cml_latch Q/Q_N to VDD" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("tolerance", [5.0, 100.0])
+def test_one_side_missing(tmp_path, tolerance):
+    path = netlist(tmp_path, "C0 Q VBN 0.2f\nC1 Q VSS 1f\nC2 Q_N VSS 1f")
+    rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), ("VBN",), tolerance)
+    assert not rows[0][6] and rows[0][5] == 100.0
+    assert rows[0].missing == ("Q_N",)
+    text = symmetry.describe(rows[0], {}, tolerance)
+    assert text.endswith("capacitance of Q_N to VBN is missing")
+
+
+def test_names_in_any_case():
+    ports, coupling = symmetry.read_netlist(CASES / "symmetry_lower_case.spice", "pairs")
+    rows = symmetry.compare(ports, coupling, RAILS, 5.0)
+    assert [(row[0], row[1], row[2]) for row in rows] == [("q", "q_n", rail) for rail in RAILS]
+    assert [row[3] for row in rows] == pytest.approx([0.5e-15, 2e-15, 0.3e-15])
+    assert all(row[6] for row in rows)
+
+
+def test_ports_differing_in_case(tmp_path):
+    path = netlist(tmp_path, "C0 Q VSS 1f", ports="Q q Q_N VSS")
+    with pytest.raises(symmetry.SymmetryError, match="one node"):
+        symmetry.read_netlist(path, "pairs")
+
+
+def test_rc_pieces_fold_to_their_port():
+    ports, coupling = symmetry.read_netlist(CASES / "symmetry_rc_pieces.spice", "pairs")
+    rows = symmetry.compare(ports, coupling, RAILS, 5.0)
+    assert [(row[2], row[3], row[4]) for row in rows] == [
+        ("VDD", pytest.approx(0.4e-15), pytest.approx(0.4e-15)),
+        ("VSS", pytest.approx(2e-15), pytest.approx(2e-15)),
+        ("VBN", pytest.approx(0.3e-15), pytest.approx(0.3e-15))]
+    assert all(row[6] for row in rows)
+    assert frozenset(("Q", "VDD")) in coupling and coupling[frozenset(("bridge", "VSS"))] == pytest.approx(5e-15)
+    assert frozenset(("island", "Q_N")) in coupling
+
+
+def test_wiring_never_joins_ports():
+    owner = symmetry.fold(["Q", "VDD"], [("VDD", "Q"), ("Q", "q.n1"), ("q.n1", "VDD"), ("t", "0"), ("u", "Q")])
+    assert owner == {"u": "Q"}
+
+
 @pytest.mark.parametrize("body, message", [
     ("C0 Q VSS lots", "not a number"),
     ("C0 Q VSS 1f extra", "not understood"),
     ("C0 Q VSS 1q", "unknown unit"),
+    ("R0 Q Q.n1\nC0 Q VSS 1f", "resistor line not understood"),
     ("X0 Q Q_N VSS VSS sg13_lv_nmos w=1u l=0.13u", "no capacitors"),
 ])
 def test_garbled_netlist(tmp_path, body, message):
