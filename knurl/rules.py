@@ -1,7 +1,8 @@
 import json
 import math
-import os
 from pathlib import Path
+
+from knurl import ngspice
 
 KIT = "ihp-sg13g2"
 DECK_VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
@@ -12,10 +13,12 @@ class RuleError(Exception):
 
 
 def rule_file(kit=KIT, pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleError("PDK_ROOT is not set")
-    path = Path(root) / kit / DECK_VALUES
+    if pdk_root is None:
+        try:
+            pdk_root = ngspice.pdk_root()
+        except ngspice.SpiceError as error:
+            raise RuleError(str(error)) from None
+    path = Path(pdk_root) / kit / DECK_VALUES
     if not path.is_file():
         raise RuleError(f"rule values not found for kit {kit}: {path}")
     return path

@@ -1,11 +1,6 @@
-import os
-from pathlib import Path
-
 import pytest
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-
-from knurl import build, rules as kit_rules  # noqa: E402
+from knurl import build, rules as kit_rules
 
 
 @pytest.fixture(scope="session")

@@ -1,18 +1,18 @@
-import functools
 import math
-import os
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from knurl import dcbench, spec as cml_spec
+from knurl import dcbench, ngspice, spec as cml_spec
 from knurl.dcbench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = ROOT / "benches" / "latch_dc.sp"
+REPLICA = ROOT / "benches" / "replica_bias.sp"
+SCHEMATIC = ROOT / "cells" / "cml_latch.cdl"
 NETLIST = ROOT / "build" / "extracted" / "cml_latch.spice"
 LEAST = {"swing_mv": 250.0, "swing_bcs_mv": 250.0, "tail_vds_v": 0.15, "tail_current_ua": 90.0}
 AT_LEAST = {"tail_vds_v": 0.15, "tail_ua": 90.0, "swing_mv": 250.0}
@@ -135,43 +135,37 @@ def test_deck_layout(bcs):
     assert [line.strip().lower() for line in lines].count(".end") == 1
 
 
-def needs_netlist(test):
-    # a missing netlist or simulator fails the test rather than skipping it
-    @functools.wraps(test)
-    def checked(*args, **kwargs):
-        assert NETLIST.is_file(), f"{NETLIST} is missing: run make library first"
-        assert shutil.which("ngspice"), "ngspice is not on PATH"
-        return test(*args, **kwargs)
-    return checked
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory, bcs):
+    # a missing netlist or simulator fails the tests rather than skipping them
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make library first"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    pdk_root = ngspice.pdk_root()
+    deck = dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root, dcbench.spice_includes())
+    return dcbench.run(deck, tmp_path_factory.mktemp("bench"), pdk_root)
+
+
+def alone(corner, folder, title, lines, figure, value):
+    """One figure of the operating point of a small deck at a corner."""
+    pdk_root = ngspice.pdk_root()
+    deck = [f"* {title}"] + dcbench.header(corner, pdk_root) + lines + [
+        ".control", "op", f"let {figure} = {value}", f'echo "{figure} = $&{figure}"', ".endc", ".end", ""]
+    return dcbench.run("\n".join(deck), folder, pdk_root)[figure]
 
 
 def load_resistance(corner, folder, volts):
-    pdk_root = os.environ["PDK_ROOT"]
-    deck = ["* rppd load alone"] + dcbench.header(corner, pdk_root) + [
-        f"Vload top 0 {volts}",
-        "Xload top 0 0 rppd w=0.5u l=5.63u",
-        ".control",
-        "op",
-        "let load_ohm = -v(top) / i(vload)",
-        'echo "load_ohm = $&load_ohm"',
-        ".endc",
-        ".end",
-        "",
-    ]
-    return dcbench.run("\n".join(deck), folder, pdk_root)["load_ohm"]
+    lines = [f"Vload top 0 {volts}", "Xload top 0 0 rppd w=0.5u l=5.63u"]
+    return alone(corner, folder, "rppd load alone", lines, "load_ohm", "-v(top) / i(vload)")
 
 
-@needs_netlist
-def test_swing_matches_hand_calculation(tmp_path, bcs):
-    pdk_root = os.environ["PDK_ROOT"]
-    figures = dcbench.run(dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root, dcbench.spice_includes()), tmp_path / "bench", pdk_root)
+def test_swing_matches_hand_calculation(tmp_path, bcs, measured):
     swing = cml_spec.load().target_swing_mv / 1000
     resistance = load_resistance(bcs, tmp_path / "load", swing)
     assert 2000 < resistance < 4000
 
     # first order, the whole tail current flows through one load
-    expected = figures["tail_high_ua"] * 1e-6 * resistance * 1e3
-    assert figures["swing_mv"] == pytest.approx(expected, rel=0.1)
+    expected = measured["tail_high_ua"] * 1e-6 * resistance * 1e3
+    assert measured["swing_mv"] == pytest.approx(expected, rel=0.1)
 
 
 @pytest.mark.parametrize("line", ["tail_ua = 93.8 uA", "tail_vds_v =", "swing_mv = 1.0 2.0"])
@@ -181,22 +175,66 @@ def test_figure_line_with_more_than_a_number(line):
 
 
 def sheet_resistance(corner_name):
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    text = (models / "cornerRES.lib").read_text()
+    text = (ngspice.model_dir() / "cornerRES.lib").read_text()
     block = text.split(f".LIB {corner_name}\n", 1)[1].split(".ENDL", 1)[0]
     return float(re.search(r"rsh_rppd\s*=\s*([0-9.]+)", block).group(1))
 
 
-@needs_netlist
-def test_swing_against_sheet_resistance(tmp_path, bcs):
-    pdk_root = os.environ["PDK_ROOT"]
-    figures = dcbench.run(dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root, dcbench.spice_includes()), tmp_path / "bench", pdk_root)
-
+def test_swing_against_sheet_resistance(measured):
     # I0 times the drawn body, rsh * l / w, leaving out the head and contact resistance
     ohms = sheet_resistance("res_bcs") * 5.63 / 0.5
     expected = cml_spec.load().i0_ua * 1e-6 * ohms * 1e3
     assert 250 < expected < 280
-    assert figures["swing_mv"] == pytest.approx(expected, rel=0.08)
+    assert measured["swing_mv"] == pytest.approx(expected, rel=0.08)
+
+
+def device(path, name):
+    """Words of one element line of a netlist, found by its name."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() == name.upper():
+            return words
+    raise AssertionError(f"no element {name} in {path}")
+
+
+def number(text):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def sizes(words):
+    return {key: number(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
+
+
+def test_tail_current_matches_hand_calculation(measured):
+    reference = number(device(REPLICA, "Iref")[3])
+    mirror = sizes(device(REPLICA, "Xrt"))
+    tail = sizes(device(SCHEMATIC, "MT"))
+    ratio = tail["m"] * tail["w"] / tail["l"] / (mirror["w"] / mirror["l"])
+    expected = reference * ratio * 1e6
+    assert expected == pytest.approx(100.0)
+
+    # with the clock high the tail sees the replica's own voltages; at the crossing its drain
+    # sits lower and the current drops by a few percent
+    assert measured["tail_high_ua"] == pytest.approx(expected, rel=0.01)
+    assert measured["tail_ua"] == pytest.approx(expected, rel=0.1)
+
+
+def test_tail_voltage_matches_hand_calculation(tmp_path, bcs, measured):
+    spec = cml_spec.load()
+    swing = spec.target_swing_mv / 1000
+    crossing = bcs.vdd - spec.level_shift_mv["LC"] / 1000 - swing / 2
+    data = " ".join(device(SCHEMATIC, "MD")[5:9])
+    clock = " ".join(device(SCHEMATIC, "MCK")[5:9])
+
+    # half circuit at the crossing: each clock device and the data device above it carry
+    # half the tail current, so the tail sits one clock Vgs below the clock level
+    lines = [f"Vout out 0 {bcs.vdd - swing / 2}", f"Vdata data 0 {bcs.vdd}", f"Vclock clock 0 {crossing}",
+             f"Xdata out data middle 0 {data}", f"Xclock middle clock tail 0 {clock}",
+             f"Itail tail 0 {measured['tail_ua'] / 2}u"]
+    expected = alone(bcs, tmp_path / "half", "half circuit at the clock crossing", lines, "tail_v", "v(tail)")
+    assert 0.1 < expected < 0.4
+    assert measured["tail_vds_v"] == pytest.approx(expected, rel=0.05)
 
 
 def test_spice_includes_read_from_configuration():
@@ -215,3 +253,59 @@ def test_configuration_garbled(tmp_path):
     config.write_text("[spice\n")
     with pytest.raises(BenchError, match="cannot read"):
         dcbench.spice_includes(config)
+
+
+# command line
+
+def with_least(monkeypatch, folder, values):
+    """Point the bench at a copy of the specification with other least values for cml_latch."""
+    text = cml_spec.SPEC.read_text()
+    for key, value in values.items():
+        text, count = re.subn(rf"^{key} = .*$", f"{key} = {value!r}", text, count=1, flags=re.M)
+        assert count == 1, key
+    path = folder / "cml.toml"
+    path.write_text(text)
+    load = cml_spec.load
+    monkeypatch.setattr(cml_spec, "load", lambda: load(path))
+
+
+def test_main_unknown_cell(tmp_path):
+    with pytest.raises(SystemExit, match="spec has no least values for cml_nocell"):
+        dcbench.main(["cml_nocell", "--out", str(tmp_path)])
+
+
+def test_main_missing_netlist(monkeypatch, tmp_path):
+    monkeypatch.setattr(dcbench, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="no extracted netlist .*cml_latch.spice"):
+        dcbench.main(["cml_latch", "--out", str(tmp_path / "out")])
+
+
+def test_main_at_least(monkeypatch, tmp_path, capsys, measured):
+    with_least(monkeypatch, tmp_path, {key: measured[figure] for figure, key in dcbench.LEAST_AT_CASE.items()})
+    assert dcbench.main(["cml_latch", "--out", str(tmp_path / "out")]) is None
+    assert capsys.readouterr().out.count("  met ") == 3
+
+
+@pytest.mark.parametrize("figure", sorted(dcbench.LEAST_AT_CASE))
+def test_main_just_above_least(monkeypatch, tmp_path, capsys, measured, figure):
+    key = dcbench.LEAST_AT_CASE[figure]
+    with_least(monkeypatch, tmp_path, {key: math.nextafter(measured[figure], math.inf)})
+    with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
+        dcbench.main(["cml_latch", "--out", str(tmp_path / "out")])
+    assert f"FAIL {figure} " in capsys.readouterr().out
+
+
+def test_main_bad_include(tmp_path, measured):
+    bench = CASES / "bench_bad_include.sp"
+    with pytest.raises(SystemExit, match="ngspice failed .*absent_models.lib"):
+        dcbench.main(["cml_latch", "--bench", str(bench), "--out", str(tmp_path)])
+
+
+def test_main_figure_named_error(tmp_path, capsys, measured):
+    # the title and an echoed figure both contain the word, and neither is an ngspice error
+    bench = tmp_path / "error_budget.sp"
+    extra = 'let error_budget = swing_mv - 250\necho "error_budget = $&error_budget"\n.endc'
+    bench.write_text(BENCH.read_text().replace(".endc", extra, 1))
+    assert dcbench.main(["cml_latch", "--bench", str(bench), "--out", str(tmp_path / "out")]) is None
+    assert "error_budget = " in capsys.readouterr().out
+    assert "* error_budget at slow_rppd_bcs" in (tmp_path / "out" / "cml_latch" / "slow_rppd_bcs" / "run.sp").read_text()

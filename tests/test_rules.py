@@ -1,8 +1,13 @@
 import json
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-from knurl import rules as kit_rules
+from knurl import ngspice, rules as kit_rules
+from knurl.ngspice import SpiceError
 from knurl.rules import RuleError
 
 
@@ -41,10 +46,37 @@ def test_unknown_kit():
         kit_rules.load(kit="nokit")
 
 
-def test_unset_pdk_root(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(RuleError, match="PDK_ROOT"):
+def same_refusal(message):
+    with pytest.raises(RuleError) as rule_error:
         kit_rules.load()
+    with pytest.raises(SpiceError) as spice_error:
+        ngspice.pdk_root()
+    assert str(rule_error.value) == str(spice_error.value)
+    assert message in str(rule_error.value)
+
+
+@pytest.mark.parametrize("value", [None, ""], ids=["unset", "empty"])
+def test_pdk_root_not_set(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    same_refusal("PDK_ROOT is not set")
+
+
+def test_pdk_root_without_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    same_refusal(f"kit ihp-sg13g2 not found under PDK_ROOT={tmp_path}")
+
+
+def test_conftest_sets_no_default():
+    tests = Path(__file__).resolve().parent
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    environment["PYTHONPATH"] = str(tests.parent)
+    code = "import os, conftest; print(os.environ.get('PDK_ROOT'))"
+    result = subprocess.run([sys.executable, "-c", code], cwd=tests, env=environment,
+                            capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "None"
 
 
 def test_missing_rule(tmp_path):
