@@ -153,13 +153,15 @@ def nmos_length(length, fingers, rules):
     return snap(2 * end + fingers * length + (fingers - 1) * inner)
 
 
-def nmos(canvas, rules, x0, y0, finger_width, length, fingers, stripe_width=0.21, contacts=True):
+def nmos(canvas, rules, x0, y0, finger_width, length, fingers, stripe_width=0.21):
     """sg13_lv_nmos with vertical fingers; the gate bar and its Metal1 strip lie above the Activ.
 
     Terminal stripes alternate source, drain, source from the left, so an even finger count
     puts sources on both ends. Stripes of Metal1 cover the contacts only; the caller extends them.
     """
-    if fingers < 1 or finger_width < rules["Act_a"] or length < rules["Gat_a"]:
+    # every finger is contacted, so the contact and its enclosure set the least width
+    least_width = snap(max(rules["Act_a"], rules["Cnt_a"] + 2 * rules["Cnt_c"]))
+    if fingers < 1 or finger_width < least_width or length < rules["Gat_a"]:
         raise ValueError(f"nmos size out of rules: w={finger_width} l={length} ng={fingers}")
     if snap(finger_width) != round(finger_width, 6) or snap(length) != round(length, 6):
         raise ValueError(f"nmos size off the {GRID} um grid: w={finger_width} l={length}")
@@ -197,9 +199,8 @@ def nmos(canvas, rules, x0, y0, finger_width, length, fingers, stripe_width=0.21
     centres = contact_column(y0 + enclosure, y1 - enclosure, rules)
     stripes = []
     for index, sx in enumerate(stripe_x):
-        if contacts:
-            for cy in centres:
-                canvas.box("Cont.drawing", square(sx, cy, contact))
+        for cy in centres:
+            canvas.box("Cont.drawing", square(sx, cy, contact))
         top = centres[-1] + contact / 2 + rules["M1_c1"]
         bottom = centres[0] - contact / 2 - rules["M1_c1"]
         stripes.append({"x": sx, "terminal": "S" if index % 2 == 0 else "D", "top": snap(top), "bottom": snap(bottom),
@@ -223,6 +224,8 @@ def rppd(canvas, rules, x0, y0, width, length):
     """Vertical rppd; the body runs from y0 to y0 + length, heads below and above it."""
     if width < rules["Rppd_a"] or length < rules["Rppd_e"]:
         raise ValueError(f"rppd size out of rules: w={width} l={length}")
+    if snap(width) != round(width, 6) or snap(length) != round(length, 6):
+        raise ValueError(f"rppd size off the {GRID} um grid: w={width} l={length}")
     x1 = snap(x0 + width)
     y1 = snap(y0 + length)
     head = rppd_head(rules)

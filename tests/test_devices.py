@@ -1,14 +1,13 @@
 import itertools
-import os
 import xml.etree.ElementTree as ElementTree
-from pathlib import Path
 
 import pytest
 
-from knurl.devices import LAYERS, Canvas, nmos, ptap, rppd
-from shapes import boxes, gap, margin, off_grid, overlaps, read_back, um
+from knurl.devices import GRID, LAYERS, Box, Canvas, nmos, ptap, rppd
+from knurl.ngspice import pdk_root
+from shapes import boxes, gap, margin, nm, off_grid, overlaps, read_back, um
 
-LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+LAYER_PROPERTIES = pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 # finger width, length, fingers, requested total width
 TRANSISTORS = [(1.78, 0.13, 6, 10.68), (2.0, 0.5, 8, 16.0)]
@@ -103,15 +102,56 @@ def test_nmos_on_grid(transistor):
     assert off_grid(cell) == []
 
 
-@pytest.mark.parametrize("finger, length", [(1.78, 0.125), (0.1, 0.13)], ids=["short", "narrow"])
-def test_nmos_out_of_rules(rules, finger, length):
-    with pytest.raises(ValueError):
-        nmos(Canvas("nmos"), rules, 0, 0, finger, length, 2)
+def least_finger(rules):
+    return max(rules["Act_a"], rules["Cnt_a"] + 2 * rules["Cnt_c"])
 
 
-def test_nmos_without_fingers(rules):
-    with pytest.raises(ValueError):
-        nmos(Canvas("nmos"), rules, 0, 0, 1.78, 0.13, 0)
+@pytest.mark.parametrize("finger_step, length_step, fingers", [(0, -1, 2), (-1, 0, 2), (0, 0, 0)],
+                         ids=["short", "narrow", "no-fingers"])
+def test_nmos_out_of_rules(rules, finger_step, length_step, fingers):
+    finger = round(least_finger(rules) + finger_step * GRID, 4)
+    length = round(rules["Gat_a"] + length_step * GRID, 4)
+    with pytest.raises(ValueError, match="out of rules"):
+        nmos(Canvas("nmos"), rules, 0, 0, finger, length, fingers)
+
+
+def test_nmos_at_limits(rules, tmp_path):
+    finger = round(least_finger(rules), 4)
+    canvas = Canvas("nmos")
+    nmos(canvas, rules, 0, 0, finger, rules["Gat_a"], 1)
+    cell = read_back(canvas, tmp_path)
+    activ, contacts = diffusion_contacts(cell)
+    assert activ[3] - activ[1] == um(finger)
+    assert len(contacts) == 2
+    for contact in contacts:
+        assert margin(contact, activ) >= um(rules["Cnt_c"])
+
+
+def test_nmos_stripes(rules, tmp_path):
+    canvas = Canvas("nmos")
+    device = nmos(canvas, rules, 1.0, 2.0, 1.78, 0.13, 6)
+    contacts = boxes(read_back(canvas, tmp_path), "Cont.drawing")
+    assert [stripe["terminal"] for stripe in device.stripes] == ["S", "D"] * 3 + ["S"]
+    for stripe in device.stripes:
+        column = [contact for contact in contacts if contact[0] + contact[2] == 2 * nm(stripe["x"])]
+        assert column, f"no contacts under the stripe at {stripe['x']}"
+        assert min(contact[1] for contact in column) - nm(stripe["bottom"]) == um(rules["M1_c1"])
+        assert nm(stripe["top"]) - max(contact[3] for contact in column) == um(rules["M1_c1"])
+
+
+def test_nmos_island_ends(transistor, rules):
+    cell, _ = transistor
+    activ, contacts = diffusion_contacts(cell)
+    gates = [shape for shape in boxes(cell, "GatPoly.drawing") if overlaps(shape, activ)]
+    assert min(contact[0] for contact in contacts) - activ[0] == um(rules["Cnt_c"])
+    assert activ[2] - max(contact[2] for contact in contacts) == um(rules["Cnt_c"])
+    for contact in contacts:
+        assert min(gap(contact, gate) for gate in gates) == um(rules["Cnt_f"])
+
+
+def test_nmos_has_no_contact_switch(rules):
+    with pytest.raises(TypeError):
+        nmos(Canvas("nmos"), rules, 0, 0, 1.78, 0.13, 2, contacts=False)
 
 
 @pytest.fixture
@@ -125,31 +165,78 @@ def test_rppd_body(resistor):
     assert boxes(resistor, "PolyRes.drawing") == [(1000, 2000, 1500, 7630)]
 
 
+def grown(box, dx, dy=None):
+    dy = dx if dy is None else dy
+    return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
+
+
 def test_rppd_implant(resistor, rules):
     (poly,) = boxes(resistor, "GatPoly.drawing")
     (implant,) = boxes(resistor, "pSD.drawing")
-    assert margin(poly, implant) >= um(rules["Rppd_b"])
+    assert implant == grown(poly, um(rules["Rppd_b"]))
 
 
 def test_rppd_heads(resistor, rules):
+    (poly,) = boxes(resistor, "GatPoly.drawing")
     (body,) = boxes(resistor, "PolyRes.drawing")
     (block,) = boxes(resistor, "SalBlock.drawing")
-    contacts = boxes(resistor, "Cont.drawing")
-    assert len([contact for contact in contacts if contact[3] <= body[1]]) == 1
-    assert len([contact for contact in contacts if contact[1] >= body[3]]) == 1
-    assert len(contacts) == 2
-    for contact in contacts:
+    low, high = sorted(boxes(resistor, "Cont.drawing"), key=lambda box: box[1])
+    for contact in (low, high):
+        assert contact[2] - contact[0] == contact[3] - contact[1] == um(rules["Cnt_a"])
+        assert contact[0] - poly[0] == poly[2] - contact[2]
         assert gap(contact, block) == um(rules["Rppd_c"])
+    assert low[1] - poly[1] == poly[3] - high[3] == um(rules["Cnt_d"])
+    assert body[1] - low[3] == high[1] - body[3] == um(rules["Rppd_c"])
+
+
+def test_rppd_salicide_block(resistor, rules):
+    (body,) = boxes(resistor, "PolyRes.drawing")
+    (block,) = boxes(resistor, "SalBlock.drawing")
+    assert block == grown(body, um(rules["Sal_c"]), 0)
+
+
+def test_rppd_extension_block(resistor, rules):
+    (poly,) = boxes(resistor, "GatPoly.drawing")
+    (body,) = boxes(resistor, "PolyRes.drawing")
+    (block,) = boxes(resistor, "SalBlock.drawing")
+    low, middle, high = sorted(boxes(resistor, "EXTBlock.drawing"), key=lambda box: box[1])
+    outer = grown(poly, um(rules["Rppd_d"]))
+    assert low == (outer[0], outer[1], outer[2], body[1])
+    assert middle == block
+    assert high == (outer[0], body[3], outer[2], outer[3])
+
+
+def test_rppd_metal_heads(resistor, rules):
+    heads = sorted(boxes(resistor, "Metal1.drawing"), key=lambda box: box[1])
+    contacts = sorted(boxes(resistor, "Cont.drawing"), key=lambda box: box[1])
+    assert len(heads) == 2
+    for head, contact in zip(heads, contacts):
+        assert margin(contact, head) >= um(rules["M1_c1"])
 
 
 def test_rppd_on_grid(resistor):
     assert off_grid(resistor) == []
 
 
-@pytest.mark.parametrize("width, length", [(0.45, 5.63), (0.5, 0.45)], ids=["narrow", "short"])
-def test_rppd_out_of_rules(rules, width, length):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("width_step, length_step", [(-1, 0), (0, -1)], ids=["narrow", "short"])
+def test_rppd_out_of_rules(rules, width_step, length_step):
+    width = round(rules["Rppd_a"] + width_step * GRID, 4)
+    length = round(rules["Rppd_e"] + length_step * GRID, 4)
+    with pytest.raises(ValueError, match="out of rules"):
         rppd(Canvas("rppd"), rules, 0, 0, width, length)
+
+
+def test_rppd_at_limits(rules, tmp_path):
+    canvas = Canvas("rppd")
+    rppd(canvas, rules, 0, 0, rules["Rppd_a"], rules["Rppd_e"])
+    cell = read_back(canvas, tmp_path)
+    assert boxes(cell, "PolyRes.drawing") == [(0, 0, um(rules["Rppd_a"]), um(rules["Rppd_e"]))]
+
+
+@pytest.mark.parametrize("width, length", [(0.5025, 5.63), (0.5, 5.6325)])
+def test_rppd_off_grid_size_fails(rules, width, length):
+    with pytest.raises(ValueError, match="grid"):
+        rppd(Canvas("offgrid"), rules, 0, 0, width, length)
 
 
 @pytest.fixture
@@ -182,6 +269,42 @@ def test_ptap_contacts(tap, rules):
 
 def test_ptap_on_grid(tap):
     assert off_grid(tap) == []
+
+
+def least_tap(rules):
+    return round(rules["Cnt_a"] + 2 * rules["Cnt_c"], 4)
+
+
+def test_ptap_at_limit(rules, tmp_path):
+    side = least_tap(rules)
+    canvas = Canvas("ptap")
+    ptap(canvas, rules, 0, 0, side, side)
+    assert len(boxes(read_back(canvas, tmp_path), "Cont.drawing")) == 1
+
+
+@pytest.mark.parametrize("width_step, height_step", [(-1, 0), (0, -1)], ids=["narrow", "short"])
+def test_ptap_too_small(rules, width_step, height_step):
+    side = least_tap(rules)
+    with pytest.raises(ValueError, match="no contact fits"):
+        ptap(Canvas("ptap"), rules, 0, 0, round(side + width_step * GRID, 4), round(side + height_step * GRID, 4))
+
+
+@pytest.mark.parametrize("x1, y1", [(1.0, 3.0), (2.0, 2.0), (1.002, 3.0), (2.0, 2.002)],
+                         ids=["no-width", "no-height", "width-below-grid", "height-below-grid"])
+def test_rect_empty_refused(x1, y1):
+    with pytest.raises(ValueError, match="empty"):
+        Canvas("empty").rect("Metal1.drawing", 1.0, 2.0, x1, y1)
+
+
+def test_rect_one_grid_step():
+    assert Canvas("step").rect("Metal1.drawing", 1.0, 2.0, 1.005, 2.005) == Box(1.0, 2.0, 1.005, 2.005)
+
+
+def test_box():
+    box = Box(1.0, 2.0, 3.0, 5.0)
+    assert (box.width, box.height, box.cx, box.cy) == (2.0, 3.0, 2.0, 3.5)
+    assert box.grown(0.5) == Box(0.5, 1.5, 3.5, 5.5)
+    assert box.grown(0.5, 0.25) == Box(0.5, 1.75, 3.5, 5.25)
 
 
 @pytest.mark.parametrize("width, length", [(1.78, 0.1325), (1.7825, 0.13)])
