@@ -278,3 +278,59 @@ def upper_edge(evaluate_many, passing, failing, count, resolution):
         raise MeasureError(f"the upper edge did not converge in {count} steps: interval "
                            f"{abs(failing - passing):.4g} is wider than {resolution:.4g}")
     return passing
+
+
+def ratio_segments(time, clock, output, edges, settle_periods, count_periods, tolerance=0.25):
+    """Whole output periods of each segment between consecutive edges, in input clock periods.
+
+    edges are the run start, each modulus switch and the run end. In every segment the first
+    settle_periods whole periods of the differential output are skipped and the next
+    count_periods are counted. A period further than tolerance of a clock period from a whole
+    count is None.
+    """
+    if not len(time) == len(clock) == len(output) or len(time) < 2:
+        raise MeasureError(f"time, clock and output hold {len(time)}, {len(clock)} and {len(output)} samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time axis does not rise")
+    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(output))):
+        raise MeasureError("the waveforms hold samples that are not finite")
+    slack = 1e-6 * (time[-1] - time[0])
+    if len(edges) < 2 or any(second <= first for first, second in zip(edges, edges[1:])):
+        raise MeasureError("segment edges must be two or more rising times")
+    if edges[0] < time[0] - slack or edges[-1] > time[-1] + slack:
+        raise MeasureError(f"segment edges {edges[0]:.4g} to {edges[-1]:.4g} s lie outside the waveform")
+    if settle_periods < 0 or count_periods < 1:
+        raise MeasureError("a segment needs no negative settling and at least one counted period")
+    needed = settle_periods + count_periods
+    segments = []
+    for start, stop in zip(edges, edges[1:]):
+        rises = periods(time, output, start, stop)
+        if len(rises) < needed + 1:
+            raise MeasureError(f"the segment from {start:.4g} to {stop:.4g} s holds {max(len(rises) - 1, 0)} "
+                               f"whole output periods, {needed} needed")
+        rises = rises[settle_periods:needed + 1]
+        ticks = periods(time, clock, rises[0], rises[-1])
+        if len(ticks) < 2:
+            raise MeasureError(f"the clock stands still from {rises[0]:.4g} to {rises[-1]:.4g} s")
+        clock_period = float(np.median(np.diff(ticks)))
+        # the span must hold as many clock edges as the median says, so a clock that stops part way fails
+        if abs(len(ticks) - (rises[-1] - rises[0]) / clock_period) > 1:
+            raise MeasureError(f"the clock stops between {rises[0]:.4g} and {rises[-1]:.4g} s")
+        # length over the clock period, not clock edges counted inside: an output edge that lands
+        # on a clock edge would move that edge between two neighbouring periods
+        counts = []
+        for first, second in zip(rises, rises[1:]):
+            share = (second - first) / clock_period
+            whole = int(round(share))
+            counts.append(whole if abs(share - whole) <= tolerance else None)
+        segments.append(counts)
+    return segments
+
+
+def ratio_of(counts):
+    """The ratio that every count shows, or None where the counts differ or one is off the clock."""
+    if not counts:
+        raise MeasureError("no output periods to judge")
+    if any(count != counts[0] for count in counts):
+        return None
+    return counts[0]

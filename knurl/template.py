@@ -10,7 +10,6 @@ VBN_WIDTH = 0.8
 VBN_CENTRE = 3.78
 TRACK_PITCH = 0.48
 TRACK_WIDTH = 0.2
-CHANNEL_PITCH = 0.5
 
 # half the kit's spacing rule, so a cell is clean against its own mirror
 KEEPOUT_RULES = {"Activ": "Act_b", "pSD": "pSD_b", "GatPoly": "Gat_b", "Metal1": "M1_b"}

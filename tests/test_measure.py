@@ -548,3 +548,137 @@ def test_toggle_rate_least_swing():
     assert edge - 1e6 <= result["rate"] <= edge
     assert swing(result["rate"]) >= LEAST_SWING
     assert result["top_index"] == 3
+
+
+# ratio count
+
+EDGE = 0.1 * CLOCK
+
+
+def square_steps(time, flips):
+    """A 0.6 V pp differential square wave that starts low and flips at each time in flips."""
+    corners, levels, level = [time[0]], [-0.3], -0.3
+    for moment in flips:
+        corners += [moment - EDGE / 2, moment + EDGE / 2]
+        levels += [level, -level]
+        level = -level
+    return np.interp(time, corners + [time[-1]], levels + [level])
+
+
+def prescaler(counts, delay=0.3 * CLOCK, jitter=0.0):
+    """Clock rising at (n + 0.5) clock periods and an output whose periods last counts clock periods."""
+    cycles = math.ceil(sum(counts)) + 3
+    time = np.linspace(0.0, cycles * CLOCK, 50 * cycles + 1)
+    clock = square_steps(time, [n * CLOCK / 2 for n in range(1, 2 * cycles)])
+    rises = delay + CLOCK * np.concatenate(([0.0], np.cumsum(counts)))
+    rises = rises + jitter * CLOCK * (-1.0) ** np.arange(len(rises))
+    output = square_steps(time, [moment for rise in rises for moment in (rise, rise + 2 * CLOCK)])
+    return time, clock, output, rises
+
+
+# the modulus switches act one period late, so the first period of segments two and three is the old ratio
+SWITCHED = [4] * 7 + [5] * 6 + [4] * 5
+
+
+def switched(counts=SWITCHED):
+    time, clock, output, rises = prescaler(counts)
+    return time, clock, output, [time[0], rises[5] + CLOCK, rises[11] + CLOCK, time[-1]]
+
+
+def test_ratio_segments_four_five_four():
+    time, clock, output, edges = switched()
+    segments = measure.ratio_segments(time, clock, output, edges, 1, 4)
+    assert segments == [[4] * 4, [5] * 4, [4] * 4]
+    assert [measure.ratio_of(counts) for counts in segments] == [4, 5, 4]
+
+
+def test_ratio_segments_settling_skipped():
+    time, clock, output, edges = switched()
+    segments = measure.ratio_segments(time, clock, output, edges, 0, 4)
+    assert segments == [[4] * 4, [4, 5, 5, 5], [5, 4, 4, 4]]
+    assert [measure.ratio_of(counts) for counts in segments] == [4, None, None]
+
+
+def test_ratio_segments_one_five_among_fours():
+    time, clock, output, rises = prescaler([4, 4, 4, 5, 4, 4])
+    (counts,) = measure.ratio_segments(time, clock, output, [time[0], time[-1]], 1, 5)
+    assert counts == [4, 4, 5, 4, 4]
+    assert measure.ratio_of(counts) is None
+
+
+def test_ratio_segments_output_edge_on_clock_edge():
+    time, clock, output, rises = prescaler([4] * 8, delay=0.5 * CLOCK, jitter=0.03)
+    assert measure.ratio_segments(time, clock, output, [time[0], time[-1]], 1, 6) == [[4] * 6]
+
+
+def test_ratio_segments_period_off_the_clock():
+    time, clock, output, rises = prescaler([4, 4, 4.5, 4, 4])
+    (counts,) = measure.ratio_segments(time, clock, output, [time[0], time[-1]], 0, 5)
+    assert counts == [4, 4, None, 4, 4]
+    assert measure.ratio_of(counts) is None
+
+
+def test_ratio_segments_short_segment():
+    time, clock, output, edges = switched()
+    measure.ratio_segments(time, clock, output, edges, 1, 4)
+    with pytest.raises(MeasureError, match="holds 5 whole output periods, 6 needed"):
+        measure.ratio_segments(time, clock, output, edges, 1, 5)
+
+
+def test_ratio_segments_output_stops():
+    time, clock, output, edges = switched()
+    output = np.where(time < edges[1] + 15 * CLOCK, output, -0.3)
+    with pytest.raises(MeasureError, match="holds 2 whole output periods"):
+        measure.ratio_segments(time, clock, output, edges, 1, 4)
+
+
+def test_ratio_segments_clock_stops():
+    time, clock, output, edges = switched()
+    clock = np.where(time < edges[1] + 8 * CLOCK, clock, 0.3)
+    with pytest.raises(MeasureError, match="clock stops"):
+        measure.ratio_segments(time, clock, output, edges, 1, 4)
+
+
+def garbled(name):
+    time, clock, output, edges = switched()
+    if name == "short clock":
+        clock = clock[:-1]
+    elif name == "time not rising":
+        time = time.copy()
+        time[[100, 101]] = time[[101, 100]]
+    elif name == "not finite":
+        output = output.copy()
+        output[200] = np.nan
+    elif name == "edges not rising":
+        edges = [edges[0], edges[2], edges[1], edges[3]]
+    elif name == "edges outside":
+        edges = edges[:-1] + [time[-1] + CLOCK]
+    elif name == "one edge":
+        edges = edges[:1]
+    return time, clock, output, edges
+
+
+@pytest.mark.parametrize("name, message", [
+    ("short clock", "samples"), ("time not rising", "does not rise"), ("not finite", "not finite"),
+    ("edges not rising", "rising times"), ("edges outside", "outside the waveform"), ("one edge", "rising times")])
+def test_ratio_segments_garbled(name, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.ratio_segments(*garbled(name), 1, 4)
+
+
+@pytest.mark.parametrize("settle, count", [(-1, 4), (1, 0)])
+def test_ratio_segments_bad_counts(settle, count):
+    time, clock, output, edges = switched()
+    with pytest.raises(MeasureError, match="counted period"):
+        measure.ratio_segments(time, clock, output, edges, settle, count)
+
+
+@pytest.mark.parametrize("counts, ratio", [([4, 4, 4], 4), ([5], 5), ([4, 4, 5, 4], None), ([5, 4, 4], None),
+                                           ([None, None], None), ([4, None], None)])
+def test_ratio_of(counts, ratio):
+    assert measure.ratio_of(counts) == ratio
+
+
+def test_ratio_of_nothing():
+    with pytest.raises(MeasureError, match="no output periods"):
+        measure.ratio_of([])
