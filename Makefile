@@ -7,7 +7,7 @@ WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup library gds lef extract dc characterise toggle liberty verilog datasheet views waveform loopgain \
+.PHONY: setup library gds lef extract dc characterise toggle liberty verilog datasheet views waveform loopgain sizing sizing-point calibrate channel \
 	check test symmetry signoff clean
 
 library: setup gds lef extract dc characterise toggle liberty verilog datasheet
@@ -60,6 +60,22 @@ waveform: extract
 loopgain:
 	$(PYTHON) -m knurl.loopgain cml_latch
 
+# the whole sizing sweep of the prescaler slice; outside CI
+sizing: extract
+	@start=$$(date +%s); \
+	$(PYTHON) -m knurl.sizing sweep --workers $(WORKERS) && \
+	echo "sizing sweep took $$(( $$(date +%s) - start )) s on $(WORKERS) workers"
+
+sizing-point: extract
+	$(PYTHON) -m knurl.sizing point --workers $(WORKERS) --pending signoff/pending
+
+calibrate: extract
+	$(PYTHON) -m knurl.sizing calibrate --workers $(WORKERS)
+
+# channel capacitance per um from Magic; rewrites spec/channel.toml
+channel:
+	$(PYTHON) -m knurl.channel
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -69,7 +85,7 @@ symmetry: extract
 signoff:
 	signoff run $(CONFIG)
 
-check: test symmetry signoff
+check: test symmetry sizing-point calibrate signoff
 
 clean:
 	rm -rf build

@@ -97,3 +97,28 @@ The findings below come from the design review of the plan, made before any cell
      - major
      - ``knurl.symmetry`` compares each pair's extracted capacitance to VDD, VSS and VBN against the tolerance in spec/cml.toml.
      - tests/test_symmetry.py, including a case where only the VBN capacitance differs. On the first extracted cml_latch (commit d6ec245, rerun by ``git worktree add ../old d6ec245`` and ``make gds extract`` then ``python3 -m knurl.symmetry cml_latch`` in that tree) the check found Q/Q_N 17.8% apart to VDD and 7.6% to VBN, because the two cross-coupling lines ran at different heights. Each line now runs part of its length at either height, and ``make check`` runs the check on every build.
+   * - 18
+     - Q3's fan-out at 100 uA: with two more latch input pairs on the slave output, a divide-by-2 of extracted latches keeps 158 mV per side at 2.0 GHz at slow and fails at 2.5 GHz, and with 100 um of adjacent pair trunk it fails at 2.0 GHz.
+     - blocker
+     - cml_buf_1 hangs on Q2, not Q3. Input pairs are sized apart from the hold pair. I0, swing and every pair width are chosen on a sizing bench of the whole slice with each net's real fan-out.
+     - ``make sizing`` (knurl/sizing.py, doc/sizing.rst) and ``make sizing-point`` in CI. No point of the sweep divides at 2.4 GHz at slow, and none that meets the DC least swing reaches 2.0 GHz, so the point is not chosen yet (pending rows library:sizing:chosen_point and library:operating_point). prescaler_ratio on the extracted slice follows with the slice.
+   * - 19
+     - Channel pairs on adjacent 0.42 um tracks couple 0.209 fF/um, and Q3 spans at least one flip-flop width, so four input pairs and 100 um of adjacent trunk fail at 2.0 GHz.
+     - blocker
+     - One free track between true and complement, a 50 um budget for Q3 and each clock trunk, and trunk lengths printed by the floorplan.
+     - ``make channel`` (spec/channel.toml: 0.0628 fF/um between true and complement one track apart, 0.209 fF/um adjacent), tests/test_floorplan.py, and ``python3 -m knurl.sizing floorplan``, which prints every trunk against its budget. At the widths of the sweep no floorplan meets the budget, so the bench uses the floorplan's own lengths. The router's unit test follows with the router.
+   * - 20
+     - One cml_buf_2 on three 16 um clock pairs gives 0.40 V pp differential at 2.0 GHz at slow with no trunk and 0.26 V with 100 um, and the two buffers take 237 fJ of a 551 fJ core.
+     - major
+     - Clock pairs narrowed to the least width that steers the tail, each buffer central to its flip-flops, buffer current counted in the energy that picks the point.
+     - The sizing sweep's clock-pair and buffer-drive axes, its clock swing at the clock pairs, and its core energy, which holds both buffers (tests/test_sizing.py compares it with the tail currents by hand).
+   * - 21
+     - The bare extracted pair reaches 230 mV per side at 2.0 GHz at slow, under the 250 mV DC least swing, so by the old definition the latch's toggle rate lies under 2.0 GHz although it divides at 2.5 GHz.
+     - major
+     - One definition for the operating point and the datasheet: the top of the dividing band where every output reaches the dynamic least swing, stated apart from the DC least swing.
+     - ``python3 -m knurl.sizing dynamic`` states the dynamic least swing of [sizing.dynamic] in spec/cml.toml, and both the sizing search and the latch's toggle search judge against it (tests/test_measure.py and tests/test_characterise.py).
+   * - 22
+     - At fixed current density, with four input-pair loads and 100 um of adjacent trunk, 150 and 200 uA divide at 2.0 GHz with 0.15 and 0.19 V pp and fail at 2.5 GHz, at 157 and 209 fJ per input cycle for two latches against 105 fJ at 100 uA.
+     - major
+     - An input-pair width axis at each I0, the slice's own wiring, and the swing at 2.0 GHz recorded beside f_max.
+     - The sweep table of doc/sizing.rst. The study on extracted slices follows (pending row library:study:swing_i0).

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from knurl import config
+from knurl.toggle import dynamic_least_mv
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,7 +91,7 @@ def cell_section(cell, spec, char_dir, toggle_dir):
         ])
         for pin, value in result["capacitance_pf"].items():
             pins.setdefault(pin, {})[corner.name] = value["mean"] * 1e3
-    least = spec.least[cell]["swing_mv"]
+    least = dynamic_least_mv()
     design = spec.toggle["design_ghz"]
     lines = [
         f"## {cell}",
@@ -104,8 +105,8 @@ def cell_section(cell, spec, char_dir, toggle_dir):
         "",
         f"Delays, setup and hold are quoted at an input slew of {SLEW_NS * 1e3:g} ps and a load of "
         f"{LOAD_PF * 1e3:g} fF on each output. The toggle rate is the top of the dividing band of two cells "
-        f"as a divide-by-2 in which every output swings by {least:g} mV or more per side, the cell's least DC "
-        "swing. The energy is that of the two cells of that divide-by-2.",
+        f"as a divide-by-2 in which every output swings by {least:g} mV or more per side, the dynamic least "
+        "swing of the sizing bench. The energy is that of the two cells of that divide-by-2.",
         "",
         "| pin | class | " + " | ".join(f"capacitance at {corner.name} (fF)" for corner in spec.corners) + " |",
         "|---|---|" + "---|" * len(spec.corners),

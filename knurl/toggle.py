@@ -89,6 +89,15 @@ def judge(table, frequency, plan, least_swing):
     return {"divides": divides, "least_swing_mv": least * 1e3, "passes": divides and least >= least_swing}
 
 
+def dynamic_least_mv():
+    """The dynamic least swing per side that the sizing bench states in spec/cml.toml."""
+    from knurl import sizing
+    try:
+        return float(sizing.settings()["dynamic"]["least_swing_mv"])
+    except (sizing.SizingError, KeyError, TypeError, ValueError) as error:
+        raise ToggleError(f"no dynamic least swing in [sizing.dynamic]: {error}") from None
+
+
 def point(cell, corner_name, frequency, folder, netlist=None):
     spec, plan = settings()
     folder = Path(folder)
@@ -98,8 +107,7 @@ def point(cell, corner_name, frequency, folder, netlist=None):
                               ctx.swing, plan)
     ngspice.run(deck, folder / "run")
     table = ngspice.read_table(folder / "run" / "wave.txt", ["ck", "ck_n", "m", "m_n", "q", "q_n", "i_cells"])
-    least = spec.least[cell]["swing_mv"] / 1000
-    verdict = judge(table, frequency, plan, least)
+    verdict = judge(table, frequency, plan, dynamic_least_mv() / 1000)
     period = 1 / frequency
     start = plan["settle_cycles"] * period
     current = -measure.integral(table["time"], table["i_cells"], start, stop) / (stop - start)
@@ -112,7 +120,7 @@ def _point(arguments):
     return point(*arguments)
 
 
-def toggle(cell, corner_name, pool, out=OUT):
+def toggle(cell, corner_name, pool, out=OUT, netlist=None):
     """The search at one corner; its runs go to pool, a thread pool shared by the corners."""
     _, plan = settings()
     folder = Path(out) / cell / corner_name
@@ -120,7 +128,8 @@ def toggle(cell, corner_name, pool, out=OUT):
     records = []
 
     def evaluate_many(frequencies):
-        tasks = [(cell, corner_name, frequency, folder / f"{frequency * 1e-9:.6f}GHz") for frequency in frequencies]
+        tasks = [(cell, corner_name, frequency, folder / f"{frequency * 1e-9:.6f}GHz", netlist)
+                 for frequency in frequencies]
         found = list(pool.map(_point, tasks))
         records.extend(found)
         return [entry["passes"] for entry in found]
@@ -128,7 +137,7 @@ def toggle(cell, corner_name, pool, out=OUT):
     result = measure.toggle_rate(evaluate_many, grid, plan["design_ghz"] * 1e9, plan["resolution_ghz"] * 1e9)
     design = [entry for entry in records if abs(entry["frequency_ghz"] - plan["design_ghz"]) < 1e-9]
     return {"cell": cell, "corner": corner_name, "rate_ghz": result["rate"] * 1e-9,
-            "least_swing_mv": cml_spec.load().least[cell]["swing_mv"], "design_ghz": plan["design_ghz"],
+            "least_swing_mv": dynamic_least_mv(), "design_ghz": plan["design_ghz"],
             "grid_ghz": plan["grid_ghz"], "passed": result["passed"],
             "band_top_ghz": plan["grid_ghz"][result["top_index"]],
             "energy_fj_at_design": design[0]["energy_fj"] if design else None,

@@ -7,10 +7,10 @@ Each figure below is measured by ngspice on the netlist that `signoff extract` w
 
 | corner | swing (mV) | tail current (uA) | D to Q (ps), rise / fall | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 299 | 100 | 141 / 131 | 186 / 239 | 12 / -4.9 | 1.8 | 111 |
-| slow_1p08V_125C | 330 | 100 | 157 / 145 | 208 / 264 | 21 / -15 | 1.75 | 97.1 |
+| typ_1p20V_25C | 299 | 100 | 141 / 131 | 186 / 239 | 12 / -4.9 | 2.25 | 111 |
+| slow_1p08V_125C | 330 | 100 | 157 / 145 | 208 / 264 | 21 / -15 | 2.08 | 97.1 |
 
-Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output. The toggle rate is the top of the dividing band of two cells as a divide-by-2 in which every output swings by 250 mV or more per side, the cell's least DC swing. The energy is that of the two cells of that divide-by-2.
+Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output. The toggle rate is the top of the dividing band of two cells as a divide-by-2 in which every output swings by 190 mV or more per side, the dynamic least swing of the sizing bench. The energy is that of the two cells of that divide-by-2.
 
 | pin | class | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
