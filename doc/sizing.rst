@@ -58,6 +58,11 @@ At speed a latch output does not reach its DC swing. ``python3 -m knurl.sizing d
 
 At the point of [sizing] (200 uA, 300 mV, 6 um input pairs, 12 um clock pairs) the run gave 151.2 mV, so the stated figure is 190 mV. At other points of the sweep the same run gave 142.6 to 213.3 mV, and 249.6 mV at the drawn point, whose latch needs almost its whole swing to regenerate in 208 ps. The sweep below ran with the figure at 180 mV, before the point of [sizing] was known. A higher figure can only lower f_max, so no point that failed at 180 mV can qualify at 190 mV.
 
+Pin classes
+-----------
+
+[sizing.classes] holds one class per pin. Data, A, B and Q pins are L1 and clock pins LC, so no pin is L2 and no L2 shift is stated. FF1's Q1_N drives FF2's B and FF2's Q2 drives FF3's D, so cml_dffand's Q and B and cml_dff's D share L1. Both buffers take an L1 input and give an LC output, because they drive clock pairs. ``python3 -m knurl.sizing classes`` runs the merged-AND master at the [sizing] point at slow and at slow with rppd bcs. It shifts B from L1 down by up to 250 mV and checks the tail voltage with the clock at its crossing, the tail current, and the output for A·B = 1 and A·B = 0 against the DC least figures. At the drawn point (100 uA, every input pair 10.68 um) B at L1 gives 0.197 V and 93.6 uA at the tail, and 310 and 332 mV of output at slow (257 and 274 mV with rppd bcs). Every shift up to 250 mV meets the figures there. At the nearest point of [sizing] (200 uA with 6 um input pairs) no shift meets them. The tail keeps only 0.129 to 0.137 V, and the 6 um B pair leaves 197 to 268 mV of output. A point chosen later must pass this check too.
+
 Calibration
 -----------
 

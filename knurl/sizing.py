@@ -899,7 +899,9 @@ def classes_main(args):
     for corner, swing_key in (("slow_1p08V_125C", "swing_mv"), ("slow_rppd_bcs", "swing_bcs_mv")):
         for shift_mv in sorted({0.0, 50.0, 100.0, 150.0, 200.0, 250.0, spec.level_shift_mv[recorded]}):
             figures = and_dc(point, corner, shift_mv, Path(args.out) / "classes" / corner / f"{shift_mv:g}", table)
-            works = (figures["tail_vds_v"] >= least["tail_vds_v"] and figures["tail_ua"] >= least["tail_current_ua"]
+            # the least tail current is stated at the drawn I0
+            works = (figures["tail_vds_v"] >= least["tail_vds_v"]
+                     and figures["tail_ua"] >= least["tail_current_ua"] * point.i0_ua / spec.i0_ua
                      and min(figures["and_high_mv"], -figures["and_low_mv"]) >= least[swing_key])
             print(f"{corner:16} shift {shift_mv:5.0f} mV: tail {figures['tail_vds_v']:.3f} V {figures['tail_ua']:.1f} uA, "
                   f"A.B = 1 {figures['and_high_mv']:.0f} mV, A.B = 0 {figures['and_low_mv']:.0f} mV "

@@ -261,3 +261,16 @@ def test_toggle_reads_the_dynamic_least_swing(monkeypatch, table):
 def test_stated_dynamic_least_swing_is_within_the_swing(table):
     point = sizing.chosen_point(table)
     assert 0 < table["dynamic"]["least_swing_mv"] < point.swing_mv
+
+
+def test_merged_and_master_against_the_review(tmp_path, table):
+    """The second design review found 0.19 to 0.20 V across the tail, 93 uA and a 307 mV swing
+    (252 mV with rppd bcs) for the merged-AND master at 100 uA and 1.08 V."""
+    point = sizing.drawn_point()
+    slow = sizing.and_dc(point, "slow_1p08V_125C", 0.0, tmp_path / "slow", table)
+    bcs = sizing.and_dc(point, "slow_rppd_bcs", 0.0, tmp_path / "bcs", table)
+    assert 0.19 <= slow["tail_vds_v"] <= 0.20
+    assert slow["tail_ua"] == pytest.approx(93.0, abs=1.0)
+    assert slow["and_high_mv"] == pytest.approx(307.0, rel=0.03)
+    assert bcs["and_high_mv"] == pytest.approx(252.0, rel=0.03)
+    assert slow["and_low_mv"] < -250.0
