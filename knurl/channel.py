@@ -10,7 +10,7 @@ from pathlib import Path
 
 import gdstk
 
-from knurl import ngspice, rules as kit_rules
+from knurl import ngspice, rules as kit_rules, symmetry
 from knurl.devices import GRID, Canvas
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,8 +42,6 @@ REVIEW = {"spaced": 0.063, "adjacent": 0.209}
 AGREEMENT = 1.5
 EPSILON_0 = 8.854e-3  # fF/um
 
-SUFFIXES = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)")
 
 
 class ChannelError(Exception):
@@ -126,15 +124,19 @@ def script(gds, cell):
     ])
 
 
-def magicrc(pdk_root=None):
+def kit_file(relative, what, pdk_root=None):
     try:
         root = Path(pdk_root or ngspice.pdk_root())
     except ngspice.SpiceError as error:
         raise ChannelError(str(error)) from None
-    path = root / kit_rules.KIT / MAGICRC
+    path = root / kit_rules.KIT / relative
     if not path.is_file():
-        raise ChannelError(f"the kit's Magic startup file is missing: {path}")
+        raise ChannelError(f"the kit's {what} is missing: {path}")
     return path
+
+
+def magicrc(pdk_root=None):
+    return kit_file(MAGICRC, "Magic startup file", pdk_root)
 
 
 def magic_version(magic=MAGIC):
@@ -175,12 +177,10 @@ def extract(cell, folder, magic=MAGIC, pdk_root=None):
 
 
 def femtofarads(text):
-    match = VALUE.fullmatch(text)
-    if not match or (match.group(2) and match.group(2)[0].lower() not in SUFFIXES):
-        raise ChannelError(f"capacitor value {text!r} is not understood")
-    number, suffix = match.groups()
-    scale = SUFFIXES[suffix[0].lower()] if suffix else 1e15
-    return float(number) * scale
+    try:
+        return symmetry.value(text) * 1e15
+    except symmetry.SymmetryError:
+        raise ChannelError(f"capacitor value {text!r} is not understood") from None
 
 
 def capacitances(path, nets):
@@ -269,13 +269,7 @@ def measure(variant, folder, rules, lengths=LENGTHS, magic=MAGIC, pdk_root=None)
 
 def plate_height(pdk_root=None, metal=LAYER):
     """Oxide below a metal as a vacuum-equivalent height (sum of thickness over permittivity), in um."""
-    try:
-        root = Path(pdk_root or ngspice.pdk_root())
-    except ngspice.SpiceError as error:
-        raise ChannelError(str(error)) from None
-    path = root / kit_rules.KIT / STACK
-    if not path.is_file():
-        raise ChannelError(f"the kit's layer stack is missing: {path}")
+    path = kit_file(STACK, "layer stack", pdk_root)
     height, below = 0.0, False
     for line in path.read_text().splitlines():
         words = line.split()

@@ -83,3 +83,20 @@ def waveform(data=None):
     if not isinstance(points, list) or not all(isinstance(point, list) and len(point) == 2 for point in points):
         raise ConfigError("[models] waveform is not a list of [time, share] pairs")
     return [(float(time), float(share)) for time, share in points]
+
+
+def pending_rows(path, prefix):
+    """Keys of the pending rows that start with prefix; every such row must give a reason."""
+    if path is None:
+        return set()
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"no pending list {path}")
+    keys = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith(prefix):
+            if len(words) < 2:
+                raise ConfigError(f"pending row {words[0]} has no reason")
+            keys.add(words[0])
+    return keys

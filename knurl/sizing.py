@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from knurl import build, channel, config, floorplan, measure, ngspice, rules as kit_rules, sweep, template
+from knurl import build, channel, config, floorplan, measure, ngspice, rules as kit_rules, sweep, symmetry, template
 from knurl import spec as cml_spec
 from knurl.devices import nmos_length
 
@@ -177,29 +177,19 @@ def sizes(point, table=None):
 # wiring of the drawn latch
 
 def wiring(path=EXTRACTED):
-    """Capacitance between each pair of nets of the extracted cml_latch, in farads."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no extracted netlist {path}; run make extract first")
+    """Capacitance between each pair of nets of the extracted cml_latch, in farads, read as the
+    symmetry check reads it."""
+    try:
+        _, coupling = symmetry.read_netlist(path, "cml_latch")
+    except symmetry.SymmetryError as error:
+        raise SizingError(f"{error}; run make extract first") from None
+    known = {name.upper() for name in LATCH_PORTS} | {"SA", "SB", "TAIL"}
     pairs = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "cC":
-            continue
-        if len(words) != 4:
-            raise SizingError(f"capacitor line not understood: {line.strip()}")
-        try:
-            value = float(words[3].lower().rstrip("f")) if words[3][-1] in "fF" else float(words[3])
-        except ValueError:
-            raise SizingError(f"capacitor value not understood: {line.strip()}") from None
-        farads = value * 1e-15 if words[3][-1] in "fF" else value
-        # floating metal pieces count as ground
-        nodes = tuple(sorted(name if name.upper() in {p.upper() for p in LATCH_PORTS} | {"SA", "SB", "TAIL"}
-                             else "VSS" for name in (words[1], words[2])))
+    for key, farads in coupling.items():
+        # floating metal pieces and node 0 count as ground
+        nodes = tuple(sorted(name if name.upper() in known else "VSS" for name in key))
         if nodes[0] != nodes[1]:
             pairs[nodes] = pairs.get(nodes, 0.0) + farads
-    if not pairs:
-        raise SizingError(f"{path} holds no capacitors")
     return pairs
 
 
@@ -522,17 +512,17 @@ def judge(table, run, settings_table, dynamic_least):
     clock_swing = min(measure.least_swing(time_axis, [table[name]], start, stop, period)
                       for name in ("ckm", "ckm_n", "cks", "cks_n"))
     vdd = settings_table["_vdd"]
-    core = -measure.integral(time_axis, table["i_core"], start, stop) / (stop - start)
-    output = -measure.integral(time_axis, table["i_out"], start, stop) / (stop - start)
+    core = sweep.energy_from_supply(time_axis, -table["i_core"], start, stop, vdd, run.frequency)
+    output = sweep.energy_from_supply(time_axis, -table["i_out"], start, stop, vdd, run.frequency)
     return {
         "frequency_ghz": round(run.frequency * 1e-9, 9),
         "ratio_mc_low": ratios["q2"][0], "ratio_mc_high": ratios["q2"][1], "ratio_mc_back": ratios["q2"][2],
         "divides": divides,
         "least_swing_mv": least * 1e3,
         "clock_swing_mv": clock_swing * 1e3,
-        "core_ua": core * 1e6,
-        "core_fj": core * vdd / run.frequency * 1e15,
-        "output_buffer_fj": output * vdd / run.frequency * 1e15,
+        "core_ua": core * run.frequency / vdd * 1e6,
+        "core_fj": core * 1e15,
+        "output_buffer_fj": output * 1e15,
         "passes": divides and least * 1e3 >= dynamic_least,
     }
 
@@ -837,18 +827,10 @@ MISS = "library:sizing:chosen_point"
 
 def listed_miss(path):
     """Whether the pending list holds the sizing point's row, with a reason."""
-    if path is None:
-        return False
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no pending list {path}")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0] == MISS:
-            if len(words) < 2:
-                raise SizingError(f"pending row {MISS} has no reason")
-            return True
-    return False
+    try:
+        return MISS in config.pending_rows(path, MISS)
+    except config.ConfigError as error:
+        raise SizingError(str(error)) from None
 
 
 # class of the B input

@@ -34,6 +34,7 @@ class Spec:
     corners: tuple
     dc_cases: tuple
     toggle: dict = None
+    dynamic_least_mv: float = None
 
     def corner(self, name):
         for corner in self.corners + self.dc_cases:
@@ -137,8 +138,12 @@ def parse(data):
     names = [corner.name for corner in corners + cases]
     if len(names) != len(set(names)):
         raise SpecError(f"corner names repeat: {names}")
+    dynamic = data.get("sizing", {}).get("dynamic", {})
+    dynamic_least = (number(dynamic, "least_swing_mv", "sizing.dynamic", 0, 600, low_open=True)
+                     if "least_swing_mv" in dynamic else None)
     return Spec(i0_ua=i0, target_swing_mv=swing, level_shift_mv=level_shift, symmetry_pct=tolerance,
-                symmetry_rails=tuple(rails), least=least, corners=corners, dc_cases=cases, toggle=toggle_table(data))
+                symmetry_rails=tuple(rails), least=least, corners=corners, dc_cases=cases, toggle=toggle_table(data),
+                dynamic_least_mv=dynamic_least)
 
 
 def load(path=SPEC):

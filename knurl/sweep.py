@@ -81,13 +81,6 @@ def nearest(records, design_ghz, dynamic_least_mv, count=3):
     return "\n".join(lines)
 
 
-def core_energy_fj(current_ua, vdd, frequency_ghz):
-    """Energy per input cycle in fJ of a constant current."""
-    if not frequency_ghz > 0:
-        raise SweepError(f"frequency {frequency_ghz:g} GHz is not positive")
-    return vdd * current_ua / frequency_ghz
-
-
 def energy_from_supply(time, current, start, stop, vdd, frequency):
     """Energy per input cycle in J: VDD times the average supply current over [start, stop], over frequency.
 

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
+from knurl import config
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -176,19 +177,10 @@ def describe(row, coupling, tolerance_pct):
 
 def listed_misses(path):
     """Keys of the pending rows that name a symmetry item: library:symmetry:CELL:PAIR:RAIL."""
-    if path is None:
-        return set()
-    path = Path(path)
-    if not path.is_file():
-        raise SymmetryError(f"no pending list {path}")
-    keys = set()
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("library:symmetry:"):
-            if len(words) < 2:
-                raise SymmetryError(f"pending row {words[0]} has no reason")
-            keys.add(words[0])
-    return keys
+    try:
+        return config.pending_rows(path, "library:symmetry:")
+    except config.ConfigError as error:
+        raise SymmetryError(str(error)) from None
 
 
 def item_key(cell, true_net, complement, rail):

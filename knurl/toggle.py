@@ -91,11 +91,10 @@ def judge(table, frequency, plan, least_swing):
 
 def dynamic_least_mv():
     """The dynamic least swing per side that the sizing bench states in spec/cml.toml."""
-    from knurl import sizing
-    try:
-        return float(sizing.settings()["dynamic"]["least_swing_mv"])
-    except (sizing.SizingError, KeyError, TypeError, ValueError) as error:
-        raise ToggleError(f"no dynamic least swing in [sizing.dynamic]: {error}") from None
+    least = cml_spec.load().dynamic_least_mv
+    if least is None:
+        raise ToggleError("spec/cml.toml states no [sizing.dynamic] least_swing_mv")
+    return least
 
 
 def point(cell, corner_name, frequency, folder, netlist=None):

@@ -251,11 +251,22 @@ def test_search_fails_when_the_band_reaches_the_grid_top(monkeypatch, tmp_path, 
 
 
 def test_toggle_reads_the_dynamic_least_swing(monkeypatch, table):
+    import tomllib
     from knurl import toggle
     assert toggle.dynamic_least_mv() == table["dynamic"]["least_swing_mv"]
-    monkeypatch.setattr(sizing, "settings", lambda path=None: {"dynamic": {}})
-    with pytest.raises(toggle.ToggleError, match="no dynamic least swing"):
+    data = tomllib.loads(cml_spec.SPEC.read_text())
+    del data["sizing"]["dynamic"]["least_swing_mv"]
+    monkeypatch.setattr(toggle.cml_spec, "load", lambda: cml_spec.parse(data))
+    with pytest.raises(toggle.ToggleError, match="no \\[sizing.dynamic\\] least_swing_mv"):
         toggle.dynamic_least_mv()
+
+
+def test_dynamic_least_swing_past_its_limit_fails():
+    import tomllib
+    data = tomllib.loads(cml_spec.SPEC.read_text())
+    data["sizing"]["dynamic"]["least_swing_mv"] = 601.0
+    with pytest.raises(cml_spec.SpecError, match="least_swing_mv"):
+        cml_spec.parse(data)
 
 
 def test_stated_dynamic_least_swing_is_within_the_swing(table):

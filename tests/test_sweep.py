@@ -119,15 +119,6 @@ def test_no_records():
 
 # energy
 
-def test_core_energy():
-    assert sweep.core_energy_fj(1000.0, 1.08, 2.0) == pytest.approx(540.0)
-
-
-def test_core_energy_no_frequency():
-    with pytest.raises(SweepError, match="not positive"):
-        sweep.core_energy_fj(1000.0, 1.08, 0.0)
-
-
 def test_energy_from_constant_supply():
     time = np.linspace(0.0, 10e-9, 101)
     current = np.full_like(time, 1e-3)
