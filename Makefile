@@ -1,16 +1,18 @@
 PYTHON ?= python3
-CELLS := cml_latch
-SEQUENTIAL := cml_latch
+CELLS := cml_latch cml_dff
+SEQUENTIAL := cml_latch cml_dff
+# kit cell measured beside the library's flip-flops
+KIT_FLOP := sg13g2_dfrbp_1
 CONFIG := signoff/knurl.toml
 # nproc alone would honour the OMP_NUM_THREADS=1 that holds each ngspice run to one thread
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup library gds lef extract dc characterise toggle liberty verilog datasheet views waveform loopgain sizing sizing-point calibrate channel \
+.PHONY: setup library gds lef extract dc characterise toggle kitflop liberty verilog datasheet views waveform loopgain sizing sizing-point calibrate channel \
 	check test symmetry signoff clean
 
-library: setup gds lef extract dc characterise toggle liberty verilog datasheet
+library: setup gds lef extract dc characterise toggle kitflop liberty verilog datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,10 +24,11 @@ lef: gds
 	$(PYTHON) -m knurl.lef $(CELLS)
 
 extract: gds
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_FLOP)
 
 dc: extract
 	$(PYTHON) -m knurl.dcbench cml_latch
+	$(PYTHON) -m knurl.dcbench cml_dff
 
 characterise: extract
 	@start=$$(date +%s); \
@@ -37,14 +40,19 @@ toggle: extract
 	$(PYTHON) -m knurl.toggle $(SEQUENTIAL) --workers $(WORKERS) && \
 	echo "toggle-rate search of $(SEQUENTIAL) took $$(( $$(date +%s) - start )) s on $(WORKERS) workers"
 
+kitflop: extract
+	@start=$$(date +%s); \
+	$(PYTHON) -m knurl.kitflop --workers $(WORKERS) && \
+	echo "toggle-rate search of $(KIT_FLOP) took $$(( $$(date +%s) - start )) s on $(WORKERS) workers"
+
 liberty: characterise lef
 	$(PYTHON) -m knurl.liberty $(CELLS)
 
 verilog: liberty
 	$(PYTHON) -m knurl.verilog $(CELLS)
 
-datasheet: characterise toggle
-	$(PYTHON) -m knurl.datasheet $(CELLS)
+datasheet: characterise toggle kitflop
+	$(PYTHON) -m knurl.datasheet $(CELLS) $(KIT_FLOP)
 
 # committed views are refreshed by hand only; CI never runs this, so that signoff's
 # rebuilt check compares them with what CI has just built

@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from knurl import config
+from knurl import characterise, config, kitflop
 from knurl.toggle import dynamic_least_mv
 from knurl import spec as cml_spec
 
@@ -59,54 +59,107 @@ def pin_class(setup, pin, vdd, spec):
     raise DatasheetError(f"pin {pin} sits {shift} mV below VDD, which is no class of the spec")
 
 
-def cell_section(cell, spec, char_dir, toggle_dir):
+def flip_flop(cell):
+    try:
+        return isinstance(characterise.family(cell), characterise.FlipFlop)
+    except characterise.CharacteriseError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def quantity(value):
+    return figure(value) if value is not None else "not run"
+
+
+def pair(arc, first, second):
+    return f"{figure(at(arc, first) * 1e3)} / {figure(at(arc, second) * 1e3)}"
+
+
+def arc_of(arcs, cell, corner, kind, pin, sense=None):
+    for arc in arcs:
+        if arc["type"] == kind and arc["pin"] == pin and (sense is None or arc["sense"] == sense):
+            return arc
+    raise DatasheetError(f"{cell} at {corner} has no {kind} arc to {pin}")
+
+
+def toggle_figures(toggle, design, where):
+    if toggle["design_ghz"] != design:
+        raise DatasheetError(f"{where} gives its energy at {toggle['design_ghz']:g} GHz, not at {design:g} GHz")
+    return toggle["rate_ghz"], toggle["energy_fj_at_design"]
+
+
+def cml_row(cell, corner, result, toggle, design, is_flip_flop):
+    static = result["static"]
+    states = [when for when in static["swing_mv"] if is_flip_flop or not when.startswith("!")]
+    if not states:
+        raise DatasheetError(f"{cell} at {corner.name} has no static state to quote")
+    swing = min(static["swing_mv"][when] for when in states)
+    current = max(static["cell_current_ua"][when] for when in states)
+    output = characterise.family(cell).output
+    combinational = [arc for arc in result["arcs"] if arc["type"] == "combinational"]
+    if is_flip_flop and combinational:
+        raise DatasheetError(f"{cell} at {corner.name} has a combinational arc, which a flip-flop has not")
+    clock_arc = arc_of(result["arcs"], cell, corner.name, "rising_edge", output)
+    delays = [pair(clock_arc, "cell_rise", "cell_fall")]
+    if not is_flip_flop:
+        data_arc = arc_of(combinational, cell, corner.name, "combinational", output, "positive_unate")
+        delays.insert(0, pair(data_arc, "cell_rise", "cell_fall"))
+    constraints = []
+    for kind in ("setup", "hold"):
+        found = [constraint_at(entry) for entry in result["constraints"] if entry["kind"] == kind]
+        if not found:
+            raise DatasheetError(f"{cell} at {corner.name} has no {kind} table")
+        constraints.append(max(found))
+    rate, energy = toggle_figures(toggle, design, f"the toggle run of {cell} at {corner.name}")
+    return [corner.name, figure(swing), figure(current), *delays,
+            f"{figure(constraints[0] * 1e3, 2)} / {figure(constraints[1] * 1e3, 2)}", figure(rate),
+            quantity(energy)], rate, energy
+
+
+def cml_section(cell, spec, char_dir, toggle_dir):
     setup = config.cell(cell)
-    rows, pins = [], {}
-    for corner in spec.corners:
-        result = read(Path(char_dir) / cell / f"{corner.name}.json")
-        toggle = read(Path(toggle_dir) / cell / f"{corner.name}.json")
-        static = result["static"]
-        transparent = [when for when in static["swing_mv"] if not when.startswith("!")]
-        swing = min(static["swing_mv"][when] for when in transparent)
-        current = max(static["cell_current_ua"][when] for when in transparent)
-        data_arc = next(arc for arc in result["arcs"] if arc["type"] == "combinational"
-                        and arc["sense"] == "positive_unate")
-        clock_arc = next(arc for arc in result["arcs"] if arc["type"] == "rising_edge"
-                         and arc["pin"] == data_arc["pin"])
-        setup_values = []
-        for kind in ("setup", "hold"):
-            found = [constraint_at(entry) for entry in result["constraints"] if entry["kind"] == kind]
-            if not found:
-                raise DatasheetError(f"{cell} at {corner.name} has no {kind} table")
-            setup_values.append(max(found))
-        rows.append([
-            corner.name,
-            figure(swing),
-            figure(current),
-            f"{figure(at(data_arc, 'cell_rise') * 1e3)} / {figure(at(data_arc, 'cell_fall') * 1e3)}",
-            f"{figure(at(clock_arc, 'cell_rise') * 1e3)} / {figure(at(clock_arc, 'cell_fall') * 1e3)}",
-            f"{figure(setup_values[0] * 1e3, 2)} / {figure(setup_values[1] * 1e3, 2)}",
-            figure(toggle["rate_ghz"]),
-            figure(toggle["energy_fj_at_design"]) if toggle["energy_fj_at_design"] is not None else "not run",
-        ])
-        for pin, value in result["capacitance_pf"].items():
-            pins.setdefault(pin, {})[corner.name] = value["mean"] * 1e3
-    least = dynamic_least_mv()
+    is_flip_flop = flip_flop(cell)
     design = spec.toggle["design_ghz"]
-    lines = [
-        f"## {cell}",
-        "",
-        "| corner | swing (mV) | tail current (uA) | D to Q (ps), rise / fall | CK to Q (ps), rise / fall "
-        f"| setup / hold (ps) | toggle rate (GHz) | energy per input cycle at {design:g} GHz (fJ) |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
+    rows, pins, summary = [], {}, {"rate": {}, "energy": {}}
+    for corner in spec.corners:
+        paths = [Path(char_dir) / cell / f"{corner.name}.json", Path(toggle_dir) / cell / f"{corner.name}.json"]
+        result, toggle = (read(path) for path in paths)
+        try:
+            row, rate, energy = cml_row(cell, corner, result, toggle, design, is_flip_flop)
+            capacitance = {pin: value["mean"] * 1e3 for pin, value in result["capacitance_pf"].items()}
+        except (KeyError, TypeError, IndexError) as error:
+            raise DatasheetError(f"{paths[0]} or {paths[1]} lacks {error}") from None
+        rows.append(row)
+        summary["rate"][corner.name], summary["energy"][corner.name] = rate, energy
+        for pin, value in capacitance.items():
+            pins.setdefault(pin, {})[corner.name] = value
+    least = dynamic_least_mv()
+    delay_heads = ["CK to Q (ps), rise / fall"]
+    if is_flip_flop:
+        tail = "tail current of both latches (uA)"
+        states = "every static state"
+        divider = "one flip-flop with Q_N wired to D"
+        energy_of = "the flip-flop, drawn from its own supply"
+        edge = "rising"
+    else:
+        delay_heads.insert(0, "D to Q (ps), rise / fall")
+        tail = "tail current (uA)"
+        states = "the transparent states (CK high)"
+        divider = "two latches, the slave's Q_N wired to the master's D"
+        energy_of = "both latches, drawn from their own supply"
+        edge = "falling"
+    heads = ["corner", "swing (mV)", tail, *delay_heads, "setup / hold (ps)", "toggle rate (GHz)",
+             f"energy per input cycle at {design:g} GHz (fJ)"]
+    lines = [f"## {cell}", "", "| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     lines += [
         "",
+        f"The swing is the least and the tail current the largest over {states}. The tail current is the "
+        "cell's own supply current. "
         f"Delays, setup and hold are quoted at an input slew of {SLEW_NS * 1e3:g} ps and a load of "
-        f"{LOAD_PF * 1e3:g} fF on each output. The toggle rate is the top of the dividing band of two cells "
-        f"as a divide-by-2 in which every output swings by {least:g} mV or more per side, the dynamic least "
-        "swing of the sizing bench. The energy is that of the two cells of that divide-by-2.",
+        f"{LOAD_PF * 1e3:g} fF on each output, setup and hold against the {edge} edge of CK. The toggle rate is the "
+        f"top of the dividing band of a divide-by-2 of {divider}, in which every output swings by {least:g} mV or "
+        f"more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of "
+        f"{energy_of}.",
         "",
         "| pin | class | " + " | ".join(f"capacitance at {corner.name} (fF)" for corner in spec.corners) + " |",
         "|---|---|" + "---|" * len(spec.corners),
@@ -128,6 +181,65 @@ def cell_section(cell, spec, char_dir, toggle_dir):
         f"| toggle rate, energy | `python3 -m knurl.toggle {cell}`, build/toggle/{cell}/CORNER.json |",
         "",
     ]
+    summary.update(cell=cell, divider=divider, clock="CML at the LC levels")
+    return lines, summary
+
+
+def kit_section(spec, toggle_dir, summaries):
+    cell = kitflop.CELL
+    design = spec.toggle["design_ghz"]
+    rows, slews, summary = [], set(), {"rate": {}, "energy": {}}
+    for corner in spec.corners:
+        path = Path(toggle_dir) / cell / f"{corner.name}.json"
+        toggle = read(path)
+        try:
+            rate, energy = toggle_figures(toggle, design, str(path))
+            slews.add(toggle["clock_slew_ps"])
+            passes = toggle["passes_at_design"]
+        except (KeyError, TypeError) as error:
+            raise DatasheetError(f"{path} lacks {error}") from None
+        if not isinstance(passes, bool):
+            raise DatasheetError(f"{path} gives passes_at_design as {passes!r}")
+        rows.append(f"| {corner.name} | {figure(rate)} | {quantity(energy)} | {'yes' if passes else 'no'} |")
+        summary["rate"][corner.name], summary["energy"][corner.name] = rate, energy
+    if len(slews) != 1:
+        raise DatasheetError(f"the runs of {cell} differ in clock slew: {sorted(slews)} ps")
+    slew = slews.pop()
+    summary.update(cell=cell, divider="one flip-flop with Q_N wired to D", clock=f"rail to rail, {slew:g} ps")
+    lines = [
+        f"## {cell}",
+        "",
+        f"The kit's flip-flop with reset is measured beside the CML cells as a divide-by-2 with Q_N wired to D and "
+        f"RESET_B tied to VDD, on the netlist that `signoff extract` writes for it, starting with Q low. Its clock "
+        f"is rail to rail (0 V to VDD) with a 20-80% slew of {slew:g} ps, not a CML clock. The search and its "
+        f"grid are those of the CML cells. A frequency passes where, over the measured cycles, Q divides the clock "
+        f"by 2 and crosses VDD/2 once in every clock period, and comes within {kitflop.RAIL_SHARE:.0%} of VDD of "
+        "each rail in every output period. The energy per input cycle is drawn from the flip-flop's own supply, "
+        "which also feeds its internal clock inverters, and leaves out the clock source. It is quoted at the "
+        "design frequency whether the flip-flop divides there or not.",
+        "",
+        f"| corner | toggle rate (GHz) | energy per input cycle at {design:g} GHz (fJ) | divides at {design:g} GHz |",
+        "|---|---|---|---|",
+        *rows,
+        "",
+        "| cell | divide-by-2 | clock | "
+        + " | ".join(f"toggle rate at {corner.name} (GHz)" for corner in spec.corners) + " | "
+        + " | ".join(f"energy at {design:g} GHz at {corner.name} (fJ)" for corner in spec.corners) + " |",
+        "|---|---|---|" + "---|" * (2 * len(spec.corners)),
+    ]
+    for entry in summaries + [summary]:
+        lines.append(f"| {entry['cell']} | {entry['divider']} | {entry['clock']} | "
+                     + " | ".join(figure(entry["rate"][corner.name]) for corner in spec.corners) + " | "
+                     + " | ".join(quantity(entry["energy"][corner.name]) for corner in spec.corners) + " |")
+    lines += [
+        "",
+        "| figure | run that made it |",
+        "|---|---|",
+        f"| toggle rate, energy of {cell} | `python3 -m knurl.kitflop`, build/toggle/{cell}/CORNER.json, on the "
+        f"netlist of `signoff extract signoff/knurl.toml {cell}` |",
+        "| figures of the other cells | the runs named in their own sections |",
+        "",
+    ]
     return lines
 
 
@@ -135,17 +247,27 @@ def write(cells, char_dir=CHAR, toggle_dir=TOGGLE, out=OUT):
     spec = cml_spec.load()
     if spec.toggle is None:
         raise DatasheetError("spec has no [toggle] table")
+    if len(set(cells)) != len(cells):
+        raise DatasheetError(f"a cell is named twice: {' '.join(cells)}")
+    sections, summaries = {}, []
+    for cell in cells:
+        if cell != kitflop.CELL:
+            sections[cell], summary = cml_section(cell, spec, char_dir, toggle_dir)
+            summaries.append(summary)
+    if kitflop.CELL in cells:
+        sections[kitflop.CELL] = kit_section(spec, toggle_dir, summaries)
     lines = [
-        "<!-- generated by knurl/datasheet.py from build/char and build/toggle; do not edit -->",
+        f"<!-- generated by knurl/datasheet.py (python3 -m knurl.datasheet {' '.join(cells)}) from the "
+        "characterisation and toggle runs; do not edit -->",
         "# Datasheet",
         "",
         "Each figure below is measured by ngspice on the netlist that `signoff extract` writes, with the kit's "
-        "corner libraries and the replica-bias fixture of the signoff configuration on VBN. The tail current is the "
-        "cell's own supply current with the latch transparent; the fixture's reference current is not in it.",
+        "corner libraries. The CML cells take their bias from the replica-bias fixture of the signoff "
+        "configuration on VBN, and the fixture's reference current is in none of their figures.",
         "",
     ]
     for cell in cells:
-        lines += cell_section(cell, spec, char_dir, toggle_dir)
+        lines += sections[cell]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines))
     return out
@@ -153,7 +275,7 @@ def write(cells, char_dir=CHAR, toggle_dir=TOGGLE, out=OUT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the datasheet from the characterisation and toggle runs")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="+", help=f"cells of the library, and {kitflop.CELL} for the kit's flip-flop")
     parser.add_argument("--char", default=str(CHAR))
     parser.add_argument("--toggle", default=str(TOGGLE))
     parser.add_argument("--out", default=str(OUT))

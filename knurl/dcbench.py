@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -10,6 +11,20 @@ CONFIG = ROOT / "signoff" / "knurl.toml"
 
 # bench figure -> key of the cell's least values at a DC case
 LEAST_AT_CASE = {"tail_vds_v": "tail_vds_v", "tail_ua": "tail_current_ua", "swing_mv": "swing_bcs_mv"}
+
+# flip-flop: judged figure -> the figures of its two latches that it is the least of
+LATCH_FIGURES = {
+    "tail_vds_v": ("tail_vds_master_v", "tail_vds_slave_v"),
+    "tail_ua": ("tail_master_ua", "tail_slave_ua"),
+    "swing_mv": ("swing_master_low_mv", "swing_master_high_mv", "swing_slave_low_mv", "swing_slave_high_mv"),
+}
+LATCHES = {"cml_dff": LATCH_FIGURES}
+
+# nets inside the cell that its bench reads by name
+INTERNAL_NETS = {"cml_dff": ("TM", "TS", "M", "M_N")}
+
+# share of the cell's supply current by which the two latches' load currents may miss it
+SPLIT_SHARE = 0.01
 
 
 BenchError = ngspice.SpiceError
@@ -39,6 +54,50 @@ def run(deck, folder, pdk_root):
     return parse_figures(ngspice.run(deck, folder, pdk_root))
 
 
+def missing_nets(netlist, cell, names):
+    """Nets of names that no element line of the cell's subcircuit connects to."""
+    nets = set()
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            nets.update(word.upper() for word in words[2:] if inside)
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "xmrcdl":
+            nets.update(word.upper() for word in words[1:] if "=" not in word)
+    return [name for name in names if name.upper() not in nets]
+
+
+def latch_least(figures, parts):
+    """Each judged figure must be the least of its latches' figures, as the bench printed them."""
+    for figure, names in parts.items():
+        missing = [name for name in (figure,) + tuple(names) if name not in figures]
+        if missing:
+            raise BenchError(f"the run did not print {' '.join(missing)}")
+        least = min(figures[name] for name in names)
+        if not math.isclose(figures[figure], least, rel_tol=1e-9, abs_tol=1e-12):
+            raise BenchError(f"{figure} = {figures[figure]:.6g} is not the least of {', '.join(names)} "
+                             f"({least:.6g})")
+
+
+def tail_split(figures, share=SPLIT_SHARE):
+    """The two latches' tail currents, read from copies of their loads, must add up to the cell's own."""
+    names = ("tail_master_ua", "tail_slave_ua", "cell_ua")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"the run did not print {' '.join(missing)}")
+    total = figures["tail_master_ua"] + figures["tail_slave_ua"]
+    cell = figures["cell_ua"]
+    if not abs(total - cell) <= share * abs(cell):
+        raise BenchError(f"the latches' load currents add up to {total:.6g} uA but the cell draws {cell:.6g} uA: "
+                         f"the load copies of the bench differ from the cell's loads")
+
+
 def judge(figures, least):
     """Each figure that has a least value at this case, as (name, value, least, met)."""
     rows = []
@@ -55,6 +114,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="run a cell's DC bench at the specification's extra DC cases")
     parser.add_argument("cell")
     parser.add_argument("--bench", default=None)
+    parser.add_argument("--netlist", default=None, help="cell netlist (default: the extracted one)")
     parser.add_argument("--out", default=str(ROOT / "build" / "dc"))
     args = parser.parse_args(argv)
     try:
@@ -63,9 +123,14 @@ def main(argv=None):
         if args.cell not in spec.least:
             raise BenchError(f"spec has no least values for {args.cell}")
         bench = Path(args.bench or ROOT / "benches" / f"{args.cell.removeprefix('cml_')}_dc.sp")
-        netlist = ROOT / "build" / "extracted" / f"{args.cell}.spice"
+        netlist = Path(args.netlist or ROOT / "build" / "extracted" / f"{args.cell}.spice")
         if not netlist.is_file():
+            if args.netlist:
+                raise BenchError(f"no netlist {netlist}")
             raise BenchError(f"no extracted netlist {netlist}; run signoff extract first")
+        missing = missing_nets(netlist, args.cell, INTERNAL_NETS.get(args.cell, ()))
+        if missing:
+            raise BenchError(f"{netlist} has no net {' '.join(missing)} in {args.cell}, which the bench reads")
         if not spec.dc_cases:
             raise BenchError("spec has no [[dc_case]] entries")
         failed = 0
@@ -74,6 +139,9 @@ def main(argv=None):
             figures = run(deck, Path(args.out) / args.cell / case.name, pdk_root)
             print(f"{args.cell} {bench.stem} at {case.name}: "
                   + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
+            if args.cell in LATCHES:
+                latch_least(figures, LATCHES[args.cell])
+                tail_split(figures)
             for figure, value, least, met in judge(figures, spec.least[args.cell]):
                 print(f"  {'met ' if met else 'FAIL'} {figure} {value:.4g} (least {least:g})")
                 failed += not met

@@ -28,13 +28,18 @@ LAYERS = {
     "Metal4.drawing": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4.drawing": (66, 0),
+    "Metal5.drawing": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "EXTBlock.drawing": (111, 0),
     "PolyRes.drawing": (128, 0),
     "prBoundary.boundary": (189, 4),
 }
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+        "Via4": ("Metal4", "Metal5")}
 
 
 def snap(value):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from knurl import build, config, measure, ngspice
+from knurl import config, measure, ngspice, pairs, rules as kit_rules
 from knurl.benchdeck import fixture_lines
 from knurl import spec as cml_spec
 
@@ -22,9 +22,15 @@ class DriverError(Exception):
 
 
 def sizes():
-    """Input pair, tail and loads of the buffer stage: those of cml_latch's data side."""
-    latch = build.load_cell("cml_latch")
-    return {"pair": latch.DATA, "tail": latch.TAIL, "load": latch.LOAD}
+    """Input pair, tail and loads of the buffer stage: those of a pair cell's input side at the
+    point of spec/cml.toml."""
+    size = pairs.sizes(pairs.point(), kit_rules.load())
+    count, finger, length = size["input"]
+    tail_count, tail_finger, tail_length = size["tail"]
+    width, load_length = size["load"]
+    return {"pair": {"w": round(count * finger, 4), "l": length, "ng": count},
+            "tail": {"w": round(2 * tail_count * tail_finger, 4), "l": tail_length, "ng": 2 * tail_count},
+            "load": {"w": width, "l": load_length}}
 
 
 def stage_subckt(name=STAGE, shift_ohm=0.0):

@@ -175,7 +175,8 @@ def divides(time, clock, outputs, start, stop, ratio, tolerance=0.25):
     """Whether every output makes one period per ratio clock periods over [start, stop].
 
     clock and outputs are differential waveforms. Each whole output period must last
-    ratio clock periods within tolerance of one clock period.
+    ratio clock periods within tolerance of one clock period, and a divide-by-2 output must
+    also cross once after every clock edge.
     """
     clock_edges = periods(time, clock, start, stop)
     if len(clock_edges) < 2 * ratio + 1:
@@ -191,6 +192,31 @@ def divides(time, clock, outputs, start, stop, ratio, tolerance=0.25):
         # the output must keep dividing up to both ends of the window
         reach = ratio * (1 + tolerance) * clock_period
         if edges[0] - start > reach or stop - edges[-1] > reach:
+            return False
+        crossings = sorted(edges + periods(time, -output, start, stop))
+        if ratio == 2 and not toggles_each_edge(clock_edges, crossings, clock_period, start, stop):
+            return False
+    return True
+
+
+def toggles_each_edge(clock_edges, crossings, clock_period, start, stop):
+    """Whether a divide-by-2 output crosses once, either way, after every clock edge in [start, stop].
+
+    Each crossing is expected one fixed delay after its clock edge, the delay taken from the first
+    crossing, and is looked for within half a clock period of that time. A missed or an extra clock
+    edge then shows as a slot with no crossing or two, even next to either end of the window.
+    """
+    if not crossings:
+        return False
+    before = [clock for clock in clock_edges if clock <= crossings[0]]
+    delay = crossings[0] - before[-1] if before else crossings[0] - clock_edges[0] + clock_period
+    moments = np.asarray(crossings)
+    for clock in clock_edges:
+        expected = clock + delay
+        if not start <= expected <= stop:
+            continue
+        low, high = max(start, expected - clock_period / 2), min(stop, expected + clock_period / 2)
+        if np.count_nonzero((moments >= low) & (moments < high)) != 1:
             return False
     return True
 

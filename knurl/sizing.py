@@ -6,7 +6,6 @@ import math
 import re
 import os
 import sys
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -15,16 +14,13 @@ from pathlib import Path
 
 import numpy as np
 
-from knurl import build, channel, config, floorplan, measure, ngspice, rules as kit_rules, sweep, symmetry, template
+from knurl import build, channel, config, floorplan, measure, ngspice, pairs, rules as kit_rules, sweep, symmetry, template
 from knurl import spec as cml_spec
-from knurl.devices import nmos_length
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sizing"
 EXTRACTED = ROOT / "build" / "extracted" / "cml_latch.spice"
 
-DRAWN_WIDTH_UM = 10.68
-FINGER_UM = 2.0
 RPPD_WIDTH_UM = 0.5
 LATCH_PORTS = ("D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VDD", "VSS")
 AND_PORTS = ("A", "A_N", "B", "B_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VDD", "VSS")
@@ -63,7 +59,7 @@ def settings(path=cml_spec.SPEC):
     if not isinstance(table, dict):
         raise SizingError(f"{path} has no [sizing] table")
     needed = {"i0_ua": float, "swing_mv": float, "input_um": float, "clock_um": float, "clock_buffer": str,
-              "hold_um_per_ua": float, "tail_um_per_ua": float, "tail_length_um": float, "design_ghz": float,
+              "design_ghz": float,
               "grid_ghz": list, "resolution_ghz": float, "start_cycles": int, "settle_periods": int,
               "count_periods": int, "output_load_ff": float, "clock_slew_ps": float, "calibration_pct": float, "dynamic": dict, "classes": dict, "sweep": dict}
     for key, kind in needed.items():
@@ -92,16 +88,15 @@ def chosen_point(table=None):
 
 
 def drawn_point():
-    """cml_latch as drawn: 100 uA, 300 mV, data and hold pairs at 10.68 um, clock pair at 16 um."""
-    return Point(100.0, 300.0, DRAWN_WIDTH_UM, 16.0, "cml_buf_2")
+    """The point of [bias] in spec/cml.toml, at which the cells are drawn."""
+    at = pairs.point()
+    return Point(at.i0_ua, at.swing_mv, round(at.input_um_per_ua * at.i0_ua, 4),
+                 round(at.clock_um_per_ua * at.i0_ua, 4), "cml_buf_2")
 
 
 # device sizes
 
-def fingers(width):
-    count = max(1, math.ceil(width / FINGER_UM - 1e-9))
-    finger = round(width / count / 0.005) * 0.005
-    return count, finger
+fingers = pairs.fingers
 
 
 def mos(name, drain, gate, source, width, length):
@@ -125,51 +120,24 @@ def mos(name, drain, gate, source, width, length):
             f"ad={drain_area:.5g}p as={source_area:.5g}p pd={drain_perimeter:.5g}u ps={source_perimeter:.5g}u")
 
 
-RPPD_LOCK = threading.Lock()
-
-
-def rppd_line():
-    with RPPD_LOCK:
-        return rppd_fit()
-
-
-@functools.lru_cache(maxsize=None)
-def rppd_fit():
-    """Resistance of a 0.5 um rppd at typical as offset plus slope per um, from runs at two lengths."""
-    corner = cml_spec.load().corner("typ_1p20V_25C")
-    lengths = (2.0, 10.0)
-    lines = [f"* rppd at {corner.name}"] + ngspice.header(corner)
-    for index, length in enumerate(lengths):
-        lines += [f"i{index} 0 top{index} 10u", f"xr{index} top{index} 0 0 rppd w={RPPD_WIDTH_UM}u l={length:g}u"]
-    lines += [".control", "op"]
-    lines += [f"let ohms{index} = v(top{index}) / 10e-6" for index in range(len(lengths))]
-    lines += [f"echo \"ohms{index} = $&ohms{index}\"" for index in range(len(lengths))]
-    lines += [".endc", ".end", ""]
-    figures = ngspice.parse_figures(ngspice.run("\n".join(lines), OUT / "rppd" / str(os.getpid())))
-    slope = (figures["ohms1"] - figures["ohms0"]) / (lengths[1] - lengths[0])
-    if slope <= 0:
-        raise SizingError(f"rppd resistance does not grow with length: {figures}")
-    return figures["ohms0"] - slope * lengths[0], slope
-
-
 def load_length(ohms):
     """rppd length, 0.5 um wide, with ohms at typical, on the 0.01 um grid."""
-    offset, slope = rppd_line()
-    length = (ohms - offset) / slope
-    if length < 0.5:
-        raise SizingError(f"a load of {ohms:.0f} ohm needs an rppd shorter than 0.5 um")
-    return round(length / 0.01) * 0.01
+    try:
+        return pairs.load_length(ohms, RPPD_WIDTH_UM)
+    except pairs.PairError as error:
+        raise SizingError(str(error)) from None
 
 
 def sizes(point, table=None):
-    table = table or settings()
+    """Device sizes at a point; the hold pair and tail keep the densities of [bias]."""
+    drawn = pairs.point()
     scale = point.i0_ua
     return {
-        "hold": table["hold_um_per_ua"] * scale,
+        "hold": drawn.hold_um_per_ua * scale,
         "input": point.input_um,
         "clock": point.clock_um,
-        "tail": table["tail_um_per_ua"] * scale,
-        "tail_length": table["tail_length_um"],
+        "tail": drawn.tail_um_per_ua * scale,
+        "tail_length": drawn.tail_length_um,
         "load_um": load_length(point.swing_mv / point.i0_ua * 1e3),
     }
 
@@ -194,17 +162,15 @@ def wiring(path=EXTRACTED):
 
 
 def drawn_latch_width():
+    rules = kit_rules.load()
     latch = build.load_cell("cml_latch")
-    return 2 * template.sites_for(latch.half_width(kit_rules.load())) * template.SITE
+    return pairs.stage_sites(latch.STAGES[0], pairs.sizes(pairs.point(), rules), rules) * template.SITE
 
 
 def half_width(islands, rules):
-    """Half a pair cell: islands from the centre outward, then the load column, as in cml_latch."""
-    latch = build.load_cell("cml_latch")
-    total = latch.CENTRE_GAP / 2
-    for width, length in islands:
-        total += nmos_length(length, fingers(width)[0], rules) + latch.ISLAND_GAP
-    return total - latch.ISLAND_GAP + latch.LOAD_TO_ACTIV + latch.LOAD_X + latch.LOAD["w"]
+    """Half a pair stage of the generator: islands (width, length) from the centre outward, and a
+    load of the bench's rppd width."""
+    return pairs.half_width([(fingers(width)[0], length) for width, length in islands], RPPD_WIDTH_UM, rules)
 
 
 def cell_widths(point, table=None):
@@ -1010,21 +976,65 @@ def figures_main(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sizing bench of the 4/5 prescaler slice")
     parser.add_argument("command", choices=["sweep", "point", "dynamic", "calibrate", "floorplan", "classes", "report",
-                                            "confirm", "figures"])
+                                            "confirm", "figures", "wiring"])
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--extended", action="store_true", help="the extended grid of [sizing.extended]")
     parser.add_argument("--report", default=str(ROOT / "doc" / "sizing_sweep.rst"))
     parser.add_argument("--pending", default=None, help="pending list whose sizing row is a listed miss")
+    parser.add_argument("--assumed", default=str(EXTRACTED), help="extracted cml_latch that the bench read")
     args = parser.parse_args(argv)
     commands = {"sweep": sweep_main, "point": point_main, "dynamic": dynamic_main,
                 "calibrate": calibrate_main, "floorplan": floorplan_main, "classes": classes_main,
-                "report": report_main, "confirm": confirm_main, "figures": figures_main}
+                "report": report_main, "confirm": confirm_main, "figures": figures_main, "wiring": wiring_main}
     try:
         commands[args.command](args)
     except (SizingError, sweep.SweepError, measure.MeasureError, ngspice.SpiceError, channel.ChannelError,
             floorplan.FloorplanError, cml_spec.SpecError) as error:
         raise SystemExit(f"sizing: {error}")
+
+
+# each net of a drawn cell and the latch nets whose wiring the bench gives it
+WIRED = {
+    "cml_latch": {net: (net,) for net in ("D", "D_N", "CK", "CK_N", "Q", "Q_N")},
+    "cml_dff": {"D": ("D",), "D_N": ("D_N",), "CK": ("CK", "CK_N"), "CK_N": ("CK", "CK_N"), "M": ("Q", "D"),
+                "M_N": ("Q_N", "D_N"), "Q": ("Q",), "Q_N": ("Q_N",)},
+}
+
+
+def net_totals(coupling):
+    """Capacitance of each net to every other net and ground, in fF."""
+    totals = {}
+    for key, farads in coupling.items():
+        for name in set(key):
+            totals[name.upper()] = totals.get(name.upper(), 0.0) + farads * 1e15
+    return totals
+
+
+def wiring_table(assumed_path, drawn):
+    """Rows (cell, net, assumed fF, drawn fF) for each drawn cell given as {cell: netlist path}."""
+    assumed = net_totals(wiring(assumed_path))
+    rows = []
+    for cell, path in drawn.items():
+        if cell not in WIRED:
+            raise SizingError(f"the bench gives no wiring for {cell}")
+        try:
+            _, coupling = symmetry.read_netlist(path, cell)
+        except symmetry.SymmetryError as error:
+            raise SizingError(str(error)) from None
+        totals = net_totals(coupling)
+        for net, sources in WIRED[cell].items():
+            if net not in totals:
+                raise SizingError(f"{path} has no wiring on {net}")
+            rows.append((cell, net, sum(assumed[source] for source in sources), totals[net]))
+    return rows
+
+
+def wiring_main(args):
+    drawn = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in WIRED}
+    print(f"wiring per net: drawn against the bench's latch wiring from {args.assumed}")
+    for cell, net, assumed, found in wiring_table(args.assumed, drawn):
+        print(f"{cell} {net}: assumed {assumed:.2f} fF, drawn {found:.2f} fF ({found / assumed - 1:+.0%})")
 
 
 def floorplan_main(args):

@@ -1,17 +1,22 @@
+import argparse
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from knurl import characterise, config, driver, measure, ngspice
+from knurl import characterise, config, dcbench, driver, measure, ngspice
 from knurl import spec as cml_spec
 from knurl.benchdeck import DeckError, corner_arguments, fixture_lines, save
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "toggle"
 CLOCK_STAGE = "knurl_clock_stage"
+
+# columns of the waveform file after time
+COLUMNS = ["ck", "ck_n", "m", "m_n", "q", "q_n", "i_cells"]
 
 
 class ToggleError(Exception):
@@ -25,13 +30,39 @@ def settings():
     return spec, spec.toggle
 
 
+def pin_classes(cell, path=None):
+    """Pin classes of a cell from [sizing.classes] of the specification."""
+    path = Path(path or cml_spec.SPEC)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ToggleError(f"cannot read {path}: {error}") from None
+    classes = data.get("sizing", {}).get("classes", {}).get(cell)
+    if not isinstance(classes, dict):
+        raise ToggleError(f"{path} gives no [sizing.classes] entry for {cell}")
+    return classes
+
+
+def feedback_check(cell, path=None):
+    """Q_N may drive D directly only where D and Q are of one pin class."""
+    classes = pin_classes(cell, path)
+    if "D" not in classes or "Q" not in classes:
+        raise ToggleError(f"[sizing.classes] of {cell} does not name both D and Q")
+    if classes["D"] != classes["Q"]:
+        raise ToggleError(f"{cell} takes D at {classes['D']} and drives Q at {classes['Q']}, so Q_N cannot "
+                          f"drive D without a level shift")
+    return classes["D"]
+
+
 def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_nodes, least_vdd_swing, plan):
-    """Two cells as a divide-by-2, clocked through a CML buffer stage with a common-mode shift.
+    """A divide-by-2, clocked through a CML buffer stage with a common-mode shift.
 
     The buffer stage is driven by an ideal square wave at the L1 levels, so the clock at the
-    cells is the slew-limited output of a CML stage at the LC levels. The master is
-    transparent while the clock is low, and its data is the slave's complement output.
+    cells is the slew-limited output of a CML stage at the LC levels. A latch cell makes the
+    divider from two copies: the master is transparent while the clock is low, and its data is
+    the slave's complement output. A flip-flop makes it alone, with Q_N wired to D.
     """
+    flip_flop = isinstance(characterise.family(cell), characterise.FlipFlop)
     period = 1 / frequency
     vdd = corner.vdd
     low = config.level(setup.levels["D"][0], vdd)
@@ -52,13 +83,23 @@ def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_node
         f"vin in 0 pulse({low:g} {high:g} {half:.6e} {edge:.4e} {edge:.4e} {half - edge:.6e} {period:.6e})",
         f"vin_n in_n 0 pulse({high:g} {low:g} {half:.6e} {edge:.4e} {edge:.4e} {half - edge:.6e} {period:.6e})",
         f"xclock in in_n ck ck_n vbn buf vss {CLOCK_STAGE}",
-        f"xmaster q_n q ck_n ck m m_n vbn cells vss {cell}",
-        f"xslave m m_n ck ck_n q q_n vbn cells vss {cell}",
     ]
+    if flip_flop:
+        level = feedback_check(cell)
+        lines += [f"* D and Q are both {level} pins, so Q_N drives D and Q drives D_N with no level shift",
+                  f"xdff q_n q ck ck_n q q_n vbn cells vss {cell}"]
+        master = ("xdff.m", "xdff.m_n")
+    else:
+        lines += [f"xmaster q_n q ck_n ck m m_n vbn cells vss {cell}",
+                  f"xslave m m_n ck ck_n q q_n vbn cells vss {cell}"]
+        master = ("m", "m_n")
     guesses = [f"v({node})={value:.6g}" for node, value in sorted(fixture_nodes.items())]
     lines.append(".nodeset " + " ".join(guesses))
     # stated start: slave holds 0, master passes its complement
-    lines.append(f".ic v(q)={vdd - swing:.4g} v(q_n)={vdd:.4g} v(m)={vdd:.4g} v(m_n)={vdd - swing:.4g}")
+    if flip_flop:
+        lines.append("* start: Q low, and the master nets M and M_N at the complement of Q that the master passes")
+    lines.append(f".ic v(q)={vdd - swing:.4g} v(q_n)={vdd:.4g} v({master[0]})={vdd:.4g} "
+                 f"v({master[1]})={vdd - swing:.4g}")
     largest = min(period / 50, 10e-12)
     lines += [
         ".option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16",
@@ -66,7 +107,7 @@ def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_node
         "set wr_singlescale",
         "set numdgt=15",
         f"tran 1e-12 {stop:.6e} 0 {largest:.4e}",
-        "wrdata wave.txt v(ck) v(ck_n) v(m) v(m_n) v(q) v(q_n) i(vcells)",
+        f"wrdata wave.txt v(ck) v(ck_n) v({master[0]}) v({master[1]}) v(q) v(q_n) i(vcells)",
         "quit",
         ".endc",
         ".end",
@@ -102,10 +143,14 @@ def point(cell, corner_name, frequency, folder, netlist=None):
     folder = Path(folder)
     ctx = characterise.context(cell, corner_name, folder, netlist)
     corner = ctx.corner
+    if isinstance(characterise.family(cell), characterise.FlipFlop):
+        missing = dcbench.missing_nets(ctx.netlist, cell, ("M", "M_N"))
+        if missing:
+            raise ToggleError(f"{ctx.netlist} has no net {' '.join(missing)} in {cell}, which the divider reads")
     deck, stop = divider_deck(cell, corner, frequency, ctx.setup, ctx.netlist, ctx.includes, ctx.fixture_nodes,
                               ctx.swing, plan)
     ngspice.run(deck, folder / "run")
-    table = ngspice.read_table(folder / "run" / "wave.txt", ["ck", "ck_n", "m", "m_n", "q", "q_n", "i_cells"])
+    table = ngspice.read_table(folder / "run" / "wave.txt", COLUMNS)
     verdict = judge(table, frequency, plan, dynamic_least_mv() / 1000)
     period = 1 / frequency
     start = plan["settle_cycles"] * period
@@ -144,15 +189,23 @@ def toggle(cell, corner_name, pool, out=OUT, netlist=None):
 
 
 def main(argv=None):
-    args = corner_arguments("maximum toggle rate of a latch pair as a divide-by-2", OUT, argv)
+    # the shared corner command line has no netlist option, so it is taken off first
+    extra = argparse.ArgumentParser(add_help=False)
+    extra.add_argument("--netlist", default=None)
+    known, rest = extra.parse_known_args(argv)
+    args = corner_arguments("maximum toggle rate of a latch pair or a flip-flop as a divide-by-2 "
+                            "(--netlist PATH: one cell's netlist instead of the extracted one)", OUT, rest)
     try:
+        if known.netlist and len(args.cells) != 1:
+            raise ToggleError("--netlist takes exactly one cell")
         corners = args.corner or [corner.name for corner in cml_spec.load().corners]
         searches = [(cell, corner) for cell in args.cells for corner in corners]
         start = time.monotonic()
         # each run is an ngspice process, so threads are enough; the searches share the workers
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool, \
                 ThreadPoolExecutor(max_workers=len(searches)) as searchers:
-            results = list(searchers.map(lambda item: toggle(item[0], item[1], pool, args.out), searches))
+            results = list(searchers.map(lambda item: toggle(item[0], item[1], pool, args.out, known.netlist),
+                                         searches))
         for (cell, corner), result in zip(searches, results):
             save(args.out, cell, corner, result)
             print(f"{cell} at {corner}: toggles to {result['rate_ghz']:.3f} GHz with every output at "

@@ -16,3 +16,8 @@ def latch(rules):
 @pytest.fixture(scope="session")
 def latch_gds(rules, tmp_path_factory):
     return build.write_gds("cml_latch", tmp_path_factory.mktemp("gds"), rules)
+
+
+@pytest.fixture(scope="session")
+def flip_flop(rules):
+    return build.load_cell("cml_dff").build(rules).cell

@@ -309,3 +309,197 @@ def test_main_figure_named_error(tmp_path, capsys, measured):
     assert dcbench.main(["cml_latch", "--bench", str(bench), "--out", str(tmp_path / "out")]) is None
     assert "error_budget = " in capsys.readouterr().out
     assert "* error_budget at slow_rppd_bcs" in (tmp_path / "out" / "cml_latch" / "slow_rppd_bcs" / "run.sp").read_text()
+
+
+# flip-flop: the least of its two latches
+
+DFF_BENCH = ROOT / "benches" / "dff_dc.sp"
+DFF_NETLIST = ROOT / "build" / "extracted" / "cml_dff.spice"
+DFF_PARTS = {
+    "tail_vds_master_v": 0.2, "tail_vds_slave_v": 0.21, "tail_master_ua": 94.0, "tail_slave_ua": 95.0,
+    "swing_master_low_mv": 272.0, "swing_master_high_mv": 270.0, "swing_slave_low_mv": 271.0,
+    "swing_slave_high_mv": 269.0, "cell_ua": 189.0,
+}
+
+
+def dff_figures(parts=DFF_PARTS):
+    figures = dict(parts)
+    for figure, names in dcbench.LATCH_FIGURES.items():
+        figures[figure] = min(parts[name] for name in names)
+    return figures
+
+
+def test_dff_normal_output():
+    figures = dcbench.parse_figures(case("dff_normal.out"))
+    dcbench.latch_least(figures, dcbench.LATCH_FIGURES)
+    dcbench.tail_split(figures)
+    assert figures["tail_vds_v"] == figures["tail_vds_slave_v"] == 0.19961
+    assert figures["tail_ua"] == figures["tail_slave_ua"] == 93.8396
+    assert figures["swing_mv"] == 269.802
+    assert all(verdicts(figures).values())
+
+
+@pytest.mark.parametrize("figure", sorted(dcbench.LATCH_FIGURES))
+def test_dff_least_of_latches_in_every_order(figure):
+    names = dcbench.LATCH_FIGURES[figure]
+    for lowest in names:
+        parts = dict(DFF_PARTS, **{name: 300.0 + index for index, name in enumerate(names)})
+        parts[lowest] = 100.0
+        figures = dff_figures(parts)
+        assert figures[figure] == 100.0
+        dcbench.latch_least(figures, dcbench.LATCH_FIGURES)
+        for other in names:
+            if other != lowest:
+                with pytest.raises(BenchError, match=f"{figure} = .* is not the least"):
+                    dcbench.latch_least(dict(figures, **{figure: parts[other]}), dcbench.LATCH_FIGURES)
+
+
+@pytest.mark.parametrize("figure", sorted(dcbench.LATCH_FIGURES))
+def test_dff_least_judged_in_both_orders(figure):
+    first, second = dcbench.LATCH_FIGURES[figure][:2]
+    least = {"tail_vds_v": "tail_vds_v", "tail_ua": "tail_current_ua", "swing_mv": "swing_bcs_mv"}[figure]
+    for low, high in ((first, second), (second, first)):
+        parts = dict(DFF_PARTS, **{low: LEAST[least] - 1e-3, high: LEAST[least] + 50})
+        figures = dff_figures(parts)
+        dcbench.latch_least(figures, dcbench.LATCH_FIGURES)
+        assert verdicts(figures)[figure] is False
+
+
+@pytest.mark.parametrize("name", ["tail_vds_v", "tail_slave_ua", "swing_master_high_mv"])
+def test_dff_least_missing_figure(name):
+    figures = {key: value for key, value in dff_figures().items() if key != name}
+    with pytest.raises(BenchError, match=f"did not print {name}"):
+        dcbench.latch_least(figures, dcbench.LATCH_FIGURES)
+
+
+def test_dff_split_just_inside():
+    cell = 189.0
+    inside = cell * (1 + dcbench.SPLIT_SHARE) * (1 - 1e-9)
+    for master, slave in ((inside / 3, inside * 2 / 3), (inside * 2 / 3, inside / 3)):
+        dcbench.tail_split(dict(DFF_PARTS, tail_master_ua=master, tail_slave_ua=slave, cell_ua=cell))
+    dcbench.tail_split(dict(DFF_PARTS, tail_master_ua=94.0, tail_slave_ua=95.0, cell_ua=189.0))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dff_split_just_past(sign):
+    cell = 189.0
+    total = cell * (1 + sign * dcbench.SPLIT_SHARE * (1 + 1e-6))
+    with pytest.raises(BenchError, match="load copies"):
+        dcbench.tail_split(dict(DFF_PARTS, tail_master_ua=total / 2, tail_slave_ua=total / 2, cell_ua=cell))
+
+
+def test_dff_split_without_cell_current():
+    with pytest.raises(BenchError, match="load copies"):
+        dcbench.tail_split(dict(DFF_PARTS, cell_ua=0.0))
+    figures = {key: value for key, value in DFF_PARTS.items() if key != "cell_ua"}
+    with pytest.raises(BenchError, match="did not print cell_ua"):
+        dcbench.tail_split(figures)
+
+
+@pytest.fixture(scope="module")
+def dff_schematic(tmp_path_factory):
+    from knurl import schematic
+
+    return schematic.write("cml_dff", tmp_path_factory.mktemp("dff_schematic"))
+
+
+def dff_netlist(kind, schematic_netlist):
+    if kind == "schematic":
+        return schematic_netlist
+    if not DFF_NETLIST.is_file():
+        pytest.skip(f"{DFF_NETLIST} is absent: the cml_dff layout has not been extracted yet")
+    return DFF_NETLIST
+
+
+@pytest.fixture(scope="module", params=["schematic", "extracted"])
+def dff_measured(request, tmp_path_factory, bcs, dff_schematic):
+    netlist = dff_netlist(request.param, dff_schematic)
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    pdk_root = ngspice.pdk_root()
+    deck = dcbench.deck_text(DFF_BENCH, netlist, bcs, pdk_root, dcbench.spice_includes())
+    return dcbench.run(deck, tmp_path_factory.mktemp("dff_bench"), pdk_root)
+
+
+def test_dff_bench_least_and_split(dff_measured):
+    dcbench.latch_least(dff_measured, dcbench.LATCH_FIGURES)
+    dcbench.tail_split(dff_measured)
+
+
+def test_dff_bench_against_the_latch(dff_measured, measured):
+    # each latch of the flip-flop is the latch cell's circuit, and its master sees full-swing data
+    assert dff_measured["tail_vds_master_v"] == pytest.approx(measured["tail_vds_v"], rel=0.05)
+    assert dff_measured["tail_master_ua"] == pytest.approx(measured["tail_ua"], rel=0.05)
+    assert dff_measured["swing_master_low_mv"] == pytest.approx(measured["swing_mv"], rel=0.05)
+
+    # the slave's data is the master's swing, a little short of full, so its swing is a little less
+    for name in ("swing_slave_low_mv", "swing_slave_high_mv", "swing_master_high_mv"):
+        assert 0.95 * dff_measured["swing_master_low_mv"] < dff_measured[name] <= dff_measured["swing_master_low_mv"]
+
+
+def with_dff_least(monkeypatch, folder, values):
+    """Point the bench at a copy of the specification with other least values for cml_dff."""
+    text = cml_spec.SPEC.read_text()
+    head, table = text.split("[least.cml_dff]\n", 1)
+    for key, value in values.items():
+        table, count = re.subn(rf"^{key} = .*$", f"{key} = {value!r}", table, count=1, flags=re.M)
+        assert count == 1, key
+    path = folder / "cml.toml"
+    path.write_text(head + "[least.cml_dff]\n" + table)
+    load = cml_spec.load
+    monkeypatch.setattr(cml_spec, "load", lambda: load(path))
+
+
+@pytest.fixture(scope="module")
+def dff_schematic_measured(tmp_path_factory, bcs, dff_schematic):
+    pdk_root = ngspice.pdk_root()
+    deck = dcbench.deck_text(DFF_BENCH, dff_schematic, bcs, pdk_root, dcbench.spice_includes())
+    return dcbench.run(deck, tmp_path_factory.mktemp("dff_bench"), pdk_root)
+
+
+def dff_main(tmp_path, netlist, *extra):
+    return dcbench.main(["cml_dff", "--netlist", str(netlist), "--out", str(tmp_path / "out"), *extra])
+
+
+def test_dff_main_at_least(monkeypatch, tmp_path, capsys, dff_schematic, dff_schematic_measured):
+    values = {key: dff_schematic_measured[figure] for figure, key in dcbench.LEAST_AT_CASE.items()}
+    with_dff_least(monkeypatch, tmp_path, values)
+    assert dff_main(tmp_path, dff_schematic) is None
+    assert capsys.readouterr().out.count("  met ") == 3
+
+
+@pytest.mark.parametrize("figure", sorted(dcbench.LEAST_AT_CASE))
+def test_dff_main_just_above_least(monkeypatch, tmp_path, capsys, dff_schematic, dff_schematic_measured, figure):
+    key = dcbench.LEAST_AT_CASE[figure]
+    with_dff_least(monkeypatch, tmp_path, {key: math.nextafter(dff_schematic_measured[figure], math.inf)})
+    with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
+        dff_main(tmp_path, dff_schematic)
+    assert f"FAIL {figure} " in capsys.readouterr().out
+
+
+def test_dff_main_missing_netlist(monkeypatch, tmp_path):
+    with pytest.raises(SystemExit, match="no netlist .*absent.spice"):
+        dff_main(tmp_path, tmp_path / "absent.spice")
+    monkeypatch.setattr(dcbench, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="no extracted netlist .*cml_dff.spice"):
+        dcbench.main(["cml_dff", "--out", str(tmp_path / "out")])
+
+
+@pytest.mark.parametrize("net", ["TM", "TS", "M", "M_N"])
+def test_dff_main_netlist_without_an_internal_net(tmp_path, dff_schematic, net):
+    netlist = tmp_path / "cml_dff.spice"
+    renamed = re.sub(rf"(?<=\s){net}(?=\s)", f"{net}X", dff_schematic.read_text())
+    netlist.write_text(renamed)
+    with pytest.raises(SystemExit, match=f"has no net {net} in cml_dff"):
+        dff_main(tmp_path, netlist)
+
+
+def test_dff_main_bench_without_figures(tmp_path, dff_schematic):
+    with pytest.raises(SystemExit, match="printed no figures"):
+        dff_main(tmp_path, dff_schematic, "--bench", str(CASES / "dff_no_figure.sp"))
+
+
+def test_dff_main_garbled_netlist(tmp_path):
+    netlist = tmp_path / "cml_dff.spice"
+    netlist.write_text("* cml_dff\n.subckt cml_dff D D_N CK CK_N Q Q_N VBN VDD VSS\nXMTM TM VBN VSS\n")
+    with pytest.raises(SystemExit, match="dcbench: "):
+        dff_main(tmp_path, netlist)

@@ -396,6 +396,46 @@ def test_divides_follows_clock():
     assert measure.divides(TIME, square(CLOCK), [square(CLOCK)], 0.5 * CLOCK, 11.5 * CLOCK, 2) is False
 
 
+def toggled(dropped=(), delay=0.3 * CLOCK):
+    """Divide-by-2 output that flips delay after each clock rising edge at n ns, except those dropped."""
+    state = np.ones_like(TIME)
+    level = 1.0
+    for edge in range(1, 14):
+        if edge in dropped:
+            continue
+        level = -level
+        state = np.where(TIME >= edge * CLOCK + delay, level, state)
+    return 0.3 * state
+
+
+def test_divides_every_toggle():
+    assert measure.divides(TIME, square(CLOCK), [toggled()], 0.5 * CLOCK, 11.5 * CLOCK, 2) is True
+
+
+@pytest.mark.parametrize("dropped", [2, 3, 6, 10])
+def test_divides_missed_clock_edge(dropped):
+    output = toggled({dropped})
+    assert measure.divides(TIME, square(CLOCK), [output], 0.5 * CLOCK, 11.5 * CLOCK, 2) is False
+
+
+def test_divides_missed_edge_at_the_window_start():
+    # the long output period starts before the window, so every whole period inside it is right
+    output = toggled({5})
+    assert measure.divides(TIME, square(CLOCK), [output], 5.0 * CLOCK, 13.0 * CLOCK, 2) is False
+
+
+def test_divides_missed_edge_before_the_window():
+    output = toggled({1})
+    assert measure.divides(TIME, square(CLOCK), [output], 2.5 * CLOCK, 13.5 * CLOCK, 2) is True
+
+
+def test_divides_output_edges_near_the_clock_edges():
+    output = toggled(delay=0.02 * CLOCK)
+    assert measure.divides(TIME, square(CLOCK), [output], 0.5 * CLOCK, 11.5 * CLOCK, 2) is True
+    output = toggled(delay=0.98 * CLOCK)
+    assert measure.divides(TIME, square(CLOCK), [output], 0.5 * CLOCK, 11.5 * CLOCK, 2) is True
+
+
 def test_divides_too_few_clock_edges():
     with pytest.raises(MeasureError, match="too few"):
         measure.divides(TIME, square(CLOCK), [square(2 * CLOCK)], 0.5 * CLOCK, 4.5 * CLOCK, 2)

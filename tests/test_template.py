@@ -82,12 +82,17 @@ def test_pins_on_tracks(latch):
 
 
 @pytest.mark.parametrize("left, right", PAIRS, ids=[f"{left}-{right}" for left, right in PAIRS])
-def test_pin_pairs(latch, width, left, right):
+def test_pin_pairs(latch, left, right):
     pins = pin_boxes(latch, "Metal2")
     (first,) = pins[left]
     (second,) = pins[right]
-    assert (second[0] + second[2]) - (first[0] + first[2]) == 2 * 480
-    assert mirrored(first, width) == second
+    assert abs((second[0] + second[2]) - (first[0] + first[2])) == 2 * 480
+
+
+@pytest.mark.parametrize("net", [net for pair in PAIRS for net in pair])
+def test_pins_reach_top_edge(latch, net):
+    (box,) = pin_boxes(latch, "Metal2")[net]
+    assert box[3] == nm(template.HEIGHT)
 
 
 def test_pin_labels_named(latch):

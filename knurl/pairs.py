@@ -1,0 +1,774 @@
+import functools
+import math
+import os
+import threading
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from knurl import ngspice, template
+from knurl import spec as cml_spec
+from knurl.devices import Box, Canvas, nmos, nmos_length, rppd, snap, via
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "pairs"
+
+ROLES = ("input", "clock", "hold", "tail")
+FINGER_UM = 2.0
+GATE_LENGTH_UM = 0.13
+LOAD_GRID_UM = 0.01
+
+# row heights: device tops, the output track and the internal tracks below it
+ACTIV_TOP = 4.75
+OUTPUT_Y = 2.25
+INNER_Y = (1.75, 1.25, 0.75, 0.25)
+
+# Metal3 line heights in the order of use: above the gate bars first, then beside the VBN rail,
+# whose stubs cross it. A crossed pair lands on its second column at LANDING, between the lines.
+HEIGHTS = (5.55, 6.55, 7.05, 6.05, 4.55, 3.0)
+LANDING = 5.05
+STUB_REACH = 2 * template.TRACK_PITCH
+# least Metal2 and Metal3 lengths of a 0.2 um wire and a landing pad that meet the area rule
+SHORTEST_COLUMN = 0.75
+TWIST_BRIDGE = template.TRACK_PITCH
+LANDING_PAD = 0.52
+LOWEST, HIGHEST = min(HEIGHTS), max(HEIGHTS)
+
+# horizontal plan of a stage, from its centre outward
+ISLAND_GAP = 0.5
+CENTRE_GAP = 0.9
+LOAD_X = 0.45
+LOAD_TO_ACTIV = 1.05
+LOAD_TOP = template.HEIGHT - 0.44
+LOAD_LOWEST = 1.0
+
+HALF_PAD = 0.145
+WIRE_HALF = template.TRACK_WIDTH / 2
+METAL_SPACE = 0.21
+
+
+class PairError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """Tail current, swing and the width of each role per uA of tail current."""
+    i0_ua: float
+    swing_mv: float
+    input_um_per_ua: float
+    clock_um_per_ua: float
+    hold_um_per_ua: float
+    tail_um_per_ua: float
+    tail_length_um: float
+    load_um_per_ua: float
+
+    def scaled(self, factor):
+        return Point(self.i0_ua * factor, self.swing_mv, self.input_um_per_ua, self.clock_um_per_ua,
+                     self.hold_um_per_ua, self.tail_um_per_ua, self.tail_length_um, self.load_um_per_ua)
+
+
+POINT_KEYS = {"input_um_per_ua": (0, 1), "clock_um_per_ua": (0, 1), "hold_um_per_ua": (0, 1),
+              "tail_um_per_ua": (0, 5), "tail_length_um": (0.13, 10), "load_um_per_ua": (0, 1)}
+
+
+def point(path=cml_spec.SPEC):
+    """The operating point of [bias] in spec/cml.toml."""
+    spec = cml_spec.load(path)
+    bias = tomllib.loads(Path(path).read_text())["bias"]
+    values = {key: cml_spec.number(bias, key, "bias", low, high, low_open=True)
+              for key, (low, high) in POINT_KEYS.items()}
+    return Point(i0_ua=spec.i0_ua, swing_mv=spec.target_swing_mv, **values)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+
+    def nets(self):
+        return {"D": self.drain, "G": self.gate, "S": self.source}
+
+
+@dataclass(frozen=True)
+class Pair:
+    role: str
+    left: Device
+    right: Device
+
+
+@dataclass(frozen=True)
+class Stage:
+    pairs: tuple
+    load_names: tuple
+    outputs: tuple
+
+
+def device(text):
+    words = text.split()
+    if len(words) != 4:
+        raise PairError(f"a device is written NAME DRAIN GATE SOURCE, found {text!r}")
+    return Device(*words)
+
+
+def pair(role, left, right):
+    if role not in ROLES:
+        raise PairError(f"unknown role {role!r}; roles are {', '.join(ROLES)}")
+    return Pair(role, device(left), device(right))
+
+
+def stage(*pairs, loads):
+    """Device pairs from the centre outward, and loads written LEFT_NAME LEFT_NET RIGHT_NAME RIGHT_NET."""
+    words = loads.split()
+    if len(words) != 4:
+        raise PairError(f"loads are written LEFT_NAME LEFT_NET RIGHT_NAME RIGHT_NET, found {loads!r}")
+    if not pairs or pairs[-1].role != "tail" or any(entry.role == "tail" for entry in pairs[:-1]):
+        raise PairError("a stage ends with its tail pair and has no other")
+    return Stage(tuple(pairs), (words[0], words[2]), (words[1], words[3]))
+
+
+# sizes
+
+def fingers(width):
+    count = max(1, math.ceil(width / FINGER_UM - 1e-9))
+    finger = round(width / count / 0.005) * 0.005
+    return count, finger
+
+
+def device_width(role, at):
+    """Width of one device of a pair; each tail device carries half the tail."""
+    density = {"input": at.input_um_per_ua, "clock": at.clock_um_per_ua, "hold": at.hold_um_per_ua,
+               "tail": at.tail_um_per_ua / 2}[role]
+    return density * at.i0_ua
+
+
+def device_length(role, at):
+    return at.tail_length_um if role == "tail" else GATE_LENGTH_UM
+
+
+RPPD_LOCK = threading.Lock()
+
+
+@functools.lru_cache(maxsize=None)
+def _rppd_fit(width):
+    corner = cml_spec.load().corner("typ_1p20V_25C")
+    lengths = (2.0, 10.0)
+    lines = [f"* rppd {width:g} um wide at {corner.name}"] + ngspice.header(corner)
+    for index, length in enumerate(lengths):
+        lines += [f"i{index} 0 top{index} 10u", f"xr{index} top{index} 0 0 rppd w={width:g}u l={length:g}u"]
+    lines += [".control", "op"]
+    lines += [f"let ohms{index} = v(top{index}) / 10e-6" for index in range(len(lengths))]
+    lines += [f"echo \"ohms{index} = $&ohms{index}\"" for index in range(len(lengths))]
+    lines += [".endc", ".end", ""]
+    folder = OUT / "rppd" / f"{width:g}um_{os.getpid()}"
+    figures = ngspice.parse_figures(ngspice.run("\n".join(lines), folder))
+    slope = (figures["ohms1"] - figures["ohms0"]) / (lengths[1] - lengths[0])
+    if slope <= 0:
+        raise PairError(f"rppd resistance does not grow with length: {figures}")
+    return figures["ohms0"] - slope * lengths[0], slope
+
+
+def rppd_fit(width):
+    """Resistance of an rppd of this width at typical, as offset plus slope per um, from two runs."""
+    with RPPD_LOCK:
+        return _rppd_fit(round(width, 4))
+
+
+def load_length(ohms, width):
+    """rppd length for ohms at typical, on the 0.01 um grid."""
+    offset, slope = rppd_fit(width)
+    length = (ohms - offset) / slope
+    if length < 0.5:
+        raise PairError(f"a load of {ohms:.0f} ohm needs an rppd shorter than 0.5 um at {width:g} um")
+    return round(round(length / LOAD_GRID_UM) * LOAD_GRID_UM, 4)
+
+
+def load_size(at, rules):
+    width = max(rules["Rppd_a"], snap(at.load_um_per_ua * at.i0_ua))
+    return width, load_length(at.swing_mv / at.i0_ua * 1e3, width)
+
+
+def sizes(at, rules):
+    """Per role: (fingers, finger width, length) of one device; and the load's (width, length)."""
+    least_finger = snap(max(rules["Act_a"], rules["Cnt_a"] + 2 * rules["Cnt_c"]))
+    found = {}
+    for role in ROLES:
+        count, finger = fingers(device_width(role, at))
+        if finger < least_finger:
+            raise PairError(f"at {at.i0_ua:g} uA the {role} device needs {finger:g} um fingers, "
+                            f"under the least contacted width of {least_finger:g} um")
+        found[role] = (count, finger, device_length(role, at))
+    width, length = load_size(at, rules)
+    if LOAD_TOP - length < LOAD_LOWEST:
+        raise PairError(f"a {at.swing_mv:g} mV swing at {at.i0_ua:g} uA needs an rppd {length:g} um long, "
+                        f"which does not fit the frame (at most {LOAD_TOP - LOAD_LOWEST:g} um)")
+    found["load"] = (width, length)
+    return found
+
+
+def half_width(islands, load_width, rules):
+    """Half a stage: islands (fingers, length) from the centre outward, then the load column."""
+    total = CENTRE_GAP / 2
+    for count, length in islands:
+        total += nmos_length(length, count, rules) + ISLAND_GAP
+    return total - ISLAND_GAP + LOAD_TO_ACTIV + LOAD_X + load_width
+
+
+def stage_sites(cell_stage, size, rules):
+    islands = [(size[entry.role][0], size[entry.role][2]) for entry in cell_stage.pairs]
+    return 2 * template.sites_for(half_width(islands, size["load"][0], rules))
+
+
+# metal2 columns on the track grid
+
+class Columns:
+    def __init__(self, width):
+        self.count = int(round((width - template.SITE / 2) / template.TRACK_PITCH)) + 1
+        self.taken = {}
+        self.blocked = []
+
+    def x(self, index):
+        return template.track_x(index)
+
+    def index(self, x):
+        return int(round((x - template.SITE / 2) / template.TRACK_PITCH))
+
+    def free(self, index, y0, y1):
+        if not 0 <= index < self.count:
+            return False
+        x = self.x(index)
+        if any(x0 - WIRE_HALF - METAL_SPACE < x < x1 + WIRE_HALF + METAL_SPACE for x0, x1 in self.blocked):
+            return False
+        return all(y1 + METAL_SPACE <= low or high + METAL_SPACE <= y0 for low, high, _ in self.taken.get(index, []))
+
+    def take(self, index, y0, y1, net):
+        if not self.free(index, y0, y1):
+            raise PairError(f"Metal2 track {index} is taken between {y0:g} and {y1:g} um ({net})")
+        self.taken.setdefault(index, []).append((y0, y1, net))
+        return self.x(index)
+
+    def nearest(self, x, y0, y1, low=None, high=None, width=1):
+        """Free run of width adjacent tracks nearest x, all within low..high."""
+        start = self.index(x - (width - 1) * template.TRACK_PITCH / 2)
+        for step in range(self.count):
+            for index in ((start - step, start + step) if step else (start,)):
+                run = range(index, index + width)
+                xs = [self.x(i) for i in run]
+                if low is not None and (xs[0] < low or xs[-1] > high):
+                    continue
+                if all(self.free(i, y0, y1) for i in run):
+                    return index
+        raise PairError(f"no free Metal2 track near x = {x:g} um between {y0:g} and {y1:g} um")
+
+
+@dataclass
+class Gate:
+    net: str
+    bar: Box
+    stage: int
+    side: str
+    partner: object = None
+
+
+def build(name, stages, pins, rules, at=None):
+    """Lay out a cell of mirrored pair stages side by side; pins are (true, complement) pin pairs."""
+    at = at or point()
+    size = sizes(at, rules)
+    sites = [stage_sites(entry, size, rules) for entry in stages]
+    canvas = Canvas(name)
+    frame = template.frame(canvas, rules, sum(sites))
+    columns = Columns(frame.width)
+    gates, risers, tracks, centres = [], {}, [], []
+
+    origin = 0.0
+    for number, (entry, count) in enumerate(zip(stages, sites)):
+        width = count * template.SITE
+        centre = origin + width / 2
+        centres.append(centre)
+        found = place_stage(canvas, rules, entry, number, origin, width, size, frame, columns)
+        gates += found["gates"]
+        tracks += found["tracks"]
+        origin += width
+
+    # risers of pin outputs take the two centre tracks of their stage; those of inner outputs
+    # stand one track further out, mirrored, and leave the centre to a pin pair
+    pin_nets = {net for pin_pair in pins for net in pin_pair}
+    for centre, entry in zip(centres, stages):
+        offset = 0.5 if set(entry.outputs) & pin_nets else 1.5
+        for side, net in zip((-1, 1), entry.outputs):
+            risers[net] = snap(centre + side * offset * template.TRACK_PITCH)
+    pair_of = pairs_of(pins, stages)
+    for gate in gates:
+        if gate.net != "VBN" and gate.net not in pair_of:
+            raise PairError(f"gate net {gate.net} of {name} is neither a pin nor a stage output")
+    routes = [Route(key, [gate for gate in gates if gate.net in key]) for key in
+              sorted(set(pair_of.values()), key=sorted)]
+
+    # risers leave each stage's output track at its centre; pin columns sit nearest the middle
+    # of their pair's gates, with the net of the left gate on the left
+    for net, x in risers.items():
+        top = template.HEIGHT if net in pin_nets else HIGHEST + HALF_PAD
+        columns.take(columns.index(x), OUTPUT_Y - HALF_PAD, top, net)
+    for route in routes:
+        if route.nets[0] in risers:
+            route.column = {net: risers[net] for net in route.nets}
+            continue
+        # the two centre tracks of the pair's stage make its pins mirror images; elsewhere a free
+        # track on either side keeps the two pins' neighbourhoods alike
+        stages_used = {gate.stage for gate in route.gates}
+        middle = centres[stages_used.pop()] if len(stages_used) == 1 else route.middle()
+        index = columns.index(middle - template.TRACK_PITCH / 2)
+        if not all(columns.free(index + offset, LOWEST - HALF_PAD, template.HEIGHT) for offset in (0, 1)):
+            index = columns.nearest(middle, LOWEST - HALF_PAD, template.HEIGHT, width=4) + 1
+            for side in (index - 1, index + 2):
+                columns.take(side, LOWEST - HALF_PAD, template.HEIGHT, "keep-out")
+        route.column = {net: columns.take(index + offset, LOWEST - HALF_PAD, template.HEIGHT, net)
+                        for offset, net in enumerate(route.nets)}
+        route.centred = any(abs(columns.x(index) + template.TRACK_PITCH / 2 - centre) < 1e-6 for centre in centres)
+
+    # heights, shortest route first
+    lines = Lines()
+    edges = [0.0] + [sum(sites[:index + 1]) * template.SITE for index in range(len(sites))]
+    spans = [(low + HALF_PAD, high - HALF_PAD) for low, high in zip(edges, edges[1:])]
+    for route in sorted(routes, key=lambda r: (r.rank(pin_nets), r.span(), r.nets)):
+        route.plan(lines, frame.width, pin_nets, spans)
+
+    # gate stubs and VBN drops, placed as mirrored pairs
+    for gate in gates:
+        if gate.side != "left":
+            continue
+        if gate.net == "VBN":
+            reach = (template.VBN_CENTRE,)
+        else:
+            reach = next(route for route in routes if gate.net in route.nets).stub_heights
+        y0 = min(reach + (gate.bar.cy,)) - HALF_PAD
+        y1 = max(reach + (gate.bar.cy,)) + HALF_PAD
+        double = 2 * centres[gate.stage]
+        inner = (max(gate.bar.x0 + 0.105, gate.bar.cx - STUB_REACH), min(gate.bar.x1 - 0.105, gate.bar.cx + STUB_REACH))
+        route = None if gate.net == "VBN" else next(route for route in routes if gate.net in route.nets)
+
+        def clear(x, net):
+            # the bridging net of a twist keeps its stubs off the bridge
+            return not (route and route.twist is not None and net == route.nets[1]
+                        and abs(x - route.twist) < TWIST_BRIDGE)
+
+        start = columns.index(gate.bar.cx)
+        index = None
+        for step in range(columns.count):
+            for candidate in ((start - step, start + step) if step else (start,)):
+                x = columns.x(candidate)
+                mirror = columns.index(double - x)
+                if (inner[0] <= x <= inner[1] and mirror != candidate and columns.free(candidate, y0, y1)
+                        and columns.free(mirror, y0, y1) and clear(x, gate.net)
+                        and clear(double - x, gate.partner.net)):
+                    index = candidate
+                    break
+            if index is not None:
+                break
+        if index is None:
+            raise PairError(f"no free Metal2 track over the {gate.net} gate at x = {gate.bar.cx:g} um")
+        for one, column in ((gate, index), (gate.partner, columns.index(double - columns.x(index)))):
+            x = columns.take(column, y0, y1, one.net)
+            via(canvas, rules, "Via1", x, one.bar.cy,
+                upper=Box(x - WIRE_HALF, one.bar.cy - HALF_PAD, x + WIRE_HALF, one.bar.cy + HALF_PAD))
+            canvas.rect("Metal2.drawing", x - WIRE_HALF, y0, x + WIRE_HALF, y1)
+            if one.net == "VBN":
+                via(canvas, rules, "Via2", x, template.VBN_CENTRE,
+                    lower=Box(x - WIRE_HALF, template.VBN_CENTRE - HALF_PAD, x + WIRE_HALF,
+                              template.VBN_CENTRE + HALF_PAD))
+            else:
+                next(route for route in routes if one.net in route.nets).stubs[one.net].append(x)
+
+    # lines, then the metal2 of risers and pin columns
+    for route in routes:
+        route.draw(canvas, rules)
+    for route in routes:
+        low = min(route.heights)
+        for net, x in route.column.items():
+            if net in risers:
+                top = template.HEIGHT if net in pin_nets else max(route.heights) + HALF_PAD
+                box = Box(x - WIRE_HALF, OUTPUT_Y - HALF_PAD, x + WIRE_HALF, top)
+            else:
+                box = Box(x - WIRE_HALF, min(low - HALF_PAD, template.HEIGHT - SHORTEST_COLUMN), x + WIRE_HALF,
+                          template.HEIGHT)
+            if net in pin_nets:
+                canvas.pin("Metal2", net, box)
+            else:
+                canvas.box("Metal2.drawing", box)
+
+    # output and inner tracks
+    for y, net, xs in tracks:
+        x0, x1 = min(xs) - HALF_PAD, max(xs) + HALF_PAD
+        if y == OUTPUT_Y and net in risers:
+            x0, x1 = min(x0, risers[net] - WIRE_HALF), max(x1, risers[net] + WIRE_HALF)
+        canvas.rect("Metal2.drawing", x0, y - HALF_PAD, x1, y + HALF_PAD)
+    return canvas
+
+
+def stage_centre(stages, sites, number):
+    return (sum(sites[:number]) + sites[number] / 2) * template.SITE
+
+
+def pairs_of(pins, stages):
+    """Each net of the upper routing band and the pair it belongs to, as a frozenset."""
+    found = {}
+    for entry in list(pins) + [cell_stage.outputs for cell_stage in stages]:
+        key = frozenset(entry)
+        for net in entry:
+            if net in found and found[net] != key:
+                raise PairError(f"net {net} is in two pairs: {sorted(found[net])} and {sorted(key)}")
+            found[net] = key
+    return found
+
+
+class Lines:
+    """Metal3 line pieces at each height, and Metal4 pieces, for conflict checks."""
+
+    def __init__(self):
+        self.metal3 = {height: [] for height in HEIGHTS}
+        self.metal4 = []
+
+    def free(self, height, x0, x1):
+        return all(x1 + METAL_SPACE <= a or b + METAL_SPACE <= x0 for a, b in self.metal3[height])
+
+    def take(self, height, x0, x1):
+        self.metal3[height].append((x0, x1))
+
+    def free4(self, box):
+        return all(box.x1 + METAL_SPACE <= other.x0 or other.x1 + METAL_SPACE <= box.x0
+                   or box.y1 + METAL_SPACE <= other.y0 or other.y1 + METAL_SPACE <= box.y0
+                   for other in self.metal4)
+
+
+class Route:
+    """The two nets of a pair from their gates to their columns on Metal3.
+
+    A pair whose nets lie side by side shares one height (split). A cross-coupled pair, whose
+    nets each reach the other's side, shares one height too, and one net hops over the other on
+    Metal4 next to the columns (crossed). Other pairs take two heights (parallel); a pin pair then
+    swaps heights at its columns so that both nets see both heights alike.
+    """
+
+    def __init__(self, key, gates):
+        self.gates = gates
+        missing = [net for net in sorted(key) if not any(gate.net == net for gate in gates)]
+        if missing:
+            raise PairError(f"{missing[0]} of the pair {'/'.join(sorted(key))} drives no gate")
+        lefts = {net: min(gate.bar.x0 for gate in gates if gate.net == net) for net in key}
+        self.nets = tuple(sorted(key, key=lambda net: (lefts[net], net)))
+        self.column = {}
+        self.stubs = {net: [] for net in self.nets}
+        self.heights = ()
+        self.kind = None
+        self.twisted = False
+        self.centred = False
+        self.twist = None
+        self.extent = {}
+
+    def bars(self, net):
+        return [gate.bar for gate in self.gates if gate.net == net]
+
+    def middle(self):
+        return (min(gate.bar.x0 for gate in self.gates) + max(gate.bar.x1 for gate in self.gates)) / 2
+
+    def reach(self, net):
+        """Extent of a net's line: its stubs land within STUB_REACH of their gate's middle."""
+        bars = self.bars(net)
+        column = self.column[net]
+        return (min(min(bar.cx for bar in bars) - STUB_REACH - HALF_PAD, column - WIRE_HALF),
+                max(max(bar.cx for bar in bars) + STUB_REACH + HALF_PAD, column + WIRE_HALF))
+
+    @property
+    def stub_heights(self):
+        return self.heights if self.kind == "parallel" else self.heights[:1]
+
+    def span(self):
+        """Width of the pair's gates."""
+        return max(gate.bar.x1 for gate in self.gates) - min(gate.bar.x0 for gate in self.gates)
+
+    def plan(self, lines, width, pin_nets=frozenset(), stage_spans=()):
+        first, second = self.nets
+        a, b = self.reach(first), self.reach(second)
+        left_column, right_column = sorted(self.column.values())
+        if self.split() and (self.centred or first not in pin_nets):
+            self.kind = "split"
+            longest = max(a[1] - a[0], b[1] - b[0])
+            a = (min(a[0], a[1] - longest), a[1])
+            b = (b[0], max(b[1], b[0] + longest))
+            if a[0] < HALF_PAD or b[1] > width - HALF_PAD:
+                raise PairError(f"the lines of {first}/{second} leave the cell")
+            for height in HEIGHTS:
+                if lines.free(height, *a) and lines.free(height, *b):
+                    lines.take(height, *a)
+                    lines.take(height, *b)
+                    self.heights, self.extent = (height,), {first: a, second: b}
+                    return
+        if self.crossed():
+            self.kind = "crossed"
+            hop = snap(self.column[first] + template.TRACK_PITCH)
+            column = self.column[second]
+            b = (hop - WIRE_HALF, b[1])
+            a = (a[0], self.column[first] + WIRE_HALF)
+            for height in HEIGHTS:
+                bridge = [Box(column - WIRE_HALF, height - WIRE_HALF, hop + WIRE_HALF, height + WIRE_HALF),
+                          Box(column - WIRE_HALF, min(height, LANDING) - HALF_PAD, column + WIRE_HALF,
+                              max(height, LANDING) + HALF_PAD)]
+                if (lines.free(height, *a) and lines.free(height, *b)
+                        and all(lines.free4(box) for box in bridge)):
+                    lines.take(height, *a)
+                    lines.take(height, *b)
+                    lines.metal4 += bridge
+                    self.heights, self.extent = (height, LANDING), {first: a, second: b}
+                    return
+        if not self.crossed():
+            self.kind = "parallel"
+            self.twisted = first in pin_nets
+            if not self.twisted:
+                return self.plan_apart(lines, self.even(a, stage_spans), self.even(b, stage_spans))
+            return self.plan_twist(lines, a, b, width)
+        raise PairError(f"no Metal3 height left for the pair {first}/{second}")
+
+    def plan_twist(self, lines, a, b, width):
+        """Both nets over one span, even about a twist at its middle, on two heights."""
+        first, second = self.nets
+        low, high = min(a[0], b[0]), max(a[1], b[1])
+        middle = round((low + high) / 2 / template.SITE) * template.SITE
+        for shift in range(0, 6):
+            for twist in {snap(middle + shift * template.SITE), snap(middle - shift * template.SITE)}:
+                if abs(self.column[second] - twist) < TWIST_BRIDGE:
+                    continue
+                reach = max(twist - low, high - twist) + TWIST_BRIDGE
+                x0, x1 = twist - reach, twist + reach
+                if x0 < HALF_PAD or x1 > width - HALF_PAD:
+                    continue
+                choices = sorted(((lower, upper) for lower in HEIGHTS for upper in HEIGHTS if lower < upper),
+                                 key=lambda h: (h[1] - h[0] < 1.0, HEIGHTS.index(h[0]) + HEIGHTS.index(h[1])))
+                for lower, upper in choices:
+                    metal4 = twist_metal4(twist, lower, upper)
+                    if (lines.free(lower, x0, x1) and lines.free(upper, x0, x1)
+                            and all(lines.free4(box) for box in metal4)):
+                        lines.take(lower, x0, x1)
+                        lines.take(upper, x0, x1)
+                        lines.metal4 += metal4
+                        self.heights, self.extent, self.twist = (lower, upper), {first: (x0, x1),
+                                                                                 second: (x0, x1)}, twist
+                        return
+        raise PairError(f"no Metal3 heights or twist left for the pair {first}/{second}")
+
+    @staticmethod
+    def even(extent, stage_spans):
+        """An inner line made even about the centre of every stage that it enters, so that the
+        mirror-image halves of each stage see it alike."""
+        x0, x1 = extent
+        for low, high in stage_spans:
+            if x1 <= low or x0 >= high:
+                continue
+            centre = (low + high) / 2
+            reach = max(centre - max(x0, low), min(x1, high) - centre)
+            x0, x1 = min(x0, centre - reach), max(x1, centre + reach)
+        return x0, x1
+
+    def plan_apart(self, lines, a, b):
+        """Inner nets on two heights, each over its own extent."""
+        first, second = self.nets
+        choices = sorted(((one, other) for one in HEIGHTS for other in HEIGHTS if one != other),
+                         key=lambda h: (abs(h[1] - h[0]) < 1.0, HEIGHTS.index(h[0]) + HEIGHTS.index(h[1])))
+        for one, other in choices:
+            if lines.free(one, *a) and lines.free(other, *b):
+                lines.take(one, *a)
+                lines.take(other, *b)
+                self.heights, self.extent = (one, other), {first: a, second: b}
+                return
+        raise PairError(f"no Metal3 height left for the pair {first}/{second}")
+
+    def rank(self, pin_nets):
+        """Cross-coupled pairs take the nearest heights, then side-by-side pairs, then the rest,
+        pins before inner nets."""
+        first, second = self.nets
+        if self.crossed():
+            return 0
+        if first not in pin_nets:
+            return 3
+        return 1 if self.split() and self.centred else 2
+
+    def crossed(self):
+        first, second = self.nets
+        left_column, right_column = sorted(self.column.values())
+        return (self.column[first] > self.column[second]
+                and all(bar.x1 < left_column for bar in self.bars(first))
+                and all(bar.x0 > right_column for bar in self.bars(second)))
+
+    def split(self):
+        first, second = self.nets
+        return self.reach(first)[1] + METAL_SPACE <= self.reach(second)[0]
+
+    def points(self, net):
+        return self.stubs[net] + [self.column[net]]
+
+    def draw(self, canvas, rules):
+        first, second = self.nets
+        if self.kind == "split":
+            (height,) = self.heights
+            for net in self.nets:
+                x0, x1 = self.extent[net]
+                xs = self.stubs[net]
+                column = self.column[net]
+                # the shorter line runs on past its outer end, so that both nets have as much metal
+                canvas.rect("Metal3.drawing", min(x0, min(xs) - HALF_PAD, column - WIRE_HALF), height - WIRE_HALF,
+                            max(x1, max(xs) + HALF_PAD, column + WIRE_HALF), height + WIRE_HALF)
+                for x in xs:
+                    via_on_lines(canvas, rules, "Via2", x, height, vertical=True)
+                upright = Box(column - WIRE_HALF, height - HALF_PAD, column + WIRE_HALF, height + HALF_PAD)
+                via(canvas, rules, "Via2", column, height, lower=upright, upper=upright)
+        elif self.kind == "crossed":
+            height, landing = self.heights
+            column, hop = self.column[second], snap(self.column[first] + template.TRACK_PITCH)
+            # the landing pad sits between two line heights, where no line runs
+            upright = lambda x, y: Box(x - WIRE_HALF, y - HALF_PAD, x + WIRE_HALF, y + HALF_PAD)
+            xs = self.stubs[first]
+            canvas.rect("Metal3.drawing", min(xs) - HALF_PAD, height - WIRE_HALF, self.column[first] + WIRE_HALF,
+                        height + WIRE_HALF)
+            for x in xs:
+                via_on_lines(canvas, rules, "Via2", x, height, vertical=True)
+            via(canvas, rules, "Via2", self.column[first], height, lower=upright(self.column[first], height),
+                upper=upright(self.column[first], height))
+            xs = self.stubs[second]
+            canvas.rect("Metal3.drawing", hop - WIRE_HALF, height - WIRE_HALF, max(xs) + HALF_PAD, height + WIRE_HALF)
+            for x in xs:
+                via_on_lines(canvas, rules, "Via2", x, height, vertical=True)
+            via(canvas, rules, "Via3", hop, height, lower=upright(hop, height), upper=upright(hop, height))
+            canvas.rect("Metal4.drawing", column - WIRE_HALF, height - WIRE_HALF, hop + WIRE_HALF, height + WIRE_HALF)
+            canvas.rect("Metal4.drawing", column - WIRE_HALF, min(height, landing) - HALF_PAD, column + WIRE_HALF,
+                        max(height, landing) + HALF_PAD)
+            pad = Box(column - LANDING_PAD / 2, landing - HALF_PAD, column + LANDING_PAD / 2, landing + HALF_PAD)
+            via(canvas, rules, "Via3", column, landing, lower=pad, upper=upright(column, landing))
+            via(canvas, rules, "Via2", column, landing, lower=upright(column, landing), upper=pad)
+        elif not self.twisted:
+            for net, height in zip(self.nets, self.heights):
+                x0, x1 = self.extent[net]
+                canvas.rect("Metal3.drawing", x0, height - WIRE_HALF, x1, height + WIRE_HALF)
+                for x in self.points(net):
+                    via_on_lines(canvas, rules, "Via2", x, height, vertical=True)
+        else:
+            draw_twist(canvas, rules, self.nets, self.heights, self.extent[first], self.twist,
+                       {net: self.points(net) for net in self.nets})
+
+
+def place_stage(canvas, rules, entry, number, origin, width, size, frame, columns):
+    """Devices, loads and track vias of one stage; returns its gates and tracks."""
+    centre = origin + width / 2
+    heights = {net: OUTPUT_Y for net in entry.outputs}
+    for cell_pair in entry.pairs:
+        for one in (cell_pair.left, cell_pair.right):
+            for net in (one.source, one.drain):
+                if net not in heights and net != "VSS":
+                    if len(heights) - 2 >= len(INNER_Y):
+                        raise PairError(f"stage {number} has more inner nets than the {len(INNER_Y)} tracks")
+                    heights[net] = INNER_Y[len(heights) - 2]
+    vias = {}
+    gates = []
+    edge = centre - CENTRE_GAP / 2
+    for cell_pair in entry.pairs:
+        count, finger, length = size[cell_pair.role]
+        island = nmos_length(length, count, rules)
+        found = {}
+        for side, one in (("left", cell_pair.left), ("right", cell_pair.right)):
+            x0 = edge - island if side == "left" else 2 * centre - edge
+            placed = nmos(canvas, rules, x0, ACTIV_TOP - finger, finger, length, count)
+            nets = one.nets()
+            for stripe in placed.stripes:
+                net = nets[stripe["terminal"]]
+                half = stripe["width"] / 2
+                if net == "VSS":
+                    canvas.rect("Metal1.drawing", stripe["x"] - half, frame.vss.y1 - 0.1, stripe["x"] + half,
+                                stripe["top"])
+                    continue
+                y = heights[net]
+                canvas.rect("Metal1.drawing", stripe["x"] - half, y - HALF_PAD, stripe["x"] + half, stripe["top"])
+                via(canvas, rules, "Via1", stripe["x"], y,
+                    lower=Box(stripe["x"] - half, y - HALF_PAD, stripe["x"] + half, y + HALF_PAD))
+                vias.setdefault((y, net), []).append(stripe["x"])
+            found[side] = Gate(one.gate, placed.gate_strip, number, side)
+        found["left"].partner, found["right"].partner = found["right"], found["left"]
+        gates += [found["left"], found["right"]]
+        edge -= island + ISLAND_GAP
+
+    # loads from VDD down to the output tracks
+    load_width, load_length_um = size["load"]
+    for side, net in zip(("left", "right"), entry.outputs):
+        x0 = origin + LOAD_X if side == "left" else origin + width - LOAD_X - load_width
+        load = rppd(canvas, rules, x0, LOAD_TOP - load_length_um, load_width, load_length_um)
+        head = load.low_head
+        via(canvas, rules, "Via1", head.cx, head.cy)
+        canvas.rect("Metal2.drawing", head.cx - HALF_PAD, min(OUTPUT_Y, head.cy) - HALF_PAD, head.cx + HALF_PAD,
+                    max(OUTPUT_Y, head.cy) + HALF_PAD)
+        vias.setdefault((OUTPUT_Y, net), []).append(head.cx)
+        canvas.rect("Metal1.drawing", head.x0, load.high_head.y0, head.x1, frame.vdd.y0 + 0.1)
+        columns.blocked.append((load.body.x0 - rules["Rppd_b"], load.body.x1 + rules["Rppd_b"]))
+    # inner tracks reach as far on both sides of the centre, so that both outputs see them alike
+    tracks = []
+    for (y, net), xs in vias.items():
+        if y != OUTPUT_Y:
+            reach = max(abs(x - centre) for x in xs)
+            xs = xs + [snap(centre - reach), snap(centre + reach)]
+        tracks.append((y, net, xs))
+    return {"gates": gates, "tracks": tracks}
+
+
+def via_on_lines(canvas, rules, name, x, y, vertical):
+    """A via between a horizontal upper line and a vertical lower one, or two horizontal lines."""
+    across = Box(x - HALF_PAD, y - WIRE_HALF, x + HALF_PAD, y + WIRE_HALF)
+    along = Box(x - WIRE_HALF, y - HALF_PAD, x + WIRE_HALF, y + HALF_PAD)
+    via(canvas, rules, name, x, y, lower=along if vertical else across, upper=across)
+
+
+def twist_metal4(twist, lower, upper):
+    """Metal4 of a twist: the turning net's riser, and the bridging net's pad and drop."""
+    bridge = TWIST_BRIDGE
+    return [Box(twist - WIRE_HALF, lower - HALF_PAD, twist + WIRE_HALF, upper + HALF_PAD),
+            Box(twist - bridge - WIRE_HALF, upper - SHORTEST_COLUMN + HALF_PAD, twist - bridge + WIRE_HALF,
+                upper + HALF_PAD),
+            Box(twist + bridge - WIRE_HALF, lower - HALF_PAD, twist + bridge + WIRE_HALF, upper + HALF_PAD)]
+
+
+def draw_twist(canvas, rules, nets, heights, span, twist, points):
+    """Two Metal3 lines over one span that swap heights at the twist.
+
+    The first net runs low left of the twist and high right of it, turning on Metal4. The second
+    runs high, bridges over the turn on Metal5, and drops to the low height. Each net then has
+    mirror images of the other's pieces about the twist.
+    """
+    first, second = nets
+    low, high = heights
+    x0, x1 = span
+    bridge = TWIST_BRIDGE
+
+    def upright(x, y):
+        return Box(x - WIRE_HALF, y - HALF_PAD, x + WIRE_HALF, y + HALF_PAD)
+
+    canvas.rect("Metal3.drawing", x0, low - WIRE_HALF, twist + WIRE_HALF, low + WIRE_HALF)
+    canvas.rect("Metal3.drawing", twist - WIRE_HALF, high - WIRE_HALF, x1, high + WIRE_HALF)
+    for y in heights:
+        via(canvas, rules, "Via3", twist, y, lower=upright(twist, y), upper=upright(twist, y))
+    for box in twist_metal4(twist, low, high):
+        canvas.box("Metal4.drawing", box)
+
+    left, right = snap(twist - bridge), snap(twist + bridge)
+    canvas.rect("Metal3.drawing", x0, high - WIRE_HALF, left + WIRE_HALF, high + WIRE_HALF)
+    canvas.rect("Metal3.drawing", right - WIRE_HALF, low - WIRE_HALF, x1, low + WIRE_HALF)
+    via(canvas, rules, "Via3", left, high, lower=upright(left, high), upper=upright(left, high))
+    via(canvas, rules, "Via4", left, high, lower=upright(left, high),
+        upper=Box(left - HALF_PAD, high - WIRE_HALF, left + HALF_PAD, high + WIRE_HALF))
+    canvas.rect("Metal5.drawing", left - HALF_PAD, high - WIRE_HALF, right + HALF_PAD, high + WIRE_HALF)
+    via(canvas, rules, "Via4", right, high, lower=upright(right, high),
+        upper=Box(right - HALF_PAD, high - WIRE_HALF, right + HALF_PAD, high + WIRE_HALF))
+    via(canvas, rules, "Via3", right, low, lower=upright(right, low), upper=upright(right, low))
+
+    for x in points[first]:
+        via_on_lines(canvas, rules, "Via2", x, low if x < twist else high, vertical=True)
+    for x in points[second]:
+        if left < x < right:
+            raise PairError(f"a point of {second} at x = {x:g} um lies under its bridge")
+        via_on_lines(canvas, rules, "Via2", x, high if x < twist else low, vertical=True)

@@ -1,0 +1,13 @@
+* cml_dff bench that prints no figure
+Vdd vdd 0 {vdd}
+Vd d 0 {vdd}
+Vdn dn 0 {vdd - 0.3}
+Vck ck 0 {vdd - 0.24}
+Vckn ckn 0 {vdd - 0.54}
+Xdff d dn ck ckn q qn vbn vdd 0 cml_dff
+Xbias vdd vbn 0 replica_bias
+
+.control
+op
+.endc
+.end

@@ -1,0 +1,213 @@
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from knurl import build, pairs, template
+from shapes import boxes, nm, off_grid, pin_boxes
+
+ROOT = Path(__file__).resolve().parent.parent
+DEVICE_LAYERS = ["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "SalBlock.drawing",
+                 "PolyRes.drawing"]
+CELLS = ["cml_latch", "cml_dff"]
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return pairs.point()
+
+
+def stage_centres(module, at, rules):
+    size = pairs.sizes(at, rules)
+    sites = [pairs.stage_sites(entry, size, rules) for entry in module.STAGES]
+    return [nm((sum(sites[:index]) + sites[index] / 2) * template.SITE) for index in range(len(sites))], sites
+
+
+def resistance(width, length):
+    offset, slope = pairs.rppd_fit(width)
+    return offset + slope * length
+
+
+def test_twice_the_current_doubles_every_width_and_halves_the_load(drawn, rules):
+    one = pairs.sizes(drawn, rules)
+    two = pairs.sizes(drawn.scaled(2), rules)
+    for role in pairs.ROLES:
+        count, finger, length = one[role]
+        count2, finger2, length2 = two[role]
+        assert count2 * finger2 == pytest.approx(2 * count * finger, abs=0.005 * count2)
+        assert length2 == length
+    assert two["load"][0] == pytest.approx(2 * one["load"][0])
+    assert resistance(*two["load"]) == pytest.approx(resistance(*one["load"]) / 2, rel=0.01)
+
+
+def test_drawn_point_sizes(drawn, rules):
+    size = pairs.sizes(drawn, rules)
+    assert size["input"] == (6, 1.78, 0.13)
+    assert size["clock"] == (8, 2.0, 0.13)
+    assert size["tail"] == (8, 2.0, 0.5)
+    assert size["load"] == (0.5, 5.63)
+
+
+def test_load_against_the_swing(drawn, rules):
+    width, length = pairs.sizes(drawn, rules)["load"]
+    assert resistance(width, length) == pytest.approx(drawn.swing_mv / drawn.i0_ua * 1e3, rel=0.005)
+
+
+@pytest.mark.parametrize("factor", [1.0, 1.5, 2.0, 3.0])
+def test_stages_are_whole_even_sites(drawn, rules, factor):
+    at = drawn.scaled(factor)
+    size = pairs.sizes(at, rules)
+    for name in CELLS:
+        for entry in build.load_cell(name).STAGES:
+            sites = pairs.stage_sites(entry, size, rules)
+            assert isinstance(sites, int) and sites > 0 and sites % 2 == 0
+
+
+def test_wider_stage_at_more_current(drawn, rules):
+    entry = build.load_cell("cml_latch").STAGES[0]
+    one = pairs.stage_sites(entry, pairs.sizes(drawn, rules), rules)
+    two = pairs.stage_sites(entry, pairs.sizes(drawn.scaled(2), rules), rules)
+    assert two > one
+
+
+def test_other_point_rebuilds_the_cells(drawn, rules, tmp_path):
+    for name in CELLS:
+        module = build.load_cell(name)
+        cell = module.build(rules, drawn.scaled(2)).cell
+        (boundary,) = boxes(cell, "prBoundary.boundary")
+        centres, sites = stage_centres(module, drawn.scaled(2), rules)
+        assert boundary[2] == nm(sum(sites) * template.SITE)
+        assert off_grid(cell) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("layer", DEVICE_LAYERS)
+def test_halves_mirror(drawn, rules, name, layer):
+    module = build.load_cell(name)
+    cell = module.build(rules).cell
+    centres, sites = stage_centres(module, drawn, rules)
+    edges = [0] + [nm(sum(sites[:index + 1]) * template.SITE) for index in range(len(sites))]
+    # the substrate tie under VSS belongs to the frame, not to a stage
+    shapes = {tuple(5 * round(value / 5) for value in box) for box in boxes(cell, layer) if box[3] > nm(0.3)}
+    assert shapes
+    for centre, low, high in zip(centres, edges, edges[1:]):
+        inside = {box for box in shapes if low <= box[0] and box[2] <= high}
+        assert inside
+        assert {(2 * centre - box[2], box[1], 2 * centre - box[0], box[3]) for box in inside} == inside
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pins_adjacent_and_at_top(rules, name):
+    module = build.load_cell(name)
+    cell = module.build(rules).cell
+    pins = pin_boxes(cell, "Metal2")
+    for first, second in module.PINS:
+        (one,), (two,) = pins[first], pins[second]
+        assert abs((one[0] + one[2]) - (two[0] + two[2])) == 2 * nm(template.TRACK_PITCH)
+        assert one[3] == two[3] == nm(template.HEIGHT)
+        assert one[2] - one[0] == nm(template.TRACK_WIDTH)
+
+
+def test_swing_too_large_for_the_frame(drawn, rules):
+    with pytest.raises(pairs.PairError, match="does not fit the frame"):
+        pairs.sizes(replace(drawn, swing_mv=500.0), rules)
+
+
+def test_half_the_current_needs_a_folded_load(drawn, rules):
+    with pytest.raises(pairs.PairError, match="does not fit the frame"):
+        pairs.sizes(drawn.scaled(0.5), rules)
+
+
+def test_swing_that_just_fits(drawn, rules):
+    width, length = pairs.sizes(replace(drawn, swing_mv=320.0), rules)["load"]
+    assert pairs.LOAD_TOP - length >= pairs.LOAD_LOWEST
+
+
+def test_current_too_small_for_a_finger(drawn, rules):
+    with pytest.raises(pairs.PairError, match="least contacted width"):
+        pairs.sizes(drawn.scaled(0.02), rules)
+
+
+def test_load_too_short(rules):
+    with pytest.raises(pairs.PairError, match="shorter than 0.5 um"):
+        pairs.load_length(100.0, 0.5)
+
+
+@pytest.mark.parametrize("text", ["MD Q_N D", "MD Q_N D SA VSS", ""])
+def test_garbled_device(text):
+    with pytest.raises(pairs.PairError, match="NAME DRAIN GATE SOURCE"):
+        pairs.device(text)
+
+
+def test_unknown_role():
+    with pytest.raises(pairs.PairError, match="unknown role"):
+        pairs.pair("cascode", "MA Q_N A SA", "MAN Q A_N SA")
+
+
+def test_stage_needs_its_tail_last():
+    data = pairs.pair("input", "MD Q_N D TAIL", "MDN Q D_N TAIL")
+    tail = pairs.pair("tail", "MT TAIL VBN VSS", "MT TAIL VBN VSS")
+    with pytest.raises(pairs.PairError, match="ends with its tail"):
+        pairs.stage(tail, data, loads="RL Q_N RR Q")
+    with pytest.raises(pairs.PairError, match="ends with its tail"):
+        pairs.stage(data, loads="RL Q_N RR Q")
+    with pytest.raises(pairs.PairError, match="LEFT_NAME"):
+        pairs.stage(data, tail, loads="RL Q_N RR")
+
+
+def test_gate_net_must_be_routed(rules):
+    stage = pairs.stage(pairs.pair("input", "MD Q_N A TAIL", "MDN Q A_N TAIL"),
+                        pairs.pair("tail", "MT TAIL VBN VSS", "MT TAIL VBN VSS"), loads="RL Q_N RR Q")
+    with pytest.raises(pairs.PairError, match="gate net A of buffer"):
+        pairs.build("buffer", (stage,), (("Q", "Q_N"),), rules)
+
+
+def test_net_in_two_pairs(rules):
+    stage = pairs.stage(pairs.pair("input", "MD Q_N A TAIL", "MDN Q A_N TAIL"),
+                        pairs.pair("tail", "MT TAIL VBN VSS", "MT TAIL VBN VSS"), loads="RL Q_N RR Q")
+    with pytest.raises(pairs.PairError, match="net A is in two pairs"):
+        pairs.build("buffer", (stage,), (("A", "A_N"), ("A", "Q")), rules)
+
+
+@pytest.mark.parametrize("key, value", [("hold_um_per_ua", 0.0), ("tail_length_um", 0.1), ("load_um_per_ua", "wide")])
+def test_point_out_of_range(tmp_path, key, value):
+    text = (ROOT / "spec" / "cml.toml").read_text()
+    edited = re.sub(rf"^{key} = .*$", f"{key} = {value!r}".replace("'", '"'), text, count=1, flags=re.M)
+    assert edited != text
+    path = tmp_path / "cml.toml"
+    path.write_text(edited)
+    with pytest.raises(Exception, match=f"bias.{key}"):
+        pairs.point(path)
+
+
+def cdl_devices(name):
+    found = {}
+    for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "MR":
+            continue
+        values = dict(word.split("=") for word in words if "=" in word)
+        found[words[0]] = {key: float(value.rstrip("u")) for key, value in values.items() if key in ("w", "l", "ng")}
+    return found
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_schematic_follows_the_point(drawn, rules, name):
+    """The hand-written CDL must be redrawn when the point moves; this names every device that differs."""
+    module = build.load_cell(name)
+    size = pairs.sizes(drawn, rules)
+    devices = cdl_devices(name)
+    expected = {}
+    for entry in module.STAGES:
+        for one in entry.pairs:
+            count, finger, length = size[one.role]
+            share = 2 if one.role == "tail" else 1
+            for device in {one.left.name, one.right.name}:
+                expected[device] = {"w": round(count * finger * share, 4), "l": length, "ng": count * share}
+        for load in entry.load_names:
+            expected[load] = {"w": size["load"][0], "l": size["load"][1]}
+    assert set(devices) == set(expected)
+    differ = {device: (devices[device], expected[device]) for device in expected
+              if {key: pytest.approx(value) for key, value in expected[device].items()} != devices[device]}
+    assert differ == {}
