@@ -223,6 +223,20 @@ def stage_sites(cell_stage, size, rules):
 
 # metal2 columns on the track grid
 
+def pin_run(columns, middle, y0, y1, mirrored):
+    """Left track of a free pin pair nearest middle: with its mirror image about middle free too
+    when mirrored, else with a free track on either side."""
+    start = columns.index(middle)
+    for step in range(columns.count):
+        for index in ((start - step, start + step) if step else (start,)):
+            mirror = columns.index(2 * middle - columns.x(index + 1))
+            runs = [range(index, index + 2), range(mirror, mirror + 2)] if mirrored else [range(index - 1, index + 3)]
+            taken = [i for each in runs for i in each]
+            if len(set(taken)) == len(taken) and all(columns.free(i, y0, y1) for i in taken):
+                return index
+    raise PairError(f"no free Metal2 tracks for a pin pair near x = {middle:g} um")
+
+
 class Columns:
     def __init__(self, width):
         self.count = int(round((width - template.SITE / 2) / template.TRACK_PITCH)) + 1
@@ -269,6 +283,7 @@ class Gate:
     bar: Box
     stage: int
     side: str
+    role: str = "input"
     partner: object = None
 
 
@@ -318,14 +333,21 @@ def build(name, stages, pins, rules, at=None):
         # the two centre tracks of the pair's stage make its pins mirror images; elsewhere a free
         # track on either side keeps the two pins' neighbourhoods alike
         stages_used = {gate.stage for gate in route.gates}
-        middle = centres[stages_used.pop()] if len(stages_used) == 1 else route.middle()
+        single = len(stages_used) == 1
+        middle = centres[stages_used.pop()] if single else route.middle()
+        y0, y1 = LOWEST - HALF_PAD, template.HEIGHT
         index = columns.index(middle - template.TRACK_PITCH / 2)
-        if not all(columns.free(index + offset, LOWEST - HALF_PAD, template.HEIGHT) for offset in (0, 1)):
-            index = columns.nearest(middle, LOWEST - HALF_PAD, template.HEIGHT, width=4) + 1
-            for side in (index - 1, index + 2):
-                columns.take(side, LOWEST - HALF_PAD, template.HEIGHT, "keep-out")
-        route.column = {net: columns.take(index + offset, LOWEST - HALF_PAD, template.HEIGHT, net)
-                        for offset, net in enumerate(route.nets)}
+        if not all(columns.free(index + offset, y0, y1) for offset in (0, 1)):
+            index = pin_run(columns, middle, y0, y1, single)
+            if single:
+                # the pair's mirror image about its stage's centre, which the twist makes whole
+                mirror = columns.index(2 * middle - columns.x(index + 1))
+                route.mirrors = {net: columns.take(mirror + offset, y0, y1, net)
+                                 for offset, net in enumerate(route.nets)}
+            else:
+                for side in (index - 1, index + 2):
+                    columns.take(side, y0, y1, "keep-out")
+        route.column = {net: columns.take(index + offset, y0, y1, net) for offset, net in enumerate(route.nets)}
         route.centred = any(abs(columns.x(index) + template.TRACK_PITCH / 2 - centre) < 1e-6 for centre in centres)
 
     # heights, shortest route first
@@ -334,6 +356,20 @@ def build(name, stages, pins, rules, at=None):
     spans = [(low + HALF_PAD, high - HALF_PAD) for low, high in zip(edges, edges[1:])]
     for route in sorted(routes, key=lambda r: (r.rank(pin_nets), r.span(), r.nets)):
         route.plan(lines, frame.width, pin_nets, spans)
+
+    # A twisted pin pair off its stage's centre gets a second pair of pin columns, each net's
+    # at the mirror image of the other net's first column about the twist, so that the pair is
+    # a mirror image of itself.
+    for route in routes:
+        if route.twist is None or route.centred or route.mirrors:
+            continue
+        first, second = route.nets
+        mirrors = {first: snap(2 * route.twist - route.column[second]),
+                   second: snap(2 * route.twist - route.column[first])}
+        y0 = min(min(route.heights) - HALF_PAD, template.HEIGHT - SHORTEST_COLUMN)
+        if all(columns.free(columns.index(x), y0, template.HEIGHT) for x in mirrors.values()):
+            route.mirrors = {net: columns.take(columns.index(x), y0, template.HEIGHT, net)
+                             for net, x in mirrors.items()}
 
     # gate stubs and VBN drops, placed as mirrored pairs
     for gate in gates:
@@ -397,6 +433,9 @@ def build(name, stages, pins, rules, at=None):
                 canvas.pin("Metal2", net, box)
             else:
                 canvas.box("Metal2.drawing", box)
+        for net, x in route.mirrors.items():
+            canvas.pin("Metal2", net, Box(x - WIRE_HALF, min(low - HALF_PAD, template.HEIGHT - SHORTEST_COLUMN),
+                                          x + WIRE_HALF, template.HEIGHT))
 
     # output and inner tracks
     for y, net, xs in tracks:
@@ -464,6 +503,7 @@ class Route:
         self.kind = None
         self.twisted = False
         self.centred = False
+        self.mirrors = {}
         self.twist = None
         self.extent = {}
 
@@ -591,7 +631,10 @@ class Route:
             return 0
         if first not in pin_nets:
             return 3
-        return 1 if self.split() and self.centred else 2
+        if self.split() and self.centred:
+            return 1
+        # clock pairs, which one buffer drives in several cells, before data pairs
+        return 2 if any(gate.role == "clock" for gate in self.gates) else 2.5
 
     def crossed(self):
         first, second = self.nets
@@ -605,7 +648,7 @@ class Route:
         return self.reach(first)[1] + METAL_SPACE <= self.reach(second)[0]
 
     def points(self, net):
-        return self.stubs[net] + [self.column[net]]
+        return self.stubs[net] + [self.column[net]] + ([self.mirrors[net]] if net in self.mirrors else [])
 
     def draw(self, canvas, rules):
         first, second = self.nets
@@ -690,7 +733,7 @@ def place_stage(canvas, rules, entry, number, origin, width, size, frame, column
                 via(canvas, rules, "Via1", stripe["x"], y,
                     lower=Box(stripe["x"] - half, y - HALF_PAD, stripe["x"] + half, y + HALF_PAD))
                 vias.setdefault((y, net), []).append(stripe["x"])
-            found[side] = Gate(one.gate, placed.gate_strip, number, side)
+            found[side] = Gate(one.gate, placed.gate_strip, number, side, cell_pair.role)
         found["left"].partner, found["right"].partner = found["right"], found["left"]
         gates += [found["left"], found["right"]]
         edge -= island + ISLAND_GAP

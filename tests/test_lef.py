@@ -138,7 +138,7 @@ def test_pin_shape_with_two_labels(latch_gds, tmp_path, module):
     number, texttype = LAYERS["Metal2.pin"]
 
     def change(cell):
-        (label,) = pin_labels(cell, "D")
+        label = pin_labels(cell, "D")[0]
         cell.add(gdstk.Label("CK", label.origin, layer=number, texttype=texttype))
 
     gds = edited(latch_gds, tmp_path, change)
@@ -148,7 +148,7 @@ def test_pin_shape_with_two_labels(latch_gds, tmp_path, module):
 
 def test_pin_shape_with_repeated_label(latch_gds, tmp_path, module):
     def change(cell):
-        (label,) = pin_labels(cell, "D")
+        label = pin_labels(cell, "D")[0]
         cell.add(label.copy())
 
     gds = edited(latch_gds, tmp_path, change)

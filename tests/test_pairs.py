@@ -103,10 +103,28 @@ def test_pins_adjacent_and_at_top(rules, name):
     cell = module.build(rules).cell
     pins = pin_boxes(cell, "Metal2")
     for first, second in module.PINS:
-        (one,), (two,) = pins[first], pins[second]
-        assert abs((one[0] + one[2]) - (two[0] + two[2])) == 2 * nm(template.TRACK_PITCH)
-        assert one[3] == two[3] == nm(template.HEIGHT)
-        assert one[2] - one[0] == nm(template.TRACK_WIDTH)
+        ones, twos = sorted(pins[first]), sorted(pins[second])
+        assert ones and len(ones) == len(twos) <= 2
+        for one, two in zip(ones, twos):
+            assert abs((one[0] + one[2]) - (two[0] + two[2])) == 2 * nm(template.TRACK_PITCH)
+            assert one[3] == two[3] == nm(template.HEIGHT)
+            assert one[2] - one[0] == nm(template.TRACK_WIDTH)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pin_pairs_mirror(drawn, rules, name):
+    """Every pin pair is its own mirror image about the centre of the stage that holds its gates,
+    or about the cell's centre when its gates span stages."""
+    module = build.load_cell(name)
+    cell = module.build(rules).cell
+    centres, sites = stage_centres(module, drawn, rules)
+    width = nm(sum(sites) * template.SITE)
+    pins = pin_boxes(cell, "Metal2")
+    for first, second in module.PINS:
+        ones = {(box[0], box[2]) for box in pins[first]}
+        twos = {(box[0], box[2]) for box in pins[second]}
+        axes = [2 * centre for centre in centres] + [width]
+        assert any({(axis - x1, axis - x0) for x0, x1 in ones} == twos for axis in axes), (first, ones, twos)
 
 
 def test_swing_too_large_for_the_frame(drawn, rules):

@@ -83,16 +83,19 @@ def test_pins_on_tracks(latch):
 
 @pytest.mark.parametrize("left, right", PAIRS, ids=[f"{left}-{right}" for left, right in PAIRS])
 def test_pin_pairs(latch, left, right):
+    """Each shape of a pin has its partner's shape on the next track."""
     pins = pin_boxes(latch, "Metal2")
-    (first,) = pins[left]
-    (second,) = pins[right]
-    assert abs((second[0] + second[2]) - (first[0] + first[2])) == 2 * 480
+    firsts, seconds = sorted(pins[left]), sorted(pins[right])
+    assert firsts and len(firsts) == len(seconds)
+    for first, second in zip(firsts, seconds):
+        assert abs((second[0] + second[2]) - (first[0] + first[2])) == 2 * 480
 
 
 @pytest.mark.parametrize("net", [net for pair in PAIRS for net in pair])
 def test_pins_reach_top_edge(latch, net):
-    (box,) = pin_boxes(latch, "Metal2")[net]
-    assert box[3] == nm(template.HEIGHT)
+    boxes_of_net = pin_boxes(latch, "Metal2")[net]
+    assert boxes_of_net
+    assert all(box[3] == nm(template.HEIGHT) for box in boxes_of_net)
 
 
 def test_pin_labels_named(latch):
