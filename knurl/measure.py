@@ -205,6 +205,8 @@ def toggles_each_edge(clock_edges, crossings, clock_period, start, stop):
     Each crossing is expected one fixed delay after its clock edge, the delay taken from the first
     crossing, and is looked for within half a clock period of that time. A missed or an extra clock
     edge then shows as a slot with no crossing or two, even next to either end of the window.
+    Expected crossings within a quarter period of either end are not judged, because the crossing
+    may fall just outside the window.
     """
     if not crossings:
         return False
@@ -213,7 +215,7 @@ def toggles_each_edge(clock_edges, crossings, clock_period, start, stop):
     moments = np.asarray(crossings)
     for clock in clock_edges:
         expected = clock + delay
-        if not start <= expected <= stop:
+        if not start + clock_period / 4 <= expected <= stop - clock_period / 4:
             continue
         low, high = max(start, expected - clock_period / 2), min(stop, expected + clock_period / 2)
         if np.count_nonzero((moments >= low) & (moments < high)) != 1:

@@ -424,6 +424,19 @@ def test_divides_missed_edge_at_the_window_start():
     assert measure.divides(TIME, square(CLOCK), [output], 5.0 * CLOCK, 13.0 * CLOCK, 2) is False
 
 
+@pytest.mark.parametrize("stop", [11.2, 11.3, 11.5])
+def test_divides_crossing_at_the_window_end(stop):
+    # the crossing after the clock edge at 11 ns falls at 11.3 ns, at or just past the end
+    output = toggled(delay=0.3 * CLOCK)
+    assert measure.divides(TIME, square(CLOCK), [output], 0.5 * CLOCK, stop * CLOCK, 2) is True
+
+
+@pytest.mark.parametrize("start", [1.3, 1.31])
+def test_divides_crossing_at_the_window_start(start):
+    output = toggled(delay=0.3 * CLOCK)
+    assert measure.divides(TIME, square(CLOCK), [output], start * CLOCK, 11.5 * CLOCK, 2) is True
+
+
 def test_divides_missed_edge_before_the_window():
     output = toggled({1})
     assert measure.divides(TIME, square(CLOCK), [output], 2.5 * CLOCK, 13.5 * CLOCK, 2) is True
