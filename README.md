@@ -11,7 +11,7 @@ make library
 make check
 ```
 
-`make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at the extra DC cases of spec/cml.toml. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at its chosen point with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
+`make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at the extra DC cases of spec/cml.toml. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch pair and of the flip-flop, measures the kit's sg13g2_dfrbp_1 as a divide-by-2 for comparison, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at its chosen point with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 
 The committed views (lef/, lib/, verilog/ and doc/datasheet.md) are copies of what `make library` builds. `make views` refreshes them after a change, and CI never runs it, so signoff's rebuilt check compares each committed view with the one just built. `make waveform` measures the edge of a CML buffer stage and prints the driver waveform of the `[models]` table in signoff/knurl.toml. `make loopgain` prints the small-signal loop gain of the latch's hold pair at the slow corner and at slow with rppd bcs.
 
@@ -27,7 +27,8 @@ CI runs `.ci/run`, which installs the packages that the flow uses and then calls
 |---|---|
 | spec/cml.toml | supply corners, I0, target swing, level shifts, least DC figures, symmetry tolerance |
 | cells/NAME.cdl | hand-written schematic of each cell |
-| cells/NAME.py | layout source of each cell |
+| cells/NAME.py | layout source of each cell: its stages of device pairs, for the pair generator |
+| knurl/pairs.py | pair-cell generator: sizes from the point of spec/cml.toml, mirrored stages, routing and pins (doc/cells.rst) |
 | knurl/rules.py | rule table read from the kit's DRC values |
 | knurl/devices.py | layer table and device primitives (sg13_lv_nmos, rppd, ptap1, vias) |
 | knurl/template.py | rails, VBN rail, site grid, pin tracks, side keep-out |
@@ -35,7 +36,7 @@ CI runs `.ci/run`, which installs the packages that the flow uses and then calls
 | knurl/dcbench.py | DC bench runs at the extra DC cases |
 | knurl/symmetry.py | capacitance of each pair to the rails, from the extracted netlist |
 | knurl/characterise.py, knurl/benchdeck.py, knurl/measure.py, knurl/ngspice.py | characterisation runs on the extracted netlist, deck writer, waveform measurements, ngspice runner |
-| knurl/toggle.py, knurl/driver.py | toggle-rate search of a divide-by-2, CML buffer stage and its driver waveform |
+| knurl/toggle.py, knurl/driver.py, knurl/kitflop.py | toggle-rate search of a divide-by-2, CML buffer stage and its driver waveform, the kit flip-flop's toggle rate |
 | knurl/liberty.py, knurl/verilog.py, knurl/datasheet.py | Liberty per corner, Verilog with specify delays from the typical Liberty, datasheet |
 | knurl/schematic.py | ngspice netlist of a cell's CDL, for the second simulation in the tests |
 | knurl/loopgain.py | loop gain of a cell's cross-coupled hold pair, from its CDL |
@@ -45,6 +46,7 @@ CI runs `.ci/run`, which installs the packages that the flow uses and then calls
 | lef/, lib/, verilog/, doc/datasheet.md | committed views, refreshed by `make views` |
 | signoff/knurl.toml, signoff/pending | sign-off configuration and the open items |
 | doc/design_review.rst | review table of the plan |
+| doc/cells.rst, doc/sizing.rst, doc/characterisation.rst | pair cells, sizing bench, characterisation |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
 
 Python packages are pinned in requirements.txt. Python 3.11 is used as installed on the machine.
