@@ -59,7 +59,7 @@ Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, e
      - two heights over one span that is even about the twist; at the twist (the stage's centre, or the cell's for a pair that spans stages) the first net turns on Metal4 and the second bridges over it on Metal5. A pin pair off its stage's centre has a second pair of pin columns at its mirror image
    * - apart
      - any other inner pair
-     - two heights, each net over its own extent, made even about the centre of every stage that it enters
+     - two heights, each net over its own extent, made even about the centre of each stage's pin pairs, as far as their gates reach and 2 um more, and about the middle of each pin pair whose gates span stages
 
 The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. Cross-coupled pairs take the first height, then centred split pairs, clock pairs, other pin pairs and inner pairs. The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair, and the symmetry check compares the extracted capacitance of each pin pair to VDD, VSS and VBN.
 
@@ -123,10 +123,10 @@ Wiring
    * - cml_dff
      - M / M_N
      - 13.16 / 13.83
-     - 32.62 / 31.44
+     - 31.32 / 27.32
    * - cml_dff
      - Q / Q_N
      - 11.44 / 12.10
-     - 13.79 / 13.63
+     - 13.78 / 13.63
 
 Every output and clock net carries more wiring than the sweep assumed. The pins now reach the top edge, and the master-to-slave net of cml_dff crosses the whole cell, a wire that the bench's model of a flip-flop as two latches left out. The sizing bench now reads the drawn latch, so ``make sizing-point`` and ``make calibrate`` run with it. The sweep itself was not rerun. No point of it divided at 2.4 GHz at slow with the smaller wiring, and more capacitance on every net cannot raise a point's f_max, so no point can qualify on the drawn cells either (signoff/pending, library:sizing:drawn_wiring).

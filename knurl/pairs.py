@@ -31,6 +31,7 @@ STUB_REACH = 2 * template.TRACK_PITCH
 # least Metal2 and Metal3 lengths of a 0.2 um wire and a landing pad that meet the area rule
 SHORTEST_COLUMN = 0.75
 TWIST_BRIDGE = template.TRACK_PITCH
+GUARD = 2.0
 LANDING_PAD = 0.52
 LOWEST, HIGHEST = min(HEIGHTS), max(HEIGHTS)
 
@@ -353,7 +354,21 @@ def build(name, stages, pins, rules, at=None):
     # heights, shortest route first
     lines = Lines()
     edges = [0.0] + [sum(sites[:index + 1]) * template.SITE for index in range(len(sites))]
-    spans = [(low + HALF_PAD, high - HALF_PAD) for low, high in zip(edges, edges[1:])]
+    spans = []
+    for number, (low, high) in enumerate(zip(edges, edges[1:])):
+        # inner lines are made even about a stage's centre as far as its pin pairs' gates reach
+        reach = [abs(x - centres[number]) for route in routes if route.nets[0] in pin_nets
+                 and {gate.stage for gate in route.gates} == {number}
+                 for gate in route.gates for x in (gate.bar.x0, gate.bar.x1)]
+        if reach:
+            half = min(max(reach) + GUARD, (high - low) / 2 - HALF_PAD)
+            spans.append((centres[number] - half, centres[number] + half))
+    for route in routes:
+        # and about the middle of a pin pair whose gates lie in more than one stage
+        if route.nets[0] in pin_nets and len({gate.stage for gate in route.gates}) > 1:
+            low = min(gate.bar.x0 for gate in route.gates) - GUARD
+            high = max(gate.bar.x1 for gate in route.gates) + GUARD
+            spans.append((max(HALF_PAD, low), min(frame.width - HALF_PAD, high)))
     for route in sorted(routes, key=lambda r: (r.rank(pin_nets), r.span(), r.nets)):
         route.plan(lines, frame.width, pin_nets, spans)
 
@@ -599,8 +614,8 @@ class Route:
 
     @staticmethod
     def even(extent, stage_spans):
-        """An inner line made even about the centre of every stage that it enters, so that the
-        mirror-image halves of each stage see it alike."""
+        """An inner line made even about the centre of each stage's window that it enters, so
+        that the mirror-image halves of the stage's pin pairs see it alike."""
         x0, x1 = extent
         for low, high in stage_spans:
             if x1 <= low or x0 >= high:
