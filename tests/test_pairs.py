@@ -229,3 +229,17 @@ def test_schematic_follows_the_point(drawn, rules, name):
     differ = {device: (devices[device], expected[device]) for device in expected
               if {key: pytest.approx(value) for key, value in expected[device].items()} != devices[device]}
     assert differ == {}
+
+
+def test_replica_bias_follows_the_point(drawn, rules):
+    """The replica bias of the signoff fixture copies an input, clock and tail device at the point."""
+    size = pairs.sizes(drawn, rules)
+    text = (ROOT / "benches" / "replica_bias.sp").read_text()
+    devices = {words[0]: dict(word.split("=") for word in words if "=" in word)
+               for words in (line.split() for line in text.splitlines()) if words and words[0][0] == "X"}
+    for name, role, share in (("Xrd", "input", 1), ("Xrc", "clock", 1), ("Xrt", "tail", 2)):
+        count, finger, length = size[role]
+        assert float(devices[name]["w"].rstrip("u")) == pytest.approx(share * count * finger)
+        assert float(devices[name]["l"].rstrip("u")) == pytest.approx(length)
+    assert re.search(rf"^Iref VDD rd {drawn.i0_ua:g}u$", text, re.M)
+    assert re.search(rf"^Vref ref VSS {{vdd - {drawn.swing_mv / 1000:g}}}$", text, re.M)
