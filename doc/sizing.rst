@@ -42,7 +42,7 @@ Every net carries its real fan-out of input pairs. Each cell net carries the wir
 
 Each trunk of the channel carries its length times the figures of spec/channel.toml. That file comes from ``make channel``, which extracts with Magic a test structure of three pairs of 0.2 um Metal3 trunks, true and complement one free track apart. Each trunk gets ground plus neighbour coupling to ground on each side (0.0713 fF/um) and the pair coupling between true and complement (0.0628 fF/um). Lengths come from the floorplan of ``knurl.floorplan``. It tries every order and x-flip of the six cells in one row and in two rows facing one channel. Among the plans that meet the 50 um budget of Q3, CKM and CKS it keeps one row before two, then the least total length. Where none meets it, it keeps the plan with the least largest budgeted trunk. ``python3 -m knurl.sizing floorplan`` prints the plan at the point of spec/cml.toml. A flip-flop's pins sit over its master half (inputs, master clock) and its slave half (slave clock, Q). This is a model until the cells are drawn.
 
-The clock source is a square wave at the L1 levels whose every edge is the cml_buf_1 edge of the ``[models]`` table at its measured 20 to 80% slew of 113.6 ps. An edge that the next one cuts off starts the next from where it stood. MC comes from a source at L1 levels. Each run starts from Q1 = Q2 = Q3 = 0 with the masters at their inputs, waits 4 input cycles, then holds MC low, high and low again. Each part lasts long enough for two settling output periods, two counted output periods and one spare period.
+The clock source is a square wave at the L1 levels whose every edge is the cml_buf_1 edge of the ``[models]`` table at its measured 20 to 80% slew, 113.6 ps for the sweep and 136.7 ps since cml_latch was redrawn with its pins at the top edge (make waveform). An edge that the next one cuts off starts the next from where it stood. MC comes from a source at L1 levels. Each run starts from Q1 = Q2 = Q3 = 0 with the masters at their inputs, waits 4 input cycles, then holds MC low, high and low again. Each part lasts long enough for two settling output periods, two counted output periods and one spare period.
 
 Measurement
 -----------

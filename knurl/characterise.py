@@ -30,6 +30,10 @@ BEND_POINTS = 2
 # is enough. The step count of each search follows from its bracket alone.
 BRACKET_NS = 0.05
 BRACKET_EDGE = 0.5
+# a flip-flop's setup holds the data delay of its master, 73 to 110 ps in the extracted cml_dff,
+# and moves far less than the driver edge from the fastest slew to the slowest
+FLIP_FLOP_BRACKET_NS = 0.25
+FLIP_FLOP_BRACKET_EDGE = 0.1
 RESOLUTION_NS = 0.002
 
 # a standing output may move by half its swing (hold); a captured one ends past half its swing
@@ -44,6 +48,11 @@ SETTLED_SHARE = 0.01
 RESOLVE_NS = 1.2
 CLOSED_NS = 2.0
 
+# static states of copies with a fixture each: the fixture's 1 us filter must recover from the
+# kick that the input edges give VBN, which alone moved the tail current by 0.9%
+SETTLED_STATIC_NS = 5000.0
+SETTLED_STATIC_STEP = 5e-9
+
 # largest time step; the source breakpoints set the step along each edge. 20 ps moved no delay or
 # slew of the clock arc by more than 0.4 ps against 10 ps, which was within 0.2 ps of 2 ps
 LARGEST_STEP = 20e-12
@@ -53,8 +62,40 @@ class CharacteriseError(Exception):
     pass
 
 
+class Sequential:
+    """Pins and run plans that a latch and a flip-flop share.
+
+    Every deck starts with the clock at its idle level, and the constraints are taken against
+    the edge that leaves it. plan() gives the clock arc run as (name, pin, high, length) steps,
+    the output moving in open_rise and open_fall alone. energies() names the steps written as
+    input pin power and the state they keep, and states() gives each static state as its
+    inputs, events and the stored bit at the start.
+    """
+    idle = True
+    data_arc = True
+    isolated = False
+    bracket_ns = BRACKET_NS
+    bracket_edge = BRACKET_EDGE
+
+    @property
+    def inputs(self):
+        return (self.data, self.clock)
+
+    @property
+    def outputs(self):
+        return (self.output, complement(self.output))
+
+    def start(self, data_high):
+        return {self.data: data_high, self.clock: self.idle}
+
+    def energies(self):
+        data, clock = self.data, self.clock
+        return [(data, "data_rise_closed", "data_fall_closed", f"!{clock}"),
+                (clock, "open_quiet", "close_quiet", f"({data}&IQ)|(!{data}&!IQ)")]
+
+
 @dataclass(frozen=True)
-class Latch:
+class Latch(Sequential):
     """A latch transparent while enable is high: data to output, and enable rising to output."""
     name: str
     data: str
@@ -62,21 +103,144 @@ class Latch:
     output: str
 
     @property
-    def inputs(self):
-        return (self.data, self.enable)
+    def clock(self):
+        return self.enable
 
-    @property
-    def outputs(self):
-        return (self.output, complement(self.output))
+    def plan(self):
+        data, clock = self.data, self.clock
+        return [("close", clock, False, "closed"), ("data_rise_closed", data, True, "closed"),
+                ("open_rise", clock, True, "long"), ("close_after_rise", clock, False, "closed"),
+                ("data_fall_closed", data, False, "closed"), ("open_fall", clock, True, "long"),
+                ("close_quiet", clock, False, "short"), ("open_quiet", clock, True, "short")]
+
+    def states(self, slew):
+        data, clock = self.data, self.clock
+        return {
+            f"{clock}&!{data}&!IQ": ({data: False, clock: True}, [], False),
+            f"{clock}&{data}&IQ": ({data: True, clock: True}, [], True),
+            f"!{clock}&{data}&!IQ": ({data: False, clock: True},
+                                     [(0.3e-9, clock, False, slew), (1.0e-9, data, True, slew)], False),
+            f"!{clock}&!{data}&IQ": ({data: True, clock: True},
+                                     [(0.3e-9, clock, False, slew), (1.0e-9, data, False, slew)], True),
+        }
 
 
-CELLS = {"cml_latch": Latch(name="cml_latch", data="D", enable="CK", output="Q")}
+@dataclass(frozen=True)
+class FlipFlop(Sequential):
+    """A master-slave flip-flop that takes data on the rising edge of clock.
+
+    Every deck starts with the clock low, where the master follows the data and the slave holds
+    the state that the output guesses give.
+    """
+    name: str
+    data: str
+    clock: str
+    output: str
+    idle = False
+    data_arc = False
+    isolated = True
+    bracket_ns = FLIP_FLOP_BRACKET_NS
+    bracket_edge = FLIP_FLOP_BRACKET_EDGE
+
+    def plan(self):
+        data, clock = self.data, self.clock
+        # the clock rises and falls once before the first captured edge, so that both edges
+        # that move the output follow the same history of clock and data
+        return [("open_quiet", clock, True, "short"), ("close_quiet", clock, False, "closed"),
+                ("data_rise_closed", data, True, "closed"), ("open_rise", clock, True, "long"),
+                ("close_after_rise", clock, False, "closed"), ("data_fall_closed", data, False, "closed"),
+                ("open_fall", clock, True, "long"), ("data_rise_held", data, True, "short"),
+                ("data_fall_held", data, False, "short")]
+
+    def energies(self):
+        return Sequential.energies(self) + [(self.data, "data_rise_held", "data_fall_held", self.clock)]
+
+    def states(self, slew):
+        data, clock = self.data, self.clock
+        return {
+            f"{clock}&{data}&IQ": ({data: False, clock: False},
+                                   [(0.3e-9, data, True, slew), (1.0e-9, clock, True, slew)], False),
+            f"{clock}&!{data}&!IQ": ({data: True, clock: False},
+                                     [(0.3e-9, data, False, slew), (1.0e-9, clock, True, slew)], True),
+            f"!{clock}&{data}&!IQ": ({data: False, clock: False}, [(0.3e-9, data, True, slew)], False),
+            f"!{clock}&!{data}&IQ": ({data: True, clock: False}, [(0.3e-9, data, False, slew)], True),
+        }
+
+
+CELLS = {
+    "cml_latch": Latch(name="cml_latch", data="D", enable="CK", output="Q"),
+    "cml_dff": FlipFlop(name="cml_dff", data="D", clock="CK", output="Q"),
+}
 
 
 def family(cell):
     if cell not in CELLS:
         raise CharacteriseError(f"no characterisation recipe for cell {cell}")
     return CELLS[cell]
+
+
+class IsolatedDeck(Deck):
+    """A deck whose copies each have a bias fixture of their own and start from held outputs.
+
+    Switching tails kick VBN through their drain capacitance, and the fixture's filter takes
+    microseconds to recover. Five flip-flops on one fixture moved VBN by 5 mV over a clock arc
+    run, against 1 mV for one alone, which set the slew of a falling output apart by 10%.
+    A slave that holds its state at the start has two stable points and a balanced one; from a
+    nodeset alone ngspice can fall back to gmin stepping and end on the balanced point, so the
+    outputs are held at their guesses while the operating point is found.
+    """
+
+    def __init__(self, *arguments):
+        super().__init__(*arguments)
+        self.shared_nodes = dict(self.fixture_nodes)
+
+    def own(self, node, instance):
+        """A fixture node as the copy's own: a net of the fixture, or a node inside one of its subcircuits."""
+        top, dot, inner = node.partition(".")
+        return f"{top}_{instance.name}{dot}{inner}"
+
+    def nets(self):
+        return {node for node in self.shared_nodes if "." not in node}
+
+    def fixture(self):
+        lines = super().fixture()
+        if len(self.instances) < 2:
+            return lines
+        nets = self.nets()
+        return [" ".join([self.own(words[0], instance)]
+                         + [self.own(word, instance) if word in nets else word for word in words[1:]])
+                for instance in self.instances for words in (line.split() for line in lines)]
+
+    def render(self, stop, largest_step, data_file="wave.txt"):
+        if len(self.instances) > 1:
+            self.fixture_nodes = {self.own(node, instance): value for instance in self.instances
+                                  for node, value in self.shared_nodes.items()}
+        try:
+            lines = super().render(stop, largest_step, data_file).split("\n")
+        finally:
+            self.fixture_nodes = dict(self.shared_nodes)
+        if len(self.instances) > 1:
+            nets = self.nets()
+            for instance in self.instances:
+                found = [index for index, line in enumerate(lines) if line.startswith(f"x{instance.name} ")]
+                if len(found) != 1:
+                    raise CharacteriseError(f"deck {self.title} has {len(found)} lines for copy {instance.name}")
+                lines[found[0]] = " ".join(self.own(word, instance) if word in nets else word
+                                           for word in lines[found[0]].split())
+
+        held = [f"v({instance.node(pin)})={value:.6g}" for instance in self.instances
+                for pin, value in sorted(instance.guesses.items())]
+        if held:
+            found = [index for index, line in enumerate(lines) if line.startswith(".nodeset ")]
+            if len(found) != 1:
+                raise CharacteriseError(f"deck {self.title} has {len(found)} nodeset lines, not one")
+            kept = [word for word in lines[found[0]].split()[1:] if word not in held]
+            lines[found[0]:found[0] + 1] = ([".nodeset " + " ".join(kept)] if kept else []) + [".ic " + " ".join(held)]
+        return "\n".join(lines)
+
+    def fixture_share(self):
+        """Share of the fixture supply's power that belongs to one copy."""
+        return 1 / max(1, len(self.instances))
 
 
 @dataclass
@@ -93,7 +257,8 @@ class Context:
 
     def deck(self, title):
         recipe = family(self.cell)
-        return Deck(title, self.setup, self.corner, self.netlist, self.includes, self.waveform, recipe.inputs,
+        kind = IsolatedDeck if recipe.isolated else Deck
+        return kind(title, self.setup, self.corner, self.netlist, self.includes, self.waveform, recipe.inputs,
                     recipe.outputs, self.fixture_nodes)
 
     def guesses(self, state_high):
@@ -179,7 +344,7 @@ def data_arc_run(ctx, slew, loads):
     stop = second + length
     deck = ctx.deck(f"{ctx.cell} {recipe.data} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps")
     for index, load in enumerate(loads):
-        deck.add(f"l{index}", {recipe.data: False, recipe.enable: True},
+        deck.add(f"l{index}", recipe.start(False),
                  [(first, recipe.data, True, slew), (second, recipe.data, False, slew)],
                  {pin: load for pin in recipe.outputs}, ctx.guesses(False))
     waves = deck.run(ctx.folder / f"data_{slew * 1e12:g}ps", stop, LARGEST_STEP)
@@ -188,45 +353,33 @@ def data_arc_run(ctx, slew, loads):
 
 
 def clock_arc_run(ctx, slew, loads):
-    """Enable edges: the latch closes, data moves, the latch opens onto the new data."""
+    """Clock edges that move the output, and the input edges of the recipe's plan that leave it standing."""
     recipe = family(ctx.cell)
     lead, _ = duration(ctx.waveform, slew)
-    long_phase = phase(ctx.waveform, slew, max(loads))
-    short_phase = quiet_phase(ctx.waveform, slew)
-    # the data pair's common source floats while the latch is closed and drifts for nanoseconds,
-    # so the opening delay depends on how long ago the latch closed and the data moved
-    closed_phase = quiet_phase(ctx.waveform, slew, CLOSED_NS * 1e-9)
-    plan = [
-        ("close", recipe.enable, False, closed_phase),
-        ("data_rise_closed", recipe.data, True, closed_phase),
-        ("open_rise", recipe.enable, True, long_phase),
-        ("close_after_rise", recipe.enable, False, closed_phase),
-        ("data_fall_closed", recipe.data, False, closed_phase),
-        ("open_fall", recipe.enable, True, long_phase),
-        ("close_quiet", recipe.enable, False, short_phase),
-        ("open_quiet", recipe.enable, True, short_phase),
-    ]
+    # the data pair's common source floats while the pair is switched off and drifts for
+    # nanoseconds, so the opening delay depends on how long ago the clock and the data moved
+    lengths = {"long": phase(ctx.waveform, slew, max(loads)), "short": quiet_phase(ctx.waveform, slew),
+               "closed": quiet_phase(ctx.waveform, slew, CLOSED_NS * 1e-9)}
     moment = 0.2e-9 - lead
-    events, windows = [], {}
-    for name, pin, high, length in plan:
+    events, windows, quiet_pins = [], {}, {}
+    for name, pin, high, length in recipe.plan():
         events.append((moment, pin, high, slew))
-        windows[name] = (moment + lead - 0.05e-9, moment + length + lead - 0.05e-9)
-        moment += length
+        windows[name] = (moment + lead - 0.05e-9, moment + lengths[length] + lead - 0.05e-9)
+        if name not in ("open_rise", "open_fall"):
+            quiet_pins[name] = pin
+        moment += lengths[length]
     stop = moment
-    deck = ctx.deck(f"{ctx.cell} {recipe.enable} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps")
+    deck = ctx.deck(f"{ctx.cell} {recipe.clock} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps")
     for index, load in enumerate(loads):
-        deck.add(f"l{index}", {recipe.data: False, recipe.enable: True}, events,
-                 {pin: load for pin in recipe.outputs}, ctx.guesses(False))
+        deck.add(f"l{index}", recipe.start(False), events, {pin: load for pin in recipe.outputs}, ctx.guesses(False))
     waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, LARGEST_STEP)
     arcs = measure_arcs(ctx, waves, deck, [windows["open_rise"] + (True,), windows["open_fall"] + (True,)],
-                        recipe.enable, loads, slew)
+                        recipe.clock, loads, slew)
 
     # the input pins alone, with the outputs standing, at the first load
     instance = deck.instances[0]
     quiet = {}
-    for name, pin in (("data_rise_closed", recipe.data), ("data_fall_closed", recipe.data),
-                      ("close", recipe.enable), ("close_after_rise", recipe.enable),
-                      ("close_quiet", recipe.enable), ("open_quiet", recipe.enable)):
+    for name, pin in quiet_pins.items():
         start, end = windows[name]
         quiet[name] = {"energy": edge_energy(waves, instance, start, end),
                        "charge": {side: edge_charge(waves, instance, side, start, end)
@@ -272,10 +425,10 @@ def measure_arcs(ctx, waves, deck, windows, related, loads, slew):
 def constraint_run(ctx, edge_rises, points, folder):
     """One step of the constraint searches: one copy of the cell for each (kind, slew, offset).
 
-    edge_rises is the sense of the data edge. The latch closes at the same moment in every
-    copy; the data edge lies offset before it (setup) or after it (hold). A setup copy works
-    where the output takes the new data, a hold copy where no output moves by more than
-    HOLD_SHARE of its swing.
+    edge_rises is the sense of the data edge. The clock leaves its idle level at the same moment
+    in every copy, closing a latch or clocking a flip-flop; the data edge lies offset before it
+    (setup) or after it (hold). A setup copy works where the output takes the new data, a hold
+    copy where no output moves by more than HOLD_SHARE of its swing.
     """
     recipe = family(ctx.cell)
     widest = max(slew for _, slew, _ in points)
@@ -286,8 +439,8 @@ def constraint_run(ctx, edge_rises, points, folder):
     deck = ctx.deck(f"{ctx.cell} setup and hold of {recipe.data} at {ctx.corner.name}")
     for index, (kind, slew, offset) in enumerate(points):
         moment = close - offset if kind == "setup" else close + offset
-        events = [(close, recipe.enable, False, slew), (moment, recipe.data, edge_rises, slew)]
-        deck.add(f"c{index}", {recipe.data: not edge_rises, recipe.enable: True}, events,
+        events = [(close, recipe.clock, not recipe.idle, slew), (moment, recipe.data, edge_rises, slew)]
+        deck.add(f"c{index}", recipe.start(not edge_rises), events,
                  {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs}, ctx.guesses(not edge_rises))
     waves = deck.run(folder, stop, LARGEST_STEP)
     start = 0.1e-9
@@ -317,8 +470,9 @@ def steps_for(width):
 def constraint_search(ctx, edge_rises, slew):
     """Setup and hold of one data edge at one slew, bisected side by side in the same runs.
 
-    Both searches share every run, since both are a data edge near the closing edge; the
-    step count follows from the bracket, which spans the whole driver edge on either side.
+    Both searches share every run, since both are a data edge near the clock edge; the step
+    count follows from the recipe's bracket, which reaches a share of the driver edge past
+    a fixed width on either side.
     """
     sense = "rise" if edge_rises else "fall"
     folder = ctx.folder / f"constraint_{sense}_{slew * 1e12:g}ps"
@@ -331,7 +485,8 @@ def constraint_search(ctx, edge_rises, slew):
         return constraint_run(ctx, edge_rises, points, folder / f"step{count[0]:02d}")
 
     lead, tail = duration(ctx.waveform, slew)
-    reach = BRACKET_NS * 1e-9 + BRACKET_EDGE * (tail - lead)
+    recipe = family(ctx.cell)
+    reach = recipe.bracket_ns * 1e-9 + recipe.bracket_edge * (tail - lead)
     values = measure.bisect_many(evaluate, [-reach, -reach], [reach, reach], steps_for(2 * reach),
                                  RESOLUTION_NS * 1e-9, check_ends=False)
     return [{"kind": kind, "data_rises": edge_rises, "slews_ns": [round(slew * 1e9, 6)],
@@ -344,32 +499,25 @@ def constraint_search(ctx, edge_rises, slew):
 def static_run(ctx):
     """Static power in four states, the output swing and the cell's own supply current."""
     recipe = family(ctx.cell)
-    slew = SLEWS_NS[0] * 1e-9
     deck = ctx.deck(f"{ctx.cell} static states at {ctx.corner.name}")
-    states = {
-        f"{recipe.enable}&!{recipe.data}&!IQ": ({recipe.data: False, recipe.enable: True}, []),
-        f"{recipe.enable}&{recipe.data}&IQ": ({recipe.data: True, recipe.enable: True}, []),
-        f"!{recipe.enable}&{recipe.data}&!IQ": ({recipe.data: False, recipe.enable: True},
-                                                 [(0.3e-9, recipe.enable, False, slew),
-                                                  (1.0e-9, recipe.data, True, slew)]),
-        f"!{recipe.enable}&!{recipe.data}&IQ": ({recipe.data: True, recipe.enable: True},
-                                                 [(0.3e-9, recipe.enable, False, slew),
-                                                  (1.0e-9, recipe.data, False, slew)]),
-    }
-    for index, (when, (initial, events)) in enumerate(states.items()):
+    states = recipe.states(SLEWS_NS[0] * 1e-9)
+    for index, (initial, events, stored) in enumerate(states.values()):
         deck.add(f"s{index}", initial, events, {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs},
-                 ctx.guesses(initial[recipe.data]))
-    stop = 4e-9
-    waves = deck.run(ctx.folder / "static", stop, 5e-12)
+                 ctx.guesses(stored))
+    stop, step = (SETTLED_STATIC_NS * 1e-9, SETTLED_STATIC_STEP) if recipe.isolated else (4e-9, 5e-12)
+    waves = deck.run(ctx.folder / "static", stop, step)
     result = {"leakage_nw": {}, "swing_mv": {}, "cell_current_ua": {}}
+    share = deck.fixture_share() if isinstance(deck, IsolatedDeck) else 1.0
     for instance, when in zip(deck.instances, states):
-        power = waves.supply_power(instance) + waves.fixture_power()
+        power = waves.supply_power(instance) + waves.fixture_power() * share
         inputs = 0.0
         for pin in recipe.inputs:
             for side in (pin, complement(pin)):
                 inputs += -waves.voltage(instance, side)[-1] * waves.current(instance, side)[-1]
         result["leakage_nw"][when] = (power[-1] + inputs) * 1e9
         difference = waves.differential(instance, recipe.output)
+        if (difference[-1] > 0) != ("!IQ" not in when):
+            raise CharacteriseError(f"instance {instance.name} ends in the wrong state for {when}")
         result["swing_mv"][when] = abs(difference[-1]) * 1e3
         result["cell_current_ua"][when] = -waves.table[f"i(v{instance.node('VDD')})"][-1] * 1e6
         settled(waves, instance, recipe.output, 0.0, stop, abs(difference[-1]))
@@ -377,10 +525,10 @@ def static_run(ctx):
 
 
 def bias_capacitance_run(ctx):
-    """Charge over a 20 mV step on VBN from the fixture's own level, with the latch transparent."""
+    """Charge over a 20 mV step on VBN from the fixture's own level, with the clock at rest."""
     recipe = family(ctx.cell)
     deck = ctx.deck(f"{ctx.cell} VBN capacitance at {ctx.corner.name}")
-    deck.add("b0", {recipe.data: False, recipe.enable: True}, guesses=ctx.guesses(False))
+    deck.add("b0", recipe.start(False), guesses=ctx.guesses(False))
     fixture = deck.fixture()
     moved = [" ".join("vbn_fixture" if word == "vbn" else word for word in line.split()) for line in fixture]
     step = 0.02
@@ -465,45 +613,48 @@ def run_jobs(jobs, pool, ledger=None):
     return [result for result, _ in found]
 
 
-def job_data(cell, corner, folder, slew, loads):
-    return dict(data_arc_run(context(cell, corner, folder), slew, loads), cell=cell)
+def job_data(cell, corner, folder, slew, loads, netlist=None):
+    return dict(data_arc_run(context(cell, corner, folder, netlist), slew, loads), cell=cell)
 
 
-def job_clock(cell, corner, folder, slew, loads):
-    return dict(clock_arc_run(context(cell, corner, folder), slew, loads), cell=cell)
+def job_clock(cell, corner, folder, slew, loads, netlist=None):
+    return dict(clock_arc_run(context(cell, corner, folder, netlist), slew, loads), cell=cell)
 
 
-def job_constraint(cell, corner, folder, edge_rises, slew):
-    return constraint_search(context(cell, corner, folder), edge_rises, slew)
+def job_constraint(cell, corner, folder, edge_rises, slew, netlist=None):
+    return constraint_search(context(cell, corner, folder, netlist), edge_rises, slew)
 
 
-def job_static(cell, corner, folder):
-    return static_run(context(cell, corner, folder))
+def job_static(cell, corner, folder, netlist=None):
+    return static_run(context(cell, corner, folder, netlist))
 
 
-def job_bias(cell, corner, folder):
-    return bias_capacitance_run(context(cell, corner, folder))
+def job_bias(cell, corner, folder, netlist=None):
+    return bias_capacitance_run(context(cell, corner, folder, netlist))
 
 
-def characterise(cell, corner_name, pool, out=OUT):
+def characterise(cell, corner_name, pool, out=OUT, netlist=None):
+    """Every figure of one cell at one corner; netlist stands in for the extracted one."""
     folder = Path(out) / cell / corner_name
     if folder.exists():
         shutil.rmtree(folder)
-    context(cell, corner_name, folder)
+    netlist = str(netlist) if netlist else None
+    context(cell, corner_name, folder, netlist)
     recipe = family(cell)
     slews = [value * 1e-9 for value in SLEWS_NS]
     loads = [value * 1e-12 for value in LOADS_PF]
+    arc_jobs = (job_data, job_clock) if recipe.data_arc else (job_clock,)
 
     jobs = []
     for slew in slews:
-        jobs.append((job_data, (cell, corner_name, folder, slew, loads)))
-        jobs.append((job_clock, (cell, corner_name, folder, slew, loads)))
+        for function in arc_jobs:
+            jobs.append((function, (cell, corner_name, folder, slew, loads, netlist)))
     # one deck per slew runs fastest: copies in one deck share every time step of every edge
     for edge_rises in (True, False):
         for slew in CONSTRAINT_SLEWS_NS:
-            jobs.append((job_constraint, (cell, corner_name, folder, edge_rises, slew * 1e-9)))
-    jobs.append((job_static, (cell, corner_name, folder)))
-    jobs.append((job_bias, (cell, corner_name, folder)))
+            jobs.append((job_constraint, (cell, corner_name, folder, edge_rises, slew * 1e-9, netlist)))
+    jobs.append((job_static, (cell, corner_name, folder, netlist)))
+    jobs.append((job_bias, (cell, corner_name, folder, netlist)))
     ledger = []
     results = run_jobs(jobs, pool, ledger)
 
@@ -533,9 +684,9 @@ def characterise(cell, corner_name, pool, out=OUT):
             needed = all_loads if slew_ns in extra_slews else extra_loads
             if not needed:
                 continue
-            for function in (job_data, job_clock):
+            for function in arc_jobs:
                 jobs.append((function, (cell, corner_name, folder / "extra", slew_ns * 1e-9,
-                                        [value * 1e-12 for value in needed])))
+                                        [value * 1e-12 for value in needed], netlist)))
         for (function, _), result in zip(jobs, run_jobs(jobs, pool, ledger)):
             (data_runs if function is job_data else clock_runs).append(result)
 
@@ -567,7 +718,10 @@ def assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, stat
     corner = cml_spec.load().corner(corner_name)
     result = {"cell": cell, "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, "arcs": [],
               "constraints": [], "capacitance_pf": {}, "input_energy": [], "static": static}
-    for related, runs in ((recipe.data, merge_runs(data_runs)), (recipe.enable, merge_runs(clock_runs))):
+    arc_runs = [(recipe.clock, merge_runs(clock_runs))]
+    if recipe.data_arc:
+        arc_runs.insert(0, (recipe.data, merge_runs(data_runs)))
+    for related, runs in arc_runs:
         slews, loads, tables = tables_from(runs)
         for pin in recipe.outputs:
             rise, fall = tables[(pin, "rise")], tables[(pin, "fall")]
@@ -616,9 +770,7 @@ def assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, stat
                                        "most": bias["VBN"] * 1e12, "count": 1}
 
     # energy of the inputs alone, with the outputs standing
-    for pin, rise_name, fall_name, when in (
-            (recipe.data, "data_rise_closed", "data_fall_closed", f"!{recipe.enable}"),
-            (recipe.enable, "open_quiet", "close_quiet", f"({recipe.data}&IQ)|(!{recipe.data}&!IQ)")):
+    for pin, rise_name, fall_name, when in recipe.energies():
         slews = []
         rises, falls = [], []
         for run in sorted(merge_runs(clock_runs), key=lambda run: run["slew_ns"]):

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from knurl import characterise
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,23 +119,49 @@ def scaled(rows, factor):
     return [[value * factor for value in row] for row in rows]
 
 
+def recipe_of(cell):
+    try:
+        return characterise.family(cell)
+    except characterise.CharacteriseError as error:
+        raise LibertyError(str(error)) from None
+
+
+def check_arcs(result, recipe):
+    """Exactly the arcs of the recipe: clock to both outputs, and for a latch data to both outputs."""
+    expected = {(pin, recipe.clock, "rising_edge") for pin in recipe.outputs}
+    if recipe.data_arc:
+        expected |= {(pin, recipe.data, "combinational") for pin in recipe.outputs}
+    found = [(arc["pin"], arc["related"], arc["type"]) for arc in result["arcs"]]
+    for pin, related, kind in sorted(expected - set(found)):
+        raise LibertyError(f"{result['cell']} has no {kind} arc from {related} to {pin}")
+    for pin, related, kind in found:
+        if (pin, related, kind) not in expected:
+            raise LibertyError(f"{result['cell']} has a {kind} arc from {related} to {pin}, which its recipe lacks")
+    if len(found) != len(set(found)):
+        raise LibertyError(f"{result['cell']} holds an arc twice")
+
+
 def cell_group(result, area):
     cell = result["cell"]
+    recipe = recipe_of(cell)
+    check_arcs(result, recipe)
     leakage = result["static"]["leakage_nw"]
-    latch = next(arc for arc in result["arcs"] if arc["type"] == "rising_edge")
-    data_arc = next(arc for arc in result["arcs"] if arc["type"] == "combinational")
-    enable, data = latch["related"], data_arc["related"]
-    true_out = next(arc["pin"] for arc in result["arcs"] if arc["sense"] == "positive_unate")
+    clock, data, true_out = recipe.clock, recipe.data, recipe.output
+    # constraints are taken against the clock edge that leaves the idle level: a latch closes, a flip-flop takes data
+    edge = "falling" if recipe.idle else "rising"
     slews_max = max(max(arc["slews_ns"]) for arc in result["arcs"])
     loads_max = max(max(arc["loads_pf"]) for arc in result["arcs"])
     lines = [f"  cell ({cell}) {{", f"    area : {number(area)};",
              f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};"]
     for when, value in sorted(leakage.items()):
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};", "    }"]
-    lines += ["    latch (IQ, IQN) {", f'      enable : "{enable}";', f'      data_in : "{data}";', "    }"]
+    if isinstance(recipe, characterise.FlipFlop):
+        lines += ["    ff (IQ, IQN) {", f'      next_state : "{data}";', f'      clocked_on : "{clock}";', "    }"]
+    else:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{clock}";', f'      data_in : "{data}";', "    }"]
 
     capacitance = result["capacitance_pf"]
-    inputs = [data, f"{data}_N", enable, f"{enable}_N"]
+    inputs = [data, f"{data}_N", clock, f"{clock}_N"]
     for pin in inputs + ["VBN"]:
         if pin not in capacitance:
             raise LibertyError(f"{cell} has no capacitance for pin {pin}")
@@ -144,7 +171,7 @@ def cell_group(result, area):
             lines.append("    }")
             continue
         lines.append(f"      max_transition : {number(slews_max)};")
-        if pin == enable:
+        if pin == clock:
             lines.append("      clock : true;")
         for entry in result["input_energy"]:
             if entry["pin"] != pin:
@@ -162,8 +189,8 @@ def cell_group(result, area):
                 if set(found) != {True, False}:
                     raise LibertyError(f"{cell} lacks a rising or falling {kind} search")
                 count = len(found[True]["slews_ns"])
-                lines += ["      timing () {", f'        related_pin : "{enable}";',
-                          f"        timing_type : {kind}_falling;"]
+                lines += ["      timing () {", f'        related_pin : "{clock}";',
+                          f"        timing_type : {kind}_{edge};"]
                 lines += table("rise_constraint", f"constraint_{count}", found[True]["values_ns"],
                                found[True]["slews_ns"])
                 lines += table("fall_constraint", f"constraint_{count}", found[False]["values_ns"],
@@ -256,11 +283,12 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--char", default=str(CHAR))
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--lef", default=str(LEF))
     args = parser.parse_args(argv)
     try:
         corners = args.corner or [corner.name for corner in cml_spec.load().corners]
         for corner in corners:
-            print(write(corner, args.cells, args.char, args.out))
+            print(write(corner, args.cells, args.char, args.out, args.lef))
     except (LibertyError, cml_spec.SpecError) as error:
         raise SystemExit(f"liberty: {error}")
 

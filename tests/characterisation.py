@@ -1,6 +1,7 @@
 import json
 
 CELL = "cml_latch"
+FLIP_FLOP = "cml_dff"
 TYPICAL = "typ_1p20V_25C"
 SLOW = "slow_1p08V_125C"
 CORNERS = {TYPICAL: (1.2, 25.0), SLOW: (1.08, 125.0)}
@@ -18,6 +19,10 @@ DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGY_TABLES = ("rise_energy", "fall_energy")
 TRANSPARENT = ("CK&!D&!IQ", "CK&D&IQ")
 OPAQUE = ("!CK&!D&IQ", "!CK&D&!IQ")
+
+# the flip-flop's slave is transparent while CK is high; each state is taken as a latch's
+FLIP_FLOP_ARCS = ARCS[2:]
+FLIP_FLOP_STATES = ("CK&D&IQ", "CK&!D&!IQ", "!CK&D&!IQ", "!CK&!D&IQ")
 
 
 # the slew index moves the third decimal, the load index the fourth
@@ -80,21 +85,43 @@ def result(corner=TYPICAL):
     }
 
 
+def flip_flop_result(corner=TYPICAL):
+    data = result(corner)
+    data["cell"] = FLIP_FLOP
+    data["arcs"] = [arc(number, *fields) for number, fields in enumerate(FLIP_FLOP_ARCS)]
+    data["constraints"] = [
+        constraint("setup", True, 0.054),
+        constraint("setup", False, 0.0512),
+        constraint("hold", True, -0.0529),
+        constraint("hold", False, -0.0501),
+    ]
+    data["capacitance_pf"] = {"CK": capacitance(0.0435), "CK_N": capacitance(0.0425), "D": capacitance(0.013),
+                              "D_N": capacitance(0.0132), "VBN": capacitance(0.247)}
+    data["input_energy"].append({"pin": "D", "when": "CK", "slews_ns": list(SLEWS),
+                                 "rise": [0.2, 0.1, -0.3, -0.5, -2.1], "fall": [-0.3, -0.5, -0.8, -1.3, -3.1]})
+    data["static"] = {
+        "cell_current_ua": dict(zip(FLIP_FLOP_STATES, (200.2, 200.3, 199.9, 199.8))),
+        "leakage_nw": dict(zip(FLIP_FLOP_STATES, (360100.0, 360200.0, 359900.0, 359800.0))),
+        "swing_mv": dict(zip(FLIP_FLOP_STATES, (299.2, 299.3, 297.6, 297.5))),
+    }
+    return data
+
+
 def toggle(corner=TYPICAL, rate=1.8046875, energy=110.89):
     return {"cell": CELL, "corner": corner, "design_ghz": 2.0, "least_swing_mv": 250.0, "band_top_ghz": 1.5,
             "rate_ghz": rate, "energy_fj_at_design": energy, "grid_ghz": [0.5, 1.0, 1.5, 2.0],
             "passed": [True, True, True, False], "points": []}
 
 
-def save(folder, data, corner=None):
-    path = folder / CELL / f"{corner or data['corner']}.json"
+def save(folder, data, corner=None, cell=CELL):
+    path = folder / cell / f"{corner or data['corner']}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1))
     return path
 
 
-def lef(folder, width=12.5, height=4.0):
-    path = folder / f"{CELL}.lef"
+def lef(folder, width=12.5, height=4.0, cell=CELL):
+    path = folder / f"{cell}.lef"
     folder.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"VERSION 5.8 ;\nMACRO {CELL}\n  CLASS BLOCK ;\n  SIZE {width} BY {height} ;\nEND {CELL}\n")
+    path.write_text(f"VERSION 5.8 ;\nMACRO {cell}\n  CLASS BLOCK ;\n  SIZE {width} BY {height} ;\nEND {cell}\n")
     return path

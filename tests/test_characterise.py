@@ -1,6 +1,7 @@
 import json
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -418,3 +419,289 @@ def test_divider_energy_against_hand_calculation(corner_name):
     hand = 2 * current * corner.vdd / (toggle_result["design_ghz"] * 1e9)
     assert toggle_result["energy_fj_at_design"] * 1e-15 == pytest.approx(hand, rel=0.12)
     assert toggle_result["energy_fj_at_design"] * 1e-15 < hand
+
+
+# flip-flop recipe
+
+FLIP_FLOP = "cml_dff"
+
+
+def test_recipes_start_with_the_clock_at_rest():
+    flip_flop = characterise.family(FLIP_FLOP)
+    assert isinstance(flip_flop, characterise.FlipFlop) and not flip_flop.data_arc
+    assert flip_flop.inputs == ("D", "CK") and flip_flop.outputs == ("Q", "Q_N")
+    assert flip_flop.start(True) == {"D": True, "CK": False}
+    latch = characterise.family("cml_latch")
+    assert latch.data_arc and latch.clock == "CK"
+    assert latch.start(True) == {"D": True, "CK": True}
+
+
+def after_edge(recipe, levels, stored, pin, high):
+    """Input levels and stored bit after one input edge, by the cell's logic."""
+    clock_rises = pin == recipe.clock and high and not levels[pin]
+    levels = dict(levels, **{pin: high})
+    if isinstance(recipe, characterise.FlipFlop):
+        return levels, levels[recipe.data] if clock_rises else stored
+    return levels, levels[recipe.data] if levels[recipe.clock] else stored
+
+
+def holds(when, levels, stored):
+    expression = when.replace("&", " and ").replace("|", " or ").replace("!", " not ")
+    return eval(expression, {}, dict(levels, IQ=stored))
+
+
+def walk(recipe):
+    """Levels and stored bit before and after every step of the clock arc plan."""
+    levels, stored = recipe.start(False), False
+    steps = {}
+    for name, pin, high, _ in recipe.plan():
+        following = after_edge(recipe, levels, stored, pin, high)
+        steps[name] = (pin, high, (levels, stored), following)
+        levels, stored = following
+    return steps
+
+
+@pytest.mark.parametrize("cell", ["cml_latch", FLIP_FLOP])
+def test_plan_moves_the_output_in_the_arc_steps_alone(cell):
+    steps = walk(characterise.family(cell))
+    for name, (pin, high, (levels, stored), (_, after)) in steps.items():
+        # a deck drops an edge to the level a pin already has, so every step must move its pin
+        assert levels[pin] != high, name
+        assert (stored, after) == {"open_rise": (False, True), "open_fall": (True, False)}.get(name, (stored, stored))
+
+
+@pytest.mark.parametrize("cell", ["cml_latch", FLIP_FLOP])
+def test_input_energy_steps_keep_their_state(cell):
+    recipe = characterise.family(cell)
+    steps = walk(recipe)
+    for pin, rise, fall, when in recipe.energies():
+        for name, sense in ((rise, True), (fall, False)):
+            moved, high, before, after = steps[name]
+            assert (moved, high) == (pin, sense), name
+            assert holds(when, *before) and holds(when, *after), (name, when)
+
+
+def test_flip_flop_toggles_its_data_in_both_clock_states():
+    whens = [(pin, when) for pin, _, _, when in characterise.family(FLIP_FLOP).energies()]
+    assert whens == [("D", "!CK"), ("CK", "(D&IQ)|(!D&!IQ)"), ("D", "CK")]
+
+
+@pytest.mark.parametrize("cell", ["cml_latch", FLIP_FLOP])
+def test_static_states_end_where_their_names_say(cell):
+    recipe = characterise.family(cell)
+    states = recipe.states(0.02e-9)
+    assert len(states) == 4
+    for when, (levels, events, stored) in states.items():
+        for _, pin, high, _ in sorted(events):
+            assert levels[pin] != high, when
+            levels, stored = after_edge(recipe, levels, stored, pin, high)
+        assert holds(when, levels, stored), when
+
+
+def quiet_steps(recipe, closed_pf, held_pf):
+    quiet = {}
+    for name, pin, _, _ in recipe.plan():
+        if name in ("open_rise", "open_fall"):
+            continue
+        farad = (held_pf if name.endswith("held") else closed_pf) * 1e-12 if pin == recipe.data else 0.04e-12
+        quiet[name] = {"energy": (1.0 if name.endswith("held") else 2.0) * 1e-15, "step": 0.3,
+                       "charge": {pin: 0.3 * farad, characterise.complement(pin): -0.3 * farad}}
+    return quiet
+
+
+def test_flip_flop_assembles_as_the_latch_does():
+    recipe = characterise.family(FLIP_FLOP)
+    runs = []
+    for slew in (0.02, 0.12):
+        run = synthetic_run(slew, [0.001, 0.016], related="CK")
+        run["quiet"] = quiet_steps(recipe, 0.016, 0.010)
+        runs.append(run)
+    constraints = [{"kind": kind, "data_rises": rises, "slews_ns": [slew], "values_ns": [0.05], "steps": 7}
+                   for kind in ("setup", "hold") for rises in (True, False) for slew in (0.02, 0.12)]
+    static = {"leakage_nw": {"CK&D&IQ": 1.0}, "swing_mv": {"CK&D&IQ": 300.0}, "cell_current_ua": {"CK&D&IQ": 200.0}}
+    result = characterise.assemble(FLIP_FLOP, TYPICAL, recipe, [], runs, constraints, static, {"VBN": 0.25e-12})
+    assert [(arc["pin"], arc["related"], arc["type"], arc["sense"]) for arc in result["arcs"]] == [
+        ("Q", "CK", "rising_edge", "non_unate"), ("Q_N", "CK", "rising_edge", "non_unate")]
+    assert [(entry["kind"], entry["data_rises"], entry["slews_ns"]) for entry in result["constraints"]] == [
+        ("setup", True, [0.02, 0.12]), ("setup", False, [0.02, 0.12]),
+        ("hold", True, [0.02, 0.12]), ("hold", False, [0.02, 0.12])]
+    assert [(entry["pin"], entry["when"], entry["rise"]) for entry in result["input_energy"]] == [
+        ("D", "!CK", [2.0, 2.0]), ("CK", "(D&IQ)|(!D&!IQ)", [2.0, 2.0]), ("D", "CK", [1.0, 1.0])]
+
+    # two edges of D with the clock low and two with it high, in each of two runs
+    assert result["capacitance_pf"]["D"]["mean"] == pytest.approx(0.013)
+    assert result["capacitance_pf"]["D"]["count"] == 8
+    assert set(result["capacitance_pf"]) == {"D", "D_N", "CK", "CK_N", "VBN"}
+
+
+def test_flip_flop_assembly_lacking_a_constraint_search_fails():
+    recipe = characterise.family(FLIP_FLOP)
+    run = synthetic_run(0.02, [0.001], related="CK")
+    run["quiet"] = quiet_steps(recipe, 0.016, 0.010)
+    constraints = [{"kind": kind, "data_rises": rises, "slews_ns": [0.02], "values_ns": [0.05], "steps": 7}
+                   for kind in ("setup", "hold") for rises in (True, False) if (kind, rises) != ("hold", False)]
+    with pytest.raises(CharacteriseError, match="no hold search with the data falling"):
+        characterise.assemble(FLIP_FLOP, TYPICAL, recipe, [], [run], constraints, {}, {"VBN": 0.25e-12})
+
+
+# flip-flop runs on the schematic netlist
+
+@pytest.fixture(scope="module")
+def flip_flop_context(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flip_flop")
+    return characterise.context(FLIP_FLOP, TYPICAL, folder / "runs", schematic.write(FLIP_FLOP, folder))
+
+
+def own_clock_deck(ctx, slew, load, folder):
+    """One flip-flop: D rises, CK rises 1 ns after the D edge ends, CK falls, D falls, CK rises again."""
+    vdd = ctx.corner.vdd
+    shape = measure.scaled_waveform(config.waveform(), slew)
+    length = shape[-1][0] - shape[0][0]
+
+    def source(low, high, starts, high_first):
+        points, level = [(0.0, high if high_first else low)], high_first
+        for start in starts:
+            first, last = (high, low) if level else (low, high)
+            points += [(start + offset - shape[0][0], first + share * (last - first)) for offset, share in shape]
+            level = not level
+        return " ".join(f"{moment:.6e} {value:.6f}" for moment, value in points)
+
+    data_starts = [0.3e-9, 0.3e-9 + 2 * length + 5e-9]
+    clock_starts = [0.3e-9 + length + 1e-9, 0.3e-9 + 2 * length + 2e-9, data_starts[1] + length + 1e-9]
+    stop = clock_starts[2] + length + 3e-9
+    data_low, data_high, clock_low, clock_high = vdd - 0.3, vdd, vdd - 0.54, vdd - 0.24
+    lines = ["* cml_dff clock to output, own deck"] + ngspice.header(ctx.corner)
+    lines += [f".include {path.resolve()}" for path in ctx.includes + [ctx.netlist]]
+    lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", "xbias vdd vbn vss replica_bias",
+              f"vd d 0 pwl({source(data_low, data_high, data_starts, False)})",
+              f"vdn dn 0 pwl({source(data_low, data_high, data_starts, True)})",
+              f"vck ck 0 pwl({source(clock_low, clock_high, clock_starts, False)})",
+              f"vckn ckn 0 pwl({source(clock_low, clock_high, clock_starts, True)})",
+              "x1 d dn ck ckn q qn vbn vdd vss cml_dff", f"cq q 0 {load}", f"cqn qn 0 {load}",
+              f".nodeset v(q)={vdd - 0.3} v(qn)={vdd}", ".option method=gear reltol=1e-4", ".control",
+              "set wr_singlescale", "set numdgt=15", f"tran 0.5p {stop} 0 5p", "wrdata wave.txt v(ck) v(q)",
+              "quit", ".endc", ".end", ""]
+    ngspice.run("\n".join(lines), folder)
+    table = np.loadtxt(folder / "wave.txt")
+    time, clock, output = table[:, 0], table[:, 1], table[:, 2]
+    delays = {}
+    for start in (clock_starts[0], clock_starts[2]):
+        inside = (time >= start) & (time <= start + length + 2.5e-9)
+        edge = inside & (time <= start + length)
+        moment_in = np.interp((clock_low + clock_high) / 2, clock[edge], time[edge])
+        values, moments = output[inside], time[inside]
+        middle = (values[0] + values[-1]) / 2
+        index = np.nonzero(np.diff(np.sign(values - middle)))[0][0]
+        share = (middle - values[index]) / (values[index + 1] - values[index])
+        moment_out = moments[index] + share * (moments[index + 1] - moments[index])
+        delays["rise" if values[-1] > values[0] else "fall"] = moment_out - moment_in
+    return delays
+
+
+def test_flip_flop_clock_arc_against_own_deck(flip_flop_context, tmp_path):
+    slew, load = 0.12e-9, 0.016e-12
+    run = characterise.clock_arc_run(flip_flop_context, slew, [load])
+    found = schematic_delays(run)
+    own = own_clock_deck(flip_flop_context, slew, load, tmp_path / "own")
+
+    # the own deck holds the data for 1 ns, not 2, before the clock; that moves the delay by about 1%
+    for edge in ("rise", "fall"):
+        assert found[edge] == pytest.approx(own[edge], rel=0.05, abs=2e-12), (edge, found, own)
+    assert found["fall"] / found["rise"] > 1.3
+
+
+def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path):
+    slew = 0.12e-9
+    setup, hold = (entry["values_ns"][0] * 1e-9 for entry in characterise.constraint_search(flip_flop_context,
+                                                                                             False, slew))
+    step = characterise.RESOLUTION_NS * 1e-9
+    points = [("setup", slew, setup), ("setup", slew, setup - step), ("hold", slew, hold), ("hold", slew, hold - step)]
+    assert characterise.constraint_run(flip_flop_context, False, points, tmp_path / "check") == [True, False, True,
+                                                                                                  False]
+
+    # the master closes on the clock edge, so data must arrive before it and may leave just before it
+    assert 0 < setup < 0.1e-9 and -0.1e-9 < hold < 0
+
+
+def test_flip_flop_static_states(flip_flop_context):
+    static = characterise.static_run(flip_flop_context)
+    assert set(static["swing_mv"]) == {"CK&D&IQ", "CK&!D&!IQ", "!CK&D&!IQ", "!CK&!D&IQ"}
+    for when, swing in static["swing_mv"].items():
+        assert 250 < swing < 350, when
+
+    # two tails of I0 each, and the power of one fixture, whose own current is its 100 uA reference
+    vdd = flip_flop_context.corner.vdd
+    for when, current in static["cell_current_ua"].items():
+        assert current == pytest.approx(2 * cml_spec.load().i0_ua, rel=0.1), when
+        fixture = static["leakage_nw"][when] * 1e-9 - current * 1e-6 * vdd
+        assert fixture == pytest.approx(100e-6 * vdd, rel=0.05), when
+
+
+@dataclass(frozen=True)
+class WrongStart(characterise.FlipFlop):
+    def states(self, slew):
+        return {"!CK&D&!IQ": ({"D": True, "CK": False}, [], True)}
+
+
+def test_flip_flop_state_other_than_its_name_fails(flip_flop_context, monkeypatch):
+    monkeypatch.setitem(characterise.CELLS, FLIP_FLOP, WrongStart(name=FLIP_FLOP, data="D", clock="CK", output="Q"))
+    with pytest.raises(CharacteriseError, match="wrong state for !CK&D&!IQ"):
+        characterise.static_run(flip_flop_context)
+
+
+# decks of flip-flops
+
+def isolated_deck(copies):
+    recipe = characterise.family(FLIP_FLOP)
+    deck = characterise.IsolatedDeck("isolated", config.cell(FLIP_FLOP), cml_spec.load().corner(TYPICAL),
+                                     Path("cml_dff.spice"), [], config.waveform(), recipe.inputs, recipe.outputs,
+                                     {"vbn": 0.36, "xbias.rd": 0.87})
+    for index in range(copies):
+        deck.add(f"c{index}", recipe.start(index % 2 == 1), guesses={"Q": 0.9, "Q_N": 1.2})
+    return deck
+
+
+def deck_lines(deck, start):
+    return [line for line in deck.render(1e-9, 20e-12).splitlines() if line.startswith(start)]
+
+
+def test_isolated_deck_gives_each_copy_its_own_fixture():
+    deck = isolated_deck(2)
+    assert deck_lines(deck, "Xbias") == ["Xbias_c0 fix vbn_c0 vss replica_bias", "Xbias_c1 fix vbn_c1 vss replica_bias"]
+    assert [line.split()[7:] for line in deck_lines(deck, "xc")] == [["vbn_c0", "vdd_c0", "vss", "cml_dff"],
+                                                                     ["vbn_c1", "vdd_c1", "vss", "cml_dff"]]
+    (nodeset,) = deck_lines(deck, ".nodeset")
+    assert nodeset.split()[1:] == ["v(vbn_c0)=0.36", "v(vbn_c1)=0.36", "v(xbias_c0.rd)=0.87", "v(xbias_c1.rd)=0.87"]
+    assert deck.fixture_share() == 0.5
+
+
+def test_isolated_deck_holds_the_outputs_at_their_guesses():
+    (held,) = deck_lines(isolated_deck(2), ".ic")
+    assert held == ".ic v(q_c0)=0.9 v(q_n_c0)=1.2 v(q_c1)=0.9 v(q_n_c1)=1.2"
+    (nodeset,) = deck_lines(isolated_deck(2), ".nodeset")
+    assert "q_c0" not in nodeset
+
+
+def test_isolated_deck_of_one_copy_keeps_the_fixture():
+    deck = isolated_deck(1)
+    assert deck_lines(deck, "Xbias") == ["Xbias fix vbn vss replica_bias"]
+    assert deck_lines(deck, "xc0")[0].split()[7] == "vbn"
+    assert deck_lines(deck, ".nodeset") == [".nodeset v(vbn)=0.36 v(xbias.rd)=0.87"]
+    assert deck.fixture_share() == 1.0
+    assert not characterise.family("cml_latch").isolated
+
+
+def test_isolated_deck_without_its_nodeset_line_fails(monkeypatch):
+    render = characterise.Deck.render
+    monkeypatch.setattr(characterise.Deck, "render", lambda self, *arguments: "\n".join(
+        line for line in render(self, *arguments).splitlines() if not line.startswith(".nodeset")))
+    with pytest.raises(CharacteriseError, match="0 nodeset lines"):
+        isolated_deck(2).render(1e-9, 20e-12)
+
+
+def test_isolated_deck_without_a_copy_line_fails(monkeypatch):
+    render = characterise.Deck.render
+    monkeypatch.setattr(characterise.Deck, "render", lambda self, *arguments: "\n".join(
+        line for line in render(self, *arguments).splitlines() if not line.startswith("xc1 ")))
+    with pytest.raises(CharacteriseError, match="0 lines for copy c1"):
+        isolated_deck(2).render(1e-9, 20e-12)

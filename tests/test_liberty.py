@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from characterisation import CELL, LOADS, SLEWS, SLOW, TYPICAL, lef, result, save
+from characterisation import CELL, FLIP_FLOP, LOADS, SLEWS, SLOW, TYPICAL, flip_flop_result, lef, result, save
 from knurl import liberty, verilog
 from knurl.liberty import LibertyError
 
@@ -24,9 +24,9 @@ def run(folders, data=None, corner=TYPICAL):
     return liberty.write(corner, [CELL], folders / "char", folders / "lib", folders / "lef")
 
 
-def read(path):
+def read(path, name=CELL):
     library = verilog.parse(path.read_text())
-    (cell,) = verilog.find(library, "cell", CELL)
+    (cell,) = verilog.find(library, "cell", name)
     return library, cell
 
 
@@ -364,3 +364,182 @@ def test_built_characterisation_reads_back(folders):
         found = timing(cell, arc["pin"], arc["related"], arc["type"])
         for name in ("cell_rise", "cell_fall"):
             assert verilog.values(found[name]) == arc[name]
+
+
+# flip-flop
+
+@pytest.fixture
+def flip_flop_folders(tmp_path):
+    lef(tmp_path / "lef", 20.16, 7.56, FLIP_FLOP)
+    return tmp_path
+
+
+def run_flip_flop(folders, data=None, corner=TYPICAL, cells=(FLIP_FLOP,)):
+    if data is not None:
+        save(folders / "char", data, corner, FLIP_FLOP)
+    return liberty.write(corner, list(cells), folders / "char", folders / "lib", folders / "lef")
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_flip_flop_group(flip_flop_folders, corner):
+    _, cell = read(run_flip_flop(flip_flop_folders, flip_flop_result(corner), corner), FLIP_FLOP)
+    (group,) = verilog.find(cell, "ff")
+    assert group["name"] == "IQ"
+    assert group["attributes"] == {"next_state": "D", "clocked_on": "CK"}
+    assert verilog.find(cell, "latch") == []
+    assert float(cell["attributes"]["area"]) == pytest.approx(20.16 * 7.56, rel=1e-5)
+    assert [pin["name"] for pin in verilog.find(cell, "pin")] == ["D", "D_N", "CK", "CK_N", "VBN", "Q", "Q_N"]
+    assert pin_of(cell, "Q")["attributes"]["function"] == "IQ"
+    assert pin_of(cell, "Q_N")["attributes"]["function"] == "IQN"
+    assert pin_of(cell, "CK")["attributes"]["clock"] == "true"
+
+
+def test_flip_flop_complement_inputs_carry_capacitance_alone(flip_flop_folders):
+    _, cell = read(run_flip_flop(flip_flop_folders, flip_flop_result()), FLIP_FLOP)
+    for name, mean in (("D_N", 0.0132), ("CK_N", 0.0425)):
+        pin = pin_of(cell, name)
+        assert float(pin["attributes"]["capacitance"]) == pytest.approx(mean)
+        assert pin["groups"] == []
+
+
+def test_flip_flop_arcs_on_the_rising_clock(flip_flop_folders):
+    data = flip_flop_result()
+    _, cell = read(run_flip_flop(flip_flop_folders, data), FLIP_FLOP)
+    for arc in data["arcs"]:
+        found = timing(cell, arc["pin"], "CK", "rising_edge")
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            assert verilog.values(found[name]) == arc[name], (arc["pin"], name)
+        (group,) = verilog.find(pin_of(cell, arc["pin"]), "timing")
+        assert group["attributes"]["timing_sense"] == "non_unate"
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_flip_flop_constraints_on_the_rising_clock(flip_flop_folders, kind):
+    data = flip_flop_result()
+    rising = [0.051, 0.052, 0.053, 0.054, 0.055]
+    falling = [-0.041, -0.042, -0.043, -0.044, -0.045]
+    for entry in data["constraints"]:
+        if entry["kind"] == kind:
+            entry["values_ns"] = rising if entry["data_rises"] else falling
+    _, cell = read(run_flip_flop(flip_flop_folders, data), FLIP_FLOP)
+    found = timing(cell, "D", "CK", f"{kind}_rising")
+    assert verilog.values(found["rise_constraint"]) == [rising]
+    assert verilog.values(found["fall_constraint"]) == [falling]
+    kinds = {group["attributes"]["timing_type"] for group in verilog.find(pin_of(cell, "D"), "timing")}
+    assert kinds == {"setup_rising", "hold_rising"}
+
+
+def test_flip_flop_input_energy_in_both_clock_states(flip_flop_folders):
+    data = flip_flop_result()
+    _, cell = read(run_flip_flop(flip_flop_folders, data), FLIP_FLOP)
+    whens = {group["attributes"]["when"] for group in verilog.find(pin_of(cell, "D"), "internal_power")}
+    assert whens == {"!CK", "CK"}
+    (closed,) = verilog.values(power(cell, "D", "when", "CK")["fall_power"])
+    assert closed == pytest.approx([-0.3e-3, -0.5e-3, -0.8e-3, -1.3e-3, -3.1e-3], rel=1e-5)
+
+
+def test_latch_and_flip_flop_in_one_library(flip_flop_folders):
+    lef(flip_flop_folders / "lef")
+    save(flip_flop_folders / "char", result())
+    path = run_flip_flop(flip_flop_folders, flip_flop_result(), cells=(CELL, FLIP_FLOP))
+    _, latch = read(path, CELL)
+    library, flip_flop = read(path, FLIP_FLOP)
+    assert len(verilog.find(latch, "latch")) == 1 and verilog.find(latch, "ff") == []
+    assert len(verilog.find(flip_flop, "ff")) == 1 and verilog.find(flip_flop, "latch") == []
+    assert timing(latch, "D", "CK", "setup_falling")
+    assert timing(flip_flop, "D", "CK", "setup_rising")
+    (template,) = verilog.find(library, "lu_table_template", "constraint_5")
+    assert template["attributes"]["variable_1"] == "related_pin_transition"
+
+
+def test_flip_flop_json_missing(flip_flop_folders):
+    lef(flip_flop_folders / "lef")
+    save(flip_flop_folders / "char", result())
+    with pytest.raises(LibertyError, match="no characterisation .*cml_dff"):
+        run_flip_flop(flip_flop_folders, cells=(CELL, FLIP_FLOP))
+    assert not (flip_flop_folders / "lib" / f"knurl_{TYPICAL}.lib").exists()
+
+
+def test_flip_flop_json_garbled(flip_flop_folders):
+    path = flip_flop_folders / "char" / FLIP_FLOP / f"{TYPICAL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"cell": "cml_dff", "arcs": [{"pin": "Q"')
+    with pytest.raises(LibertyError, match="not JSON"):
+        run_flip_flop(flip_flop_folders)
+
+
+def test_flip_flop_json_naming_the_latch(flip_flop_folders):
+    with pytest.raises(LibertyError, match="not cml_dff at"):
+        run_flip_flop(flip_flop_folders, result())
+
+
+def drop_false_output_arc(data):
+    data["arcs"] = [arc for arc in data["arcs"] if arc["pin"] != "Q_N"]
+
+
+def add_data_arc(data):
+    data["arcs"].append(dict(data["arcs"][0], related="D", type="combinational", sense="positive_unate"))
+
+
+def repeat_arc(data):
+    data["arcs"].append(dict(data["arcs"][0]))
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_false_output_arc, "no rising_edge arc from CK to Q_N"),
+    (add_data_arc, "combinational arc from D to Q, which its recipe lacks"),
+    (repeat_arc, "holds an arc twice"),
+])
+def test_flip_flop_arcs_other_than_its_recipe(flip_flop_folders, change, message):
+    data = flip_flop_result()
+    change(data)
+    with pytest.raises(LibertyError, match=message):
+        run_flip_flop(flip_flop_folders, data)
+
+
+def test_latch_without_its_data_arc(folders):
+    data = result()
+    data["arcs"] = [arc for arc in data["arcs"] if not (arc["related"] == "D" and arc["pin"] == "Q_N")]
+    with pytest.raises(LibertyError, match="no combinational arc from D to Q_N"):
+        run(folders, data)
+
+
+def test_cell_without_recipe(tmp_path):
+    data = result()
+    data["cell"] = "nokit_latch"
+    save(tmp_path / "char", data, cell="nokit_latch")
+    lef(tmp_path / "lef", cell="nokit_latch")
+    with pytest.raises(LibertyError, match="no characterisation recipe for cell nokit_latch"):
+        liberty.write(TYPICAL, ["nokit_latch"], tmp_path / "char", tmp_path / "lib", tmp_path / "lef")
+
+
+def test_flip_flop_command_line(flip_flop_folders, capsys):
+    for corner in (TYPICAL, SLOW):
+        save(flip_flop_folders / "char", flip_flop_result(corner), corner, FLIP_FLOP)
+    liberty.main([FLIP_FLOP, "--char", str(flip_flop_folders / "char"), "--out", str(flip_flop_folders / "lib"),
+                  "--lef", str(flip_flop_folders / "lef")])
+    for corner in (TYPICAL, SLOW):
+        _, cell = read(flip_flop_folders / "lib" / f"knurl_{corner}.lib", FLIP_FLOP)
+        assert verilog.find(cell, "ff")
+
+
+def test_flip_flop_command_line_without_characterisation(flip_flop_folders):
+    with pytest.raises(SystemExit, match="liberty: no characterisation"):
+        liberty.main([FLIP_FLOP, "--char", str(flip_flop_folders / "char"), "--out", str(flip_flop_folders / "lib"),
+                      "--lef", str(flip_flop_folders / "lef")])
+
+
+# a characterisation of the extracted flip-flop cut down to three slews by three loads
+def test_built_flip_flop_characterisation_reads_back(flip_flop_folders):
+    data = json.loads((CASES / "char_cml_dff_typ.json").read_text())
+    _, cell = read(run_flip_flop(flip_flop_folders, data), FLIP_FLOP)
+    for arc in data["arcs"]:
+        found = timing(cell, arc["pin"], "CK", "rising_edge")
+        for name in ("cell_rise", "cell_fall"):
+            assert verilog.values(found[name]) == arc[name]
+    setup = timing(cell, "D", "CK", "setup_rising")
+    hold = timing(cell, "D", "CK", "hold_rising")
+    for name in ("rise_constraint", "fall_constraint"):
+        (setups,) = verilog.values(setup[name])
+        (holds,) = verilog.values(hold[name])
+        assert all(first > 0 > second for first, second in zip(setups, holds))

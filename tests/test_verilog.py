@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from characterisation import CELL, TYPICAL, lef, result, save
+from characterisation import CELL, FLIP_FLOP, TYPICAL, flip_flop_result, lef, result, save
 from knurl import liberty, verilog
 from knurl.verilog import VerilogError
 
@@ -35,10 +35,10 @@ def middle(rows):
     return rows[len(rows) // 2][len(rows[0]) // 2]
 
 
-def specify(text):
+def specify(text, edge="negedge"):
     paths = {(related, pin): (float(rise), float(fall)) for related, pin, rise, fall in
              re.findall(r"^\s*\((\w+) => (\w+)\) = \(([-0-9.]+), ([-0-9.]+)\);$", text, re.M)}
-    checks = re.findall(r"^\s*\$setuphold\(negedge (\w+), (\w+), ([-0-9.]+), ([-0-9.]+)\);$", text, re.M)
+    checks = re.findall(rf"^\s*\$setuphold\({edge} (\w+), (\w+), ([-0-9.]+), ([-0-9.]+)\);$", text, re.M)
     return paths, checks
 
 
@@ -207,3 +207,94 @@ def test_start_rejected(start):
 def test_start_missing_output():
     with pytest.raises(VerilogError, match="Q_N"):
         verilog.start_value({"Q": "vdd"}, "Q", "Q_N")
+
+
+# flip-flop
+
+def flip_flop_library(tmp_path, data):
+    save(tmp_path / "char", data, cell=FLIP_FLOP)
+    lef(tmp_path / "lef", cell=FLIP_FLOP)
+    return liberty.write(TYPICAL, [FLIP_FLOP], tmp_path / "char", tmp_path / "lib", tmp_path / "lef")
+
+
+def flip_flop_model(tmp_path, data):
+    (path,) = verilog.write([FLIP_FLOP], flip_flop_library(tmp_path, data), tmp_path / "verilog")
+    return path.read_text()
+
+
+def test_flip_flop_module(tmp_path):
+    text = flip_flop_model(tmp_path, flip_flop_result())
+    assert f"module {FLIP_FLOP} (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);" in text
+    assert "  input D, D_N, CK, CK_N;" in text
+    assert "initial state = 1'b0;" in text
+    assert "  always @(posedge CK)\n    state <= D;\n" in text
+    assert "always @(*)" not in text
+    assert "assign Q = state;" in text and "assign Q_N = ~state;" in text
+
+
+def test_flip_flop_specify(tmp_path):
+    data = flip_flop_result()
+    paths, checks = specify(flip_flop_model(tmp_path, data), "posedge")
+    assert set(paths) == {("CK", "Q"), ("CK", "Q_N")}
+    for arc in data["arcs"]:
+        assert paths[("CK", arc["pin"])] == pytest.approx((middle(arc["cell_rise"]), middle(arc["cell_fall"])),
+                                                          abs=5e-5)
+    assert checks == [("CK", "D", "0.0540", "-0.0501")]
+    _, falling = specify(flip_flop_model(tmp_path, data), "negedge")
+    assert falling == []
+
+
+@pytest.mark.parametrize("rising, falling", [(0.0560, 0.0530), (0.0530, 0.0560)])
+def test_flip_flop_setup_is_larger_middle(tmp_path, rising, falling):
+    data = flip_flop_result()
+    set_middle(data, "setup", True, rising)
+    set_middle(data, "setup", False, falling)
+    _, checks = specify(flip_flop_model(tmp_path, data), "posedge")
+    (check,) = checks
+    assert float(check[2]) == 0.056
+    assert float(check[3]) == -0.0501
+
+
+@pytest.mark.parametrize("rising, falling", [(-0.0490, -0.0520), (-0.0520, -0.0490)])
+def test_flip_flop_hold_is_larger_middle(tmp_path, rising, falling):
+    data = flip_flop_result()
+    set_middle(data, "hold", True, rising)
+    set_middle(data, "hold", False, falling)
+    _, checks = specify(flip_flop_model(tmp_path, data), "posedge")
+    (check,) = checks
+    assert float(check[3]) == -0.049
+    assert float(check[2]) == 0.054
+
+
+def edited_write(tmp_path, old, new, count=1):
+    path = flip_flop_library(tmp_path, flip_flop_result())
+    text = path.read_text()
+    assert text.count(old) >= count
+    path.write_text(text.replace(old, new, count))
+    return verilog.write([FLIP_FLOP], path, tmp_path / "verilog")
+
+
+def test_flip_flop_with_mixed_check_edges_fails(tmp_path):
+    with pytest.raises(VerilogError, match="hold checks on the falling clock edge"):
+        edited_write(tmp_path, "timing_type : hold_rising;", "timing_type : hold_falling;")
+
+
+def test_flip_flop_without_hold_fails(tmp_path):
+    with pytest.raises(VerilogError, match="cml_dff has no hold check"):
+        edited_write(tmp_path, "timing_type : hold_rising;", "timing_type : setup_rising;")
+
+
+def test_cell_with_latch_and_ff_groups_fails(tmp_path):
+    with pytest.raises(VerilogError, match="2 latch and ff groups"):
+        edited_write(tmp_path, "    ff (IQ, IQN) {", '    latch (IQ, IQN) {\n      enable : "CK";\n'
+                     '      data_in : "D";\n    }\n    ff (IQ, IQN) {')
+
+
+def test_ff_group_without_clock_fails(tmp_path):
+    with pytest.raises(VerilogError, match="ff group of cml_dff has no clocked_on"):
+        edited_write(tmp_path, '      clocked_on : "CK";\n', "")
+
+
+def test_cell_without_storage_group_fails(tmp_path):
+    with pytest.raises(VerilogError, match="0 latch and ff groups"):
+        edited_write(tmp_path, "    ff (IQ, IQN) {", "    statetable (IQ, IQN) {")
