@@ -36,7 +36,7 @@ The deck holds the slice of the Prescaler section of the architecture.
      - Q2
      - 5 fF per output
 
-In the merged-AND master the B pair switches the track current between the A pair and Q, and a dummy device on Q_N, with its gate on VSS, matches the B_N device on Q. A master is transparent while the clock is low. Devices carry the finger count of the nmos primitive (fingers of at most 2 um) and its junction areas and perimeters, with sources at both ends.
+In the merged-AND master the B pair switches the track current between the A pair and Q, and a dummy device on Q_N, with its gate on VSS, matches the B_N device on Q. A master is transparent while the clock is low. Each device is written as the extraction writes it: one sg13_lv_nmos per finger of the nmos primitive (fingers of at most 2 um), each with the junction areas and perimeters of its own two diffusions and with pre_layout=0, because the bench adds the drawn wiring itself. A tail is two mirrored devices of half the width, as drawn. A device written as one instance with ng fingers simulates differently, because the model then treats its fingers as one device.
 
 Every net carries its real fan-out of input pairs. Each cell net carries the wiring capacitance of the extracted cml_latch (build/extracted/cml_latch.spice), scaled by the cell's width over the drawn latch's width. The B pins take the wiring of the A pins, and the buffers take that of the latch's data and output nets. Cell widths come from the cml_latch frame, with the point's devices placed as cml_latch places its own. The merged-AND master holds two more islands.
 
@@ -81,7 +81,9 @@ Calibration
      - 2.172 (+4.5%)
      - 221.8 (+6.7%)
 
-These figures come from ``python3 -m knurl.sizing calibrate``, run on the tree of the commit that added this file, with the dynamic least swing at 190 mV. The bench latch is a little faster than the extracted cell.
+These figures come from ``python3 -m knurl.sizing calibrate``, run on the tree of the commit that added this file, with the dynamic least swing at 190 mV. The bench then wrote each device as one instance with ng fingers and the model's pre-layout estimates, and was a little faster than the extracted cell.
+
+Once cml_latch was redrawn with its pins at the top edge, the same bench came out 14.1% high on the least swing (169.1 mV against 148.2 mV), because the redrawn latch runs at 2.0 GHz close to the top of its dividing band, where the swing falls steeply. The devices are now written finger by finger with pre_layout=0, as above. With the same wiring, the bench latch then gives 1.828 GHz and 148.1 mV against the extracted cells' 1.828 GHz and 148.2 mV. One instance with ng fingers and pre_layout=0 gave 234.9 mV. Every figure of the sweep below was run with the earlier device form, which is optimistic, so its conclusion that no point divides at 2.4 GHz at slow stands. Slice runs with one device per finger take about nine times as long, which puts the whole sweep out of reach of one session.
 
 Sweep
 -----

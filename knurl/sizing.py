@@ -100,24 +100,32 @@ fingers = pairs.fingers
 
 
 def mos(name, drain, gate, source, width, length):
-    """sg13_lv_nmos with the primitive's finger count and junctions. Diffusions alternate source,
-    drain, source from one end, so an even count ends on sources and an odd count on a source and
-    a drain; an end diffusion is longer than a shared one."""
+    """sg13_lv_nmos as the extraction writes it: one device per finger, each with the junctions of
+    its own two diffusions. Diffusions alternate source, drain, source from one end; a shared one
+    is split between its two fingers, and an end one is longer and belongs to its finger alone.
+    One device with ng fingers simulates differently, because the model then treats the fingers
+    as one device (nf)."""
     count, finger = fingers(width)
-    end_drains = count % 2
-    end_sources = 2 - end_drains if count > 1 else 1
-    inner_drains = count - end_drains
-    inner_sources = count - end_sources
 
-    def junction(ends, inners):
-        area = (ends * END_DIFFUSION_UM + inners * INNER_DIFFUSION_UM) * finger
-        perimeter = ends * (2 * finger + 2 * END_DIFFUSION_UM) + inners * (finger + 2 * INNER_DIFFUSION_UM)
-        return area, perimeter
+    def junction(stripe):
+        if stripe in (0, count):
+            return END_DIFFUSION_UM * finger, 2 * finger + 2 * END_DIFFUSION_UM
+        return INNER_DIFFUSION_UM * finger, finger + 2 * INNER_DIFFUSION_UM
 
-    drain_area, drain_perimeter = junction(end_drains, inner_drains)
-    source_area, source_perimeter = junction(end_sources, inner_sources)
-    return (f"X{name} {drain} {gate} {source} VSS sg13_lv_nmos w={count * finger:.4g}u l={length:g}u ng={count} "
-            f"ad={drain_area:.5g}p as={source_area:.5g}p pd={drain_perimeter:.5g}u ps={source_perimeter:.5g}u")
+    lines = []
+    for index in range(count):
+        drain_stripe, source_stripe = (index + 1, index) if index % 2 == 0 else (index, index + 1)
+        drain_area, drain_perimeter = junction(drain_stripe)
+        source_area, source_perimeter = junction(source_stripe)
+        lines.append(f"X{name}_{index} {drain} {gate} {source} VSS sg13_lv_nmos w={finger:.4g}u l={length:g}u "
+                     f"ad={drain_area:.5g}p as={source_area:.5g}p pd={drain_perimeter:.5g}u "
+                     f"ps={source_perimeter:.5g}u pre_layout=0")
+    return "\n".join(lines)
+
+
+def tail(name, width, length):
+    """A tail as the pair generator draws it: two mirrored devices of half the width."""
+    return "\n".join(mos(f"{name}{side}", "TAIL", "VBN", "VSS", width / 2, length) for side in ("L", "R"))
 
 
 def load_length(ohms):
@@ -208,7 +216,7 @@ def latch_subckt(name, point, pairs, ratio, table=None):
     size = sizes(point, table)
     lines = [f".subckt {name} {' '.join(LATCH_PORTS)}"]
     lines += [
-        mos("MT", "TAIL", "VBN", "VSS", size["tail"], size["tail_length"]),
+        tail("MT", size["tail"], size["tail_length"]),
         mos("MCK", "SA", "CK", "TAIL", size["clock"], 0.13),
         mos("MCKN", "SB", "CK_N", "TAIL", size["clock"], 0.13),
         mos("MD", "Q_N", "D", "SA", size["input"], 0.13),
@@ -228,7 +236,7 @@ def and_subckt(name, point, pairs, ratio, table=None):
     size = sizes(point, table)
     lines = [f".subckt {name} {' '.join(AND_PORTS)}"]
     lines += [
-        mos("MT", "TAIL", "VBN", "VSS", size["tail"], size["tail_length"]),
+        tail("MT", size["tail"], size["tail_length"]),
         mos("MCK", "SC", "CK", "TAIL", size["clock"], 0.13),
         mos("MCKN", "SB", "CK_N", "TAIL", size["clock"], 0.13),
         mos("MB", "SA", "B", "SC", size["input"], 0.13),
@@ -263,7 +271,7 @@ def buffer_subckt(name, point, drive, shift_v, pairs, ratio, table=None, pair_um
     load = load_length(point.swing_mv / (point.i0_ua * drive) * 1e3)
     lines = [f".subckt {name} {' '.join(BUFFER_PORTS)}"]
     lines += [
-        mos("MT", "TAIL", "VBN", "VSS", size["tail"] * drive, size["tail_length"]),
+        tail("MT", size["tail"] * drive, size["tail_length"]),
         mos("MA", "Y_N", "A", "TAIL", pair_um, 0.13),
         mos("MAN", "Y", "A_N", "TAIL", pair_um, 0.13),
         f"XRL {top} Y_N VSS rppd w={RPPD_WIDTH_UM}u l={load:.4g}u",

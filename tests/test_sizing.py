@@ -27,30 +27,52 @@ def test_twice_the_current_doubles_the_widths_and_halves_the_load(table):
     assert two["load_um"] < 0.55 * one["load_um"]
 
 
-def test_junctions_match_the_extraction():
-    """A 6-finger 10.68 um device against the six fingers of MD in the extracted latch."""
-    line = sizing.mos("MD", "Q_N", "D", "SA", 10.68, 0.13)
-    values = dict(re.findall(r"(\w+)=([0-9.]+)", line))
-    assert values["ng"] == "6"
-    extracted = [line.split() for line in sizing.EXTRACTED.read_text().splitlines()
-                 if line.startswith("X") and line.split()[2] == "D"]
-    assert len(extracted) == 6
-    total = {key: sum(float(dict(word.split("=") for word in words if "=" in word)[key].rstrip("pu"))
-                      for words in extracted) for key in ("ad", "as", "pd", "ps")}
-    assert float(values["ad"]) + float(values["as"]) == pytest.approx(total["ad"] + total["as"], rel=1e-3)
-    assert float(values["pd"]) + float(values["ps"]) == pytest.approx(total["pd"] + total["ps"], rel=1e-3)
+def fingers_of(text):
+    """(drain, source, ad, as, pd, ps) of each device line, with the kit's units stripped."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        values = dict(word.split("=") for word in words if "=" in word)
+        found.append((words[1], words[3]) + tuple(float(values[key].rstrip("pu")) for key in ("ad", "as", "pd", "ps")))
+    return found
+
+
+def junction_set(devices):
+    """Each finger's pair of (area, perimeter) junctions, in either order."""
+    return sorted(tuple(sorted([(round(ad, 4), round(pd, 4)), (round(as_, 4), round(ps, 4))]))
+                  for _, _, ad, as_, pd, ps in devices)
+
+
+def test_devices_match_the_extraction():
+    """The six fingers of a 10.68 um device against the six fingers of MD in the extracted latch."""
+    text = sizing.mos("MD", "Q_N", "D", "SA", 10.68, 0.13)
+    assert all("pre_layout=0" in line and "ng=" not in line for line in text.splitlines())
+    extracted = "\n".join(line for line in sizing.EXTRACTED.read_text().splitlines()
+                          if line.startswith("X") and line.split()[2] == "D")
+    assert len(extracted.splitlines()) == 6
+    assert junction_set(fingers_of(text)) == junction_set(fingers_of(extracted))
+
+
+def test_tail_matches_the_extraction():
+    """The tail is two mirrored halves, as drawn, so four of its fingers end on an outer source."""
+    text = sizing.tail("MT", 32.0, 0.5)
+    extracted = "\n".join(line for line in sizing.EXTRACTED.read_text().splitlines()
+                          if line.startswith("X") and line.split()[2] == "VBN")
+    assert len(text.splitlines()) == len(extracted.splitlines()) == 16
+    assert junction_set(fingers_of(text)) == junction_set(fingers_of(extracted))
 
 
 @pytest.mark.parametrize("width, count", [(10.68, 6), (4.5, 3), (2.0, 1)])
 def test_junctions_follow_the_finger_count(width, count):
-    """An odd count ends on a drain, so its drain and source junctions are equal, as the kit's own
-    formula for odd ng has them."""
-    values = dict(re.findall(r"(\w+)=([0-9.]+)", sizing.mos("M", "D", "G", "S", width, 0.13)))
-    assert int(values["ng"]) == count
-    if count % 2:
-        assert values["ad"] == values["as"] and values["pd"] == values["ps"]
-    else:
-        assert float(values["as"]) > float(values["ad"])
+    """Shared diffusions are split between two fingers and end diffusions are whole; an odd count
+    ends on a drain."""
+    devices = fingers_of(sizing.mos("M", "D", "G", "S", width, 0.13))
+    assert len(devices) == count
+    ends = [device for device in devices if max(device[2], device[3]) > 0.3 * width / count]
+    assert len(ends) == min(count, 2)
+    area = sum(device[2] + device[3] for device in devices)
+    finger = width / count
+    assert area == pytest.approx(finger * (2 * sizing.END_DIFFUSION_UM + 2 * (count - 1) * sizing.INNER_DIFFUSION_UM))
 
 
 def test_load_length_against_the_kit_model(tmp_path):
