@@ -111,7 +111,7 @@ def cml_row(cell, corner, result, toggle, design, is_flip_flop):
         constraints.append(max(found))
     rate, energy = toggle_figures(toggle, design, f"the toggle run of {cell} at {corner.name}")
     return [corner.name, figure(swing), figure(current), *delays,
-            f"{figure(constraints[0] * 1e3, 2)} / {figure(constraints[1] * 1e3, 2)}", figure(rate),
+            f"{figure(constraints[0] * 1e3)} / {figure(constraints[1] * 1e3)}", figure(rate),
             quantity(energy)], rate, energy
 
 

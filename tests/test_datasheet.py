@@ -232,7 +232,7 @@ def test_generator_named(tmp_path, library):
 def test_flip_flop_row(tmp_path, library):
     found = rows(write_library(tmp_path, library), DFF, DFF_COLUMNS)
     assert found[TYPICAL] == {"corner": TYPICAL, "swing": "279", "current": "207", "clock": "123 / 136",
-                              "constraints": "21 / -4.2", "rate": "2.48", "energy": "104"}
+                              "constraints": "21.1 / -4.2", "rate": "2.48", "energy": "104"}
     assert (found[SLOW]["swing"], found[SLOW]["rate"]) == ("268", "2.19")
 
 
