@@ -163,7 +163,7 @@ The clock is what fails first. At 2.0 GHz the clock at the clock pairs keeps onl
 
 ``python3 -m knurl.sizing confirm`` checks the f_max of the [sizing] point at slow by fixed-frequency runs. At 0.95 times it (1.811 GHz) the slice divides by 4, 5 and 4 with 260 mV per side, and at 1.05 times it (2.002 GHz) it does not divide.
 
-These figures were run on the latch that the sweep read (commit 5a205e7). Once cml_latch was redrawn on the pair generator, with its pins reaching the top edge, its extracted wiring grew on every output and clock net (doc/cells.rst, Wiring). The same command on the drawn latch gave the figures below. Every f_max fell, so the conclusion that no point divides at 2.4 GHz at slow stands.
+These figures were run on the latch that the sweep read (commit 5a205e7), with the earlier device form. Once cml_latch was redrawn on the pair generator, with its pins reaching the top edge, its extracted wiring grew on every output and clock net (doc/cells.rst, Wiring). The same command on the drawn latch, with devices written finger by finger, gave the figures below. Every f_max fell, so the conclusion that no point divides at 2.4 GHz at slow stands.
 
 .. list-table::
    :header-rows: 1
@@ -176,28 +176,28 @@ These figures were run on the latch that the sweep read (commit 5a205e7). Once c
      - clock swing per side at 2.0 GHz (mV)
    * - 200 uA, 300 mV, 6 and 12 um, cml_buf_1
      - typ_1p20V_25C
-     - 1.906
-     - 227
-     - 933
-     - 132
+     - 1.844
+     - 232
+     - 932
+     - 116
    * - 200 uA, 300 mV, 6 and 12 um, cml_buf_1
      - slow_1p08V_125C
-     - 1.656
-     - 221
-     - 782
-     - 130
+     - 1.594
+     - 211
+     - 781
+     - 113
    * - drawn, 100 uA, 300 mV, 10.68 and 16 um, cml_buf_2
      - typ_1p20V_25C
-     - 1.406
-     - 155
-     - 596
-     - 148
+     - 1.344
+     - 116
+     - 595
+     - 132
    * - drawn, 100 uA, 300 mV, 10.68 and 16 um, cml_buf_2
      - slow_1p08V_125C
-     - 1.281
-     - 101
-     - 529
-     - 148
+     - 1.219
+     - 74
+     - 528
+     - 131
 
 The tables below were written by ``python3 -m knurl.sizing report`` from the results of ``make sizing`` on 8 workers. The main grid took 4192 s and the extended grid 1406 s.
 
