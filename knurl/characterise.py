@@ -36,6 +36,12 @@ FLIP_FLOP_BRACKET_NS = 0.25
 FLIP_FLOP_BRACKET_EDGE = 0.1
 RESOLUTION_NS = 0.002
 
+# a cycled history holds the clock high and then low for this long past each edge before the
+# capturing edge, as the short steps of the clock arc plan do. The tables hold for clock phases
+# no shorter: the master has not settled by then, and the hold of the extracted cml_dff (typ,
+# 20 ps) grows from -60 ps at 0.68 ns phases to -33 ps at 0.48 ns and +12 ps at 0.28 ns.
+CYCLED_REST_NS = 0.6
+
 # a standing output may move by half its swing (hold); a captured one ends past half its swing
 HOLD_SHARE = 0.5
 CAPTURE_SHARE = 0.5
@@ -62,6 +68,18 @@ class CharacteriseError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class History:
+    """What a constraint copy went through before the clock edge: a stored bit opposite to the data
+    held before it, and one clock cycle shortly before it rather than a clock at rest since the start."""
+    opposite: bool = False
+    cycled: bool = False
+
+    @property
+    def label(self):
+        return " ".join(["opposite" if self.opposite else "same", "cycled" if self.cycled else "rested"])
+
+
 class Sequential:
     """Pins and run plans that a latch and a flip-flop share.
 
@@ -69,13 +87,16 @@ class Sequential:
     the edge that leaves it. plan() gives the clock arc run as (name, pin, high, length) steps,
     the output moving in open_rise and open_fall alone. energies() names the steps written as
     input pin power and the state they keep, and states() gives each static state as its
-    inputs, events and the stored bit at the start.
+    inputs, events and the stored bit at the start. prelude() gives what a constraint copy sees
+    before the clock edge after each of the recipe's histories.
     """
     idle = True
     data_arc = True
     isolated = False
     bracket_ns = BRACKET_NS
     bracket_edge = BRACKET_EDGE
+    histories = (History(),)
+    references = ()
 
     @property
     def inputs(self):
@@ -87,6 +108,17 @@ class Sequential:
 
     def start(self, data_high):
         return {self.data: data_high, self.clock: self.idle}
+
+    def prelude(self, history, old, close, slew, waveform):
+        """Initial levels, the events before the clock edge at close, and the stored bit at the start
+        of a constraint copy whose data is old before its own edge."""
+        if history != History():
+            raise CharacteriseError(f"{self.name} has no constraint history {history.label}")
+        return self.start(old), [], old
+
+    def lead_in(self, slew, waveform):
+        """Time that the preludes need ahead of the clock edge."""
+        return 0.0
 
     def energies(self):
         data, clock = self.data, self.clock
@@ -141,12 +173,34 @@ class FlipFlop(Sequential):
     isolated = True
     bracket_ns = FLIP_FLOP_BRACKET_NS
     bracket_edge = FLIP_FLOP_BRACKET_EDGE
+    # the master decides on the clock edge, but a slave that flips kicks the master's outputs
+    # through its data pair, and the floating common sources of both latches remember how long
+    # the clock has rested; constraints are the worst of these histories
+    histories = tuple(History(opposite, cycled) for cycled in (False, True) for opposite in (False, True))
+    # the supply current settles for nanoseconds after a clock edge, and after the start too, whose
+    # held outputs miss the levels of the slow corner by 30 mV; each quiet clock edge is therefore
+    # taken against a copy that stops just before it
+    references = ("open_quiet", "close_quiet")
+
+    def prelude(self, history, old, close, slew, waveform):
+        stored = old != history.opposite
+        if not history.cycled:
+            return {self.data: old, self.clock: False}, [], stored
+        rest = quiet_phase(waveform, slew, CYCLED_REST_NS * 1e-9)
+        first = close - 2 * rest
+        events = [(first, self.clock, True, slew), (close - rest, self.clock, False, slew)]
+        if history.opposite:
+            events.append((first + rest / 2, self.data, old, slew))
+        return {self.data: stored, self.clock: False}, events, stored
+
+    def lead_in(self, slew, waveform):
+        return 2 * quiet_phase(waveform, slew, CYCLED_REST_NS * 1e-9)
 
     def plan(self):
         data, clock = self.data, self.clock
         # the clock rises and falls once before the first captured edge, so that both edges
         # that move the output follow the same history of clock and data
-        return [("open_quiet", clock, True, "short"), ("close_quiet", clock, False, "closed"),
+        return [("open_quiet", clock, True, "closed"), ("close_quiet", clock, False, "closed"),
                 ("data_rise_closed", data, True, "closed"), ("open_rise", clock, True, "long"),
                 ("close_after_rise", clock, False, "closed"), ("data_fall_closed", data, False, "closed"),
                 ("open_fall", clock, True, "long"), ("data_rise_held", data, True, "short"),
@@ -361,8 +415,9 @@ def clock_arc_run(ctx, slew, loads):
     lengths = {"long": phase(ctx.waveform, slew, max(loads)), "short": quiet_phase(ctx.waveform, slew),
                "closed": quiet_phase(ctx.waveform, slew, CLOSED_NS * 1e-9)}
     moment = 0.2e-9 - lead
-    events, windows, quiet_pins = [], {}, {}
+    events, windows, quiet_pins, earlier = [], {}, {}, {}
     for name, pin, high, length in recipe.plan():
+        earlier[name] = list(events)
         events.append((moment, pin, high, slew))
         windows[name] = (moment + lead - 0.05e-9, moment + lengths[length] + lead - 0.05e-9)
         if name not in ("open_rise", "open_fall"):
@@ -372,6 +427,9 @@ def clock_arc_run(ctx, slew, loads):
     deck = ctx.deck(f"{ctx.cell} {recipe.clock} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps")
     for index, load in enumerate(loads):
         deck.add(f"l{index}", recipe.start(False), events, {pin: load for pin in recipe.outputs}, ctx.guesses(False))
+    references = {name: deck.add(f"r{index}", recipe.start(False), earlier[name],
+                                 {pin: loads[0] for pin in recipe.outputs}, ctx.guesses(False))
+                  for index, name in enumerate(recipe.references)}
     waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, LARGEST_STEP)
     arcs = measure_arcs(ctx, waves, deck, [windows["open_rise"] + (True,), windows["open_fall"] + (True,)],
                         recipe.clock, loads, slew)
@@ -381,7 +439,10 @@ def clock_arc_run(ctx, slew, loads):
     quiet = {}
     for name, pin in quiet_pins.items():
         start, end = windows[name]
-        quiet[name] = {"energy": edge_energy(waves, instance, start, end),
+        energy = edge_energy(waves, instance, start, end)
+        if name in references:
+            energy -= edge_energy(waves, references[name], start, end)
+        quiet[name] = {"energy": energy,
                        "charge": {side: edge_charge(waves, instance, side, start, end)
                                   for side in (pin, complement(pin))},
                        "step": level_step(deck, pin)}
@@ -423,35 +484,42 @@ def measure_arcs(ctx, waves, deck, windows, related, loads, slew):
 # constraints
 
 def constraint_run(ctx, edge_rises, points, folder):
-    """One step of the constraint searches: one copy of the cell for each (kind, slew, offset).
+    """One step of the constraint searches: one copy of the cell for each (kind, slew, offset, history).
 
     edge_rises is the sense of the data edge. The clock leaves its idle level at the same moment
     in every copy, closing a latch or clocking a flip-flop; the data edge lies offset before it
-    (setup) or after it (hold). A setup copy works where the output takes the new data, a hold
-    copy where no output moves by more than HOLD_SHARE of its swing.
+    (setup) or after it (hold). A copy works where its output ends at the data it must take, the
+    new data (setup) or the old (hold): an output that must flip ends past CAPTURE_SHARE of its
+    swing on the other side, and one that must stand moves by no more than HOLD_SHARE of it.
     """
     recipe = family(ctx.cell)
-    widest = max(slew for _, slew, _ in points)
+    widest = max(point[1] for point in points)
     lead, tail = duration(ctx.waveform, widest)
-    reach = max(abs(offset) for _, _, offset in points)
-    close = 0.3e-9 - lead + reach
+    reach = max(abs(point[2]) for point in points)
+    close = 0.3e-9 - lead + max(reach, max(recipe.lead_in(point[1], ctx.waveform) for point in points))
     stop = close + reach + (tail - lead) + RESOLVE_NS * 1e-9
+    old = not edge_rises
     deck = ctx.deck(f"{ctx.cell} setup and hold of {recipe.data} at {ctx.corner.name}")
-    for index, (kind, slew, offset) in enumerate(points):
+    expected = []
+    for index, (kind, slew, offset, history) in enumerate(points):
+        initial, events, stored = recipe.prelude(history, old, close, slew, ctx.waveform)
         moment = close - offset if kind == "setup" else close + offset
-        events = [(close, recipe.clock, not recipe.idle, slew), (moment, recipe.data, edge_rises, slew)]
-        deck.add(f"c{index}", recipe.start(not edge_rises), events,
-                 {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs}, ctx.guesses(not edge_rises))
+        events = events + [(close, recipe.clock, not recipe.idle, slew), (moment, recipe.data, edge_rises, slew)]
+        deck.add(f"c{index}", initial, events, {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs},
+                 ctx.guesses(stored))
+        expected.append((stored, edge_rises if kind == "setup" else old))
     waves = deck.run(folder, stop, LARGEST_STEP)
     start = 0.1e-9
     verdicts = []
-    for instance, (kind, _, _) in zip(deck.instances, points):
+    for instance, (stored, taken) in zip(deck.instances, expected):
         difference = waves.differential(instance, recipe.output)
         before = measure.value_at(waves.time, difference, start)
         swing = abs(before)
         if swing < 0.05:
             raise CharacteriseError(f"instance {instance.name} starts with no output swing ({swing * 1e3:.3g} mV)")
-        if kind == "setup":
+        if (before > 0) != stored:
+            raise CharacteriseError(f"instance {instance.name} starts in the wrong state")
+        if taken != stored:
             after = float(difference[-1])
             verdicts.append(after * before < 0 and abs(after) > CAPTURE_SHARE * swing)
         else:
@@ -467,21 +535,35 @@ def steps_for(width):
     return max(1, math.ceil(math.log2(width / (RESOLUTION_NS * 1e-9))))
 
 
-def constraint_search(ctx, edge_rises, slew):
-    """Setup and hold of one data edge at one slew, bisected side by side in the same runs.
+def worst(found):
+    """The largest of the values that the histories give for one constraint, and the history that gave it.
+
+    A larger setup or hold is the more demanding one, whatever its sign.
+    """
+    if not found:
+        raise CharacteriseError("a constraint with no history")
+    for label, value in found.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharacteriseError(f"constraint of history {label} is {value}")
+    label = max(found, key=lambda name: found[name])
+    return found[label], label
+
+
+def constraint_search(ctx, edge_rises, slew, history=History()):
+    """Setup and hold of one data edge at one slew after one history, bisected side by side in the same runs.
 
     Both searches share every run, since both are a data edge near the clock edge; the step
     count follows from the recipe's bracket, which reaches a share of the driver edge past
     a fixed width on either side.
     """
     sense = "rise" if edge_rises else "fall"
-    folder = ctx.folder / f"constraint_{sense}_{slew * 1e12:g}ps"
+    folder = ctx.folder / f"constraint_{sense}_{slew * 1e12:g}ps_{history.label.replace(' ', '_')}"
     kinds = ("setup", "hold")
     count = [0]
 
     def evaluate(offsets):
         count[0] += 1
-        points = [(kinds[index % len(kinds)], slew, offset) for index, offset in enumerate(offsets)]
+        points = [(kinds[index % len(kinds)], slew, offset, history) for index, offset in enumerate(offsets)]
         return constraint_run(ctx, edge_rises, points, folder / f"step{count[0]:02d}")
 
     lead, tail = duration(ctx.waveform, slew)
@@ -489,9 +571,35 @@ def constraint_search(ctx, edge_rises, slew):
     reach = recipe.bracket_ns * 1e-9 + recipe.bracket_edge * (tail - lead)
     values = measure.bisect_many(evaluate, [-reach, -reach], [reach, reach], steps_for(2 * reach),
                                  RESOLUTION_NS * 1e-9, check_ends=False)
-    return [{"kind": kind, "data_rises": edge_rises, "slews_ns": [round(slew * 1e9, 6)],
+    return [{"kind": kind, "data_rises": edge_rises, "history": history.label, "slews_ns": [round(slew * 1e9, 6)],
              "values_ns": [value * 1e9], "steps": count[0] if kind == "setup" else 0}
             for kind, value in zip(kinds, values)]
+
+
+def worst_constraint(parts):
+    """One constraint over slews from single-slew searches, at each slew the worst of the histories."""
+    if any("history" not in part for part in parts):
+        raise CharacteriseError("a constraint search without a history")
+    slews = sorted({part["slews_ns"][0] for part in parts})
+    labels = sorted({part["history"] for part in parts})
+    found = {}
+    for part in parts:
+        key = (part["slews_ns"][0], part["history"])
+        if len(part["slews_ns"]) != 1 or len(part["values_ns"]) != 1 or key in found:
+            raise CharacteriseError(f"constraint search of history {part['history']} at slew {key[0]} ns is "
+                                    f"not one value")
+        found[key] = part["values_ns"][0]
+    missing = [key for key in ((slew, label) for slew in slews for label in labels) if key not in found]
+    if missing:
+        raise CharacteriseError(f"no constraint search of history {missing[0][1]} at slew {missing[0][0]} ns")
+    entry = {"kind": parts[0]["kind"], "data_rises": parts[0]["data_rises"], "slews_ns": slews, "values_ns": [],
+             "worst": [], "histories": {label: [found[(slew, label)] for slew in slews] for label in labels},
+             "steps": sum(part["steps"] for part in parts)}
+    for slew in slews:
+        value, label = worst({label: found[(slew, label)] for label in labels})
+        entry["values_ns"].append(value)
+        entry["worst"].append(label)
+    return entry
 
 
 # static figures
@@ -621,8 +729,8 @@ def job_clock(cell, corner, folder, slew, loads, netlist=None):
     return dict(clock_arc_run(context(cell, corner, folder, netlist), slew, loads), cell=cell)
 
 
-def job_constraint(cell, corner, folder, edge_rises, slew, netlist=None):
-    return constraint_search(context(cell, corner, folder, netlist), edge_rises, slew)
+def job_constraint(cell, corner, folder, edge_rises, slew, history, netlist=None):
+    return constraint_search(context(cell, corner, folder, netlist), edge_rises, slew, history)
 
 
 def job_static(cell, corner, folder, netlist=None):
@@ -649,10 +757,12 @@ def characterise(cell, corner_name, pool, out=OUT, netlist=None):
     for slew in slews:
         for function in arc_jobs:
             jobs.append((function, (cell, corner_name, folder, slew, loads, netlist)))
-    # one deck per slew runs fastest: copies in one deck share every time step of every edge
+    # one deck per slew and history: its two copies share every time step of every edge, and the
+    # histories spread over the workers
     for edge_rises in (True, False):
         for slew in CONSTRAINT_SLEWS_NS:
-            jobs.append((job_constraint, (cell, corner_name, folder, edge_rises, slew * 1e-9, netlist)))
+            for history in recipe.histories:
+                jobs.append((job_constraint, (cell, corner_name, folder, edge_rises, slew * 1e-9, history, netlist)))
     jobs.append((job_static, (cell, corner_name, folder, netlist)))
     jobs.append((job_bias, (cell, corner_name, folder, netlist)))
     ledger = []
@@ -743,15 +853,10 @@ def assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, stat
 
     for kind in ("setup", "hold"):
         for edge_rises in (True, False):
-            parts = sorted((entry for entry in constraints if entry["kind"] == kind and entry["data_rises"] == edge_rises),
-                           key=lambda entry: entry["slews_ns"][0])
+            parts = [entry for entry in constraints if entry["kind"] == kind and entry["data_rises"] == edge_rises]
             if not parts:
                 raise CharacteriseError(f"no {kind} search with the data {'rising' if edge_rises else 'falling'}")
-            result["constraints"].append({
-                "kind": kind, "data_rises": edge_rises,
-                "slews_ns": [value for part in parts for value in part["slews_ns"]],
-                "values_ns": [value for part in parts for value in part["values_ns"]],
-                "steps": sum(part["steps"] for part in parts)})
+            result["constraints"].append(worst_constraint(parts))
 
     # pin capacitance, charge over swing in every state measured
     charges = {}

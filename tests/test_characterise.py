@@ -516,8 +516,10 @@ def test_flip_flop_assembles_as_the_latch_does():
         run = synthetic_run(slew, [0.001, 0.016], related="CK")
         run["quiet"] = quiet_steps(recipe, 0.016, 0.010)
         runs.append(run)
-    constraints = [{"kind": kind, "data_rises": rises, "slews_ns": [slew], "values_ns": [0.05], "steps": 7}
-                   for kind in ("setup", "hold") for rises in (True, False) for slew in (0.02, 0.12)]
+    constraints = [{"kind": kind, "data_rises": rises, "history": history.label, "slews_ns": [slew],
+                    "values_ns": [0.05], "steps": 7}
+                   for kind in ("setup", "hold") for rises in (True, False) for slew in (0.02, 0.12)
+                   for history in recipe.histories]
     static = {"leakage_nw": {"CK&D&IQ": 1.0}, "swing_mv": {"CK&D&IQ": 300.0}, "cell_current_ua": {"CK&D&IQ": 200.0}}
     result = characterise.assemble(FLIP_FLOP, TYPICAL, recipe, [], runs, constraints, static, {"VBN": 0.25e-12})
     assert [(arc["pin"], arc["related"], arc["type"], arc["sense"]) for arc in result["arcs"]] == [
@@ -525,6 +527,7 @@ def test_flip_flop_assembles_as_the_latch_does():
     assert [(entry["kind"], entry["data_rises"], entry["slews_ns"]) for entry in result["constraints"]] == [
         ("setup", True, [0.02, 0.12]), ("setup", False, [0.02, 0.12]),
         ("hold", True, [0.02, 0.12]), ("hold", False, [0.02, 0.12])]
+    assert [entry["steps"] for entry in result["constraints"]] == [56] * 4
     assert [(entry["pin"], entry["when"], entry["rise"]) for entry in result["input_energy"]] == [
         ("D", "!CK", [2.0, 2.0]), ("CK", "(D&IQ)|(!D&!IQ)", [2.0, 2.0]), ("D", "CK", [1.0, 1.0])]
 
@@ -534,11 +537,116 @@ def test_flip_flop_assembles_as_the_latch_does():
     assert set(result["capacitance_pf"]) == {"D", "D_N", "CK", "CK_N", "VBN"}
 
 
+# constraint histories
+
+@pytest.mark.parametrize("history", characterise.family(FLIP_FLOP).histories)
+@pytest.mark.parametrize("old", [False, True])
+def test_flip_flop_prelude_leaves_the_stored_bit_and_the_old_data(history, old):
+    recipe = characterise.family(FLIP_FLOP)
+    close, slew = 10e-9, 0.02e-9
+    levels, events, stored = recipe.prelude(history, old, close, slew, config.waveform())
+    assert stored == (old != history.opposite)
+    start = levels
+    for moment, pin, high, _ in sorted(events):
+        assert levels[pin] != high and moment < close, (history.label, pin)
+        levels, stored_after = after_edge(recipe, levels, stored, pin, high)
+        assert stored_after == stored, history.label
+    assert levels == {"D": old, "CK": False}
+
+    # the clock rests from the start, or rises and falls once within the prelude's lead
+    assert len([event for event in events if event[1] == "CK"]) == (2 if history.cycled else 0)
+    if history.cycled:
+        first = min(moment for moment, _, _, _ in events)
+        assert close - first == pytest.approx(recipe.lead_in(slew, config.waveform()))
+        assert start["D"] == stored
+
+
+def test_latch_has_one_history_and_refuses_another():
+    latch = characterise.family("cml_latch")
+    assert latch.histories == (characterise.History(),)
+    assert latch.prelude(characterise.History(), True, 1e-9, 0.02e-9, config.waveform()) == (
+        {"D": True, "CK": True}, [], True)
+    with pytest.raises(CharacteriseError, match="no constraint history opposite rested"):
+        latch.prelude(characterise.History(opposite=True), True, 1e-9, 0.02e-9, config.waveform())
+
+
+def test_flip_flop_histories_are_every_stored_bit_and_clock():
+    labels = [history.label for history in characterise.family(FLIP_FLOP).histories]
+    assert labels == ["same rested", "opposite rested", "same cycled", "opposite cycled"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_largest_in_either_order(order):
+    found = dict(list({"same rested": -0.0958, "opposite rested": -0.0676}.items())[::order])
+    assert characterise.worst(found) == (-0.0676, "opposite rested")
+    found = dict(list({"same rested": 0.0978, "opposite rested": 0.0706}.items())[::order])
+    assert characterise.worst(found) == (0.0978, "same rested")
+
+
+def test_worst_just_apart():
+    step = characterise.RESOLUTION_NS / 10
+    assert characterise.worst({"a": 0.05, "b": 0.05 + step}) == (0.05 + step, "b")
+    assert characterise.worst({"a": 0.05 + step, "b": 0.05}) == (0.05 + step, "a")
+
+
+@pytest.mark.parametrize("found, message", [
+    ({}, "no history"),
+    ({"a": 0.05, "b": math.nan}, "history b is nan"),
+    ({"a": math.inf}, "history a is inf"),
+    ({"a": "0.05"}, "history a is 0.05"),
+])
+def test_worst_refuses_garbled_values(found, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.worst(found)
+
+
+def recorded_searches():
+    return json.loads((CASES / "char_cml_dff_searches_typ.json").read_text())
+
+
+def test_recorded_searches_give_the_worst_history_at_each_slew():
+    # searches of the extracted cml_dff at the typical corner, one history each
+    parts = [part for part in recorded_searches() if part["kind"] == "hold" and not part["data_rises"]]
+    entry = characterise.worst_constraint(parts)
+    assert entry["slews_ns"] == [0.02, 0.12, 0.4]
+    for index, slew in enumerate(entry["slews_ns"]):
+        values = {part["history"]: part["values_ns"][0] for part in parts if part["slews_ns"] == [slew]}
+        assert entry["values_ns"][index] == max(values.values())
+        assert entry["histories"][entry["worst"][index]][index] == max(values.values())
+    assert entry["steps"] == sum(part["steps"] for part in parts)
+
+
+def test_recorded_searches_in_reverse_order_give_the_same_table():
+    parts = [part for part in recorded_searches() if part["kind"] == "setup" and part["data_rises"]]
+    assert characterise.worst_constraint(parts) == characterise.worst_constraint(parts[::-1])
+
+
+def test_searches_lacking_a_history_at_one_slew_fail():
+    parts = [part for part in recorded_searches() if part["kind"] == "hold" and part["data_rises"]]
+    dropped = next(part for part in parts if part["slews_ns"] == [0.12] and part["history"] == "opposite cycled")
+    with pytest.raises(CharacteriseError, match="no constraint search of history opposite cycled at slew 0.12"):
+        characterise.worst_constraint([part for part in parts if part is not dropped])
+
+
+def test_searches_with_a_repeated_history_fail():
+    parts = [part for part in recorded_searches() if part["kind"] == "hold" and part["data_rises"]]
+    with pytest.raises(CharacteriseError, match="not one value"):
+        characterise.worst_constraint(parts + parts[:1])
+
+
+def test_searches_without_a_history_fail():
+    parts = [dict(part) for part in recorded_searches() if part["kind"] == "setup" and not part["data_rises"]]
+    del parts[0]["history"]
+    with pytest.raises(CharacteriseError, match="without a history"):
+        characterise.worst_constraint(parts)
+
+
 def test_flip_flop_assembly_lacking_a_constraint_search_fails():
     recipe = characterise.family(FLIP_FLOP)
     run = synthetic_run(0.02, [0.001], related="CK")
     run["quiet"] = quiet_steps(recipe, 0.016, 0.010)
-    constraints = [{"kind": kind, "data_rises": rises, "slews_ns": [0.02], "values_ns": [0.05], "steps": 7}
+    constraints = [{"kind": kind, "data_rises": rises, "history": "same rested", "slews_ns": [0.02],
+                    "values_ns": [0.05], "steps": 7}
                    for kind in ("setup", "hold") for rises in (True, False) if (kind, rises) != ("hold", False)]
     with pytest.raises(CharacteriseError, match="no hold search with the data falling"):
         characterise.assemble(FLIP_FLOP, TYPICAL, recipe, [], [run], constraints, {}, {"VBN": 0.25e-12})
@@ -598,10 +706,14 @@ def own_clock_deck(ctx, slew, load, folder):
     return delays
 
 
-def test_flip_flop_clock_arc_against_own_deck(flip_flop_context, tmp_path):
+@pytest.fixture(scope="module")
+def flip_flop_clock_run(flip_flop_context):
+    return characterise.clock_arc_run(flip_flop_context, 0.12e-9, [0.016e-12])
+
+
+def test_flip_flop_clock_arc_against_own_deck(flip_flop_context, flip_flop_clock_run, tmp_path):
     slew, load = 0.12e-9, 0.016e-12
-    run = characterise.clock_arc_run(flip_flop_context, slew, [load])
-    found = schematic_delays(run)
+    found = schematic_delays(flip_flop_clock_run)
     own = own_clock_deck(flip_flop_context, slew, load, tmp_path / "own")
 
     # the own deck holds the data for 1 ns, not 2, before the clock; that moves the delay by about 1%
@@ -610,17 +722,48 @@ def test_flip_flop_clock_arc_against_own_deck(flip_flop_context, tmp_path):
     assert found["fall"] / found["rise"] > 1.3
 
 
-def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path):
+def test_flip_flop_quiet_clock_energy_against_edges_far_apart(flip_flop_context, flip_flop_clock_run, tmp_path):
+    ctx = flip_flop_context
     slew = 0.12e-9
-    setup, hold = (entry["values_ns"][0] * 1e-9 for entry in characterise.constraint_search(flip_flop_context,
-                                                                                             False, slew))
+    recipe = characterise.family(FLIP_FLOP)
+    lead, _ = characterise.duration(ctx.waveform, slew)
+    length = characterise.quiet_phase(ctx.waveform, slew, characterise.CLOSED_NS * 1e-9)
+
+    # one copy whose clock falls 30 ns after it rises, when the supply current has long settled, against
+    # a copy at rest
+    rise, fall = 0.5e-9, 30.5e-9
+    deck = ctx.deck("cml_dff clock edges far apart")
+    loads = {pin: 0.016e-12 for pin in recipe.outputs}
+    instance = deck.add("far", recipe.start(False), [(rise, "CK", True, slew), (fall, "CK", False, slew)], loads,
+                        ctx.guesses(False))
+    rest = deck.add("rest", recipe.start(False), [], loads, ctx.guesses(False))
+    waves = deck.run(tmp_path / "far", fall + length + 0.5e-9, characterise.LARGEST_STEP)
+    power = waves.supply_power(instance) - waves.supply_power(rest)
+    far = sum(measure.integral(waves.time, power, moment + lead - 0.05e-9, moment + length + lead - 0.05e-9)
+              for moment in (rise, fall))
+
+    # the decks differ in their time steps, and reltol of the 240 uW static power over two windows
+    # is some 0.6 fJ
+    quiet = flip_flop_clock_run["quiet"]
+    found = quiet["open_quiet"]["energy"] + quiet["close_quiet"]["energy"]
+    assert found == pytest.approx(far, rel=0.15), (found, far)
+
+
+@pytest.mark.parametrize("history", [characterise.History(opposite=True), characterise.History(cycled=True)])
+def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path, history):
+    slew = 0.12e-9
+    setup, hold = (entry["values_ns"][0] * 1e-9
+                   for entry in characterise.constraint_search(flip_flop_context, False, slew, history))
     step = characterise.RESOLUTION_NS * 1e-9
-    points = [("setup", slew, setup), ("setup", slew, setup - step), ("hold", slew, hold), ("hold", slew, hold - step)]
+    points = [("setup", slew, setup, history), ("setup", slew, setup - step, history),
+              ("hold", slew, hold, history), ("hold", slew, hold - step, history)]
     assert characterise.constraint_run(flip_flop_context, False, points, tmp_path / "check") == [True, False, True,
                                                                                                   False]
 
-    # the master closes on the clock edge, so data must arrive before it and may leave just before it
-    assert 0 < setup < 0.1e-9 and -0.1e-9 < hold < 0
+    # the master closes on the clock edge, so data must arrive before it and may leave just before it; a
+    # slave that holds the new data glitches while the master is still on its way there, which at
+    # this slew takes up to 0.22 ns before the edge
+    assert 0 < setup < 0.3e-9 and -0.15e-9 < hold < 0
 
 
 def test_flip_flop_static_states(flip_flop_context):
