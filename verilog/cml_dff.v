@@ -16,8 +16,8 @@ module cml_dff (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = ~state;
 
   specify
-    (CK => Q) = (0.1882, 0.2466);
-    (CK => Q_N) = (0.1901, 0.2441);
-    $setuphold(posedge CK, D, 0.0993, -0.0946);
+    (CK => Q) = (0.1881, 0.2465);
+    (CK => Q_N) = (0.1901, 0.2438);
+    $setuphold(posedge CK, D, 0.1355, -0.0654);
   endspecify
 endmodule

@@ -30,8 +30,8 @@ The swing is the least and the tail current the largest over the transparent sta
 
 | corner | swing (mV) | tail current of both latches (uA) | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 298 | 200 | 188 / 247 | 99.3 / -94.6 | 1.84 | 110 |
-| slow_1p08V_125C | 329 | 200 | 211 / 273 | 110 / -104 | 1.73 | 96.3 |
+| typ_1p20V_25C | 298 | 200 | 188 / 246 | 135 / -65.4 | 1.84 | 110 |
+| slow_1p08V_125C | 329 | 200 | 211 / 273 | 116 / -74.7 | 1.73 | 96.3 |
 
 The swing is the least and the tail current the largest over every static state. The tail current is the cell's own supply current. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the rising edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of one flip-flop with Q_N wired to D, in which every output swings by 190 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of the flip-flop, drawn from its own supply.
 
@@ -39,8 +39,8 @@ The swing is the least and the tail current the largest over every static state.
 |---|---|---|---|
 | D | L1 | 17.1 | 16.9 |
 | D_N | L1 | 17.1 | 17 |
-| CK | LC | 66.1 | 65 |
-| CK_N | LC | 63.4 | 62.5 |
+| CK | LC | 66 | 65 |
+| CK_N | LC | 64 | 63.1 |
 | VBN | bias | 288 | 279 |
 
 | figure | run that made it |
