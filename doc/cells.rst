@@ -56,7 +56,7 @@ Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, e
      - both nets on one height, as mirror images
    * - twisted
      - any other pin pair
-     - two heights over one span that is even about the twist; at the twist (the stage's centre, or the cell's for a pair that spans stages) the first net turns on Metal4 and the second bridges over it on Metal5. A pin pair off its stage's centre has a second pair of pin columns at its mirror image
+     - two heights over one span that is even about the twist; at the twist (the stage's centre, or the cell's for a pair that spans stages) the first net turns on Metal4 and the second bridges over it on Metal5, and the first net's lines stop half a bridge short of either end to make up for the bridge. A pin pair off its stage's centre has a second pair of pin columns at its mirror image
    * - apart
      - any other inner pair
      - two heights, each net over its own extent, made even about the centre of each stage's pin pairs, as far as their gates reach and 2 um more, and about the middle of each pin pair whose gates span stages
@@ -103,15 +103,15 @@ Wiring
    * - cml_latch
      - D / D_N
      - 1.72 / 1.73
-     - 6.40 / 6.35
+     - 6.29 / 6.35
    * - cml_latch
      - CK / CK_N
      - 4.00 / 4.01
-     - 6.26 / 6.22
+     - 6.19 / 6.22
    * - cml_latch
      - Q / Q_N
      - 11.44 / 12.10
-     - 13.67 / 13.85
+     - 13.65 / 13.84
    * - cml_dff
      - D / D_N
      - 1.72 / 1.73
@@ -119,11 +119,11 @@ Wiring
    * - cml_dff
      - CK / CK_N
      - 8.02 / 8.02
-     - 18.91 / 17.54
+     - 18.91 / 17.45
    * - cml_dff
      - M / M_N
      - 13.16 / 13.83
-     - 31.32 / 27.32
+     - 31.26 / 27.32
    * - cml_dff
      - Q / Q_N
      - 11.44 / 12.10

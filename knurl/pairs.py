@@ -806,8 +806,11 @@ def draw_twist(canvas, rules, nets, heights, span, twist, points):
     def upright(x, y):
         return Box(x - WIRE_HALF, y - HALF_PAD, x + WIRE_HALF, y + HALF_PAD)
 
-    canvas.rect("Metal3.drawing", x0, low - WIRE_HALF, twist + WIRE_HALF, low + WIRE_HALF)
-    canvas.rect("Metal3.drawing", twist - WIRE_HALF, high - WIRE_HALF, x1, high + WIRE_HALF)
+    # The turning net stops half a bridge short of either end. Its Metal3 then makes up for the
+    # bridging net's Metal4 and Metal5, which balanced the extracted capacitance of both nets to
+    # the rails (python3 -m knurl.symmetry).
+    canvas.rect("Metal3.drawing", x0 + bridge / 2, low - WIRE_HALF, twist + WIRE_HALF, low + WIRE_HALF)
+    canvas.rect("Metal3.drawing", twist - WIRE_HALF, high - WIRE_HALF, x1 - bridge / 2, high + WIRE_HALF)
     for y in heights:
         via(canvas, rules, "Via3", twist, y, lower=upright(twist, y), upper=upright(twist, y))
     for box in twist_metal4(twist, low, high):

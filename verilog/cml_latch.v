@@ -17,10 +17,10 @@ module cml_latch (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (0.1464, 0.1345);
-    (CK => Q) = (0.1840, 0.2403);
-    (D => Q_N) = (0.1469, 0.1346);
-    (CK => Q_N) = (0.1955, 0.2363);
+    (D => Q) = (0.1463, 0.1344);
+    (CK => Q) = (0.1840, 0.2402);
+    (D => Q_N) = (0.1468, 0.1346);
+    (CK => Q_N) = (0.1954, 0.2362);
     $setuphold(negedge CK, D, 0.0334, -0.0046);
   endspecify
 endmodule

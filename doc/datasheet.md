@@ -7,16 +7,16 @@ Each figure below is measured by ngspice on the netlist that `signoff extract` w
 
 | corner | swing (mV) | tail current (uA) | D to Q (ps), rise / fall | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 299 | 100 | 146 / 135 | 184 / 240 | 33.4 / -4.61 | 1.97 | 111 |
-| slow_1p08V_125C | 330 | 100 | 163 / 149 | 206 / 266 | 40.3 / -15 | 1.83 | 96.5 |
+| typ_1p20V_25C | 299 | 100 | 146 / 134 | 184 / 240 | 33.4 / -4.61 | 1.97 | 111 |
+| slow_1p08V_125C | 330 | 100 | 163 / 149 | 206 / 265 | 40.3 / -15 | 1.83 | 96.5 |
 
 The swing is the least and the tail current the largest over the transparent states (CK high). The tail current is the cell's own supply current. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the falling edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of two latches, the slave's Q_N wired to the master's D, in which every output swings by 190 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of both latches, drawn from their own supply.
 
 | pin | class | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
-| D | L1 | 22.7 | 22.6 |
+| D | L1 | 22.6 | 22.5 |
 | D_N | L1 | 22.6 | 22.5 |
-| CK | LC | 30.7 | 30.3 |
+| CK | LC | 30.6 | 30.2 |
 | CK_N | LC | 30.8 | 30.2 |
 | VBN | bias | 142 | 137 |
 
@@ -40,7 +40,7 @@ The swing is the least and the tail current the largest over every static state.
 | D | L1 | 17.1 | 16.9 |
 | D_N | L1 | 17.1 | 17 |
 | CK | LC | 66 | 65 |
-| CK_N | LC | 64 | 63.1 |
+| CK_N | LC | 63.9 | 63 |
 | VBN | bias | 288 | 279 |
 
 | figure | run that made it |
