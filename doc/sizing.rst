@@ -163,7 +163,7 @@ The clock is what fails first. At 2.0 GHz the clock at the clock pairs keeps onl
 
 ``python3 -m knurl.sizing confirm`` checks the f_max of the [sizing] point at slow by fixed-frequency runs. At 0.95 times it (1.811 GHz) the slice divides by 4, 5 and 4 with 260 mV per side, and at 1.05 times it (2.002 GHz) it does not divide.
 
-These figures were run on the latch that the sweep read (commit 5a205e7), with the earlier device form. Once cml_latch was redrawn on the pair generator, with its pins reaching the top edge, its extracted wiring grew on every output and clock net (doc/cells.rst, Wiring). The same command on the drawn latch, with devices written finger by finger, gave the figures below (run at commit 0a06d07; the twisted lines of the latch were trimmed by 0.24 um at each end afterwards, which moved no net's wiring by more than 0.11 fF). Every f_max fell, so the conclusion that no point divides at 2.4 GHz at slow stands.
+These figures were run on the latch that the sweep read (commit 5a205e7), with the earlier device form. Once cml_latch was redrawn on the pair generator, with its pins reaching the top edge, its extracted wiring grew on every output and clock net (doc/cells.rst, Wiring). The same command on the drawn latch, with devices written finger by finger, gave the figures below (run at commit c9c2894; the twisted lines of the latch were trimmed by 0.24 um at each end afterwards, which moved no net's wiring by more than 0.11 fF). Every f_max fell, so the conclusion that no point divides at 2.4 GHz at slow stands.
 
 .. list-table::
    :header-rows: 1
