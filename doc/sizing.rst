@@ -83,7 +83,7 @@ Calibration
 
 These figures come from ``python3 -m knurl.sizing calibrate``, run on the tree of the commit that added this file, with the dynamic least swing at 190 mV. The bench then wrote each device as one instance with ng fingers and the model's pre-layout estimates, and was a little faster than the extracted cell.
 
-Once cml_latch was redrawn with its pins at the top edge, the same bench came out 14.1% high on the least swing (169.1 mV against 148.2 mV), because the redrawn latch runs at 2.0 GHz close to the top of its dividing band, where the swing falls steeply. The devices are now written finger by finger with pre_layout=0, as above. With the same wiring, the bench latch then gives 1.828 GHz and 148.1 mV against the extracted cells' 1.828 GHz and 148.2 mV. One instance with ng fingers and pre_layout=0 gave 234.9 mV. Every figure of the sweep below was run with the earlier device form, which is optimistic, so its conclusion that no point divides at 2.4 GHz at slow stands. Slice runs with one device per finger take about nine times as long, which puts the whole sweep out of reach of one session.
+Once cml_latch was redrawn with its pins at the top edge, the same bench came out 14.1% high on the least swing (169.1 mV against 148.2 mV), because the redrawn latch runs at 2.0 GHz close to the top of its dividing band, where the swing falls steeply. The devices are now written finger by finger with pre_layout=0, as above. With the same wiring, the bench latch then gave 1.828 GHz and 148.1 mV against the extracted cells' 1.828 GHz and 148.2 mV, and 148.8 mV for both once the twisted lines were trimmed (commit 821d892, in CI). One instance with ng fingers and pre_layout=0 gave 234.9 mV. Every figure of the sweep below was run with the earlier device form, which is optimistic, so its conclusion that no point divides at 2.4 GHz at slow stands. Slice runs with one device per finger take about nine times as long, which puts the whole sweep out of reach of one session.
 
 Sweep
 -----
