@@ -2,13 +2,8 @@ from knurl import pairs
 
 NAME = "cml_latch"
 
-PIN_USE = {
-    "D": ("INPUT", "SIGNAL"), "D_N": ("INPUT", "SIGNAL"),
-    "CK": ("INPUT", "SIGNAL"), "CK_N": ("INPUT", "SIGNAL"),
-    "Q": ("OUTPUT", "SIGNAL"), "Q_N": ("OUTPUT", "SIGNAL"),
-    "VBN": ("INPUT", "ANALOG"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
-}
-PINS = (("D", "D_N"), ("CK", "CK_N"), ("Q", "Q_N"))
+PIN_USE = pairs.pin_use(("D", "CK"), ("Q",))
+PINS = pairs.pin_pairs(PIN_USE)
 
 STAGES = (
     pairs.stage(

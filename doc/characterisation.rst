@@ -42,7 +42,7 @@ Toggle rate
 
 A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (190 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
 
-``make kitflop`` runs ``python3 -m knurl.kitflop``, the same search on the kit's sg13g2_dfrbp_1 as a divide-by-2 (Q_N to D, RESET_B high), extracted by ``signoff extract``, with a rail-to-rail clock of 20 ps 20 to 80% slew. A point passes where Q divides by 2, crossing VDD/2 once in every clock period, and comes within 10% of VDD of each rail in every output period.
+``make kitflop`` runs ``python3 -m knurl.kitflop``, the same search on the kit's sg13g2_dfrbp_1 as a divide-by-2 (Q_N to D, RESET_B high), extracted by ``signoff extract``, with a rail-to-rail clock of 20 ps 20 to 80% slew. A point passes where Q divides by 2, crossing VDD/2 once after every clock edge, and comes within 10% of VDD of each rail in every output period.
 
 Checks
 ------

@@ -178,7 +178,7 @@ class FlipFlop(Sequential):
     # the clock has rested; constraints are the worst of these histories
     histories = tuple(History(opposite, cycled) for cycled in (False, True) for opposite in (False, True))
     # the supply current settles for nanoseconds after a clock edge, and after the start too, whose
-    # held outputs miss the levels of the slow corner by 30 mV; each quiet clock edge is therefore
+    # held outputs miss the levels of the slow corner by about 30 mV; each quiet clock edge is therefore
     # taken against a copy that stops just before it
     references = ("open_quiet", "close_quiet")
 

@@ -213,7 +213,7 @@ def kit_section(spec, toggle_dir, summaries):
         f"RESET_B tied to VDD, on the netlist that `signoff extract` writes for it, starting with Q low. Its clock "
         f"is rail to rail (0 V to VDD) with a 20-80% slew of {slew:g} ps, not a CML clock. The search and its "
         f"grid are those of the CML cells. A frequency passes where, over the measured cycles, Q divides the clock "
-        f"by 2 and crosses VDD/2 once in every clock period, and comes within {kitflop.RAIL_SHARE:.0%} of VDD of "
+        f"by 2 and crosses VDD/2 once after every clock edge, and comes within {kitflop.RAIL_SHARE:.0%} of VDD of "
         "each rail in every output period. The energy per input cycle is drawn from the flip-flop's own supply, "
         "which also feeds its internal clock inverters, and leaves out the clock source. It is quoted at the "
         "design frequency whether the flip-flop divides there or not.",

@@ -130,6 +130,23 @@ def stage(*pairs, loads):
     return Stage(tuple(pairs), (words[0], words[2]), (words[1], words[3]))
 
 
+def pin_use(inputs, outputs):
+    """LEF direction and use of each pin of a pair cell: every signal pin with its complement,
+    then the bias and the rails."""
+    uses = {}
+    for names, direction in ((inputs, "INPUT"), (outputs, "OUTPUT")):
+        for name in names:
+            uses[name] = uses[f"{name}_N"] = (direction, "SIGNAL")
+    uses.update({"VBN": ("INPUT", "ANALOG"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")})
+    return uses
+
+
+def pin_pairs(uses):
+    """(true, complement) of every signal pin pair."""
+    return tuple((name, f"{name}_N") for name, (_, use) in uses.items()
+                 if use == "SIGNAL" and not name.endswith("_N"))
+
+
 # sizes
 
 def fingers(width):
@@ -224,17 +241,33 @@ def stage_sites(cell_stage, size, rules):
 
 # metal2 columns on the track grid
 
+def outward(start, count):
+    """Track indices from start outward, nearest first, the lower one first at each distance."""
+    yield start
+    for step in range(1, count):
+        yield start - step
+        yield start + step
+
+
+def upright(x, y):
+    """Via pad on a vertical 0.2 um wire, or at a line end that must stay narrow."""
+    return Box(x - WIRE_HALF, y - HALF_PAD, x + WIRE_HALF, y + HALF_PAD)
+
+
+def across(x, y):
+    """Via pad on a horizontal 0.2 um line."""
+    return Box(x - HALF_PAD, y - WIRE_HALF, x + HALF_PAD, y + WIRE_HALF)
+
+
 def pin_run(columns, middle, y0, y1, mirrored):
     """Left track of a free pin pair nearest middle: with its mirror image about middle free too
     when mirrored, else with a free track on either side."""
-    start = columns.index(middle)
-    for step in range(columns.count):
-        for index in ((start - step, start + step) if step else (start,)):
-            mirror = columns.index(2 * middle - columns.x(index + 1))
-            runs = [range(index, index + 2), range(mirror, mirror + 2)] if mirrored else [range(index - 1, index + 3)]
-            taken = [i for each in runs for i in each]
-            if len(set(taken)) == len(taken) and all(columns.free(i, y0, y1) for i in taken):
-                return index
+    for index in outward(columns.index(middle), columns.count):
+        mirror = columns.index(2 * middle - columns.x(index + 1))
+        runs = [range(index, index + 2), range(mirror, mirror + 2)] if mirrored else [range(index - 1, index + 3)]
+        taken = [i for each in runs for i in each]
+        if len(set(taken)) == len(taken) and all(columns.free(i, y0, y1) for i in taken):
+            return index
     raise PairError(f"no free Metal2 tracks for a pin pair near x = {middle:g} um")
 
 
@@ -263,19 +296,6 @@ class Columns:
             raise PairError(f"Metal2 track {index} is taken between {y0:g} and {y1:g} um ({net})")
         self.taken.setdefault(index, []).append((y0, y1, net))
         return self.x(index)
-
-    def nearest(self, x, y0, y1, low=None, high=None, width=1):
-        """Free run of width adjacent tracks nearest x, all within low..high."""
-        start = self.index(x - (width - 1) * template.TRACK_PITCH / 2)
-        for step in range(self.count):
-            for index in ((start - step, start + step) if step else (start,)):
-                run = range(index, index + width)
-                xs = [self.x(i) for i in run]
-                if low is not None and (xs[0] < low or xs[-1] > high):
-                    continue
-                if all(self.free(i, y0, y1) for i in run):
-                    return index
-        raise PairError(f"no free Metal2 track near x = {x:g} um between {y0:g} and {y1:g} um")
 
 
 @dataclass
@@ -321,6 +341,7 @@ def build(name, stages, pins, rules, at=None):
             raise PairError(f"gate net {gate.net} of {name} is neither a pin nor a stage output")
     routes = [Route(key, [gate for gate in gates if gate.net in key]) for key in
               sorted(set(pair_of.values()), key=sorted)]
+    route_of = {net: route for route in routes for net in route.nets}
 
     # risers leave each stage's output track at its centre; pin columns sit nearest the middle
     # of their pair's gates, with the net of the left gate on the left
@@ -351,10 +372,10 @@ def build(name, stages, pins, rules, at=None):
         route.column = {net: columns.take(index + offset, y0, y1, net) for offset, net in enumerate(route.nets)}
         route.centred = any(abs(columns.x(index) + template.TRACK_PITCH / 2 - centre) < 1e-6 for centre in centres)
 
-    # heights, shortest route first
+    # heights, by rank, and within a rank the narrowest pair first
     lines = Lines()
     edges = [0.0] + [sum(sites[:index + 1]) * template.SITE for index in range(len(sites))]
-    spans = []
+    windows = []
     for number, (low, high) in enumerate(zip(edges, edges[1:])):
         # inner lines are made even about a stage's centre as far as its pin pairs' gates reach
         reach = [abs(x - centres[number]) for route in routes if route.nets[0] in pin_nets
@@ -362,15 +383,15 @@ def build(name, stages, pins, rules, at=None):
                  for gate in route.gates for x in (gate.bar.x0, gate.bar.x1)]
         if reach:
             half = min(max(reach) + GUARD, (high - low) / 2 - HALF_PAD)
-            spans.append((centres[number] - half, centres[number] + half))
+            windows.append((centres[number] - half, centres[number] + half))
     for route in routes:
         # and about the middle of a pin pair whose gates lie in more than one stage
         if route.nets[0] in pin_nets and len({gate.stage for gate in route.gates}) > 1:
             low = min(gate.bar.x0 for gate in route.gates) - GUARD
             high = max(gate.bar.x1 for gate in route.gates) + GUARD
-            spans.append((max(HALF_PAD, low), min(frame.width - HALF_PAD, high)))
+            windows.append((max(HALF_PAD, low), min(frame.width - HALF_PAD, high)))
     for route in sorted(routes, key=lambda r: (r.rank(pin_nets), r.span(), r.nets)):
-        route.plan(lines, frame.width, pin_nets, spans)
+        route.plan(lines, frame.width, pin_nets, windows)
 
     # A twisted pin pair off its stage's centre gets a second pair of pin columns, each net's
     # at the mirror image of the other net's first column about the twist, so that the pair is
@@ -390,47 +411,36 @@ def build(name, stages, pins, rules, at=None):
     for gate in gates:
         if gate.side != "left":
             continue
-        if gate.net == "VBN":
-            reach = (template.VBN_CENTRE,)
-        else:
-            reach = next(route for route in routes if gate.net in route.nets).stub_heights
+        reach = (template.VBN_CENTRE,) if gate.net == "VBN" else route_of[gate.net].stub_heights
         y0 = min(reach + (gate.bar.cy,)) - HALF_PAD
         y1 = max(reach + (gate.bar.cy,)) + HALF_PAD
         double = 2 * centres[gate.stage]
         inner = (max(gate.bar.x0 + 0.105, gate.bar.cx - STUB_REACH), min(gate.bar.x1 - 0.105, gate.bar.cx + STUB_REACH))
-        route = None if gate.net == "VBN" else next(route for route in routes if gate.net in route.nets)
+        route = route_of.get(gate.net)
 
         def clear(x, net):
             # the bridging net of a twist keeps its stubs off the bridge
             return not (route and route.twist is not None and net == route.nets[1]
                         and abs(x - route.twist) < TWIST_BRIDGE)
 
-        start = columns.index(gate.bar.cx)
         index = None
-        for step in range(columns.count):
-            for candidate in ((start - step, start + step) if step else (start,)):
-                x = columns.x(candidate)
-                mirror = columns.index(double - x)
-                if (inner[0] <= x <= inner[1] and mirror != candidate and columns.free(candidate, y0, y1)
-                        and columns.free(mirror, y0, y1) and clear(x, gate.net)
-                        and clear(double - x, gate.partner.net)):
-                    index = candidate
-                    break
-            if index is not None:
+        for candidate in outward(columns.index(gate.bar.cx), columns.count):
+            x = columns.x(candidate)
+            mirror = columns.index(double - x)
+            if (inner[0] <= x <= inner[1] and mirror != candidate and columns.free(candidate, y0, y1)
+                    and columns.free(mirror, y0, y1) and clear(x, gate.net) and clear(double - x, gate.partner.net)):
+                index = candidate
                 break
         if index is None:
             raise PairError(f"no free Metal2 track over the {gate.net} gate at x = {gate.bar.cx:g} um")
         for one, column in ((gate, index), (gate.partner, columns.index(double - columns.x(index)))):
             x = columns.take(column, y0, y1, one.net)
-            via(canvas, rules, "Via1", x, one.bar.cy,
-                upper=Box(x - WIRE_HALF, one.bar.cy - HALF_PAD, x + WIRE_HALF, one.bar.cy + HALF_PAD))
+            via(canvas, rules, "Via1", x, one.bar.cy, upper=upright(x, one.bar.cy))
             canvas.rect("Metal2.drawing", x - WIRE_HALF, y0, x + WIRE_HALF, y1)
             if one.net == "VBN":
-                via(canvas, rules, "Via2", x, template.VBN_CENTRE,
-                    lower=Box(x - WIRE_HALF, template.VBN_CENTRE - HALF_PAD, x + WIRE_HALF,
-                              template.VBN_CENTRE + HALF_PAD))
+                via(canvas, rules, "Via2", x, template.VBN_CENTRE, lower=upright(x, template.VBN_CENTRE))
             else:
-                next(route for route in routes if one.net in route.nets).stubs[one.net].append(x)
+                route_of[one.net].stubs[one.net].append(x)
 
     # lines, then the metal2 of risers and pin columns
     for route in routes:
@@ -459,10 +469,6 @@ def build(name, stages, pins, rules, at=None):
             x0, x1 = min(x0, risers[net] - WIRE_HALF), max(x1, risers[net] + WIRE_HALF)
         canvas.rect("Metal2.drawing", x0, y - HALF_PAD, x1, y + HALF_PAD)
     return canvas
-
-
-def stage_centre(stages, sites, number):
-    return (sum(sites[:number]) + sites[number] / 2) * template.SITE
 
 
 def pairs_of(pins, stages):
@@ -499,10 +505,11 @@ class Lines:
 class Route:
     """The two nets of a pair from their gates to their columns on Metal3.
 
-    A pair whose nets lie side by side shares one height (split). A cross-coupled pair, whose
-    nets each reach the other's side, shares one height too, and one net hops over the other on
-    Metal4 next to the columns (crossed). Other pairs take two heights (parallel); a pin pair then
-    swaps heights at its columns so that both nets see both heights alike.
+    A pin pair whose nets lie side by side about their stage's centre shares one height (split).
+    A cross-coupled pair, whose nets each reach the other's side, shares one height too, and one
+    net hops over the other on Metal4 next to the columns (crossed). Other pairs take two heights
+    (parallel): a pin pair swaps heights at a twist in the middle of its span, so that both nets
+    see both heights alike, and an inner pair runs each net over its own extent.
     """
 
     def __init__(self, key, gates):
@@ -543,7 +550,7 @@ class Route:
         """Width of the pair's gates."""
         return max(gate.bar.x1 for gate in self.gates) - min(gate.bar.x0 for gate in self.gates)
 
-    def plan(self, lines, width, pin_nets=frozenset(), stage_spans=()):
+    def plan(self, lines, width, pin_nets=frozenset(), windows=()):
         first, second = self.nets
         a, b = self.reach(first), self.reach(second)
         left_column, right_column = sorted(self.column.values())
@@ -577,13 +584,12 @@ class Route:
                     lines.metal4 += bridge
                     self.heights, self.extent = (height, LANDING), {first: a, second: b}
                     return
-        if not self.crossed():
-            self.kind = "parallel"
-            self.twisted = first in pin_nets
-            if not self.twisted:
-                return self.plan_apart(lines, self.even(a, stage_spans), self.even(b, stage_spans))
-            return self.plan_twist(lines, a, b, width)
-        raise PairError(f"no Metal3 height left for the pair {first}/{second}")
+            raise PairError(f"no Metal3 height left for the pair {first}/{second}")
+        self.kind = "parallel"
+        self.twisted = first in pin_nets
+        if not self.twisted:
+            return self.plan_apart(lines, self.even(a, windows), self.even(b, windows))
+        return self.plan_twist(lines, a, b, width)
 
     def plan_twist(self, lines, a, b, width):
         """Both nets over one span, even about a twist at its middle, on two heights."""
@@ -613,11 +619,11 @@ class Route:
         raise PairError(f"no Metal3 heights or twist left for the pair {first}/{second}")
 
     @staticmethod
-    def even(extent, stage_spans):
-        """An inner line made even about the centre of each stage's window that it enters, so
-        that the mirror-image halves of the stage's pin pairs see it alike."""
+    def even(extent, windows):
+        """An inner line made even about the centre of each window that it enters, so that the
+        mirror-image halves of the pin pairs there see it alike."""
         x0, x1 = extent
-        for low, high in stage_spans:
+        for low, high in windows:
             if x1 <= low or x0 >= high:
                 continue
             centre = (low + high) / 2
@@ -677,29 +683,27 @@ class Route:
                 canvas.rect("Metal3.drawing", min(x0, min(xs) - HALF_PAD, column - WIRE_HALF), height - WIRE_HALF,
                             max(x1, max(xs) + HALF_PAD, column + WIRE_HALF), height + WIRE_HALF)
                 for x in xs:
-                    via_on_lines(canvas, rules, "Via2", x, height, vertical=True)
-                upright = Box(column - WIRE_HALF, height - HALF_PAD, column + WIRE_HALF, height + HALF_PAD)
-                via(canvas, rules, "Via2", column, height, lower=upright, upper=upright)
+                    line_via(canvas, rules, x, height)
+                via(canvas, rules, "Via2", column, height, lower=upright(column, height), upper=upright(column, height))
         elif self.kind == "crossed":
             height, landing = self.heights
             column, hop = self.column[second], snap(self.column[first] + template.TRACK_PITCH)
-            # the landing pad sits between two line heights, where no line runs
-            upright = lambda x, y: Box(x - WIRE_HALF, y - HALF_PAD, x + WIRE_HALF, y + HALF_PAD)
             xs = self.stubs[first]
             canvas.rect("Metal3.drawing", min(xs) - HALF_PAD, height - WIRE_HALF, self.column[first] + WIRE_HALF,
                         height + WIRE_HALF)
             for x in xs:
-                via_on_lines(canvas, rules, "Via2", x, height, vertical=True)
+                line_via(canvas, rules, x, height)
             via(canvas, rules, "Via2", self.column[first], height, lower=upright(self.column[first], height),
                 upper=upright(self.column[first], height))
             xs = self.stubs[second]
             canvas.rect("Metal3.drawing", hop - WIRE_HALF, height - WIRE_HALF, max(xs) + HALF_PAD, height + WIRE_HALF)
             for x in xs:
-                via_on_lines(canvas, rules, "Via2", x, height, vertical=True)
+                line_via(canvas, rules, x, height)
             via(canvas, rules, "Via3", hop, height, lower=upright(hop, height), upper=upright(hop, height))
             canvas.rect("Metal4.drawing", column - WIRE_HALF, height - WIRE_HALF, hop + WIRE_HALF, height + WIRE_HALF)
             canvas.rect("Metal4.drawing", column - WIRE_HALF, min(height, landing) - HALF_PAD, column + WIRE_HALF,
                         max(height, landing) + HALF_PAD)
+            # the landing pad sits between two line heights, where no line runs
             pad = Box(column - LANDING_PAD / 2, landing - HALF_PAD, column + LANDING_PAD / 2, landing + HALF_PAD)
             via(canvas, rules, "Via3", column, landing, lower=pad, upper=upright(column, landing))
             via(canvas, rules, "Via2", column, landing, lower=upright(column, landing), upper=pad)
@@ -708,7 +712,7 @@ class Route:
                 x0, x1 = self.extent[net]
                 canvas.rect("Metal3.drawing", x0, height - WIRE_HALF, x1, height + WIRE_HALF)
                 for x in self.points(net):
-                    via_on_lines(canvas, rules, "Via2", x, height, vertical=True)
+                    line_via(canvas, rules, x, height)
         else:
             draw_twist(canvas, rules, self.nets, self.heights, self.extent[first], self.twist,
                        {net: self.points(net) for net in self.nets})
@@ -775,11 +779,9 @@ def place_stage(canvas, rules, entry, number, origin, width, size, frame, column
     return {"gates": gates, "tracks": tracks}
 
 
-def via_on_lines(canvas, rules, name, x, y, vertical):
-    """A via between a horizontal upper line and a vertical lower one, or two horizontal lines."""
-    across = Box(x - HALF_PAD, y - WIRE_HALF, x + HALF_PAD, y + WIRE_HALF)
-    along = Box(x - WIRE_HALF, y - HALF_PAD, x + WIRE_HALF, y + HALF_PAD)
-    via(canvas, rules, name, x, y, lower=along if vertical else across, upper=across)
+def line_via(canvas, rules, x, y):
+    """Via2 from a vertical Metal2 stub or column up to a Metal3 line."""
+    via(canvas, rules, "Via2", x, y, lower=upright(x, y), upper=across(x, y))
 
 
 def twist_metal4(twist, lower, upper):
@@ -803,9 +805,6 @@ def draw_twist(canvas, rules, nets, heights, span, twist, points):
     x0, x1 = span
     bridge = TWIST_BRIDGE
 
-    def upright(x, y):
-        return Box(x - WIRE_HALF, y - HALF_PAD, x + WIRE_HALF, y + HALF_PAD)
-
     # The turning net stops half a bridge short of either end. Its Metal3 then makes up for the
     # bridging net's Metal4 and Metal5, which balanced the extracted capacitance of both nets to
     # the rails (python3 -m knurl.symmetry).
@@ -820,16 +819,14 @@ def draw_twist(canvas, rules, nets, heights, span, twist, points):
     canvas.rect("Metal3.drawing", x0, high - WIRE_HALF, left + WIRE_HALF, high + WIRE_HALF)
     canvas.rect("Metal3.drawing", right - WIRE_HALF, low - WIRE_HALF, x1, low + WIRE_HALF)
     via(canvas, rules, "Via3", left, high, lower=upright(left, high), upper=upright(left, high))
-    via(canvas, rules, "Via4", left, high, lower=upright(left, high),
-        upper=Box(left - HALF_PAD, high - WIRE_HALF, left + HALF_PAD, high + WIRE_HALF))
+    via(canvas, rules, "Via4", left, high, lower=upright(left, high), upper=across(left, high))
     canvas.rect("Metal5.drawing", left - HALF_PAD, high - WIRE_HALF, right + HALF_PAD, high + WIRE_HALF)
-    via(canvas, rules, "Via4", right, high, lower=upright(right, high),
-        upper=Box(right - HALF_PAD, high - WIRE_HALF, right + HALF_PAD, high + WIRE_HALF))
+    via(canvas, rules, "Via4", right, high, lower=upright(right, high), upper=across(right, high))
     via(canvas, rules, "Via3", right, low, lower=upright(right, low), upper=upright(right, low))
 
     for x in points[first]:
-        via_on_lines(canvas, rules, "Via2", x, low if x < twist else high, vertical=True)
+        line_via(canvas, rules, x, low if x < twist else high)
     for x in points[second]:
         if left < x < right:
             raise PairError(f"a point of {second} at x = {x:g} um lies under its bridge")
-        via_on_lines(canvas, rules, "Via2", x, high if x < twist else low, vertical=True)
+        line_via(canvas, rules, x, high if x < twist else low)

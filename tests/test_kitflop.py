@@ -116,7 +116,7 @@ def verdict(table):
 
 def test_clean_divider_passes():
     found = verdict(divider())
-    assert found["passes"] and found["divides"] and found["toggles"]
+    assert found["passes"] and found["divides"]
     assert found["highest_low_v"] == pytest.approx(0.0, abs=1e-9)
     assert found["lowest_high_v"] == pytest.approx(VDD, abs=1e-9)
 
@@ -135,7 +135,7 @@ def test_low_rail_band(low, passes):
 @pytest.mark.parametrize("first, last", [(0.9 * VDD - 1e-3, 1.15), (1.15, 0.9 * VDD - 1e-3)])
 def test_one_short_period_fails(first, last):
     found = verdict(divider(highs={2: first, 3: VDD, 4: last}))
-    assert found["divides"] and found["toggles"]
+    assert found["divides"]
     assert not found["passes"]
     assert found["lowest_high_v"] == pytest.approx(0.9 * VDD - 1e-3, abs=1e-9)
 
@@ -163,7 +163,7 @@ def test_missed_edge_in_the_window_fails():
     stop = start + settings["measure_cycles"] * PERIOD
     assert not measure.divides(table["time"], table["ck"] - VDD / 2, [table["q"] - VDD / 2], start, stop, 2)
     found = verdict(table)
-    assert not found["toggles"] and not found["passes"]
+    assert not found["divides"] and not found["passes"]
 
 
 def test_missed_edge_mid_window_fails():

@@ -243,3 +243,10 @@ def test_replica_bias_follows_the_point(drawn, rules):
         assert float(devices[name]["l"].rstrip("u")) == pytest.approx(length)
     assert re.search(rf"^Iref VDD rd {drawn.i0_ua:g}u$", text, re.M)
     assert re.search(rf"^Vref ref VSS {{vdd - {drawn.swing_mv / 1000:g}}}$", text, re.M)
+
+
+def test_pin_use_of_a_pair_cell():
+    uses = pairs.pin_use(("A", "CK"), ("Y",))
+    assert list(uses) == ["A", "A_N", "CK", "CK_N", "Y", "Y_N", "VBN", "VDD", "VSS"]
+    assert uses["Y_N"] == ("OUTPUT", "SIGNAL") and uses["VBN"] == ("INPUT", "ANALOG")
+    assert pairs.pin_pairs(uses) == (("A", "A_N"), ("CK", "CK_N"), ("Y", "Y_N"))

@@ -51,7 +51,7 @@ The swing is the least and the tail current the largest over every static state.
 
 ## sg13g2_dfrbp_1
 
-The kit's flip-flop with reset is measured beside the CML cells as a divide-by-2 with Q_N wired to D and RESET_B tied to VDD, on the netlist that `signoff extract` writes for it, starting with Q low. Its clock is rail to rail (0 V to VDD) with a 20-80% slew of 20 ps, not a CML clock. The search and its grid are those of the CML cells. A frequency passes where, over the measured cycles, Q divides the clock by 2 and crosses VDD/2 once in every clock period, and comes within 10% of VDD of each rail in every output period. The energy per input cycle is drawn from the flip-flop's own supply, which also feeds its internal clock inverters, and leaves out the clock source. It is quoted at the design frequency whether the flip-flop divides there or not.
+The kit's flip-flop with reset is measured beside the CML cells as a divide-by-2 with Q_N wired to D and RESET_B tied to VDD, on the netlist that `signoff extract` writes for it, starting with Q low. Its clock is rail to rail (0 V to VDD) with a 20-80% slew of 20 ps, not a CML clock. The search and its grid are those of the CML cells. A frequency passes where, over the measured cycles, Q divides the clock by 2 and crosses VDD/2 once after every clock edge, and comes within 10% of VDD of each rail in every output period. The energy per input cycle is drawn from the flip-flop's own supply, which also feeds its internal clock inverters, and leaves out the clock source. It is quoted at the design frequency whether the flip-flop divides there or not.
 
 | corner | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) | divides at 2 GHz |
 |---|---|---|---|
