@@ -68,11 +68,13 @@ waveform: extract
 loopgain:
 	$(PYTHON) -m knurl.loopgain cml_latch
 
-# the whole sizing sweep of the prescaler slice; outside CI
+# the sizing search of the prescaler slice, its report and the sensitivity of its point; outside CI
 sizing: extract
 	@start=$$(date +%s); \
-	$(PYTHON) -m knurl.sizing sweep --workers $(WORKERS) && \
-	echo "sizing sweep took $$(( $$(date +%s) - start )) s on $(WORKERS) workers"
+	$(PYTHON) -m knurl.sizing search --workers $(WORKERS) && \
+	$(PYTHON) -m knurl.sizing report && \
+	$(PYTHON) -m knurl.sizing sensitivity --workers $(WORKERS) && \
+	echo "sizing search took $$(( $$(date +%s) - start )) s on $(WORKERS) workers"
 
 sizing-point: extract
 	$(PYTHON) -m knurl.sizing point --workers $(WORKERS) --pending signoff/pending

@@ -1,6 +1,6 @@
 * cml_dff DC bench: tail drain voltage and tail current of each latch at the clock crossing, swing of each latch with the clock high and low
 .param swing = 0.3
-.param shift_lc = 0.24
+.param shift_lc = 0.16
 
 Vdd vdd 0 {vdd}
 Vd d 0 {vdd}
@@ -22,20 +22,20 @@ Xseq d dn ckp ckpn qs qns vbn vdd 0 cml_dff
 Xbias vdd vbn 0 replica_bias
 
 * The tail current of one latch is the current of its two loads, since the latch draws nothing else
-* from VDD. Each load current is read from a copy of the drawn load (rppd w=0.5u l=5.63u, body at
+* from VDD. Each load current is read from a copy of the drawn load (rppd w=0.75u l=5.59u, body at
 * VSS) held at the voltages of that load, so no resistance value is assumed. The two latches must
 * add up to the cell's own supply current, which catches a layout whose loads differ from the copy.
 Vcm vdd cm 0
-Xcm cm cmb 0 rppd w=0.5u l=5.63u
+Xcm cm cmb 0 rppd w=0.75u l=5.59u
 Ecm cmb 0 xcross.m 0 1
 Vcmn vdd cmn 0
-Xcmn cmn cmnb 0 rppd w=0.5u l=5.63u
+Xcmn cmn cmnb 0 rppd w=0.75u l=5.59u
 Ecmn cmnb 0 xcross.m_n 0 1
 Vcq vdd cq 0
-Xcq cq cqb 0 rppd w=0.5u l=5.63u
+Xcq cq cqb 0 rppd w=0.75u l=5.59u
 Ecq cqb 0 qx 0 1
 Vcqn vdd cqn 0
-Xcqn cqn cqnb 0 rppd w=0.5u l=5.63u
+Xcqn cqn cqnb 0 rppd w=0.75u l=5.59u
 Ecqn cqnb 0 qnx 0 1
 
 .control

@@ -1,6 +1,6 @@
 * cml_latch DC bench: tail drain voltage at the clock crossing, tail current and swing
 .param swing = 0.3
-.param shift_lc = 0.24
+.param shift_lc = 0.16
 
 Vdd vdd 0 {vdd}
 Vd d 0 {vdd}

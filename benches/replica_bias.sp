@@ -1,12 +1,12 @@
-* replica bias for VBN at I0 = 100 uA: one data, clock and tail device held at the
+* replica bias for VBN at I0 = 150 uA: one data, clock and tail device held at the
 * on-side voltages of a cml_latch, regulated so the replica tail carries exactly I0.
 * The RC filter keeps the ideal regulator from ringing in transient runs.
 .subckt replica_bias VDD VBN VSS
-Iref VDD rd 100u
-Xrd rd VDD rs VSS sg13_lv_nmos w=10.68u l=0.13u ng=6
-Xrc rs ckh rt VSS sg13_lv_nmos w=16u l=0.13u ng=8
-Xrt rt VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16
-Vckh ckh VSS {vdd - 0.24}
+Iref VDD rd 150u
+Xrd rd VDD rs VSS sg13_lv_nmos w=4.5u l=0.13u ng=3
+Xrc rs ckh rt VSS sg13_lv_nmos w=6u l=0.13u ng=3
+Xrt rt VBN VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24
+Vckh ckh VSS {vdd - 0.16}
 Vref ref VSS {vdd - 0.3}
 Breg regulated VSS V = 0.6 + 0.5 * tanh(20 * (v(rd) - v(ref)))
 Rfilter regulated VBN 100k

@@ -2,22 +2,22 @@
 * pin classes: D D_N Q Q_N are L1, CK CK_N are LC
 * master (M, M_N) is transparent while CK is low, slave (Q, Q_N) while CK is high
 .SUBCKT cml_dff D D_N CK CK_N Q Q_N VBN VDD VSS
-MTM TM VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 m=1
-MCKM SAM CK_N TM VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-MCKNM SBM CK TM VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-MDM M_N D SAM VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-MDNM M D_N SAM VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-MLM M_N M SBM VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-MLNM M M_N SBM VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-RML VDD M_N VSS rppd w=0.5u l=5.63u
-RMR VDD M VSS rppd w=0.5u l=5.63u
-MTS TS VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 m=1
-MCKS SAS CK TS VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-MCKNS SBS CK_N TS VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-MDS Q_N M SAS VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-MDNS Q M_N SAS VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-MLS Q_N Q SBS VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-MLNS Q Q_N SBS VSS sg13_lv_nmos w=10.68u l=0.13u ng=6 m=1
-RSL VDD Q_N VSS rppd w=0.5u l=5.63u
-RSR VDD Q VSS rppd w=0.5u l=5.63u
+MTM TM VBN VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24 m=1
+MCKM SAM CK_N TM VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+MCKNM SBM CK TM VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+MDM M_N D SAM VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
+MDNM M D_N SAM VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
+MLM M_N M SBM VSS sg13_lv_nmos w=15.6u l=0.13u ng=8 m=1
+MLNM M M_N SBM VSS sg13_lv_nmos w=15.6u l=0.13u ng=8 m=1
+RML VDD M_N VSS rppd w=0.75u l=5.59u
+RMR VDD M VSS rppd w=0.75u l=5.59u
+MTS TS VBN VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24 m=1
+MCKS SAS CK TS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+MCKNS SBS CK_N TS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+MDS Q_N M SAS VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
+MDNS Q M_N SAS VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
+MLS Q_N Q SBS VSS sg13_lv_nmos w=15.6u l=0.13u ng=8 m=1
+MLNS Q Q_N SBS VSS sg13_lv_nmos w=15.6u l=0.13u ng=8 m=1
+RSL VDD Q_N VSS rppd w=0.75u l=5.59u
+RSR VDD Q VSS rppd w=0.75u l=5.59u
 .ENDS

@@ -8,16 +8,16 @@ PINS = pairs.pin_pairs(PIN_USE)
 # master, transparent while CK is low, then slave
 STAGES = (
     pairs.stage(
+        pairs.pair("hold", "MLM M_N M SBM", "MLNM M M_N SBM"),
         pairs.pair("input", "MDM M_N D SAM", "MDNM M D_N SAM"),
         pairs.pair("clock", "MCKM SAM CK_N TM", "MCKNM SBM CK TM"),
-        pairs.pair("hold", "MLM M_N M SBM", "MLNM M M_N SBM"),
         pairs.pair("tail", "MTM TM VBN VSS", "MTM TM VBN VSS"),
         loads="RML M_N RMR M",
     ),
     pairs.stage(
+        pairs.pair("hold", "MLS Q_N Q SBS", "MLNS Q Q_N SBS"),
         pairs.pair("input", "MDS Q_N M SAS", "MDNS Q M_N SAS"),
         pairs.pair("clock", "MCKS SAS CK TS", "MCKNS SBS CK_N TS"),
-        pairs.pair("hold", "MLS Q_N Q SBS", "MLNS Q Q_N SBS"),
         pairs.pair("tail", "MTS TS VBN VSS", "MTS TS VBN VSS"),
         loads="RSL Q_N RSR Q",
     ),

@@ -7,9 +7,9 @@ PINS = pairs.pin_pairs(PIN_USE)
 
 STAGES = (
     pairs.stage(
+        pairs.pair("hold", "ML Q_N Q SB", "MLN Q Q_N SB"),
         pairs.pair("input", "MD Q_N D SA", "MDN Q D_N SA"),
         pairs.pair("clock", "MCK SA CK TAIL", "MCKN SB CK_N TAIL"),
-        pairs.pair("hold", "ML Q_N Q SB", "MLN Q Q_N SB"),
         pairs.pair("tail", "MT TAIL VBN VSS", "MT TAIL VBN VSS"),
         loads="RRL Q_N RRR Q",
     ),

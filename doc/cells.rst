@@ -12,22 +12,22 @@ The point is the [bias] table of spec/cml.toml: the tail current I0, the target 
    :header-rows: 1
 
    * - role
-     - width at the drawn point (100 uA)
+     - width at the drawn point (150 uA)
      - per uA
    * - input pair, each device
-     - 10.68 um, 6 fingers
-     - 0.1068 um
+     - 4.5 um, 3 fingers
+     - 0.03 um
    * - clock pair, each device
-     - 16 um, 8 fingers
-     - 0.16 um
+     - 6 um, 3 fingers
+     - 0.04 um
    * - hold pair, each device
-     - 10.68 um, 6 fingers
-     - 0.1068 um
+     - 15.6 um, 8 fingers
+     - 0.104 um
    * - tail, split into two mirrored devices
-     - 32 um, 16 fingers, L = 0.5 um
+     - 48 um, 24 fingers, L = 0.5 um
      - 0.32 um
    * - rppd load
-     - 0.5 um wide, 5.63 um long
+     - 0.75 um wide, 5.59 um long
      - 0.005 um of width
 
 Fingers are at most 2 um wide, so every device's width divides into whole fingers on the 5 nm grid. The load width scales with I0 and never falls under the kit's least rppd width, and its length follows from R = swing / I0 by a fit of the kit's rppd model at that width at typical (two ngspice runs, ``pairs.rppd_fit``). Twice the I0 at the same densities therefore doubles every width and halves the load. A point whose fingers fall under the least contacted width, or whose load is longer than the 6.12 um that the frame holds, is refused with a message. The second case covers every point under about 93 uA at a 300 mV swing, which needs a folded load (signoff/pending, library:pairs:folded_load).
@@ -35,7 +35,7 @@ Fingers are at most 2 um wide, so every device's width divides into whole finger
 Placement
 ---------
 
-Each stage is an even number of sites wide and is its own mirror image about its centre. From the centre outward it holds a 0.9 um centre gap, the device pairs in the order given with 0.5 um between islands, and the two loads at its edges. Devices stand with their Activ top at 4.75 um and their gate bars above it. Below them, Metal2 tracks carry the stage's outputs (2.25 um) and its inner nets (1.75, 1.25, 0.75 and 0.25 um); the inner tracks reach equally far on both sides of the centre. Tails take their sources to VSS on Metal1 and their gates to the VBN rail on a Metal2 drop. Stages abut side by side in the order given.
+Each stage is an even number of sites wide and is its own mirror image about its centre. From the centre outward it holds a 0.9 um centre gap, the device pairs in the order given with 0.5 um between islands, and the two loads at its edges. Devices stand with their Activ top at 4.75 um and their gate bars above it. Below them, Metal2 tracks carry the stage's outputs (2.25 um) and its inner nets (1.75, 1.25, 0.75 and 0.25 um); the inner tracks reach equally far on both sides of the centre. Tails take their sources to VSS on Metal1 and their gates to the VBN rail on a Metal2 drop. Stages abut side by side in the order given. The cell sources list the hold pair first, at the centre, because an input or clock pair of three fingers there leaves no Metal2 track over its gates beside the output risers.
 
 Routing
 -------
@@ -56,12 +56,12 @@ Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, e
      - both nets on one height, as mirror images
    * - twisted
      - any other pin pair
-     - two heights over one span that is even about the twist; at the twist (the stage's centre, or the cell's for a pair that spans stages) the first net turns on Metal4 and the second bridges over it on Metal5, and the first net's lines stop half a bridge short of either end to make up for the bridge. A pin pair off its stage's centre has a second pair of pin columns at its mirror image
+     - two heights over one span that is even about the twist; at the twist (the stage's centre, or the cell's for a pair that spans stages) the first net turns on Metal4 and the second bridges over it on Metal5. A pin pair off its stage's centre has a second pair of pin columns at its mirror image
    * - apart
      - any other inner pair
      - two heights, each net over its own extent, made even about the centre of each stage's pin pairs, as far as their gates reach and 2 um more, and about the middle of each pin pair whose gates span stages
 
-The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. Cross-coupled pairs take the first height, then centred split pairs, clock pairs, other pin pairs and inner pairs. The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair, and the symmetry check compares the extracted capacitance of each pin pair to VDD, VSS and VBN.
+The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. Cross-coupled pairs take the first height, then centred split pairs, clock pairs, other pin pairs and inner pairs. The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair and the inner nets of the clock pair, and the symmetry check compares the extracted capacitance of each pin pair to VDD, VSS and VBN. The clock device on the left drains into SA and the one on the right into SB, whose inner tracks lie at different heights, so their drops differ. At the 150 uA point this leaves CK_N 5.3% more capacitance to VSS than CK in cml_latch, over the 5% tolerance (signoff/pending). The twisted lines were once trimmed by half a bridge at either end, which balanced cml_latch at the 100 uA point; at the 150 uA point the trim left five rows over the tolerance and running the lines over the whole span leaves this one.
 
 Cells
 -----
@@ -75,58 +75,58 @@ Cells
      - area (um²)
    * - cml_latch
      - one latch, transparent while CK is high
-     - 45.12 by 7.56
-     - 341.1
+     - 47.04 by 7.56
+     - 355.6
    * - cml_dff
      - master (M, M_N, transparent while CK is low), then slave (Q, Q_N)
-     - 90.24 by 7.56
-     - 682.2
+     - 94.08 by 7.56
+     - 711.2
    * - sg13g2_dfrbp_1 (kit, for comparison)
      - static CMOS flip-flop with reset
      - 13.92 by 3.78
      - 52.6
 
-The pin classes are those of the sizing table: D, D_N, Q and Q_N are L1 and CK and CK_N are LC. cml_dff has one clock pair, so its master and slave clock pairs share one driver. The sizing bench and the slice floorplan drive them from two buffers (pins CKM and CKS), which stands open in signoff/pending (library:slice:flip_flop_clocks).
+The drawn cells take CK and CK_N at LC, 160 mV under VDD, from outside, and D, D_N, Q and Q_N at L1. The plan gives every clocked cell its own clock buffer with CK at L1, as the sizing bench models it, and the cells are redrawn with it next (signoff/pending, library:slice:flip_flop_clocks).
 
 Wiring
 ------
 
-``python3 -m knurl.sizing wiring --assumed NETLIST`` prints, for each net of the drawn cells, its extracted wiring capacitance beside what the sizing bench gives that net. The bench gives each latch the wiring of the extracted cml_latch, and cml_dff that of two latches with no wire between them. The figures below compare the drawn cells with the latch that the sweep of the sizing bench read, which was extracted at commit 5a205e7.
+The sizing bench gives each cell of the slice the wiring of the extracted cml_latch or cml_dff, scaled by the width of the cell in the point's form over the width of the drawn cell. ``python3 -m knurl.sizing wiring`` prints, for each net of the drawn cells, the wiring that the bench gives it at the point of [sizing] beside its own. At the nearest point the bench's cells are drawn in two rows, so it gives the latch 0.59 and the flip-flop 0.79 times the wiring of today's one-row cells.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - net
-     - sweep's assumption (fF)
+     - bench at the nearest point (fF)
      - drawn (fF)
    * - cml_latch
      - D / D_N
-     - 1.72 / 1.73
-     - 6.29 / 6.35
+     - 4.52 / 4.56
+     - 7.64 / 7.70
    * - cml_latch
      - CK / CK_N
-     - 4.00 / 4.01
-     - 6.19 / 6.22
+     - 2.91 / 2.91
+     - 4.92 / 4.91
    * - cml_latch
      - Q / Q_N
-     - 11.44 / 12.10
-     - 13.65 / 13.84
+     - 7.62 / 7.71
+     - 12.87 / 13.02
    * - cml_dff
      - D / D_N
-     - 1.72 / 1.73
-     - 2.65 / 2.65
+     - 2.29 / 2.29
+     - 2.88 / 2.88
    * - cml_dff
      - CK / CK_N
-     - 8.02 / 8.02
-     - 18.91 / 17.45
+     - 12.88 / 13.67
+     - 16.19 / 17.17
    * - cml_dff
      - M / M_N
-     - 13.16 / 13.83
-     - 31.26 / 27.32
+     - 24.84 / 20.47
+     - 31.21 / 25.72
    * - cml_dff
      - Q / Q_N
-     - 11.44 / 12.10
-     - 13.78 / 13.63
+     - 9.73 / 9.80
+     - 12.23 / 12.31
 
-Every output and clock net carries more wiring than the sweep assumed. The pins now reach the top edge, and the master-to-slave net of cml_dff crosses the whole cell, a wire that the bench's model of a flip-flop as two latches left out. The sizing bench now reads the drawn latch, so ``make sizing-point`` and ``make calibrate`` run with it. The sweep itself was not rerun. No point of it divided at 2.4 GHz at slow with the smaller wiring, and more capacitance on every net cannot raise a point's f_max, so no point can qualify on the drawn cells either (signoff/pending, library:sizing:drawn_wiring).
+These figures come from ``python3 -m knurl.sizing wiring`` on the cells drawn at the 150 uA point of [bias] (the commit that moved [bias] there). The two-row cells must bring their wiring down to the bench's figures, or the bench's figures must be rerun with the drawn wiring.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any cell was drawn, in which concrete cases were worked through as schematic ngspice decks with estimated capacitances. Cases 15 to 17 come from a second reading of the plan. Each row keeps the failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the cell or step that will carry it, and the item stands in signoff/pending.
+The findings below come from the design review of the plan, made before any cell was drawn, in which concrete cases were worked through as schematic ngspice decks with estimated capacitances. Cases 15 to 17 come from a second reading of the plan, cases 18 to 22 from a second review after the first cell was extracted, and cases 23 to 30 from a third review after the first sizing sweep, when every clocked cell was given its own clock buffer. Each row keeps the failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the cell or step that will carry it, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -101,17 +101,17 @@ The findings below come from the design review of the plan, made before any cell
      - Q3's fan-out at 100 uA: with two more latch input pairs on the slave output, a divide-by-2 of extracted latches keeps 158 mV per side at 2.0 GHz at slow and fails at 2.5 GHz, and with 100 um of adjacent pair trunk it fails at 2.0 GHz.
      - blocker
      - cml_buf_1 hangs on Q2, not Q3. Input pairs are sized apart from the hold pair. I0, swing and every pair width are chosen on a sizing bench of the whole slice with each net's real fan-out.
-     - ``make sizing`` (knurl/sizing.py, doc/sizing.rst) and ``make sizing-point`` in CI. No point of the sweep divides at 2.4 GHz at slow, and none that meets the DC least swing reaches 2.0 GHz, so the point is not chosen yet (pending rows library:sizing:chosen_point and library:operating_point). prescaler_ratio on the extracted slice follows with the slice.
+     - ``make sizing`` (knurl/sizing.py and knurl/slicedeck.py, doc/sizing.rst) and ``make sizing-point`` in CI. No point of the search divides at 2.4 GHz at slow, nor at 2.0 GHz, so spec/cml.toml holds the nearest point (pending rows library:sizing:chosen_point and library:operating_point). prescaler_ratio on the extracted slice follows with the slice.
    * - 19
      - Channel pairs on adjacent 0.42 um tracks couple 0.209 fF/um, and Q3 spans at least one flip-flop width, so four input pairs and 100 um of adjacent trunk fail at 2.0 GHz.
      - blocker
      - One free track between true and complement, a 50 um budget for Q3 and each clock trunk, and trunk lengths printed by the floorplan.
-     - ``make channel`` (spec/channel.toml: 0.0628 fF/um between true and complement one track apart, 0.209 fF/um adjacent), tests/test_floorplan.py, and ``python3 -m knurl.sizing floorplan``, which prints every trunk against its budget. At the widths of the sweep no floorplan meets the budget, so the bench uses the floorplan's own lengths. The router's unit test follows with the router.
+     - ``make channel`` (spec/channel.toml: 0.0628 fF/um between true and complement one track apart, 0.209 fF/um adjacent), tests/test_floorplan.py, and ``python3 -m knurl.sizing floorplan``, which prints every trunk against its budget. At the widths of the nearest point no floorplan meets the budget of Q3 and the clock trunk, so the bench uses the floorplan's own lengths (pending row library:slice:trunk_budget). The router's unit test follows with the router.
    * - 20
      - One cml_buf_2 on three 16 um clock pairs gives 0.40 V pp differential at 2.0 GHz at slow with no trunk and 0.26 V with 100 um, and the two buffers take 237 fJ of a 551 fJ core.
      - major
      - Clock pairs narrowed to the least width that steers the tail, each buffer central to its flip-flops, buffer current counted in the energy that picks the point.
-     - The sizing sweep's clock-pair and buffer-drive axes, its clock swing at the clock pairs, and its core energy, which holds both buffers (tests/test_sizing.py compares it with the tail currents by hand).
+     - Superseded by finding 23: every flip-flop buffers its own clock. The sizing search's clock-pair and buffer-current axes, its clock swing at the clock pairs, and its core energy, which holds every buffer (tests/test_slicedeck.py compares it with the tail currents by hand).
    * - 21
      - The bare extracted pair reaches 230 mV per side at 2.0 GHz at slow, under the 250 mV DC least swing, so by the old definition the latch's toggle rate lies under 2.0 GHz although it divides at 2.5 GHz.
      - major
@@ -121,4 +121,44 @@ The findings below come from the design review of the plan, made before any cell
      - At fixed current density, with four input-pair loads and 100 um of adjacent trunk, 150 and 200 uA divide at 2.0 GHz with 0.15 and 0.19 V pp and fail at 2.5 GHz, at 157 and 209 fJ per input cycle for two latches against 105 fJ at 100 uA.
      - major
      - An input-pair width axis at each I0, the slice's own wiring, and the swing at 2.0 GHz recorded beside f_max.
-     - The sweep table of doc/sizing.rst. The study on extracted slices follows (pending row library:study:swing_i0).
+     - The search table of doc/sizing.rst. The study on extracted slices follows (pending row library:study:swing_i0).
+   * - 23
+     - Two shared clock buffers, each on three master or three slave clock pairs over trunks of about 100 um, leave 113 mV of clock per side at the clock pairs at 2.0 GHz at slow (200 uA, 300 mV), and the slice does not divide.
+     - blocker
+     - Every clocked cell buffers its own clock from an L1 CK pin, and the slice's input buffer drives the three CK pins over one trunk with Q3's length budget.
+     - The sizing bench's slice (knurl/slicedeck.py): a cml_buf_2 input buffer, one CK trunk, and in each flip-flop its own clock buffer on the master's and the slave's clock pairs. tests/test_slicedeck.py checks that the buffer takes CK and drives both clock pairs. With it the slice still divides to 1.94 GHz at best at slow (doc/sizing.rst). prescaler_ratio on the extracted slice follows with the slice.
+   * - 24
+     - A square clock with the 137 ps edge of a drawn cml_buf_1 never reaches its swing within the 208 ps half period of 2.4 GHz, so the input buffer's output keeps 133 mV per side.
+     - major
+     - The slice's input buffer is driven by a sine at the L1 levels; cells keep the square edge of their Liberty waveform for their toggle rate.
+     - ``knurl.slicedeck.sine_lines`` and tests/test_slicedeck.py (levels and phases of the two sines). At the nearest point the input buffer keeps 291 mV per side at 2.4 GHz at slow (``python3 -m knurl.sizing stages``). The prescaler_ratio deck follows with the slice.
+   * - 25
+     - The cell's own buffer with an rppd common-mode resistor at wcs sets the clock high level at 0.781 V instead of the 0.840 V of an ideal source, and the drawn latch's tail falls to 0.143 V and 86.9 uA.
+     - blocker
+     - The replica derives the clock high level from a copy of the buffer, each buffer's tail is sized to carry its current at its own drain-source voltage, the LC shift is chosen at slow with rppd wcs and checked at bcs, and the DC figures of a point are taken through its own buffer.
+     - ``knurl.slicedeck.replica_subckt`` and ``sizes`` (two DC runs size each buffer's tail; tests/test_slicedeck.py checks the sized tails within 1% and the common-mode drop against a hand calculation). The LC shift is an axis of the search, which kept 160 mV: 200 and 240 mV leave the tail under 0.15 V at slow. ``python3 -m knurl.sizing classes`` gives the latch and the merged AND through their own buffer at slow and with rppd bcs. The DC benches of the drawn cells take the buffer when the cells are redrawn with it (pending row library:slice:flip_flop_clocks).
+   * - 26
+     - cml_dff's setup and hold search takes about 1,400 worker-seconds per corner, so the sequential cells alone would need 117 minutes on 2 cores.
+     - blocker
+     - Budgets in worker-seconds: 2,400 for characterisation, 1,000 for the slice's benches in CI, and the sizing search, band search and sensitivity outside CI.
+     - ``make sizing-point`` and ``make calibrate`` print their worker-seconds. The characterisation budget stays open (pending row library:budget:characterisation).
+   * - 27
+     - The hold pair at half its drawn density gives a loop gain of 1.23 to 1.26 scaled to the 250 mV least swing, under the plan's 1.5.
+     - major
+     - The hold density is bounded by the loop gain at ss with rppd bcs scaled to the least swing, run for every density used.
+     - ``loopgain.bound`` runs for every point of the search and refuses one under the least loop gain of [sizing]; tests/test_sizing.py checks 0.1 and 0.106 um per uA on either side and the scaling by hand. The bound lies at 0.104 um per uA, not at the 0.073 that the finding gave: 0.073 gives 1.365 and the drawn 0.1068 gives 1.51 at 200 uA, so the hold pair keeps nearly its drawn density.
+   * - 28
+     - A lower class for the merged AND's B input does not relieve the starved tail, and an L2 class would force the same class on several other pins.
+     - major
+     - B stays at L1 and the A·B = 1 swing is met by sizing.
+     - The search's A and B pair axes and ``python3 -m knurl.sizing classes``. The B pair sits under the A pair at the same gate level, so it works in triode and its complement leaks current into Q. Widening the A pair, not the B pair, brings A·B = 1 back to the least swing: about 0.09 um per uA is needed for 250 mV with rppd bcs.
+   * - 29
+     - cml_reg2's one buffer at I0 on four clock pairs leaves 183 mV on the outputs at 2.4 GHz at slow, and at 2·I0 the register draws more than two cml_dff.
+     - major
+     - cml_reg2's buffer current comes from the sizing bench, and its datasheet states its current beside two cml_dff.
+     - Not built yet: cml_reg2 (pending row library:cell:cml_reg2).
+   * - 30
+     - The slice's input buffer draws 460 uA at 2.0 GHz and the core energy that picked the point left it out.
+     - minor
+     - The input buffer counts in the core energy.
+     - ``knurl.slicedeck.judge`` puts the input buffer on the core supply; tests/test_slicedeck.py compares the core energy with six latch tails, three flip-flop buffers and the input buffer by hand.

@@ -8,33 +8,34 @@ from dataclasses import dataclass, field
 from knurl.template import SITE
 
 BUDGET = 50.0
-BUDGETED = ("Q3", "CKM", "CKS")
+BUDGETED = ("Q3", "CK")
 CELLS = ("cml_dffand", "cml_dff", "cml_buf_1", "cml_buf_2", "cmos_to_cml")
-CLOCK_BUFFERS = ("cml_buf_1", "cml_buf_2")
 SITE_NM = round(SITE * 1000)
 
-# pin x as a fraction of cell width, a model until the cells are drawn
+# pin x as a fraction of cell width, a model until the cells are drawn: a flip-flop's inputs sit
+# over its master, CK over its own clock buffer and Q over its slave
 PINS = {
-    "cml_dffand": {"A": 0.25, "B": 0.25, "CKM": 0.25, "CKS": 0.75, "Q": 0.75},
-    "cml_dff": {"D": 0.25, "CKM": 0.25, "CKS": 0.75, "Q": 0.75},
+    "cml_dffand": {"A": 0.25, "B": 0.25, "CK": 0.5, "Q": 0.75},
+    "cml_dff": {"D": 0.25, "CK": 0.5, "Q": 0.75},
     "cml_buf_1": {"A": 0.5, "Y": 0.5},
     "cml_buf_2": {"A": 0.5, "Y": 0.5},
     "cmos_to_cml": {"A": 0.5, "Y": 0.5},
 }
 
 FLIP_FLOPS = ("FF1", "FF2", "FF3")
-MOVABLE = ("FF1", "FF2", "FF3", "BUFM", "BUFS", "BUFO")
+MOVABLE = ("FF1", "FF2", "FF3", "BUFI", "BUFO")
 ENTRY = "MCIN"
 INPUT = None
+INSTANCES = {"FF1": "cml_dffand", "FF2": "cml_dffand", "FF3": "cml_dff", "BUFI": "cml_buf_2", "BUFO": "cml_buf_1",
+             ENTRY: "cmos_to_cml"}
 
 # FF2 takes Q3 and Q1 crossed; the Metal4 crossover adds no trunk length
 NETS = {
     "Q1": (("FF1", "Q"), ("FF2", "B")),
     "Q2": (("FF2", "Q"), ("FF3", "D"), ("BUFO", "A")),
     "Q3": (("FF3", "Q"), ("FF1", "A"), ("FF2", "A")),
-    "CKM": (("BUFM", "Y"), ("FF1", "CKM"), ("FF2", "CKM"), ("FF3", "CKM")),
-    "CKS": (("BUFS", "Y"), ("FF1", "CKS"), ("FF2", "CKS"), ("FF3", "CKS")),
-    "CLK": ((INPUT, "CLK"), ("BUFM", "A"), ("BUFS", "A")),
+    "CK": (("BUFI", "Y"), ("FF1", "CK"), ("FF2", "CK"), ("FF3", "CK")),
+    "CLK": ((INPUT, "CLK"), ("BUFI", "A")),
     "MC": (("MCIN", "Y"), ("FF1", "B")),
 }
 
@@ -49,7 +50,6 @@ class Plan:
     lengths: dict
     origins: dict
     width: float
-    clock: str
     budget: float = BUDGET
     searched: int = field(default=0, compare=False)
 
@@ -72,13 +72,6 @@ def nm(um):
 
 def over_budget(lengths, budget=BUDGET):
     return [net for net in BUDGETED if nm(lengths[net]) > nm(budget)]
-
-
-def instances(clock):
-    if clock not in CLOCK_BUFFERS:
-        raise FloorplanError(f"clock buffer must be one of {', '.join(CLOCK_BUFFERS)}, got {clock!r}")
-    return {"FF1": "cml_dffand", "FF2": "cml_dffand", "FF3": "cml_dff",
-            "BUFM": clock, "BUFS": clock, "BUFO": "cml_buf_1", ENTRY: "cmos_to_cml"}
 
 
 def sites(widths):
@@ -108,10 +101,9 @@ def pin_x(width, fraction, flipped):
 
 
 class Slice:
-    def __init__(self, widths, clock="cml_buf_2", pins=PINS):
+    def __init__(self, widths, pins=PINS):
         counts = sites(widths)
-        self.clock = clock
-        self.cells = instances(clock)
+        self.cells = dict(INSTANCES)
         self.size = {name: counts[cell] * SITE_NM for name, cell in self.cells.items()}
         self.offsets = {}
         for name, cell in self.cells.items():
@@ -163,12 +155,12 @@ class Slice:
                     lengths={net: span / 1000 for net, span in self.lengths(rows).items()},
                     origins={name: x / 1000 for name, x in self.origins(rows).items()},
                     width=max(self.row_width(row) for row in rows) / 1000,
-                    clock=self.clock, budget=budget, searched=searched)
+                    budget=budget, searched=searched)
 
 
-def trunks(rows, widths, clock="cml_buf_2", pins=PINS):
+def trunks(rows, widths, pins=PINS):
     """Trunk lengths in um of a placement given as rows of (instance, x-flipped), lower row first."""
-    return Slice(widths, clock, pins).plan(rows).lengths
+    return Slice(widths, pins).plan(rows).lengths
 
 
 def label(order, flips):
@@ -194,9 +186,9 @@ def candidates():
                         yield (entry + label(lower_order, flip), label(upper_order, flip))
 
 
-def choose(widths, clock="cml_buf_2", pins=PINS, budget=BUDGET):
+def choose(widths, pins=PINS, budget=BUDGET):
     """Floorplan with the least total trunk length within budget, one row first; else the least worst trunk."""
-    bench = Slice(widths, clock, pins)
+    bench = Slice(widths, pins)
     limit = nm(budget)
     best = None
     searched = 0
@@ -223,7 +215,7 @@ def report(plan, out=None):
     out = out or sys.stdout
     rows = "one row" if len(plan.rows) == 1 else "two rows"
     verdict = "met" if plan.meets else "NOT met"
-    print(f"floorplan: {rows}, clock buffers {plan.clock}, slice width {plan.width:.2f} um, "
+    print(f"floorplan: {rows}, slice width {plan.width:.2f} um, "
           f"budget {verdict}", file=out)
     names = ["row"] if len(plan.rows) == 1 else ["lower row", "upper row (mirrored in y)"]
     for name, row in zip(names, plan.rows):
@@ -259,12 +251,11 @@ def parse_widths(items):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="choose the prescaler slice floorplan for given cell widths")
     parser.add_argument("--widths", nargs="+", required=True, help="cell=um pairs, separated by commas or spaces")
-    parser.add_argument("--clock", default="cml_buf_2", choices=CLOCK_BUFFERS)
     parser.add_argument("--budget", type=float, default=BUDGET)
     args = parser.parse_args(argv)
     try:
         start = time.monotonic()
-        plan = choose(parse_widths(args.widths), args.clock, budget=args.budget)
+        plan = choose(parse_widths(args.widths), budget=args.budget)
         elapsed = time.monotonic() - start
     except FloorplanError as error:
         raise SystemExit(f"floorplan: {error}")

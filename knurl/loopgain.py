@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from knurl import ngspice, schematic
+from knurl import ngspice, pairs, schematic
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,10 +33,19 @@ def hold_devices(cell, cdl_dir=ROOT / "cells"):
     return [calls[name] for name in wanted]
 
 
-def deck(cell, corner, i0_ua, root=None, cdl_dir=ROOT / "cells"):
+def sized_devices(hold_um, load):
+    """A hold pair of hold_um per device and its rppd loads (width, length), in the CDL's form."""
+    count, _ = pairs.fingers(hold_um)
+    mos = ["sg13_lv_nmos", f"w={hold_um:g}u", "l=0.13u", f"ng={count}"]
+    resistor = ["rppd", f"w={load[0]:g}u", f"l={load[1]:g}u"]
+    return [["XML", "Q_N", "Q", "SB", "VSS"] + mos, ["XMLN", "Q", "Q_N", "SB", "VSS"] + mos,
+            ["XRRL", "VDD", "Q_N", "VSS"] + resistor, ["XRRR", "VDD", "Q", "VSS"] + resistor]
+
+
+def deck(cell, corner, i0_ua, root=None, cdl_dir=ROOT / "cells", devices=None):
     """The hold pair on an ideal tail of I0, its gates at the output common mode plus a
     differential step; the loop gain is the output difference over the gate difference."""
-    first, second, left, right = hold_devices(cell, cdl_dir)
+    first, second, left, right = devices or hold_devices(cell, cdl_dir)
     # outputs of the pair: the drain of each device, the gate of the other
     out_a, out_b = first[1], second[1]
     if first[2] != out_b or second[2] != out_a:
@@ -70,12 +79,31 @@ def deck(cell, corner, i0_ua, root=None, cdl_dir=ROOT / "cells"):
         ".end", ""])
 
 
-def measure(cell, corner, i0_ua, folder, root=None):
-    figures = ngspice.parse_figures(ngspice.run(deck(cell, corner, i0_ua, root), folder, root))
+def measure(cell, corner, i0_ua, folder, root=None, devices=None):
+    figures = ngspice.parse_figures(ngspice.run(deck(cell, corner, i0_ua, root, devices=devices), folder, root))
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise LoopError(f"the run at {corner.name} did not print {missing}")
     return figures
+
+
+def scaled(figures, i0_ua, least_swing_mv):
+    """Loop gain scaled from the swing that the loads give, I0 times their resistance, to the least
+    swing, since the gain of the pair is gm over I0 times the swing."""
+    swing_mv = figures["load_ohms"] * i0_ua * 1e-3
+    if not swing_mv > 0:
+        raise LoopError(f"the loads give no swing: {figures['load_ohms']!r} ohm")
+    return figures["loop_gain"] * least_swing_mv / swing_mv
+
+
+def bound(i0_ua, hold_um, load, folder, case="slow_rppd_bcs"):
+    """Loop gain of a sized hold pair at ss with rppd bcs, scaled to the least swing of cml_latch at
+    that case; returns (scaled, raw figures)."""
+    spec = cml_spec.load()
+    corner = spec.corner(case)
+    least = spec.least["cml_latch"]["swing_bcs_mv" if corner.res == "bcs" else "swing_mv"]
+    figures = measure("sized", corner, i0_ua, folder, devices=sized_devices(hold_um, load))
+    return scaled(figures, i0_ua, least), figures
 
 
 def main(argv=None):
@@ -89,8 +117,10 @@ def main(argv=None):
         for name in args.cases:
             corner = spec.corner(name)
             figures = measure(args.cell, corner, spec.i0_ua, Path(args.out) / args.cell / name)
+            least = spec.least[args.cell]["swing_bcs_mv" if corner.res == "bcs" else "swing_mv"]
             print(f"{args.cell} loop gain at {name}: {figures['loop_gain']:.3f} "
-                  f"(I0 {spec.i0_ua:g} uA, load {figures['load_ohms']:.0f} ohm, gates at {figures['common_v']:.3f} V)")
+                  f"(I0 {spec.i0_ua:g} uA, load {figures['load_ohms']:.0f} ohm, gates at {figures['common_v']:.3f} V), "
+                  f"{scaled(figures, spec.i0_ua, least):.3f} scaled to the least swing of {least:g} mV")
     except (LoopError, ngspice.SpiceError, schematic.SchematicError, cml_spec.SpecError) as error:
         raise SystemExit(f"loopgain: {error}")
 

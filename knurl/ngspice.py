@@ -2,6 +2,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -67,6 +69,16 @@ def prepare(folder, root=None):
     return folder
 
 
+WORK_LOCK = threading.Lock()
+WORK = {"runs": 0, "seconds": 0.0}
+
+
+def work():
+    """ngspice runs made by this process so far and their worker-seconds, each run on one thread."""
+    with WORK_LOCK:
+        return WORK["runs"], WORK["seconds"]
+
+
 def run(deck, folder, root=None):
     """Run one deck in batch mode in its own folder; returns what ngspice printed."""
     root = Path(root or pdk_root())
@@ -75,8 +87,12 @@ def run(deck, folder, root=None):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     environment = dict(os.environ, PDK_ROOT=str(root), PDK=KIT, OMP_NUM_THREADS="1")
+    start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
                             text=True)
+    with WORK_LOCK:
+        WORK["runs"] += 1
+        WORK["seconds"] += time.monotonic() - start
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     errors = error_lines(output)

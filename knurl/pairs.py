@@ -167,11 +167,12 @@ def device_length(role, at):
 
 
 RPPD_LOCK = threading.Lock()
+TYPICAL = "typ_1p20V_25C"
 
 
 @functools.lru_cache(maxsize=None)
-def _rppd_fit(width):
-    corner = cml_spec.load().corner("typ_1p20V_25C")
+def _rppd_fit(width, corner_name):
+    corner = cml_spec.load().corner(corner_name)
     lengths = (2.0, 10.0)
     lines = [f"* rppd {width:g} um wide at {corner.name}"] + ngspice.header(corner)
     for index, length in enumerate(lengths):
@@ -180,7 +181,7 @@ def _rppd_fit(width):
     lines += [f"let ohms{index} = v(top{index}) / 10e-6" for index in range(len(lengths))]
     lines += [f"echo \"ohms{index} = $&ohms{index}\"" for index in range(len(lengths))]
     lines += [".endc", ".end", ""]
-    folder = OUT / "rppd" / f"{width:g}um_{os.getpid()}"
+    folder = OUT / "rppd" / f"{width:g}um_{corner.name}_{os.getpid()}"
     figures = ngspice.parse_figures(ngspice.run("\n".join(lines), folder))
     slope = (figures["ohms1"] - figures["ohms0"]) / (lengths[1] - lengths[0])
     if slope <= 0:
@@ -188,24 +189,30 @@ def _rppd_fit(width):
     return figures["ohms0"] - slope * lengths[0], slope
 
 
-def rppd_fit(width):
-    """Resistance of an rppd of this width at typical, as offset plus slope per um, from two runs."""
+def rppd_fit(width, corner_name=TYPICAL):
+    """Resistance of an rppd of this width at a corner, as offset plus slope per um, from two runs."""
     with RPPD_LOCK:
-        return _rppd_fit(round(width, 4))
+        return _rppd_fit(round(width, 4), corner_name)
 
 
-def load_length(ohms, width):
-    """rppd length for ohms at typical, on the 0.01 um grid."""
-    offset, slope = rppd_fit(width)
+def load_length(ohms, width, corner_name=TYPICAL):
+    """rppd length for ohms at the corner, on the 0.01 um grid."""
+    offset, slope = rppd_fit(width, corner_name)
     length = (ohms - offset) / slope
     if length < 0.5:
         raise PairError(f"a load of {ohms:.0f} ohm needs an rppd shorter than 0.5 um at {width:g} um")
     return round(round(length / LOAD_GRID_UM) * LOAD_GRID_UM, 4)
 
 
+def rppd_size(ohms, current_ua, at, rules, corner_name=TYPICAL):
+    """Width and length of an rppd that carries current_ua: the load density of the point, never
+    under the kit's least width, and the length for ohms at the corner."""
+    width = max(rules["Rppd_a"], snap(at.load_um_per_ua * current_ua))
+    return width, load_length(ohms, width, corner_name)
+
+
 def load_size(at, rules):
-    width = max(rules["Rppd_a"], snap(at.load_um_per_ua * at.i0_ua))
-    return width, load_length(at.swing_mv / at.i0_ua * 1e3, width)
+    return rppd_size(at.swing_mv / at.i0_ua * 1e3, at.i0_ua, at, rules)
 
 
 def sizes(at, rules):
@@ -226,12 +233,19 @@ def sizes(at, rules):
     return found
 
 
-def half_width(islands, load_width, rules):
-    """Half a stage: islands (fingers, length) from the centre outward, then the load column."""
-    total = CENTRE_GAP / 2
-    for count, length in islands:
-        total += nmos_length(length, count, rules) + ISLAND_GAP
-    return total - ISLAND_GAP + LOAD_TO_ACTIV + LOAD_X + load_width
+def half_width(islands, load_width, rules, rows=1):
+    """Half a stage: islands (fingers, length) from the centre outward, the tail last, then the
+    load column. In two rows the tail lies beneath the pairs, so the wider row sets the width."""
+    def row(entries):
+        total = CENTRE_GAP / 2
+        for count, length in entries:
+            total += nmos_length(length, count, rules) + ISLAND_GAP
+        return total - ISLAND_GAP
+
+    if rows not in (1, 2):
+        raise PairError(f"a stage has one or two device rows, not {rows!r}")
+    span = row(islands) if rows == 1 else max(row(islands[:-1]), row(islands[-1:]))
+    return span + LOAD_TO_ACTIV + LOAD_X + load_width
 
 
 def stage_sites(cell_stage, size, rules):
@@ -805,11 +819,8 @@ def draw_twist(canvas, rules, nets, heights, span, twist, points):
     x0, x1 = span
     bridge = TWIST_BRIDGE
 
-    # The turning net stops half a bridge short of either end. Its Metal3 then makes up for the
-    # bridging net's Metal4 and Metal5, which balanced the extracted capacitance of both nets to
-    # the rails (python3 -m knurl.symmetry).
-    canvas.rect("Metal3.drawing", x0 + bridge / 2, low - WIRE_HALF, twist + WIRE_HALF, low + WIRE_HALF)
-    canvas.rect("Metal3.drawing", twist - WIRE_HALF, high - WIRE_HALF, x1 - bridge / 2, high + WIRE_HALF)
+    canvas.rect("Metal3.drawing", x0, low - WIRE_HALF, twist + WIRE_HALF, low + WIRE_HALF)
+    canvas.rect("Metal3.drawing", twist - WIRE_HALF, high - WIRE_HALF, x1, high + WIRE_HALF)
     for y in heights:
         via(canvas, rules, "Via3", twist, y, lower=upright(twist, y), upper=upright(twist, y))
     for box in twist_metal4(twist, low, high):

@@ -3,8 +3,7 @@ from numbers import Real
 
 from knurl import measure
 
-POINT = ("i0_ua", "swing_mv", "input_um", "clock_um", "buffer_drive")
-FIGURES = ("f_max_ghz", "least_swing_mv", "core_current_ua", "dc_ok")
+FIGURES = ("f_max_ghz", "least_swing_mv", "core_fj", "eligible", "divides_at_two")
 
 
 class SweepError(Exception):
@@ -18,67 +17,117 @@ def _number(value):
 def _check(record):
     if not isinstance(record, dict) or not isinstance(record.get("point"), dict):
         raise SweepError(f"a point record must be a dict holding a point dict: {record!r}")
-    point = record["point"]
-    missing = [key for key in FIGURES if key not in record] + [key for key in POINT if key not in point]
+    missing = [key for key in FIGURES + ("label",) if key not in record]
     if missing:
-        raise SweepError(f"point record {point!r} lacks {', '.join(missing)}")
-    garbled = [key for key in POINT if not _number(point[key])]
+        raise SweepError(f"point record {record.get('label', record['point'])!r} lacks {', '.join(missing)}")
+    garbled = []
     if record["f_max_ghz"] is not None and not (_number(record["f_max_ghz"]) and record["f_max_ghz"] > 0):
         garbled.append("f_max_ghz")
     if not _number(record["least_swing_mv"]):
         garbled.append("least_swing_mv")
-    if not (_number(record["core_current_ua"]) and record["core_current_ua"] > 0):
-        garbled.append("core_current_ua")
-    if not isinstance(record["dc_ok"], bool):
-        garbled.append("dc_ok")
+    if not (_number(record["core_fj"]) and record["core_fj"] > 0):
+        garbled.append("core_fj")
+    for key in ("eligible", "divides_at_two"):
+        if not isinstance(record[key], bool):
+            garbled.append(key)
+    if not isinstance(record["label"], str):
+        garbled.append("label")
     if garbled:
-        raise SweepError(f"point record {point!r} has garbled {', '.join(garbled)}")
-
-
-def _values(record):
-    return tuple(record["point"][key] for key in POINT)
+        raise SweepError(f"point record {record['label']!r} has garbled {', '.join(garbled)}")
 
 
 def describe(record):
-    point = " ".join(f"{key}={record['point'][key]:g}" for key in POINT)
-    f_max = "none" if record["f_max_ghz"] is None else f"{record['f_max_ghz']:g} GHz"
-    return (f"{point}: f_max {f_max}, least swing {record['least_swing_mv']:g} mV, "
-            f"core {record['core_current_ua']:g} uA, dc {'ok' if record['dc_ok'] else 'fails'}")
+    f_max = "none" if record["f_max_ghz"] is None else f"{record['f_max_ghz']:.3f} GHz"
+    return (f"{record['label']}: f_max {f_max}, least swing {record['least_swing_mv']:.0f} mV, "
+            f"core {record['core_fj']:.0f} fJ at 2.0 GHz, {'eligible' if record['eligible'] else 'not eligible'}")
 
 
 def qualifies(record, design_ghz, dynamic_least_mv):
-    """Whether the point divides at design_ghz or above with the dynamic least swing and meets its DC least swing."""
+    """Whether the point meets its DC, class and loop-gain checks and divides at design_ghz or
+    above with every latch output at the dynamic least swing."""
     _check(record)
-    return (record["f_max_ghz"] is not None and record["f_max_ghz"] >= design_ghz
-            and record["least_swing_mv"] >= dynamic_least_mv and record["dc_ok"])
+    return (record["eligible"] and record["f_max_ghz"] is not None and record["f_max_ghz"] >= design_ghz
+            and record["least_swing_mv"] >= dynamic_least_mv)
 
 
-def choose(records, design_ghz, dynamic_least_mv, current_band_pct=2.0):
-    """The qualifying point of least core current, or the fastest within current_band_pct of it."""
+def rank(record, design_ghz, dynamic_least_mv):
+    """Sort key, best first: qualifying points by core energy, then eligible points by falling
+    f_max, then eligible points that never divide, then the rest."""
+    if qualifies(record, design_ghz, dynamic_least_mv):
+        return (0, record["core_fj"], 0.0, record["label"])
+    if record["eligible"] and record["f_max_ghz"] is not None:
+        return (1, -record["f_max_ghz"], record["core_fj"], record["label"])
+    if record["eligible"]:
+        return (2, record["core_fj"], 0.0, record["label"])
+    return (3, -(record["f_max_ghz"] or 0.0), record["core_fj"], record["label"])
+
+
+def choose(records, design_ghz, dynamic_least_mv, energy_band_pct=2.0):
+    """The qualifying point of least core energy, or the fastest within energy_band_pct of it."""
     if not records:
         raise SweepError("no point records to choose from")
-    if current_band_pct < 0:
-        raise SweepError(f"current band {current_band_pct:g}% is negative")
+    if energy_band_pct < 0:
+        raise SweepError(f"energy band {energy_band_pct:g}% is negative")
     passing = [record for record in records if qualifies(record, design_ghz, dynamic_least_mv)]
     if not passing:
-        raise SweepError(nearest(records, design_ghz, dynamic_least_mv))
-    least = min(record["core_current_ua"] for record in passing)
-    band = [record for record in passing if record["core_current_ua"] <= least * (1 + current_band_pct / 100)]
-    return min(band, key=lambda record: (-record["f_max_ghz"], record["core_current_ua"], _values(record)))
+        raise SweepError(f"no point of {len(records)} divides at {design_ghz:g} GHz with {dynamic_least_mv:g} mV "
+                         f"and meets its DC, class and loop-gain checks")
+    least = min(record["core_fj"] for record in passing)
+    band = [record for record in passing if record["core_fj"] <= least * (1 + energy_band_pct / 100)]
+    return min(band, key=lambda record: (-record["f_max_ghz"], record["core_fj"], record["label"]))
 
 
-def nearest(records, design_ghz, dynamic_least_mv, count=3):
-    """Why no point qualifies: the fastest points and those short only of the dynamic least swing."""
-    dividing = sorted((record for record in records if record["f_max_ghz"] is not None),
-                      key=lambda record: (-record["f_max_ghz"], _values(record)))
+def nearest(records, share_pct=5.0):
+    """Where no point qualifies: the eligible point of least core energy whose f_max is within
+    share_pct of the highest f_max found, among the eligible points that divide at 2.0 GHz, where
+    any does, else among all eligible points that divide somewhere."""
+    if share_pct < 0:
+        raise SweepError(f"share {share_pct:g}% is negative")
+    for record in records:
+        _check(record)
+    dividing = [record for record in records if record["eligible"] and record["f_max_ghz"] is not None]
     if not dividing:
-        return f"none of the {len(records)} points divides at any frequency"
-    swing_only = [record for record in dividing if record["f_max_ghz"] >= design_ghz and record["dc_ok"]
-                  and record["least_swing_mv"] < dynamic_least_mv]
-    lines = [f"no point divides at {design_ghz:g} GHz with {dynamic_least_mv:g} mV and its DC least swing"]
-    lines += ["fastest " + describe(record) for record in dividing[:count]]
-    lines += ["short of swing only " + describe(record) for record in swing_only]
-    return "\n".join(lines)
+        raise SweepError(f"none of the {len(records)} points is eligible and divides at any frequency")
+    at_two = [record for record in dividing if record["divides_at_two"]]
+    pool = at_two or dividing
+    best = max(record["f_max_ghz"] for record in pool)
+    near = [record for record in pool if record["f_max_ghz"] >= best * (1 - share_pct / 100) - 1e-12]
+    return min(near, key=lambda record: (record["core_fj"], -record["f_max_ghz"], record["label"]))
+
+
+def step_search(start, axes, evaluate_many, key, rounds):
+    """Moves one axis at a time from start, a dict of axis values: every value of the axis is
+    evaluated with the others held, and the best record by key becomes the new point. Stops after
+    rounds passes over the axes, or after a pass that moves nothing. evaluate_many takes a list of
+    points and returns one record each; returns the final point, its record and every step."""
+    if rounds < 1:
+        raise SweepError(f"a search needs at least one round, not {rounds!r}")
+    unknown = [axis for axis in axes if axis not in start]
+    if unknown:
+        raise SweepError(f"the start point has no value for {', '.join(unknown)}")
+    for axis, values in axes.items():
+        if not isinstance(values, (list, tuple)) or not values:
+            raise SweepError(f"axis {axis} has no values")
+    current = dict(start)
+    (best,) = evaluate_many([current])
+    steps = []
+    for number in range(rounds):
+        moved = False
+        for axis, values in axes.items():
+            candidates = [dict(current, **{axis: value}) for value in values]
+            records = evaluate_many(candidates)
+            if len(records) != len(candidates):
+                raise SweepError(f"the evaluation returned {len(records)} records for {len(candidates)} points")
+            winner = min(zip(records, candidates), key=lambda pair: key(pair[0]))
+            moves = key(winner[0]) < key(best)
+            steps.append({"round": number + 1, "axis": axis, "from": current[axis],
+                          "to": winner[1][axis] if moves else current[axis],
+                          "records": [record["label"] for record in records]})
+            if moves:
+                best, current, moved = winner[0], winner[1], True
+        if not moved:
+            break
+    return current, best, steps
 
 
 def energy_from_supply(time, current, start, stop, vdd, frequency):

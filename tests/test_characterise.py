@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from knurl import characterise, config, measure, ngspice, schematic, toggle, verilog
+from knurl import characterise, config, measure, ngspice, pairs, rules as kit_rules, schematic, toggle, verilog
 from knurl import spec as cml_spec
 from knurl.benchdeck import DeckError, check_netlist
 from knurl.characterise import CharacteriseError
@@ -78,7 +78,7 @@ def test_delay_against_schematic(schematic_arcs, related, run):
     for edge in ("rise", "fall"):
         assert 0.55 * extracted[edge] < plain[edge] < 1.02 * extracted[edge], (edge, plain, extracted)
 
-    # a swapped rise and fall inverts the ratio, which differs from 1 by 16% or more
+    # a swapped rise and fall inverts the ratio, which then misses this 15% match
     assert extracted["fall"] / extracted["rise"] == pytest.approx(plain["fall"] / plain["rise"], rel=0.15)
 
 
@@ -86,7 +86,8 @@ def test_clock_arc_rise_and_fall_differ_enough_to_see_a_swap():
     cell = liberty_cell()
     rise = table_value(arc_table(cell, "Q", "CK", "cell_rise"), 0.12, 0.016)
     fall = table_value(arc_table(cell, "Q", "CK", "cell_fall"), 0.12, 0.016)
-    assert abs(fall / rise - 1) > 0.16
+    # a swap takes the ratio r to 1 / r, a change of r squared, which must lie outside the 15% match
+    assert max(fall / rise, rise / fall) ** 2 > 1.15
 
 
 # energy against a hand calculation
@@ -125,8 +126,10 @@ def test_bias_capacitance_against_ac(tmp_path):
     vbn = ctx.fixture_nodes["vbn"]
     lines = ["* VBN capacitance by AC"] + ngspice.header(corner)
     lines += [f".include {path.resolve()}" for path in ctx.includes + [ctx.netlist]]
-    lines += [f"vvdd vdd 0 {corner.vdd}", "vvss vss 0 0", f"vck ck 0 {corner.vdd - 0.24}",
-              f"vck_n ck_n 0 {corner.vdd - 0.54}", f"vd d 0 {corner.vdd - 0.3}", f"vd_n d_n 0 {corner.vdd}",
+    spec = cml_spec.load()
+    shift, swing = spec.level_shift_mv["LC"] / 1000, spec.target_swing_mv / 1000
+    lines += [f"vvdd vdd 0 {corner.vdd}", "vvss vss 0 0", f"vck ck 0 {corner.vdd - shift}",
+              f"vck_n ck_n 0 {corner.vdd - shift - swing}", f"vd d 0 {corner.vdd - swing}", f"vd_n d_n 0 {corner.vdd}",
               f"vbias vbn 0 dc {vbn} ac 1", ".nodeset v(q)=0.9 v(q_n)=1.2",
               "x1 d d_n ck ck_n q q_n vbn vdd vss cml_latch", ".control", "ac lin 1 100meg 100meg",
               "let farad = -imag(i(vbias)) / (2 * pi * 100e6)", 'echo "vbn_farad = $&farad"', ".endc", ".end", ""]
@@ -270,7 +273,8 @@ def rppd_ohms(corner):
     text = (models / "cornerRES.lib").read_text()
     block = text.split(f".LIB res_{corner.res}\n", 1)[1].split(".ENDL", 1)[0]
     sheet = float(re.search(r"rsh_rppd\s*=\s*([0-9.]+)", block).group(1))
-    return sheet * 5.63 / 0.5
+    width, length = pairs.load_size(pairs.point(), kit_rules.load())
+    return sheet * length / width
 
 
 @pytest.mark.parametrize("corner_name", [TYPICAL, "slow_1p08V_125C"])
@@ -677,7 +681,9 @@ def own_clock_deck(ctx, slew, load, folder):
     data_starts = [0.3e-9, 0.3e-9 + 2 * length + 5e-9]
     clock_starts = [0.3e-9 + length + 1e-9, 0.3e-9 + 2 * length + 2e-9, data_starts[1] + length + 1e-9]
     stop = clock_starts[2] + length + 3e-9
-    data_low, data_high, clock_low, clock_high = vdd - 0.3, vdd, vdd - 0.54, vdd - 0.24
+    spec = cml_spec.load()
+    shift, swing = spec.level_shift_mv["LC"] / 1000, spec.target_swing_mv / 1000
+    data_low, data_high, clock_low, clock_high = vdd - swing, vdd, vdd - shift - swing, vdd - shift
     lines = ["* cml_dff clock to output, own deck"] + ngspice.header(ctx.corner)
     lines += [f".include {path.resolve()}" for path in ctx.includes + [ctx.netlist]]
     lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", "xbias vdd vbn vss replica_bias",
@@ -719,7 +725,8 @@ def test_flip_flop_clock_arc_against_own_deck(flip_flop_context, flip_flop_clock
     # the own deck holds the data for 1 ns, not 2, before the clock; that moves the delay by about 1%
     for edge in ("rise", "fall"):
         assert found[edge] == pytest.approx(own[edge], rel=0.05, abs=2e-12), (edge, found, own)
-    assert found["fall"] / found["rise"] > 1.3
+    # a swapped rise and fall would miss the 5% match above by twice its width or more
+    assert found["fall"] / found["rise"] > 1.1
 
 
 def test_flip_flop_quiet_clock_energy_against_edges_far_apart(flip_flop_context, flip_flop_clock_run, tmp_path):
@@ -772,12 +779,13 @@ def test_flip_flop_static_states(flip_flop_context):
     for when, swing in static["swing_mv"].items():
         assert 250 < swing < 350, when
 
-    # two tails of I0 each, and the power of one fixture, whose own current is its 100 uA reference
+    # two tails of I0 each, and the power of one fixture, whose own current is its reference of I0
     vdd = flip_flop_context.corner.vdd
+    i0 = cml_spec.load().i0_ua * 1e-6
     for when, current in static["cell_current_ua"].items():
-        assert current == pytest.approx(2 * cml_spec.load().i0_ua, rel=0.1), when
+        assert current == pytest.approx(2 * i0 * 1e6, rel=0.1), when
         fixture = static["leakage_nw"][when] * 1e-9 - current * 1e-6 * vdd
-        assert fixture == pytest.approx(100e-6 * vdd, rel=0.05), when
+        assert fixture == pytest.approx(i0 * vdd, rel=0.05), when
 
 
 @dataclass(frozen=True)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from knurl import dcbench, ngspice, spec as cml_spec
+from knurl import dcbench, ngspice, pairs, rules as kit_rules, spec as cml_spec
 from knurl.dcbench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,15 +153,22 @@ def alone(corner, folder, title, lines, figure, value):
     return dcbench.run("\n".join(deck), folder, pdk_root)[figure]
 
 
+def drawn_load():
+    """Width and length of the drawn rppd load at the point of [bias]."""
+    return pairs.load_size(pairs.point(), kit_rules.load())
+
+
 def load_resistance(corner, folder, volts):
-    lines = [f"Vload top 0 {volts}", "Xload top 0 0 rppd w=0.5u l=5.63u"]
+    width, length = drawn_load()
+    lines = [f"Vload top 0 {volts}", f"Xload top 0 0 rppd w={width:g}u l={length:g}u"]
     return alone(corner, folder, "rppd load alone", lines, "load_ohm", "-v(top) / i(vload)")
 
 
 def test_swing_matches_hand_calculation(tmp_path, bcs, measured):
     swing = cml_spec.load().target_swing_mv / 1000
     resistance = load_resistance(bcs, tmp_path / "load", swing)
-    assert 2000 < resistance < 4000
+    nominal = swing / (cml_spec.load().i0_ua * 1e-6)
+    assert 0.67 * nominal < resistance < 1.33 * nominal
 
     # first order, the whole tail current flows through one load
     expected = measured["tail_high_ua"] * 1e-6 * resistance * 1e3
@@ -181,10 +188,13 @@ def sheet_resistance(corner_name):
 
 
 def test_swing_against_sheet_resistance(measured):
-    # I0 times the drawn body, rsh * l / w, leaving out the head and contact resistance
-    ohms = sheet_resistance("res_bcs") * 5.63 / 0.5
-    expected = cml_spec.load().i0_ua * 1e-6 * ohms * 1e3
-    assert 250 < expected < 280
+    # I0 times the drawn body, rsh * l / w, leaving out the head and contact resistance, which at bcs
+    # falls 6 to 17% under the target swing
+    width, length = drawn_load()
+    ohms = sheet_resistance("res_bcs") * length / width
+    spec = cml_spec.load()
+    expected = spec.i0_ua * 1e-6 * ohms * 1e3
+    assert 0.83 * spec.target_swing_mv < expected < 0.94 * spec.target_swing_mv
     assert measured["swing_mv"] == pytest.approx(expected, rel=0.08)
 
 
@@ -212,7 +222,7 @@ def test_tail_current_matches_hand_calculation(measured):
     tail = sizes(device(SCHEMATIC, "MT"))
     ratio = tail["m"] * tail["w"] / tail["l"] / (mirror["w"] / mirror["l"])
     expected = reference * ratio * 1e6
-    assert expected == pytest.approx(100.0)
+    assert expected == pytest.approx(cml_spec.load().i0_ua)
 
     # with the clock high the tail sees the replica's own voltages; at the crossing its drain
     # sits lower and the current drops by a few percent
@@ -431,9 +441,13 @@ def test_dff_bench_against_the_latch(dff_measured, measured):
     assert dff_measured["tail_master_ua"] == pytest.approx(measured["tail_ua"], rel=0.05)
     assert dff_measured["swing_master_low_mv"] == pytest.approx(measured["swing_mv"], rel=0.05)
 
-    # the slave's data is the master's swing, a little short of full, so its swing is a little less
-    for name in ("swing_slave_low_mv", "swing_slave_high_mv", "swing_master_high_mv"):
-        assert 0.95 * dff_measured["swing_master_low_mv"] < dff_measured[name] <= dff_measured["swing_master_low_mv"]
+    # the transparent slave's data is the held master's swing, a little short of full, so its swing is
+    # a little less; a holding latch steers its tail through the hold pair, which is wider than the
+    # input pair, so it swings a little more than a transparent one
+    transparent = dff_measured["swing_master_low_mv"]
+    assert 0.95 * transparent < dff_measured["swing_slave_high_mv"] <= transparent
+    for name in ("swing_slave_low_mv", "swing_master_high_mv"):
+        assert transparent <= dff_measured[name] < 1.1 * transparent
 
 
 def with_dff_least(monkeypatch, folder, values):

@@ -43,10 +43,11 @@ def test_twice_the_current_doubles_every_width_and_halves_the_load(drawn, rules)
 
 def test_drawn_point_sizes(drawn, rules):
     size = pairs.sizes(drawn, rules)
-    assert size["input"] == (6, 1.78, 0.13)
-    assert size["clock"] == (8, 2.0, 0.13)
-    assert size["tail"] == (8, 2.0, 0.5)
-    assert size["load"] == (0.5, 5.63)
+    assert size["input"] == (3, 1.5, 0.13)
+    assert size["clock"] == (3, 2.0, 0.13)
+    assert size["hold"] == (8, 1.95, 0.13)
+    assert size["tail"] == (12, 2.0, 0.5)
+    assert size["load"] == (0.75, 5.59)
 
 
 def test_load_against_the_swing(drawn, rules):

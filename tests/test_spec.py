@@ -36,7 +36,7 @@ def drop(data, path):
 
 def test_spec_loads():
     spec = cml_spec.load()
-    assert spec.i0_ua == 100.0
+    assert spec.i0_ua == 150.0
     assert spec.target_swing_mv == 300.0
     assert set(spec.symmetry_rails) == {"VDD", "VSS", "VBN"}
     assert "cml_latch" in spec.least
@@ -172,7 +172,7 @@ def test_missing_key(data, path):
     (("bias", "i0_ua"), True),
     (("bias", "i0_ua"), math.nan),
     (("bias", "target_swing_mv"), math.inf),
-    (("level_shift_mv", "LC"), "240 mV"),
+    (("level_shift_mv", "LC"), "160 mV"),
     (("symmetry", "tolerance_pct"), [5.0]),
     (("symmetry", "rails"), []),
     (("symmetry", "rails"), "VDD"),

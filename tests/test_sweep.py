@@ -9,17 +9,16 @@ DESIGN = 2.4
 DYNAMIC = 140.0
 
 
-def record(i0_ua=100.0, f_max_ghz=2.6, least_swing_mv=150.0, core_current_ua=1000.0, dc_ok=True, **point):
-    point = dict({"i0_ua": i0_ua, "swing_mv": 250.0, "input_um": 8.0, "clock_um": 6.0, "buffer_drive": 2}, **point)
-    return {"point": point, "f_max_ghz": f_max_ghz, "least_swing_mv": least_swing_mv,
-            "core_current_ua": core_current_ua, "dc_ok": dc_ok}
+def record(label="a", f_max_ghz=2.6, least_swing_mv=150.0, core_fj=1000.0, eligible=True, divides_at_two=True):
+    return {"point": {"i0_ua": 100.0}, "label": label, "f_max_ghz": f_max_ghz, "least_swing_mv": least_swing_mv,
+            "core_fj": core_fj, "eligible": eligible, "divides_at_two": divides_at_two}
 
 
 # selection
 
 def test_nothing_divides():
-    grid = [record(i0_ua=i0, f_max_ghz=None) for i0 in (100.0, 150.0, 200.0)]
-    with pytest.raises(SweepError, match="none of the 3 points divides"):
+    grid = [record(label=name, f_max_ghz=None) for name in "abc"]
+    with pytest.raises(SweepError, match="no point of 3 divides"):
         sweep.choose(grid, DESIGN, DYNAMIC)
 
 
@@ -33,83 +32,154 @@ def test_dynamic_least_swing(swing, verdict):
     assert sweep.qualifies(record(least_swing_mv=swing), DESIGN, DYNAMIC) is verdict
 
 
-def test_dc_least_swing():
-    assert sweep.qualifies(record(dc_ok=False), DESIGN, DYNAMIC) is False
+def test_checks_must_be_met():
+    assert sweep.qualifies(record(eligible=False), DESIGN, DYNAMIC) is False
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_least_current(order):
-    low = record(i0_ua=100.0, core_current_ua=1000.0, f_max_ghz=2.5)
-    high = record(i0_ua=150.0, core_current_ua=1500.0, f_max_ghz=3.0)
+def test_least_energy(order):
+    low = record(label="low", core_fj=1000.0, f_max_ghz=2.5)
+    high = record(label="high", core_fj=1500.0, f_max_ghz=3.0)
     assert sweep.choose([low, high][::order], DESIGN, DYNAMIC) is low
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_within_band_fastest(order):
-    low = record(i0_ua=100.0, core_current_ua=1000.0, f_max_ghz=2.5)
-    fast = record(i0_ua=102.0, core_current_ua=1020.0, f_max_ghz=2.7)
+    low = record(label="low", core_fj=1000.0, f_max_ghz=2.5)
+    fast = record(label="fast", core_fj=1020.0, f_max_ghz=2.7)
     assert sweep.choose([low, fast][::order], DESIGN, DYNAMIC) is fast
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_past_band_least_current(order):
-    low = record(i0_ua=100.0, core_current_ua=1000.0, f_max_ghz=2.5)
-    fast = record(i0_ua=102.0, core_current_ua=1021.0, f_max_ghz=2.7)
+def test_past_band_least_energy(order):
+    low = record(label="low", core_fj=1000.0, f_max_ghz=2.5)
+    fast = record(label="fast", core_fj=1021.0, f_max_ghz=2.7)
     assert sweep.choose([low, fast][::order], DESIGN, DYNAMIC) is low
 
 
 def test_band_ignores_failing_points():
-    failing = record(i0_ua=90.0, core_current_ua=900.0, least_swing_mv=130.0)
-    chosen = record(i0_ua=100.0, core_current_ua=1000.0)
+    failing = record(label="failing", core_fj=900.0, least_swing_mv=130.0)
+    chosen = record(label="chosen", core_fj=1000.0)
     assert sweep.choose([failing, chosen], DESIGN, DYNAMIC) is chosen
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_tie_broken_by_point(order):
-    narrow = record(input_um=6.0)
-    wide = record(input_um=8.0)
-    assert sweep.choose([narrow, wide][::order], DESIGN, DYNAMIC) is narrow
+def test_tie_broken_by_label(order):
+    first, second = record(label="a"), record(label="b")
+    assert sweep.choose([first, second][::order], DESIGN, DYNAMIC) is first
 
 
-def test_nearest_points_listed():
-    grid = [record(i0_ua=100.0, f_max_ghz=2.2), record(i0_ua=150.0, f_max_ghz=2.35),
-            record(i0_ua=200.0, f_max_ghz=2.8, least_swing_mv=120.0), record(i0_ua=250.0, f_max_ghz=None)]
-    with pytest.raises(SweepError) as error:
-        sweep.choose(grid, DESIGN, DYNAMIC)
-    lines = str(error.value).splitlines()
-    assert lines[1].startswith("fastest i0_ua=200 ") and lines[2].startswith("fastest i0_ua=150 ")
-    assert lines[3].startswith("fastest i0_ua=100 ")
-    assert lines[4].startswith("short of swing only i0_ua=200 ") and len(lines) == 5
+# the nearest point where none qualifies
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_is_cheapest_within_five_percent(order):
+    best = record(label="best", f_max_ghz=2.0, core_fj=1500.0)
+    near = record(label="near", f_max_ghz=1.9, core_fj=1000.0)
+    assert sweep.nearest([best, near][::order]) is near
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_just_past_five_percent(order):
+    best = record(label="best", f_max_ghz=2.0, core_fj=1500.0)
+    slow = record(label="slow", f_max_ghz=1.8999, core_fj=1000.0)
+    assert sweep.nearest([best, slow][::order]) is best
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_prefers_points_that_divide_at_two(order):
+    fast = record(label="fast", f_max_ghz=2.1, core_fj=1500.0, divides_at_two=False)
+    dividing = record(label="dividing", f_max_ghz=1.7, core_fj=1800.0)
+    assert sweep.nearest([fast, dividing][::order]) is dividing
+
+
+def test_nearest_leaves_out_points_that_miss_their_checks():
+    missing = record(label="missing", f_max_ghz=2.0, core_fj=900.0, eligible=False)
+    met = record(label="met", f_max_ghz=1.5, core_fj=1000.0)
+    assert sweep.nearest([missing, met]) is met
+
+
+def test_nearest_of_nothing_dividing():
+    with pytest.raises(SweepError, match="none of the 2 points"):
+        sweep.nearest([record(f_max_ghz=None), record(label="b", eligible=False)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rank_orders_the_kinds(order):
+    rows = [record(label="qualifies", core_fj=2000.0), record(label="fast", f_max_ghz=2.3, core_fj=900.0),
+            record(label="slow", f_max_ghz=1.5, core_fj=800.0), record(label="never", f_max_ghz=None, core_fj=700.0),
+            record(label="missed", eligible=False, core_fj=600.0)]
+    ranked = sorted(rows[::order], key=lambda row: sweep.rank(row, DESIGN, DYNAMIC))
+    assert [row["label"] for row in ranked] == ["qualifies", "fast", "slow", "never", "missed"]
+
+
+# the search one axis at a time
+
+def fake_evaluate(calls):
+    """Energy falls with I0 and is least at the middle width; a point dividing at 2.4 GHz needs I0
+    of 150 or more."""
+    def evaluate_many(points):
+        calls.append([dict(point) for point in points])
+        return [record(label=f"i{point['i0']}_w{point['width']}", f_max_ghz=2.6 if point["i0"] >= 150 else 2.0,
+                       core_fj=point["i0"] * 10 + abs(point["width"] - 6) * 100) for point in points]
+    return evaluate_many
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_search_moves_one_axis_at_a_time(order):
+    calls = []
+    axes = {"i0": [100, 150, 200][::order], "width": [4, 6, 8][::order]}
+    key = lambda row: sweep.rank(row, DESIGN, DYNAMIC)
+    final, best, steps = sweep.step_search({"i0": 200, "width": 4}, axes, fake_evaluate(calls), key, 3)
+    assert final == {"i0": 150, "width": 6}
+    assert best["label"] == "i150_w6"
+    assert [(step["round"], step["axis"], step["from"], step["to"]) for step in steps] == [
+        (1, "i0", 200, 150), (1, "width", 4, 6), (2, "i0", 150, 150), (2, "width", 6, 6)]
+    assert len(calls) == 1 + 4
+
+
+def test_step_search_stops_after_its_rounds():
+    axes = {"i0": [100, 150, 200], "width": [4, 6, 8]}
+    key = lambda row: sweep.rank(row, DESIGN, DYNAMIC)
+    _, _, steps = sweep.step_search({"i0": 200, "width": 4}, axes, fake_evaluate([]), key, 1)
+    assert {step["round"] for step in steps} == {1}
+
+
+@pytest.mark.parametrize("start, axes, rounds, message", [
+    ({"i0": 200}, {"i0": [100], "width": [4]}, 1, "no value for width"),
+    ({"i0": 200, "width": 4}, {"i0": [], "width": [4]}, 1, "axis i0 has no values"),
+    ({"i0": 200, "width": 4}, {"i0": [100]}, 0, "at least one round"),
+])
+def test_step_search_refuses_a_garbled_axis(start, axes, rounds, message):
+    with pytest.raises(SweepError, match=message):
+        sweep.step_search(start, axes, fake_evaluate([]), lambda row: 0, rounds)
 
 
 def garbled(name):
-    good = record()
+    good = record(label="b")
     if name == "no point":
         del good["point"]
     elif name == "no f_max":
         del good["f_max_ghz"]
-    elif name == "no buffer drive":
-        del good["point"]["buffer_drive"]
-    elif name == "text current":
-        good["core_current_ua"] = "1000"
+    elif name == "no label":
+        del good["label"]
+    elif name == "text energy":
+        good["core_fj"] = "1000"
     elif name == "nan swing":
         good["least_swing_mv"] = float("nan")
-    elif name == "text width":
-        good["point"]["input_um"] = "8 um"
-    elif name == "dc not bool":
-        good["dc_ok"] = 1
-    elif name == "zero current":
-        good["core_current_ua"] = 0.0
+    elif name == "eligible not bool":
+        good["eligible"] = 1
+    elif name == "zero energy":
+        good["core_fj"] = 0.0
     elif name == "bool f_max":
         good["f_max_ghz"] = True
     return good
 
 
-@pytest.mark.parametrize("name", ["no point", "no f_max", "no buffer drive", "text current", "nan swing",
-                                  "text width", "dc not bool", "zero current", "bool f_max"])
+@pytest.mark.parametrize("name", ["no point", "no f_max", "no label", "text energy", "nan swing", "eligible not bool",
+                                  "zero energy", "bool f_max"])
 def test_garbled_record(name):
     with pytest.raises(SweepError, match="point record"):
-        sweep.choose([record(i0_ua=150.0), garbled(name)], DESIGN, DYNAMIC)
+        sweep.choose([record(), garbled(name)], DESIGN, DYNAMIC)
 
 
 def test_no_records():

@@ -16,8 +16,8 @@ module cml_dff (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = ~state;
 
   specify
-    (CK => Q) = (0.1881, 0.2465);
-    (CK => Q_N) = (0.1901, 0.2438);
-    $setuphold(posedge CK, D, 0.1355, -0.0654);
+    (CK => Q) = (0.1469, 0.1660);
+    (CK => Q_N) = (0.1477, 0.1647);
+    $setuphold(posedge CK, D, 0.0692, -0.0563);
   endspecify
 endmodule

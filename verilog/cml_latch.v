@@ -17,10 +17,10 @@ module cml_latch (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (0.1463, 0.1344);
-    (CK => Q) = (0.1840, 0.2402);
-    (D => Q_N) = (0.1468, 0.1346);
-    (CK => Q_N) = (0.1954, 0.2362);
-    $setuphold(negedge CK, D, 0.0334, -0.0046);
+    (D => Q) = (0.1200, 0.1167);
+    (CK => Q) = (0.1408, 0.1611);
+    (D => Q_N) = (0.1202, 0.1169);
+    (CK => Q_N) = (0.1440, 0.1593);
+    $setuphold(negedge CK, D, 0.0330, -0.0248);
   endspecify
 endmodule

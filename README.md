@@ -11,11 +11,11 @@ make library
 make check
 ```
 
-`make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at the extra DC cases of spec/cml.toml. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch pair and of the flip-flop, measures the kit's sg13g2_dfrbp_1 as a divide-by-2 for comparison, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at its chosen point with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
+`make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at the extra DC cases of spec/cml.toml. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch pair and of the flip-flop, measures the kit's sg13g2_dfrbp_1 as a divide-by-2 for comparison, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at the point of [sizing] with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 
 The committed views (lef/, lib/, verilog/ and doc/datasheet.md) are copies of what `make library` builds. `make views` refreshes them after a change, and CI never runs it, so signoff's rebuilt check compares each committed view with the one just built. `make waveform` measures the edge of a CML buffer stage and prints the driver waveform of the `[models]` table in signoff/knurl.toml. `make loopgain` prints the small-signal loop gain of the latch's hold pair at the slow corner and at slow with rppd bcs.
 
-`make sizing` runs the sizing sweep of the prescaler slice (doc/sizing.rst) and takes far longer than CI allows, so CI never runs it. `make sizing-point` runs the chosen point of spec/cml.toml at both corners and `make calibrate` compares the sizing bench's latch with the extracted cml_latch; `make check` runs both. `make channel` extracts the channel test structures with Magic and rewrites spec/channel.toml.
+`make sizing` runs the sizing search of the prescaler slice, writes its report and measures the sensitivity of its point (doc/sizing.rst). It takes far longer than CI allows, so CI never runs it. `make sizing-point` runs the point of [sizing] in spec/cml.toml at 2.4 GHz at both corners and `make calibrate` compares the sizing bench's latch with the extracted cml_latch; `make check` runs both, and each prints its worker-seconds. `make channel` extracts the channel test structures with Magic and rewrites spec/channel.toml.
 
 The project needs these tools on the machine: `signoff`, ngspice 45, Magic, Netgen and KLayout, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` counts as signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
@@ -40,7 +40,8 @@ CI runs `.ci/run`, which installs the packages that the flow uses and then calls
 | knurl/liberty.py, knurl/verilog.py, knurl/datasheet.py | Liberty per corner, Verilog with specify delays from the typical Liberty, datasheet |
 | knurl/schematic.py | ngspice netlist of a cell's CDL, for the second simulation in the tests |
 | knurl/loopgain.py | loop gain of a cell's cross-coupled hold pair, from its CDL |
-| knurl/sizing.py, knurl/sweep.py | sizing bench of the prescaler slice as a schematic, and the choice of the operating point |
+| knurl/slicedeck.py | sizing bench's slice: sizes of a point, subcircuits, the slice deck and the judgement of its run |
+| knurl/sizing.py, knurl/sweep.py | search of the operating point on the slice, its checks and figures, and the choice of the point |
 | knurl/floorplan.py, knurl/channel.py, spec/channel.toml | slice floorplan with trunk lengths, channel test structure and its extracted capacitance per um |
 | benches/ | ngspice decks that signoff runs as benches |
 | lef/, lib/, verilog/, doc/datasheet.md | committed views, refreshed by `make views` |

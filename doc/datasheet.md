@@ -7,18 +7,18 @@ Each figure below is measured by ngspice on the netlist that `signoff extract` w
 
 | corner | swing (mV) | tail current (uA) | D to Q (ps), rise / fall | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 299 | 100 | 146 / 134 | 184 / 240 | 33.4 / -4.61 | 1.97 | 111 |
-| slow_1p08V_125C | 330 | 100 | 163 / 149 | 206 / 265 | 40.3 / -15 | 1.83 | 96.5 |
+| typ_1p20V_25C | 292 | 150 | 120 / 117 | 141 / 161 | 33 / -24.8 | 2.36 | 174 |
+| slow_1p08V_125C | 316 | 151 | 133 / 131 | 155 / 179 | 40.1 / -33 | 2.2 | 153 |
 
-The swing is the least and the tail current the largest over the transparent states (CK high). The tail current is the cell's own supply current. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the falling edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of two latches, the slave's Q_N wired to the master's D, in which every output swings by 190 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of both latches, drawn from their own supply.
+The swing is the least and the tail current the largest over the transparent states (CK high). The tail current is the cell's own supply current. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the falling edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of two latches, the slave's Q_N wired to the master's D, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of both latches, drawn from their own supply.
 
 | pin | class | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
-| D | L1 | 22.6 | 22.5 |
-| D_N | L1 | 22.6 | 22.5 |
-| CK | LC | 30.6 | 30.2 |
-| CK_N | LC | 30.8 | 30.2 |
-| VBN | bias | 142 | 137 |
+| D | L1 | 16.1 | 16 |
+| D_N | L1 | 16 | 15.9 |
+| CK | LC | 17 | 16.7 |
+| CK_N | LC | 15.6 | 15.2 |
+| VBN | bias | 225 | 220 |
 
 | figure | run that made it |
 |---|---|
@@ -30,18 +30,18 @@ The swing is the least and the tail current the largest over the transparent sta
 
 | corner | swing (mV) | tail current of both latches (uA) | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 298 | 200 | 188 / 246 | 135 / -65.4 | 1.84 | 110 |
-| slow_1p08V_125C | 329 | 200 | 211 / 273 | 116 / -74.7 | 1.73 | 96.3 |
+| typ_1p20V_25C | 293 | 302 | 147 / 166 | 69.2 / -56.3 | 2.11 | 174 |
+| slow_1p08V_125C | 326 | 303 | 161 / 186 | 75.1 / -63.4 | 2.02 | 153 |
 
-The swing is the least and the tail current the largest over every static state. The tail current is the cell's own supply current. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the rising edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of one flip-flop with Q_N wired to D, in which every output swings by 190 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of the flip-flop, drawn from its own supply.
+The swing is the least and the tail current the largest over every static state. The tail current is the cell's own supply current. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the rising edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of one flip-flop with Q_N wired to D, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of the flip-flop, drawn from its own supply.
 
 | pin | class | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
-| D | L1 | 17.1 | 16.9 |
-| D_N | L1 | 17.1 | 17 |
-| CK | LC | 66 | 65 |
-| CK_N | LC | 63.9 | 63 |
-| VBN | bias | 288 | 279 |
+| D | L1 | 9.47 | 9.39 |
+| D_N | L1 | 9.27 | 9.23 |
+| CK | LC | 36.2 | 35.5 |
+| CK_N | LC | 37 | 36.2 |
+| VBN | bias | 450 | 441 |
 
 | figure | run that made it |
 |---|---|
@@ -60,8 +60,8 @@ The kit's flip-flop with reset is measured beside the CML cells as a divide-by-2
 
 | cell | divide-by-2 | clock | toggle rate at typ_1p20V_25C (GHz) | toggle rate at slow_1p08V_125C (GHz) | energy at 2 GHz at typ_1p20V_25C (fJ) | energy at 2 GHz at slow_1p08V_125C (fJ) |
 |---|---|---|---|---|---|---|
-| cml_latch | two latches, the slave's Q_N wired to the master's D | CML at the LC levels | 1.97 | 1.83 | 111 | 96.5 |
-| cml_dff | one flip-flop with Q_N wired to D | CML at the LC levels | 1.84 | 1.73 | 110 | 96.3 |
+| cml_latch | two latches, the slave's Q_N wired to the master's D | CML at the LC levels | 2.36 | 2.2 | 174 | 153 |
+| cml_dff | one flip-flop with Q_N wired to D | CML at the LC levels | 2.11 | 2.02 | 174 | 153 |
 | sg13g2_dfrbp_1 | one flip-flop with Q_N wired to D | rail to rail, 20 ps | 3.25 | 1.95 | 55.8 | 40.5 |
 
 | figure | run that made it |
