@@ -38,7 +38,7 @@ Each flip-flop buffers its own clock. Its buffer takes CK at L1 and drives the m
 
 Every buffer's tail is sized to carry its current at its own drain-source voltage: two DC runs at slow hold each buffer's input at L1 and scale its tail width by the current found. A buffer's tail sits at about 0.33 V against a latch tail's 0.17 V, so at the tail density of [bias] it would carry about 20% more than its share. The replica bias regulates VBN so that a copy of a latch's on-side input, clock and tail devices carries I0 with the input's drain at the on-side output level. The clock device's gate sits at the clock high level of a flip-flop's own buffer, taken from a copy of that buffer's common-mode resistor, one load, its on device and its tail.
 
-Devices are written as one finger of the nmos primitive with ``m`` set to the finger count and the mean junction areas and perimeters of the fingers, with pre_layout=0, because the bench adds the drawn wiring itself. The junction charge is linear in area and perimeter and every finger has the same bias, so this form gives the same charge and current as one device per finger, which is how the extraction writes them. On the slice of the first sizing point at 1.5 GHz at slow the two forms agreed within 1e-5 in swing, clock swing and energy, and the multiplier form ran about eight times faster (14 s for a 2.4 GHz run on one core). ``python3 -m knurl.sizing confirm`` runs the point of [sizing] and the points one search step beside it in both forms.
+Devices are written as one finger of the nmos primitive with ``m`` set to the finger count and the mean junction areas and perimeters of the fingers, with pre_layout=0, because the bench adds the drawn wiring itself. The junction charge is linear in area and perimeter and every finger has the same bias, so this form gives the same charge and current as one device per finger, which is how the extraction writes them, and it runs about seven times faster (Device form and calibration, below).
 
 Each cell carries the wiring of the extracted cml_latch (buffers) or cml_dff (flip-flops), scaled by the cell's width in the point's form over the drawn cell's width. The flip-flop's clock net becomes CKI, its CK pins take the wiring of its data pins, and the B pins of a merged AND that of the A pins. A cell's width comes from the pair generator's rules with the point's devices: a flip-flop is its master, its clock buffer and its slave side by side, and in two rows each stage is as wide as the wider of its pair row and its tail row. Each trunk of the channel carries its length times the figures of spec/channel.toml (``make channel``). Lengths come from ``knurl.floorplan``, which tries every order and x-flip of the cells in one row and in two rows facing one channel, keeps a plan that meets the 50 um budget of Q3 and the clock trunk CK where one exists, and otherwise the plan with the least largest budgeted trunk.
 
@@ -105,6 +105,101 @@ No point qualifies, and none divides at 2.0 GHz at slow. The search below starte
      - 1489 fJ
 
 The steps around the best point show what each axis buys at slow. I0 buys little: 150, 200 and 300 uA reach 1.844, 1.891 and 1.938 GHz at twice the energy, and 100 uA misses the loop gain by 0.002. The two-row form reaches 1.938 GHz where one row reaches 1.641, because the wiring and the trunks shrink with the cells. A clock buffer at 0.75·I0 or I0 is no faster and at 1.5·I0 slower, because its wider pair loads the clock trunk. LC shifts of 200 and 240 mV leave the tails under 0.15 V at slow, and 120 mV is no faster than 160. An A pair of 0.06 um per uA reaches 2.000 GHz but leaves 242 mV for A·B = 1 with rppd bcs. A narrower clock pair is no faster and leaves the tail at 0.143 V, and a wider data or clock pair is no faster and misses the A·B = 1 swing by 1 or 2 mV. A 350 mV swing, a wider A or B pair and the 0.12 um per uA hold pair are slower.
+
+Figures of the point
+--------------------
+
+``python3 -m knurl.sizing figures`` gives the point of [sizing] at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f_max (GHz)
+     - least swing per side at 2.0 GHz (mV)
+     - clock swing per side at the clock pairs at 2.0 GHz (mV)
+     - core energy at 2.0 GHz (fJ)
+     - ratios at 2.0 GHz
+   * - typ_1p20V_25C
+     - 2.038
+     - 261
+     - 146
+     - 830
+     - 4, 5, 4
+   * - slow_1p08V_125C
+     - 1.844
+     - 267
+     - 144
+     - 744
+     - none
+
+At 2.4 GHz at slow (``python3 -m knurl.sizing stages``) the outputs still swing, but they arrive late. The half period is 208 ps, and from the clock edge that opens each latch to its output crossing m1 takes 144 ps and q1 182 ps, while m2, q2, m3 and q3 take 391, 346, 376 and 384 ps. Q3 keeps 174 mV per side, the other outputs 233 to 317 mV. The clock at the clock pairs keeps 121 mV per side from a 291 mV input buffer, and the merged-AND masters' tails keep 0.148 V at the clock crossing. The stage that fails first is therefore the delay of every latch in the loop through FF2 and FF3, not a swing, and the flip-flop clock buffer at 0.5·I0 delivers only 121 mV to its clock pairs.
+
+``python3 -m knurl.sizing classes`` gives the point's DC figures through its own buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - latch swing (mV)
+     - latch tail (V, uA)
+     - merged AND, A·B = 1 / A·B = 0 (mV)
+     - buffer tail (V, uA)
+     - LC high level (V)
+   * - slow_1p08V_125C
+     - 313
+     - 0.167, 143.0
+     - 297 / -329
+     - 0.334, 75.1
+     - 0.907
+   * - slow_rppd_bcs
+     - 263
+     - 0.212, 148.1
+     - 251 / -274
+     - 0.343, 74.4
+     - 0.940
+
+The hold pair's loop gain is 1.501 at ss with rppd bcs scaled to 250 mV.
+
+Dynamic least swing
+-------------------
+
+At speed a latch output does not reach its DC swing. ``python3 -m knurl.sizing dynamic`` finds, by a bisection of 8 steps, the least swing per side from which the latch of the [sizing] point, holding and clocked through its own buffer, regenerates to 90% of its DC swing within half a period at 2.4 GHz at slow. It is loaded as Q3 is, by the A pairs of two merged ANDs and 50 um of spaced trunk. [sizing.dynamic] states that figure times a margin of 1.25, rounded up to 10 mV. At the nearest point the run gives 196.9 mV, so the stated figure is 250 mV, up from the 190 mV of the first sizing point, whose latch regenerated from 151.2 mV. The search above ran with 250 mV. Two earlier searches with 190 mV, on the wiring of the cells drawn at 100 uA, chose the same nearest point. The toggle searches of the cells judge against the same figure.
+
+Sensitivity
+-----------
+
+``python3 -m knurl.sizing sensitivity`` bisects, in 6 steps, the least sine amplitude per side at which the slice of [sizing] still divides 4, 5, 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1.5 GHz (mV per side)
+     - 2.0 GHz (mV per side)
+   * - typ_1p20V_25C
+     - 7.0
+     - 77.3
+   * - slow_1p08V_125C
+     - 4.7
+     - does not divide with 150 mV
+
+At 1.5 GHz the slice runs close to the rate at which its flip-flops oscillate by themselves, so a few mV of sine lock it, as a divider's sensitivity curve dips at its own oscillation. At 2.0 GHz at slow the slice does not divide with the full L1 swing either.
+
+Device form and calibration
+---------------------------
+
+``python3 -m knurl.sizing confirm`` ran the nearest point and the 15 points one search step beside it at 2.0 and 2.4 GHz at slow in both device forms (3242 worker-seconds). Every verdict agreed, and the least swings agreed within 4 mV: no point divides at either frequency at slow in either form. A slice run at these frequencies took 12.9 worker-seconds on average in the multiplier form and 87.8 with one device per finger (from the times of the run files).
+
+``make calibrate`` runs two bench latches at the point of [bias] as the toggle search's divide-by-2 at slow, beside two extracted cml_latch cells wired the same way, and compares the top dividing frequency and the least swing per side at 2.0 GHz within 10%. At the 150 uA point both give 2.203 GHz and 288 mV. The bench latch carries the drawn latch's own wiring, so this checks the device form and the replica, not the wiring scale of a cell form.
+
+Budget
+------
+
+CI runs ``make sizing-point`` and ``make calibrate``: 8 and 57 ngspice runs, 23 and 59 worker-seconds on 8 workers, against the 1,000 worker-seconds of the slice's part of CI. The search, the band searches of ``figures`` (274 worker-seconds), the sensitivity (251) and ``confirm`` run outside CI.
+
+Search results
+--------------
 
 The tables of every point come from ``python3 -m knurl.sizing report`` after ``python3 -m knurl.sizing search`` on 7 workers (4361 worker-seconds), run with the specification and the extracted cells of the commit that added this text.
 
