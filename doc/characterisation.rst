@@ -31,7 +31,7 @@ The latch's timing arcs are D to Q and Q_N (combinational, while CK is high) and
 Power
 -----
 
-Leakage is the power of every source in four static states, the bias fixture's supply included, as signoff counts it; so the fixture's 100 uA reference shows in every state. The datasheet gives the cell's own tail current apart from it.
+Leakage is the power of every source in four static states, the bias fixture's supply included, as signoff counts it; so the fixture's reference of I0 shows in every state. The datasheet gives the cell's own tail current apart from it.
 
 The energy of an edge is the energy from the supplies over its window beyond the static power at the start of the window, less the C·VDD² of the load on the output that rises, as signoff defines pin energy. A CML cell draws its tail current whatever it does, so the supplies give nearly the same energy in every state, and what is left is close to the load term with its sign turned. The energy of the pair is carried by the true output alone, so that a tool that sums the pins counts it once. Energies of the data pin with the latch closed and of the clock pin with the output standing are written as input pin power.
 
@@ -40,7 +40,7 @@ Toggle rate
 
 ``make toggle`` runs ``python3 -m knurl.toggle``. For cml_latch two extracted cells form a divide-by-2: the master is open while the clock is low and takes the slave's complement output. For cml_dff one extracted flip-flop takes its own complement output (Q_N to D and Q to D_N); D and Q are both of class L1, so no level shift is needed. The clock comes from a CML buffer stage with a common-mode resistor, which puts it at the LC levels, driven by a square wave with 20 ps edges at the L1 levels. The run starts from a stated state (Q low, and the master passing its complement), skips the settling cycles of the ``[toggle]`` table of spec/cml.toml and judges the measured cycles.
 
-A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (190 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
+A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (250 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
 
 ``make kitflop`` runs ``python3 -m knurl.kitflop``, the same search on the kit's sg13g2_dfrbp_1 as a divide-by-2 (Q_N to D, RESET_B high), extracted by ``signoff extract``, with a rail-to-rail clock of 20 ps 20 to 80% slew. A point passes where Q divides by 2, crossing VDD/2 once after every clock edge, and comes within 10% of VDD of each rail in every output period.
 
