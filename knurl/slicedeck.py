@@ -6,8 +6,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from knurl import build, channel, floorplan, measure, ngspice, pairs, rules as kit_rules, sweep, symmetry, template
 from knurl import spec as cml_spec
 
@@ -401,13 +399,13 @@ def pin_copy(found, pins):
 
 # devices of each stage
 
-def latch_devices(prefix, d, d_n, ck, ck_n, q, q_n, sa, sb, tail, size, devices):
+def held_devices(prefix, ck, ck_n, q, q_n, track, sb, tail, size, devices):
+    """Tail, clock pair, hold pair and loads, which a latch and a merged-AND master share; the clock
+    device on CK drains the track side from track."""
     return [
         tail_pair(f"{prefix}MT", tail, size["tail"], size["tail_length"], devices),
-        mos(f"{prefix}MCK", sa, ck, tail, size["clock"], GATE_UM, devices),
+        mos(f"{prefix}MCK", track, ck, tail, size["clock"], GATE_UM, devices),
         mos(f"{prefix}MCKN", sb, ck_n, tail, size["clock"], GATE_UM, devices),
-        mos(f"{prefix}MD", q_n, d, sa, size["input"], GATE_UM, devices),
-        mos(f"{prefix}MDN", q, d_n, sa, size["input"], GATE_UM, devices),
         mos(f"{prefix}ML", q_n, q, sb, size["hold"], GATE_UM, devices),
         mos(f"{prefix}MLN", q, q_n, sb, size["hold"], GATE_UM, devices),
         rppd(f"{prefix}RL", "VDD", q_n, size["load"]),
@@ -415,22 +413,22 @@ def latch_devices(prefix, d, d_n, ck, ck_n, q, q_n, sa, sb, tail, size, devices)
     ]
 
 
+def latch_devices(prefix, d, d_n, ck, ck_n, q, q_n, sa, sb, tail, size, devices):
+    return held_devices(prefix, ck, ck_n, q, q_n, sa, sb, tail, size, devices) + [
+        mos(f"{prefix}MD", q_n, d, sa, size["input"], GATE_UM, devices),
+        mos(f"{prefix}MDN", q, d_n, sa, size["input"], GATE_UM, devices),
+    ]
+
+
 def merged_devices(prefix, a, a_n, b, b_n, ck, ck_n, q, q_n, sa, sb, sc, tail, size, devices):
     """Master with Q = A AND B: the B pair switches the track current between the A pair and Q, and
     a dummy on Q_N, its gate on VSS, matches the B_N device on Q."""
-    return [
-        tail_pair(f"{prefix}MT", tail, size["tail"], size["tail_length"], devices),
-        mos(f"{prefix}MCK", sc, ck, tail, size["clock"], GATE_UM, devices),
-        mos(f"{prefix}MCKN", sb, ck_n, tail, size["clock"], GATE_UM, devices),
+    return held_devices(prefix, ck, ck_n, q, q_n, sc, sb, tail, size, devices) + [
         mos(f"{prefix}MB", sa, b, sc, size["b_pair"], GATE_UM, devices),
         mos(f"{prefix}MBN", q, b_n, sc, size["b_pair"], GATE_UM, devices),
         mos(f"{prefix}MBD", q_n, "VSS", sc, size["b_pair"], GATE_UM, devices),
         mos(f"{prefix}MA", q_n, a, sa, size["a_pair"], GATE_UM, devices),
         mos(f"{prefix}MAN", q, a_n, sa, size["a_pair"], GATE_UM, devices),
-        mos(f"{prefix}ML", q_n, q, sb, size["hold"], GATE_UM, devices),
-        mos(f"{prefix}MLN", q, q_n, sb, size["hold"], GATE_UM, devices),
-        rppd(f"{prefix}RL", "VDD", q_n, size["load"]),
-        rppd(f"{prefix}RR", "VDD", q, size["load"]),
     ]
 
 
