@@ -13,7 +13,7 @@ make check
 
 `make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at the extra DC cases of spec/cml.toml. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch pair and of the flip-flop, measures the kit's sg13g2_dfrbp_1 as a divide-by-2 for comparison, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at the point of [sizing] with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 
-The committed views (lef/, lib/, verilog/ and doc/datasheet.md) are copies of what `make library` builds. `make views` refreshes them after a change, and CI never runs it, so signoff's rebuilt check compares each committed view with the one just built. `make waveform` measures the edge of a CML buffer stage and prints the driver waveform of the `[models]` table in signoff/knurl.toml. `make loopgain` prints the small-signal loop gain of the latch's hold pair at the slow corner and at slow with rppd bcs.
+The committed views (lef/, lib/, verilog/ and doc/datasheet.md) are copies of what `make library` builds. `make views` refreshes them after a change, and CI never runs it, so signoff's rebuilt check compares each committed view with the one just built. `make waveform` measures the edge of a CML buffer stage and prints the driver waveform of the `[models]` table in signoff/knurl.toml. `make loopgain` prints the small-signal loop gain of the latch's hold pair at the slow corner and at slow with rppd bcs, and each scaled to the least swing of cml_latch.
 
 `make sizing` runs the sizing search of the prescaler slice, writes its report and measures the sensitivity of its point (doc/sizing.rst). It takes far longer than CI allows, so CI never runs it. `make sizing-point` runs the point of [sizing] in spec/cml.toml at 2.4 GHz at both corners and `make calibrate` compares the sizing bench's latch with the extracted cml_latch; `make check` runs both, and each prints its worker-seconds. `make channel` extracts the channel test structures with Magic and rewrites spec/channel.toml.
 
