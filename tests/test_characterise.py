@@ -86,8 +86,9 @@ def test_clock_arc_rise_and_fall_differ_enough_to_see_a_swap():
     cell = liberty_cell()
     rise = table_value(arc_table(cell, "Q", "CK", "cell_rise"), 0.12, 0.016)
     fall = table_value(arc_table(cell, "Q", "CK", "cell_fall"), 0.12, 0.016)
-    # a swap takes the ratio r to 1 / r, a change of r squared, which must lie outside the 15% match
-    assert max(fall / rise, rise / fall) ** 2 > 1.15
+    # a swap takes the ratio r to 1 / r, which must then miss the 15% match with r
+    ratio = fall / rise
+    assert abs(1 / ratio - ratio) > 0.15 * ratio
 
 
 # energy against a hand calculation
