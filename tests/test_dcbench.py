@@ -416,8 +416,7 @@ def dff_schematic(tmp_path_factory):
 def dff_netlist(kind, schematic_netlist):
     if kind == "schematic":
         return schematic_netlist
-    if not DFF_NETLIST.is_file():
-        pytest.skip(f"{DFF_NETLIST} is absent: the cml_dff layout has not been extracted yet")
+    assert DFF_NETLIST.is_file(), f"{DFF_NETLIST} is missing: run make extract"
     return DFF_NETLIST
 
 

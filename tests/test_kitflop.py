@@ -249,8 +249,7 @@ def test_netlist_without_reset_pin(tmp_path):
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
 def test_rate_by_fixed_frequency_runs(tmp_path, corner):
     path = BUILD / "toggle" / kitflop.CELL / f"{corner}.json"
-    if not path.is_file():
-        pytest.skip(f"{path} is absent: run python3 -m knurl.kitflop first")
+    assert path.is_file(), f"{path} is missing: run make kitflop"
     rate = json.loads(path.read_text())["rate_ghz"] * 1e9
     assert kitflop.point(corner, 0.95 * rate, tmp_path / "under")["passes"]
     assert not kitflop.point(corner, 1.05 * rate, tmp_path / "over")["passes"]

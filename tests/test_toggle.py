@@ -26,8 +26,7 @@ def dff_schematic(tmp_path_factory):
 def netlist_of(kind, schematic_netlist):
     if kind == "schematic":
         return schematic_netlist
-    if not EXTRACTED.is_file():
-        pytest.skip(f"{EXTRACTED} is absent: the cml_dff layout has not been extracted yet")
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make extract"
     return EXTRACTED
 
 
@@ -197,8 +196,7 @@ def test_recorded_schematic_energy(tmp_path, dff_schematic):
 @pytest.mark.parametrize("corner", [TYPICAL, "slow_1p08V_125C"])
 def test_built_rate_by_fixed_frequency_runs(tmp_path, corner):
     path = BUILD / "toggle" / "cml_dff" / f"{corner}.json"
-    if not path.is_file():
-        pytest.skip(f"{path} is absent: run python3 -m knurl.toggle cml_dff on the extracted netlist")
+    assert path.is_file(), f"{path} is missing: run make toggle"
     rate = json.loads(path.read_text())["rate_ghz"] * 1e9
     assert toggle.point("cml_dff", corner, 0.95 * rate, tmp_path / "under")["passes"]
     assert not toggle.point("cml_dff", corner, 1.05 * rate, tmp_path / "over")["passes"]
