@@ -9,7 +9,7 @@ import pytest
 
 from knurl import characterise, config, measure, ngspice, pairs, rules as kit_rules, schematic, toggle, verilog
 from knurl import spec as cml_spec
-from knurl.benchdeck import DeckError, check_netlist
+from knurl.benchdeck import Deck, DeckError, check_netlist
 from knurl.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -540,6 +540,62 @@ def test_flip_flop_assembles_as_the_latch_does():
     assert result["capacitance_pf"]["D"]["mean"] == pytest.approx(0.013)
     assert result["capacitance_pf"]["D"]["count"] == 8
     assert set(result["capacitance_pf"]) == {"D", "D_N", "CK", "CK_N", "VBN"}
+
+
+# pin capacitance from charge and level step
+
+def charged_run(slew, related, deck, charge):
+    run = synthetic_run(slew, [0.001, 0.016], related=related)
+    step = characterise.level_step(deck, related)
+    for row in run["rows"]:
+        for edge, rises in zip(row["edges"], (True, False)):
+            edge["charge"] = {related: charge if rises else -charge,
+                              characterise.complement(related): -charge if rises else charge}
+            edge["step"] = step
+    return run
+
+
+def test_pin_capacitance_is_charge_over_the_level_step():
+    recipe = characterise.family("cml_latch")
+    corner = cml_spec.load().corner(TYPICAL)
+    data, clock = ["vdd - 0.42", "vdd - 0.06"], ["0.55", "0.8"]
+    levels = {"D": data, "D_N": data, "CK": clock, "CK_N": clock,
+              "Q": ["vdd - 0.25", "vdd - 0.05"], "Q_N": ["vdd - 0.25", "vdd - 0.05"]}
+    setup = config.CellSetup(name="cml_latch", ports=PORTS, levels=levels, fixture="", start={})
+    deck = Deck("pin capacitance", setup, corner, None, [], config.waveform(), recipe.inputs, recipe.outputs)
+
+    # steps of 0.36 V on the data pins and 0.25 V on the clock pins
+    assert characterise.level_step(deck, "D") == pytest.approx(0.36, rel=1e-9)
+    assert characterise.level_step(deck, "CK") == pytest.approx(0.25, rel=1e-9)
+
+    # 7.2 fC on each data edge, 5.4 fC on each data edge with the latch closed, 4.0 fC on each clock edge
+    quiet = {}
+    for name, pin, high, _ in recipe.plan():
+        if name in ("open_rise", "open_fall"):
+            continue
+        charge = 5.4e-15 if pin == "D" else 4.0e-15
+        quiet[name] = {"energy": 1e-15, "step": characterise.level_step(deck, pin),
+                       "charge": {pin: charge if high else -charge,
+                                  characterise.complement(pin): -charge if high else charge}}
+    data_runs = [charged_run(slew, "D", deck, 7.2e-15) for slew in (0.02, 0.12)]
+    clock_runs = [dict(charged_run(slew, "CK", deck, 4.0e-15), quiet=quiet) for slew in (0.02, 0.12)]
+    (history,) = recipe.histories
+    constraints = [{"kind": kind, "data_rises": rises, "history": history.label, "slews_ns": [slew],
+                    "values_ns": [0.05], "steps": 7}
+                   for kind in ("setup", "hold") for rises in (True, False) for slew in (0.02, 0.12)]
+    result = characterise.assemble("cml_latch", TYPICAL, recipe, data_runs, clock_runs, constraints, {},
+                                   {"VBN": 0.25e-12})
+
+    # four data edges at 7.2 / 0.36 = 20 fF and four at 5.4 / 0.36 = 15 fF, twelve clock edges at 4.0 / 0.25 = 16 fF
+    for pin in ("D", "D_N"):
+        figure = result["capacitance_pf"][pin]
+        assert figure["count"] == 8
+        assert figure["mean"] == pytest.approx(0.0175, rel=1e-9)
+        assert (figure["least"], figure["most"]) == pytest.approx((0.015, 0.020), rel=1e-9)
+    for pin in ("CK", "CK_N"):
+        figure = result["capacitance_pf"][pin]
+        assert figure["count"] == 12
+        assert (figure["mean"], figure["least"], figure["most"]) == pytest.approx((0.016,) * 3, rel=1e-9)
 
 
 # constraint histories

@@ -2,12 +2,15 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from knurl import build, pairs, template
+from knurl.devices import nmos_length
 from shapes import boxes, nm, off_grid, pin_boxes
 
 ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
 DEVICE_LAYERS = ["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "SalBlock.drawing",
                  "PolyRes.drawing"]
 CELLS = ["cml_latch", "cml_dff"]
@@ -70,6 +73,30 @@ def test_wider_stage_at_more_current(drawn, rules):
     one = pairs.stage_sites(entry, pairs.sizes(drawn, rules), rules)
     two = pairs.stage_sites(entry, pairs.sizes(drawn.scaled(2), rules), rules)
     assert two > one
+
+
+def test_stage_half_width_by_hand(rules):
+    # contact end 0.07 + 0.16 + 0.11 = 0.34 um, finger gap 0.16 + 2 * 0.11 = 0.38 um
+    assert (rules["Cnt_c"], rules["Cnt_a"], rules["Cnt_f"]) == (0.07, 0.16, 0.11)
+    assert nmos_length(0.13, 8, rules) == pytest.approx(4.38)
+    assert nmos_length(0.13, 3, rules) == pytest.approx(1.83)
+    assert nmos_length(0.5, 12, rules) == pytest.approx(10.86)
+
+    # latch stage at the drawn point
+    # 0.45 + (4.38 + 1.83 + 1.83 + 10.86) + 3 * 0.5 + 1.05 + 0.45 + 0.75 = 23.10 um
+    islands = [(8, 0.13), (3, 0.13), (3, 0.13), (12, 0.5)]
+    assert pairs.half_width(islands, 0.75, rules) == pytest.approx(23.10, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_built_boundary_is_the_width_of_the_stages(drawn, rules, name):
+    path = GDS / f"{name}.gds"
+    assert path.is_file(), f"{path} is missing: run make gds"
+    (cell,) = gdstk.read_gds(str(path)).top_level()
+    (boundary,) = boxes(cell, "prBoundary.boundary")
+    size = pairs.sizes(drawn, rules)
+    sites = [pairs.stage_sites(entry, size, rules) for entry in build.load_cell(name).STAGES]
+    assert boundary == (0, 0, nm(sum(sites) * template.SITE), nm(template.HEIGHT))
 
 
 def test_other_point_rebuilds_the_cells(drawn, rules, tmp_path):
