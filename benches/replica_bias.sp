@@ -10,7 +10,7 @@ Xrc rs ckh rt VSS sg13_lv_nmos w=6u l=0.13u ng=3
 Xrt rt VBN VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24
 Xrcl VDD ckh VSS rppd w=0.5u l=3.52u
 Xrcr VDD ckh VSS rppd w=0.5u l=3.52u
-Xrbl ckh bd VSS rppd w=0.75u l=5.59u
+Xrbl ckh bd VSS rppd w=0.75u l=5.49u
 Xbon bd VDD bt VSS sg13_lv_nmos w=4.5u l=0.13u ng=3
 Xbt bt VBN VSS VSS sg13_lv_nmos w=43.45u l=0.5u ng=22
 Vref ref VSS {vdd - 0.3}

@@ -5,8 +5,8 @@
 MTB TB VBN VSS VSS sg13_lv_nmos w=43.45u l=0.5u ng=22 m=1
 MB CKI_N CK TB VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
 MBN CKI CK_N TB VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 m=1
-RBL CMB CKI_N VSS rppd w=0.75u l=5.59u
-RBR CMB CKI VSS rppd w=0.75u l=5.59u
+RBL CMB CKI_N VSS rppd w=0.75u l=5.49u
+RBR CMB CKI VSS rppd w=0.75u l=5.49u
 RCL VDD CMB VSS rppd w=0.5u l=3.52u
 RCR VDD CMB VSS rppd w=0.5u l=3.52u
 MT TAIL VBN VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24 m=1

@@ -5,11 +5,18 @@ NAME = "cml_latch"
 PIN_USE = pairs.pin_use(("D", "CK"), ("Q",))
 PINS = pairs.pin_pairs(PIN_USE)
 
+# clock buffer, then the latch, transparent while CK is high
 STAGES = (
+    pairs.stage(
+        pairs.pair("buffer", "MB CKI_N CK TB", "MBN CKI CK_N TB"),
+        pairs.pair("buffer_tail", "MTB TB VBN VSS", "MTB TB VBN VSS"),
+        loads="RBL CKI_N RBR CKI",
+        shift="RCL RCR CMB",
+    ),
     pairs.stage(
         pairs.pair("hold", "ML Q_N Q SB", "MLN Q Q_N SB"),
         pairs.pair("input", "MD Q_N D SA", "MDN Q D_N SA"),
-        pairs.pair("clock", "MCK SA CK TAIL", "MCKN SB CK_N TAIL"),
+        pairs.pair("clock", "MCK SA CKI TAIL", "MCKN SB CKI_N TAIL"),
         pairs.pair("tail", "MT TAIL VBN VSS", "MT TAIL VBN VSS"),
         loads="RRL Q_N RRR Q",
     ),

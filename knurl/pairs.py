@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import math
 import os
@@ -8,12 +9,13 @@ from pathlib import Path
 
 from knurl import ngspice, template
 from knurl import spec as cml_spec
-from knurl.devices import Box, Canvas, nmos, nmos_length, rppd, snap, via
+from knurl.devices import Box, Canvas, nmos, nmos_length, rppd, rppd_head, snap, via
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "pairs"
 
-ROLES = ("input", "clock", "hold", "tail")
+ROLES = ("input", "clock", "hold", "tail", "buffer", "buffer_tail")
+TAILS = ("tail", "buffer_tail")
 FINGER_UM = 2.0
 GATE_LENGTH_UM = 0.13
 LOAD_GRID_UM = 0.01
@@ -42,6 +44,10 @@ LOAD_X = 0.45
 LOAD_TO_ACTIV = 1.05
 LOAD_TOP = template.HEIGHT - 0.44
 LOAD_LOWEST = 1.0
+# a clock buffer's loads and common-mode resistors end below the VDD rail, where the Metal1 of
+# their upper heads makes the common-mode node; at each edge the common-mode resistor stands
+# outside the load, far enough for their SalBlocks to keep Sal_b apart
+SHIFT_GAP = 0.85
 
 HALF_PAD = 0.145
 WIRE_HALF = template.TRACK_WIDTH / 2
@@ -54,7 +60,8 @@ class PairError(Exception):
 
 @dataclass(frozen=True)
 class Point:
-    """Tail current, swing and the width of each role per uA of tail current."""
+    """Tail current, swing and the width of each role per uA of tail current; the clock buffer's
+    current as a share of I0, its tail width per uA of its own current and its LC shift."""
     i0_ua: float
     swing_mv: float
     input_um_per_ua: float
@@ -63,14 +70,22 @@ class Point:
     tail_um_per_ua: float
     tail_length_um: float
     load_um_per_ua: float
+    buffer_share: float = 1.0
+    buffer_tail_um_per_ua: float = 0.29
+    buffer_swing_mv: float = 295.0
+    shift_mv: float = 160.0
 
     def scaled(self, factor):
-        return Point(self.i0_ua * factor, self.swing_mv, self.input_um_per_ua, self.clock_um_per_ua,
-                     self.hold_um_per_ua, self.tail_um_per_ua, self.tail_length_um, self.load_um_per_ua)
+        return dataclasses.replace(self, i0_ua=self.i0_ua * factor)
+
+    @property
+    def buffer_ua(self):
+        return self.buffer_share * self.i0_ua
 
 
 POINT_KEYS = {"input_um_per_ua": (0, 1), "clock_um_per_ua": (0, 1), "hold_um_per_ua": (0, 1),
-              "tail_um_per_ua": (0, 5), "tail_length_um": (0.13, 10), "load_um_per_ua": (0, 1)}
+              "tail_um_per_ua": (0, 5), "tail_length_um": (0.13, 10), "load_um_per_ua": (0, 1),
+              "buffer_share": (0, 4), "buffer_tail_um_per_ua": (0, 5), "buffer_swing_mv": (0, 600)}
 
 
 def point(path=cml_spec.SPEC):
@@ -79,7 +94,7 @@ def point(path=cml_spec.SPEC):
     bias = tomllib.loads(Path(path).read_text())["bias"]
     values = {key: cml_spec.number(bias, key, "bias", low, high, low_open=True)
               for key, (low, high) in POINT_KEYS.items()}
-    return Point(i0_ua=spec.i0_ua, swing_mv=spec.target_swing_mv, **values)
+    return Point(i0_ua=spec.i0_ua, swing_mv=spec.target_swing_mv, shift_mv=spec.level_shift_mv["LC"], **values)
 
 
 @dataclass(frozen=True)
@@ -105,6 +120,12 @@ class Stage:
     pairs: tuple
     load_names: tuple
     outputs: tuple
+    shift_names: tuple = ()
+    top: str = "VDD"
+
+    @property
+    def buffer(self):
+        return bool(self.shift_names)
 
 
 def device(text):
@@ -120,14 +141,26 @@ def pair(role, left, right):
     return Pair(role, device(left), device(right))
 
 
-def stage(*pairs, loads):
-    """Device pairs from the centre outward, and loads written LEFT_NAME LEFT_NET RIGHT_NAME RIGHT_NET."""
+def stage(*pairs, loads, shift=None):
+    """Device pairs from the centre outward, and loads written LEFT_NAME LEFT_NET RIGHT_NAME RIGHT_NET.
+    A clock buffer stage names its common-mode resistors as LEFT_NAME RIGHT_NAME NODE: they hang
+    from VDD to NODE, and its loads hang from NODE."""
     words = loads.split()
     if len(words) != 4:
         raise PairError(f"loads are written LEFT_NAME LEFT_NET RIGHT_NAME RIGHT_NET, found {loads!r}")
-    if not pairs or pairs[-1].role != "tail" or any(entry.role == "tail" for entry in pairs[:-1]):
+    if not pairs or pairs[-1].role not in TAILS or any(entry.role in TAILS for entry in pairs[:-1]):
         raise PairError("a stage ends with its tail pair and has no other")
-    return Stage(tuple(pairs), (words[0], words[2]), (words[1], words[3]))
+    buffer = pairs[-1].role == "buffer_tail"
+    if shift is None:
+        if buffer:
+            raise PairError("a clock buffer stage names its common-mode resistors")
+        return Stage(tuple(pairs), (words[0], words[2]), (words[1], words[3]))
+    names = shift.split()
+    if len(names) != 3:
+        raise PairError(f"common-mode resistors are written LEFT_NAME RIGHT_NAME NODE, found {shift!r}")
+    if not buffer or any(entry.role != "buffer" for entry in pairs[:-1]):
+        raise PairError("only a clock buffer stage, of buffer pairs on a buffer tail, has common-mode resistors")
+    return Stage(tuple(pairs), (words[0], words[2]), (words[1], words[3]), (names[0], names[1]), names[2])
 
 
 def pin_use(inputs, outputs):
@@ -156,18 +189,23 @@ def fingers(width):
 
 
 def device_width(role, at):
-    """Width of one device of a pair; each tail device carries half the tail."""
+    """Width of one device of a pair; each tail device carries half the tail. A clock buffer's pair
+    has the data pair's width per uA of the buffer's current."""
+    if role in ("buffer", "buffer_tail"):
+        density = at.input_um_per_ua if role == "buffer" else at.buffer_tail_um_per_ua / 2
+        return density * at.buffer_ua
     density = {"input": at.input_um_per_ua, "clock": at.clock_um_per_ua, "hold": at.hold_um_per_ua,
                "tail": at.tail_um_per_ua / 2}[role]
     return density * at.i0_ua
 
 
 def device_length(role, at):
-    return at.tail_length_um if role == "tail" else GATE_LENGTH_UM
+    return at.tail_length_um if role in TAILS else GATE_LENGTH_UM
 
 
 RPPD_LOCK = threading.Lock()
 TYPICAL = "typ_1p20V_25C"
+SLOW = "slow_1p08V_125C"
 
 
 @functools.lru_cache(maxsize=None)
@@ -215,6 +253,26 @@ def load_size(at, rules):
     return rppd_size(at.swing_mv / at.i0_ua * 1e3, at.i0_ua, at, rules)
 
 
+def buffer_top(rules):
+    """Top of a clock buffer's resistor bodies: the Metal1 of their upper heads, joined along the
+    rail, keeps the wide-line Metal1 space M1_e from it."""
+    head = rules["Rppd_c"] + rules["Cnt_a"] + rules["M1_c1"] + 0.02
+    return snap(template.HEIGHT - template.RAIL_WIDTH / 2 - rules["M1_e"] - head)
+
+
+def buffer_lowest(rules):
+    """Lowest bottom of a clock buffer's resistor bodies: the EXTBlock of the lower head keeps
+    EXTB_c from the pSD of the ptap strip under VSS."""
+    tap_top = template.tap_half(rules) + rules["pSD_c1"]
+    return snap(tap_top + rules["EXTB_c"] + rules["Rppd_d"] + rppd_head(rules))
+
+
+def shift_size(at, rules):
+    """Each of the two common-mode resistors of a clock buffer: twice the LC shift's resistance at
+    slow with rppd wcs, each carrying half the buffer's current."""
+    return rppd_size(2 * at.shift_mv / at.buffer_ua * 1e3, at.buffer_ua / 2, at, rules, SLOW)
+
+
 def sizes(at, rules):
     """Per role: (fingers, finger width, length) of one device; and the load's (width, length)."""
     least_finger = snap(max(rules["Act_a"], rules["Cnt_a"] + 2 * rules["Cnt_c"]))
@@ -230,6 +288,14 @@ def sizes(at, rules):
         raise PairError(f"a {at.swing_mv:g} mV swing at {at.i0_ua:g} uA needs an rppd {length:g} um long, "
                         f"which does not fit the frame (at most {LOAD_TOP - LOAD_LOWEST:g} um)")
     found["load"] = (width, length)
+    top = buffer_top(rules)
+    found["buffer_load"] = rppd_size(at.buffer_swing_mv / at.buffer_ua * 1e3, at.buffer_ua, at, rules)
+    found["shift"] = shift_size(at, rules)
+    lowest = buffer_lowest(rules)
+    for key, what in (("buffer_load", "load"), ("shift", "common-mode resistor")):
+        if top - found[key][1] < lowest - 1e-9:
+            raise PairError(f"the clock buffer's {what} at {at.buffer_ua:g} uA needs an rppd {found[key][1]:g} um "
+                            f"long, which does not fit the frame unfolded (at most {top - lowest:g} um)")
     return found
 
 
@@ -250,7 +316,12 @@ def half_width(islands, load_width, rules, rows=1):
 
 def stage_sites(cell_stage, size, rules):
     islands = [(size[entry.role][0], size[entry.role][2]) for entry in cell_stage.pairs]
-    return 2 * template.sites_for(half_width(islands, size["load"][0], rules))
+    if cell_stage.buffer:
+        # the common-mode resistor stands outside the load
+        half = half_width(islands, size["buffer_load"][0], rules) + SHIFT_GAP + size["shift"][0]
+    else:
+        half = half_width(islands, size["load"][0], rules)
+    return 2 * template.sites_for(half)
 
 
 # metal2 columns on the track grid
@@ -771,18 +842,40 @@ def place_stage(canvas, rules, entry, number, origin, width, size, frame, column
         gates += [found["left"], found["right"]]
         edge -= island + ISLAND_GAP
 
-    # loads from VDD down to the output tracks
-    load_width, load_length_um = size["load"]
+    # loads from VDD, or from a buffer's common-mode node, down to the output tracks
+    load_width, load_length_um = size["buffer_load" if entry.buffer else "load"]
+    top = buffer_top(rules) if entry.buffer else LOAD_TOP
+    inset = LOAD_X + (size["shift"][0] + SHIFT_GAP if entry.buffer else 0.0)
+    heads = []
     for side, net in zip(("left", "right"), entry.outputs):
-        x0 = origin + LOAD_X if side == "left" else origin + width - LOAD_X - load_width
-        load = rppd(canvas, rules, x0, LOAD_TOP - load_length_um, load_width, load_length_um)
+        x0 = origin + inset if side == "left" else origin + width - inset - load_width
+        load = rppd(canvas, rules, x0, top - load_length_um, load_width, load_length_um)
         head = load.low_head
         via(canvas, rules, "Via1", head.cx, head.cy)
         canvas.rect("Metal2.drawing", head.cx - HALF_PAD, min(OUTPUT_Y, head.cy) - HALF_PAD, head.cx + HALF_PAD,
                     max(OUTPUT_Y, head.cy) + HALF_PAD)
         vias.setdefault((OUTPUT_Y, net), []).append(head.cx)
-        canvas.rect("Metal1.drawing", head.x0, load.high_head.y0, head.x1, frame.vdd.y0 + 0.1)
+        if entry.buffer:
+            heads.append(load.high_head)
+        else:
+            canvas.rect("Metal1.drawing", head.x0, load.high_head.y0, head.x1, frame.vdd.y0 + 0.1)
         columns.blocked.append((load.body.x0 - rules["Rppd_b"], load.body.x1 + rules["Rppd_b"]))
+    if entry.buffer:
+        # common-mode resistors at the edges: the upper head on the common-mode node, the lower one
+        # up to the VDD rail on Metal2 over the body
+        shift_width, shift_length = size["shift"]
+        rail_y = snap(frame.vdd.y0 + HALF_PAD + 0.005)
+        for side in ("left", "right"):
+            x0 = origin + LOAD_X if side == "left" else origin + width - LOAD_X - shift_width
+            resistor = rppd(canvas, rules, x0, top - shift_length, shift_width, shift_length)
+            heads.append(resistor.high_head)
+            low = resistor.low_head
+            via(canvas, rules, "Via1", low.cx, low.cy)
+            via(canvas, rules, "Via1", low.cx, rail_y)
+            canvas.rect("Metal2.drawing", low.cx - HALF_PAD, low.cy - HALF_PAD, low.cx + HALF_PAD, rail_y + HALF_PAD)
+            columns.blocked.append((resistor.body.x0 - rules["Rppd_b"], resistor.body.x1 + rules["Rppd_b"]))
+        canvas.rect("Metal1.drawing", min(head.x0 for head in heads), min(head.y0 for head in heads),
+                    max(head.x1 for head in heads), max(head.y1 for head in heads))
     # inner tracks reach as far on both sides of the centre, so that both outputs see them alike
     tracks = []
     for (y, net), xs in vias.items():

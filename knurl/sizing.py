@@ -539,6 +539,15 @@ def wiring_main(args):
         print(f"{cell} {net}: bench {bench:.2f} fF, drawn {found:.2f} fF ({found / bench - 1:+.0%})")
 
 
+def buffers_main(args):
+    point = drawn_point()
+    size = sizes(point)
+    print(f"buffer tails at {point.label()}, each carrying its current at slow")
+    for kind, entry in size["buffers"].items():
+        print(f"{kind} buffer: {entry['ua']:g} uA, tail {entry['tail']:.3f} um, "
+              f"{entry['tail'] / entry['ua']:.4f} um per uA")
+
+
 def floorplan_main(args):
     point = chosen_point()
     plan, _ = trunks_for(point)
@@ -599,6 +608,7 @@ def calibrate_main(args):
 COMMANDS = {"search": search_main, "point": point_main, "figures": figures_main, "stages": stages_main,
             "confirm": confirm_main, "sensitivity": sensitivity_main, "classes": classes_main,
             "dynamic": dynamic_main, "report": report_main, "wiring": wiring_main, "floorplan": floorplan_main,
+            "buffers": buffers_main,
             "calibrate": calibrate_main}
 
 

@@ -127,7 +127,7 @@ def drawn_point():
     at = pairs.point()
     input_um = round(at.input_um_per_ua * at.i0_ua, 4)
     return Point(at.i0_ua, at.swing_mv, input_um, input_um, input_um, round(at.clock_um_per_ua * at.i0_ua, 4),
-                 at.hold_um_per_ua, 1.0, cml_spec.load().level_shift_mv["LC"], "one_row")
+                 at.hold_um_per_ua, at.buffer_share, at.shift_mv, "one_row")
 
 
 # devices

@@ -125,6 +125,15 @@ def pairs(ports):
     return [(port, spelled[f"{port.lower()}_n"]) for port in ports if f"{port.lower()}_n" in spelled]
 
 
+def inner_pairs(ports, coupling):
+    """Pairs of inner nets, such as a clock buffer's outputs CKI and CKI_N, that the extraction
+    names NET and NET_N and that have capacitance to some other net."""
+    spelled = {port.lower() for port in ports}
+    nets = {net for key in coupling for net in key if net != GROUND and net.lower() not in spelled}
+    lowered = {net.lower(): net for net in nets}
+    return sorted((net, lowered[f"{net.lower()}_n"]) for net in nets if f"{net.lower()}_n" in lowered)
+
+
 class Row(NamedTuple):
     true_net: str
     complement: str
@@ -142,7 +151,7 @@ def compare(ports, coupling, rails, tolerance_pct):
     absent = [rail for rail in rails if rail.lower() not in spelled]
     if absent:
         raise SymmetryError(f"rails {absent} are not ports of the cell")
-    found = pairs(ports)
+    found = pairs(ports) + inner_pairs(ports, coupling)
     if not found:
         raise SymmetryError("the cell has no differential pair to compare")
     rows = []

@@ -23,6 +23,11 @@ def sites_for(width):
     return int(math.ceil(width / SITE - 1e-9))
 
 
+def tap_half(rules):
+    """Half the height of the ptap1 strip's Activ, centred on VSS."""
+    return snap(rules["Cnt_a"] / 2 + rules["Cnt_c"] + 0.02)
+
+
 def track_x(index):
     """Centre of Metal2 track index; tracks sit half a site in from the site edges."""
     return snap(SITE / 2 + index * TRACK_PITCH)
@@ -54,8 +59,8 @@ def frame(canvas, rules, sites):
     # substrate tie under VSS, inside the side keep-out
     margin = keepout(rules)
     inset = max(margin["Activ"], margin["pSD"] + rules["pSD_c1"])
-    tap_half = snap(rules["Cnt_a"] / 2 + rules["Cnt_c"] + 0.02)
-    tap = ptap(canvas, rules, inset, -tap_half, width - inset, tap_half)
+    half_tap = tap_half(rules)
+    tap = ptap(canvas, rules, inset, -half_tap, width - inset, half_tap)
     return Frame(width=width, vss=vss, vdd=vdd, vbn=vbn, tap=tap)
 
 
