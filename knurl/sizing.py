@@ -10,8 +10,8 @@ from pathlib import Path
 from knurl import channel, config, floorplan, loopgain, measure, ngspice, sweep, symmetry
 from knurl import spec as cml_spec
 from knurl.slicedeck import (ROOT, SLOW, SliceError, Point, chosen_point, drawn_point, settings, sizes, trunks_for,
-                             point_run, dc_figures, and_dc, dc_least, regeneration_deck, coupling, latch_subckt,
-                             wiring_ratios, FORMS)
+                             point_run, dc_figures, and_dc, dc_least, regeneration_deck, coupling,
+                             clocked_latch_subckt, wiring_ratios, FORMS)
 
 OUT = ROOT / "build" / "sizing"
 EXTRACTED = ROOT / "build" / "extracted" / "cml_latch.spice"
@@ -566,7 +566,7 @@ def calibration(out, workers, corner=SLOW):
     model = out / "model" / "cml_latch.spice"
     model.parent.mkdir(parents=True, exist_ok=True)
     model.write_text(f"* bench latch at {point.label()}, written by python3 -m knurl.sizing calibrate\n"
-                     + latch_subckt("cml_latch", sizes(point), coupling("cml_latch", EXTRACTED), 1.0) + "\n")
+                     + clocked_latch_subckt("cml_latch", sizes(point), coupling("cml_latch", EXTRACTED), 1.0) + "\n")
     figures = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool, ThreadPoolExecutor(max_workers=2) as searchers:
         results = list(searchers.map(lambda item: toggle.toggle("cml_latch", corner, pool, out / item[0], item[1]),

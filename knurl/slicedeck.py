@@ -27,10 +27,15 @@ FLOP_PORTS = ("CK", "CK_N", "Q", "Q_N", "M", "M_N", "CKI", "CKI_N", "TM", "VBN",
 RAILS = ("VDD", "VSS", "VBN")
 
 # nets that the extraction of each drawn cell names; any other net is floating metal
+BUFFER_NETS = {"CKI", "CKI_N", "TB", "CMB"}
 DRAWN_NETS = {
-    "cml_latch": set(LATCH_PORTS) | {"SA", "SB", "TAIL"},
-    "cml_dff": {"D", "D_N", "CK", "CK_N", "Q", "Q_N", "M", "M_N", "SAM", "SBM", "TM", "SAS", "SBS", "TS"} | set(RAILS),
+    "cml_latch": set(LATCH_PORTS) | {"SA", "SB", "TAIL"} | BUFFER_NETS,
+    "cml_dff": ({"D", "D_N", "CK", "CK_N", "Q", "Q_N", "M", "M_N", "SAM", "SBM", "TM", "SAS", "SBS", "TS"} | set(RAILS)
+                | BUFFER_NETS),
 }
+# a latch without a clock buffer takes the drawn latch's buffer outputs as its clock, and the
+# drawn buffer's input and inner nets as ground
+BARE_LATCH = {"CK": "VSS", "CK_N": "VSS", "CKI": "CK", "CKI_N": "CK_N", "TB": "VSS", "CMB": "VSS"}
 
 # buffers of the slice: tail current in units of I0 (None: the flip-flop's share) and output class
 BUFFERS = {"input": 2.0, "clock": None, "output": 1.0}
@@ -291,8 +296,8 @@ def stage_width(islands, load, rows, extra=0.0):
 
 def cell_widths(point, size):
     """Widths of the slice's cells in their form, and the x of each pin as a share of the width. A
-    flip-flop is its master, its clock buffer and its slave side by side; the buffer's common-mode
-    resistor stands at its centre."""
+    flip-flop is its clock buffer, its master and its slave side by side; the buffer's common-mode
+    resistor is two in parallel, one outside each load."""
     rows = FORMS[point.form]
     tail = (size["tail"] / 2, size["tail_length"])
     latch = stage_width([(size["input"], GATE_UM), (size["clock"], GATE_UM), (size["hold"], GATE_UM), tail],
@@ -302,7 +307,11 @@ def cell_widths(point, size):
 
     def buffer(kind):
         entry = size["buffers"][kind]
-        extra = entry["shift"][0] / 2 + pairs.LOAD_TO_ACTIV if entry["shift"] else 0.0
+        extra = 0.0
+        if entry["shift"]:
+            # two common-mode resistors in parallel, one outside each load, as the pair generator draws them
+            half = _rppd(2 * point.shift_mv / entry["ua"] * 1e3, entry["ua"] / 2, SLOW)
+            extra = pairs.SHIFT_GAP + half[0]
         return stage_width([(entry["pair"], GATE_UM), (entry["tail"] / 2, size["tail_length"])], entry["load"],
                            rows, extra)
 
@@ -313,8 +322,8 @@ def cell_widths(point, size):
     widths["cmos_to_cml"] = widths["cml_buf_1"]
 
     def flop(master):
-        total = master + clock + latch
-        return master / 2 / total, (master + clock / 2) / total, (master + clock + latch / 2) / total
+        total = clock + master + latch
+        return (clock + master / 2) / total, clock / 2 / total, (clock + master + latch / 2) / total
 
     data, ck, out = flop(merged)
     pins = {"cml_dffand": {"A": data, "B": data, "CK": ck, "Q": out}}
@@ -387,16 +396,6 @@ def touching(found, nets):
     return {key: value for key, value in found.items() if set(nets) & set(key)}
 
 
-def pin_copy(found, pins):
-    """The couplings of pins with every far end other than the pins and the rails taken to VSS."""
-    copied = {}
-    for (first, second), farads in found.items():
-        nodes = tuple(sorted(name if name in pins or name in RAILS else "VSS" for name in (first, second)))
-        if nodes[0] != nodes[1]:
-            copied[nodes] = copied.get(nodes, 0.0) + farads
-    return copied
-
-
 # devices of each stage
 
 def held_devices(prefix, ck, ck_n, q, q_n, track, sb, tail, size, devices):
@@ -449,9 +448,20 @@ def buffer_devices(prefix, a, a_n, y, y_n, top, tail, entry, size, devices):
 # subcircuits
 
 def latch_subckt(name, size, wiring, ratio, devices="multiplier"):
+    """A latch clocked at LC from outside, with the drawn latch's wiring less its clock buffer."""
     lines = [f".subckt {name} {' '.join(LATCH_PORTS)}"]
     lines += latch_devices("", "D", "D_N", "CK", "CK_N", "Q", "Q_N", "SA", "SB", "TAIL", size, devices)
-    lines += scaled_wiring(wiring, ratio, {})
+    lines += scaled_wiring(wiring, ratio, BARE_LATCH)
+    return "\n".join(lines + [".ends"])
+
+
+def clocked_latch_subckt(name, size, wiring, ratio, devices="multiplier"):
+    """A latch with its own clock buffer, as cml_latch is drawn, with the drawn latch's wiring."""
+    lines = [f".subckt {name} {' '.join(LATCH_PORTS)}"]
+    lines += buffer_devices("B", "CK", "CK_N", "CKI", "CKI_N", "TOP", "TB", size["buffers"]["clock"], size,
+                            devices)
+    lines += latch_devices("", "D", "D_N", "CKI", "CKI_N", "Q", "Q_N", "SA", "SB", "TAIL", size, devices)
+    lines += scaled_wiring(wiring, ratio, {"CMB": "TOP"})
     return "\n".join(lines + [".ends"])
 
 
@@ -481,8 +491,8 @@ def buffer_subckt(name, kind, size, wiring, ratio, devices="multiplier"):
 def flop_subckt(name, size, wiring, ratio, merged, devices="multiplier"):
     """A flip-flop with its own clock buffer: the buffer takes CK at L1 and drives the master's and
     the slave's clock pairs at LC over CKI. The master is transparent while CK is low. The wiring is
-    that of the drawn cml_dff scaled by width, its clock net now the buffer's output; the CK pins
-    take the wiring of the data pins, and the B pins of a merged AND that of the A pins."""
+    that of the drawn cml_dff, which has its own clock buffer too, scaled by width; the B pins of a
+    merged AND take that of the A pins."""
     inputs = ("A", "A_N", "B", "B_N") if merged else ("D", "D_N")
     lines = [f".subckt {name} {' '.join(inputs + FLOP_PORTS)}"]
     lines += buffer_devices("B", "CK", "CK_N", "CKI", "CKI_N", "TOP", "TB", size["buffers"]["clock"], size,
@@ -493,14 +503,13 @@ def flop_subckt(name, size, wiring, ratio, merged, devices="multiplier"):
     else:
         lines += latch_devices("M", "D", "D_N", "CKI_N", "CKI", "M", "M_N", "SAM", "SBM", "TM", size, devices)
     lines += latch_devices("S", "M", "M_N", "CKI", "CKI_N", "Q", "Q_N", "SAS", "SBS", "TS", size, devices)
-    names = {"CK": "CKI", "CK_N": "CKI_N"}
+    names = {"CMB": "TOP"}
     if merged:
         names.update({"D": "A", "D_N": "A_N"})
     lines += scaled_wiring(wiring, ratio, names)
-    data = touching(wiring, ("D", "D_N"))
-    lines += scaled_wiring(pin_copy(data, ("D", "D_N")), ratio, {"D": "CK", "D_N": "CK_N"}, "CP")
     if merged:
-        lines += scaled_wiring(data, ratio, {"D": "B", "D_N": "B_N", "SAM": "SCM", "CK": "CKI", "CK_N": "CKI_N"}, "CB")
+        data = touching(wiring, ("D", "D_N"))
+        lines += scaled_wiring(data, ratio, {"D": "B", "D_N": "B_N", "SAM": "SCM", "CMB": "TOP"}, "CB")
     return "\n".join(lines + [".ends"])
 
 

@@ -248,11 +248,14 @@ def test_schematic_follows_the_point(drawn, rules, name):
     for entry in module.STAGES:
         for one in entry.pairs:
             count, finger, length = size[one.role]
-            share = 2 if one.role == "tail" else 1
+            share = 2 if one.role in pairs.TAILS else 1
             for device in {one.left.name, one.right.name}:
                 expected[device] = {"w": round(count * finger * share, 4), "l": length, "ng": count * share}
-        for load in entry.load_names:
-            expected[load] = {"w": size["load"][0], "l": size["load"][1]}
+        load = size["buffer_load" if entry.buffer else "load"]
+        for name in entry.load_names:
+            expected[name] = {"w": load[0], "l": load[1]}
+        for name in entry.shift_names:
+            expected[name] = {"w": size["shift"][0], "l": size["shift"][1]}
     assert set(devices) == set(expected)
     differ = {device: (devices[device], expected[device]) for device in expected
               if {key: pytest.approx(value) for key, value in expected[device].items()} != devices[device]}
@@ -265,10 +268,14 @@ def test_replica_bias_follows_the_point(drawn, rules):
     text = (ROOT / "benches" / "replica_bias.sp").read_text()
     devices = {words[0]: dict(word.split("=") for word in words if "=" in word)
                for words in (line.split() for line in text.splitlines()) if words and words[0][0] == "X"}
-    for name, role, share in (("Xrd", "input", 1), ("Xrc", "clock", 1), ("Xrt", "tail", 2)):
+    for name, role, share in (("Xrd", "input", 1), ("Xrc", "clock", 1), ("Xrt", "tail", 2), ("Xbon", "buffer", 1),
+                              ("Xbt", "buffer_tail", 2)):
         count, finger, length = size[role]
         assert float(devices[name]["w"].rstrip("u")) == pytest.approx(share * count * finger)
         assert float(devices[name]["l"].rstrip("u")) == pytest.approx(length)
+    # the copy of the clock buffer: both common-mode resistors and one load
+    for name, key in (("Xrcl", "shift"), ("Xrcr", "shift"), ("Xrbl", "buffer_load")):
+        assert (float(devices[name]["w"].rstrip("u")), float(devices[name]["l"].rstrip("u"))) == size[key]
     assert re.search(rf"^Iref VDD rd {drawn.i0_ua:g}u$", text, re.M)
     assert re.search(rf"^Vref ref VSS {{vdd - {drawn.swing_mv / 1000:g}}}$", text, re.M)
 

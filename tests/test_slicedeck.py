@@ -27,8 +27,10 @@ def test_drawn_point_rebuilds_the_drawn_latch():
     assert size["hold"] == pytest.approx(drawn.hold_um_per_ua * drawn.i0_ua)
     assert size["tail"] == pytest.approx(drawn.tail_um_per_ua * drawn.i0_ua)
     assert size["load"] == pairs.load_size(drawn, slicedeck._rules())
-    widths, _ = slicedeck.cell_widths(point, size)
-    assert widths["cml_latch"] == pytest.approx(slicedeck.drawn_width("cml_latch"))
+    # the buffer's tail as sized by its two DC runs
+    widths, _ = slicedeck.cell_widths(point, slicedeck.sizes(point))
+    assert widths["cml_latch"] + widths["clock_buffer"] == pytest.approx(slicedeck.drawn_width("cml_latch"))
+    assert widths["cml_dff"] == pytest.approx(slicedeck.drawn_width("cml_dff"))
 
 
 def test_twice_the_current_doubles_the_densities_and_halves_the_load(point):
@@ -103,8 +105,10 @@ def test_flip_flop_pins_sit_over_their_stages(point):
     size = slicedeck.nominal_sizes(point)
     widths, pins = slicedeck.cell_widths(point, size)
     dff = pins["cml_dff"]
-    assert 0 < dff["D"] < dff["CK"] < dff["Q"] < 1
-    assert dff["CK"] * widths["cml_dff"] == pytest.approx(widths["cml_latch"] + widths["clock_buffer"] / 2)
+    # the clock buffer first, as drawn, then the master and the slave
+    assert 0 < dff["CK"] < dff["D"] < dff["Q"] < 1
+    assert dff["CK"] * widths["cml_dff"] == pytest.approx(widths["clock_buffer"] / 2)
+    assert dff["D"] * widths["cml_dff"] == pytest.approx(widths["clock_buffer"] + widths["cml_latch"] / 2)
 
 
 # devices
@@ -160,7 +164,7 @@ def test_tail_matches_the_extraction():
     width = drawn.tail_um_per_ua * drawn.i0_ua
     text = slicedeck.tail_pair("MT", "TAIL", width, drawn.tail_length_um, "fingers")
     extracted = "\n".join(line for line in (slicedeck.EXTRACTED / "cml_latch.spice").read_text().splitlines()
-                          if line.startswith("X") and line.split()[2] == "VBN")
+                          if line.startswith("X") and line.split()[2] == "VBN" and "tail" in line.lower().split()[1:4:2])
     assert len(text.splitlines()) == len(extracted.splitlines()) == 2 * slicedeck.fingers(width / 2)[0]
     assert junction_set(fingers_of(text)) == junction_set(fingers_of(extracted))
 

@@ -1,6 +1,6 @@
 import pytest
 
-from knurl import template
+from knurl import build, pairs, template
 from knurl.devices import Canvas
 from shapes import boxes, labels, mirrored, nm, off_grid, pin_boxes, um
 
@@ -104,10 +104,23 @@ def test_pin_labels_named(latch):
 
 
 @pytest.mark.parametrize("layer", DEVICE_LAYERS)
-def test_device_symmetry(latch, width, layer):
+def test_device_symmetry(latch, width, rules, layer):
+    """Each stage is its own mirror image about its centre; the ptap strip under VSS and a shape
+    over several stages are mirror images about the cell's centre."""
     shapes = {tuple(5 * round(value / 5) for value in box) for box in boxes(latch, layer)}
     assert shapes
-    assert {mirrored(box, width) for box in shapes} == shapes
+    size = pairs.sizes(pairs.point(), rules)
+    edges = [0]
+    for entry in build.load_cell("cml_latch").STAGES:
+        edges.append(edges[-1] + nm(pairs.stage_sites(entry, size, rules) * template.SITE))
+    assert edges[-1] == width
+    strip = {box for box in shapes if box[3] <= nm(template.RAIL_WIDTH / 2)}
+    for low, high in zip(edges, edges[1:]):
+        inside = {box for box in shapes - strip if low <= box[0] and box[2] <= high}
+        assert {mirrored(box, low + high) for box in inside} == inside
+    spanning = strip | {box for box in shapes if not any(low <= box[0] and box[2] <= high
+                                                         for low, high in zip(edges, edges[1:]))}
+    assert {mirrored(box, width) for box in spanning} == spanning
 
 
 def test_latch_on_grid(latch):
