@@ -9,21 +9,29 @@ from knurl import spec as cml_spec
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "knurl.toml"
 
-# bench figure -> key of the cell's least values at a DC case
-LEAST_AT_CASE = {"tail_vds_v": "tail_vds_v", "tail_ua": "tail_current_ua", "swing_mv": "swing_bcs_mv"}
+# bench figure -> key of the cell's least values with rppd at bcs (least_keys for other corners)
+LEAST_AT_CASE = {"tail_vds_v": "tail_vds_v", "tail_ua": "tail_current_ua", "swing_mv": "swing_bcs_mv",
+                 "buffer_tail_vds_v": "buffer_tail_vds_v", "buffer_ua": "buffer_current_ua",
+                 "lc_shift_mv": "lc_shift_mv"}
 
-# flip-flop: judged figure -> the figures of its two latches that it is the least of
+# judged figure -> the figures that it is the least of: the latches of the flip-flop and the
+# buffer's off output with the clock high and low
+LC_SHIFTS = {"lc_shift_mv": ("lc_shift_high_mv", "lc_shift_low_mv")}
 LATCH_FIGURES = {
     "tail_vds_v": ("tail_vds_master_v", "tail_vds_slave_v"),
     "tail_ua": ("tail_master_ua", "tail_slave_ua"),
     "swing_mv": ("swing_master_low_mv", "swing_master_high_mv", "swing_slave_low_mv", "swing_slave_high_mv"),
 }
-LATCHES = {"cml_dff": LATCH_FIGURES}
+LEAST_OF = {"cml_latch": LC_SHIFTS, "cml_dff": {**LATCH_FIGURES, **LC_SHIFTS}}
+
+# parts of the cell's supply current, each read from copies of its own resistors
+SUPPLY_PARTS = {"cml_latch": ("tail_ua", "buffer_ua"), "cml_dff": ("tail_master_ua", "tail_slave_ua", "buffer_ua")}
 
 # nets inside the cell that its bench reads by name
-INTERNAL_NETS = {"cml_dff": ("TM", "TS", "M", "M_N")}
+BUFFER_NETS = ("TB", "CMB", "CKI", "CKI_N")
+INTERNAL_NETS = {"cml_latch": ("TAIL",) + BUFFER_NETS, "cml_dff": ("TM", "TS", "M", "M_N") + BUFFER_NETS}
 
-# share of the cell's supply current by which the two latches' load currents may miss it
+# share of the cell's supply current by which its parts may miss it
 SPLIT_SHARE = 0.01
 
 
@@ -73,8 +81,8 @@ def missing_nets(netlist, cell, names):
     return [name for name in names if name.upper() not in nets]
 
 
-def latch_least(figures, parts):
-    """Each judged figure must be the least of its latches' figures, as the bench printed them."""
+def least_of(figures, parts):
+    """Each judged figure must be the least of its parts, as the bench printed them."""
     for figure, names in parts.items():
         missing = [name for name in (figure,) + tuple(names) if name not in figures]
         if missing:
@@ -85,23 +93,31 @@ def latch_least(figures, parts):
                              f"({least:.6g})")
 
 
-def tail_split(figures, share=SPLIT_SHARE):
-    """The two latches' tail currents, read from copies of their loads, must add up to the cell's own."""
-    names = ("tail_master_ua", "tail_slave_ua", "cell_ua")
+def supply_split(figures, parts, share=SPLIT_SHARE):
+    """The currents of the cell's parts, read from copies of their resistors, must add up to the cell's own."""
+    names = tuple(parts) + ("cell_ua",)
     missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"the run did not print {' '.join(missing)}")
-    total = figures["tail_master_ua"] + figures["tail_slave_ua"]
+    total = sum(figures[name] for name in parts)
     cell = figures["cell_ua"]
     if not abs(total - cell) <= share * abs(cell):
-        raise BenchError(f"the latches' load currents add up to {total:.6g} uA but the cell draws {cell:.6g} uA: "
-                         f"the load copies of the bench differ from the cell's loads")
+        raise BenchError(f"{' + '.join(parts)} add up to {total:.6g} uA but the cell draws {cell:.6g} uA: "
+                         f"the resistor copies of the bench differ from the cell's resistors")
 
 
-def judge(figures, least):
+def least_keys(corner):
+    """Least value key of each judged figure; the swing has its own least with rppd at bcs."""
+    keys = dict(LEAST_AT_CASE)
+    if corner.res != "bcs":
+        keys["swing_mv"] = "swing_mv"
+    return keys
+
+
+def judge(figures, least, keys=LEAST_AT_CASE):
     """Each figure that has a least value at this case, as (name, value, least, met)."""
     rows = []
-    for figure, key in LEAST_AT_CASE.items():
+    for figure, key in keys.items():
         if key not in least:
             raise BenchError(f"no least value {key} for figure {figure}")
         if figure not in figures:
@@ -115,6 +131,8 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--bench", default=None)
     parser.add_argument("--netlist", default=None, help="cell netlist (default: the extracted one)")
+    parser.add_argument("--case", action="append", default=None,
+                        help="corner or DC case of the specification, repeatable (default: every DC case)")
     parser.add_argument("--out", default=str(ROOT / "build" / "dc"))
     args = parser.parse_args(argv)
     try:
@@ -122,27 +140,32 @@ def main(argv=None):
         spec = cml_spec.load()
         if args.cell not in spec.least:
             raise BenchError(f"spec has no least values for {args.cell}")
+        if args.cell not in SUPPLY_PARTS:
+            raise BenchError(f"no DC bench figures are known for {args.cell}")
         bench = Path(args.bench or ROOT / "benches" / f"{args.cell.removeprefix('cml_')}_dc.sp")
         netlist = Path(args.netlist or ROOT / "build" / "extracted" / f"{args.cell}.spice")
         if not netlist.is_file():
             if args.netlist:
                 raise BenchError(f"no netlist {netlist}")
             raise BenchError(f"no extracted netlist {netlist}; run signoff extract first")
-        missing = missing_nets(netlist, args.cell, INTERNAL_NETS.get(args.cell, ()))
+        missing = missing_nets(netlist, args.cell, INTERNAL_NETS[args.cell])
         if missing:
             raise BenchError(f"{netlist} has no net {' '.join(missing)} in {args.cell}, which the bench reads")
-        if not spec.dc_cases:
+        if args.case:
+            cases = [spec.corner(name) for name in args.case]
+        elif spec.dc_cases:
+            cases = spec.dc_cases
+        else:
             raise BenchError("spec has no [[dc_case]] entries")
         failed = 0
-        for case in spec.dc_cases:
+        for case in cases:
             deck = deck_text(bench, netlist, case, pdk_root, spice_includes())
             figures = run(deck, Path(args.out) / args.cell / case.name, pdk_root)
             print(f"{args.cell} {bench.stem} at {case.name}: "
                   + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
-            if args.cell in LATCHES:
-                latch_least(figures, LATCHES[args.cell])
-                tail_split(figures)
-            for figure, value, least, met in judge(figures, spec.least[args.cell]):
+            least_of(figures, LEAST_OF[args.cell])
+            supply_split(figures, SUPPLY_PARTS[args.cell])
+            for figure, value, least, met in judge(figures, spec.least[args.cell], least_keys(case)):
                 print(f"  {'met ' if met else 'FAIL'} {figure} {value:.4g} (least {least:g})")
                 failed += not met
     except (BenchError, cml_spec.SpecError) as error:

@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "cml.toml"
 PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
 RESISTOR_CORNERS = {"typ", "bcs", "wcs"}
-LEAST_KEYS = {"swing_mv", "swing_bcs_mv", "tail_vds_v", "tail_current_ua"}
+LEAST_KEYS = {"swing_mv", "swing_bcs_mv", "tail_vds_v", "tail_current_ua", "buffer_tail_vds_v",
+              "buffer_current_ua", "lc_shift_mv"}
 
 
 class SpecError(Exception):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from knurl import dcbench, ngspice, pairs, rules as kit_rules, spec as cml_spec
+from knurl import dcbench, ngspice, pairs, rules as kit_rules, schematic, spec as cml_spec
 from knurl.dcbench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,8 +14,10 @@ BENCH = ROOT / "benches" / "latch_dc.sp"
 REPLICA = ROOT / "benches" / "replica_bias.sp"
 SCHEMATIC = ROOT / "cells" / "cml_latch.cdl"
 NETLIST = ROOT / "build" / "extracted" / "cml_latch.spice"
-LEAST = {"swing_mv": 250.0, "swing_bcs_mv": 250.0, "tail_vds_v": 0.15, "tail_current_ua": 90.0}
-AT_LEAST = {"tail_vds_v": 0.15, "tail_ua": 90.0, "swing_mv": 250.0}
+LEAST = {"swing_mv": 250.0, "swing_bcs_mv": 250.0, "tail_vds_v": 0.15, "tail_current_ua": 90.0,
+         "buffer_tail_vds_v": 0.2, "buffer_current_ua": 95.0, "lc_shift_mv": 120.0}
+AT_LEAST = {"tail_vds_v": 0.15, "tail_ua": 90.0, "swing_mv": 250.0, "buffer_tail_vds_v": 0.2, "buffer_ua": 95.0,
+            "lc_shift_mv": 120.0}
 
 
 def case(name):
@@ -24,7 +26,13 @@ def case(name):
 
 def test_normal_output():
     figures = dcbench.parse_figures(case("ngspice_normal.out"))
-    assert figures == {"tail_vds_v": 0.199659, "tail_ua": 93.8442, "tail_high_ua": 100.057, "swing_mv": 272.664}
+    assert figures == {"tail_vds_v": 0.212944, "tail_ua": 148.121, "tail_high_ua": 150.616, "swing_mv": 263.07,
+                       "buffer_tail_vds_v": 0.303353, "buffer_ua": 143.679, "cell_ua": 291.8,
+                       "lc_shift_high_mv": 139.312, "lc_shift_low_mv": 139.312, "lc_shift_mv": 139.312,
+                       "lc_high_v": 0.940688}
+    dcbench.least_of(figures, dcbench.LEAST_OF["cml_latch"])
+    dcbench.supply_split(figures, dcbench.SUPPLY_PARTS["cml_latch"])
+    assert all(verdicts(figures).values())
 
 
 def test_no_figures():
@@ -55,12 +63,12 @@ def test_partial_output():
         dcbench.judge(figures, LEAST)
 
 
-def verdicts(figures, least=LEAST):
-    return {figure: met for figure, _, _, met in dcbench.judge(figures, least)}
+def verdicts(figures, least=LEAST, keys=dcbench.LEAST_AT_CASE):
+    return {figure: met for figure, _, _, met in dcbench.judge(figures, least, keys)}
 
 
 def test_judge_at_least():
-    assert verdicts(AT_LEAST) == {"tail_vds_v": True, "tail_ua": True, "swing_mv": True}
+    assert verdicts(AT_LEAST) == {figure: True for figure in dcbench.LEAST_AT_CASE}
 
 
 @pytest.mark.parametrize("figure", sorted(AT_LEAST))
@@ -100,10 +108,24 @@ def test_judge_missing_figure(figure):
         dcbench.judge(figures, LEAST)
 
 
-def test_judge_missing_least():
-    least = {key: value for key, value in LEAST.items() if key != "swing_bcs_mv"}
-    with pytest.raises(BenchError, match="swing_bcs_mv"):
+@pytest.mark.parametrize("key", ["swing_bcs_mv", "buffer_tail_vds_v", "buffer_current_ua", "lc_shift_mv"])
+def test_judge_missing_least(key):
+    least = {name: value for name, value in LEAST.items() if name != key}
+    with pytest.raises(BenchError, match=key):
         dcbench.judge(AT_LEAST, least)
+
+
+def test_swing_least_follows_the_resistor_corner(bcs):
+    slow = cml_spec.load().corner("slow_1p08V_125C")
+    assert dcbench.least_keys(bcs) == dcbench.LEAST_AT_CASE
+    assert dcbench.least_keys(slow) == dict(dcbench.LEAST_AT_CASE, swing_mv="swing_mv")
+
+    # each least in turn just above the swing
+    figures = dict(AT_LEAST, swing_mv=255.0)
+    for below, above, met_at_slow in (("swing_bcs_mv", "swing_mv", False), ("swing_mv", "swing_bcs_mv", True)):
+        least = dict(LEAST, **{below: 250.0, above: 260.0})
+        assert verdicts(figures, least, dcbench.least_keys(slow))["swing_mv"] is met_at_slow
+        assert verdicts(figures, least, dcbench.least_keys(bcs))["swing_mv"] is not met_at_slow
 
 
 @pytest.fixture(scope="module")
@@ -136,21 +158,45 @@ def test_deck_layout(bcs):
 
 
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory, bcs):
-    # a missing netlist or simulator fails the tests rather than skipping them
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make library first"
+def latch_schematic(tmp_path_factory):
+    return schematic.write("cml_latch", tmp_path_factory.mktemp("latch_schematic"))
+
+
+@pytest.fixture(scope="module")
+def dff_schematic(tmp_path_factory):
+    return schematic.write("cml_dff", tmp_path_factory.mktemp("dff_schematic"))
+
+
+# nets of the latch bench that the hand calculations need beside its own figures
+PROBES = {"probe_vbn_v": "v(vbn)", "probe_cki_cross_v": "v(xcross.cki)", "probe_cki_n_cross_v": "v(xcross.cki_n)"}
+
+
+def probed(bench, folder):
+    """A copy of the bench that also prints the probes."""
+    lines = "".join(f'let {name} = {value}\necho "{name} = $&{name}"\n' for name, value in PROBES.items())
+    path = Path(folder) / bench.name
+    path.write_text(bench.read_text().replace(".endc", lines + ".endc", 1))
+    return path
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory, bcs, latch_schematic):
+    # a missing simulator fails the tests rather than skipping them
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     pdk_root = ngspice.pdk_root()
-    deck = dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root, dcbench.spice_includes())
-    return dcbench.run(deck, tmp_path_factory.mktemp("bench"), pdk_root)
+    folder = tmp_path_factory.mktemp("bench")
+    deck = dcbench.deck_text(probed(BENCH, folder), latch_schematic, bcs, pdk_root, dcbench.spice_includes())
+    return dcbench.run(deck, folder / "run", pdk_root)
 
 
-def alone(corner, folder, title, lines, figure, value):
-    """One figure of the operating point of a small deck at a corner."""
+def alone(corner, folder, title, lines, figures):
+    """Figures of the operating point of a small deck at a corner, the replica bias included."""
     pdk_root = ngspice.pdk_root()
-    deck = [f"* {title}"] + dcbench.header(corner, pdk_root) + lines + [
-        ".control", "op", f"let {figure} = {value}", f'echo "{figure} = $&{figure}"', ".endc", ".end", ""]
-    return dcbench.run("\n".join(deck), folder, pdk_root)[figure]
+    deck = [f"* {title}"] + dcbench.header(corner, pdk_root) + [
+        f".include {path.resolve()}" for path in dcbench.spice_includes()] + lines + [".control", "op"]
+    for figure, value in figures.items():
+        deck += [f"let {figure} = {value}", f'echo "{figure} = $&{figure}"']
+    return dcbench.run("\n".join(deck + [".endc", ".end", ""]), folder, pdk_root)
 
 
 def drawn_load():
@@ -161,7 +207,12 @@ def drawn_load():
 def load_resistance(corner, folder, volts):
     width, length = drawn_load()
     lines = [f"Vload top 0 {volts}", f"Xload top 0 0 rppd w={width:g}u l={length:g}u"]
-    return alone(corner, folder, "rppd load alone", lines, "load_ohm", "-v(top) / i(vload)")
+    return alone(corner, folder, "rppd load alone", lines, {"load_ohm": "-v(top) / i(vload)"})["load_ohm"]
+
+
+def test_latch_bench_least_and_split(measured):
+    dcbench.least_of(measured, dcbench.LEAST_OF["cml_latch"])
+    dcbench.supply_split(measured, dcbench.SUPPLY_PARTS["cml_latch"])
 
 
 def test_swing_matches_hand_calculation(tmp_path, bcs, measured):
@@ -216,6 +267,12 @@ def sizes(words):
     return {key: number(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
 
 
+def model(name):
+    """Model and sizes of one device of the latch's schematic, as an ngspice call takes them."""
+    words = device(SCHEMATIC, name)
+    return " ".join(word for word in words[5:] if word.lower() != "m=1")
+
+
 def test_tail_current_matches_hand_calculation(measured):
     reference = number(device(REPLICA, "Iref")[3])
     mirror = sizes(device(REPLICA, "Xrt"))
@@ -231,20 +288,77 @@ def test_tail_current_matches_hand_calculation(measured):
 
 
 def test_tail_voltage_matches_hand_calculation(tmp_path, bcs, measured):
-    spec = cml_spec.load()
-    swing = spec.target_swing_mv / 1000
-    crossing = bcs.vdd - spec.level_shift_mv["LC"] / 1000 - swing / 2
-    data = " ".join(device(SCHEMATIC, "MD")[5:9])
-    clock = " ".join(device(SCHEMATIC, "MCK")[5:9])
+    swing = cml_spec.load().target_swing_mv / 1000
+    clock = measured["probe_cki_cross_v"]
+    assert clock == pytest.approx(measured["probe_cki_n_cross_v"], abs=1e-6)
 
-    # half circuit at the crossing: each clock device and the data device above it carry
-    # half the tail current, so the tail sits one clock Vgs below the clock level
-    lines = [f"Vout out 0 {bcs.vdd - swing / 2}", f"Vdata data 0 {bcs.vdd}", f"Vclock clock 0 {crossing}",
-             f"Xdata out data middle 0 {data}", f"Xclock middle clock tail 0 {clock}",
+    # half circuit at the crossing: each clock device and the data device above it carry half the
+    # tail current, so the tail sits one clock Vgs below the level that the buffer gives both clock pairs
+    lines = [f"Vout out 0 {bcs.vdd - swing / 2}", f"Vdata data 0 {bcs.vdd}", f"Vclock clock 0 {clock}",
+             f"Xdata out data middle 0 {model('MD')}", f"Xclock middle clock tail 0 {model('MCK')}",
              f"Itail tail 0 {measured['tail_ua'] / 2}u"]
-    expected = alone(bcs, tmp_path / "half", "half circuit at the clock crossing", lines, "tail_v", "v(tail)")
+    expected = alone(bcs, tmp_path / "half", "half latch at the clock crossing", lines, {"tail_v": "v(tail)"})["tail_v"]
     assert 0.1 < expected < 0.4
     assert measured["tail_vds_v"] == pytest.approx(expected, rel=0.05)
+
+
+def test_buffer_tail_voltage_matches_half_circuit(tmp_path, bcs, measured):
+    # half buffer at the L1 crossing, its drain at the level of the crossing clock pairs
+    swing = cml_spec.load().target_swing_mv / 1000
+    lines = [f"Vout out 0 {measured['probe_cki_cross_v']}", f"Vclock clock 0 {bcs.vdd - swing / 2}",
+             f"Xon out clock tail 0 {model('MB')}", f"Itail tail 0 {measured['buffer_ua'] / 2}u"]
+    expected = alone(bcs, tmp_path / "half", "half buffer at the clock crossing", lines, {"tail_v": "v(tail)"})["tail_v"]
+    assert 0.2 < expected < 0.5
+    assert measured["buffer_tail_vds_v"] == pytest.approx(expected, rel=0.02)
+
+
+def test_buffer_current_matches_its_tail_alone(tmp_path, bcs, measured):
+    # the buffer's tail device alone at the bench's VBN and tail voltage must sink what the common-mode
+    # resistors carry
+    lines = [f"Vgate gate 0 {measured['probe_vbn_v']}", f"Vdrain drain 0 {measured['buffer_tail_vds_v']}",
+             f"Xtail drain gate 0 0 {model('MTB')}"]
+    alone_ua = alone(bcs, tmp_path / "tail", "buffer tail alone", lines, {"tail_ua": "-i(vdrain) * 1e6"})["tail_ua"]
+    assert measured["buffer_ua"] == pytest.approx(alone_ua, rel=0.01)
+
+
+REPLICA_FIGURES = {
+    "replica_tail_ua": "i(vtail) * 1e6",
+    "buffer_copy_ua": "(i(vleft) + i(vright)) * 1e6",
+    "regulation_mv": "(v(xbias.rd) - v(xbias.ref)) * 1e3",
+    "vbn_v": "v(vbn)",
+    "ckh_shift_mv": "(v(vdd) - v(xbias.ckh)) * 1e3",
+}
+
+
+def replica(corner, folder):
+    """The replica bias alone, its tail and its buffer copy's common-mode resistors read from copies."""
+    resistor = " ".join(device(SCHEMATIC, "RCL")[4:])
+    lines = ["Vdd vdd 0 {vdd}", "Xbias vdd vbn 0 replica_bias",
+             "Vtail copy tailcopy 0", "Etail copy 0 xbias.rt 0 1", f"Xtail tailcopy vbn 0 0 {model('MT')}",
+             "Vleft vdd left 0", f"Xleft left leftfoot 0 {resistor}", "Eleft leftfoot 0 xbias.ckh 0 1",
+             "Vright vdd right 0", f"Xright right rightfoot 0 {resistor}", "Eright rightfoot 0 xbias.ckh 0 1"]
+    return alone(corner, folder, "replica bias alone", lines, REPLICA_FIGURES)
+
+
+@pytest.mark.parametrize("name", ["typ_1p20V_25C", "slow_1p08V_125C", "slow_rppd_bcs"])
+def test_replica_tail_carries_i0(tmp_path, name):
+    figures = replica(cml_spec.load().corner(name), tmp_path)
+    assert figures["replica_tail_ua"] == pytest.approx(cml_spec.load().i0_ua, rel=1e-3)
+
+    # the regulator's gain of 10 leaves the input device's drain about 25 mV under the on-side output
+    # level, and Iref sets the replica's current whatever that level
+    assert 0.2 < figures["vbn_v"] < 1.0
+    assert -40 < figures["regulation_mv"] < 0
+    assert figures["buffer_copy_ua"] == pytest.approx(cml_spec.load().i0_ua, rel=0.05)
+
+
+def test_lc_shift_against_the_replica(tmp_path, bcs, measured):
+    # the cell's off output sits a little under the common-mode node that the replica's clock device
+    # takes, by the current that the off device still conducts through one load
+    copy = replica(bcs, tmp_path)["ckh_shift_mv"]
+    for name in ("lc_shift_high_mv", "lc_shift_low_mv", "lc_shift_mv"):
+        assert copy < measured[name] < copy + 20, name
+    assert measured["lc_high_v"] == pytest.approx(bcs.vdd - measured["lc_shift_mv"] / 1e3, abs=1e-6)
 
 
 def test_spice_includes_read_from_configuration():
@@ -267,16 +381,21 @@ def test_configuration_garbled(tmp_path):
 
 # command line
 
-def with_least(monkeypatch, folder, values):
-    """Point the bench at a copy of the specification with other least values for cml_latch."""
+def with_least(monkeypatch, folder, values, cell="cml_latch"):
+    """Point the bench at a copy of the specification with other least values for one cell."""
     text = cml_spec.SPEC.read_text()
+    head, table = text.split(f"[least.{cell}]\n", 1)
     for key, value in values.items():
-        text, count = re.subn(rf"^{key} = .*$", f"{key} = {value!r}", text, count=1, flags=re.M)
+        table, count = re.subn(rf"^{key} = .*$", f"{key} = {value!r}", table, count=1, flags=re.M)
         assert count == 1, key
     path = folder / "cml.toml"
-    path.write_text(text)
+    path.write_text(head + f"[least.{cell}]\n" + table)
     load = cml_spec.load
     monkeypatch.setattr(cml_spec, "load", lambda: load(path))
+
+
+def latch_main(tmp_path, netlist, *extra):
+    return dcbench.main(["cml_latch", "--netlist", str(netlist), "--out", str(tmp_path / "out"), *extra])
 
 
 def test_main_unknown_cell(tmp_path):
@@ -290,149 +409,180 @@ def test_main_missing_netlist(monkeypatch, tmp_path):
         dcbench.main(["cml_latch", "--out", str(tmp_path / "out")])
 
 
-def test_main_at_least(monkeypatch, tmp_path, capsys, measured):
+def test_main_at_least(monkeypatch, tmp_path, capsys, latch_schematic, measured):
     with_least(monkeypatch, tmp_path, {key: measured[figure] for figure, key in dcbench.LEAST_AT_CASE.items()})
-    assert dcbench.main(["cml_latch", "--out", str(tmp_path / "out")]) is None
-    assert capsys.readouterr().out.count("  met ") == 3
+    assert latch_main(tmp_path, latch_schematic) is None
+    assert capsys.readouterr().out.count("  met ") == len(dcbench.LEAST_AT_CASE)
 
 
 @pytest.mark.parametrize("figure", sorted(dcbench.LEAST_AT_CASE))
-def test_main_just_above_least(monkeypatch, tmp_path, capsys, measured, figure):
+def test_main_just_above_least(monkeypatch, tmp_path, capsys, latch_schematic, measured, figure):
     key = dcbench.LEAST_AT_CASE[figure]
     with_least(monkeypatch, tmp_path, {key: math.nextafter(measured[figure], math.inf)})
     with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
-        dcbench.main(["cml_latch", "--out", str(tmp_path / "out")])
+        latch_main(tmp_path, latch_schematic)
     assert f"FAIL {figure} " in capsys.readouterr().out
 
 
-def test_main_bad_include(tmp_path, measured):
+def test_main_at_a_named_corner(monkeypatch, tmp_path, capsys, latch_schematic):
+    # at slow the swing is judged against swing_mv, set here just above any swing, and not swing_bcs_mv
+    with_least(monkeypatch, tmp_path, {"swing_mv": 1000.0, "swing_bcs_mv": 1.0})
+    with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
+        latch_main(tmp_path, latch_schematic, "--case", "slow_1p08V_125C")
+    out = capsys.readouterr().out
+    assert "cml_latch latch_dc at slow_1p08V_125C: " in out
+    assert "FAIL swing_mv " in out and "(least 1000)" in out
+    assert "slow_rppd_bcs" not in out
+
+
+def test_main_unknown_case(tmp_path, latch_schematic):
+    with pytest.raises(SystemExit, match="no corner or DC case named fast_1p32V_m40C"):
+        latch_main(tmp_path, latch_schematic, "--case", "fast_1p32V_m40C")
+
+
+@pytest.mark.parametrize("net", dcbench.INTERNAL_NETS["cml_latch"])
+def test_main_netlist_without_an_internal_net(tmp_path, latch_schematic, net):
+    netlist = tmp_path / "cml_latch.spice"
+    netlist.write_text(re.sub(rf"(?<=\s){net}(?=\s)", f"{net}X", latch_schematic.read_text()))
+    with pytest.raises(SystemExit, match=f"has no net {net} in cml_latch"):
+        latch_main(tmp_path, netlist)
+
+
+def test_main_bad_include(tmp_path, latch_schematic):
     bench = CASES / "bench_bad_include.sp"
     with pytest.raises(SystemExit, match="ngspice failed .*absent_models.lib"):
-        dcbench.main(["cml_latch", "--bench", str(bench), "--out", str(tmp_path)])
+        latch_main(tmp_path, latch_schematic, "--bench", str(bench))
 
 
-def test_main_figure_named_error(tmp_path, capsys, measured):
+def test_main_figure_named_error(tmp_path, capsys, latch_schematic):
     # the title and an echoed figure both contain the word, and neither is an ngspice error
     bench = tmp_path / "error_budget.sp"
     extra = 'let error_budget = swing_mv - 250\necho "error_budget = $&error_budget"\n.endc'
     bench.write_text(BENCH.read_text().replace(".endc", extra, 1))
-    assert dcbench.main(["cml_latch", "--bench", str(bench), "--out", str(tmp_path / "out")]) is None
+    assert latch_main(tmp_path, latch_schematic, "--bench", str(bench)) is None
     assert "error_budget = " in capsys.readouterr().out
     assert "* error_budget at slow_rppd_bcs" in (tmp_path / "out" / "cml_latch" / "slow_rppd_bcs" / "run.sp").read_text()
+
+
+def test_main_supply_split_missed(tmp_path, latch_schematic):
+    # a bench whose copies miss one common-mode resistor reads half the buffer's current
+    bench = tmp_path / "latch_dc.sp"
+    bench.write_text(BENCH.read_text().replace("(i(vcl) + i(vcr))", "i(vcl)", 1))
+    with pytest.raises(SystemExit, match="tail_ua \\+ buffer_ua add up to .* the resistor copies"):
+        latch_main(tmp_path, latch_schematic, "--bench", str(bench))
+
+
+# least of parts and the supply split
+
+@pytest.mark.parametrize("cell, figure", [(cell, figure) for cell, parts in dcbench.LEAST_OF.items() for figure in parts])
+def test_least_of_parts_in_every_order(cell, figure):
+    names = dcbench.LEAST_OF[cell][figure]
+    for lowest in names:
+        parts = {name: 300.0 + index for index, name in enumerate(names)}
+        parts[lowest] = 100.0
+        figures = dict(parts, **{figure: 100.0})
+        dcbench.least_of(figures, {figure: names})
+        for other in names:
+            if other != lowest:
+                with pytest.raises(BenchError, match=f"{figure} = .* is not the least"):
+                    dcbench.least_of(dict(figures, **{figure: parts[other]}), {figure: names})
+
+
+@pytest.mark.parametrize("cell", sorted(dcbench.SUPPLY_PARTS))
+def test_supply_split_just_inside(cell):
+    parts = dcbench.SUPPLY_PARTS[cell]
+    cell_ua = 300.0
+    for sign in (1, -1):
+        inside = cell_ua * (1 + sign * dcbench.SPLIT_SHARE * (1 - 1e-6))
+        # the largest share on each part in turn
+        for large in parts:
+            figures = {name: inside * (0.6 if name == large else 0.4 / (len(parts) - 1)) for name in parts}
+            dcbench.supply_split(dict(figures, cell_ua=cell_ua), parts)
+
+
+@pytest.mark.parametrize("cell", sorted(dcbench.SUPPLY_PARTS))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_supply_split_just_past(cell, sign):
+    parts = dcbench.SUPPLY_PARTS[cell]
+    cell_ua = 300.0
+    total = cell_ua * (1 + sign * dcbench.SPLIT_SHARE * (1 + 1e-6))
+    with pytest.raises(BenchError, match="resistor copies"):
+        dcbench.supply_split(dict({name: total / len(parts) for name in parts}, cell_ua=cell_ua), parts)
+
+
+@pytest.mark.parametrize("cell", sorted(dcbench.SUPPLY_PARTS))
+def test_supply_split_missing_part(cell):
+    parts = dcbench.SUPPLY_PARTS[cell]
+    figures = dict({name: 100.0 for name in parts}, cell_ua=100.0 * len(parts))
+    dcbench.supply_split(figures, parts)
+    with pytest.raises(BenchError, match="resistor copies"):
+        dcbench.supply_split(dict(figures, cell_ua=0.0), parts)
+    for name in parts + ("cell_ua",):
+        with pytest.raises(BenchError, match=f"did not print {name}"):
+            dcbench.supply_split({key: value for key, value in figures.items() if key != name}, parts)
 
 
 # flip-flop: the least of its two latches
 
 DFF_BENCH = ROOT / "benches" / "dff_dc.sp"
-DFF_NETLIST = ROOT / "build" / "extracted" / "cml_dff.spice"
 DFF_PARTS = {
-    "tail_vds_master_v": 0.2, "tail_vds_slave_v": 0.21, "tail_master_ua": 94.0, "tail_slave_ua": 95.0,
+    "tail_vds_master_v": 0.2, "tail_vds_slave_v": 0.21, "tail_master_ua": 145.0, "tail_slave_ua": 146.0,
     "swing_master_low_mv": 272.0, "swing_master_high_mv": 270.0, "swing_slave_low_mv": 271.0,
-    "swing_slave_high_mv": 269.0, "cell_ua": 189.0,
+    "swing_slave_high_mv": 269.0, "buffer_tail_vds_v": 0.3, "buffer_ua": 144.0, "lc_shift_high_mv": 140.0,
+    "lc_shift_low_mv": 141.0, "cell_ua": 435.0,
 }
 
 
 def dff_figures(parts=DFF_PARTS):
     figures = dict(parts)
-    for figure, names in dcbench.LATCH_FIGURES.items():
+    for figure, names in dcbench.LEAST_OF["cml_dff"].items():
         figures[figure] = min(parts[name] for name in names)
     return figures
 
 
 def test_dff_normal_output():
     figures = dcbench.parse_figures(case("dff_normal.out"))
-    dcbench.latch_least(figures, dcbench.LATCH_FIGURES)
-    dcbench.tail_split(figures)
-    assert figures["tail_vds_v"] == figures["tail_vds_slave_v"] == 0.19961
-    assert figures["tail_ua"] == figures["tail_slave_ua"] == 93.8396
-    assert figures["swing_mv"] == 269.802
+    dcbench.least_of(figures, dcbench.LEAST_OF["cml_dff"])
+    dcbench.supply_split(figures, dcbench.SUPPLY_PARTS["cml_dff"])
+    assert figures["tail_vds_v"] == figures["tail_vds_slave_v"] == 0.212869
+    assert figures["tail_ua"] == figures["tail_slave_ua"] == 148.111
+    assert figures["swing_mv"] == figures["swing_slave_high_mv"] == 255.397
+    assert figures["buffer_tail_vds_v"] == 0.303353 and figures["buffer_ua"] == 143.679
+    assert figures["lc_shift_mv"] == 139.311
     assert all(verdicts(figures).values())
 
 
-@pytest.mark.parametrize("figure", sorted(dcbench.LATCH_FIGURES))
-def test_dff_least_of_latches_in_every_order(figure):
-    names = dcbench.LATCH_FIGURES[figure]
-    for lowest in names:
-        parts = dict(DFF_PARTS, **{name: 300.0 + index for index, name in enumerate(names)})
-        parts[lowest] = 100.0
-        figures = dff_figures(parts)
-        assert figures[figure] == 100.0
-        dcbench.latch_least(figures, dcbench.LATCH_FIGURES)
-        for other in names:
-            if other != lowest:
-                with pytest.raises(BenchError, match=f"{figure} = .* is not the least"):
-                    dcbench.latch_least(dict(figures, **{figure: parts[other]}), dcbench.LATCH_FIGURES)
-
-
-@pytest.mark.parametrize("figure", sorted(dcbench.LATCH_FIGURES))
+@pytest.mark.parametrize("figure", sorted(dcbench.LEAST_OF["cml_dff"]))
 def test_dff_least_judged_in_both_orders(figure):
-    first, second = dcbench.LATCH_FIGURES[figure][:2]
-    least = {"tail_vds_v": "tail_vds_v", "tail_ua": "tail_current_ua", "swing_mv": "swing_bcs_mv"}[figure]
+    first, second = dcbench.LEAST_OF["cml_dff"][figure][:2]
+    least = LEAST[dcbench.LEAST_AT_CASE[figure]]
     for low, high in ((first, second), (second, first)):
-        parts = dict(DFF_PARTS, **{low: LEAST[least] - 1e-3, high: LEAST[least] + 50})
+        parts = dict(DFF_PARTS, **{low: least - 1e-3, high: least + 50})
         figures = dff_figures(parts)
-        dcbench.latch_least(figures, dcbench.LATCH_FIGURES)
-        assert verdicts(figures)[figure] is False
+        dcbench.least_of(figures, dcbench.LEAST_OF["cml_dff"])
+        result = verdicts(figures)
+        assert result.pop(figure) is False
+        assert all(result.values())
 
 
-@pytest.mark.parametrize("name", ["tail_vds_v", "tail_slave_ua", "swing_master_high_mv"])
+@pytest.mark.parametrize("name", ["tail_vds_v", "tail_slave_ua", "swing_master_high_mv", "lc_shift_low_mv"])
 def test_dff_least_missing_figure(name):
     figures = {key: value for key, value in dff_figures().items() if key != name}
     with pytest.raises(BenchError, match=f"did not print {name}"):
-        dcbench.latch_least(figures, dcbench.LATCH_FIGURES)
-
-
-def test_dff_split_just_inside():
-    cell = 189.0
-    inside = cell * (1 + dcbench.SPLIT_SHARE) * (1 - 1e-9)
-    for master, slave in ((inside / 3, inside * 2 / 3), (inside * 2 / 3, inside / 3)):
-        dcbench.tail_split(dict(DFF_PARTS, tail_master_ua=master, tail_slave_ua=slave, cell_ua=cell))
-    dcbench.tail_split(dict(DFF_PARTS, tail_master_ua=94.0, tail_slave_ua=95.0, cell_ua=189.0))
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_dff_split_just_past(sign):
-    cell = 189.0
-    total = cell * (1 + sign * dcbench.SPLIT_SHARE * (1 + 1e-6))
-    with pytest.raises(BenchError, match="load copies"):
-        dcbench.tail_split(dict(DFF_PARTS, tail_master_ua=total / 2, tail_slave_ua=total / 2, cell_ua=cell))
-
-
-def test_dff_split_without_cell_current():
-    with pytest.raises(BenchError, match="load copies"):
-        dcbench.tail_split(dict(DFF_PARTS, cell_ua=0.0))
-    figures = {key: value for key, value in DFF_PARTS.items() if key != "cell_ua"}
-    with pytest.raises(BenchError, match="did not print cell_ua"):
-        dcbench.tail_split(figures)
+        dcbench.least_of(figures, dcbench.LEAST_OF["cml_dff"])
 
 
 @pytest.fixture(scope="module")
-def dff_schematic(tmp_path_factory):
-    from knurl import schematic
-
-    return schematic.write("cml_dff", tmp_path_factory.mktemp("dff_schematic"))
-
-
-def dff_netlist(kind, schematic_netlist):
-    if kind == "schematic":
-        return schematic_netlist
-    if not DFF_NETLIST.is_file():
-        pytest.skip(f"{DFF_NETLIST} is absent: the cml_dff layout has not been extracted yet")
-    return DFF_NETLIST
-
-
-@pytest.fixture(scope="module", params=["schematic", "extracted"])
-def dff_measured(request, tmp_path_factory, bcs, dff_schematic):
-    netlist = dff_netlist(request.param, dff_schematic)
+def dff_measured(tmp_path_factory, bcs, dff_schematic):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     pdk_root = ngspice.pdk_root()
-    deck = dcbench.deck_text(DFF_BENCH, netlist, bcs, pdk_root, dcbench.spice_includes())
+    deck = dcbench.deck_text(DFF_BENCH, dff_schematic, bcs, pdk_root, dcbench.spice_includes())
     return dcbench.run(deck, tmp_path_factory.mktemp("dff_bench"), pdk_root)
 
 
 def test_dff_bench_least_and_split(dff_measured):
-    dcbench.latch_least(dff_measured, dcbench.LATCH_FIGURES)
-    dcbench.tail_split(dff_measured)
+    dcbench.least_of(dff_measured, dcbench.LEAST_OF["cml_dff"])
+    dcbench.supply_split(dff_measured, dcbench.SUPPLY_PARTS["cml_dff"])
 
 
 def test_dff_bench_against_the_latch(dff_measured, measured):
@@ -440,6 +590,10 @@ def test_dff_bench_against_the_latch(dff_measured, measured):
     assert dff_measured["tail_vds_master_v"] == pytest.approx(measured["tail_vds_v"], rel=0.05)
     assert dff_measured["tail_master_ua"] == pytest.approx(measured["tail_ua"], rel=0.05)
     assert dff_measured["swing_master_low_mv"] == pytest.approx(measured["swing_mv"], rel=0.05)
+
+    # the buffer is the latch cell's buffer at the same levels, driving twice the clock pairs' gates only
+    for name in ("buffer_tail_vds_v", "buffer_ua", "lc_shift_high_mv", "lc_shift_low_mv"):
+        assert dff_measured[name] == pytest.approx(measured[name], rel=0.01), name
 
     # the transparent slave's data is the held master's swing, a little short of full, so its swing is
     # a little less; a holding latch steers its tail through the hold pair, which is wider than the
@@ -450,41 +604,21 @@ def test_dff_bench_against_the_latch(dff_measured, measured):
         assert transparent <= dff_measured[name] < 1.1 * transparent
 
 
-def with_dff_least(monkeypatch, folder, values):
-    """Point the bench at a copy of the specification with other least values for cml_dff."""
-    text = cml_spec.SPEC.read_text()
-    head, table = text.split("[least.cml_dff]\n", 1)
-    for key, value in values.items():
-        table, count = re.subn(rf"^{key} = .*$", f"{key} = {value!r}", table, count=1, flags=re.M)
-        assert count == 1, key
-    path = folder / "cml.toml"
-    path.write_text(head + "[least.cml_dff]\n" + table)
-    load = cml_spec.load
-    monkeypatch.setattr(cml_spec, "load", lambda: load(path))
-
-
-@pytest.fixture(scope="module")
-def dff_schematic_measured(tmp_path_factory, bcs, dff_schematic):
-    pdk_root = ngspice.pdk_root()
-    deck = dcbench.deck_text(DFF_BENCH, dff_schematic, bcs, pdk_root, dcbench.spice_includes())
-    return dcbench.run(deck, tmp_path_factory.mktemp("dff_bench"), pdk_root)
-
-
 def dff_main(tmp_path, netlist, *extra):
     return dcbench.main(["cml_dff", "--netlist", str(netlist), "--out", str(tmp_path / "out"), *extra])
 
 
-def test_dff_main_at_least(monkeypatch, tmp_path, capsys, dff_schematic, dff_schematic_measured):
-    values = {key: dff_schematic_measured[figure] for figure, key in dcbench.LEAST_AT_CASE.items()}
-    with_dff_least(monkeypatch, tmp_path, values)
+def test_dff_main_at_least(monkeypatch, tmp_path, capsys, dff_schematic, dff_measured):
+    values = {key: dff_measured[figure] for figure, key in dcbench.LEAST_AT_CASE.items()}
+    with_least(monkeypatch, tmp_path, values, "cml_dff")
     assert dff_main(tmp_path, dff_schematic) is None
-    assert capsys.readouterr().out.count("  met ") == 3
+    assert capsys.readouterr().out.count("  met ") == len(dcbench.LEAST_AT_CASE)
 
 
 @pytest.mark.parametrize("figure", sorted(dcbench.LEAST_AT_CASE))
-def test_dff_main_just_above_least(monkeypatch, tmp_path, capsys, dff_schematic, dff_schematic_measured, figure):
+def test_dff_main_just_above_least(monkeypatch, tmp_path, capsys, dff_schematic, dff_measured, figure):
     key = dcbench.LEAST_AT_CASE[figure]
-    with_dff_least(monkeypatch, tmp_path, {key: math.nextafter(dff_schematic_measured[figure], math.inf)})
+    with_least(monkeypatch, tmp_path, {key: math.nextafter(dff_measured[figure], math.inf)}, "cml_dff")
     with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
         dff_main(tmp_path, dff_schematic)
     assert f"FAIL {figure} " in capsys.readouterr().out
@@ -498,7 +632,7 @@ def test_dff_main_missing_netlist(monkeypatch, tmp_path):
         dcbench.main(["cml_dff", "--out", str(tmp_path / "out")])
 
 
-@pytest.mark.parametrize("net", ["TM", "TS", "M", "M_N"])
+@pytest.mark.parametrize("net", dcbench.INTERNAL_NETS["cml_dff"])
 def test_dff_main_netlist_without_an_internal_net(tmp_path, dff_schematic, net):
     netlist = tmp_path / "cml_dff.spice"
     renamed = re.sub(rf"(?<=\s){net}(?=\s)", f"{net}X", dff_schematic.read_text())

@@ -18,7 +18,10 @@ def case(name):
 
 def test_figures_normal():
     figures = ngspice.parse_figures(case("ngspice_normal.out"))
-    assert figures == {"tail_vds_v": 0.199659, "tail_ua": 93.8442, "tail_high_ua": 100.057, "swing_mv": 272.664}
+    assert figures == {"tail_vds_v": 0.212944, "tail_ua": 148.121, "tail_high_ua": 150.616, "swing_mv": 263.07,
+                       "buffer_tail_vds_v": 0.303353, "buffer_ua": 143.679, "cell_ua": 291.8,
+                       "lc_shift_high_mv": 139.312, "lc_shift_low_mv": 139.312, "lc_shift_mv": 139.312,
+                       "lc_high_v": 0.940688}
 
 
 @pytest.mark.parametrize("text, figure", [

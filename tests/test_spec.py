@@ -56,12 +56,28 @@ def test_corners_equal_locked_limits():
     assert ours == locked
 
 
-def test_least_values_equal_signoff_rows():
+# signoff row of each DC bench, by its name without the cell's prefix -> least value key
+ROW_LEAST = {"tail_vds": "tail_vds_v", "tail_current": "tail_current_ua", "swing": "swing_mv",
+             "buffer_tail_vds": "buffer_tail_vds_v", "buffer_current": "buffer_current_ua", "lc_shift": "lc_shift_mv"}
+
+
+@pytest.mark.parametrize("cell, prefix", [("cml_latch", "latch"), ("cml_dff", "dff")])
+def test_least_values_equal_signoff_rows(cell, prefix):
     rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
-    least = cml_spec.load().least["cml_latch"]
-    assert rows["latch_tail_vds"]["min"] == least["tail_vds_v"]
-    assert rows["latch_tail_current"]["min"] == least["tail_current_ua"]
-    assert rows["latch_swing"]["min"] == least["swing_mv"]
+    least = cml_spec.load().least[cell]
+    for row, key in ROW_LEAST.items():
+        entry = rows[f"{prefix}_{row}"]
+        assert entry["min"] == least[key], row
+        assert "max" not in entry and entry["cell"] == cell
+
+
+@pytest.mark.parametrize("cell", ["cml_latch", "cml_dff"])
+def test_buffer_least_current_is_the_latch_share(data, cell):
+    least = cml_spec.load().least[cell]
+    share = least["tail_current_ua"] / data["bias"]["i0_ua"]
+    buffer = data["bias"]["buffer_share"] * data["bias"]["i0_ua"]
+    assert least["buffer_current_ua"] == pytest.approx(share * buffer)
+    assert least["buffer_tail_vds_v"] == least["tail_vds_v"]
 
 
 # value just inside and just outside each range
@@ -87,6 +103,10 @@ RANGES = [
     (("least", "cml_latch", "swing_mv"), 1e-9, True),
     (("least", "cml_latch", "tail_vds_v"), -0.15, False),
     (("least", "cml_latch", "tail_current_ua"), 0.0, False),
+    (("least", "cml_dff", "buffer_tail_vds_v"), 0.0, False),
+    (("least", "cml_dff", "buffer_current_ua"), 1e-9, True),
+    (("least", "cml_latch", "lc_shift_mv"), 0.0, False),
+    (("least", "cml_latch", "lc_shift_mv"), 1e-9, True),
     (("corner", 0, "vdd"), 0.4999, False),
     (("corner", 0, "vdd"), 0.5, True),
     (("corner", 0, "vdd"), 1.5, True),

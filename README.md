@@ -33,7 +33,7 @@ CI runs `.ci/run`, which installs the packages that the flow uses and then calls
 | knurl/devices.py | layer table and device primitives (sg13_lv_nmos, rppd, ptap1, vias) |
 | knurl/template.py | rails, VBN rail, site grid, pin tracks, side keep-out |
 | knurl/lef.py | LEF abstract written from the GDS |
-| knurl/dcbench.py | DC bench runs at the extra DC cases |
+| knurl/dcbench.py | DC bench runs at the extra DC cases, or at the corners named with --case |
 | knurl/symmetry.py | capacitance of each pair to the rails, from the extracted netlist |
 | knurl/characterise.py, knurl/benchdeck.py, knurl/measure.py, knurl/ngspice.py | characterisation runs on the extracted netlist, deck writer, waveform measurements, ngspice runner |
 | knurl/toggle.py, knurl/driver.py, knurl/kitflop.py | toggle-rate search of a divide-by-2, CML buffer stage and its driver waveform, the kit flip-flop's toggle rate |
