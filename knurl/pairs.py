@@ -475,8 +475,9 @@ def build(name, stages, pins, rules, at=None):
             low = min(gate.bar.x0 for gate in route.gates) - GUARD
             high = max(gate.bar.x1 for gate in route.gates) + GUARD
             windows.append((max(HALF_PAD, low), min(frame.width - HALF_PAD, high)))
+    bounds = list(zip(edges, edges[1:]))
     for route in sorted(routes, key=lambda r: (r.rank(pin_nets), r.span(), r.nets)):
-        route.plan(lines, frame.width, pin_nets, windows)
+        route.plan(lines, frame.width, pin_nets, windows, bounds)
 
     # A twisted pin pair off its stage's centre gets a second pair of pin columns, each net's
     # at the mirror image of the other net's first column about the twist, so that the pair is
@@ -505,8 +506,8 @@ def build(name, stages, pins, rules, at=None):
 
         def clear(x, net):
             # the bridging net of a twist keeps its stubs off the bridge
-            return not (route and route.twist is not None and net == route.nets[1]
-                        and abs(x - route.twist) < TWIST_BRIDGE)
+            twists = route.twists + ([route.twist] if route.twist is not None else []) if route else []
+            return not (route and net == route.nets[1] and any(abs(x - twist) < TWIST_BRIDGE for twist in twists))
 
         index = None
         for candidate in outward(columns.index(gate.bar.cx), columns.count):
@@ -612,6 +613,7 @@ class Route:
         self.centred = False
         self.mirrors = {}
         self.twist = None
+        self.twists = []
         self.extent = {}
 
     def bars(self, net):
@@ -635,7 +637,7 @@ class Route:
         """Width of the pair's gates."""
         return max(gate.bar.x1 for gate in self.gates) - min(gate.bar.x0 for gate in self.gates)
 
-    def plan(self, lines, width, pin_nets=frozenset(), windows=()):
+    def plan(self, lines, width, pin_nets=frozenset(), windows=(), bounds=()):
         first, second = self.nets
         a, b = self.reach(first), self.reach(second)
         left_column, right_column = sorted(self.column.values())
@@ -673,8 +675,45 @@ class Route:
         self.kind = "parallel"
         self.twisted = first in pin_nets
         if not self.twisted:
+            touched = self.stages_touched(bounds)
+            if len(touched) > 1:
+                self.twisted = True
+                return self.plan_stage_twists(lines, [bounds[number] for number in touched])
             return self.plan_apart(lines, self.even(a, windows), self.even(b, windows))
         return self.plan_twist(lines, a, b, width)
+
+    def stages_touched(self, bounds):
+        """Numbers of the stages from the leftmost to the rightmost that the pair's gates and columns lie in."""
+        xs = [gate.bar.cx for gate in self.gates] + list(self.column.values())
+        found = [number for number, (low, high) in enumerate(bounds) if any(low <= x < high for x in xs)]
+        return list(range(min(found), max(found) + 1)) if found else []
+
+    def plan_stage_twists(self, lines, spans):
+        """An inner pair over several stages: both nets over the whole of each stage that it reaches,
+        on two heights that they swap at each stage's centre, so that each stage, itself a mirror
+        image, sees both nets alike."""
+        first, second = self.nets
+        x0, x1 = spans[0][0] + HALF_PAD, spans[-1][1] - HALF_PAD
+        twists = [snap((low + high) / 2) for low, high in spans]
+        for twist in twists:
+            if any(abs(x - twist) < TWIST_BRIDGE for x in [self.column[second]] + self.mirrors_of(second)):
+                raise PairError(f"the column of {second} lies under its bridge at the twist x = {twist:g} um")
+        choices = sorted(((lower, upper) for lower in HEIGHTS for upper in HEIGHTS if lower < upper),
+                         key=lambda h: (h[1] - h[0] < 1.0, HEIGHTS.index(h[0]) + HEIGHTS.index(h[1])))
+        for lower, upper in choices:
+            metal4 = [box for number, twist in enumerate(twists)
+                      for box in twist_metal4(twist, lower, upper, bridge_low=number % 2 == 1)]
+            if (lines.free(lower, x0, x1) and lines.free(upper, x0, x1)
+                    and all(lines.free4(box) for box in metal4)):
+                lines.take(lower, x0, x1)
+                lines.take(upper, x0, x1)
+                lines.metal4 += metal4
+                self.heights, self.extent, self.twists = (lower, upper), {first: (x0, x1), second: (x0, x1)}, twists
+                return
+        raise PairError(f"no Metal3 heights left for the pair {first}/{second} over its stages")
+
+    def mirrors_of(self, net):
+        return [self.mirrors[net]] if net in self.mirrors else []
 
     def plan_twist(self, lines, a, b, width):
         """Both nets over one span, even about a twist at its middle, on two heights."""
@@ -798,6 +837,9 @@ class Route:
                 canvas.rect("Metal3.drawing", x0, height - WIRE_HALF, x1, height + WIRE_HALF)
                 for x in self.points(net):
                     line_via(canvas, rules, x, height)
+        elif self.twists:
+            draw_twists(canvas, rules, self.nets, self.heights, self.extent[first], self.twists,
+                        {net: self.points(net) for net in self.nets})
         else:
             draw_twist(canvas, rules, self.nets, self.heights, self.extent[first], self.twist,
                        {net: self.points(net) for net in self.nets})
@@ -891,13 +933,66 @@ def line_via(canvas, rules, x, y):
     via(canvas, rules, "Via2", x, y, lower=upright(x, y), upper=across(x, y))
 
 
-def twist_metal4(twist, lower, upper):
-    """Metal4 of a twist: the turning net's riser, and the bridging net's pad and drop."""
+def twist_metal4(twist, lower, upper, bridge_low=False):
+    """Metal4 of a twist: the turning net's riser, and the bridging net's pad and drop. The bridging
+    net comes in at the upper height, or at the lower one where bridge_low."""
     bridge = TWIST_BRIDGE
-    return [Box(twist - WIRE_HALF, lower - HALF_PAD, twist + WIRE_HALF, upper + HALF_PAD),
-            Box(twist - bridge - WIRE_HALF, upper - SHORTEST_COLUMN + HALF_PAD, twist - bridge + WIRE_HALF,
-                upper + HALF_PAD),
+    if bridge_low:
+        pad = Box(twist - bridge - WIRE_HALF, lower - HALF_PAD, twist - bridge + WIRE_HALF,
+                  lower + SHORTEST_COLUMN - HALF_PAD)
+    else:
+        pad = Box(twist - bridge - WIRE_HALF, upper - SHORTEST_COLUMN + HALF_PAD, twist - bridge + WIRE_HALF,
+                  upper + HALF_PAD)
+    return [Box(twist - WIRE_HALF, lower - HALF_PAD, twist + WIRE_HALF, upper + HALF_PAD), pad,
             Box(twist + bridge - WIRE_HALF, lower - HALF_PAD, twist + bridge + WIRE_HALF, upper + HALF_PAD)]
+
+
+def draw_twists(canvas, rules, nets, heights, span, twists, points):
+    """Two Metal3 lines over one span that swap heights at each twist, left to right.
+
+    Left of the first twist the first net runs low and the second high. At each twist the first
+    net turns on Metal4, and the second bridges over the turn on Metal5 at the height that it
+    comes in on and then turns on Metal4 to the other height.
+    """
+    first, second = nets
+    low, high = heights
+    x0, x1 = span
+    bridge = TWIST_BRIDGE
+    edges = [x0] + list(twists) + [x1]
+    level = {first: [low if number % 2 == 0 else high for number in range(len(edges) - 1)]}
+    level[second] = [high if one == low else low for one in level[first]]
+    for number, (start, stop) in enumerate(zip(edges, edges[1:])):
+        left = start - WIRE_HALF if number else start
+        right = stop + WIRE_HALF if number < len(twists) else stop
+        canvas.rect("Metal3.drawing", left, level[first][number] - WIRE_HALF, right,
+                    level[first][number] + WIRE_HALF)
+        left = snap(start + bridge) - WIRE_HALF if number else start
+        right = snap(stop - bridge) + WIRE_HALF if number < len(twists) else stop
+        canvas.rect("Metal3.drawing", left, level[second][number] - WIRE_HALF, right,
+                    level[second][number] + WIRE_HALF)
+    for number, twist in enumerate(twists):
+        coming = level[second][number]
+        for y in heights:
+            via(canvas, rules, "Via3", twist, y, lower=upright(twist, y), upper=upright(twist, y))
+        for box in twist_metal4(twist, low, high, bridge_low=coming == low):
+            canvas.box("Metal4.drawing", box)
+        left, right = snap(twist - bridge), snap(twist + bridge)
+        via(canvas, rules, "Via3", left, coming, lower=upright(left, coming), upper=upright(left, coming))
+        via(canvas, rules, "Via4", left, coming, lower=upright(left, coming), upper=across(left, coming))
+        canvas.rect("Metal5.drawing", left - HALF_PAD, coming - WIRE_HALF, right + HALF_PAD, coming + WIRE_HALF)
+        via(canvas, rules, "Via4", right, coming, lower=upright(right, coming), upper=across(right, coming))
+        going = level[second][number + 1]
+        via(canvas, rules, "Via3", right, going, lower=upright(right, going), upper=upright(right, going))
+
+    def segment(x):
+        return sum(x > twist for twist in twists)
+
+    for x in points[first]:
+        line_via(canvas, rules, x, level[first][segment(x)])
+    for x in points[second]:
+        if any(abs(x - twist) < bridge for twist in twists):
+            raise PairError(f"a point of {second} at x = {x:g} um lies under its bridge")
+        line_via(canvas, rules, x, level[second][segment(x)])
 
 
 def draw_twist(canvas, rules, nets, heights, span, twist, points):

@@ -285,3 +285,32 @@ def test_pin_use_of_a_pair_cell():
     assert list(uses) == ["A", "A_N", "CK", "CK_N", "Y", "Y_N", "VBN", "VDD", "VSS"]
     assert uses["Y_N"] == ("OUTPUT", "SIGNAL") and uses["VBN"] == ("INPUT", "ANALOG")
     assert pairs.pin_pairs(uses) == (("A", "A_N"), ("CK", "CK_N"), ("Y", "Y_N"))
+
+
+def twist_canvas(rules, points):
+    canvas = pairs.Canvas("twists")
+    pairs.draw_twists(canvas, rules, ("A", "B"), (5.55, 6.55), (0.145, 30.0), [10.08, 20.16], points)
+    return canvas.cell
+
+
+def metal3_at(cell, height):
+    return sum(box[2] - box[0] for box in boxes(cell, "Metal3.drawing") if box[1] + box[3] == 2 * nm(height))
+
+
+def test_stage_twists_land_each_point_on_its_height(rules):
+    """The first net runs low, high, low across two twists and the second the other way; each
+    point's Via2 sits on its net's height there."""
+    cell = twist_canvas(rules, {"A": [2.16, 15.12, 25.2], "B": [4.08, 14.16, 27.12]})
+    vias = {(box[0] + box[2], box[1] + box[3]) for box in boxes(cell, "Via2.drawing")}
+    low, high = 2 * nm(5.55), 2 * nm(6.55)
+    for x, height in ((2.16, low), (15.12, high), (25.2, low), (4.08, high), (14.16, low), (27.12, high)):
+        assert (2 * nm(x), height) in vias
+    # both heights carry metal over the whole span, and Metal5 bridges the second net at each twist
+    assert metal3_at(cell, 5.55) > nm(25) and metal3_at(cell, 6.55) > nm(25)
+    bridges = [box for box in boxes(cell, "Metal5.drawing") if box[2] - box[0] >= 2 * nm(pairs.TWIST_BRIDGE)]
+    assert [(box[1] + box[3]) // 2 for box in bridges] == [nm(6.55), nm(5.55)]
+
+
+def test_stage_twist_refuses_a_point_under_its_bridge(rules):
+    with pytest.raises(pairs.PairError, match="under its bridge"):
+        twist_canvas(rules, {"A": [2.16], "B": [10.4]})
