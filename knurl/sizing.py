@@ -264,9 +264,10 @@ def point_main(args):
 
 def figures_main(args):
     """f_max at every corner, and the least swing, clock swing and core energy at 2.0 GHz, of the
-    point of [sizing]."""
+    point of [sizing], or with --drawn of the point of [bias] at which the cells are drawn, whose
+    cells then take the drawn wiring unscaled."""
     table = settings()
-    point = chosen_point(table)
+    point = drawn_point() if args.drawn else chosen_point(table)
     corners = [corner.name for corner in cml_spec.load().corners]
     _, trunks = trunks_for(point)
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool, \
@@ -496,8 +497,8 @@ def report_main(args):
 # wiring of the drawn cells against the bench
 
 WIRED = {
-    "cml_latch": {net: (net,) for net in ("D", "D_N", "CK", "CK_N", "Q", "Q_N")},
-    "cml_dff": {net: (net,) for net in ("D", "D_N", "CK", "CK_N", "M", "M_N", "Q", "Q_N")},
+    "cml_latch": {net: (net,) for net in ("D", "D_N", "CK", "CK_N", "CKI", "CKI_N", "Q", "Q_N")},
+    "cml_dff": {net: (net,) for net in ("D", "D_N", "CK", "CK_N", "CKI", "CKI_N", "M", "M_N", "Q", "Q_N")},
 }
 
 
@@ -620,6 +621,7 @@ def main(argv=None):
     parser.add_argument("--devices", default="multiplier", choices=["multiplier", "fingers"])
     parser.add_argument("--report", default=str(ROOT / "doc" / "sizing_search.rst"))
     parser.add_argument("--pending", default=None, help="pending list whose sizing row is a listed miss")
+    parser.add_argument("--drawn", action="store_true", help="figures: the point of [bias], as the cells are drawn")
     args = parser.parse_args(argv)
     try:
         COMMANDS[args.command](args)

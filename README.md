@@ -15,7 +15,7 @@ make check
 
 The committed views (lef/, lib/, verilog/ and doc/datasheet.md) are copies of what `make library` builds. `make views` refreshes them after a change, and CI never runs it, so signoff's rebuilt check compares each committed view with the one just built. `make waveform` measures the edge of a CML buffer stage and prints the driver waveform of the `[models]` table in signoff/knurl.toml. `make loopgain` prints the small-signal loop gain of the latch's hold pair at the slow corner and at slow with rppd bcs, and each scaled to the least swing of cml_latch.
 
-`make sizing` runs the sizing search of the prescaler slice, writes its report and measures the sensitivity of its point (doc/sizing.rst). It takes far longer than CI allows, so CI never runs it. `make sizing-point` runs the point of [sizing] in spec/cml.toml at 2.4 GHz at both corners and `make calibrate` compares the sizing bench's latch with the extracted cml_latch; `make check` runs both, and each prints its worker-seconds. `make channel` extracts the channel test structures with Magic and rewrites spec/channel.toml.
+`make sizing` runs the sizing search of the prescaler slice, writes its report and measures the sensitivity of its point (doc/sizing.rst). It takes far longer than CI allows, so CI never runs it. `make sizing-point` runs the point of [sizing] in spec/cml.toml at 2.4 GHz at both corners and `make calibrate` compares the sizing bench's latch with the extracted cml_latch; `make check` runs both, and each prints its worker-seconds. `make channel` extracts the channel test structures with Magic and rewrites spec/channel.toml. `python3 -m knurl.sizing buffers` prints the tail of each buffer stage sized to carry its current at slow, which sets buffer_tail_um_per_ua in [bias], and `python3 -m knurl.sizing figures --drawn` runs the slice at the point of [bias] with the drawn cells' own wiring.
 
 The project needs these tools on the machine: `signoff`, ngspice 45, Magic, Netgen and KLayout, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` counts as signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
@@ -28,7 +28,7 @@ CI runs `.ci/run`, which installs the packages that the flow uses and then calls
 | spec/cml.toml | supply corners, I0, target swing, level shifts, least DC figures, symmetry tolerance |
 | cells/NAME.cdl | hand-written schematic of each cell |
 | cells/NAME.py | layout source of each cell: its stages of device pairs, for the pair generator |
-| knurl/pairs.py | pair-cell generator: sizes from the point of spec/cml.toml, mirrored stages, routing and pins (doc/cells.rst) |
+| knurl/pairs.py | pair-cell generator: sizes from the point of spec/cml.toml, mirrored stages with each clocked cell's own clock buffer stage, routing and pins (doc/cells.rst) |
 | knurl/rules.py | rule table read from the kit's DRC values |
 | knurl/devices.py | layer table and device primitives (sg13_lv_nmos, rppd, ptap1, vias) |
 | knurl/template.py | rails, VBN rail, site grid, pin tracks, side keep-out |
