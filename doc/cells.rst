@@ -1,7 +1,7 @@
 Pair cells
 ==========
 
-Every CML cell of the library is drawn by one generator, knurl/pairs.py. A cell source under cells/ lists its stages, and each stage lists its device pairs from the centre outward in the order and form of the CDL (name, drain, gate and source of the left device, then of its mirror image), followed by its two loads. The generator computes every size from the operating point, places the mirrored halves of each stage, and routes the gates, the outputs and the pins. A new point in spec/cml.toml rebuilds every cell with no edit to a cell source. The hand-written CDL of a cell must then be rewritten, and ``tests/test_pairs.py`` names every device whose CDL size no longer matches.
+Every CML cell of the library is drawn by one generator, knurl/pairs.py. A cell source under cells/ lists its stages, and each stage lists its device pairs from the centre outward in the order and form of the CDL (name, drain, gate and source of the left device, then of its mirror image), followed by its two loads. A clock buffer stage also names its two common-mode resistors and the node between them and the loads. The generator computes every size from the operating point, places the mirrored halves of each stage, and routes the gates, the outputs and the pins. A new point in spec/cml.toml rebuilds every cell with no edit to a cell source. The hand-written CDL of a cell must then be rewritten, and ``tests/test_pairs.py`` names every device whose CDL size no longer matches.
 
 Sizes
 -----
@@ -29,13 +29,27 @@ The point is the [bias] table of spec/cml.toml: the tail current I0, the target 
    * - rppd load
      - 0.75 um wide, 5.59 um long
      - 0.005 um of width
+   * - clock buffer pair, each device
+     - 4.5 um, 3 fingers
+     - 0.03 um per uA of the buffer's current
+   * - clock buffer tail, split into two mirrored devices
+     - 43.45 um, 22 fingers, L = 0.5 um
+     - 0.29 um per uA of the buffer's current
+   * - clock buffer rppd load
+     - 0.75 um wide, 5.49 um long
+     - 0.005 um of width
+   * - clock buffer common-mode rppd, two in parallel
+     - each 0.5 um wide, 3.52 um long
+     - 0.005 um of width per uA of its half of the current
 
 Fingers are at most 2 um wide, so every device's width divides into whole fingers on the 5 nm grid. The load width scales with I0 and never falls under the kit's least rppd width, and its length follows from R = swing / I0 by a fit of the kit's rppd model at that width at typical (two ngspice runs, ``pairs.rppd_fit``). Twice the I0 at the same densities therefore doubles every width and halves the load. A point whose fingers fall under the least contacted width, or whose load is longer than the 6.12 um that the frame holds, is refused with a message. The second case covers every point under about 93 uA at a 300 mV swing, which needs a folded load (signoff/pending, library:pairs:folded_load).
+
+Each clocked cell has its own clock buffer, a stage that takes CK and CK_N at L1 and drives the clock pairs over CKI and CKI_N at the LC levels. Its current is buffer_share times I0, and [bias] draws it at I0. Its pair has the data pair's width per uA of that current. Its tail is sized by two DC runs at slow to carry the buffer's current at its own drain-source voltage, 0.29 um per uA (``python3 -m knurl.sizing buffers``, which prints 0.2900 at the drawn point). Its loads hang from a common-mode node, CMB, and two common-mode rppd in parallel hold CMB at the LC shift below VDD. Each of them carries half the buffer's current and is sized for twice the shift's resistance at slow with rppd wcs. The buffer's resistors end a wide-line Metal1 space (M1_e) below the VDD rail and keep EXTB_c above the ptap strip, so a load there holds at most 5.49 um, which makes a swing of 295 mV at I0 at typical ([bias] buffer_swing_mv). The 0.5 share of the sizing bench's nearest point needs 4000 ohm loads, which the frame holds only as folded rppd, so the cells draw the buffer at I0 (signoff/pending, library:pairs:folded_load).
 
 Placement
 ---------
 
-Each stage is an even number of sites wide and is its own mirror image about its centre. From the centre outward it holds a 0.9 um centre gap, the device pairs in the order given with 0.5 um between islands, and the two loads at its edges. Devices stand with their Activ top at 4.75 um and their gate bars above it. Below them, Metal2 tracks carry the stage's outputs (2.25 um) and its inner nets (1.75, 1.25, 0.75 and 0.25 um); the inner tracks reach equally far on both sides of the centre. Tails take their sources to VSS on Metal1 and their gates to the VBN rail on a Metal2 drop. Stages abut side by side in the order given. The cell sources list the hold pair first, at the centre, because an input or clock pair of three fingers there leaves no Metal2 track over its gates beside the output risers.
+Each stage is an even number of sites wide and is its own mirror image about its centre. From the centre outward it holds a 0.9 um centre gap, the device pairs in the order given with 0.5 um between islands, and the two loads at its edges. A clock buffer stage has a common-mode resistor outside each load, 0.85 um from it so that their SalBlocks keep Sal_b apart. The upper heads of its loads and common-mode resistors are joined on Metal1 under the VDD rail into CMB, and the lower head of each common-mode resistor rises to the VDD rail on Metal2 over its body. Devices stand with their Activ top at 4.75 um and their gate bars above it. Below them, Metal2 tracks carry the stage's outputs (2.25 um) and its inner nets (1.75, 1.25, 0.75 and 0.25 um); the inner tracks reach equally far on both sides of the centre. Tails take their sources to VSS on Metal1 and their gates to the VBN rail on a Metal2 drop. Stages abut side by side in the order given. The cell sources list the hold pair first, at the centre, because an input or clock pair of three fingers there leaves no Metal2 track over its gates beside the output risers.
 
 Routing
 -------
@@ -57,6 +71,9 @@ Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, e
    * - twisted
      - any other pin pair
      - two heights over one span that is even about the twist; at the twist (the stage's centre, or the cell's for a pair that spans stages) the first net turns on Metal4 and the second bridges over it on Metal5. A pin pair off its stage's centre has a second pair of pin columns at its mirror image
+   * - stage-twisted
+     - an inner pair whose gates and risers lie in more than one stage, such as CKI/CKI_N and M/M_N
+     - two heights over the whole of each stage from the first to the last that the pair reaches; the nets swap heights at each of those stages' centres, so that every stage, itself a mirror image, sees both nets alike
    * - apart
      - any other inner pair
      - two heights, each net over its own extent, made even about the centre of each stage's pin pairs, as far as their gates reach and 2 um more, and about the middle of each pin pair whose gates span stages
