@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import sys
 from pathlib import Path
@@ -126,13 +127,45 @@ def judge(figures, least, keys=LEAST_AT_CASE):
     return rows
 
 
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def record(cell, case, bench, netlist, figures, rows):
+    """What one run of the bench printed and how its figures were judged, as written to CASE.json."""
+    return {
+        "generated_by": f"knurl/dcbench.py (python3 -m knurl.dcbench {cell})",
+        "cell": cell,
+        "case": case.name,
+        "process": case.process,
+        "vdd": case.vdd,
+        "temp": case.temp,
+        "res": case.res,
+        "bench": relative(bench),
+        "netlist": relative(netlist),
+        "figures": figures,
+        "judged": {figure: {"value": value, "least": least, "met": met} for figure, value, least, met in rows},
+    }
+
+
+def cases_of(spec, names=None):
+    """The named cases, or by default every corner and then every extra DC case."""
+    if names:
+        return [spec.corner(name) for name in names]
+    if not spec.dc_cases:
+        raise BenchError("spec has no [[dc_case]] entries")
+    return list(spec.corners) + list(spec.dc_cases)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run a cell's DC bench at the specification's extra DC cases")
+    parser = argparse.ArgumentParser(description="run a cell's DC bench at the specification's corners and extra "
+                                                 "DC cases")
     parser.add_argument("cell")
     parser.add_argument("--bench", default=None)
     parser.add_argument("--netlist", default=None, help="cell netlist (default: the extracted one)")
     parser.add_argument("--case", action="append", default=None,
-                        help="corner or DC case of the specification, repeatable (default: every DC case)")
+                        help="corner or DC case of the specification, repeatable (default: every corner and DC case)")
     parser.add_argument("--out", default=str(ROOT / "build" / "dc"))
     args = parser.parse_args(argv)
     try:
@@ -151,12 +184,13 @@ def main(argv=None):
         missing = missing_nets(netlist, args.cell, INTERNAL_NETS[args.cell])
         if missing:
             raise BenchError(f"{netlist} has no net {' '.join(missing)} in {args.cell}, which the bench reads")
-        if args.case:
-            cases = [spec.corner(name) for name in args.case]
-        elif spec.dc_cases:
-            cases = spec.dc_cases
-        else:
-            raise BenchError("spec has no [[dc_case]] entries")
+        cases = cases_of(spec, args.case)
+
+        # a failed run must not leave the figures of an earlier one behind
+        results = {case.name: Path(args.out) / args.cell / f"{case.name}.json" for case in cases}
+        for result in results.values():
+            result.unlink(missing_ok=True)
+
         failed = 0
         for case in cases:
             deck = deck_text(bench, netlist, case, pdk_root, spice_includes())
@@ -165,9 +199,12 @@ def main(argv=None):
                   + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
             least_of(figures, LEAST_OF[args.cell])
             supply_split(figures, SUPPLY_PARTS[args.cell])
-            for figure, value, least, met in judge(figures, spec.least[args.cell], least_keys(case)):
+            rows = judge(figures, spec.least[args.cell], least_keys(case))
+            for figure, value, least, met in rows:
                 print(f"  {'met ' if met else 'FAIL'} {figure} {value:.4g} (least {least:g})")
                 failed += not met
+            written = record(args.cell, case, bench, netlist, figures, rows)
+            results[case.name].write_text(json.dumps(written, indent=1) + "\n")
     except (BenchError, cml_spec.SpecError) as error:
         raise SystemExit(f"dcbench: {error}")
     if failed:

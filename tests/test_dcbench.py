@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import math
 import re
 import shutil
@@ -412,7 +414,7 @@ def test_main_missing_netlist(monkeypatch, tmp_path):
 
 def test_main_at_least(monkeypatch, tmp_path, capsys, latch_schematic, measured):
     with_least(monkeypatch, tmp_path, {key: measured[figure] for figure, key in dcbench.LEAST_AT_CASE.items()})
-    assert latch_main(tmp_path, latch_schematic) is None
+    assert latch_main(tmp_path, latch_schematic, "--case", "slow_rppd_bcs") is None
     assert capsys.readouterr().out.count("  met ") == len(dcbench.LEAST_AT_CASE)
 
 
@@ -421,7 +423,7 @@ def test_main_just_above_least(monkeypatch, tmp_path, capsys, latch_schematic, m
     key = dcbench.LEAST_AT_CASE[figure]
     with_least(monkeypatch, tmp_path, {key: math.nextafter(measured[figure], math.inf)})
     with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
-        latch_main(tmp_path, latch_schematic)
+        latch_main(tmp_path, latch_schematic, "--case", "slow_rppd_bcs")
     assert f"FAIL {figure} " in capsys.readouterr().out
 
 
@@ -434,6 +436,78 @@ def test_main_at_a_named_corner(monkeypatch, tmp_path, capsys, latch_schematic):
     assert "cml_latch latch_dc at slow_1p08V_125C: " in out
     assert "FAIL swing_mv " in out and "(least 1000)" in out
     assert "slow_rppd_bcs" not in out
+
+
+# every corner and the DC case, each written to its own result
+
+CASE_NAMES = ["typ_1p20V_25C", "slow_1p08V_125C", "slow_rppd_bcs"]
+
+
+def test_cases_by_default():
+    spec = cml_spec.load()
+    assert [case.name for case in dcbench.cases_of(spec)] == CASE_NAMES
+    assert [case.name for case in dcbench.cases_of(spec, ["slow_rppd_bcs", "typ_1p20V_25C"])] == \
+        ["slow_rppd_bcs", "typ_1p20V_25C"]
+    with pytest.raises(BenchError, match=r"no \[\[dc_case\]\] entries"):
+        dcbench.cases_of(dataclasses.replace(spec, dc_cases=()))
+
+
+def result(tmp_path, cell, case):
+    return json.loads((tmp_path / "out" / cell / f"{case}.json").read_text())
+
+
+@pytest.mark.parametrize("high, low, failed", [("swing_mv", "swing_bcs_mv", 2), ("swing_bcs_mv", "swing_mv", 1)])
+def test_main_every_case(monkeypatch, tmp_path, capsys, latch_schematic, high, low, failed):
+    # the corners judge the swing against swing_mv and the DC case against swing_bcs_mv, each least
+    # in turn above any swing
+    with_least(monkeypatch, tmp_path, {high: 1000.0, low: 1.0})
+    with pytest.raises(SystemExit, match=rf"{failed} figure\(s\) below their least value"):
+        latch_main(tmp_path, latch_schematic)
+    out = capsys.readouterr().out
+    assert [line.split(": ")[0] for line in out.splitlines() if not line.startswith(" ")] == \
+        [f"cml_latch latch_dc at {name}" for name in CASE_NAMES]
+    assert out.count("FAIL ") == failed and out.count("(least 1000)") == failed
+
+    for name in CASE_NAMES:
+        written = result(tmp_path, "cml_latch", name)
+        printed = dcbench.parse_figures((tmp_path / "out" / "cml_latch" / name / "run.log").read_text())
+        assert (written["cell"], written["case"], written["figures"]) == ("cml_latch", name, printed)
+        assert written["generated_by"].startswith("knurl/dcbench.py")
+        judged = written["judged"]
+        assert set(judged) == set(dcbench.LEAST_AT_CASE)
+        swing_fails = (name == "slow_rppd_bcs") == (high == "swing_bcs_mv")
+        assert judged["swing_mv"]["met"] is not swing_fails
+        assert judged["swing_mv"]["least"] == (1000.0 if swing_fails else 1.0)
+        assert all(entry["met"] for figure, entry in judged.items() if figure != "swing_mv")
+
+
+def test_main_result_matches_the_bench(tmp_path, latch_schematic, measured):
+    assert latch_main(tmp_path, latch_schematic, "--case", "slow_rppd_bcs") is None
+    written = result(tmp_path, "cml_latch", "slow_rppd_bcs")["figures"]
+    for name in ("buffer_ua", "cell_ua", "tail_ua", "swing_mv"):
+        assert written[name] == pytest.approx(measured[name], rel=1e-6), name
+
+
+def test_main_failed_run_leaves_no_result(tmp_path, latch_schematic):
+    # the first case fails, and no case keeps the result of an earlier run
+    stale = [tmp_path / "out" / "cml_latch" / f"{name}.json" for name in CASE_NAMES]
+    stale[0].parent.mkdir(parents=True)
+    for path in stale:
+        path.write_text('{"figures": {"buffer_ua": 1.0}}')
+    bench = tmp_path / "silent.sp"
+    bench.write_text("* latch bench that prints no figure\nVdd vdd 0 {vdd}\nRload vdd 0 1k\n"
+                     ".control\nop\n.endc\n.end\n")
+    with pytest.raises(SystemExit, match="printed no figures"):
+        latch_main(tmp_path, latch_schematic, "--bench", str(bench))
+    assert not any(path.exists() for path in stale)
+
+
+def test_buffer_share_matches_hand_calculation(measured, dff_measured):
+    # each latch and the buffer draw about I0 and buffer_share times I0, so the buffer takes
+    # share / (1 + share) of the latch and share / (2 + share) of the flip-flop
+    share = pairs.point().buffer_share
+    assert measured["buffer_ua"] / measured["cell_ua"] == pytest.approx(share / (1 + share), rel=0.05)
+    assert dff_measured["buffer_ua"] / dff_measured["cell_ua"] == pytest.approx(share / (2 + share), rel=0.05)
 
 
 def test_main_unknown_case(tmp_path, latch_schematic):
@@ -460,7 +534,7 @@ def test_main_figure_named_error(tmp_path, capsys, latch_schematic):
     bench = tmp_path / "error_budget.sp"
     extra = 'let error_budget = swing_mv - 250\necho "error_budget = $&error_budget"\n.endc'
     bench.write_text(BENCH.read_text().replace(".endc", extra, 1))
-    assert latch_main(tmp_path, latch_schematic, "--bench", str(bench)) is None
+    assert latch_main(tmp_path, latch_schematic, "--bench", str(bench), "--case", "slow_rppd_bcs") is None
     assert "error_budget = " in capsys.readouterr().out
     assert "* error_budget at slow_rppd_bcs" in (tmp_path / "out" / "cml_latch" / "slow_rppd_bcs" / "run.sp").read_text()
 
@@ -620,7 +694,7 @@ def dff_main(tmp_path, netlist, *extra):
 def test_dff_main_at_least(monkeypatch, tmp_path, capsys, dff_schematic, dff_measured):
     values = {key: dff_measured[figure] for figure, key in dcbench.LEAST_AT_CASE.items()}
     with_least(monkeypatch, tmp_path, values, "cml_dff")
-    assert dff_main(tmp_path, dff_schematic) is None
+    assert dff_main(tmp_path, dff_schematic, "--case", "slow_rppd_bcs") is None
     assert capsys.readouterr().out.count("  met ") == len(dcbench.LEAST_AT_CASE)
 
 
@@ -629,7 +703,7 @@ def test_dff_main_just_above_least(monkeypatch, tmp_path, capsys, dff_schematic,
     key = dcbench.LEAST_AT_CASE[figure]
     with_least(monkeypatch, tmp_path, {key: math.nextafter(dff_measured[figure], math.inf)}, "cml_dff")
     with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
-        dff_main(tmp_path, dff_schematic)
+        dff_main(tmp_path, dff_schematic, "--case", "slow_rppd_bcs")
     assert f"FAIL {figure} " in capsys.readouterr().out
 
 
