@@ -51,7 +51,7 @@ liberty: characterise lef
 verilog: liberty
 	$(PYTHON) -m knurl.verilog $(CELLS)
 
-datasheet: characterise toggle kitflop
+datasheet: characterise toggle kitflop dc
 	$(PYTHON) -m knurl.datasheet $(CELLS) $(KIT_FLOP)
 
 # committed views are refreshed by hand only; CI never runs this, so that signoff's

@@ -31,7 +31,7 @@ The latch's timing arcs are D to Q and Q_N (combinational, while CK is high) and
 Power
 -----
 
-Leakage is the power of every source in four static states, the bias fixture's supply included, as signoff counts it; so the fixture's reference of I0 shows in every state. The datasheet gives the cell's own tail current apart from it.
+Leakage is the power of every source in four static states, the bias fixture's supply included, as signoff counts it; so the fixture's reference of I0 shows in every state. The datasheet gives the cell's own supply current apart from it, and splits that current between the clock buffer and the latch tails from the DC bench (build/dc/CELL/CORNER.json).
 
 The energy of an edge is the energy from the supplies over its window beyond the static power at the start of the window, less the C·VDD² of the load on the output that rises, as signoff defines pin energy. A CML cell draws its tail current whatever it does, so the supplies give nearly the same energy in every state, and what is left is close to the load term with its sign turned. The energy of the pair is carried by the true output alone, so that a tool that sums the pins counts it once. Energies of the data pin with the latch closed and of the clock pin with the output standing are written as input pin power.
 

@@ -1,15 +1,22 @@
 import argparse
 import json
+import math
+import os
+import re
 import sys
 from pathlib import Path
 
-from knurl import characterise, config, kitflop
+from knurl import characterise, config, dcbench, kitflop, lef
 from knurl.toggle import dynamic_least_mv
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CHAR = ROOT / "build" / "char"
 TOGGLE = ROOT / "build" / "toggle"
+DC = ROOT / "build" / "dc"
+GDS = ROOT / "build" / "gds"
+KIT_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$")
 OUT = ROOT / "build" / "doc" / "datasheet.md"
 
 # the point of the delay tables that the datasheet quotes
@@ -115,7 +122,50 @@ def cml_row(cell, corner, result, toggle, design, is_flip_flop):
             quantity(energy)], rate, energy
 
 
-def cml_section(cell, spec, char_dir, toggle_dir):
+def positive(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise DatasheetError(f"{where} is {value!r}, not a positive number")
+    return float(value)
+
+
+def dc_figures(cell, corner, dc_dir):
+    """Currents of the cell's DC bench at one corner: the latch tails, the clock buffer and the whole cell."""
+    path = Path(dc_dir) / cell / f"{corner.name}.json"
+    data = read(path)
+    if not isinstance(data, dict) or not isinstance(data.get("figures"), dict):
+        raise DatasheetError(f"{path} holds no figures")
+    if data.get("cell") != cell or data.get("case") != corner.name:
+        raise DatasheetError(f"{path} is the run of {data.get('cell')!r} at {data.get('case')!r}, "
+                             f"not of {cell} at {corner.name}")
+    parts = dcbench.SUPPLY_PARTS[cell]
+    figures = {}
+    for name in parts + ("cell_ua",):
+        if name not in data["figures"]:
+            raise DatasheetError(f"{path} has no figure {name}")
+        figures[name] = positive(data["figures"][name], f"{name} in {path}")
+    try:
+        dcbench.supply_split(figures, parts)
+    except dcbench.BenchError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return figures
+
+
+def dc_rows(cell, spec, dc_dir):
+    tails = [name for name in dcbench.SUPPLY_PARTS[cell] if name != "buffer_ua"]
+    heads = {"tail_ua": "latch tail (uA)", "tail_master_ua": "master tail (uA)", "tail_slave_ua": "slave tail (uA)"}
+    lines = ["| corner | clock buffer (uA) | " + " | ".join(heads[name] for name in tails)
+             + " | cell supply (uA) | clock buffer share of the supply |",
+             "|---|---|" + "---|" * len(tails) + "---|---|"]
+    for corner in spec.corners:
+        figures = dc_figures(cell, corner, dc_dir)
+        buffer, supply = figures["buffer_ua"], figures["cell_ua"]
+        lines.append(f"| {corner.name} | {figure(buffer)} | "
+                     + " | ".join(figure(figures[name]) for name in tails)
+                     + f" | {figure(supply)} | {buffer / supply:.0%} |")
+    return lines
+
+
+def cml_section(cell, spec, char_dir, toggle_dir, dc_dir=DC):
     setup = config.cell(cell)
     is_flip_flop = flip_flop(cell)
     design = spec.toggle["design_ghz"]
@@ -133,33 +183,42 @@ def cml_section(cell, spec, char_dir, toggle_dir):
         for pin, value in capacitance.items():
             pins.setdefault(pin, {})[corner.name] = value
     least = dynamic_least_mv()
+    clock = pin_class(setup, "CK", spec.corners[0].vdd, spec)
     delay_heads = ["CK to Q (ps), rise / fall"]
     if is_flip_flop:
-        tail = "tail current of both latches (uA)"
+        tail_parts = "the tails of both latches"
         states = "every static state"
         divider = "one flip-flop with Q_N wired to D"
         energy_of = "the flip-flop, drawn from its own supply"
         edge = "rising"
     else:
         delay_heads.insert(0, "D to Q (ps), rise / fall")
-        tail = "tail current (uA)"
+        tail_parts = "the latch's tail"
         states = "the transparent states (CK high)"
         divider = "two latches, the slave's Q_N wired to the master's D"
         energy_of = "both latches, drawn from their own supply"
         edge = "falling"
-    heads = ["corner", "swing (mV)", tail, *delay_heads, "setup / hold (ps)", "toggle rate (GHz)",
+    heads = ["corner", "swing (mV)", "supply current (uA)", *delay_heads, "setup / hold (ps)", "toggle rate (GHz)",
              f"energy per input cycle at {design:g} GHz (fJ)"]
     lines = [f"## {cell}", "", "| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     lines += [
         "",
-        f"The swing is the least and the tail current the largest over {states}. The tail current is the "
-        "cell's own supply current. "
+        f"The swing is the least and the supply current the largest over {states}. The supply current is the "
+        "cell's own, its clock buffer included. "
         f"Delays, setup and hold are quoted at an input slew of {SLEW_NS * 1e3:g} ps and a load of "
         f"{LOAD_PF * 1e3:g} fF on each output, setup and hold against the {edge} edge of CK. The toggle rate is the "
         f"top of the dividing band of a divide-by-2 of {divider}, in which every output swings by {least:g} mV or "
         f"more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of "
         f"{energy_of}.",
+        "",
+        f"CK and CK_N are {clock} pins. The cell's own clock buffer, a CML stage whose loads hang from a "
+        "common-mode node, makes the LC levels of the clock pairs inside the cell. The table below splits the "
+        f"supply current between the buffer and {tail_parts} at the operating point of the DC bench, with both "
+        "clock pins at their crossing. Each part is read from copies of its own resistors, and the parts add up "
+        f"to the cell's supply current within {dcbench.SPLIT_SHARE:.0%}.",
+        "",
+        *dc_rows(cell, spec, dc_dir),
         "",
         "| pin | class | " + " | ".join(f"capacitance at {corner.name} (fF)" for corner in spec.corners) + " |",
         "|---|---|" + "---|" * len(spec.corners),
@@ -174,14 +233,16 @@ def cml_section(cell, spec, char_dir, toggle_dir):
         "",
         "| figure | run that made it |",
         "|---|---|",
-        f"| swing, tail current | static states of `python3 -m knurl.characterise {cell}`, "
+        f"| swing, supply current | static states of `python3 -m knurl.characterise {cell}`, "
         f"build/char/{cell}/CORNER.json |",
         f"| delays, setup, hold, pin capacitance | arc and constraint runs of `python3 -m knurl.characterise {cell}`, "
         "the same file |",
         f"| toggle rate, energy | `python3 -m knurl.toggle {cell}`, build/toggle/{cell}/CORNER.json |",
+        f"| clock buffer, tail and supply currents of the DC bench | `python3 -m knurl.dcbench {cell}`, "
+        f"build/dc/{cell}/CORNER.json |",
         "",
     ]
-    summary.update(cell=cell, divider=divider, clock="CML at the LC levels")
+    summary.update(cell=cell, divider=divider, clock=f"CML at the {clock} levels")
     return lines, summary
 
 
@@ -243,7 +304,84 @@ def kit_section(spec, toggle_dir, summaries):
     return lines
 
 
-def write(cells, char_dir=CHAR, toggle_dir=TOGGLE, out=OUT):
+def kit_lef():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the kit's standard-cell LEF cannot be found")
+    return Path(root) / KIT_LEF
+
+
+def kit_size(cell, path):
+    """Width and height of a kit cell, from the SIZE line of its MACRO in the kit's LEF."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no kit LEF {path}")
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:2] == ["END", cell]:
+            break
+        elif inside and words[:1] == ["SIZE"]:
+            match = SIZE_LINE.match(line)
+            try:
+                width, height = (float(match.group(index)) for index in (1, 2))
+            except (AttributeError, ValueError):
+                raise DatasheetError(f"{path}:{number} is not a SIZE line of the form 'SIZE W BY H ;': "
+                                     f"{line.strip()!r}") from None
+            return (positive(width, f"the width of {cell} in {path}"),
+                    positive(height, f"the height of {cell} in {path}"))
+    if not inside:
+        raise DatasheetError(f"{path} has no MACRO {cell}")
+    raise DatasheetError(f"MACRO {cell} of {path} has no SIZE line")
+
+
+def drawn_size(cell, gds_dir):
+    """Width and height of the prBoundary rectangle of a cell's GDS."""
+    path = Path(gds_dir) / f"{cell}.gds"
+    try:
+        boundary = lef.layer_polygons(lef.read_cell(path, cell), "prBoundary.boundary")
+    except lef.LefError as error:
+        raise DatasheetError(str(error)) from None
+    if len(boundary) != 1:
+        raise DatasheetError(f"{path} holds {len(boundary)} prBoundary shapes in {cell}, not one")
+    (x0, y0), (x1, y1) = boundary[0].bounding_box()
+    if len(boundary[0].points) != 4 or not math.isclose(boundary[0].area(), (x1 - x0) * (y1 - y0), rel_tol=1e-9):
+        raise DatasheetError(f"the prBoundary of {cell} in {path} is not a rectangle")
+    return positive(x1 - x0, f"the width of {cell} in {path}"), positive(y1 - y0, f"the height of {cell} in {path}")
+
+
+def length(value):
+    return f"{round(value, 3):g}"
+
+
+def size_section(cells, gds_dir, lef_path=None):
+    kit_flop = kitflop.CELL
+    kit_width, kit_height = kit_size(kit_flop, lef_path or kit_lef())
+    rows = []
+    for cell in cells:
+        if cell != kit_flop:
+            width, height = drawn_size(cell, gds_dir)
+            rows.append((cell, width, height, f"prBoundary (189/4) of build/gds/{cell}.gds"))
+    rows.append((kit_flop, kit_width, kit_height, f"SIZE of MACRO {kit_flop} in {lef_path or f'$PDK_ROOT/{KIT_LEF}'}"))
+    lines = [
+        "## Cell size",
+        "",
+        f"Width and height are those of each cell's placement boundary, and each width is also given as a "
+        f"multiple of the width of {kit_flop}. Note that the CML cells and the kit's cells differ in height, so "
+        "the area is the figure to compare.",
+        "",
+        f"| cell | width (um) | height (um) | area (um2) | width / width of {kit_flop} | source |",
+        "|---|---|---|---|---|---|",
+    ]
+    for cell, width, height, source in rows:
+        lines.append(f"| {cell} | {length(width)} | {length(height)} | {width * height:.1f} | "
+                     f"{width / kit_width:.2f} | {source} |")
+    return lines + [""]
+
+
+def write(cells, char_dir=CHAR, toggle_dir=TOGGLE, out=OUT, dc_dir=DC, gds_dir=GDS, lef_path=None):
     spec = cml_spec.load()
     if spec.toggle is None:
         raise DatasheetError("spec has no [toggle] table")
@@ -252,19 +390,21 @@ def write(cells, char_dir=CHAR, toggle_dir=TOGGLE, out=OUT):
     sections, summaries = {}, []
     for cell in cells:
         if cell != kitflop.CELL:
-            sections[cell], summary = cml_section(cell, spec, char_dir, toggle_dir)
+            sections[cell], summary = cml_section(cell, spec, char_dir, toggle_dir, dc_dir)
             summaries.append(summary)
     if kitflop.CELL in cells:
         sections[kitflop.CELL] = kit_section(spec, toggle_dir, summaries)
+    sizes = size_section(cells, gds_dir, lef_path)
     lines = [
         f"<!-- generated by knurl/datasheet.py (python3 -m knurl.datasheet {' '.join(cells)}) from the "
-        "characterisation and toggle runs; do not edit -->",
+        "characterisation, toggle and DC bench runs, the cells' GDS and the kit's LEF; do not edit -->",
         "# Datasheet",
         "",
-        "Each figure below is measured by ngspice on the netlist that `signoff extract` writes, with the kit's "
-        "corner libraries. The CML cells take their bias from the replica-bias fixture of the signoff "
+        "Each electrical figure below is measured by ngspice on the netlist that `signoff extract` writes, with "
+        "the kit's corner libraries. The CML cells take their bias from the replica-bias fixture of the signoff "
         "configuration on VBN, and the fixture's reference current is in none of their figures.",
         "",
+        *sizes,
     ]
     for cell in cells:
         lines += sections[cell]
@@ -278,10 +418,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", help=f"cells of the library, and {kitflop.CELL} for the kit's flip-flop")
     parser.add_argument("--char", default=str(CHAR))
     parser.add_argument("--toggle", default=str(TOGGLE))
+    parser.add_argument("--dc", default=str(DC))
+    parser.add_argument("--gds", default=str(GDS))
+    parser.add_argument("--kit-lef", default=None, help="the kit's standard-cell LEF (default: under PDK_ROOT)")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     try:
-        print(write(args.cells, args.char, args.toggle, args.out))
+        print(write(args.cells, args.char, args.toggle, args.out, args.dc, args.gds, args.kit_lef))
     except (DatasheetError, config.ConfigError, cml_spec.SpecError) as error:
         raise SystemExit(f"datasheet: {error}")
 

@@ -1,12 +1,16 @@
 import copy
+import dataclasses
 import json
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from characterisation import CELL, OPAQUE, SLOW, TRANSPARENT, TYPICAL, result, save, toggle
-from knurl import datasheet
+from knurl import config, datasheet, dcbench
+from knurl import spec as cml_spec
 from knurl.datasheet import DatasheetError
+from knurl.template import HEIGHT
 
 CASES = Path(__file__).resolve().parent / "cases"
 COLUMNS = ["corner", "swing", "current", "data", "clock", "constraints", "rate", "energy"]
@@ -14,20 +18,55 @@ DFF = "cml_dff"
 DFF_COLUMNS = ["corner", "swing", "current", "clock", "constraints", "rate", "energy"]
 KIT = "sg13g2_dfrbp_1"
 KIT_COLUMNS = ["corner", "rate", "energy", "divides"]
+DC_COLUMNS = ["corner", "buffer", "tail", "supply", "share"]
+DFF_DC_COLUMNS = ["corner", "buffer", "master", "slave", "supply", "share"]
+SIZE_COLUMNS = ["cell", "width", "height", "area", "ratio", "source"]
+
+# drawn widths of the fixture cells (50 and 87 sites), not multiples of the kit flip-flop's 13.92 um
+WIDTH_UM = {CELL: 24.0, DFF: 41.76}
+
+# DC bench currents whose buffer share is far from a half, so that a swapped share shows
+DC_FIGURES = {
+    CELL: {TYPICAL: {"tail_ua": 100.0, "buffer_ua": 150.0, "cell_ua": 250.0},
+           SLOW: {"tail_ua": 120.0, "buffer_ua": 140.0, "cell_ua": 261.0}},
+    DFF: {TYPICAL: {"tail_master_ua": 150.0, "tail_slave_ua": 140.0, "buffer_ua": 144.0, "cell_ua": 435.0},
+          SLOW: {"tail_master_ua": 146.0, "tail_slave_ua": 147.0, "buffer_ua": 145.0, "cell_ua": 438.0}},
+}
+
+
+def dc_run(cell, corner, figures=None):
+    """A DC bench result as knurl.dcbench writes it."""
+    case = cml_spec.load().corner(corner)
+    figures = dict(DC_FIGURES[cell][corner] if figures is None else figures)
+    return dcbench.record(cell, case, datasheet.ROOT / "benches" / "bench_dc.sp",
+                          datasheet.ROOT / "build" / "extracted" / f"{cell}.spice", figures, [])
+
+
+def layout(folder, cell, width, height=HEIGHT):
+    """A GDS of the cell holding its prBoundary and a metal shape that runs past it."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell(cell)
+    top.add(gdstk.rectangle((0, 0), (width, height), layer=189, datatype=4))
+    top.add(gdstk.rectangle((-1, 1), (width + 5, 2), layer=8, datatype=0))
+    folder.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(folder / f"{cell}.gds"))
 
 
 @pytest.fixture
 def runs():
     return {"char": {TYPICAL: result(TYPICAL), SLOW: result(SLOW)},
-            "toggle": {TYPICAL: toggle(TYPICAL), SLOW: toggle(SLOW, rate=1.3671875, energy=None)}}
+            "toggle": {TYPICAL: toggle(TYPICAL), SLOW: toggle(SLOW, rate=1.3671875, energy=None)},
+            "dc": {TYPICAL: dc_run(CELL, TYPICAL), SLOW: dc_run(CELL, SLOW)}}
 
 
-def write(tmp_path, runs, name="datasheet.md"):
+def write(tmp_path, runs, name="datasheet.md", lef_path=None, drawn=True):
     for kind, corners in runs.items():
         for corner, data in corners.items():
             save(tmp_path / kind, data, corner)
+    if drawn:
+        layout(tmp_path / "gds", CELL, WIDTH_UM[CELL])
     out = tmp_path / "doc" / name
-    datasheet.write([CELL], tmp_path / "char", tmp_path / "toggle", out)
+    datasheet.write([CELL], tmp_path / "char", tmp_path / "toggle", out, tmp_path / "dc", tmp_path / "gds", lef_path)
     return out.read_text()
 
 
@@ -38,13 +77,17 @@ def section(text, cell):
     return lines[first:rest[0] if rest else len(lines)]
 
 
-def rows(text, cell=CELL, columns=COLUMNS):
+def rows(text, cell=CELL, columns=COLUMNS, keys=(TYPICAL, SLOW)):
     found = {}
     for line in section(text, cell):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if cells[0] in (TYPICAL, SLOW) and len(cells) == len(columns):
+        if cells[0] in keys and len(cells) == len(columns):
             found[cells[0]] = dict(zip(columns, cells))
     return found
+
+
+def sizes(text, cells=(CELL, DFF, KIT)):
+    return rows(text, "Cell size", SIZE_COLUMNS, cells)
 
 
 def point(arc):
@@ -64,7 +107,8 @@ def clock_arc(data):
 def test_rows_in_corner_order(tmp_path, runs):
     text = write(tmp_path, runs)
     lines = [line for line in text.splitlines() if line.startswith(f"| {TYPICAL} ") or line.startswith(f"| {SLOW} ")]
-    assert [line.split("|")[1].strip() for line in lines] == [TYPICAL, SLOW]
+    # the figures, then the DC bench currents
+    assert [line.split("|")[1].strip() for line in lines] == [TYPICAL, SLOW] * 2
 
 
 @pytest.mark.parametrize("first, second", [(293.0, 281.0), (281.0, 293.0)])
@@ -141,8 +185,179 @@ def test_pin_capacitance_and_class(tmp_path, runs):
     runs["char"][SLOW]["capacitance_pf"]["CK"]["mean"] = 0.0291
     text = write(tmp_path, runs)
     assert "| D | L1 | 15.8 | 15.8 |" in text
-    assert "| CK | LC | 27 | 29.1 |" in text
+    assert "| CK | L1 | 27 | 29.1 |" in text
     assert "| VBN | bias | 141 | 141 |" in text
+    assert "CK and CK_N are L1 pins." in text
+    assert "LC levels of the clock pairs inside the cell" in text
+
+
+def test_clock_class_follows_the_configuration(monkeypatch, tmp_path, runs):
+    # a clock pin 160 mV under VDD at its high level is of class LC, wherever the class is stated
+    cell = config.cell
+    lc = ["vdd - 0.46", "vdd - 0.16"]
+    monkeypatch.setattr(config, "cell", lambda name, data=None: dataclasses.replace(
+        cell(name, data), levels=dict(cell(name, data).levels, CK=lc, CK_N=lc)))
+    text = write(tmp_path, runs)
+    assert "| CK | LC | 27 | 27 |" in text
+    assert "| D | L1 | 15.8 | 15.8 |" in text
+    assert "CK and CK_N are LC pins." in text
+
+
+# current of the clock buffer
+
+def test_buffer_share_by_hand(tmp_path, runs):
+    # 150 of 250 uA and 140 of 261 uA
+    found = rows(write(tmp_path, runs), columns=DC_COLUMNS)
+    assert found[TYPICAL] == {"corner": TYPICAL, "buffer": "150", "tail": "100", "supply": "250", "share": "60%"}
+    assert found[SLOW] == {"corner": SLOW, "buffer": "140", "tail": "120", "supply": "261", "share": "54%"}
+
+
+def test_buffer_share_heads(tmp_path, runs):
+    text = "\n".join(section(write(tmp_path, runs), CELL))
+    assert ("| corner | clock buffer (uA) | latch tail (uA) | cell supply (uA) | clock buffer share of the supply |"
+            in text)
+    assert f"`python3 -m knurl.dcbench {CELL}`, build/dc/{CELL}/CORNER.json" in text
+    assert "supply current (uA)" in text and "tail current (uA)" not in text
+
+
+def test_missing_dc_run(tmp_path, runs):
+    del runs["dc"][SLOW]
+    with pytest.raises(DatasheetError, match=f"no result .*dc/{CELL}/{SLOW}.json"):
+        write(tmp_path, runs)
+
+
+def test_garbled_dc_run(tmp_path, runs):
+    path = tmp_path / "dc" / CELL / f"{TYPICAL}.json"
+    del runs["dc"][TYPICAL]
+    path.parent.mkdir(parents=True)
+    path.write_text('{"figures": {"buffer_ua": 150.0,')
+    with pytest.raises(DatasheetError, match="not JSON"):
+        write(tmp_path, runs)
+
+
+@pytest.mark.parametrize("name", ["buffer_ua", "cell_ua", "tail_ua"])
+def test_dc_run_without_a_figure(tmp_path, runs, name):
+    del runs["dc"][SLOW]["figures"][name]
+    with pytest.raises(DatasheetError, match=f"no figure {name}"):
+        write(tmp_path, runs)
+
+
+@pytest.mark.parametrize("value", [0.0, -150.0, "150", None, True])
+def test_dc_figure_not_a_current(tmp_path, runs, value):
+    runs["dc"][TYPICAL]["figures"]["buffer_ua"] = value
+    with pytest.raises(DatasheetError, match="buffer_ua in .* not a positive number"):
+        write(tmp_path, runs)
+
+
+def test_dc_run_without_figures(tmp_path, runs):
+    runs["dc"][TYPICAL] = ["buffer_ua", 150.0]
+    with pytest.raises(DatasheetError, match="holds no figures"):
+        write(tmp_path, runs)
+
+
+@pytest.mark.parametrize("key, value", [("case", "slow_rppd_bcs"), ("cell", DFF)])
+def test_dc_run_of_another_case(tmp_path, runs, key, value):
+    runs["dc"][TYPICAL][key] = value
+    with pytest.raises(DatasheetError, match=f"not of {CELL} at {TYPICAL}"):
+        write(tmp_path, runs)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dc_parts_just_inside_the_supply(tmp_path, runs, sign):
+    # the parts add up to 250 uA; the supply may differ from them by 1% of its own value
+    runs["dc"][TYPICAL]["figures"]["cell_ua"] = 250.0 / (1 - sign * dcbench.SPLIT_SHARE * (1 - 1e-6))
+    assert rows(write(tmp_path, runs), columns=DC_COLUMNS)[TYPICAL]["buffer"] == "150"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dc_parts_just_past_the_supply(tmp_path, runs, sign):
+    runs["dc"][TYPICAL]["figures"]["cell_ua"] = 250.0 / (1 - sign * dcbench.SPLIT_SHARE * (1 + 1e-6))
+    with pytest.raises(DatasheetError, match="add up to"):
+        write(tmp_path, runs)
+
+
+# cell size
+
+def test_size_by_hand(tmp_path, runs):
+    # 24 um is 1.724 times 13.92 um, and 24 um by 7.56 um is 181.44 um2
+    found = sizes(write(tmp_path, runs), (CELL, KIT))
+    assert found[CELL] == {"cell": CELL, "width": "24", "height": "7.56", "area": "181.4", "ratio": "1.72",
+                           "source": f"prBoundary (189/4) of build/gds/{CELL}.gds"}
+    assert found[KIT] == {"cell": KIT, "width": "13.92", "height": "3.78", "area": "52.6", "ratio": "1.00",
+                          "source": f"SIZE of MACRO {KIT} in $PDK_ROOT/{datasheet.KIT_LEF}"}
+
+
+def test_kit_size_from_the_kit():
+    assert datasheet.kit_size(KIT, datasheet.kit_lef()) == (13.92, 3.78)
+
+
+def kit_lef(folder, text):
+    path = folder / "kit.lef"
+    path.write_text(text)
+    return path
+
+
+def test_kit_size_from_its_own_macro(tmp_path):
+    text = (f"MACRO sg13g2_dfrbp_2\n  SIZE 14.4 BY 3.78 ;\nEND sg13g2_dfrbp_2\n"
+            f"MACRO {KIT}\n  CLASS CORE ;\n  SIZE 11.5 BY 3.5 ;\nEND {KIT}\n"
+            f"MACRO sg13g2_inv_1\n  SIZE 0.96 BY 3.78 ;\nEND sg13g2_inv_1\n")
+    assert datasheet.kit_size(KIT, kit_lef(tmp_path, text)) == (11.5, 3.5)
+
+
+def test_kit_lef_missing(tmp_path, runs):
+    with pytest.raises(DatasheetError, match="no kit LEF .*absent.lef"):
+        write(tmp_path, runs, lef_path=tmp_path / "absent.lef")
+
+
+def test_kit_lef_without_pdk_root(monkeypatch, tmp_path, runs):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(DatasheetError, match="PDK_ROOT is not set"):
+        write(tmp_path, runs)
+
+
+def test_kit_lef_without_size_line(tmp_path, runs):
+    # the next macro's SIZE must not stand in for the flip-flop's
+    text = f"MACRO {KIT}\n  CLASS CORE ;\nEND {KIT}\nMACRO sg13g2_inv_1\n  SIZE 0.96 BY 3.78 ;\nEND sg13g2_inv_1\n"
+    with pytest.raises(DatasheetError, match=f"MACRO {KIT} of .* has no SIZE line"):
+        write(tmp_path, runs, lef_path=kit_lef(tmp_path, text))
+
+
+def test_kit_lef_without_the_macro(tmp_path, runs):
+    text = "MACRO sg13g2_inv_1\n  SIZE 0.96 BY 3.78 ;\nEND sg13g2_inv_1\n"
+    with pytest.raises(DatasheetError, match=f"has no MACRO {KIT}"):
+        write(tmp_path, runs, lef_path=kit_lef(tmp_path, text))
+
+
+@pytest.mark.parametrize("line, message", [("SIZE 13.92 3.78 ;", "not a SIZE line"),
+                                           ("SIZE 13.92 BY ;", "not a SIZE line"),
+                                           ("SIZE wide BY 3.78 ;", "not a SIZE line"),
+                                           ("SIZE 0 BY 3.78 ;", "width .* not a positive number"),
+                                           ("SIZE 13.92 BY nan ;", "height .* not a positive number")])
+def test_kit_lef_garbled_size_line(tmp_path, runs, line, message):
+    text = f"MACRO {KIT}\n  {line}\nEND {KIT}\n"
+    with pytest.raises(DatasheetError, match=message):
+        write(tmp_path, runs, lef_path=kit_lef(tmp_path, text))
+
+
+def test_gds_missing(tmp_path, runs):
+    with pytest.raises(DatasheetError, match=f"no GDS at .*gds/{CELL}.gds"):
+        write(tmp_path, runs, drawn=False)
+
+
+def test_gds_without_boundary(tmp_path, runs):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.new_cell(CELL).add(gdstk.rectangle((0, 0), (24, HEIGHT), layer=189, datatype=0))
+    (tmp_path / "gds").mkdir()
+    library.write_gds(str(tmp_path / "gds" / f"{CELL}.gds"))
+    with pytest.raises(DatasheetError, match="0 prBoundary shapes"):
+        write(tmp_path, runs, drawn=False)
+
+
+def test_gds_garbled(tmp_path, runs):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / f"{CELL}.gds").write_bytes(b"not a stream file")
+    with pytest.raises(DatasheetError, match="GDS"):
+        write(tmp_path, runs, drawn=False)
 
 
 # bad input
@@ -209,7 +424,9 @@ def library():
     kit[SLOW].update(rate_ghz=1.953125, energy_fj_at_design=40.5, passes_at_design=False)
     return {("char", CELL): {TYPICAL: result(TYPICAL), SLOW: result(SLOW)},
             ("toggle", CELL): {TYPICAL: toggle(TYPICAL), SLOW: toggle(SLOW, rate=1.3671875, energy=None)},
-            ("char", DFF): dff, ("toggle", DFF): dff_toggle, ("toggle", KIT): kit}
+            ("char", DFF): dff, ("toggle", DFF): dff_toggle, ("toggle", KIT): kit,
+            ("dc", CELL): {corner: dc_run(CELL, corner) for corner in (TYPICAL, SLOW)},
+            ("dc", DFF): {corner: dc_run(DFF, corner) for corner in (TYPICAL, SLOW)}}
 
 
 def write_library(tmp_path, library, cells=(CELL, DFF, KIT), name="datasheet.md"):
@@ -218,8 +435,10 @@ def write_library(tmp_path, library, cells=(CELL, DFF, KIT), name="datasheet.md"
             path = tmp_path / kind / cell / f"{corner}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data, indent=1))
+    for cell, width in WIDTH_UM.items():
+        layout(tmp_path / "gds", cell, width)
     out = tmp_path / "doc" / name
-    datasheet.write(list(cells), tmp_path / "char", tmp_path / "toggle", out)
+    datasheet.write(list(cells), tmp_path / "char", tmp_path / "toggle", out, tmp_path / "dc", tmp_path / "gds")
     return out.read_text()
 
 
@@ -238,7 +457,7 @@ def test_flip_flop_row(tmp_path, library):
 
 def test_flip_flop_has_no_data_arc_column(tmp_path, library):
     lines = section(write_library(tmp_path, library), DFF)
-    assert any("tail current of both latches (uA)" in line for line in lines)
+    assert any("supply current (uA)" in line for line in lines)
     assert not any("D to Q" in line for line in lines)
     text = " ".join(lines)
     assert "one flip-flop with Q_N wired to D" in text and "every static state" in text
@@ -289,6 +508,39 @@ def test_flip_flop_without_static(tmp_path, library):
     del library[("char", DFF)][TYPICAL]["static"]
     with pytest.raises(DatasheetError, match="lacks 'static'"):
         write_library(tmp_path, library)
+
+
+def test_flip_flop_buffer_share_by_hand(tmp_path, library):
+    # 144 of 435 uA and 145 of 438 uA; the master's and the slave's tails in their own columns
+    found = rows(write_library(tmp_path, library), DFF, DFF_DC_COLUMNS)
+    assert found[TYPICAL] == {"corner": TYPICAL, "buffer": "144", "master": "150", "slave": "140", "supply": "435",
+                              "share": "33%"}
+    assert found[SLOW] == {"corner": SLOW, "buffer": "145", "master": "146", "slave": "147", "supply": "438",
+                           "share": "33%"}
+    assert rows(write_library(tmp_path, library), CELL, DC_COLUMNS)[TYPICAL]["share"] == "60%"
+
+
+@pytest.mark.parametrize("name", ["tail_master_ua", "tail_slave_ua"])
+def test_flip_flop_dc_run_without_a_tail(tmp_path, library, name):
+    del library[("dc", DFF)][TYPICAL]["figures"][name]
+    with pytest.raises(DatasheetError, match=f"no figure {name}"):
+        write_library(tmp_path, library)
+
+
+def test_library_sizes(tmp_path, library):
+    # 41.76 um is 3.0 times 13.92 um
+    found = sizes(write_library(tmp_path, library, (KIT, DFF, CELL)))
+    assert [found[cell]["ratio"] for cell in (CELL, DFF, KIT)] == ["1.72", "3.00", "1.00"]
+    assert found[DFF]["area"] == "315.7"
+    lines = section(write_library(tmp_path, library, (DFF, CELL)), "Cell size")
+    assert [line.split("|")[1].strip() for line in lines if line.startswith("| cml_") or line.startswith("| sg13g2")] \
+        == [DFF, CELL, KIT]
+
+
+def test_clock_of_the_cml_cells(tmp_path, library):
+    lines = section(write_library(tmp_path, library), KIT)
+    clocks = {line.split("|")[1].strip(): line.split("|")[3].strip() for line in lines if line.startswith("| cml_")}
+    assert clocks == {CELL: "CML at the L1 levels", DFF: "CML at the L1 levels"}
 
 
 def test_kit_rows(tmp_path, library):

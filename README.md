@@ -11,7 +11,7 @@ make library
 make check
 ```
 
-`make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at the extra DC cases of spec/cml.toml. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch pair and of the flip-flop, measures the kit's sg13g2_dfrbp_1 as a divide-by-2 for comparison, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at the point of [sizing] with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
+`make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at both corners and the extra DC case of spec/cml.toml, writing its figures to build/dc/CELL/CASE.json. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch pair and of the flip-flop, measures the kit's sg13g2_dfrbp_1 as a divide-by-2 for comparison, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at the point of [sizing] with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 
 The committed views (lef/, lib/, verilog/ and doc/datasheet.md) are copies of what `make library` builds. `make views` refreshes them after a change, and CI never runs it, so signoff's rebuilt check compares each committed view with the one just built. `make waveform` measures the edge of a CML buffer stage and prints the driver waveform of the `[models]` table in signoff/knurl.toml. `make loopgain` prints the small-signal loop gain of the latch's hold pair at the slow corner and at slow with rppd bcs, and each scaled to the least swing of cml_latch.
 
@@ -33,11 +33,11 @@ CI runs `.ci/run`, which installs the packages that the flow uses and then calls
 | knurl/devices.py | layer table and device primitives (sg13_lv_nmos, rppd, ptap1, vias) |
 | knurl/template.py | rails, VBN rail, site grid, pin tracks, side keep-out |
 | knurl/lef.py | LEF abstract written from the GDS |
-| knurl/dcbench.py | DC bench runs at the extra DC cases, or at the corners named with --case |
+| knurl/dcbench.py | DC bench runs at the corners and the extra DC cases, or at those named with --case, and their figures |
 | knurl/symmetry.py | capacitance of each pair to the rails, from the extracted netlist |
 | knurl/characterise.py, knurl/benchdeck.py, knurl/measure.py, knurl/ngspice.py | characterisation runs on the extracted netlist, deck writer, waveform measurements, ngspice runner |
 | knurl/toggle.py, knurl/driver.py, knurl/kitflop.py | toggle-rate search of a divide-by-2, CML buffer stage and its driver waveform, the kit flip-flop's toggle rate |
-| knurl/liberty.py, knurl/verilog.py, knurl/datasheet.py | Liberty per corner, Verilog with specify delays from the typical Liberty, datasheet |
+| knurl/liberty.py, knurl/verilog.py, knurl/datasheet.py | Liberty per corner, Verilog with specify delays from the typical Liberty, datasheet with cell sizes beside the kit flip-flop's |
 | knurl/schematic.py | ngspice netlist of a cell's CDL, for the second simulation in the tests |
 | knurl/loopgain.py | loop gain of a cell's cross-coupled hold pair, from its CDL |
 | knurl/slicedeck.py | sizing bench's slice: sizes of a point, subcircuits, the slice deck and the judgement of its run |
