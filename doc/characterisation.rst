@@ -38,7 +38,7 @@ The energy of an edge is the energy from the supplies over its window beyond the
 Toggle rate
 -----------
 
-``make toggle`` runs ``python3 -m knurl.toggle``. For cml_latch two extracted cells form a divide-by-2: the master is open while the clock is low and takes the slave's complement output. For cml_dff one extracted flip-flop takes its own complement output (Q_N to D and Q to D_N); D and Q are both of class L1, so no level shift is needed. The clock comes from a CML buffer stage with a common-mode resistor, which puts it at the LC levels, driven by a square wave with 20 ps edges at the L1 levels. The run starts from a stated state (Q low, and the master passing its complement), skips the settling cycles of the ``[toggle]`` table of spec/cml.toml and judges the measured cycles.
+``make toggle`` runs ``python3 -m knurl.toggle``. For cml_latch two extracted cells form a divide-by-2: the master is open while the clock is low and takes the slave's complement output. For cml_dff one extracted flip-flop takes its own complement output (Q_N to D and Q to D_N); D and Q are both of class L1, so no level shift is needed. The clock comes from a CML buffer stage driven by a square wave with 20 ps edges at the L1 levels. The stage shifts its output by the CK pins' shift below VDD in signoff/knurl.toml, which is 0 mV now that CK is an L1 pin, so it drives the cells' own clock buffers at the L1 levels. The run starts from a stated state (Q low, and the master passing its complement), skips the settling cycles of the ``[toggle]`` table of spec/cml.toml and judges the measured cycles.
 
 A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (250 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
 

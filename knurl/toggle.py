@@ -57,8 +57,9 @@ def feedback_check(cell, path=None):
 def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_nodes, least_vdd_swing, plan):
     """A divide-by-2, clocked through a CML buffer stage with a common-mode shift.
 
-    The buffer stage is driven by an ideal square wave at the L1 levels, so the clock at the
-    cells is the slew-limited output of a CML stage at the LC levels. A latch cell makes the
+    The buffer stage is driven by an ideal square wave at the L1 levels and shifts its output by
+    the CK pins' shift below VDD, so the clock at the cells is the slew-limited output of a CML
+    stage at the CK pins' levels, which are L1 now that each cell buffers its own clock. A latch cell makes the
     divider from two copies: the master is transparent while the clock is low, and its data is
     the slave's complement output. A flip-flop makes it alone, with Q_N wired to D.
     """
