@@ -183,3 +183,27 @@ def test_listed_miss_and_stale_row(tmp_path, capsys):
 
     with pytest.raises(SystemExit, match="no pending list"):
         symmetry.main(["pairs", "--netlists", str(extracted), "--pending", str(tmp_path / "absent")])
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.06), (1.06, 1.0)])
+def test_inner_pair_compared_in_both_orders(tmp_path, first, second):
+    """An inner pair that the extraction names NET and NET_N, such as a clock buffer's outputs, is
+    compared like a pin pair."""
+    path = netlist(tmp_path, f"C0 Q VSS 1f\nC1 Q_N VSS 1f\nC2 cki VSS {first}f\nC3 cki_n VSS {second}f")
+    rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), ("VSS",), 5.0)
+    assert [(row[0], row[1]) for row in rows] == [("Q", "Q_N"), ("cki", "cki_n")]
+    assert failures(rows) == [("cki", "VSS")]
+    assert rows[1][5] == pytest.approx(0.06 / 1.06 * 100)
+
+
+def test_inner_net_without_complement_is_no_pair(tmp_path):
+    path = netlist(tmp_path, "C0 Q VSS 1f\nC1 Q_N VSS 1f\nC2 cki VSS 1f\nC3 tb VSS 3f")
+    rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), ("VSS",), 5.0)
+    assert [(row[0], row[1]) for row in rows] == [("Q", "Q_N")]
+
+
+def test_inner_pair_missing_a_rail_fails(tmp_path):
+    path = netlist(tmp_path, "C0 Q VSS 1f\nC1 Q_N VSS 1f\nC2 m VSS 1f\nC3 m_n VDD 1f")
+    rows = symmetry.compare(*symmetry.read_netlist(path, "pairs"), ("VSS",), 5.0)
+    assert failures(rows) == [("m", "VSS")]
+    assert rows[1].missing == ("m_n",)
