@@ -78,7 +78,7 @@ Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, e
      - any other inner pair
      - two heights, each net over its own extent, made even about the centre of each stage's pin pairs, as far as their gates reach and 2 um more, and about the middle of each pin pair whose gates span stages
 
-The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. Cross-coupled pairs take the first height, then centred split pairs, clock pairs, other pin pairs and inner pairs. The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair and the inner nets of the clock pair, and the symmetry check compares the extracted capacitance of each pin pair to VDD, VSS and VBN. The clock device on the left drains into SA and the one on the right into SB, whose inner tracks lie at different heights, so their drops differ. At the 150 uA point this leaves CK_N 5.3% more capacitance to VSS than CK in cml_latch, over the 5% tolerance (signoff/pending). The twisted lines were once trimmed by half a bridge at either end, which balanced cml_latch at the 100 uA point; at the 150 uA point the trim left five rows over the tolerance and running the lines over the whole span leaves this one.
+The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. Cross-coupled pairs take the first height, then centred split pairs, clock pairs, other pin pairs and inner pairs. The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair, the inner nets of the clock pair and the twists themselves. The symmetry check (``python3 -m knurl.symmetry``) compares the extracted capacitance of each pin pair, and of each inner pair that the extraction names NET and NET_N (the buffer's outputs CKI/CKI_N, the master's outputs M/M_N), to VDD, VSS and VBN. Routed apart, the inner pairs missed by up to 95%: the net of a pair on the height beside the VBN rail had up to 11.1 fF to VBN against 0.6 fF for the other. Twisted at each stage's centre, every inner pair is within 5%, and the cml_dff toggles to 1.92 GHz at slow, against 2.02 GHz with the inner pairs apart, because their lines now run over each stage whole. Five pin rows stay over the tolerance, each of a D or CK pin pair beside an inner pair's twist at its stage's centre, the largest 0.008 fF apart (signoff/pending, library:symmetry). The twist is not a mirror image of itself, and moving it 1.92 um off the centre turned the CK pins' difference over instead of removing it.
 
 Cells
 -----
@@ -91,19 +91,19 @@ Cells
      - size (um)
      - area (um²)
    * - cml_latch
-     - one latch, transparent while CK is high
-     - 47.04 by 7.56
-     - 355.6
+     - clock buffer, then one latch, transparent while CK is high
+     - 80.64 by 7.56
+     - 609.6
    * - cml_dff
-     - master (M, M_N, transparent while CK is low), then slave (Q, Q_N)
-     - 94.08 by 7.56
-     - 711.2
+     - clock buffer, master (M, M_N, transparent while CK is low), then slave (Q, Q_N)
+     - 127.68 by 7.56
+     - 965.3
    * - sg13g2_dfrbp_1 (kit, for comparison)
      - static CMOS flip-flop with reset
      - 13.92 by 3.78
      - 52.6
 
-The drawn cells take CK and CK_N at LC, 160 mV under VDD, from outside, and D, D_N, Q and Q_N at L1. The plan gives every clocked cell its own clock buffer with CK at L1, as the sizing bench models it, and the cells are redrawn with it next (signoff/pending, library:slice:flip_flop_clocks).
+Every signal pin is L1. The clock buffer stage is 33.6 um wide, 42% of cml_latch and 26% of cml_dff, mostly its tail: 22 fingers of 0.5 um length at most 2 um wide. In cml_dff it stands first, because between the master and the slave it lengthens M and M_N: with it in the middle, the extracted cml_dff kept 223 mV per side at 2.0 GHz at slow, against 253 mV with it first (one run each of ``knurl.toggle.point`` at 2.0 GHz, inner pairs routed apart).
 
 Wiring
 ------

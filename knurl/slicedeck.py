@@ -127,11 +127,15 @@ def chosen_point(table=None):
     return Point(*(float(table[key]) for key in POINT_KEYS), table["form"])
 
 
-def drawn_point():
-    """The point of [bias] in spec/cml.toml, at which the cells are drawn, in one row."""
-    at = pairs.point()
+def drawn_point(path=cml_spec.SPEC):
+    """The point of [bias] in spec/cml.toml, at which the cells are drawn, in one row, with the
+    merged AND's A and B pairs of [bias]."""
+    at = pairs.point(path)
+    bias = tomllib.loads(Path(path).read_text())["bias"]
+    a_um, b_um = (round(cml_spec.number(bias, key, "bias", 0, 1, low_open=True) * at.i0_ua, 4)
+                  for key in ("a_um_per_ua", "b_um_per_ua"))
     input_um = round(at.input_um_per_ua * at.i0_ua, 4)
-    return Point(at.i0_ua, at.swing_mv, input_um, input_um, input_um, round(at.clock_um_per_ua * at.i0_ua, 4),
+    return Point(at.i0_ua, at.swing_mv, input_um, a_um, b_um, round(at.clock_um_per_ua * at.i0_ua, 4),
                  at.hold_um_per_ua, at.buffer_share, at.shift_mv, "one_row")
 
 

@@ -380,3 +380,21 @@ def test_stage_figures_of_a_stopped_clock(table):
     waves["c1"] = waves["c1_n"] = np.full_like(waves["time"], 0.9)
     with pytest.raises(slicedeck.measure.MeasureError, match="never crosses"):
         slicedeck.stage_figures(waves, run, table)
+
+
+def test_drawn_point_takes_the_merged_and_pairs_of_bias():
+    point = slicedeck.drawn_point()
+    drawn = pairs.point()
+    assert (point.a_um, point.b_um) == (pytest.approx(0.09 * drawn.i0_ua), pytest.approx(0.045 * drawn.i0_ua))
+    assert (point.buffer_share, point.form) == (drawn.buffer_share, "one_row")
+
+
+@pytest.mark.parametrize("value", ["0.0", '"wide"'])
+def test_drawn_point_garbled_and_pair(tmp_path, value):
+    text = cml_spec.SPEC.read_text()
+    edited = re.sub(r"^a_um_per_ua = .*$", f"a_um_per_ua = {value}", text, count=1, flags=re.M)
+    assert edited != text
+    path = tmp_path / "cml.toml"
+    path.write_text(edited)
+    with pytest.raises(Exception, match="bias.a_um_per_ua"):
+        slicedeck.drawn_point(path)
