@@ -40,7 +40,7 @@ Every buffer's tail is sized to carry its current at its own drain-source voltag
 
 Devices are written as one finger of the nmos primitive with ``m`` set to the finger count and the mean junction areas and perimeters of the fingers, with pre_layout=0, because the bench adds the drawn wiring itself. The junction charge is linear in area and perimeter and every finger has the same bias, so this form gives the same charge and current as one device per finger, which is how the extraction writes them, and it runs about seven times faster (Device form and calibration, below).
 
-Each cell carries the wiring of the extracted cml_latch (buffers) or cml_dff (flip-flops), scaled by the cell's width in the point's form over the drawn cell's width. The flip-flop's clock net becomes CKI, its CK pins take the wiring of its data pins, and the B pins of a merged AND that of the A pins. A cell's width comes from the pair generator's rules with the point's devices: a flip-flop is its master, its clock buffer and its slave side by side, and in two rows each stage is as wide as the wider of its pair row and its tail row. Each trunk of the channel carries its length times the figures of spec/channel.toml (``make channel``). Lengths come from ``knurl.floorplan``, which tries every order and x-flip of the cells in one row and in two rows facing one channel, keeps a plan that meets the 50 um budget of Q3 and the clock trunk CK where one exists, and otherwise the plan with the least largest budgeted trunk.
+Each cell carries the wiring of the extracted cml_latch (buffers) or cml_dff (flip-flops), scaled by the cell's width in the point's form over the drawn cell's width. The drawn cells have their own clock buffer, so the flip-flop takes the drawn CK, CKI and CMB wiring as it is, and the B pins of a merged AND take that of the A pins. A cell's width comes from the pair generator's rules with the point's devices: a flip-flop is its clock buffer, its master and its slave side by side, as cml_dff is drawn, and in two rows each stage is as wide as the wider of its pair row and its tail row. Each trunk of the channel carries its length times the figures of spec/channel.toml (``make channel``). Lengths come from ``knurl.floorplan``, which tries every order and x-flip of the cells in one row and in two rows facing one channel, keeps a plan that meets the 50 um budget of Q3 and the clock trunk CK where one exists, and otherwise the plan with the least largest budgeted trunk.
 
 Each run starts from Q1 = Q2 = Q3 = 0, waits 4 input cycles, then holds MC low, high and low again, each part long enough for two settling output periods, two counted output periods and a spare. A run passes when Q2 and Q3 both count 4, 5 and 4 input periods in every counted output period and every latch output swings at least the dynamic least swing per side. FF1 is judged only while MC is high, because it holds while MC is low. The core is the six latches, the three flip-flop clock buffers and the input buffer, on a supply of their own, and its energy per input cycle is VDD times the average supply current over the input frequency. f_max is the top of the dividing band, found by the characteriser's search over the grid of [sizing] and a bisection to 0.02 GHz.
 
@@ -191,7 +191,30 @@ Device form and calibration
 
 ``python3 -m knurl.sizing confirm`` ran the nearest point and the 15 points one search step beside it at 2.0 and 2.4 GHz at slow in both device forms (3242 worker-seconds). Every verdict agreed, and the least swings agreed within 4 mV: no point divides at either frequency at slow in either form. A slice run at these frequencies took 12.9 worker-seconds on average in the multiplier form and 87.8 with one device per finger (from the times of the run files).
 
-``make calibrate`` runs two bench latches at the point of [bias] as the toggle search's divide-by-2 at slow, beside two extracted cml_latch cells wired the same way, and compares the top dividing frequency and the least swing per side at 2.0 GHz within 10%. At the 150 uA point both give 2.203 GHz and 288 mV. The bench latch carries the drawn latch's own wiring, so this checks the device form and the replica, not the wiring scale of a cell form.
+``make calibrate`` runs two bench latches at the point of [bias] as the toggle search's divide-by-2 at slow, beside two extracted cml_latch cells wired the same way, and compares the top dividing frequency and the least swing per side at 2.0 GHz within 10%. Each bench latch has its own clock buffer at the buffer share of [bias], as cml_latch is drawn. On the cells with their clock buffer, before their inner pairs were twisted, both gave 2.234 GHz, and 282.3 and 282.8 mV. The bench latch carries the drawn latch's own wiring, so this checks the device form and the replica, not the wiring scale of a cell form.
+
+The drawn cells
+---------------
+
+The cells are drawn in one row with their clock buffer at I0 (doc/cells.rst), not in the two rows with the buffer at 0.5·I0 of the nearest point, so their wiring is larger than the bench gives them there. ``python3 -m knurl.sizing wiring`` gives the drawn cml_latch 2.9 times and the drawn cml_dff 1.71 times the bench's wiring on every net: for instance 25.2 against 8.7 fF on CKI of cml_latch, and 36.5 against 21.4 fF on CKI and 23.1 against 13.6 fF on M of cml_dff. ``python3 -m knurl.sizing figures --drawn`` runs the slice at the point of [bias], with the drawn cells' wiring unscaled (319 worker-seconds on 3 workers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - f_max at typ (GHz)
+     - f_max at slow (GHz)
+     - core energy at 2.0 GHz, typ / slow (fJ)
+   * - nearest point of [sizing], two rows, buffer at 0.5·I0
+     - 2.038
+     - 1.844
+     - 744 at slow
+   * - point of [bias] as drawn, one row, buffer at I0
+     - 1.828
+     - 1.641
+     - 960 / 863
+
+The drawn form divides 0.21 GHz lower at typ and 0.20 GHz lower at slow, and takes 16% more core energy at slow (863 against 744 fJ), about what its three flip-flop buffers draw more at I0 than at 0.5·I0 (225 uA, 122 fJ per input cycle at 1.08 V and 2.0 GHz). Both figures stand in signoff/pending (library:sizing:drawn_wiring).
 
 Budget
 ------
