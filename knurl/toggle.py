@@ -189,10 +189,30 @@ def toggle(cell, corner_name, pool, out=OUT, netlist=None):
             "points": sorted(records, key=lambda entry: entry["frequency_ghz"])}
 
 
+def one_frequency(searches, ghz, args, netlist=None):
+    """One divide-by-2 run of each cell at each corner at ghz, printed; fails where one does not pass."""
+    if not ghz > 0:
+        raise ToggleError(f"--at takes a frequency above zero, not {ghz!r}")
+    tasks = [(cell, corner, ghz * 1e9, Path(args.out) / cell / corner / f"at_{ghz:.6f}GHz", netlist)
+             for cell, corner in searches]
+    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+        results = list(pool.map(_point, tasks))
+    failed = 0
+    for (cell, corner), verdict in zip(searches, results):
+        print(f"{cell} at {corner}, {ghz:g} GHz: {'divides' if verdict['divides'] else 'does not divide'}, least swing "
+              f"{verdict['least_swing_mv']:.1f} mV per side against {dynamic_least_mv():g} mV, "
+              f"{verdict['energy_fj']:.0f} fJ per input cycle: {'passes' if verdict['passes'] else 'fails'}")
+        failed += not verdict["passes"]
+    runs, seconds = ngspice.work()
+    print(f"toggle at {ghz:g} GHz: {runs} ngspice runs, {seconds:.0f} worker-seconds")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     # the shared corner command line has no netlist option, so it is taken off first
     extra = argparse.ArgumentParser(add_help=False)
     extra.add_argument("--netlist", default=None)
+    extra.add_argument("--at", type=float, default=None, help="one run at this frequency in GHz, not the search")
     known, rest = extra.parse_known_args(argv)
     args = corner_arguments("maximum toggle rate of a latch pair or a flip-flop as a divide-by-2 "
                             "(--netlist PATH: one cell's netlist instead of the extracted one)", OUT, rest)
@@ -201,6 +221,8 @@ def main(argv=None):
             raise ToggleError("--netlist takes exactly one cell")
         corners = args.corner or [corner.name for corner in cml_spec.load().corners]
         searches = [(cell, corner) for cell in args.cells for corner in corners]
+        if known.at is not None:
+            return one_frequency(searches, known.at, args, known.netlist)
         start = time.monotonic()
         # each run is an ngspice process, so threads are enough; the searches share the workers
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool, \

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from knurl import characterise, config, measure, ngspice, schematic, toggle
+from knurl import characterise, config, measure, ngspice, pairs, schematic, toggle
 from knurl import spec as cml_spec
 from knurl.toggle import ToggleError
 
@@ -187,10 +187,29 @@ def test_recorded_schematic_energy(tmp_path, dff_schematic):
     measured = toggle.point("cml_dff", TYPICAL, design, tmp_path / "design", dff_schematic)["energy_fj"]
     assert measured == pytest.approx(result["energy_fj_at_design"], rel=0.01)
 
-    # both tails at I0 for one input cycle, a little less since the tails sit below I0 while switching
+    # both latch tails at I0 and the clock buffer's at its share of I0 for one input cycle, a little
+    # less since the tails sit below their current while switching
     corner = cml_spec.load().corner(TYPICAL)
-    hand = 2 * cml_spec.load().i0_ua * 1e-6 * corner.vdd / design * 1e15
+    share = pairs.point().buffer_share
+    hand = (2 + share) * cml_spec.load().i0_ua * 1e-6 * corner.vdd / design * 1e15
     assert 0.88 * hand < measured < hand
+
+
+def test_one_frequency_run(tmp_path, dff_schematic, capsys):
+    """--at runs each cell once: a pass at half the recorded rate, and a fail above it, which exits 1."""
+    rate = json.loads(RECORDED.read_text())["rate_ghz"]
+    common = ["cml_dff", "--corner", TYPICAL, "--netlist", str(dff_schematic), "--out", str(tmp_path)]
+    assert toggle.main(common + ["--at", f"{rate / 2:.4f}"]) == 0
+    assert "passes" in capsys.readouterr().out
+    assert toggle.main(common + ["--at", f"{1.2 * rate:.4f}"]) == 1
+    assert "fails" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("value", ["0", "-1"])
+def test_one_frequency_must_be_above_zero(tmp_path, dff_schematic, value):
+    with pytest.raises(SystemExit, match="frequency above zero"):
+        toggle.main(["cml_dff", "--corner", TYPICAL, "--netlist", str(dff_schematic), "--out", str(tmp_path),
+                     "--at", value])
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, "slow_1p08V_125C"])
