@@ -40,7 +40,7 @@ Toggle rate
 
 ``make toggle`` runs ``python3 -m knurl.toggle``. For cml_latch two extracted cells form a divide-by-2: the master is open while the clock is low and takes the slave's complement output. For cml_dff one extracted flip-flop takes its own complement output (Q_N to D and Q to D_N); D and Q are both of class L1, so no level shift is needed. The clock comes from a CML buffer stage driven by a square wave with 20 ps edges at the L1 levels. The stage shifts its output by the CK pins' shift below VDD in signoff/knurl.toml, which is 0 mV now that CK is an L1 pin, so it drives the cells' own clock buffers at the L1 levels. The run starts from a stated state (Q low, and the master passing its complement), skips the settling cycles of the ``[toggle]`` table of spec/cml.toml and judges the measured cycles.
 
-A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (250 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
+A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (250 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. ``python3 -m knurl.toggle CELL --at GHZ`` runs one point at that frequency instead of the search and exits 1 where a run does not pass; at 2.4 GHz at slow the extracted cml_dff with its own clock buffer divides but keeps 82.2 mV per side against 250 mV (signoff/pending, library:toggle:cml_dff). The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
 
 ``make kitflop`` runs ``python3 -m knurl.kitflop``, the same search on the kit's sg13g2_dfrbp_1 as a divide-by-2 (Q_N to D, RESET_B high), extracted by ``signoff extract``, with a rail-to-rail clock of 20 ps 20 to 80% slew. A point passes where Q divides by 2, crossing VDD/2 once after every clock edge, and comes within 10% of VDD of each rail in every output period.
 
