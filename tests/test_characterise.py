@@ -139,7 +139,13 @@ def test_bias_capacitance_against_ac(tmp_path):
 
     # the transient step is 20 mV, so it sees the capacitance over a small range
     assert transient == pytest.approx(small_signal, rel=0.1)
-    assert 50e-15 < transient < 500e-15
+    # the gates on VBN are the latch's and the clock buffer's tails, L = 0.5 um; a thin-oxide gate
+    # holds between about 5 and 20 fF per um2 from depletion to strong inversion
+    area = sum(float(re.search(r"w=([\d.]+)u", line).group(1)) * float(re.search(r"l=([\d.]+)u", line).group(1))
+               for line in (ROOT / "cells" / "cml_latch.cdl").read_text().splitlines()
+               if line.startswith("M") and line.split()[2] == "VBN")
+    assert area == pytest.approx(0.5 * (48 + 43.45))
+    assert 5e-15 * area < transient < 20e-15 * area
 
 
 # failing inputs
@@ -284,8 +290,10 @@ def test_swing_is_tail_current_times_load(corner_name):
     static = json.loads(built(BUILD / "char" / "cml_latch" / f"{corner_name}.json").read_text())["static"]
     when = "CK&D&IQ"
 
-    # the whole tail current flows through one load, whose heads add a little to its body
-    expected = static["cell_current_ua"][when] * 1e-6 * rppd_ohms(corner) * 1e3
+    # the whole tail current flows through one load, whose heads add a little to its body; the cell's
+    # current is the latch's tail and the clock buffer's, which carries its share of I0
+    share = pairs.point().buffer_share
+    expected = static["cell_current_ua"][when] / (1 + share) * 1e-6 * rppd_ohms(corner) * 1e3
     assert static["swing_mv"][when] == pytest.approx(expected, rel=0.08)
 
 
@@ -306,6 +314,8 @@ def test_committed_cdl_writes_rppd_in_the_kit_form():
     for path in sorted((schematic.ROOT / "cells").glob("*.cdl")):
         for line in path.read_text().splitlines():
             words = line.split()
+            if words and words[0].startswith("*"):
+                continue
             if "rppd" in [word.lower() for word in words]:
                 assert words[0][0] in "rR" and len(words[1:words.index("rppd")]) == 3, line
 
@@ -824,10 +834,10 @@ def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path,
     assert characterise.constraint_run(flip_flop_context, False, points, tmp_path / "check") == [True, False, True,
                                                                                                   False]
 
-    # the master closes on the clock edge, so data must arrive before it and may leave just before it; a
-    # slave that holds the new data glitches while the master is still on its way there, which at
-    # this slew takes up to 0.22 ns before the edge
-    assert 0 < setup < 0.3e-9 and -0.15e-9 < hold < 0
+    # the master closes on the clock edge at its clock pairs, which the cell's own buffer delays from
+    # the CK pin, so data may arrive a little after the pin's edge and must stay about until it; a
+    # slave that holds the new data glitches while the master is still on its way there
+    assert -0.1e-9 < setup < 0.3e-9 and -0.15e-9 < hold < 0.1e-9
 
 
 def test_flip_flop_static_states(flip_flop_context):
@@ -836,13 +846,15 @@ def test_flip_flop_static_states(flip_flop_context):
     for when, swing in static["swing_mv"].items():
         assert 250 < swing < 350, when
 
-    # two tails of I0 each, and the power of one fixture, whose own current is its reference of I0
+    # two tails of I0 each and the clock buffer's of its share of I0, and the power of one fixture,
+    # whose own current is its reference of I0 and its copy of the clock buffer's
     vdd = flip_flop_context.corner.vdd
     i0 = cml_spec.load().i0_ua * 1e-6
+    share = pairs.point().buffer_share
     for when, current in static["cell_current_ua"].items():
-        assert current == pytest.approx(2 * i0 * 1e6, rel=0.1), when
+        assert current == pytest.approx((2 + share) * i0 * 1e6, rel=0.1), when
         fixture = static["leakage_nw"][when] * 1e-9 - current * 1e-6 * vdd
-        assert fixture == pytest.approx(i0 * vdd, rel=0.05), when
+        assert fixture == pytest.approx((1 + share) * i0 * vdd, rel=0.05), when
 
 
 @dataclass(frozen=True)

@@ -260,9 +260,14 @@ def test_flip_flop_takes_its_clock_through_its_buffer(point):
     assert devices["XBMA"][2] == "CK" and devices["XBMAN"][2] == "CK_N"
     assert devices["XMMCK"][2] == "CKI_N" and devices["XSMCK"][2] == "CKI"
     assert "XBRCM" in devices and devices["XBRCM"][1:3] == ["VDD", "TOP"]
-    # the drawn clock net's wiring now hangs on the buffer's output
+    # the drawn cml_dff has its own clock buffer too, so its wiring stays on its nets: the CK pins
+    # carry the drawn buffer input's, CKI the drawn buffer outputs', and CMB becomes the bench's TOP
     wires = [line.split() for line in text.splitlines() if line.startswith("CW")]
-    assert not any({"CK", "CK_N"} & set(words[1:3]) for words in wires)
+    nets = {net for words in wires for net in words[1:3]}
+    assert {"CK", "CK_N", "CKI", "CKI_N", "TOP"} <= nets and "CMB" not in nets
+    drawn = slicedeck.coupling("cml_dff")
+    on_cki = sum(farads for key, farads in drawn.items() if "CKI" in key)
+    assert sum(float(words[3]) for words in wires if "CKI" in words[1:3]) == pytest.approx(on_cki, rel=1e-3)
     assert any("CKI" in words[1:3] for words in wires)
 
 
