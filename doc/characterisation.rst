@@ -8,6 +8,8 @@ Runs
 
 Each run is one ngspice process held to one thread, in a folder of its own under build/char/CELL/CORNER. The runs of every corner go to one pool of ``nproc`` workers. A run that prints an ngspice error, exits non-zero or writes no waveform stops the characterisation with a message; no table entry is ever left at zero.
 
+Every run includes a copy of the extracted netlist in which each set of identical device lines (fingers with the same nodes and parameters) is written once, with m set to their count (build/char/CELL/CORNER/CELL.spice). The circuit equations are the same, and the extracted cml_dff has 48 transistors to evaluate instead of 104. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner.
+
 A deck holds one or more copies of the cell, each with its own supply source and its own loads, and one bias fixture that they share. The fixture's output is filtered far below the time scale of a run, so each copy sees the bias of a copy alone. The operating point starts from the fixture's own solution and from the stored state of each copy, so that the bistable latch starts where the run means it to.
 
 Inputs are driven at the levels of their pin class by the edge of a CML buffer stage: a stage with the latch's input pair, tail and loads, driven by another such stage and loaded by one cml_latch data pair. ``make waveform`` measures that edge at the typical corner and prints it in units of its 20 to 80% slew. The same shape stands in the ``[models]`` table of signoff/knurl.toml, so that signoff drives the cell as the characteriser does. The edge is scaled to each slew of the tables.
@@ -22,7 +24,9 @@ Tables
 
 Delay and slew tables are five input slews (20, 60, 120, 220 and 400 ps) by five loads on each output of the pair (1, 6, 16, 35 and 70 fF). Where the second difference along either axis shows that a straight line between two points misses the curve by more than 3%, the midpoint joins the table, at most two on each axis.
 
-Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). Both searches of one data edge share every run. Each bisection starts from a bracket of 50 ps plus half the driver edge on either side of the clock edge and halves it a fixed number of times, the least that leaves 2 ps, and both verdicts must have been seen in it.
+Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). The flip-flop's constraints are the worst of four histories before the clock edge: the stored bit equal or opposite to the old data, and the clock at rest since the start or cycled once just before the edge. The latch has one history.
+
+Setup and hold of one data edge share every run, and a run holds one sense of data edge. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint. The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 3.5 ps plus 1% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 3.5 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it.
 
 Pin capacitance is the charge that the input source delivers over an edge, divided by the step of its level, averaged over the edges with the latch open and closed. The capacitance of VBN is the charge over a 20 mV step from the fixture's level.
 
@@ -47,4 +51,4 @@ A point passes where every output, the master's included, divides by exactly 2, 
 Checks
 ------
 
-signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it.
+signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it.

@@ -25,16 +25,20 @@ LOADS_PF = (0.001, 0.006, 0.016, 0.035, 0.07)
 BEND_SHARE = 0.03
 BEND_POINTS = 2
 
-# constraint search: bracket half width (BRACKET_NS plus BRACKET_EDGE of the driver edge), and
-# the width left after the last step; signoff tries a constraint some ps late and early, so 2 ps
-# is enough. The step count of each search follows from its bracket alone.
-BRACKET_NS = 0.05
-BRACKET_EDGE = 0.5
-# a flip-flop's setup holds the data delay of its master, 73 to 110 ps in the extracted cml_dff,
-# and moves far less than the driver edge from the fastest slew to the slowest
-FLIP_FLOP_BRACKET_NS = 0.25
-FLIP_FLOP_BRACKET_EDGE = 0.1
+# constraint search: the middle slew's rising data edge is bisected from a bracket of half width
+# BRACKET_NS plus BRACKET_EDGE of the driver edge, until the width left is RESOLUTION_NS; signoff
+# tries a constraint some ps late and early, so 2 ps is enough. The other slews' rising edge starts
+# from a bracket about the middle slew's result, of half width SEED_NS plus SEED_EDGE of the change
+# in driver edge, and each falling edge from one of SEED_NS about its rising edge. A bracket that
+# misses its boundary is moved by its own width, at most MARCHES times, so the brackets need only
+# hold the usual values: constraints of 15 to 76 ps in the extracted cells, which moved by at most
+# 15 ps from 0.12 to 0.4 ns slews (edges 1.18 ns apart) and by 5 ps from one data edge to the other.
+BRACKET_NS = 0.075
+BRACKET_EDGE = 0.1
 RESOLUTION_NS = 0.002
+SEED_NS = 0.0035
+SEED_EDGE = 0.01
+MARCHES = 4
 
 # a cycled history holds the clock high and then low for this long past each edge before the
 # capturing edge, as the short steps of the clock arc plan do. The tables hold for clock phases
@@ -55,13 +59,17 @@ RESOLVE_NS = 1.2
 CLOSED_NS = 2.0
 
 # static states of copies with a fixture each: the fixture's 1 us filter must recover from the
-# kick that the input edges give VBN, which alone moved the tail current by 0.9%
+# kick that the input edges give VBN, which alone moved the tail current by 0.9%. Steps of 20 ns
+# gave the static figures of cml_dff at slow to nine digits of those with 5 ns, in half the time.
 SETTLED_STATIC_NS = 5000.0
-SETTLED_STATIC_STEP = 5e-9
+SETTLED_STATIC_STEP = 20e-9
 
 # largest time step; the source breakpoints set the step along each edge. 20 ps moved no delay or
-# slew of the clock arc by more than 0.4 ps against 10 ps, which was within 0.2 ps of 2 ps
-LARGEST_STEP = 20e-12
+# slew of the clock arc by more than 0.4 ps against 10 ps, which was within 0.2 ps of 2 ps. Against
+# 20 ps, 50 ps moved no delay of the extracted cml_dff's clock arc by more than 1.1 ps, no slew by
+# more than 2.6 ps (1.2%) and no energy by more than 0.1 fJ (typ at 120 ps, slow at 20 ps), left its
+# constraint search at 120 ps where it was, and saved up to a quarter of the time
+LARGEST_STEP = 50e-12
 
 
 class CharacteriseError(Exception):
@@ -93,8 +101,6 @@ class Sequential:
     idle = True
     data_arc = True
     isolated = False
-    bracket_ns = BRACKET_NS
-    bracket_edge = BRACKET_EDGE
     histories = (History(),)
     references = ()
 
@@ -119,6 +125,10 @@ class Sequential:
     def lead_in(self, slew, waveform):
         """Time that the preludes need ahead of the clock edge."""
         return 0.0
+
+    def first_history(self, kind):
+        """The history in which a constraint is searched first; every other is tried at its result."""
+        return self.histories[0]
 
     def energies(self):
         data, clock = self.data, self.clock
@@ -171,8 +181,6 @@ class FlipFlop(Sequential):
     idle = False
     data_arc = False
     isolated = True
-    bracket_ns = FLIP_FLOP_BRACKET_NS
-    bracket_edge = FLIP_FLOP_BRACKET_EDGE
     # the master decides on the clock edge, but a slave that flips kicks the master's outputs
     # through its data pair, and the floating common sources of both latches remember how long
     # the clock has rested; constraints are the worst of these histories
@@ -195,6 +203,11 @@ class FlipFlop(Sequential):
 
     def lead_in(self, slew, waveform):
         return 2 * quiet_phase(waveform, slew, CYCLED_REST_NS * 1e-9)
+
+    def first_history(self, kind):
+        # the worst histories of the extracted cml_dff at both corners; another choice gives the
+        # same tables after more runs
+        return History(opposite=False, cycled=True) if kind == "setup" else History(opposite=True, cycled=False)
 
     def plan(self):
         data, clock = self.data, self.clock
@@ -424,24 +437,37 @@ def clock_arc_run(ctx, slew, loads):
             quiet_pins[name] = pin
         moment += lengths[length]
     stop = moment
-    deck = ctx.deck(f"{ctx.cell} {recipe.clock} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps")
+    title = f"{ctx.cell} {recipe.clock} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps"
+    deck = ctx.deck(title)
     for index, load in enumerate(loads):
         deck.add(f"l{index}", recipe.start(False), events, {pin: load for pin in recipe.outputs}, ctx.guesses(False))
-    references = {name: deck.add(f"r{index}", recipe.start(False), earlier[name],
-                                 {pin: loads[0] for pin in recipe.outputs}, ctx.guesses(False))
-                  for index, name in enumerate(recipe.references)}
     waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, LARGEST_STEP)
     arcs = measure_arcs(ctx, waves, deck, [windows["open_rise"] + (True,), windows["open_fall"] + (True,)],
                         recipe.clock, loads, slew)
+
+    # a referenced step is taken on a copy of the first load against a copy that stops before it,
+    # in a deck that ends with the last referenced window; the flip-flop's come first in its plan,
+    # so these copies do not run alongside the loads to the end of it
+    reference_energy = {}
+    if recipe.references:
+        last = max(windows[name][1] for name in recipe.references)
+        early = ctx.deck(f"{title}, referenced steps")
+        loaded = {pin: loads[0] for pin in recipe.outputs}
+        measured = early.add("q", recipe.start(False), [event for event in events if event[0] < last], loaded,
+                             ctx.guesses(False))
+        references = {name: early.add(f"r{index}", recipe.start(False), earlier[name], loaded, ctx.guesses(False))
+                      for index, name in enumerate(recipe.references)}
+        early_waves = early.run(ctx.folder / f"clock_{slew * 1e12:g}ps_referenced", last, LARGEST_STEP)
+        reference_energy = {name: edge_energy(early_waves, measured, *windows[name])
+                            - edge_energy(early_waves, reference, *windows[name])
+                            for name, reference in references.items()}
 
     # the input pins alone, with the outputs standing, at the first load
     instance = deck.instances[0]
     quiet = {}
     for name, pin in quiet_pins.items():
         start, end = windows[name]
-        energy = edge_energy(waves, instance, start, end)
-        if name in references:
-            energy -= edge_energy(waves, references[name], start, end)
+        energy = reference_energy[name] if name in reference_energy else edge_energy(waves, instance, start, end)
         quiet[name] = {"energy": energy,
                        "charge": {side: edge_charge(waves, instance, side, start, end)
                                   for side in (pin, complement(pin))},
@@ -483,31 +509,41 @@ def measure_arcs(ctx, waves, deck, windows, related, loads, slew):
 
 # constraints
 
-def constraint_run(ctx, edge_rises, points, folder):
-    """One step of the constraint searches: one copy of the cell for each (kind, slew, offset, history).
+@dataclass(frozen=True)
+class Trial:
+    """One copy of a constraint run: its data edge lies offset before (setup) or after (hold) the clock edge."""
+    kind: str
+    data_rises: bool
+    slew: float
+    offset: float
+    history: History
 
-    edge_rises is the sense of the data edge. The clock leaves its idle level at the same moment
-    in every copy, closing a latch or clocking a flip-flop; the data edge lies offset before it
-    (setup) or after it (hold). A copy works where its output ends at the data it must take, the
+
+def constraint_run(ctx, trials, folder):
+    """One step of the constraint searches: one copy of the cell for each trial.
+
+    The clock leaves its idle level at the same moment in every copy, closing a latch or
+    clocking a flip-flop. A copy works where its output ends at the data it must take, the
     new data (setup) or the old (hold): an output that must flip ends past CAPTURE_SHARE of its
     swing on the other side, and one that must stand moves by no more than HOLD_SHARE of it.
     """
     recipe = family(ctx.cell)
-    widest = max(point[1] for point in points)
+    widest = max(trial.slew for trial in trials)
     lead, tail = duration(ctx.waveform, widest)
-    reach = max(abs(point[2]) for point in points)
-    close = 0.3e-9 - lead + max(reach, max(recipe.lead_in(point[1], ctx.waveform) for point in points))
+    reach = max(abs(trial.offset) for trial in trials)
+    close = 0.3e-9 - lead + max(reach, max(recipe.lead_in(trial.slew, ctx.waveform) for trial in trials))
     stop = close + reach + (tail - lead) + RESOLVE_NS * 1e-9
-    old = not edge_rises
     deck = ctx.deck(f"{ctx.cell} setup and hold of {recipe.data} at {ctx.corner.name}")
     expected = []
-    for index, (kind, slew, offset, history) in enumerate(points):
-        initial, events, stored = recipe.prelude(history, old, close, slew, ctx.waveform)
-        moment = close - offset if kind == "setup" else close + offset
-        events = events + [(close, recipe.clock, not recipe.idle, slew), (moment, recipe.data, edge_rises, slew)]
+    for index, trial in enumerate(trials):
+        old = not trial.data_rises
+        initial, events, stored = recipe.prelude(trial.history, old, close, trial.slew, ctx.waveform)
+        moment = close - trial.offset if trial.kind == "setup" else close + trial.offset
+        events = events + [(close, recipe.clock, not recipe.idle, trial.slew),
+                           (moment, recipe.data, trial.data_rises, trial.slew)]
         deck.add(f"c{index}", initial, events, {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs},
                  ctx.guesses(stored))
-        expected.append((stored, edge_rises if kind == "setup" else old))
+        expected.append((stored, trial.data_rises if trial.kind == "setup" else old))
     waves = deck.run(folder, stop, LARGEST_STEP)
     start = 0.1e-9
     verdicts = []
@@ -530,11 +566,6 @@ def constraint_run(ctx, edge_rises, points, folder):
     return verdicts
 
 
-def steps_for(width):
-    """Halvings that bring a bracket of this width (s) within the resolution."""
-    return max(1, math.ceil(math.log2(width / (RESOLUTION_NS * 1e-9))))
-
-
 def worst(found):
     """The largest of the values that the histories give for one constraint, and the history that gave it.
 
@@ -549,57 +580,154 @@ def worst(found):
     return found[label], label
 
 
-def constraint_search(ctx, edge_rises, slew, history=History()):
-    """Setup and hold of one data edge at one slew after one history, bisected side by side in the same runs.
+def history_named(recipe, label):
+    for history in recipe.histories:
+        if history.label == label:
+            return history
+    raise CharacteriseError(f"{recipe.name} has no constraint history {label}")
 
-    Both searches share every run, since both are a data edge near the clock edge; the step
-    count follows from the recipe's bracket, which reaches a share of the driver edge past
-    a fixed width on either side.
+
+def edge_length(waveform, slew):
+    lead, tail = duration(waveform, slew)
+    return tail - lead
+
+
+def seeded_bracket(ctx, slew, value, seed_slew):
+    """A bracket about a value found at another slew, or for the other data edge at this one."""
+    if not math.isfinite(value):
+        raise CharacteriseError(f"a constraint seed is {value}")
+    moved = abs(edge_length(ctx.waveform, slew) - edge_length(ctx.waveform, seed_slew))
+    half = SEED_NS * 1e-9 + SEED_EDGE * moved
+    return measure.Bracket(value - half, value + half)
+
+
+def seed_of(seeds, key):
+    """Value (s), slew (s) and history of the seed entry of one (kind, data_rises) search."""
+    kind, rises = key
+    entry = seeds.get(key)
+    if entry is None:
+        raise CharacteriseError(f"no seed for the {kind} search with the data {'rising' if rises else 'falling'}")
+    if len(entry.get("slews_ns", [])) != 1 or len(entry.get("values_ns", [])) != 1 or "worst" not in entry:
+        raise CharacteriseError(f"the {kind} seed with the data {'rising' if rises else 'falling'} is not one "
+                                f"value at one slew in its worst history")
+    return entry["values_ns"][0] * 1e-9, entry["slews_ns"][0] * 1e-9, entry["worst"]
+
+
+class ConstraintSearch:
+    """The searches of one cell at one slew. Every deck holds one sense of data edge, so that its
+    copies' data edges lie a setup and a hold apart rather than a few ps."""
+
+    def __init__(self, ctx, slew):
+        self.ctx = ctx
+        self.slew = slew
+        self.recipe = family(ctx.cell)
+        self.folder = ctx.folder / f"constraint_{slew * 1e12:g}ps"
+        self.count = 0
+
+    def run(self, trials):
+        if len({trial.data_rises for trial in trials}) != 1:
+            raise CharacteriseError("a constraint deck must hold one sense of data edge")
+        self.count += 1
+        return constraint_run(self.ctx, trials, self.folder / f"step{self.count:02d}")
+
+    def search(self, keys, histories, brackets):
+        """Passing ends of searches of (kind, data_rises) keys, each in one history, from its bracket."""
+        passing = [None] * len(keys)
+        for rises in (True, False):
+            chosen = [index for index, key in enumerate(keys) if key[1] == rises]
+            if not chosen:
+                continue
+
+            def evaluate(offsets):
+                active = [index for index, offset in zip(chosen, offsets) if offset is not None]
+                found = dict(zip(active, self.run([Trial(keys[index][0], rises, self.slew, offset, histories[index])
+                                                   for index, offset in zip(chosen, offsets)
+                                                   if offset is not None])))
+                return [found.get(index) for index in chosen]
+
+            ends = measure.march_search(evaluate, [brackets[index] for index in chosen], RESOLUTION_NS * 1e-9,
+                                        MARCHES)
+            for index, (_, value) in zip(chosen, ends):
+                passing[index] = value
+        return passing
+
+    def worst_of_histories(self, found):
+        """Each found value tried in the recipe's other histories, one deck for each; any history that
+        fails there is searched upward from it, and the entry takes the largest."""
+        checks, verdicts = [], []
+        for key, (value, searched) in found.items():
+            others = [history for history in self.recipe.histories if history != searched]
+            if others:
+                checks += [(key, history) for history in others]
+                verdicts += self.run([Trial(key[0], key[1], self.slew, value, history) for history in others])
+        failed = [(key, history) for (key, history), works in zip(checks, verdicts) if not works]
+        upward = self.search([key for key, _ in failed], [history for _, history in failed],
+                             [measure.Bracket(found[key][0], found[key][0] + 2 * SEED_NS * 1e-9, failing_tried=True)
+                              for key, _ in failed]) if failed else []
+
+        entries = []
+        for key, (value, searched) in found.items():
+            values = {searched.label: value}
+            values.update({history.label: later for (other, history), later in zip(failed, upward) if other == key})
+            largest, label = worst(values)
+            entries.append({"kind": key[0], "data_rises": key[1], "slews_ns": [round(self.slew * 1e9, 6)],
+                            "values_ns": [largest * 1e9], "worst": label,
+                            "searched": {name: values[name] * 1e9 for name in sorted(values)},
+                            "checked": sorted(history.label for (other, history) in checks
+                                              if other == key and history.label not in values)})
+        return entries
+
+
+CONSTRAINT_KEYS = [(kind, rises) for rises in (True, False) for kind in ("setup", "hold")]
+
+
+def constraint_search(ctx, slew, seeds=None):
+    """Setup and hold of both data edges at one slew, each the worst of the recipe's histories.
+
+    Without seeds, the rising data edge is bisected over the whole bracket, in the
+    recipe's first history for each kind. seeds holds the entries of a neighbouring slew; the
+    rising edge then starts from a bracket about its seed, in the history that was worst there.
+    The falling edge starts from a narrow bracket about the rising edge's result, and every
+    result is then tried in the other histories.
     """
-    sense = "rise" if edge_rises else "fall"
-    folder = ctx.folder / f"constraint_{sense}_{slew * 1e12:g}ps_{history.label.replace(' ', '_')}"
-    kinds = ("setup", "hold")
-    count = [0]
+    search = ConstraintSearch(ctx, slew)
+    recipe = search.recipe
+    rising = [key for key in CONSTRAINT_KEYS if key[1]]
+    falling = [key for key in CONSTRAINT_KEYS if not key[1]]
+    if seeds is None:
+        reach = BRACKET_NS * 1e-9 + BRACKET_EDGE * edge_length(ctx.waveform, slew)
+        histories = {key: recipe.first_history(key[0]) for key in CONSTRAINT_KEYS}
+        brackets = [measure.Bracket(-reach, reach) for _ in rising]
+    else:
+        seeded = {key: seed_of(seeds, key) for key in CONSTRAINT_KEYS}
+        histories = {key: history_named(recipe, label) for key, (_, _, label) in seeded.items()}
+        brackets = [seeded_bracket(ctx, slew, value, seed_slew)
+                    for value, seed_slew, _ in (seeded[key] for key in rising)]
 
-    def evaluate(offsets):
-        count[0] += 1
-        points = [(kinds[index % len(kinds)], slew, offset, history) for index, offset in enumerate(offsets)]
-        return constraint_run(ctx, edge_rises, points, folder / f"step{count[0]:02d}")
-
-    lead, tail = duration(ctx.waveform, slew)
-    recipe = family(ctx.cell)
-    reach = recipe.bracket_ns * 1e-9 + recipe.bracket_edge * (tail - lead)
-    values = measure.bisect_many(evaluate, [-reach, -reach], [reach, reach], steps_for(2 * reach),
-                                 RESOLUTION_NS * 1e-9, check_ends=False)
-    return [{"kind": kind, "data_rises": edge_rises, "history": history.label, "slews_ns": [round(slew * 1e9, 6)],
-             "values_ns": [value * 1e9], "steps": count[0] if kind == "setup" else 0}
-            for kind, value in zip(kinds, values)]
+    found = dict(zip(rising, search.search(rising, [histories[key] for key in rising], brackets)))
+    brackets = [seeded_bracket(ctx, slew, found[(kind, True)], slew) for kind, _ in falling]
+    found.update(zip(falling, search.search(falling, [histories[key] for key in falling], brackets)))
+    return search.worst_of_histories({key: (value, histories[key]) for key, value in found.items()})
 
 
-def worst_constraint(parts):
-    """One constraint over slews from single-slew searches, at each slew the worst of the histories."""
-    if any("history" not in part for part in parts):
-        raise CharacteriseError("a constraint search without a history")
-    slews = sorted({part["slews_ns"][0] for part in parts})
-    labels = sorted({part["history"] for part in parts})
+def constraint_table(parts, slews):
+    """One constraint over the constraint slews, from one search result at each."""
+    if not parts:
+        raise CharacteriseError("a constraint with no search")
     found = {}
     for part in parts:
-        key = (part["slews_ns"][0], part["history"])
-        if len(part["slews_ns"]) != 1 or len(part["values_ns"]) != 1 or key in found:
-            raise CharacteriseError(f"constraint search of history {part['history']} at slew {key[0]} ns is "
-                                    f"not one value")
-        found[key] = part["values_ns"][0]
-    missing = [key for key in ((slew, label) for slew in slews for label in labels) if key not in found]
-    if missing:
-        raise CharacteriseError(f"no constraint search of history {missing[0][1]} at slew {missing[0][0]} ns")
-    entry = {"kind": parts[0]["kind"], "data_rises": parts[0]["data_rises"], "slews_ns": slews, "values_ns": [],
-             "worst": [], "histories": {label: [found[(slew, label)] for slew in slews] for label in labels},
-             "steps": sum(part["steps"] for part in parts)}
-    for slew in slews:
-        value, label = worst({label: found[(slew, label)] for label in labels})
-        entry["values_ns"].append(value)
-        entry["worst"].append(label)
-    return entry
+        if len(part["slews_ns"]) != 1 or len(part["values_ns"]) != 1 or "worst" not in part:
+            raise CharacteriseError(f"a {part['kind']} search is not one value at one slew in its worst history")
+        if part["slews_ns"][0] in found:
+            raise CharacteriseError(f"two {part['kind']} searches at slew {part['slews_ns'][0]} ns")
+        found[part["slews_ns"][0]] = part
+    missing = [slew for slew in slews if slew not in found]
+    if missing or len(found) != len(slews):
+        raise CharacteriseError(f"{parts[0]['kind']} searches at slews {sorted(found)} ns, not {list(slews)}")
+    ordered = [found[slew] for slew in slews]
+    return {"kind": parts[0]["kind"], "data_rises": parts[0]["data_rises"], "slews_ns": list(slews),
+            "values_ns": [part["values_ns"][0] for part in ordered], "worst": [part["worst"] for part in ordered],
+            "searched": [part["searched"] for part in ordered], "checked": [part["checked"] for part in ordered]}
 
 
 # static figures
@@ -703,22 +831,36 @@ def bend_points(values, axis):
 
 
 def timed(function, *arguments):
-    start = time.monotonic()
+    """A job's result with the ngspice runs it made and their worker-seconds."""
+    runs, seconds = ngspice.work()
     result = function(*arguments)
-    return result, time.monotonic() - start
+    after_runs, after_seconds = ngspice.work()
+    return result, after_runs - runs, after_seconds - seconds
 
 
-def run_jobs(jobs, pool, ledger=None):
-    """Results of every job in order; ledger collects (job name, seconds) pairs. Without a pool
-    the jobs run here, one after another."""
-    if pool is None:
-        found = [timed(function, *arguments) for function, arguments in jobs]
-    else:
-        futures = [pool.submit(timed, function, *arguments) for function, arguments in jobs]
-        found = [future.result() for future in futures]
-    if ledger is not None:
-        ledger += [(function.__name__, seconds) for (function, _), (_, seconds) in zip(jobs, found)]
-    return [result for result, _ in found]
+class Jobs:
+    """Jobs started on a pool and collected later, each with its ngspice work. Without a pool the
+    jobs run here, one after another, as they are started."""
+
+    def __init__(self, pool, ledger):
+        self.pool = pool
+        self.ledger = ledger
+
+    def start(self, jobs):
+        if self.pool is None:
+            return [(function, timed(function, *arguments)) for function, arguments in jobs]
+        return [(function, self.pool.submit(timed, function, *arguments)) for function, arguments in jobs]
+
+    def collect(self, started):
+        results = []
+        for function, found in started:
+            result, runs, seconds = found if self.pool is None else found.result()
+            self.ledger.append((function.__name__, runs, seconds))
+            results.append(result)
+        return results
+
+    def run(self, jobs):
+        return self.collect(self.start(jobs))
 
 
 def job_data(cell, corner, folder, slew, loads, netlist=None):
@@ -729,8 +871,8 @@ def job_clock(cell, corner, folder, slew, loads, netlist=None):
     return dict(clock_arc_run(context(cell, corner, folder, netlist), slew, loads), cell=cell)
 
 
-def job_constraint(cell, corner, folder, edge_rises, slew, history, netlist=None):
-    return constraint_search(context(cell, corner, folder, netlist), edge_rises, slew, history)
+def job_constraint(cell, corner, folder, slew, seeds, netlist=None):
+    return constraint_search(context(cell, corner, folder, netlist), slew, seeds)
 
 
 def job_static(cell, corner, folder, netlist=None):
@@ -741,14 +883,45 @@ def job_bias(cell, corner, folder, netlist=None):
     return bias_capacitance_run(context(cell, corner, folder, netlist))
 
 
+def merged_netlist(source, target):
+    """The netlist with each set of identical subcircuit lines written once with m set to their count.
+
+    The lines share their nodes and parameters, so the circuit equations are the same, and the
+    extracted cml_dff's 104 transistor fingers become 48 devices to evaluate. A line that already
+    has m, or that continues on the next line, is kept as it is.
+    """
+    lines = Path(source).read_text().splitlines()
+    counts = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        following = lines[index + 1].lstrip() if index + 1 < len(lines) else ""
+        if words and words[0][0] in "xX" and not following.startswith("+") \
+                and not any(word.lower().startswith("m=") for word in words):
+            counts.setdefault(tuple(words[1:]), []).append(index)
+    kept = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        group = counts.get(tuple(words[1:])) if words and words[0][0] in "xX" else None
+        if group is None or len(group) == 1:
+            kept.append(line)
+        elif group[0] == index:
+            kept.append(f"{line.rstrip()} m={len(group)}")
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(kept) + "\n")
+    return target
+
+
 def characterise(cell, corner_name, pool, out=OUT, netlist=None):
     """Every figure of one cell at one corner; netlist stands in for the extracted one."""
     folder = Path(out) / cell / corner_name
     if folder.exists():
         shutil.rmtree(folder)
-    netlist = str(netlist) if netlist else None
-    context(cell, corner_name, folder, netlist)
     recipe = family(cell)
+    cml_spec.load().corner(corner_name)
+    source = Path(netlist or ROOT / "build" / "extracted" / f"{cell}.spice")
+    check_netlist(source, cell, config.cell(cell).ports)
+    netlist = str(merged_netlist(source, folder / f"{cell}.spice"))
     slews = [value * 1e-9 for value in SLEWS_NS]
     loads = [value * 1e-12 for value in LOADS_PF]
     arc_jobs = (job_data, job_clock) if recipe.data_arc else (job_clock,)
@@ -757,21 +930,24 @@ def characterise(cell, corner_name, pool, out=OUT, netlist=None):
     for slew in slews:
         for function in arc_jobs:
             jobs.append((function, (cell, corner_name, folder, slew, loads, netlist)))
-    # one deck per slew and history: its two copies share every time step of every edge, and the
-    # histories spread over the workers
-    for edge_rises in (True, False):
-        for slew in CONSTRAINT_SLEWS_NS:
-            for history in recipe.histories:
-                jobs.append((job_constraint, (cell, corner_name, folder, edge_rises, slew * 1e-9, history, netlist)))
     jobs.append((job_static, (cell, corner_name, folder, netlist)))
     jobs.append((job_bias, (cell, corner_name, folder, netlist)))
     ledger = []
-    results = run_jobs(jobs, pool, ledger)
+    pending = Jobs(pool, ledger)
+    started = pending.start(jobs)
 
+    # the middle slew is searched first, and the others from brackets about its results
+    middle = CONSTRAINT_SLEWS_NS[len(CONSTRAINT_SLEWS_NS) // 2]
+    (anchor,) = pending.run([(job_constraint, (cell, corner_name, folder, middle * 1e-9, None, netlist))])
+    seeds = {(entry["kind"], entry["data_rises"]): entry for entry in anchor}
+    constraints = list(anchor)
+    for found in pending.run([(job_constraint, (cell, corner_name, folder, slew * 1e-9, seeds, netlist))
+                              for slew in CONSTRAINT_SLEWS_NS if slew != middle]):
+        constraints += found
+
+    results = pending.collect(started)
     data_runs = [result for (function, _), result in zip(jobs, results) if function is job_data]
     clock_runs = [result for (function, _), result in zip(jobs, results) if function is job_clock]
-    constraints = [entry for (function, _), result in zip(jobs, results) if function is job_constraint
-                   for entry in result]
     static = [result for (function, _), result in zip(jobs, results) if function is job_static][0]
     bias = [result for (function, _), result in zip(jobs, results) if function is job_bias][0]
 
@@ -797,16 +973,16 @@ def characterise(cell, corner_name, pool, out=OUT, netlist=None):
             for function in arc_jobs:
                 jobs.append((function, (cell, corner_name, folder / "extra", slew_ns * 1e-9,
                                         [value * 1e-12 for value in needed], netlist)))
-        for (function, _), result in zip(jobs, run_jobs(jobs, pool, ledger)):
+        for (function, _), result in zip(jobs, pending.run(jobs)):
             (data_runs if function is job_data else clock_runs).append(result)
 
     result = assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, static, bias)
-    runs = len(ledger) - sum(1 for name, _ in ledger if name == "job_constraint")
-    runs += sum(entry["steps"] for entry in constraints)
     seconds = {}
-    for name, spent in ledger:
-        seconds[name.removeprefix("job_")] = seconds.get(name.removeprefix("job_"), 0.0) + spent
-    print(f"{cell} at {corner_name}: {runs} ngspice runs, "
+    for name in ("job_data", "job_clock", "job_constraint", "job_static", "job_bias"):
+        spent = [entry[2] for entry in ledger if entry[0] == name]
+        if spent:
+            seconds[name.removeprefix("job_")] = sum(spent)
+    print(f"{cell} at {corner_name}: {sum(runs for _, runs, _ in ledger)} ngspice runs, "
           + ", ".join(f"{name} {spent:.0f} s" for name, spent in seconds.items()) + " of worker time")
     return result
 
@@ -851,12 +1027,13 @@ def assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, stat
                 arc.update(type="rising_edge", sense="non_unate")
             result["arcs"].append(arc)
 
+    constraint_slews = sorted({entry["slews_ns"][0] for entry in constraints})
     for kind in ("setup", "hold"):
         for edge_rises in (True, False):
             parts = [entry for entry in constraints if entry["kind"] == kind and entry["data_rises"] == edge_rises]
             if not parts:
                 raise CharacteriseError(f"no {kind} search with the data {'rising' if edge_rises else 'falling'}")
-            result["constraints"].append(worst_constraint(parts))
+            result["constraints"].append(constraint_table(parts, constraint_slews))
 
     # pin capacitance, charge over swing in every state measured
     charges = {}

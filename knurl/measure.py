@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -137,6 +138,73 @@ def bisect(evaluate, failing, passing, count, resolution):
     """One search of bisect_many, with evaluate taking a single argument."""
     return bisect_many(lambda values: [evaluate(value) for value in values], [failing], [passing], count,
                        resolution)[0]
+
+
+@dataclass
+class Bracket:
+    """One search of march_search: its ends, and whether each has been tried and gave its verdict."""
+    failing: float
+    passing: float
+    failing_tried: bool = False
+    passing_tried: bool = False
+
+    def __post_init__(self):
+        if not (math.isfinite(self.failing) and math.isfinite(self.passing)) or self.failing == self.passing:
+            raise MeasureError(f"bracket {self.failing:.4g} to {self.passing:.4g} has no width")
+        self.width = self.passing - self.failing
+
+
+def march_search(evaluate, brackets, resolution, marches):
+    """Boundaries between failing and passing arguments of several searches run side by side.
+
+    Each search halves its bracket until it is no wider than resolution, and then tries any
+    end that was never tried. An end that gives the other verdict shows that the boundary lies
+    beyond it, and the search starts again from that end with a bracket of its first width
+    beyond it, at most marches times. evaluate takes one argument per search, None where a
+    search has nothing to try in that round, and returns one verdict per search, True where the
+    cell works. Returns (failing, passing) per search, both tried, no farther apart than resolution.
+    """
+    if not brackets:
+        raise MeasureError("a search needs at least one bracket")
+    moved = [0] * len(brackets)
+    while True:
+        tries = []
+        for bracket in brackets:
+            if abs(bracket.passing - bracket.failing) > resolution:
+                tries.append((bracket.failing + bracket.passing) / 2)
+            elif not bracket.failing_tried:
+                tries.append(bracket.failing)
+            elif not bracket.passing_tried:
+                tries.append(bracket.passing)
+            else:
+                tries.append(None)
+        if all(value is None for value in tries):
+            return [(bracket.failing, bracket.passing) for bracket in brackets]
+
+        verdicts = list(evaluate(tries))
+        if len(verdicts) != len(tries):
+            raise MeasureError(f"the evaluation returned {len(verdicts)} verdicts for {len(tries)} searches")
+        for index, (bracket, value, works) in enumerate(zip(brackets, tries, verdicts)):
+            if value is None:
+                continue
+            if not isinstance(works, (bool, np.bool_)):
+                raise MeasureError(f"search {index} got the verdict {works!r} at {value:.4g}")
+            middle = abs(bracket.passing - bracket.failing) > resolution
+            if works and (middle or value == bracket.passing):
+                bracket.passing, bracket.passing_tried = value, True
+            elif not works and (middle or value == bracket.failing):
+                bracket.failing, bracket.failing_tried = value, True
+            else:
+                moved[index] += 1
+                if moved[index] > marches:
+                    raise MeasureError(f"search {index} found no boundary within {marches} brackets of "
+                                       f"{abs(bracket.width):.4g} beyond its first")
+                if works:
+                    bracket.passing, bracket.passing_tried = value, True
+                    bracket.failing, bracket.failing_tried = value - bracket.width, False
+                else:
+                    bracket.failing, bracket.failing_tried = value, True
+                    bracket.passing, bracket.passing_tried = value + bracket.width, False
 
 
 def scaled_waveform(points, slew, low_pct=20.0, high_pct=80.0):

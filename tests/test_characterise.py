@@ -185,7 +185,7 @@ def test_unknown_cell_fails():
         characterise.family("nokit_latch")
 
 
-# table bends and search steps
+# table bends
 
 def test_bend_points_find_a_kink():
     axis = [1, 2, 3, 4, 5]
@@ -201,13 +201,6 @@ def test_bend_points_just_under_the_share():
     axis = [0.0, 1.0, 2.0]
     bend = characterise.BEND_SHARE * 8 * 100
     assert characterise.bend_points([100, 100 + bend * 0.99 / 2, 100 + bend * 0.99], axis) == []
-
-
-def test_steps_for_resolution():
-    resolution = characterise.RESOLUTION_NS * 1e-9
-    assert characterise.steps_for(resolution * 1024) == 10
-    assert characterise.steps_for(resolution * 1025) == 11
-    assert resolution * 1025 / 2 ** characterise.steps_for(resolution * 1025) <= resolution
 
 
 # toggle rate
@@ -521,10 +514,8 @@ def test_flip_flop_assembles_as_the_latch_does():
         run = synthetic_run(slew, [0.001, 0.016], related="CK")
         run["quiet"] = quiet_steps(recipe, 0.016, 0.010)
         runs.append(run)
-    constraints = [{"kind": kind, "data_rises": rises, "history": history.label, "slews_ns": [slew],
-                    "values_ns": [0.05], "steps": 7}
-                   for kind in ("setup", "hold") for rises in (True, False) for slew in (0.02, 0.12)
-                   for history in recipe.histories]
+    constraints = [table_part(kind, rises, slew, 0.05 - slew / 10, "same rested" if slew < 0.1 else "opposite cycled")
+                   for slew in (0.12, 0.02) for kind in ("setup", "hold") for rises in (True, False)]
     static = {"leakage_nw": {"CK&D&IQ": 1.0}, "swing_mv": {"CK&D&IQ": 300.0}, "cell_current_ua": {"CK&D&IQ": 200.0}}
     result = characterise.assemble(FLIP_FLOP, TYPICAL, recipe, [], runs, constraints, static, {"VBN": 0.25e-12})
     assert [(arc["pin"], arc["related"], arc["type"], arc["sense"]) for arc in result["arcs"]] == [
@@ -532,7 +523,8 @@ def test_flip_flop_assembles_as_the_latch_does():
     assert [(entry["kind"], entry["data_rises"], entry["slews_ns"]) for entry in result["constraints"]] == [
         ("setup", True, [0.02, 0.12]), ("setup", False, [0.02, 0.12]),
         ("hold", True, [0.02, 0.12]), ("hold", False, [0.02, 0.12])]
-    assert [entry["steps"] for entry in result["constraints"]] == [56] * 4
+    assert [entry["values_ns"] for entry in result["constraints"]] == [pytest.approx([0.048, 0.038])] * 4
+    assert [entry["worst"] for entry in result["constraints"]] == [["same rested", "opposite cycled"]] * 4
     assert [(entry["pin"], entry["when"], entry["rise"]) for entry in result["input_energy"]] == [
         ("D", "!CK", [2.0, 2.0]), ("CK", "(D&IQ)|(!D&!IQ)", [2.0, 2.0]), ("D", "CK", [1.0, 1.0])]
 
@@ -605,56 +597,271 @@ def test_worst_refuses_garbled_values(found, message):
         characterise.worst(found)
 
 
-def recorded_searches():
-    return json.loads((CASES / "char_cml_dff_searches_typ.json").read_text())
+def table_part(kind, rises, slew, value, label="same cycled"):
+    return {"kind": kind, "data_rises": rises, "slews_ns": [slew], "values_ns": [value], "worst": label,
+            "searched": {label: value}, "checked": []}
 
 
-def test_recorded_searches_give_the_worst_history_at_each_slew():
-    # searches of the extracted cml_dff at the typical corner, one history each
-    parts = [part for part in recorded_searches() if part["kind"] == "hold" and not part["data_rises"]]
-    entry = characterise.worst_constraint(parts)
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_table_orders_its_slews(order):
+    parts = [table_part("hold", False, slew, value, label) for slew, value, label in
+             [(0.4, -0.0447, "opposite rested"), (0.02, -0.0596, "opposite cycled"), (0.12, -0.0585, "same rested")]]
+    entry = characterise.constraint_table(parts[::order], [0.02, 0.12, 0.4])
     assert entry["slews_ns"] == [0.02, 0.12, 0.4]
-    for index, slew in enumerate(entry["slews_ns"]):
-        values = {part["history"]: part["values_ns"][0] for part in parts if part["slews_ns"] == [slew]}
-        assert entry["values_ns"][index] == max(values.values())
-        assert entry["histories"][entry["worst"][index]][index] == max(values.values())
-    assert entry["steps"] == sum(part["steps"] for part in parts)
+    assert entry["values_ns"] == [-0.0596, -0.0585, -0.0447]
+    assert entry["worst"] == ["opposite cycled", "same rested", "opposite rested"]
+    assert (entry["kind"], entry["data_rises"]) == ("hold", False)
 
 
-def test_recorded_searches_in_reverse_order_give_the_same_table():
-    parts = [part for part in recorded_searches() if part["kind"] == "setup" and part["data_rises"]]
-    assert characterise.worst_constraint(parts) == characterise.worst_constraint(parts[::-1])
-
-
-def test_searches_lacking_a_history_at_one_slew_fail():
-    parts = [part for part in recorded_searches() if part["kind"] == "hold" and part["data_rises"]]
-    dropped = next(part for part in parts if part["slews_ns"] == [0.12] and part["history"] == "opposite cycled")
-    with pytest.raises(CharacteriseError, match="no constraint search of history opposite cycled at slew 0.12"):
-        characterise.worst_constraint([part for part in parts if part is not dropped])
-
-
-def test_searches_with_a_repeated_history_fail():
-    parts = [part for part in recorded_searches() if part["kind"] == "hold" and part["data_rises"]]
-    with pytest.raises(CharacteriseError, match="not one value"):
-        characterise.worst_constraint(parts + parts[:1])
-
-
-def test_searches_without_a_history_fail():
-    parts = [dict(part) for part in recorded_searches() if part["kind"] == "setup" and not part["data_rises"]]
-    del parts[0]["history"]
-    with pytest.raises(CharacteriseError, match="without a history"):
-        characterise.worst_constraint(parts)
+@pytest.mark.parametrize("parts, message", [
+    ([], "no search"),
+    ([table_part("setup", True, 0.02, 0.07), table_part("setup", True, 0.4, 0.05)], r"at slews \[0.02, 0.4\] ns"),
+    ([table_part("setup", True, slew, 0.07) for slew in (0.02, 0.12, 0.4, 0.22)], "not \\[0.02, 0.12, 0.4\\]"),
+    ([table_part("setup", True, slew, 0.07) for slew in (0.02, 0.12, 0.12, 0.4)], "two setup searches at slew 0.12"),
+    ([dict(table_part("setup", True, 0.02, 0.07), values_ns=[0.07, 0.06])], "not one value"),
+    ([{key: value for key, value in table_part("setup", True, 0.02, 0.07).items() if key != "worst"}],
+     "not one value at one slew in its worst history"),
+])
+def test_constraint_table_refuses_garbled_searches(parts, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.constraint_table(parts, [0.02, 0.12, 0.4])
 
 
 def test_flip_flop_assembly_lacking_a_constraint_search_fails():
     recipe = characterise.family(FLIP_FLOP)
     run = synthetic_run(0.02, [0.001], related="CK")
     run["quiet"] = quiet_steps(recipe, 0.016, 0.010)
-    constraints = [{"kind": kind, "data_rises": rises, "history": "same rested", "slews_ns": [0.02],
-                    "values_ns": [0.05], "steps": 7}
+    constraints = [table_part(kind, rises, 0.02, 0.05)
                    for kind in ("setup", "hold") for rises in (True, False) if (kind, rises) != ("hold", False)]
     with pytest.raises(CharacteriseError, match="no hold search with the data falling"):
         characterise.assemble(FLIP_FLOP, TYPICAL, recipe, [], [run], constraints, {}, {"VBN": 0.25e-12})
+
+
+# constraint searches against a cell of known boundaries
+
+class KnownCell:
+    """Stands in for constraint_run: a trial works where its offset reaches the boundary of its kind,
+    data edge, history and slew."""
+
+    def __init__(self, boundaries):
+        self.boundaries = boundaries
+        self.decks = []
+
+    def boundary(self, trial):
+        return self.boundaries(trial.kind, trial.data_rises, trial.history.label, trial.slew)
+
+    def __call__(self, ctx, trials, folder):
+        assert len({trial.data_rises for trial in trials}) == 1
+        self.decks.append(list(trials))
+        return [trial.offset >= self.boundary(trial) for trial in trials]
+
+    def trials(self):
+        return [trial for deck in self.decks for trial in deck]
+
+
+def flip_flop_boundaries(kind, rises, label, slew):
+    """Constraints (s) shaped as the extracted cml_dff's at typ: the worst setup in same cycled, the
+    worst hold in opposite rested, both shrinking with the slew."""
+    base = {"setup": 0.0700, "hold": -0.0590}[kind] - 0.04 * (slew * 1e9 - 0.02) + (0 if rises else 0.0012)
+    lower = {"setup": {"same cycled": 0.0, "same rested": 0.0021, "opposite cycled": 0.0071, "opposite rested": 0.009},
+             "hold": {"opposite rested": 0.0, "opposite cycled": 0.0019, "same cycled": 0.0091,
+                      "same rested": 0.0066}}[kind][label]
+    return (base - lower) * 1e-9
+
+
+@pytest.fixture
+def known_context(tmp_path):
+    return characterise.Context(cell=FLIP_FLOP, corner=None, setup=None, netlist=None, includes=[],
+                                waveform=config.waveform(), folder=tmp_path, swing=0.3, fixture_nodes={})
+
+
+def check_entries(entries, cell, slew):
+    recipe = characterise.family(FLIP_FLOP)
+    resolution = characterise.RESOLUTION_NS * 1e-9
+    assert sorted((entry["kind"], entry["data_rises"]) for entry in entries) == sorted(characterise.CONSTRAINT_KEYS)
+    for entry in entries:
+        value = entry["values_ns"][0] * 1e-9
+        found = {history.label: cell.boundaries(entry["kind"], entry["data_rises"], history.label, slew)
+                 for history in recipe.histories}
+        # every history works at the value, and the worst fails just short of it
+        assert max(found.values()) <= value < max(found.values()) + resolution, entry
+        assert entry["worst"] == max(found, key=found.get)
+        assert entry["slews_ns"] == [round(slew * 1e9, 6)]
+        assert sorted(entry["checked"] + list(entry["searched"])) == sorted(found)
+
+
+def test_search_at_the_middle_slew_takes_the_worst_history(known_context, monkeypatch):
+    cell = KnownCell(flip_flop_boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    entries = characterise.constraint_search(known_context, 0.12e-9)
+    check_entries(entries, cell, 0.12e-9)
+
+    # the recipe's first histories were the worst, so each other history was tried once, at the result
+    assert all(len(entry["searched"]) == 1 for entry in entries)
+    assert len(cell.trials()) == 2 * 7 + 2 * 2 + 4 * 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_climbs_to_a_worse_history_in_either_order(known_context, monkeypatch, order):
+    # two other histories are worse than the first for setup with the data rising, by 5 and 3 ps
+    def boundaries(kind, rises, label, slew):
+        worse = dict(zip(["opposite cycled", "same rested"][::order], [5e-12, 3e-12]))
+        if (kind, rises) == ("setup", True) and label in worse:
+            return flip_flop_boundaries(kind, rises, "same cycled", slew) + worse[label]
+        return flip_flop_boundaries(kind, rises, label, slew)
+
+    cell = KnownCell(boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    entries = characterise.constraint_search(known_context, 0.12e-9)
+    check_entries(entries, cell, 0.12e-9)
+    (entry,) = [entry for entry in entries if (entry["kind"], entry["data_rises"]) == ("setup", True)]
+    assert entry["worst"] == ["opposite cycled", "same rested"][::order][0]
+    assert sorted(entry["searched"]) == ["opposite cycled", "same cycled", "same rested"]
+
+
+@pytest.mark.parametrize("slew", [0.02e-9, 0.4e-9])
+def test_search_from_seeds_at_the_middle_slew(known_context, monkeypatch, slew):
+    cell = KnownCell(flip_flop_boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    seeds = {(entry["kind"], entry["data_rises"]): entry
+             for entry in characterise.constraint_search(known_context, 0.12e-9)}
+    cell.decks.clear()
+    check_entries(characterise.constraint_search(known_context, slew, seeds), cell, slew)
+    assert len(cell.trials()) < 2 * 7 + 2 * 2 + 4 * 3
+
+
+def test_search_from_a_seed_just_past_its_bracket(known_context, monkeypatch):
+    slew = 0.4e-9
+    cell = KnownCell(flip_flop_boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    moved = characterise.edge_length(config.waveform(), slew) - characterise.edge_length(config.waveform(), 0.12e-9)
+    half = characterise.SEED_NS * 1e-9 + characterise.SEED_EDGE * moved
+    seeds = {}
+    for kind, rises in characterise.CONSTRAINT_KEYS:
+        history = characterise.family(FLIP_FLOP).first_history(kind).label
+        value = flip_flop_boundaries(kind, rises, history, slew) + half * (1.01 if kind == "setup" else -1.01)
+        seeds[(kind, rises)] = table_part(kind, rises, 0.12, value * 1e9, history)
+    check_entries(characterise.constraint_search(known_context, slew, seeds), cell, slew)
+
+    # each rising search tried the end that its boundary lies past, and moved its bracket once
+    tried = [trial.offset for trial in cell.trials() if trial.data_rises]
+    for kind in ("setup", "hold"):
+        value = seeds[(kind, True)]["values_ns"][0] * 1e-9
+        assert value + (-half if kind == "setup" else half) in tried
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda seeds: seeds.pop(("hold", False)), "no seed for the hold search with the data falling"),
+    (lambda seeds: seeds[("setup", True)].update(values_ns=[0.07, 0.06]), "is not one value at one slew"),
+    (lambda seeds: seeds[("setup", True)].pop("worst"), "is not one value at one slew"),
+    (lambda seeds: seeds[("setup", True)].update(values_ns=[math.nan]), "seed is nan"),
+    (lambda seeds: seeds[("setup", True)].update(worst="quiet"), "no constraint history quiet"),
+])
+def test_search_refuses_garbled_seeds(known_context, monkeypatch, change, message):
+    cell = KnownCell(flip_flop_boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    seeds = {key: table_part(key[0], key[1], 0.12, 0.05, "same cycled") for key in characterise.CONSTRAINT_KEYS}
+    change(seeds)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.constraint_search(known_context, 0.4e-9, seeds)
+    assert not cell.decks
+
+
+def test_constraint_deck_refuses_both_data_edges(known_context):
+    search = characterise.ConstraintSearch(known_context, 0.12e-9)
+    history = characterise.History()
+    with pytest.raises(CharacteriseError, match="one sense of data edge"):
+        search.run([characterise.Trial("setup", True, 0.12e-9, 0.05e-9, history),
+                    characterise.Trial("setup", False, 0.12e-9, 0.05e-9, history)])
+
+
+# merged netlist
+
+def test_merged_netlist_runs_identical_lines_once(tmp_path):
+    source = tmp_path / "cell.spice"
+    source.write_text("\n".join([
+        "* cell", ".subckt cell A B VSS",
+        "X0 A B VSS VSS sg13_lv_nmos w=2u l=0.13u",
+        "X1 A B VSS VSS sg13_lv_nmos w=2u l=0.13u",
+        "X2 B A VSS VSS sg13_lv_nmos w=2u l=0.13u",
+        "X3 A B VSS VSS sg13_lv_nmos w=2u l=0.13u",
+        "X4 A B VSS VSS sg13_lv_nmos w=2u l=0.13u m=2",
+        "X5 A B VSS VSS sg13_lv_nmos w=2u l=0.13u m=2",
+        "X6 A B VSS VSS sg13_lv_nmos w=1u",
+        "+ l=0.13u",
+        "X7 A B VSS VSS sg13_lv_nmos w=1u",
+        "+ l=0.13u",
+        "C0 A B 1e-15", "C1 A B 1e-15", ".ends", ""]))
+    merged = characterise.merged_netlist(source, tmp_path / "out" / "cell.spice").read_text().splitlines()
+    assert merged == ["* cell", ".subckt cell A B VSS",
+                      "X0 A B VSS VSS sg13_lv_nmos w=2u l=0.13u m=3",
+                      "X2 B A VSS VSS sg13_lv_nmos w=2u l=0.13u",
+                      "X4 A B VSS VSS sg13_lv_nmos w=2u l=0.13u m=2",
+                      "X5 A B VSS VSS sg13_lv_nmos w=2u l=0.13u m=2",
+                      "X6 A B VSS VSS sg13_lv_nmos w=1u", "+ l=0.13u",
+                      "X7 A B VSS VSS sg13_lv_nmos w=1u", "+ l=0.13u",
+                      "C0 A B 1e-15", "C1 A B 1e-15", ".ends"]
+
+
+def device_count(lines):
+    count = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            multiplier = [int(word[2:]) for word in words if word.startswith("m=")]
+            count += multiplier[0] if multiplier else 1
+    return count
+
+
+def test_merged_netlist_keeps_every_extracted_finger(tmp_path):
+    source = built(BUILD / "extracted" / f"{FLIP_FLOP}.spice")
+    merged = characterise.merged_netlist(source, tmp_path / f"{FLIP_FLOP}.spice")
+    check_netlist(merged, FLIP_FLOP, PORTS)
+    lines = merged.read_text().splitlines()
+    assert device_count(lines) == device_count(source.read_text().splitlines())
+    assert len([line for line in lines if line[:1] in "xX"]) < 0.6 * device_count(lines)
+
+
+def test_merged_netlist_runs_as_the_extracted_one(tmp_path):
+    recipe = characterise.family(FLIP_FLOP)
+    source = built(BUILD / "extracted" / f"{FLIP_FLOP}.spice")
+    found = []
+    for name, netlist in (("extracted", source), ("merged", characterise.merged_netlist(source, tmp_path / "m.spice"))):
+        ctx = characterise.context(FLIP_FLOP, TYPICAL, tmp_path / name, netlist)
+        deck = ctx.deck(f"{FLIP_FLOP} {name}")
+        instance = deck.add("c0", recipe.start(False), [(0.1e-9, "D", True, 0.02e-9), (0.4e-9, "CK", True, 0.02e-9)],
+                            {pin: 0.001e-12 for pin in recipe.outputs}, ctx.guesses(False))
+        waves = deck.run(tmp_path / name / "run", 2e-9, characterise.LARGEST_STEP)
+        difference = waves.differential(instance, "Q")
+        found.append({"flip": measure.crossing(waves.time, difference, 0.0, True, 0.4e-9, 2e-9),
+                      "power": waves.supply_power(instance)[-1], "difference": difference[-1]})
+
+    # the two runs take their own time steps, which is all that sets them apart
+    extracted, merged = found
+    assert merged["flip"] == pytest.approx(extracted["flip"], abs=0.2e-12)
+    assert merged["power"] == pytest.approx(extracted["power"], rel=1e-4)
+    assert merged["difference"] == pytest.approx(extracted["difference"], abs=0.5e-3)
+    assert extracted["difference"] > 0.2
+
+
+def test_merged_netlist_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        characterise.merged_netlist(tmp_path / "absent.spice", tmp_path / "out.spice")
+
+
+# work of each job
+
+def test_jobs_count_the_ngspice_work_they_make():
+    def job(runs, seconds):
+        with ngspice.WORK_LOCK:
+            ngspice.WORK["runs"] += runs
+            ngspice.WORK["seconds"] += seconds
+        return runs
+
+    ledger = []
+    results = characterise.Jobs(None, ledger).run([(job, (2, 3.5)), (job, (1, 0.25))])
+    assert results == [2, 1]
+    assert ledger == [("job", 2, pytest.approx(3.5)), ("job", 1, pytest.approx(0.25))]
 
 
 # flip-flop runs on the schematic netlist
@@ -757,21 +964,24 @@ def test_flip_flop_quiet_clock_energy_against_edges_far_apart(flip_flop_context,
     assert found == pytest.approx(far, rel=0.15), (found, far)
 
 
-@pytest.mark.parametrize("history", [characterise.History(opposite=True), characterise.History(cycled=True)])
-def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path, history):
+def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path):
     slew = 0.12e-9
-    setup, hold = (entry["values_ns"][0] * 1e-9
-                   for entry in characterise.constraint_search(flip_flop_context, False, slew, history))
+    recipe = characterise.family(FLIP_FLOP)
+    entries = characterise.constraint_search(flip_flop_context, slew)
     step = characterise.RESOLUTION_NS * 1e-9
-    points = [("setup", slew, setup, history), ("setup", slew, setup - step, history),
-              ("hold", slew, hold, history), ("hold", slew, hold - step, history)]
-    assert characterise.constraint_run(flip_flop_context, False, points, tmp_path / "check") == [True, False, True,
-                                                                                                  False]
+    trials = []
+    for entry in entries:
+        value, history = entry["values_ns"][0] * 1e-9, characterise.history_named(recipe, entry["worst"])
+        trials += [characterise.Trial(entry["kind"], entry["data_rises"], slew, value, history),
+                   characterise.Trial(entry["kind"], entry["data_rises"], slew, value - step, history)]
+    assert characterise.constraint_run(flip_flop_context, trials, tmp_path / "check") == [True, False] * len(entries)
 
     # the master closes on the clock edge, so data must arrive before it and may leave just before it; a
     # slave that holds the new data glitches while the master is still on its way there, which at
     # this slew takes up to 0.22 ns before the edge
-    assert 0 < setup < 0.3e-9 and -0.15e-9 < hold < 0
+    for entry in entries:
+        value = entry["values_ns"][0] * 1e-9
+        assert (0 < value < 0.3e-9) if entry["kind"] == "setup" else (-0.15e-9 < value < 0), entry
 
 
 def test_flip_flop_static_states(flip_flop_context):

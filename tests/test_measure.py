@@ -304,6 +304,93 @@ def test_bisect_unchecked_ends_just_inside_the_bracket():
     assert 5.0 <= result <= 5.0 + 1e-4
 
 
+# search from brackets that may miss
+
+def recorded(boundaries):
+    """An evaluation of searches side by side against their own boundaries, keeping every round's arguments."""
+    rounds = []
+
+    def evaluate(values):
+        rounds.append(list(values))
+        return [None if value is None else value >= boundary for value, boundary in zip(values, boundaries)]
+
+    return evaluate, rounds
+
+
+def check_ends(found, boundaries, resolution):
+    for (failing, passing), boundary in zip(found, boundaries):
+        assert failing < boundary <= passing and passing - failing <= resolution
+
+
+@pytest.mark.parametrize("boundary", [3.3, -9.99, 9.99])
+def test_march_search_inside_its_bracket(boundary):
+    evaluate, rounds = recorded([boundary])
+    found = measure.march_search(evaluate, [measure.Bracket(-10.0, 10.0)], 0.1, 4)
+    check_ends(found, [boundary], 0.1)
+    # 8 halvings, and one try of an end only where the boundary lies in the last interval at it
+    assert len(rounds) == (9 if abs(boundary) > 9.9 else 8)
+
+
+@pytest.mark.parametrize("boundary, moves", [(10.01, 1), (-10.01, 1), (29.9, 1), (30.1, 2), (-50.1, 3)])
+def test_march_search_moves_a_bracket_that_misses(boundary, moves):
+    evaluate, rounds = recorded([boundary])
+    found = measure.march_search(evaluate, [measure.Bracket(-10.0, 10.0)], 0.1, moves)
+    check_ends(found, [boundary], 0.1)
+    # each move costs the end's try and the halvings of a bracket of the first width
+    assert len(rounds) == 8 + moves * 9
+
+
+@pytest.mark.parametrize("boundary", [50.1, -50.1])
+def test_march_search_fails_past_its_moves(boundary):
+    evaluate, _ = recorded([boundary])
+    with pytest.raises(MeasureError, match="search 0 found no boundary within 1 brackets"):
+        measure.march_search(evaluate, [measure.Bracket(-10.0, 10.0)], 0.1, 1)
+
+
+def test_march_search_keeps_a_tried_end():
+    evaluate, rounds = recorded([0.45])
+    found = measure.march_search(evaluate, [measure.Bracket(0.4, 1.2, failing_tried=True)], 0.1, 4)
+    check_ends(found, [0.45], 0.1)
+    assert all(0.4 < value < 1.2 for (value,) in rounds)
+
+
+@pytest.mark.parametrize("boundaries", [(3.3, 14.2), (14.2, 3.3)])
+def test_march_search_side_by_side(boundaries):
+    evaluate, rounds = recorded(boundaries)
+    found = measure.march_search(evaluate, [measure.Bracket(-10.0, 10.0), measure.Bracket(-10.0, 10.0)], 0.1, 4)
+    check_ends(found, boundaries, 0.1)
+    # the search that moved runs on alone once the other has converged
+    assert any(None in values for values in rounds)
+
+
+def test_march_search_descending_bracket():
+    found = measure.march_search(lambda values: [value <= 2.37 for value in values],
+                                 [measure.Bracket(5.0, 1.0)], 0.01, 4)
+    ((failing, passing),) = found
+    assert passing <= 2.37 < failing and failing - passing <= 0.01
+
+
+@pytest.mark.parametrize("verdicts, message", [
+    (lambda values: [True] * (len(values) + 1), "returned 2 verdicts for 1"),
+    (lambda values: [None], "got the verdict None"),
+    (lambda values: ["yes"], "got the verdict 'yes'"),
+])
+def test_march_search_refuses_garbled_verdicts(verdicts, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.march_search(verdicts, [measure.Bracket(0.0, 1.0)], 0.1, 4)
+
+
+@pytest.mark.parametrize("failing, passing", [(1.0, 1.0), (0.0, math.nan), (-math.inf, 1.0)])
+def test_march_search_refuses_a_bracket_without_width(failing, passing):
+    with pytest.raises(MeasureError, match="has no width"):
+        measure.Bracket(failing, passing)
+
+
+def test_march_search_without_a_bracket_fails():
+    with pytest.raises(MeasureError, match="at least one bracket"):
+        measure.march_search(lambda values: values, [], 0.1, 4)
+
+
 # driver waveform
 
 POINTS = [(0.0, 0.0), (1.0, 0.1), (2.0, 0.5), (3.0, 0.9), (4.0, 1.0)]
