@@ -10,6 +10,21 @@ Each run is one ngspice process held to one thread, in a folder of its own under
 
 Every run includes a copy of the extracted netlist in which each set of identical device lines (fingers with the same nodes and parameters) is written once, with m set to their count (build/char/CELL/CORNER/CELL.spice). The circuit equations are the same, and the extracted cml_dff has 48 transistors to evaluate instead of 104. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner.
 
+.. list-table:: Worker-seconds at the 150 uA point, printed by ``make liberty WORKERS=3`` at commit c4648db (load average about 3 on 8 cores)
+   :header-rows: 1
+
+   * - cell
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - cml_latch
+     - 55
+     - 51
+   * - cml_dff
+     - 125
+     - 166
+
+With a load average of about 6 on the same machine, ``make characterise`` printed 177 for cml_dff at slow, because each figure is the wall time of its ngspice runs.
+
 A deck holds one or more copies of the cell, each with its own supply source and its own loads, and one bias fixture that they share. The fixture's output is filtered far below the time scale of a run, so each copy sees the bias of a copy alone. The operating point starts from the fixture's own solution and from the stored state of each copy, so that the bistable latch starts where the run means it to.
 
 Inputs are driven at the levels of their pin class by the edge of a CML buffer stage: a stage with the latch's input pair, tail and loads, driven by another such stage and loaded by one cml_latch data pair. ``make waveform`` measures that edge at the typical corner and prints it in units of its 20 to 80% slew. The same shape stands in the ``[models]`` table of signoff/knurl.toml, so that signoff drives the cell as the characteriser does. The edge is scaled to each slew of the tables.

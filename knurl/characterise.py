@@ -65,10 +65,10 @@ SETTLED_STATIC_NS = 5000.0
 SETTLED_STATIC_STEP = 20e-9
 
 # largest time step; the source breakpoints set the step along each edge. 20 ps moved no delay or
-# slew of the clock arc by more than 0.4 ps against 10 ps, which was within 0.2 ps of 2 ps. Against
-# 20 ps, 50 ps moved no delay of the extracted cml_dff's clock arc by more than 1.1 ps, no slew by
-# more than 2.6 ps (1.2%) and no energy by more than 0.1 fJ (typ at 120 ps, slow at 20 ps), left its
-# constraint search at 120 ps where it was, and saved up to a quarter of the time
+# slew of the clock arc by more than 0.4 ps against 10 ps, which was within 0.2 ps of 2 ps. The
+# tables of both cells made with 50 ps differ from those made with 20 ps by at most 1.1 ps (0.5%)
+# in delay, 3.4 ps (1.7%) in slew and 0.1 fJ in energy at both corners, and the time is up to a
+# quarter less
 LARGEST_STEP = 50e-12
 
 
