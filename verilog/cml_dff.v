@@ -17,7 +17,7 @@ module cml_dff (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
 
   specify
     (CK => Q) = (0.1469, 0.1660);
-    (CK => Q_N) = (0.1477, 0.1647);
-    $setuphold(posedge CK, D, 0.0692, -0.0563);
+    (CK => Q_N) = (0.1477, 0.1648);
+    $setuphold(posedge CK, D, 0.0684, -0.0568);
   endspecify
 endmodule

@@ -17,10 +17,10 @@ module cml_latch (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (0.1200, 0.1167);
-    (CK => Q) = (0.1408, 0.1611);
-    (D => Q_N) = (0.1202, 0.1169);
-    (CK => Q_N) = (0.1440, 0.1593);
-    $setuphold(negedge CK, D, 0.0330, -0.0248);
+    (D => Q) = (0.1199, 0.1166);
+    (CK => Q) = (0.1408, 0.1614);
+    (D => Q_N) = (0.1201, 0.1167);
+    (CK => Q_N) = (0.1441, 0.1595);
+    $setuphold(negedge CK, D, 0.0333, -0.0241);
   endspecify
 endmodule

@@ -7,8 +7,8 @@ Each figure below is measured by ngspice on the netlist that `signoff extract` w
 
 | corner | swing (mV) | tail current (uA) | D to Q (ps), rise / fall | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 292 | 150 | 120 / 117 | 141 / 161 | 33 / -24.8 | 2.36 | 174 |
-| slow_1p08V_125C | 316 | 151 | 133 / 131 | 155 / 179 | 40.1 / -33 | 2.2 | 153 |
+| typ_1p20V_25C | 292 | 150 | 120 / 117 | 141 / 161 | 33.3 / -24.1 | 2.36 | 174 |
+| slow_1p08V_125C | 316 | 151 | 133 / 131 | 155 / 179 | 39.2 / -33.7 | 2.2 | 153 |
 
 The swing is the least and the tail current the largest over the transparent states (CK high). The tail current is the cell's own supply current. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the falling edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of two latches, the slave's Q_N wired to the master's D, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of both latches, drawn from their own supply.
 
@@ -17,8 +17,8 @@ The swing is the least and the tail current the largest over the transparent sta
 | D | L1 | 16.1 | 16 |
 | D_N | L1 | 16 | 15.9 |
 | CK | LC | 17 | 16.7 |
-| CK_N | LC | 15.6 | 15.2 |
-| VBN | bias | 225 | 220 |
+| CK_N | LC | 15.6 | 15.3 |
+| VBN | bias | 223 | 220 |
 
 | figure | run that made it |
 |---|---|
@@ -30,18 +30,18 @@ The swing is the least and the tail current the largest over the transparent sta
 
 | corner | swing (mV) | tail current of both latches (uA) | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 293 | 302 | 147 / 166 | 69.2 / -56.3 | 2.11 | 174 |
-| slow_1p08V_125C | 326 | 303 | 161 / 186 | 75.1 / -63.4 | 2.02 | 153 |
+| typ_1p20V_25C | 293 | 302 | 147 / 166 | 68.4 / -56.8 | 2.11 | 174 |
+| slow_1p08V_125C | 326 | 303 | 162 / 186 | 76.2 / -62.7 | 2.02 | 153 |
 
 The swing is the least and the tail current the largest over every static state. The tail current is the cell's own supply current. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the rising edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of one flip-flop with Q_N wired to D, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of the flip-flop, drawn from its own supply.
 
 | pin | class | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
-| D | L1 | 9.47 | 9.39 |
-| D_N | L1 | 9.27 | 9.23 |
+| D | L1 | 9.48 | 9.4 |
+| D_N | L1 | 9.28 | 9.24 |
 | CK | LC | 36.2 | 35.5 |
 | CK_N | LC | 37 | 36.2 |
-| VBN | bias | 450 | 441 |
+| VBN | bias | 447 | 441 |
 
 | figure | run that made it |
 |---|---|
