@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import sys
 import time
@@ -883,29 +884,88 @@ def job_bias(cell, corner, folder, netlist=None):
     return bias_capacitance_run(context(cell, corner, folder, netlist))
 
 
-def merged_netlist(source, target):
-    """The netlist with each set of identical subcircuit lines written once with m set to their count.
+# junction parameters of a MOS finger, each with its partner on the other diffusion
+JUNCTIONS = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
 
-    The lines share their nodes and parameters, so the circuit equations are the same, and the
-    extracted cml_dff's 104 transistor fingers become 48 devices to evaluate. A line that already
-    has m, or that continues on the next line, is kept as it is.
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, or None."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-zA-Z]*", text.lower())
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0) if match else None
+
+
+def finger(words):
+    """(key, drain, source, parameters) of a MOS finger line X D G S B MODEL KEY=VALUE..., whose
+    key holds what its parallel fingers share; None for any other line."""
+    if len(words) < 6 or "sg13_" not in words[5].lower() or any("=" in word for word in words[1:6]):
+        return None
+    parameters = [word.split("=", 1) for word in words[6:]]
+    if any(len(pair) != 2 for pair in parameters) or any(name.lower() == "m" for name, _ in parameters):
+        return None
+    shared = tuple((name.lower(), value) for name, value in parameters if name.lower() not in JUNCTIONS)
+    junctions = {name.lower(): spice_number(value) for name, value in parameters if name.lower() in JUNCTIONS}
+    if any(value is None for value in junctions.values()):
+        return None
+    drain, gate, source, bulk, model = words[1:6]
+    return (model.lower(), gate, bulk, frozenset((drain, source)), shared), drain, source, junctions
+
+
+def merged_netlist(source, target):
+    """The netlist with the parallel fingers of each device written once, with m set to their count.
+
+    Fingers of one device share their gate, bulk, width, length and the two nets of their
+    diffusions. Each is turned to the first finger's drain and source, its junction areas and
+    perimeters swapped where it lies the other way, and the device takes their means. The junction
+    charge and current are linear in area and perimeter and every finger has the same bias, so
+    this writes the same circuit: the extracted cml_dff's 140 fingers become 24 devices to
+    evaluate. Any other line that has an identical copy is written once with m set to the count.
+    A line that already has m, or that continues on the next line, is kept as it is.
     """
     lines = Path(source).read_text().splitlines()
-    counts = {}
+    groups = {}
     for index, line in enumerate(lines):
         words = line.split()
         following = lines[index + 1].lstrip() if index + 1 < len(lines) else ""
-        if words and words[0][0] in "xX" and not following.startswith("+") \
-                and not any(word.lower().startswith("m=") for word in words):
-            counts.setdefault(tuple(words[1:]), []).append(index)
+        if not words or words[0][0] not in "xX" or following.startswith("+") \
+                or any(word.lower().startswith("m=") for word in words):
+            continue
+        found = finger(words)
+        key = found[0] if found else ("line", tuple(words[1:]))
+        groups.setdefault(key, []).append((index, found))
+    first = {members[0][0]: members for members in groups.values()}
+    grouped = {index for members in groups.values() for index, _ in members}
     kept = []
     for index, line in enumerate(lines):
-        words = line.split()
-        group = counts.get(tuple(words[1:])) if words and words[0][0] in "xX" else None
-        if group is None or len(group) == 1:
+        if index not in grouped:
             kept.append(line)
-        elif group[0] == index:
-            kept.append(f"{line.rstrip()} m={len(group)}")
+            continue
+        members = first.get(index)
+        if members is None:
+            continue
+        if len(members) == 1:
+            kept.append(line)
+            continue
+        if members[0][1] is None:
+            kept.append(f"{line.rstrip()} m={len(members)}")
+            continue
+        _, drain, source_net, _ = members[0][1]
+        sums = {}
+        for _, (_, one_drain, _, junctions) in members:
+            turned = one_drain != drain and drain != source_net
+            for name, value in junctions.items():
+                name = JUNCTIONS[name] if turned else name
+                sums[name] = sums.get(name, 0.0) + value
+        words = line.split()
+        parameters = []
+        for word in words[6:]:
+            name = word.split("=", 1)[0]
+            if name.lower() in JUNCTIONS:
+                parameters.append(f"{name}={sums[name.lower()] / len(members):.6g}")
+            else:
+                parameters.append(word)
+        kept.append(" ".join(words[:6] + parameters + [f"m={len(members)}"]))
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(kept) + "\n")

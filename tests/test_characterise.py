@@ -897,17 +897,44 @@ def test_merged_netlist_runs_as_the_extracted_one(tmp_path):
         deck = ctx.deck(f"{FLIP_FLOP} {name}")
         instance = deck.add("c0", recipe.start(False), [(0.1e-9, "D", True, 0.02e-9), (0.4e-9, "CK", True, 0.02e-9)],
                             {pin: 0.001e-12 for pin in recipe.outputs}, ctx.guesses(False))
-        waves = deck.run(tmp_path / name / "run", 2e-9, characterise.LARGEST_STEP)
+        # a 2 ps largest step, so that the two runs' own time steps do not set them apart
+        waves = deck.run(tmp_path / name / "run", 2e-9, 2e-12)
         difference = waves.differential(instance, "Q")
         found.append({"flip": measure.crossing(waves.time, difference, 0.0, True, 0.4e-9, 2e-9),
                       "power": waves.supply_power(instance)[-1], "difference": difference[-1]})
 
-    # the two runs take their own time steps, which is all that sets them apart
+    # at 50 ps steps the flip times differ by 0.25 ps, and at 2 ps by about 1 fs
     extracted, merged = found
-    assert merged["flip"] == pytest.approx(extracted["flip"], abs=0.2e-12)
-    assert merged["power"] == pytest.approx(extracted["power"], rel=1e-4)
-    assert merged["difference"] == pytest.approx(extracted["difference"], abs=0.5e-3)
+    assert merged["flip"] == pytest.approx(extracted["flip"], abs=0.02e-12)
+    assert merged["power"] == pytest.approx(extracted["power"], rel=1e-6)
+    assert merged["difference"] == pytest.approx(extracted["difference"], abs=1e-5)
     assert extracted["difference"] > 0.2
+
+
+def test_merged_netlist_turns_fingers_and_takes_mean_junctions(tmp_path):
+    """A finger that lies the other way gives its source junction to the drain; a finger of another
+    width, and a line whose junction is not a number, stay apart."""
+    source = tmp_path / "cell.spice"
+    source.write_text("\n".join([
+        ".subckt cell A G S VSS",
+        "X0 A G S VSS sg13_lv_nmos ad=1p as=2p pd=3u ps=4u w=1u l=0.13u",
+        "X1 S G A VSS sg13_lv_nmos ad=5p as=6p pd=7u ps=8u w=1u l=0.13u",
+        "X2 A G S VSS sg13_lv_nmos ad=1p as=2p pd=3u ps=4u w=2u l=0.13u",
+        "X3 A G S VSS sg13_lv_nmos ad=x as=2p pd=3u ps=4u w=1u l=0.13u",
+        ".ends", ""]))
+    merged = characterise.merged_netlist(source, tmp_path / "out.spice").read_text().splitlines()
+    assert merged == [".subckt cell A G S VSS",
+                      "X0 A G S VSS sg13_lv_nmos ad=3.5e-12 as=3.5e-12 pd=5.5e-06 ps=5.5e-06 w=1u l=0.13u m=2",
+                      "X2 A G S VSS sg13_lv_nmos ad=1p as=2p pd=3u ps=4u w=2u l=0.13u",
+                      "X3 A G S VSS sg13_lv_nmos ad=x as=2p pd=3u ps=4u w=1u l=0.13u",
+                      ".ends"]
+
+
+@pytest.mark.parametrize("text, value", [("0.3705p", 0.3705e-12), ("2.33u", 2.33e-6), ("1e-15", 1e-15),
+                                         ("4meg", 4e6), ("2m", 2e-3), ("x", None), ("", None)])
+def test_spice_number(text, value):
+    found = characterise.spice_number(text)
+    assert found == (None if value is None else pytest.approx(value))
 
 
 def test_merged_netlist_of_a_missing_netlist_fails(tmp_path):
