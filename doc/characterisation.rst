@@ -8,7 +8,7 @@ Runs
 
 Each run is one ngspice process held to one thread, in a folder of its own under build/char/CELL/CORNER. The runs of every corner go to one pool of ``nproc`` workers. A run that prints an ngspice error, exits non-zero or writes no waveform stops the characterisation with a message; no table entry is ever left at zero.
 
-Every run includes a copy of the extracted netlist in which the parallel fingers of each device (the same gate, bulk, width, length and diffusion nets) are written once, with m set to their count and the mean of their junction areas and perimeters, each finger turned to the first one's drain and source (build/char/CELL/CORNER/CELL.spice). The junction charge and current are linear in area and perimeter and the fingers share their bias, so the circuit is the same: the extracted cml_dff with its clock buffer has 24 devices to evaluate instead of 140 fingers. One flip-flop run at typ with a 2 ps largest step put Q's crossing 1 fs apart on the two netlists, and took 1.61 s against 7.38 s; at the 50 ps largest step of the tables the crossings differ by 0.25 ps, the time steps' own noise. The full characterisation on both netlists gave delays and slews within 2.3 ps (1.6%) and constraints within 1.6 ps. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner.
+Every run includes a copy of the extracted netlist in which the parallel fingers of each device (the same gate, bulk, width, length and diffusion nets) are written once, with m set to their count and the mean of their junction areas and perimeters, each finger turned to the first one's drain and source (build/char/CELL/CORNER/CELL.spice). The junction charge and current are linear in area and perimeter and the fingers share their bias, so the circuit is the same: the extracted cml_dff with its clock buffer has 24 devices to evaluate instead of 140 fingers. One flip-flop run at typ with a 2 ps largest step put Q's crossing 1 fs apart on the two netlists, and took 1.61 s against 7.38 s; at the 50 ps largest step of the tables the crossings differ by 0.25 ps, the time steps' own noise. Characterising with only identical finger lines merged, and with whole devices merged, gave delays and slews within 2.3 ps (1.6%) and constraints within 1.6 ps of each other. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner.
 
 .. list-table:: Worker-seconds at the 150 uA point, printed by ``make liberty WORKERS=3`` at commit c4648db (load average about 3 on 8 cores)
    :header-rows: 1
