@@ -32,13 +32,14 @@ BEND_POINTS = 2
 # from a bracket about the middle slew's result, of half width SEED_NS plus SEED_EDGE of the change
 # in driver edge, and each falling edge from one of SEED_NS about its rising edge. A bracket that
 # misses its boundary is moved by its own width, at most MARCHES times, so the brackets need only
-# hold the usual values: constraints of 15 to 76 ps in the extracted cells, which moved by at most
-# 15 ps from 0.12 to 0.4 ns slews (edges 1.18 ns apart) and by 5 ps from one data edge to the other.
+# hold the usual values: constraints of -54 to 69 ps in the extracted cells with their own clock
+# buffer, which moved by at most 18 ps from 0.12 to 0.4 ns slews (edges 0.84 ns apart) and by 5.3 ps
+# from one data edge to the other.
 BRACKET_NS = 0.075
 BRACKET_EDGE = 0.1
 RESOLUTION_NS = 0.002
-SEED_NS = 0.0035
-SEED_EDGE = 0.01
+SEED_NS = 0.006
+SEED_EDGE = 0.02
 MARCHES = 4
 
 # a cycled history holds the clock high and then low for this long past each edge before the

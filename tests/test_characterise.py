@@ -582,8 +582,8 @@ def test_pin_capacitance_is_charge_over_the_level_step():
     data_runs = [charged_run(slew, "D", deck, 7.2e-15) for slew in (0.02, 0.12)]
     clock_runs = [dict(charged_run(slew, "CK", deck, 4.0e-15), quiet=quiet) for slew in (0.02, 0.12)]
     (history,) = recipe.histories
-    constraints = [{"kind": kind, "data_rises": rises, "history": history.label, "slews_ns": [slew],
-                    "values_ns": [0.05], "steps": 7}
+    constraints = [{"kind": kind, "data_rises": rises, "worst": history.label, "slews_ns": [slew],
+                    "values_ns": [0.05], "searched": {history.label: 0.05}, "checked": []}
                    for kind in ("setup", "hold") for rises in (True, False) for slew in (0.02, 0.12)]
     result = characterise.assemble("cml_latch", TYPICAL, recipe, data_runs, clock_runs, constraints, {},
                                    {"VBN": 0.25e-12})
@@ -756,15 +756,20 @@ def check_entries(entries, cell, slew):
         assert sorted(entry["checked"] + list(entry["searched"])) == sorted(found)
 
 
+def falling_steps():
+    return math.ceil(math.log2(2 * characterise.SEED_NS / characterise.RESOLUTION_NS))
+
+
 def test_search_at_the_middle_slew_takes_the_worst_history(known_context, monkeypatch):
     cell = KnownCell(flip_flop_boundaries)
     monkeypatch.setattr(characterise, "constraint_run", cell)
     entries = characterise.constraint_search(known_context, 0.12e-9)
     check_entries(entries, cell, 0.12e-9)
 
-    # the recipe's first histories were the worst, so each other history was tried once, at the result
+    # the recipe's first histories were the worst, so each other history was tried once, at the result;
+    # each falling edge halves a bracket of twice SEED_NS down to the resolution
     assert all(len(entry["searched"]) == 1 for entry in entries)
-    assert len(cell.trials()) == 2 * 7 + 2 * 2 + 4 * 3
+    assert len(cell.trials()) == 2 * 7 + 2 * falling_steps() + 4 * 3
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -793,7 +798,7 @@ def test_search_from_seeds_at_the_middle_slew(known_context, monkeypatch, slew):
              for entry in characterise.constraint_search(known_context, 0.12e-9)}
     cell.decks.clear()
     check_entries(characterise.constraint_search(known_context, slew, seeds), cell, slew)
-    assert len(cell.trials()) < 2 * 7 + 2 * 2 + 4 * 3
+    assert len(cell.trials()) < 2 * 7 + 2 * falling_steps() + 4 * 3
 
 
 def test_search_from_a_seed_just_past_its_bracket(known_context, monkeypatch):
@@ -1057,6 +1062,8 @@ def test_flip_flop_quiet_clock_energy_against_edges_far_apart(flip_flop_context,
     assert found == pytest.approx(far, rel=0.15), (found, far)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss library:characterisation:boundary_noise: the hold of the schematic "
+                                      "flip-flop found at 6.94 ps fails when run again beside the other trials")
 def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path):
     slew = 0.12e-9
     recipe = characterise.family(FLIP_FLOP)

@@ -17,10 +17,10 @@ module cml_latch (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (0.1199, 0.1166);
-    (CK => Q) = (0.1408, 0.1614);
-    (D => Q_N) = (0.1201, 0.1167);
-    (CK => Q_N) = (0.1441, 0.1595);
-    $setuphold(negedge CK, D, 0.0333, -0.0241);
+    (D => Q) = (0.1182, 0.1160);
+    (CK => Q) = (0.2068, 0.2305);
+    (D => Q_N) = (0.1186, 0.1162);
+    (CK => Q_N) = (0.2082, 0.2289);
+    $setuphold(negedge CK, D, -0.0347, 0.0399);
   endspecify
 endmodule
