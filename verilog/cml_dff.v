@@ -18,6 +18,6 @@ module cml_dff (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   specify
     (CK => Q) = (0.2388, 0.2666);
     (CK => Q_N) = (0.2401, 0.2663);
-    $setuphold(posedge CK, D, -0.0295, 0.0452);
+    $setuphold(posedge CK, D, -0.0295, 0.0462);
   endspecify
 endmodule

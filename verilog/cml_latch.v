@@ -21,6 +21,6 @@ module cml_latch (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
     (CK => Q) = (0.2068, 0.2305);
     (D => Q_N) = (0.1186, 0.1162);
     (CK => Q_N) = (0.2082, 0.2289);
-    $setuphold(negedge CK, D, -0.0347, 0.0399);
+    $setuphold(negedge CK, D, -0.0347, 0.0397);
   endspecify
 endmodule

@@ -17,7 +17,7 @@ Width and height are those of each cell's placement boundary, and each width is 
 
 | corner | swing (mV) | supply current (uA) | D to Q (ps), rise / fall | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 292 | 298 | 118 / 116 | 207 / 231 | -34.7 / 39.9 | 2.36 | 352 |
+| typ_1p20V_25C | 292 | 298 | 118 / 116 | 207 / 231 | -34.7 / 39.7 | 2.36 | 352 |
 | slow_1p08V_125C | 313 | 299 | 130 / 128 | 224 / 255 | -39.9 / 43.4 | 2.27 | 316 |
 
 The swing is the least and the supply current the largest over the transparent states (CK high). The supply current is the cell's own, its clock buffer included. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the falling edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of two latches, the slave's Q_N wired to the master's D, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of both latches, drawn from their own supply.
@@ -48,8 +48,8 @@ CK and CK_N are L1 pins. The cell's own clock buffer, a CML stage whose loads ha
 
 | corner | swing (mV) | supply current (uA) | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 292 | 449 | 239 / 267 | -29.5 / 45.2 | 1.92 | 264 |
-| slow_1p08V_125C | 323 | 451 | 260 / 297 | -31.2 / 50.4 | 1.92 | 236 |
+| typ_1p20V_25C | 292 | 449 | 239 / 267 | -29.5 / 46.2 | 1.92 | 264 |
+| slow_1p08V_125C | 323 | 451 | 260 / 297 | -31.2 / 49.9 | 1.92 | 236 |
 
 The swing is the least and the supply current the largest over every static state. The supply current is the cell's own, its clock buffer included. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the rising edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of one flip-flop with Q_N wired to D, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of the flip-flop, drawn from its own supply.
 
