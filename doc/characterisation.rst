@@ -10,20 +10,20 @@ Each run is one ngspice process held to one thread, in a folder of its own under
 
 Every run includes a copy of the extracted netlist in which the parallel fingers of each device (the same gate, bulk, width, length and diffusion nets) are written once, with m set to their count and the mean of their junction areas and perimeters, each finger turned to the first one's drain and source (build/char/CELL/CORNER/CELL.spice). The junction charge and current are linear in area and perimeter and the fingers share their bias, so the circuit is the same: the extracted cml_dff with its clock buffer has 24 devices to evaluate instead of 140 fingers. One flip-flop run at typ with a 2 ps largest step put Q's crossing 1 fs apart on the two netlists, and took 1.61 s against 7.38 s; at the 50 ps largest step of the tables the crossings differ by 0.25 ps, the time steps' own noise. Characterising with only identical finger lines merged, and with whole devices merged, gave delays and slews within 2.3 ps (1.6%) and constraints within 1.6 ps of each other. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner.
 
-.. list-table:: Worker-seconds at the 150 uA point, printed by ``make liberty WORKERS=3`` at commit c4648db (load average about 3 on 8 cores)
+.. list-table:: Worker-seconds of the cells with their own clock buffer, printed by ``make library WORKERS=8`` on 8 cores with nothing else running
    :header-rows: 1
 
    * - cell
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - cml_latch
-     - 55
-     - 51
+     - 32
+     - 35
    * - cml_dff
-     - 125
-     - 166
+     - 99
+     - 75
 
-With a load average of about 6 on the same machine, ``make characterise`` printed 177 for cml_dff at slow, because each figure is the wall time of its ngspice runs.
+Each figure is the wall time of the cell's ngspice runs at that corner, so it moves with the machine's load. With only identical finger lines merged, the same cells printed 239 and 174 for cml_dff on 8 workers and 355 and 261 on 2 cores (``taskset -c 0,1``, 2 workers): merging whole devices brought them within the budget. Before the clock buffer, with identical lines merged, cml_dff printed 125 and 166 (``make liberty WORKERS=3`` with a load average of about 3).
 
 A deck holds one or more copies of the cell, each with its own supply source and its own loads, and one bias fixture that they share. The fixture's output is filtered far below the time scale of a run, so each copy sees the bias of a copy alone. The operating point starts from the fixture's own solution and from the stored state of each copy, so that the bistable latch starts where the run means it to.
 
