@@ -141,7 +141,7 @@ The findings below come from the design review of the plan, made before any cell
      - cml_dff's setup and hold search takes about 1,400 worker-seconds per corner, so the sequential cells alone would need 117 minutes on 2 cores.
      - blocker
      - Budgets in worker-seconds: 2,400 for characterisation, 1,000 for the slice's benches in CI, and the sizing search, band search and sensitivity outside CI.
-     - ``make sizing-point`` and ``make calibrate`` print their worker-seconds, and ``make characterise`` prints them for each cell and corner. The constraint searches start from the middle slew's results and try every other history once, which keeps each sequential cell within its 200 worker-seconds per corner (doc/characterisation.rst).
+     - ``make sizing-point`` and ``make calibrate`` print their worker-seconds, and ``make characterise`` prints them for each cell and corner. The constraint searches start from the middle slew's results and try every other history once, and each device's parallel fingers run as one, which keeps each sequential cell within its 200 worker-seconds per corner: with their own clock buffer, cml_dff prints 99 and 75 and cml_latch 32 and 35 at typ and slow (doc/characterisation.rst).
    * - 27
      - The hold pair at half its drawn density gives a loop gain of 1.23 to 1.26 scaled to the 250 mV least swing, under the plan's 1.5.
      - major
