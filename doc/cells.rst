@@ -108,7 +108,7 @@ Every signal pin is L1. The clock buffer stage is 33.6 um wide, 42% of cml_latch
 Wiring
 ------
 
-The sizing bench gives each cell of the slice the wiring of the extracted cml_latch or cml_dff, scaled by the width of the cell in the point's form over the width of the drawn cell. ``python3 -m knurl.sizing wiring`` prints, for each net of the drawn cells, the wiring that the bench gives it at the point of [sizing] beside its own. At the nearest point the bench's cells are drawn in two rows, so it gives the latch 0.59 and the flip-flop 0.79 times the wiring of today's one-row cells.
+The sizing bench gives each cell of the slice the wiring of the extracted cml_latch or cml_dff, scaled by the width of the cell in the point's form over the width of the drawn cell. ``python3 -m knurl.sizing wiring`` prints, for each net of the drawn cells, the wiring that the bench gives it at the point of [sizing] beside its own. At the nearest point the bench's cells are drawn in two rows with the clock buffer at 0.5·I0, so it gives the latch stage 0.345 and the flip-flop 0.585 times the wiring of the one-row cells drawn with their clock buffer at I0.
 
 .. list-table::
    :header-rows: 1
@@ -119,31 +119,39 @@ The sizing bench gives each cell of the slice the wiring of the extracted cml_la
      - drawn (fF)
    * - cml_latch
      - D / D_N
-     - 4.52 / 4.56
-     - 7.64 / 7.70
+     - 1.44 / 1.43
+     - 4.18 / 4.14
    * - cml_latch
      - CK / CK_N
-     - 2.91 / 2.91
-     - 4.92 / 4.91
+     - 0.47 / 0.47
+     - 1.37 / 1.37
+   * - cml_latch
+     - CKI / CKI_N
+     - 8.70 / 8.64
+     - 25.20 / 25.03
    * - cml_latch
      - Q / Q_N
-     - 7.62 / 7.71
-     - 12.87 / 13.02
+     - 4.37 / 4.42
+     - 12.65 / 12.81
    * - cml_dff
      - D / D_N
-     - 2.29 / 2.29
-     - 2.88 / 2.88
+     - 1.73 / 1.71
+     - 2.95 / 2.92
    * - cml_dff
      - CK / CK_N
-     - 12.88 / 13.67
-     - 16.19 / 17.17
+     - 0.80 / 0.80
+     - 1.37 / 1.37
+   * - cml_dff
+     - CKI / CKI_N
+     - 21.42 / 21.48
+     - 36.53 / 36.63
    * - cml_dff
      - M / M_N
-     - 24.84 / 20.47
-     - 31.21 / 25.72
+     - 13.57 / 13.59
+     - 23.14 / 23.18
    * - cml_dff
      - Q / Q_N
-     - 9.73 / 9.80
-     - 12.23 / 12.31
+     - 7.30 / 7.39
+     - 12.45 / 12.61
 
-These figures come from ``python3 -m knurl.sizing wiring`` on the cells drawn at the 150 uA point of [bias] (the commit that moved [bias] there). The two-row cells must bring their wiring down to the bench's figures, or the bench's figures must be rerun with the drawn wiring.
+These figures come from ``python3 -m knurl.sizing wiring`` on the cells drawn with their clock buffer and the stage-twisted inner pairs. The drawn wiring is larger than the bench assumed, so ``python3 -m knurl.sizing figures --drawn`` reruns the slice with it; doc/sizing.rst (The drawn cells) gives the difference, 0.20 GHz lower f_max at slow.
