@@ -121,7 +121,6 @@ class Stage:
     load_names: tuple
     outputs: tuple
     shift_names: tuple = ()
-    top: str = "VDD"
 
     @property
     def buffer(self):
@@ -160,7 +159,7 @@ def stage(*pairs, loads, shift=None):
         raise PairError(f"common-mode resistors are written LEFT_NAME RIGHT_NAME NODE, found {shift!r}")
     if not buffer or any(entry.role != "buffer" for entry in pairs[:-1]):
         raise PairError("only a clock buffer stage, of buffer pairs on a buffer tail, has common-mode resistors")
-    return Stage(tuple(pairs), (words[0], words[2]), (words[1], words[3]), (names[0], names[1]), names[2])
+    return Stage(tuple(pairs), (words[0], words[2]), (words[1], words[3]), (names[0], names[1]))
 
 
 def pin_use(inputs, outputs):
@@ -506,8 +505,7 @@ def build(name, stages, pins, rules, at=None):
 
         def clear(x, net):
             # the bridging net of a twist keeps its stubs off the bridge
-            twists = route.twists + ([route.twist] if route.twist is not None else []) if route else []
-            return not (route and net == route.nets[1] and any(abs(x - twist) < TWIST_BRIDGE for twist in twists))
+            return not (route and net == route.nets[1] and any(abs(x - twist) < TWIST_BRIDGE for twist in route.twists))
 
         index = None
         for candidate in outward(columns.index(gate.bar.cx), columns.count):
@@ -737,6 +735,7 @@ class Route:
                         lines.take(lower, x0, x1)
                         lines.take(upper, x0, x1)
                         lines.metal4 += metal4
+                        self.twists = [twist]
                         self.heights, self.extent, self.twist = (lower, upper), {first: (x0, x1),
                                                                                  second: (x0, x1)}, twist
                         return
@@ -837,12 +836,9 @@ class Route:
                 canvas.rect("Metal3.drawing", x0, height - WIRE_HALF, x1, height + WIRE_HALF)
                 for x in self.points(net):
                     line_via(canvas, rules, x, height)
-        elif self.twists:
+        else:
             draw_twists(canvas, rules, self.nets, self.heights, self.extent[first], self.twists,
                         {net: self.points(net) for net in self.nets})
-        else:
-            draw_twist(canvas, rules, self.nets, self.heights, self.extent[first], self.twist,
-                       {net: self.points(net) for net in self.nets})
 
 
 def place_stage(canvas, rules, entry, number, origin, width, size, frame, columns):
@@ -985,7 +981,7 @@ def draw_twists(canvas, rules, nets, heights, span, twists, points):
         via(canvas, rules, "Via3", right, going, lower=upright(right, going), upper=upright(right, going))
 
     def segment(x):
-        return sum(x > twist for twist in twists)
+        return sum(x >= twist for twist in twists)
 
     for x in points[first]:
         line_via(canvas, rules, x, level[first][segment(x)])
@@ -994,38 +990,3 @@ def draw_twists(canvas, rules, nets, heights, span, twists, points):
             raise PairError(f"a point of {second} at x = {x:g} um lies under its bridge")
         line_via(canvas, rules, x, level[second][segment(x)])
 
-
-def draw_twist(canvas, rules, nets, heights, span, twist, points):
-    """Two Metal3 lines over one span that swap heights at the twist.
-
-    The first net runs low left of the twist and high right of it, turning on Metal4. The second
-    runs high, bridges over the turn on Metal5, and drops to the low height. Each net then has
-    mirror images of the other's pieces about the twist.
-    """
-    first, second = nets
-    low, high = heights
-    x0, x1 = span
-    bridge = TWIST_BRIDGE
-
-    canvas.rect("Metal3.drawing", x0, low - WIRE_HALF, twist + WIRE_HALF, low + WIRE_HALF)
-    canvas.rect("Metal3.drawing", twist - WIRE_HALF, high - WIRE_HALF, x1, high + WIRE_HALF)
-    for y in heights:
-        via(canvas, rules, "Via3", twist, y, lower=upright(twist, y), upper=upright(twist, y))
-    for box in twist_metal4(twist, low, high):
-        canvas.box("Metal4.drawing", box)
-
-    left, right = snap(twist - bridge), snap(twist + bridge)
-    canvas.rect("Metal3.drawing", x0, high - WIRE_HALF, left + WIRE_HALF, high + WIRE_HALF)
-    canvas.rect("Metal3.drawing", right - WIRE_HALF, low - WIRE_HALF, x1, low + WIRE_HALF)
-    via(canvas, rules, "Via3", left, high, lower=upright(left, high), upper=upright(left, high))
-    via(canvas, rules, "Via4", left, high, lower=upright(left, high), upper=across(left, high))
-    canvas.rect("Metal5.drawing", left - HALF_PAD, high - WIRE_HALF, right + HALF_PAD, high + WIRE_HALF)
-    via(canvas, rules, "Via4", right, high, lower=upright(right, high), upper=across(right, high))
-    via(canvas, rules, "Via3", right, low, lower=upright(right, low), upper=upright(right, low))
-
-    for x in points[first]:
-        line_via(canvas, rules, x, low if x < twist else high)
-    for x in points[second]:
-        if left < x < right:
-            raise PairError(f"a point of {second} at x = {x:g} um lies under its bridge")
-        line_via(canvas, rules, x, high if x < twist else low)
