@@ -14,16 +14,19 @@ from knurl.devices import Box, Canvas, nmos, nmos_length, rppd, rppd_head, snap,
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "pairs"
 
-ROLES = ("input", "clock", "hold", "tail", "buffer", "buffer_tail")
+# a merged-AND master has an A pair, the B pair, whose two devices drain different nets, and a pair
+# of dummies of the B devices' size that mirror those drains
+ROLES = ("input", "clock", "hold", "tail", "buffer", "buffer_tail", "a_pair", "b_pair", "b_dummy")
 TAILS = ("tail", "buffer_tail")
 FINGER_UM = 2.0
 GATE_LENGTH_UM = 0.13
 LOAD_GRID_UM = 0.01
 
-# row heights: device tops, the output track and the internal tracks below it
+# row heights: device tops, the output track and the internal tracks below it; the lowest keeps
+# its Metal1 via pad M1_b from the VSS rail
 ACTIV_TOP = 4.75
 OUTPUT_Y = 2.25
-INNER_Y = (1.75, 1.25, 0.75, 0.25)
+INNER_Y = (1.75, 1.25, 0.75)
 
 # Metal3 line heights in the order of use: above the gate bars first, then beside the VBN rail,
 # whose stubs cross it. A crossed pair lands on its second column at LANDING, between the lines.
@@ -60,8 +63,9 @@ class PairError(Exception):
 
 @dataclass(frozen=True)
 class Point:
-    """Tail current, swing and the width of each role per uA of tail current; the clock buffer's
-    current as a share of I0, its tail width per uA of its own current and its LC shift."""
+    """Tail current, swing and the width of each role per uA of tail current, the merged AND's A and B
+    pairs too; the clock buffer's current as a share of I0, its tail width per uA of its own current
+    and its LC shift."""
     i0_ua: float
     swing_mv: float
     input_um_per_ua: float
@@ -70,6 +74,8 @@ class Point:
     tail_um_per_ua: float
     tail_length_um: float
     load_um_per_ua: float
+    a_um_per_ua: float = 0.09
+    b_um_per_ua: float = 0.06
     buffer_share: float = 1.0
     buffer_tail_um_per_ua: float = 0.29
     buffer_swing_mv: float = 295.0
@@ -85,7 +91,7 @@ class Point:
 
 POINT_KEYS = {"input_um_per_ua": (0, 1), "clock_um_per_ua": (0, 1), "hold_um_per_ua": (0, 1),
               "tail_um_per_ua": (0, 5), "tail_length_um": (0.13, 10), "load_um_per_ua": (0, 1),
-              "buffer_share": (0, 4), "buffer_tail_um_per_ua": (0, 5), "buffer_swing_mv": (0, 600)}
+              "a_um_per_ua": (0, 1), "b_um_per_ua": (0, 1), "buffer_share": (0, 4), "buffer_tail_um_per_ua": (0, 5), "buffer_swing_mv": (0, 600)}
 
 
 def point(path=cml_spec.SPEC):
@@ -194,7 +200,8 @@ def device_width(role, at):
         density = at.input_um_per_ua if role == "buffer" else at.buffer_tail_um_per_ua / 2
         return density * at.buffer_ua
     density = {"input": at.input_um_per_ua, "clock": at.clock_um_per_ua, "hold": at.hold_um_per_ua,
-               "tail": at.tail_um_per_ua / 2}[role]
+               "tail": at.tail_um_per_ua / 2, "a_pair": at.a_um_per_ua, "b_pair": at.b_um_per_ua,
+               "b_dummy": at.b_um_per_ua}[role]
     return density * at.i0_ua
 
 
@@ -343,6 +350,19 @@ def across(x, y):
     return Box(x - HALF_PAD, y - WIRE_HALF, x + HALF_PAD, y + WIRE_HALF)
 
 
+def straddling(columns, index, y0, y1, inputs, reach=4):
+    """Tracks index - k and index + 1 + k, for the least k from 1 to reach that has both free, when
+    the two centre tracks index and index + 1 hold the columns of an input pin pair."""
+    if not all(net in inputs for offset in (0, 1) for _, _, net in columns.taken.get(index + offset, [])):
+        return None
+    if all(columns.free(index + offset, y0, y1) for offset in (0, 1)):
+        return None
+    for k in range(1, reach + 1):
+        if columns.free(index - k, y0, y1) and columns.free(index + 1 + k, y0, y1):
+            return index - k, index + 1 + k
+    return None
+
+
 def pin_run(columns, middle, y0, y1, mirrored):
     """Left track of a free pin pair nearest middle: with its mirror image about middle free too
     when mirrored, else with a free track on either side."""
@@ -390,6 +410,8 @@ class Gate:
     side: str
     role: str = "input"
     partner: object = None
+    # a dummy's gate, tied to its source at the device
+    tied: bool = False
 
 
 def build(name, stages, pins, rules, at=None):
@@ -421,9 +443,9 @@ def build(name, stages, pins, rules, at=None):
             risers[net] = snap(centre + side * offset * template.TRACK_PITCH)
     pair_of = pairs_of(pins, stages)
     for gate in gates:
-        if gate.net != "VBN" and gate.net not in pair_of:
+        if gate.net != "VBN" and not gate.tied and gate.net not in pair_of:
             raise PairError(f"gate net {gate.net} of {name} is neither a pin nor a stage output")
-    routes = [Route(key, [gate for gate in gates if gate.net in key]) for key in
+    routes = [Route(key, [gate for gate in gates if gate.net in key and not gate.tied]) for key in
               sorted(set(pair_of.values()), key=sorted)]
     route_of = {net: route for route in routes for net in route.nets}
 
@@ -443,6 +465,12 @@ def build(name, stages, pins, rules, at=None):
         middle = centres[stages_used.pop()] if single else route.middle()
         y0, y1 = LOWEST - HALF_PAD, template.HEIGHT
         index = columns.index(middle - template.TRACK_PITCH / 2)
+        straddle = single and straddling(columns, index, y0, y1, set(pin_nets) - set(risers))
+        if straddle:
+            # the centre is another input pair's: the nearest free tracks either side of it, a mirror image
+            route.column = {net: columns.take(column, y0, y1, net) for column, net in zip(straddle, route.nets)}
+            route.centred = True
+            continue
         if not all(columns.free(index + offset, y0, y1) for offset in (0, 1)):
             index = pin_run(columns, middle, y0, y1, single)
             if single:
@@ -496,23 +524,29 @@ def build(name, stages, pins, rules, at=None):
     for gate in gates:
         if gate.side != "left":
             continue
-        reach = (template.VBN_CENTRE,) if gate.net == "VBN" else route_of[gate.net].stub_heights
+        # a pair of tied gates has no stubs; one tied gate takes the mirror image of its partner's
+        # stub, which ends under the lines
+        if gate.tied and gate.partner.tied:
+            continue
+        routed = gate.partner if gate.tied else gate
+        reach = (template.VBN_CENTRE,) if routed.net == "VBN" else route_of[routed.net].stub_heights
         y0 = min(reach + (gate.bar.cy,)) - HALF_PAD
         y1 = max(reach + (gate.bar.cy,)) + HALF_PAD
         double = 2 * centres[gate.stage]
         inner = (max(gate.bar.x0 + 0.105, gate.bar.cx - STUB_REACH), min(gate.bar.x1 - 0.105, gate.bar.cx + STUB_REACH))
-        route = route_of.get(gate.net)
 
-        def clear(x, net):
+        def clear(x, one):
             # the bridging net of a twist keeps its stubs off the bridge
-            return not (route and net == route.nets[1] and any(abs(x - twist) < TWIST_BRIDGE for twist in route.twists))
+            route = None if one.tied else route_of.get(one.net)
+            return not (route and one.net == route.nets[1]
+                        and any(abs(x - twist) < TWIST_BRIDGE for twist in route.twists))
 
         index = None
         for candidate in outward(columns.index(gate.bar.cx), columns.count):
             x = columns.x(candidate)
             mirror = columns.index(double - x)
             if (inner[0] <= x <= inner[1] and mirror != candidate and columns.free(candidate, y0, y1)
-                    and columns.free(mirror, y0, y1) and clear(x, gate.net) and clear(double - x, gate.partner.net)):
+                    and columns.free(mirror, y0, y1) and clear(x, gate) and clear(double - x, gate.partner)):
                 index = candidate
                 break
         if index is None:
@@ -521,6 +555,8 @@ def build(name, stages, pins, rules, at=None):
             x = columns.take(column, y0, y1, one.net)
             via(canvas, rules, "Via1", x, one.bar.cy, upper=upright(x, one.bar.cy))
             canvas.rect("Metal2.drawing", x - WIRE_HALF, y0, x + WIRE_HALF, y1)
+            if one.tied:
+                continue
             if one.net == "VBN":
                 via(canvas, rules, "Via2", x, template.VBN_CENTRE, lower=upright(x, template.VBN_CENTRE))
             else:
@@ -844,14 +880,7 @@ class Route:
 def place_stage(canvas, rules, entry, number, origin, width, size, frame, columns):
     """Devices, loads and track vias of one stage; returns its gates and tracks."""
     centre = origin + width / 2
-    heights = {net: OUTPUT_Y for net in entry.outputs}
-    for cell_pair in entry.pairs:
-        for one in (cell_pair.left, cell_pair.right):
-            for net in (one.source, one.drain):
-                if net not in heights and net != "VSS":
-                    if len(heights) - 2 >= len(INNER_Y):
-                        raise PairError(f"stage {number} has more inner nets than the {len(INNER_Y)} tracks")
-                    heights[net] = INNER_Y[len(heights) - 2]
+    heights, bridged = inner_heights(entry, number)
     vias = {}
     gates = []
     edge = centre - CENTRE_GAP / 2
@@ -875,7 +904,10 @@ def place_stage(canvas, rules, entry, number, origin, width, size, frame, column
                 via(canvas, rules, "Via1", stripe["x"], y,
                     lower=Box(stripe["x"] - half, y - HALF_PAD, stripe["x"] + half, y + HALF_PAD))
                 vias.setdefault((y, net), []).append(stripe["x"])
-            found[side] = Gate(one.gate, placed.gate_strip, number, side, cell_pair.role)
+            tied = one.gate == one.source
+            if tied:
+                tie_gate(canvas, placed, side)
+            found[side] = Gate(one.gate, placed.gate_strip, number, side, cell_pair.role, tied=tied)
         found["left"].partner, found["right"].partner = found["right"], found["left"]
         gates += [found["left"], found["right"]]
         edge -= island + ISLAND_GAP
@@ -914,14 +946,68 @@ def place_stage(canvas, rules, entry, number, origin, width, size, frame, column
             columns.blocked.append((resistor.body.x0 - rules["Rppd_b"], resistor.body.x1 + rules["Rppd_b"]))
         canvas.rect("Metal1.drawing", min(head.x0 for head in heads), min(head.y0 for head in heads),
                     max(head.x1 for head in heads), max(head.y1 for head in heads))
-    # inner tracks reach as far on both sides of the centre, so that both outputs see them alike
+    # inner tracks reach as far on both sides of the centre, so that both outputs see them alike; a
+    # bridged net has a piece on each side, as far from the centre, joined on Metal3 between them
     tracks = []
     for (y, net), xs in vias.items():
         if y != OUTPUT_Y:
             reach = max(abs(x - centre) for x in xs)
+            if net in bridged:
+                inner = min(abs(x - centre) for x in xs)
+                left, right = snap(centre - inner), snap(centre + inner)
+                tracks.append((y, net, [snap(centre - reach), left]))
+                tracks.append((y, net, [right, snap(centre + reach)]))
+                for x in (left, right):
+                    via(canvas, rules, "Via2", x, y, lower=across(x, y), upper=across(x, y))
+                canvas.rect("Metal3.drawing", left - HALF_PAD, y - WIRE_HALF, right + HALF_PAD, y + WIRE_HALF)
+                continue
             xs = xs + [snap(centre - reach), snap(centre + reach)]
         tracks.append((y, net, xs))
     return {"gates": gates, "tracks": tracks}
+
+
+def inner_heights(entry, number):
+    """The track height of each net of a stage, and the nets that share a height. Inner nets take the
+    inner tracks in the order in which the pairs name them. A net beyond the tracks shares the track
+    of a net whose pairs all lie nearer the centre than its own, with a piece on each side outside
+    that net's track, and is bridged across the centre on Metal3."""
+    heights = {net: OUTPUT_Y for net in entry.outputs}
+    islands = {}
+    for index, cell_pair in enumerate(entry.pairs):
+        for one in (cell_pair.left, cell_pair.right):
+            for net in (one.source, one.drain):
+                if net not in heights and net != "VSS":
+                    islands.setdefault(net, []).append(index)
+    bridged = {}
+    for net, found in islands.items():
+        if len(heights) - 2 < len(INNER_Y):
+            heights[net] = INNER_Y[len(heights) - 2]
+            continue
+        sharing = [other for other in heights if other in islands and other not in bridged.values()
+                   and other not in bridged and max(islands[other]) < min(found)]
+        if not sharing:
+            raise PairError(f"stage {number} has more inner nets than the {len(INNER_Y)} tracks, and {net} "
+                            f"shares none")
+        other = min(sharing, key=lambda name: max(islands[name]))
+        heights[net] = heights[other]
+        bridged[net] = other
+    return heights, bridged
+
+
+def tie_gate(canvas, placed, side):
+    """A dummy's gate strip joined on Metal1 to a source stripe at one end, the outer one where it is
+    a source."""
+    ends = [placed.stripes[0], placed.stripes[-1]]
+    if side == "right":
+        ends.reverse()
+    stripe = next(end for end in ends if end["terminal"] == "S")
+    half = stripe["width"] / 2
+    strip = placed.gate_strip
+    canvas.rect("Metal1.drawing", stripe["x"] - half, stripe["top"] - 0.1, stripe["x"] + half, strip.y1)
+    if stripe is placed.stripes[0]:
+        canvas.rect("Metal1.drawing", stripe["x"] - half, strip.y0, strip.x0 + 0.1, strip.y1)
+    else:
+        canvas.rect("Metal1.drawing", strip.x1 - 0.1, strip.y0, stripe["x"] + half, strip.y1)
 
 
 def line_via(canvas, rules, x, y):

@@ -4,7 +4,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 from knurl import channel, config, floorplan, loopgain, measure, ngspice, sweep, symmetry
@@ -549,6 +549,47 @@ def buffers_main(args):
               f"{entry['tail'] / entry['ua']:.4f} um per uA")
 
 
+def b_pair_table(path=cml_spec.SPEC):
+    """[sizing.b_pair]: the B pair densities to try, rising, and the margin over the least swing."""
+    table = settings(path).get("b_pair")
+    if not isinstance(table, dict):
+        raise SizingError("[sizing] has no b_pair table")
+    grid, margin = table.get("grid_um_per_ua"), table.get("margin_mv")
+    if (not isinstance(grid, list) or not grid
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 for value in grid)
+            or any(second <= first for first, second in zip(grid, grid[1:]))):
+        raise SizingError("sizing.b_pair.grid_um_per_ua must be rising densities above zero")
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or margin < 0:
+        raise SizingError(f"sizing.b_pair.margin_mv must be a number of at least zero, found {margin!r}")
+    return grid, float(margin)
+
+
+def least_b_pair(swings, least_mv, margin_mv):
+    """The least density whose A·B = 1 swing clears the least swing by the margin; swings maps each
+    density to that swing in mV."""
+    for density in sorted(swings):
+        if swings[density] >= least_mv + margin_mv:
+            return density
+    raise SizingError(f"no B pair density of {sorted(swings)} clears {least_mv:g} mV by {margin_mv:g} mV "
+                      f"(best {max(swings.values()):.1f} mV)")
+
+
+def b_pair_main(args):
+    grid, margin = b_pair_table()
+    point = drawn_point()
+    least = cml_spec.load().least["cml_dffand"]["swing_bcs_mv"]
+    swings = {}
+    print(f"merged-AND master at {point.label()}, B at L1, CK at L1 through its own buffer, ss with rppd bcs")
+    for density in grid:
+        trial = replace(point, b_um=round(density * point.i0_ua, 4))
+        figures = and_dc(trial, "slow_rppd_bcs", Path(args.out) / "b_pair" / f"{density:g}")
+        swings[density] = figures["and_high_mv"]
+        print(f"b {density:g} um per uA ({trial.b_um:g} um): A·B = 1 swing {figures['and_high_mv']:.1f} mV, "
+              f"A·B = 0 {-figures['and_low_mv']:.1f} mV, tail {figures['tail_vds_v']:.3f} V")
+    chosen = least_b_pair(swings, least, margin)
+    print(f"b_um_per_ua = {chosen:g}: the least density whose A·B = 1 swing clears {least:g} mV by {margin:g} mV")
+
+
 def floorplan_main(args):
     point = chosen_point()
     plan, _ = trunks_for(point)
@@ -609,7 +650,7 @@ def calibrate_main(args):
 COMMANDS = {"search": search_main, "point": point_main, "figures": figures_main, "stages": stages_main,
             "confirm": confirm_main, "sensitivity": sensitivity_main, "classes": classes_main,
             "dynamic": dynamic_main, "report": report_main, "wiring": wiring_main, "floorplan": floorplan_main,
-            "buffers": buffers_main,
+            "buffers": buffers_main, "bpair": b_pair_main,
             "calibrate": calibrate_main}
 
 

@@ -424,12 +424,14 @@ def latch_devices(prefix, d, d_n, ck, ck_n, q, q_n, sa, sb, tail, size, devices)
 
 
 def merged_devices(prefix, a, a_n, b, b_n, ck, ck_n, q, q_n, sa, sb, sc, tail, size, devices):
-    """Master with Q = A AND B: the B pair switches the track current between the A pair and Q, and
-    a dummy on Q_N, its gate on VSS, matches the B_N device on Q."""
+    """Master with Q = A AND B: the B pair switches the track current between the A pair and Q. As
+    cml_dffand is drawn, two dummies, each gate on its own source, mirror the B pair's drains: one on
+    Q_N opposite the B_N device on Q, one on the A pair's source opposite the B device."""
     return held_devices(prefix, ck, ck_n, q, q_n, sc, sb, tail, size, devices) + [
         mos(f"{prefix}MB", sa, b, sc, size["b_pair"], GATE_UM, devices),
         mos(f"{prefix}MBN", q, b_n, sc, size["b_pair"], GATE_UM, devices),
-        mos(f"{prefix}MBD", q_n, "VSS", sc, size["b_pair"], GATE_UM, devices),
+        mos(f"{prefix}MBD", q_n, sc, sc, size["b_pair"], GATE_UM, devices),
+        mos(f"{prefix}MBE", sa, sc, sc, size["b_pair"], GATE_UM, devices),
         mos(f"{prefix}MA", q_n, a, sa, size["a_pair"], GATE_UM, devices),
         mos(f"{prefix}MAN", q, a_n, sa, size["a_pair"], GATE_UM, devices),
     ]

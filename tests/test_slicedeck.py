@@ -275,8 +275,10 @@ def test_merged_and_dummy_matches_b_n(point):
     size = slicedeck.nominal_sizes(point)
     text = slicedeck.flop_subckt("ff", size, slicedeck.coupling("cml_dff"), 1.0, True)
     devices = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
-    assert devices["XMMBN"][1] == "M" and devices["XMMBD"][1] == "M_N" and devices["XMMBD"][2] == "VSS"
-    assert devices["XMMBN"][5:] == devices["XMMBD"][5:]
+    assert devices["XMMBN"][1] == "M" and devices["XMMBD"][1] == "M_N"
+    assert devices["XMMBD"][2] == devices["XMMBD"][3] == devices["XMMBN"][3] == "SCM"
+    assert devices["XMMB"][1] == devices["XMMBE"][1] == "SAM" and devices["XMMBE"][2:4] == ["SCM", "SCM"]
+    assert devices["XMMBN"][5:] == devices["XMMBD"][5:] == devices["XMMB"][5:] == devices["XMMBE"][5:]
 
 
 def test_trunk_capacitance_is_length_times_the_channel_figures(point):
