@@ -158,11 +158,12 @@ def nmos_length(length, fingers, rules):
     return snap(2 * end + fingers * length + (fingers - 1) * inner)
 
 
-def nmos(canvas, rules, x0, y0, finger_width, length, fingers, stripe_width=0.21):
+def nmos(canvas, rules, x0, y0, finger_width, length, fingers, stripe_width=0.21, mirrored=False):
     """sg13_lv_nmos with vertical fingers; the gate bar and its Metal1 strip lie above the Activ.
 
-    Terminal stripes alternate source, drain, source from the left, so an even finger count
-    puts sources on both ends. Stripes of Metal1 cover the contacts only; the caller extends them.
+    Terminal stripes alternate source, drain, source from the left, or from the right where
+    mirrored, so an even finger count puts sources on both ends. Stripes of Metal1 cover the
+    contacts only; the caller extends them.
     """
     # every finger is contacted, so the contact and its enclosure set the least width
     least_width = snap(max(rules["Act_a"], rules["Cnt_a"] + 2 * rules["Cnt_c"]))
@@ -208,7 +209,8 @@ def nmos(canvas, rules, x0, y0, finger_width, length, fingers, stripe_width=0.21
             canvas.box("Cont.drawing", square(sx, cy, contact))
         top = centres[-1] + contact / 2 + rules["M1_c1"]
         bottom = centres[0] - contact / 2 - rules["M1_c1"]
-        stripes.append({"x": sx, "terminal": "S" if index % 2 == 0 else "D", "top": snap(top), "bottom": snap(bottom),
+        from_start = fingers - index if mirrored else index
+        stripes.append({"x": sx, "terminal": "S" if from_start % 2 == 0 else "D", "top": snap(top), "bottom": snap(bottom),
                         "width": stripe_width})
     return Nmos(activ=activ, gate_strip=strip, stripes=stripes, length=length, finger_width=finger_width,
                 fingers=fingers)

@@ -890,7 +890,8 @@ def place_stage(canvas, rules, entry, number, origin, width, size, frame, column
         found = {}
         for side, one in (("left", cell_pair.left), ("right", cell_pair.right)):
             x0 = edge - island if side == "left" else 2 * centre - edge
-            placed = nmos(canvas, rules, x0, ACTIV_TOP - finger, finger, length, count)
+            # the right device is the left one's mirror image, terminals too
+            placed = nmos(canvas, rules, x0, ACTIV_TOP - finger, finger, length, count, mirrored=side == "right")
             nets = one.nets()
             for stripe in placed.stripes:
                 net = nets[stripe["terminal"]]

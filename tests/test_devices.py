@@ -139,6 +139,16 @@ def test_nmos_stripes(rules, tmp_path):
         assert nm(stripe["top"]) - max(contact[3] for contact in column) == um(rules["M1_c1"])
 
 
+@pytest.mark.parametrize("fingers", [3, 4])
+def test_mirrored_nmos_terminals_run_from_the_right(rules, fingers):
+    plain = nmos(Canvas("plain"), rules, 0.0, 0.0, 1.5, 0.13, fingers)
+    mirrored = nmos(Canvas("mirrored"), rules, 0.0, 0.0, 1.5, 0.13, fingers, mirrored=True)
+    terminals = [stripe["terminal"] for stripe in plain.stripes]
+    assert [stripe["terminal"] for stripe in mirrored.stripes] == terminals[::-1]
+    assert mirrored.stripes[-1]["terminal"] == "S"
+    assert (terminals[-1] == "S") == (fingers % 2 == 0)
+
+
 def test_nmos_island_ends(transistor, rules):
     cell, _ = transistor
     activ, contacts = diffusion_contacts(cell)

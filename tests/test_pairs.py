@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 DEVICE_LAYERS = ["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "SalBlock.drawing",
                  "PolyRes.drawing"]
-CELLS = ["cml_latch", "cml_dff"]
+CELLS = ["cml_latch", "cml_dff", "cml_dffand"]
 
 
 @pytest.fixture(scope="module")
@@ -125,18 +125,65 @@ def test_halves_mirror(drawn, rules, name, layer):
         assert {(2 * centre - box[2], box[1], 2 * centre - box[0], box[3]) for box in inside} == inside
 
 
+def straddled(pins, one, two):
+    """Whether the pins one and two stand either side of an adjacent pin pair, as far from it."""
+    middle = one[0] + one[2] + two[0] + two[2]
+    for first, second in pins.values():
+        if (first, second) == (one, two):
+            continue
+        centre = first[0] + first[2] + second[0] + second[2]
+        if centre == middle and abs((first[0] + first[2]) - (second[0] + second[2])) == 2 * nm(template.TRACK_PITCH):
+            return True
+    return False
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_pins_adjacent_and_at_top(rules, name):
+    """Every pin pair is on adjacent tracks, or straddles the adjacent pin pair at its stage's centre."""
     module = build.load_cell(name)
     cell = module.build(rules).cell
     pins = pin_boxes(cell, "Metal2")
+    adjacent = {first: (sorted(pins[first])[0], sorted(pins[second])[0]) for first, second in module.PINS
+                if len(pins[first]) == 1}
     for first, second in module.PINS:
         ones, twos = sorted(pins[first]), sorted(pins[second])
         assert ones and len(ones) == len(twos) <= 2
         for one, two in zip(ones, twos):
-            assert abs((one[0] + one[2]) - (two[0] + two[2])) == 2 * nm(template.TRACK_PITCH)
+            apart = abs((one[0] + one[2]) - (two[0] + two[2]))
+            assert apart == 2 * nm(template.TRACK_PITCH) or straddled(adjacent, one, two), (first, one, two)
             assert one[3] == two[3] == nm(template.HEIGHT)
             assert one[2] - one[0] == nm(template.TRACK_WIDTH)
+
+
+def test_dffand_b_pins_straddle_the_a_pins(rules):
+    module = build.load_cell("cml_dffand")
+    pins = pin_boxes(module.build(rules).cell, "Metal2")
+    (a,), (a_n,), (b,), (b_n,) = (pins[net] for net in ("A", "A_N", "B", "B_N"))
+    assert a[0] - b[0] == b_n[0] - a_n[0] == 2 * nm(template.TRACK_PITCH)
+
+
+def test_straddling_takes_the_nearest_free_tracks_beside_an_input_pair():
+    columns = pairs.Columns(20.0)
+    for index, net in ((10, "A"), (11, "A_N"), (9, "M_N"), (12, "M")):
+        columns.take(index, 0, 7, net)
+    assert pairs.straddling(columns, 10, 0, 7, {"A", "A_N"}) == (8, 13)
+    columns.take(13, 0, 7, "other")
+    assert pairs.straddling(columns, 10, 0, 7, {"A", "A_N"}) == (7, 14)
+
+
+def test_straddling_only_beside_an_input_pair():
+    columns = pairs.Columns(20.0)
+    for index, net in ((10, "Q"), (11, "Q_N")):
+        columns.take(index, 0, 7, net)
+    assert pairs.straddling(columns, 10, 0, 7, {"D", "D_N"}) is None
+    assert pairs.straddling(pairs.Columns(20.0), 10, 0, 7, {"D", "D_N"}) is None
+
+
+def test_straddling_finds_nothing_within_its_reach():
+    columns = pairs.Columns(20.0)
+    for index in range(6, 16):
+        columns.take(index, 0, 7, "A" if index == 10 else "A_N" if index == 11 else "other")
+    assert pairs.straddling(columns, 10, 0, 7, {"A", "A_N"}, reach=4) is None
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -314,3 +361,67 @@ def test_stage_twists_land_each_point_on_its_height(rules):
 def test_stage_twist_refuses_a_point_under_its_bridge(rules):
     with pytest.raises(pairs.PairError, match="under its bridge"):
         twist_canvas(rules, {"A": [2.16], "B": [10.4]})
+
+
+def stage_of(*pairs_text):
+    return pairs.stage(*(pairs.pair(role, left, right) for role, left, right in pairs_text), loads="RL Y_N RR Y")
+
+
+def test_inner_heights_in_the_order_named():
+    entry = stage_of(("hold", "ML Y_N Y SB", "MLN Y Y_N SB"), ("input", "MD Y_N D SA", "MDN Y D_N SA"),
+                     ("clock", "MC SA C T", "MCN SB C_N T"), ("tail", "MT T VBN VSS", "MT T VBN VSS"))
+    heights, bridged = pairs.inner_heights(entry, 0)
+    assert [heights[net] for net in ("SB", "SA", "T")] == list(pairs.INNER_Y)
+    assert heights["Y"] == heights["Y_N"] == pairs.OUTPUT_Y and bridged == {}
+
+
+def test_fourth_inner_net_shares_the_track_of_a_net_nearer_the_centre():
+    entry = build.load_cell("cml_dffand").STAGES[1]
+    heights, bridged = pairs.inner_heights(entry, 1)
+    assert bridged == {"TM": "SAM"} and heights["TM"] == heights["SAM"]
+    assert len({heights[net] for net in ("SBM", "SAM", "SCM")}) == 3
+
+
+def test_fourth_inner_net_with_no_net_inside_it_fails():
+    # every inner net reaches the outermost pair, so none lies inside the fourth
+    entry = stage_of(("input", "MA Y_N A S1", "MAN Y A_N S2"), ("input", "MB S1 B S3", "MBN S2 B_N S4"),
+                     ("tail", "MT S3 VBN VSS", "MT S4 VBN VSS"))
+    with pytest.raises(pairs.PairError, match="more inner nets than the 3 tracks, and S4 shares none"):
+        pairs.inner_heights(entry, 0)
+
+
+def test_lowest_inner_track_keeps_its_pad_off_the_rail(rules):
+    assert min(pairs.INNER_Y) - pairs.HALF_PAD - template.RAIL_WIDTH / 2 >= rules["M1_b"] - 1e-9
+
+
+def test_bridged_tail_crosses_the_centre_on_metal3(drawn, rules):
+    module = build.load_cell("cml_dffand")
+    cell = module.build(rules).cell
+    centres, _ = stage_centres(module, drawn, rules)
+    y = nm(pairs.INNER_Y[1])
+    low = [box for box in boxes(cell, "Metal3.drawing") if box[1] < y < box[3]]
+    line = max(low, key=lambda box: box[2] - box[0])
+    assert [box for box in low if box is not line and not (line[0] <= box[0] and box[2] <= line[2])] == []
+    assert line[0] < centres[1] < line[2] and line[0] + line[2] == 2 * centres[1]
+
+
+@pytest.mark.parametrize("side, fingers, end", [("left", 5, 0), ("left", 4, 0), ("right", 4, -1), ("right", 5, 0)])
+def test_tied_gate_joins_a_source_at_one_end(rules, side, fingers, end):
+    """The tie lands on the outer stripe where that is a source, else on the inner one; with an odd
+    finger count the right-hand device's outer stripe is a drain."""
+    from knurl.devices import Canvas, nmos
+    canvas = Canvas("tie")
+    placed = nmos(canvas, rules, 0.0, 2.0, 1.8, 0.13, fingers)
+    before = len(canvas.cell.polygons)
+    pairs.tie_gate(canvas, placed, side)
+    added = [polygon.bounding_box() for polygon in canvas.cell.polygons[before:]]
+    stripe = placed.stripes[end]
+    assert stripe["terminal"] == "S"
+    strip = placed.gate_strip
+    # a riser over the stripe up to the strip, and a foot into the strip
+    assert any(abs((box[0][0] + box[1][0]) / 2 - stripe["x"]) < 1e-6 and box[1][1] >= strip.y1 - 1e-6
+               and box[0][1] <= stripe["top"] for box in added)
+    assert any(box[0][1] >= strip.y0 - 1e-6 and box[1][1] <= strip.y1 + 1e-6
+               and box[0][0] < strip.x1 and box[1][0] > strip.x0 for box in added)
+    others = [one for one in placed.stripes if one is not stripe]
+    assert not any(box[0][0] < one["x"] < box[1][0] for box in added for one in others)
