@@ -309,3 +309,48 @@ def test_confirm_compares_the_device_forms(monkeypatch, tmp_path, differ):
             sizing.main(["confirm", "--out", str(tmp_path)])
     else:
         sizing.main(["confirm", "--out", str(tmp_path)])
+
+
+@pytest.mark.parametrize("swing, chosen", [(255.0, 0.045), (254.999, 0.06)])
+def test_least_b_pair_just_past_the_margin(swing, chosen):
+    assert sizing.least_b_pair({0.06: 255.4, 0.045: swing}, 250.0, 5.0) == chosen
+
+
+def test_least_b_pair_takes_the_least_density_in_either_order():
+    assert sizing.least_b_pair({0.09: 260.0, 0.06: 256.0}, 250.0, 5.0) == 0.06
+    assert sizing.least_b_pair({0.06: 256.0, 0.09: 260.0}, 250.0, 5.0) == 0.06
+    # a wider pair that misses does not hide a narrower one that clears
+    assert sizing.least_b_pair({0.09: 240.0, 0.06: 256.0}, 250.0, 5.0) == 0.06
+
+
+def test_least_b_pair_none_clears():
+    with pytest.raises(sizing.SizingError, match="no B pair density .* clears 250 mV by 5 mV"):
+        sizing.least_b_pair({0.045: 250.7, 0.06: 254.9}, 250.0, 5.0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("grid_um_per_ua = [0.06, 0.045]", "rising densities"),
+    ("grid_um_per_ua = []", "rising densities"),
+    ('grid_um_per_ua = ["wide"]', "rising densities"),
+    ("margin_mv = -1.0", "margin_mv"),
+    ("", "no b_pair table"),
+])
+def test_b_pair_table_garbled(tmp_path, edit, message):
+    text = cml_spec.SPEC.read_text()
+    start = text.index("[sizing.b_pair]")
+    stop = text.index("\n\n", start)
+    block = text[start:stop]
+    if edit:
+        key = edit.split(" =")[0]
+        block = re.sub(rf"^{key} = .*$", edit, block, count=1, flags=re.M)
+    else:
+        block = ""
+    path = tmp_path / "cml.toml"
+    path.write_text(text[:start] + block + text[stop:])
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.b_pair_table(path)
+
+
+def test_b_pair_table_as_stated():
+    grid, margin = sizing.b_pair_table()
+    assert margin == 5.0 and 0.06 in grid

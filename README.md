@@ -11,11 +11,11 @@ make library
 make check
 ```
 
-`make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at both corners and the extra DC case of spec/cml.toml, writing its figures to build/dc/CELL/CASE.json. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch pair and of the flip-flop, measures the kit's sg13g2_dfrbp_1 as a divide-by-2 for comparison, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at the point of [sizing] with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
+`make library` installs the Python packages of requirements.txt and writes everything it builds under build/. It writes the GDS of every cell and its LEF abstract, extracts every cell with `signoff extract`, and runs the DC bench of each cell at both corners and the extra DC case of spec/cml.toml, writing its figures to build/dc/CELL/CASE.json. It then characterises the extracted netlists with ngspice at both corners, searches the toggle rate of the latch pair and of both flip-flops (cml_dffand once with A fed back and once with B), measures the kit's sg13g2_dfrbp_1 as a divide-by-2 for comparison, and writes one Liberty library per corner, the Verilog models with their specify delays and the datasheet. `make check` runs pytest, the mirror-symmetry check of the extracted netlists, the sizing bench at the point of [sizing] with its calibration, and then `signoff run signoff/knurl.toml`. It fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR.
 
 The committed views (lef/, lib/, verilog/ and doc/datasheet.md) are copies of what `make library` builds. `make views` refreshes them after a change, and CI never runs it, so signoff's rebuilt check compares each committed view with the one just built. `make waveform` measures the edge of a CML buffer stage and prints the driver waveform of the `[models]` table in signoff/knurl.toml. `make loopgain` prints the small-signal loop gain of the latch's hold pair at the slow corner and at slow with rppd bcs, and each scaled to the least swing of cml_latch.
 
-`make sizing` runs the sizing search of the prescaler slice, writes its report and measures the sensitivity of its point (doc/sizing.rst). It takes far longer than CI allows, so CI never runs it. `make sizing-point` runs the point of [sizing] in spec/cml.toml at 2.4 GHz at both corners and `make calibrate` compares the sizing bench's latch with the extracted cml_latch; `make check` runs both, and each prints its worker-seconds. `make channel` extracts the channel test structures with Magic and rewrites spec/channel.toml. `python3 -m knurl.sizing buffers` prints the tail of each buffer stage sized to carry its current at slow, which sets buffer_tail_um_per_ua in [bias], and `python3 -m knurl.sizing figures --drawn` runs the slice at the point of [bias] with the drawn cells' own wiring.
+`make sizing` runs the sizing search of the prescaler slice, writes its report and measures the sensitivity of its point (doc/sizing.rst). It takes far longer than CI allows, so CI never runs it. `make sizing-point` runs the point of [sizing] in spec/cml.toml at 2.4 GHz at both corners and `make calibrate` compares the sizing bench's latch with the extracted cml_latch; `make check` runs both, and each prints its worker-seconds. `make channel` extracts the channel test structures with Magic and rewrites spec/channel.toml. `python3 -m knurl.sizing buffers` prints the tail of each buffer stage sized to carry its current at slow, which sets buffer_tail_um_per_ua in [bias]. `python3 -m knurl.sizing bpair` runs the merged-AND master at ss with rppd bcs for each B pair density of [sizing.b_pair] and prints the least one whose A·B = 1 swing clears the least swing by the margin, which sets b_um_per_ua in [bias]. `python3 -m knurl.sizing figures --drawn` runs the slice at the point of [bias] with the drawn cells' own wiring.
 
 The project needs these tools on the machine: `signoff`, ngspice 45, Magic, Netgen and KLayout, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` counts as signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
