@@ -81,7 +81,7 @@ The findings below come from the design review of the plan, made before any cell
      - In a merged-AND latch the B_N device drains into one output only, so the two outputs cannot be mirror images.
      - minor
      - A matching dummy device on the other output.
-     - Not built yet: ``knurl.symmetry`` on the extracted cml_dffand.
+     - cml_dffand has a dummy of the B_N device's size on M_N and a second one mirroring the B device on the A pair's common source, each gate on its own source. ``python3 -m knurl.symmetry cml_dffand`` on the extracted cell puts M and M_N within 2.1% of each other to every rail.
    * - 15
      - The gm/ID rule of 14 and the 2 GHz slow-corner speed were planned at 8 um pairs and 150 to 200 uA, where an 8 um pair only reaches gm/ID of 11.4 at the slow corner (75 uA per side).
      - major
@@ -151,7 +151,7 @@ The findings below come from the design review of the plan, made before any cell
      - A lower class for the merged AND's B input does not relieve the starved tail, and an L2 class would force the same class on several other pins.
      - major
      - B stays at L1 and the A·B = 1 swing is met by sizing.
-     - The search's A and B pair axes and ``python3 -m knurl.sizing classes``. The B pair sits under the A pair at the same gate level, so it works in triode and its complement leaks current into Q. Widening the A pair, not the B pair, brings A·B = 1 back to the least swing: about 0.09 um per uA is needed for 250 mV with rppd bcs.
+     - The search's A and B pair axes and ``python3 -m knurl.sizing classes``. The B pair sits under the A pair at the same gate level, so it works in triode and its complement leaks current into Q. Widening the A pair, not the B pair, brings A·B = 1 back to the least swing: about 0.09 um per uA is needed for 250 mV with rppd bcs. At that A pair, the drawn cml_dffand takes the least B pair density that clears the least swing by 5 mV at ss with rppd bcs, 0.06 um per uA, which gives 255.4 mV (``python3 -m knurl.sizing bpair``, schematic master with its own clock buffer).
    * - 29
      - cml_reg2's one buffer at I0 on four clock pairs leaves 183 mV on the outputs at 2.4 GHz at slow, and at 2·I0 the register draws more than two cml_dff.
      - major
