@@ -86,7 +86,7 @@ Each stage is an even number of sites wide and is its own mirror image about its
 Routing
 -------
 
-Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, each stub and its mirror image placed as a pair. Every signal pin is a vertical Metal2 column that reaches the top edge of the cell, the two pins of a pair on adjacent tracks. Where an input pin pair already holds a stage's two centre tracks, a second input pair of that stage takes the nearest free tracks on either side of it, as mirror images (the B pins of cml_dffand stand two tracks out from the A pins, beyond the risers of M and M_N). The outputs of a stage rise from their track at the stage's centre: on its two centre tracks when they are pins, one track further out when they are inner nets. Each net pair is routed in one of four ways.
+Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, each stub and its mirror image placed as a pair. Every signal pin is a vertical Metal2 column that reaches the top edge of the cell, the two pins of a pair on adjacent tracks. The outputs of a stage rise from their track at the stage's centre: on its two centre tracks when they are pins, one track further out when they are inner nets. Each net pair is routed in one of four ways.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, e
      - a hold pair, whose gates each sit on the far side of the other net's riser
      - both nets on one height, one of them hops over the other on Metal4 and lands on its riser at 5.05 um, between two line heights
    * - split
-     - a pair whose nets lie on either side of their pins, with the pins on the stage's centre tracks or straddling them
+     - a pair whose nets lie on either side of their pins, with the pins on the stage's centre tracks
      - both nets on one height, as mirror images
    * - twisted
      - any other pin pair
@@ -110,7 +110,7 @@ Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, e
      - any other inner pair
      - two heights, each net over its own extent, made even about the centre of each stage's pin pairs, as far as their gates reach and 2 um more, and about the middle of each pin pair whose gates span stages
 
-The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. Cross-coupled pairs take the first height, then centred split pairs, clock pairs, other pin pairs and inner pairs. The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair, the inner nets of the clock pair and the twists themselves. The symmetry check (``python3 -m knurl.symmetry``) compares the extracted capacitance of each pin pair, and of each inner pair that the extraction names NET and NET_N (the buffer's outputs CKI/CKI_N, the master's outputs M/M_N), to VDD, VSS and VBN. Routed apart, the inner pairs missed by up to 95%: the net of a pair on the height beside the VBN rail had up to 11.1 fF to VBN against 0.6 fF for the other. Twisted at each stage's centre, every inner pair is within 5%, and the cml_dff toggles to 1.92 GHz at slow, against 2.02 GHz with the inner pairs apart, because their lines now run over each stage whole. Seven pin rows stay over the tolerance, each of a D, A or CK pin pair beside an inner pair's twist at its stage's centre, the largest 0.008 fF apart (library:symmetry in the pending list). The twist is not a mirror image of itself, and moving it 1.92 um off the centre turned the CK pins' difference over instead of removing it.
+The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. The landing height of the crossed pairs, 5.05 um, also carries lines, but only where no choice of the other six heights is left and never where a crossed pair lands. Cross-coupled pairs take their heights first, then centred split pairs, clock pairs, other pin pairs and inner pairs. Each pair takes its first choice that leaves every later pair a choice too. Where a later pair is left none, the earlier pairs take their next choices, up to 20,000 choices in all. The master of cml_dffand needs this, because it holds the A pins' line and the twists of the B pins, of M and of CKI, seven heights at its centre. The B pair takes 5.05 and 6.05 um, M takes 3.0 and 4.55 um and CKI takes 6.55 and 7.05 um, so the Metal4 turns of the three twists at the master's centre stand one above another. The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair, the inner nets of the clock pair and the twists themselves. The symmetry check (``python3 -m knurl.symmetry``) compares the extracted capacitance of each pin pair, and of each inner pair that the extraction names NET and NET_N (the buffer's outputs CKI/CKI_N, the master's outputs M/M_N), to VDD, VSS and VBN. Routed apart, the inner pairs missed by up to 95%: the net of a pair on the height beside the VBN rail had up to 11.1 fF to VBN against 0.6 fF for the other. Twisted at each stage's centre, every inner pair is within 5%, and the cml_dff toggles to 1.92 GHz at slow, against 2.02 GHz with the inner pairs apart, because their lines now run over each stage whole. Six pin rows stay over the tolerance, each of a D, B or CK pin pair beside an inner pair's twist at its stage's centre, the largest 0.014 fF apart (library:symmetry in the pending list). The twist is not a mirror image of itself, and moving it 1.92 um off the centre turned the CK pins' difference over instead of removing it.
 
 Cells
 -----
@@ -144,7 +144,7 @@ Every signal pin is L1. The clock buffer stage is 33.6 um wide, 42% of cml_latch
 Merged-AND flip-flop
 --------------------
 
-cml_dffand is cml_dff with the AND of the prescaler's FF1 and FF2 merged into its master. The master stacks the A pair on the B pair on the clock pair on the tail. While the master tracks, the B device (MBM) passes the tail current to the A pair, and the B_N device (MBNM) draws it from M directly, so M = A·B. The B_N device drains one output only, so a dummy of its size (MBDM) drains the other, and a second dummy (MBEM) mirrors the B device on the A pair's common source. Each dummy's gate is tied to its source, the B pair's common source SCM, so neither conducts and neither adds capacitance to a rail. The two outputs M and M_N of the master, which the dummies balance, are within 2.1% of each other to every rail (``python3 -m knurl.symmetry cml_dffand``). The master's four inner nets (SBM, SAM, SCM and TM) need the bridged fourth track described above: TM shares the track of SAM and crosses the centre on Metal3.
+cml_dffand is cml_dff with the AND of the prescaler's FF1 and FF2 merged into its master. The master stacks the A pair on the B pair on the clock pair on the tail. While the master tracks, the B device (MBM) passes the tail current to the A pair, and the B_N device (MBNM) draws it from M directly, so M = A·B. The B_N device drains one output only, so a dummy of its size (MBDM) drains the other, and a second dummy (MBEM) mirrors the B device on the A pair's common source. Each dummy's gate is tied to its source, the B pair's common source SCM, so neither conducts and neither adds capacitance to a rail. The two outputs M and M_N of the master, which the dummies balance, are within 2.4% of each other to every rail (``python3 -m knurl.symmetry cml_dffand``). The master's four inner nets (SBM, SAM, SCM and TM) need the bridged fourth track described above: TM shares the track of SAM and crosses the centre on Metal3.
 
 Wiring
 ------

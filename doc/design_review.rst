@@ -81,7 +81,7 @@ The findings below come from the design review of the plan, made before any cell
      - In a merged-AND latch the B_N device drains into one output only, so the two outputs cannot be mirror images.
      - minor
      - A matching dummy device on the other output.
-     - cml_dffand has a dummy of the B_N device's size on M_N and a second one mirroring the B device on the A pair's common source, each gate on its own source. ``python3 -m knurl.symmetry cml_dffand`` on the extracted cell puts M and M_N within 2.1% of each other to every rail.
+     - cml_dffand has a dummy of the B_N device's size on M_N and a second one mirroring the B device on the A pair's common source, each gate on its own source. ``python3 -m knurl.symmetry cml_dffand`` on the extracted cell puts M and M_N within 2.4% of each other to every rail.
    * - 15
      - The gm/ID rule of 14 and the 2 GHz slow-corner speed were planned at 8 um pairs and 150 to 200 uA, where an 8 um pair only reaches gm/ID of 11.4 at the slow corner (75 uA per side).
      - major

@@ -32,6 +32,9 @@ INNER_Y = (1.75, 1.25, 0.75)
 # whose stubs cross it. A crossed pair lands on its second column at LANDING, between the lines.
 HEIGHTS = (5.55, 6.55, 7.05, 6.05, 4.55, 3.0)
 LANDING = 5.05
+# the landing height carries a line only where no other height is left, and never where a crossed
+# pair lands
+ALL_HEIGHTS = HEIGHTS + (LANDING,)
 STUB_REACH = 2 * template.TRACK_PITCH
 # least Metal2 and Metal3 lengths of a 0.2 um wire and a landing pad that meet the area rule
 SHORTEST_COLUMN = 0.75
@@ -39,6 +42,8 @@ TWIST_BRIDGE = template.TRACK_PITCH
 GUARD = 2.0
 LANDING_PAD = 0.52
 LOWEST, HIGHEST = min(HEIGHTS), max(HEIGHTS)
+# choices of heights tried over all pairs of a cell before it is refused
+PLAN_TRIALS = 20000
 
 # horizontal plan of a stage, from its centre outward
 ISLAND_GAP = 0.5
@@ -350,19 +355,6 @@ def across(x, y):
     return Box(x - HALF_PAD, y - WIRE_HALF, x + HALF_PAD, y + WIRE_HALF)
 
 
-def straddling(columns, index, y0, y1, inputs, reach=4):
-    """Tracks index - k and index + 1 + k, for the least k from 1 to reach that has both free, when
-    the two centre tracks index and index + 1 hold the columns of an input pin pair."""
-    if not all(net in inputs for offset in (0, 1) for _, _, net in columns.taken.get(index + offset, [])):
-        return None
-    if all(columns.free(index + offset, y0, y1) for offset in (0, 1)):
-        return None
-    for k in range(1, reach + 1):
-        if columns.free(index - k, y0, y1) and columns.free(index + 1 + k, y0, y1):
-            return index - k, index + 1 + k
-    return None
-
-
 def pin_run(columns, middle, y0, y1, mirrored):
     """Left track of a free pin pair nearest middle: with its mirror image about middle free too
     when mirrored, else with a free track on either side."""
@@ -465,12 +457,6 @@ def build(name, stages, pins, rules, at=None):
         middle = centres[stages_used.pop()] if single else route.middle()
         y0, y1 = LOWEST - HALF_PAD, template.HEIGHT
         index = columns.index(middle - template.TRACK_PITCH / 2)
-        straddle = single and straddling(columns, index, y0, y1, set(pin_nets) - set(risers))
-        if straddle:
-            # the centre is another input pair's: the nearest free tracks either side of it, a mirror image
-            route.column = {net: columns.take(column, y0, y1, net) for column, net in zip(straddle, route.nets)}
-            route.centred = True
-            continue
         if not all(columns.free(index + offset, y0, y1) for offset in (0, 1)):
             index = pin_run(columns, middle, y0, y1, single)
             if single:
@@ -503,8 +489,8 @@ def build(name, stages, pins, rules, at=None):
             high = max(gate.bar.x1 for gate in route.gates) + GUARD
             windows.append((max(HALF_PAD, low), min(frame.width - HALF_PAD, high)))
     bounds = list(zip(edges, edges[1:]))
-    for route in sorted(routes, key=lambda r: (r.rank(pin_nets), r.span(), r.nets)):
-        route.plan(lines, frame.width, pin_nets, windows, bounds)
+    ordered = sorted(routes, key=lambda r: (r.rank(pin_nets), r.span(), r.nets))
+    lines = plan_routes(ordered, lines, frame.width, pin_nets, windows, bounds)
 
     # A twisted pin pair off its stage's centre gets a second pair of pin columns, each net's
     # at the mirror image of the other net's first column about the twist, so that the pair is
@@ -591,6 +577,18 @@ def build(name, stages, pins, rules, at=None):
     return canvas
 
 
+def height_pairs(ordered):
+    """Two line heights, lower first where ordered: pairs 1 um or more apart first, then by order
+    of use; pairs that take the landing height come after all others."""
+    def choices(heights):
+        found = [(one, other) for one in heights for other in heights
+                 if (one < other if ordered else one != other)]
+        return sorted(found, key=lambda h: (abs(h[1] - h[0]) < 1.0,
+                                             ALL_HEIGHTS.index(h[0]) + ALL_HEIGHTS.index(h[1])))
+    first = choices(HEIGHTS)
+    return first + [pair for pair in choices(ALL_HEIGHTS) if pair not in first]
+
+
 def pairs_of(pins, stages):
     """Each net of the upper routing band and the pair it belongs to, as a frozenset."""
     found = {}
@@ -603,12 +601,45 @@ def pairs_of(pins, stages):
     return found
 
 
+def plan_routes(routes, lines, *arguments, trials=PLAN_TRIALS):
+    """Heights of every route in turn, each taking its first choice that leaves the later routes a
+    choice too; where none does, the earlier routes take their next choices."""
+    count = 0
+    deepest = [0]
+
+    def solve(index, current):
+        nonlocal count
+        if index == len(routes):
+            return current
+        deepest[0] = max(deepest[0], index)
+        for trial in routes[index].options(current, *arguments):
+            count += 1
+            if count > trials:
+                raise PairError(f"no Metal3 heights found for every pair within {trials} trials")
+            found = solve(index + 1, trial)
+            if found is not None:
+                return found
+        return None
+
+    found = solve(0, lines)
+    if found is None:
+        first, second = routes[deepest[0]].nets
+        raise PairError(f"no Metal3 heights left for the pair {first}/{second}")
+    return found
+
+
 class Lines:
     """Metal3 line pieces at each height, and Metal4 pieces, for conflict checks."""
 
     def __init__(self):
-        self.metal3 = {height: [] for height in HEIGHTS}
+        self.metal3 = {height: [] for height in ALL_HEIGHTS}
         self.metal4 = []
+
+    def copy(self):
+        other = Lines()
+        other.metal3 = {height: list(pieces) for height, pieces in self.metal3.items()}
+        other.metal4 = list(self.metal4)
+        return other
 
     def free(self, height, x0, x1):
         return all(x1 + METAL_SPACE <= a or b + METAL_SPACE <= x0 for a, b in self.metal3[height])
@@ -671,10 +702,13 @@ class Route:
         """Width of the pair's gates."""
         return max(gate.bar.x1 for gate in self.gates) - min(gate.bar.x0 for gate in self.gates)
 
-    def plan(self, lines, width, pin_nets=frozenset(), windows=(), bounds=()):
+    def options(self, lines, width, pin_nets=frozenset(), windows=(), bounds=()):
+        """Each choice of heights that fits beside the lines taken, in order of preference, as a copy
+        of lines with the route's own pieces taken; the route holds the choice last given."""
         first, second = self.nets
+        self.heights, self.extent, self.kind = (), {}, None
+        self.twisted, self.twist, self.twists = False, None, []
         a, b = self.reach(first), self.reach(second)
-        left_column, right_column = sorted(self.column.values())
         if self.split() and (self.centred or first not in pin_nets):
             self.kind = "split"
             longest = max(a[1] - a[0], b[1] - b[0])
@@ -682,12 +716,13 @@ class Route:
             b = (b[0], max(b[1], b[0] + longest))
             if a[0] < HALF_PAD or b[1] > width - HALF_PAD:
                 raise PairError(f"the lines of {first}/{second} leave the cell")
-            for height in HEIGHTS:
+            for height in ALL_HEIGHTS:
                 if lines.free(height, *a) and lines.free(height, *b):
-                    lines.take(height, *a)
-                    lines.take(height, *b)
-                    self.heights, self.extent = (height,), {first: a, second: b}
-                    return
+                    trial = lines.copy()
+                    trial.take(height, *a)
+                    trial.take(height, *b)
+                    self.kind, self.heights, self.extent = "split", (height,), {first: a, second: b}
+                    yield trial
         if self.crossed():
             self.kind = "crossed"
             hop = snap(self.column[first] + template.TRACK_PITCH)
@@ -698,23 +733,28 @@ class Route:
                 bridge = [Box(column - WIRE_HALF, height - WIRE_HALF, hop + WIRE_HALF, height + WIRE_HALF),
                           Box(column - WIRE_HALF, min(height, LANDING) - HALF_PAD, column + WIRE_HALF,
                               max(height, LANDING) + HALF_PAD)]
-                if (lines.free(height, *a) and lines.free(height, *b)
+                pad = (column - LANDING_PAD / 2, column + LANDING_PAD / 2)
+                if (lines.free(height, *a) and lines.free(height, *b) and lines.free(LANDING, *pad)
                         and all(lines.free4(box) for box in bridge)):
-                    lines.take(height, *a)
-                    lines.take(height, *b)
-                    lines.metal4 += bridge
-                    self.heights, self.extent = (height, LANDING), {first: a, second: b}
-                    return
-            raise PairError(f"no Metal3 height left for the pair {first}/{second}")
+                    trial = lines.copy()
+                    trial.take(height, *a)
+                    trial.take(height, *b)
+                    trial.take(LANDING, *pad)
+                    trial.metal4 += bridge
+                    self.kind, self.heights, self.extent = "crossed", (height, LANDING), {first: a, second: b}
+                    yield trial
+            return
         self.kind = "parallel"
         self.twisted = first in pin_nets
         if not self.twisted:
             touched = self.stages_touched(bounds)
             if len(touched) > 1:
                 self.twisted = True
-                return self.plan_stage_twists(lines, [bounds[number] for number in touched])
-            return self.plan_apart(lines, self.even(a, windows), self.even(b, windows))
-        return self.plan_twist(lines, a, b, width)
+                yield from self.stage_twist_options(lines, [bounds[number] for number in touched])
+                return
+            yield from self.apart_options(lines, self.even(a, windows), self.even(b, windows))
+            return
+        yield from self.twist_options(lines, a, b, width)
 
     def stages_touched(self, bounds):
         """Numbers of the stages from the leftmost to the rightmost that the pair's gates and columns lie in."""
@@ -722,7 +762,7 @@ class Route:
         found = [number for number, (low, high) in enumerate(bounds) if any(low <= x < high for x in xs)]
         return list(range(min(found), max(found) + 1)) if found else []
 
-    def plan_stage_twists(self, lines, spans):
+    def stage_twist_options(self, lines, spans):
         """An inner pair over several stages: both nets over the whole of each stage that it reaches,
         on two heights that they swap at each stage's centre, so that each stage, itself a mirror
         image, sees both nets alike."""
@@ -732,24 +772,22 @@ class Route:
         for twist in twists:
             if any(abs(x - twist) < TWIST_BRIDGE for x in [self.column[second]] + self.mirrors_of(second)):
                 raise PairError(f"the column of {second} lies under its bridge at the twist x = {twist:g} um")
-        choices = sorted(((lower, upper) for lower in HEIGHTS for upper in HEIGHTS if lower < upper),
-                         key=lambda h: (h[1] - h[0] < 1.0, HEIGHTS.index(h[0]) + HEIGHTS.index(h[1])))
-        for lower, upper in choices:
+        for lower, upper in height_pairs(ordered=True):
             metal4 = [box for number, twist in enumerate(twists)
                       for box in twist_metal4(twist, lower, upper, bridge_low=number % 2 == 1)]
             if (lines.free(lower, x0, x1) and lines.free(upper, x0, x1)
                     and all(lines.free4(box) for box in metal4)):
-                lines.take(lower, x0, x1)
-                lines.take(upper, x0, x1)
-                lines.metal4 += metal4
+                trial = lines.copy()
+                trial.take(lower, x0, x1)
+                trial.take(upper, x0, x1)
+                trial.metal4 += metal4
                 self.heights, self.extent, self.twists = (lower, upper), {first: (x0, x1), second: (x0, x1)}, twists
-                return
-        raise PairError(f"no Metal3 heights left for the pair {first}/{second} over its stages")
+                yield trial
 
     def mirrors_of(self, net):
         return [self.mirrors[net]] if net in self.mirrors else []
 
-    def plan_twist(self, lines, a, b, width):
+    def twist_options(self, lines, a, b, width):
         """Both nets over one span, even about a twist at its middle, on two heights."""
         first, second = self.nets
         low, high = min(a[0], b[0]), max(a[1], b[1])
@@ -762,20 +800,18 @@ class Route:
                 x0, x1 = twist - reach, twist + reach
                 if x0 < HALF_PAD or x1 > width - HALF_PAD:
                     continue
-                choices = sorted(((lower, upper) for lower in HEIGHTS for upper in HEIGHTS if lower < upper),
-                                 key=lambda h: (h[1] - h[0] < 1.0, HEIGHTS.index(h[0]) + HEIGHTS.index(h[1])))
-                for lower, upper in choices:
+                for lower, upper in height_pairs(ordered=True):
                     metal4 = twist_metal4(twist, lower, upper)
                     if (lines.free(lower, x0, x1) and lines.free(upper, x0, x1)
                             and all(lines.free4(box) for box in metal4)):
-                        lines.take(lower, x0, x1)
-                        lines.take(upper, x0, x1)
-                        lines.metal4 += metal4
+                        trial = lines.copy()
+                        trial.take(lower, x0, x1)
+                        trial.take(upper, x0, x1)
+                        trial.metal4 += metal4
                         self.twists = [twist]
                         self.heights, self.extent, self.twist = (lower, upper), {first: (x0, x1),
                                                                                  second: (x0, x1)}, twist
-                        return
-        raise PairError(f"no Metal3 heights or twist left for the pair {first}/{second}")
+                        yield trial
 
     @staticmethod
     def even(extent, windows):
@@ -790,18 +826,16 @@ class Route:
             x0, x1 = min(x0, centre - reach), max(x1, centre + reach)
         return x0, x1
 
-    def plan_apart(self, lines, a, b):
+    def apart_options(self, lines, a, b):
         """Inner nets on two heights, each over its own extent."""
         first, second = self.nets
-        choices = sorted(((one, other) for one in HEIGHTS for other in HEIGHTS if one != other),
-                         key=lambda h: (abs(h[1] - h[0]) < 1.0, HEIGHTS.index(h[0]) + HEIGHTS.index(h[1])))
-        for one, other in choices:
+        for one, other in height_pairs(ordered=False):
             if lines.free(one, *a) and lines.free(other, *b):
-                lines.take(one, *a)
-                lines.take(other, *b)
+                trial = lines.copy()
+                trial.take(one, *a)
+                trial.take(other, *b)
                 self.heights, self.extent = (one, other), {first: a, second: b}
-                return
-        raise PairError(f"no Metal3 height left for the pair {first}/{second}")
+                yield trial
 
     def rank(self, pin_nets):
         """Cross-coupled pairs take the nearest heights, then side-by-side pairs, then the rest,

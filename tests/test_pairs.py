@@ -125,65 +125,18 @@ def test_halves_mirror(drawn, rules, name, layer):
         assert {(2 * centre - box[2], box[1], 2 * centre - box[0], box[3]) for box in inside} == inside
 
 
-def straddled(pins, one, two):
-    """Whether the pins one and two stand either side of an adjacent pin pair, as far from it."""
-    middle = one[0] + one[2] + two[0] + two[2]
-    for first, second in pins.values():
-        if (first, second) == (one, two):
-            continue
-        centre = first[0] + first[2] + second[0] + second[2]
-        if centre == middle and abs((first[0] + first[2]) - (second[0] + second[2])) == 2 * nm(template.TRACK_PITCH):
-            return True
-    return False
-
-
 @pytest.mark.parametrize("name", CELLS)
 def test_pins_adjacent_and_at_top(rules, name):
-    """Every pin pair is on adjacent tracks, or straddles the adjacent pin pair at its stage's centre."""
     module = build.load_cell(name)
     cell = module.build(rules).cell
     pins = pin_boxes(cell, "Metal2")
-    adjacent = {first: (sorted(pins[first])[0], sorted(pins[second])[0]) for first, second in module.PINS
-                if len(pins[first]) == 1}
     for first, second in module.PINS:
         ones, twos = sorted(pins[first]), sorted(pins[second])
         assert ones and len(ones) == len(twos) <= 2
         for one, two in zip(ones, twos):
-            apart = abs((one[0] + one[2]) - (two[0] + two[2]))
-            assert apart == 2 * nm(template.TRACK_PITCH) or straddled(adjacent, one, two), (first, one, two)
+            assert abs((one[0] + one[2]) - (two[0] + two[2])) == 2 * nm(template.TRACK_PITCH)
             assert one[3] == two[3] == nm(template.HEIGHT)
             assert one[2] - one[0] == nm(template.TRACK_WIDTH)
-
-
-def test_dffand_b_pins_straddle_the_a_pins(rules):
-    module = build.load_cell("cml_dffand")
-    pins = pin_boxes(module.build(rules).cell, "Metal2")
-    (a,), (a_n,), (b,), (b_n,) = (pins[net] for net in ("A", "A_N", "B", "B_N"))
-    assert a[0] - b[0] == b_n[0] - a_n[0] == 2 * nm(template.TRACK_PITCH)
-
-
-def test_straddling_takes_the_nearest_free_tracks_beside_an_input_pair():
-    columns = pairs.Columns(20.0)
-    for index, net in ((10, "A"), (11, "A_N"), (9, "M_N"), (12, "M")):
-        columns.take(index, 0, 7, net)
-    assert pairs.straddling(columns, 10, 0, 7, {"A", "A_N"}) == (8, 13)
-    columns.take(13, 0, 7, "other")
-    assert pairs.straddling(columns, 10, 0, 7, {"A", "A_N"}) == (7, 14)
-
-
-def test_straddling_only_beside_an_input_pair():
-    columns = pairs.Columns(20.0)
-    for index, net in ((10, "Q"), (11, "Q_N")):
-        columns.take(index, 0, 7, net)
-    assert pairs.straddling(columns, 10, 0, 7, {"D", "D_N"}) is None
-    assert pairs.straddling(pairs.Columns(20.0), 10, 0, 7, {"D", "D_N"}) is None
-
-
-def test_straddling_finds_nothing_within_its_reach():
-    columns = pairs.Columns(20.0)
-    for index in range(6, 16):
-        columns.take(index, 0, 7, "A" if index == 10 else "A_N" if index == 11 else "other")
-    assert pairs.straddling(columns, 10, 0, 7, {"A", "A_N"}, reach=4) is None
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -425,3 +378,79 @@ def test_tied_gate_joins_a_source_at_one_end(rules, side, fingers, end):
                and box[0][0] < strip.x1 and box[1][0] > strip.x0 for box in added)
     others = [one for one in placed.stripes if one is not stripe]
     assert not any(box[0][0] < one["x"] < box[1][0] for box in added for one in others)
+
+
+class FakeRoute:
+    """A route that wants one height from its list, in order, over one span."""
+
+    def __init__(self, nets, heights, span=(0.0, 10.0)):
+        self.nets, self.wanted, self.span = nets, heights, span
+        self.heights = ()
+
+    def options(self, lines, *arguments):
+        for height in self.wanted:
+            if lines.free(height, *self.span):
+                trial = lines.copy()
+                trial.take(height, *self.span)
+                self.heights = (height,)
+                yield trial
+
+
+def test_plan_routes_takes_each_first_choice_that_fits():
+    first, second = FakeRoute(("A", "A_N"), [5.55, 6.55]), FakeRoute(("B", "B_N"), [6.55, 5.55])
+    pairs.plan_routes([first, second], pairs.Lines())
+    assert first.heights == (5.55,) and second.heights == (6.55,)
+
+
+def test_plan_routes_goes_back_when_a_later_route_is_left_nothing():
+    # the greedy first choice of the first route takes the only height that the second can use
+    first, second = FakeRoute(("A", "A_N"), [5.55, 6.55]), FakeRoute(("B", "B_N"), [5.55])
+    lines = pairs.plan_routes([first, second], pairs.Lines())
+    assert first.heights == (6.55,) and second.heights == (5.55,)
+    assert lines.metal3[5.55] == [(0.0, 10.0)] and lines.metal3[6.55] == [(0.0, 10.0)]
+
+
+def test_plan_routes_with_no_way_names_the_route_left_without_heights():
+    routes = [FakeRoute(("A", "A_N"), [5.55]), FakeRoute(("B", "B_N"), [5.55]), FakeRoute(("C", "C_N"), [6.55])]
+    with pytest.raises(pairs.PairError, match="no Metal3 heights left for the pair B/B_N"):
+        pairs.plan_routes(routes, pairs.Lines())
+
+
+def test_plan_routes_stops_after_its_trials():
+    routes = [FakeRoute(("A", "A_N"), list(pairs.HEIGHTS)), FakeRoute(("B", "B_N"), list(pairs.HEIGHTS)),
+              FakeRoute(("C", "C_N"), [])]
+    with pytest.raises(pairs.PairError, match="within 35 trials"):
+        pairs.plan_routes(routes, pairs.Lines(), trials=35)
+    # the same three routes take 6 + 30 trials to be refused
+    with pytest.raises(pairs.PairError, match="pair C/C_N"):
+        pairs.plan_routes(routes, pairs.Lines(), trials=36)
+
+
+def test_landing_height_comes_after_every_other_pair():
+    ordered = pairs.height_pairs(ordered=True)
+    first_landing = min(index for index, pair in enumerate(ordered) if pairs.LANDING in pair)
+    assert all(pairs.LANDING not in pair for pair in ordered[:first_landing])
+    assert all(pairs.LANDING in pair for pair in ordered[first_landing:])
+    assert len(ordered) == 21 and all(low < high for low, high in ordered)
+    assert len(pairs.height_pairs(ordered=False)) == 42
+
+
+def test_dffand_b_pair_takes_the_landing_height(rules):
+    """The master holds the A pins' line, the B pair's twist, and the twists of M and CKI, seven
+    heights: only the landing height, free of crossed pairs outside the slave, leaves room."""
+    captured = []
+    original = pairs.plan_routes
+
+    def spy(routes, *arguments, **keywords):
+        found = original(routes, *arguments, **keywords)
+        captured.extend(routes)
+        return found
+
+    pairs.plan_routes = spy
+    try:
+        build.load_cell("cml_dffand").build(rules)
+    finally:
+        pairs.plan_routes = original
+    heights = {route.nets: route.heights for route in captured}
+    assert pairs.LANDING in heights[("B", "B_N")]
+    assert all(pairs.LANDING not in value for nets, value in heights.items() if nets not in (("B", "B_N"), ("Q", "Q_N")))
