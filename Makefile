@@ -29,6 +29,7 @@ extract: gds
 dc: extract
 	$(PYTHON) -m knurl.dcbench cml_latch
 	$(PYTHON) -m knurl.dcbench cml_dff
+	$(PYTHON) -m knurl.dcbench cml_dffand
 
 characterise: extract
 	@start=$$(date +%s); \

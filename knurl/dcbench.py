@@ -23,14 +23,34 @@ LATCH_FIGURES = {
     "tail_ua": ("tail_master_ua", "tail_slave_ua"),
     "swing_mv": ("swing_master_low_mv", "swing_master_high_mv", "swing_slave_low_mv", "swing_slave_high_mv"),
 }
-LEAST_OF = {"cml_latch": LC_SHIFTS, "cml_dff": {**LATCH_FIGURES, **LC_SHIFTS}}
+# the flip-flop with the merged AND: each latch's swing in every state of A and B, taken in the
+# sense of A·B, with the clock high and low; the master's swing for A·B = 1 and A·B = 0 apart
+AND_STATES = ("a1b1", "a0b1", "a1b0", "a0b0")
+
+
+def state_swings(latch, states):
+    return tuple(f"swing_{latch}_{state}_{clock}_mv" for state in states for clock in ("high", "low"))
+
+
+AND_FIGURES = {
+    "tail_vds_v": LATCH_FIGURES["tail_vds_v"],
+    "tail_ua": LATCH_FIGURES["tail_ua"],
+    "swing_one_mv": state_swings("master", AND_STATES[:1]),
+    "swing_zero_mv": state_swings("master", AND_STATES[1:]),
+    "swing_slave_mv": state_swings("slave", AND_STATES),
+    "swing_mv": ("swing_one_mv", "swing_zero_mv", "swing_slave_mv"),
+}
+LEAST_OF = {"cml_latch": LC_SHIFTS, "cml_dff": {**LATCH_FIGURES, **LC_SHIFTS},
+            "cml_dffand": {**AND_FIGURES, **LC_SHIFTS}}
 
 # parts of the cell's supply current, each read from copies of its own resistors
-SUPPLY_PARTS = {"cml_latch": ("tail_ua", "buffer_ua"), "cml_dff": ("tail_master_ua", "tail_slave_ua", "buffer_ua")}
+SUPPLY_PARTS = {"cml_latch": ("tail_ua", "buffer_ua"), "cml_dff": ("tail_master_ua", "tail_slave_ua", "buffer_ua"),
+                "cml_dffand": ("tail_master_ua", "tail_slave_ua", "buffer_ua")}
 
 # nets inside the cell that its bench reads by name
 BUFFER_NETS = ("TB", "CMB", "CKI", "CKI_N")
-INTERNAL_NETS = {"cml_latch": ("TAIL",) + BUFFER_NETS, "cml_dff": ("TM", "TS", "M", "M_N") + BUFFER_NETS}
+INTERNAL_NETS = {"cml_latch": ("TAIL",) + BUFFER_NETS, "cml_dff": ("TM", "TS", "M", "M_N") + BUFFER_NETS,
+                 "cml_dffand": ("TM", "TS", "M", "M_N") + BUFFER_NETS}
 
 # share of the cell's supply current by which its parts may miss it
 SPLIT_SHARE = 0.01

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from knurl import dcbench, ngspice, pairs, rules as kit_rules, schematic, spec as cml_spec
+from knurl import dcbench, ngspice, pairs, rules as kit_rules, schematic, slicedeck, spec as cml_spec
 from knurl.dcbench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -751,3 +751,256 @@ def test_latch_bench_on_the_extraction(latch_extracted, measured):
     # the drawn cell's DC figures are the schematic's, wiring adding no DC path
     for name in ("tail_vds_v", "tail_ua", "buffer_ua", "lc_shift_mv"):
         assert latch_extracted[name] == pytest.approx(measured[name], rel=0.02)
+
+
+# flip-flop with the merged AND: the least of its two latches in every state of A and B
+
+DFFAND_BENCH = ROOT / "benches" / "dffand_dc.sp"
+DFFAND_NETLIST = ROOT / "build" / "extracted" / "cml_dffand.spice"
+ZERO_STATES = ("a0b1", "a1b0", "a0b0")
+CLOCKS = ("high", "low")
+MASTER_ONE = tuple(f"swing_master_a1b1_{clock}_mv" for clock in CLOCKS)
+MASTER_ZERO = tuple(f"swing_master_{state}_{clock}_mv" for state in ZERO_STATES for clock in CLOCKS)
+SLAVE = tuple(f"swing_slave_{state}_{clock}_mv" for state in ("a1b1",) + ZERO_STATES for clock in CLOCKS)
+DFFAND_PARTS = {
+    "tail_vds_master_v": 0.2, "tail_vds_slave_v": 0.21, "tail_master_ua": 145.0, "tail_slave_ua": 146.0,
+    "buffer_tail_vds_v": 0.3, "buffer_ua": 144.0, "lc_shift_high_mv": 140.0, "lc_shift_low_mv": 141.0,
+    "cell_ua": 435.0, **{name: 270.0 + index for index, name in enumerate(MASTER_ONE + MASTER_ZERO + SLAVE)},
+}
+
+
+def dffand_figures(parts=DFFAND_PARTS):
+    # the swing groups come before the swing that is their least
+    figures = dict(parts)
+    for figure, names in dcbench.LEAST_OF["cml_dffand"].items():
+        figures[figure] = min(figures[name] for name in names)
+    return figures
+
+
+def test_dffand_swing_groups():
+    groups = dcbench.LEAST_OF["cml_dffand"]
+    assert sorted(groups["swing_one_mv"]) == sorted(MASTER_ONE)
+    assert sorted(groups["swing_zero_mv"]) == sorted(MASTER_ZERO)
+    assert sorted(groups["swing_slave_mv"]) == sorted(SLAVE)
+    assert sorted(groups["swing_mv"]) == ["swing_one_mv", "swing_slave_mv", "swing_zero_mv"]
+    assert dcbench.SUPPLY_PARTS["cml_dffand"] == dcbench.SUPPLY_PARTS["cml_dff"]
+
+
+def test_dffand_bench_prints_every_part():
+    printed = re.findall(r'^echo "(\w+) = \$&\1"$', DFFAND_BENCH.read_text(), re.M)
+    assert len(printed) == len(set(printed))
+    needed = set(dcbench.LEAST_AT_CASE) | set(dcbench.SUPPLY_PARTS["cml_dffand"]) | {"cell_ua"}
+    for figure, names in dcbench.LEAST_OF["cml_dffand"].items():
+        needed |= {figure, *names}
+    assert needed <= set(printed)
+
+
+def test_dffand_normal_output():
+    figures = dcbench.parse_figures(case("dffand_normal.out"))
+    dcbench.least_of(figures, dcbench.LEAST_OF["cml_dffand"])
+    dcbench.supply_split(figures, dcbench.SUPPLY_PARTS["cml_dffand"])
+    assert figures["tail_vds_v"] == figures["tail_vds_slave_v"] == 0.214493
+    assert figures["tail_ua"] == figures["tail_slave_ua"] == 148.334
+    assert figures["swing_one_mv"] == figures["swing_master_a1b1_low_mv"] == 255.743
+    assert figures["swing_zero_mv"] == figures["swing_master_a0b1_low_mv"] == 274.655
+    assert figures["swing_mv"] == figures["swing_slave_mv"] == figures["swing_slave_a1b1_high_mv"] == 255.721
+    assert figures["buffer_tail_vds_v"] == 0.30349 and figures["buffer_ua"] == 143.695
+    assert figures["lc_shift_mv"] == 139.141
+    assert all(verdicts(figures).values())
+
+
+# pairs of parts of one judged figure, across the groups of the swing as well as within them
+DFFAND_RIVALS = [
+    ("tail_vds_v", "tail_vds_master_v", "tail_vds_slave_v"),
+    ("tail_ua", "tail_master_ua", "tail_slave_ua"),
+    ("swing_mv", "swing_master_a1b1_low_mv", "swing_master_a1b1_high_mv"),
+    ("swing_mv", "swing_master_a1b1_low_mv", "swing_master_a1b0_low_mv"),
+    ("swing_mv", "swing_master_a0b1_low_mv", "swing_master_a0b0_high_mv"),
+    ("swing_mv", "swing_master_a1b1_high_mv", "swing_slave_a0b0_low_mv"),
+    ("swing_mv", "swing_master_a1b0_low_mv", "swing_slave_a1b1_high_mv"),
+    ("lc_shift_mv", "lc_shift_high_mv", "lc_shift_low_mv"),
+]
+
+
+@pytest.mark.parametrize("figure, first, second", DFFAND_RIVALS)
+def test_dffand_least_judged_in_both_orders(figure, first, second):
+    least = LEAST[dcbench.LEAST_AT_CASE[figure]]
+    for low, high in ((first, second), (second, first)):
+        parts = dict(DFFAND_PARTS, **{low: least - 1e-3, high: least + 50})
+        figures = dffand_figures(parts)
+        dcbench.least_of(figures, dcbench.LEAST_OF["cml_dffand"])
+        assert figures[figure] == least - 1e-3
+        result = verdicts(figures)
+        assert result.pop(figure) is False
+        assert all(result.values())
+
+
+@pytest.mark.parametrize("group", ["swing_one_mv", "swing_zero_mv", "swing_slave_mv"])
+def test_dffand_swing_group_not_its_least(group):
+    # the group is printed above its least while the swing is the least of the groups as printed
+    figures = dffand_figures()
+    figures[group] += 10.0
+    figures["swing_mv"] = min(figures[name] for name in dcbench.LEAST_OF["cml_dffand"]["swing_mv"])
+    with pytest.raises(BenchError, match=f"{group} = .* is not the least"):
+        dcbench.least_of(figures, dcbench.LEAST_OF["cml_dffand"])
+
+
+@pytest.mark.parametrize("name", ["tail_vds_v", "tail_slave_ua", "swing_master_a0b0_low_mv", "swing_zero_mv",
+                                  "swing_slave_a1b0_high_mv", "lc_shift_low_mv"])
+def test_dffand_least_missing_figure(name):
+    figures = {key: value for key, value in dffand_figures().items() if key != name}
+    with pytest.raises(BenchError, match=f"did not print {name}"):
+        dcbench.least_of(figures, dcbench.LEAST_OF["cml_dffand"])
+
+
+@pytest.fixture(scope="module")
+def dffand_schematic(tmp_path_factory):
+    return schematic.write("cml_dffand", tmp_path_factory.mktemp("dffand_schematic"))
+
+
+def dffand_run(netlist, corner, folder, bench=DFFAND_BENCH):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    pdk_root = ngspice.pdk_root()
+    deck = dcbench.deck_text(bench, netlist, corner, pdk_root, dcbench.spice_includes())
+    return dcbench.run(deck, folder, pdk_root)
+
+
+@pytest.fixture(scope="module", params=["schematic", "extracted"])
+def dffand_measured(request, tmp_path_factory, bcs, dffand_schematic):
+    if request.param == "schematic":
+        netlist = dffand_schematic
+    else:
+        assert DFFAND_NETLIST.is_file(), f"{DFFAND_NETLIST} is missing: run signoff extract"
+        netlist = DFFAND_NETLIST
+    return dffand_run(netlist, bcs, tmp_path_factory.mktemp("dffand_bench"))
+
+
+def test_dffand_bench_least_and_split(dffand_measured):
+    dcbench.least_of(dffand_measured, dcbench.LEAST_OF["cml_dffand"])
+    dcbench.supply_split(dffand_measured, dcbench.SUPPLY_PARTS["cml_dffand"])
+
+    # every swing is taken in the sense of A·B, so each is positive in a good cell
+    for name in MASTER_ONE + MASTER_ZERO + SLAVE:
+        assert dffand_measured[name] > 200, name
+
+
+@pytest.fixture(scope="module")
+def and_master(tmp_path_factory):
+    return slicedeck.and_dc(slicedeck.drawn_point(), "slow_rppd_bcs", tmp_path_factory.mktemp("and_dc"))
+
+
+def test_dffand_master_against_the_sizing_deck(dffand_measured, and_master):
+    # The sizing search's deck of the merged-AND master alone, at the drawn point, has its own clock
+    # buffer and replica bias. It takes the output with the master tracking, A·B = 1 as M above M_N
+    # and A = 1, B = 0 as M below it.
+    assert and_master["and_high_mv"] > 200 and and_master["and_low_mv"] < -200
+    assert dffand_measured["swing_master_a1b1_low_mv"] == pytest.approx(and_master["and_high_mv"], rel=0.03)
+    assert dffand_measured["swing_master_a1b0_low_mv"] == pytest.approx(-and_master["and_low_mv"], rel=0.03)
+    assert dffand_measured["tail_vds_master_v"] == pytest.approx(and_master["tail_vds_v"], rel=0.03)
+    assert dffand_measured["tail_master_ua"] == pytest.approx(and_master["tail_ua"], rel=0.02)
+
+
+def test_dffand_bench_against_the_dff(dffand_measured, dff_measured):
+    # buffer and slave are those of cml_dff, and the master holds through the same hold pair and loads
+    for name in ("buffer_tail_vds_v", "buffer_ua", "lc_shift_mv", "tail_vds_slave_v", "tail_slave_ua",
+                 "tail_master_ua"):
+        assert dffand_measured[name] == pytest.approx(dff_measured[name], rel=0.01), name
+    for state in ("a1b1",) + ZERO_STATES:
+        assert dffand_measured[f"swing_master_{state}_high_mv"] == \
+            pytest.approx(dff_measured["swing_master_high_mv"], rel=0.02), state
+        assert dffand_measured[f"swing_slave_{state}_low_mv"] == \
+            pytest.approx(dff_measured["swing_slave_low_mv"], rel=0.02), state
+        assert dffand_measured[f"swing_slave_{state}_high_mv"] == \
+            pytest.approx(dff_measured["swing_slave_high_mv"], rel=0.02), state
+
+    # no state of the master swings much past the holding master of cml_dff, so a doubled reading fails
+    for name in MASTER_ONE + MASTER_ZERO:
+        assert dffand_measured[name] < 1.05 * dff_measured["swing_master_high_mv"], name
+
+    # with B at L1 the B_N device still conducts a little while B is high, so A·B = 1 swings least
+    # of the tracking master's states
+    assert dffand_measured["swing_one_mv"] == dffand_measured["swing_master_a1b1_low_mv"]
+    assert dffand_measured["swing_one_mv"] < dffand_measured["swing_zero_mv"]
+
+
+def dffand_main(tmp_path, netlist, *extra):
+    return dcbench.main(["cml_dffand", "--netlist", str(netlist), "--out", str(tmp_path / "out"), *extra])
+
+
+def test_dffand_main_at_least(monkeypatch, tmp_path, capsys, dffand_schematic, dffand_measured):
+    values = {key: dffand_measured[figure] for figure, key in dcbench.LEAST_AT_CASE.items()}
+    with_least(monkeypatch, tmp_path, values, "cml_dffand")
+    assert dffand_main(tmp_path, dffand_schematic, "--case", "slow_rppd_bcs") is None
+    assert capsys.readouterr().out.count("  met ") == len(dcbench.LEAST_AT_CASE)
+    written = result(tmp_path, "cml_dffand", "slow_rppd_bcs")
+    assert (written["cell"], written["bench"]) == ("cml_dffand", "benches/dffand_dc.sp")
+    assert set(written["judged"]) == set(dcbench.LEAST_AT_CASE)
+
+
+@pytest.mark.parametrize("figure", sorted(dcbench.LEAST_AT_CASE))
+def test_dffand_main_just_above_least(monkeypatch, tmp_path, capsys, dffand_schematic, dffand_measured, figure):
+    key = dcbench.LEAST_AT_CASE[figure]
+    with_least(monkeypatch, tmp_path, {key: math.nextafter(dffand_measured[figure], math.inf)}, "cml_dffand")
+    with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
+        dffand_main(tmp_path, dffand_schematic, "--case", "slow_rppd_bcs")
+    assert f"FAIL {figure} " in capsys.readouterr().out
+
+
+def test_dffand_main_a_pair_swapped(tmp_path, capsys, dffand_schematic):
+    # a master whose A pair takes A_N computes (not A)·B, and the bench must read its swing in the
+    # sense of A·B as negative
+    text = dffand_schematic.read_text()
+    swapped = text.replace("XMAM M_N A SAM", "XMAM M_N A_N SAM").replace("XMANM M A_N SAM", "XMANM M A SAM")
+    assert swapped.count("A_N SAM") == 1 and swapped.count(" A SAM") == 1 and swapped != text
+    netlist = tmp_path / "cml_dffand.spice"
+    netlist.write_text(swapped)
+    with pytest.raises(SystemExit, match=r"1 figure\(s\) below their least value"):
+        dffand_main(tmp_path, netlist, "--case", "slow_rppd_bcs")
+    assert "FAIL swing_mv " in capsys.readouterr().out
+    figures = result(tmp_path, "cml_dffand", "slow_rppd_bcs")["figures"]
+    for name in ("swing_master_a1b1_low_mv", "swing_master_a0b1_low_mv", "swing_slave_a1b1_high_mv"):
+        assert figures[name] < -200, name
+
+
+def test_dffand_main_supply_split_missed(tmp_path, dffand_schematic):
+    # a bench whose copies miss one load of the master reads half its current
+    bench = tmp_path / "dffand_dc.sp"
+    text = DFFAND_BENCH.read_text()
+    assert text.count("(i(vcm)[0] + i(vcmn)[0])") == 1
+    bench.write_text(text.replace("(i(vcm)[0] + i(vcmn)[0])", "i(vcm)[0]"))
+    with pytest.raises(SystemExit, match="tail_master_ua \\+ tail_slave_ua \\+ buffer_ua add up to"):
+        dffand_main(tmp_path, dffand_schematic, "--bench", str(bench), "--case", "slow_rppd_bcs")
+
+
+def test_dffand_main_missing_netlist(monkeypatch, tmp_path):
+    with pytest.raises(SystemExit, match="no netlist .*absent.spice"):
+        dffand_main(tmp_path, tmp_path / "absent.spice")
+    monkeypatch.setattr(dcbench, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="no extracted netlist .*cml_dffand.spice"):
+        dcbench.main(["cml_dffand", "--out", str(tmp_path / "out")])
+
+
+@pytest.mark.parametrize("net", dcbench.INTERNAL_NETS["cml_dffand"])
+def test_dffand_main_netlist_without_an_internal_net(tmp_path, dffand_schematic, net):
+    netlist = tmp_path / "cml_dffand.spice"
+    renamed = re.sub(rf"(?<=\s){net}(?=\s)", f"{net}X", dffand_schematic.read_text())
+    netlist.write_text(renamed)
+    with pytest.raises(SystemExit, match=f"has no net {net} in cml_dffand"):
+        dffand_main(tmp_path, netlist)
+
+
+def test_dffand_main_netlist_of_another_cell(tmp_path, dff_schematic):
+    with pytest.raises(SystemExit, match="has no net TM TS M M_N TB CMB CKI CKI_N in cml_dffand"):
+        dffand_main(tmp_path, dff_schematic)
+
+
+def test_dffand_main_bench_without_figures(tmp_path, dffand_schematic):
+    with pytest.raises(SystemExit, match="printed no figures"):
+        dffand_main(tmp_path, dffand_schematic, "--bench", str(CASES / "dffand_no_figure.sp"))
+
+
+def test_dffand_main_garbled_netlist(tmp_path):
+    netlist = tmp_path / "cml_dffand.spice"
+    netlist.write_text("* cml_dffand\n.subckt cml_dffand A A_N B B_N CK CK_N Q Q_N VBN VDD VSS\nXMTM TM VBN VSS\n")
+    with pytest.raises(SystemExit, match="dcbench: "):
+        dffand_main(tmp_path, netlist)
