@@ -16,7 +16,7 @@ The findings below come from the design review of the plan, made before any cell
      - At ss, 1.08 V, 125 C with rppd wcs, 4 um pairs and a mirrored 12/0.5 um tail, the top pair's source sits at 0.436 V, the tails get 0.144 to 0.167 V and 75 to 82 uA, and the swing falls to 206 to 266 mV.
      - blocker
      - Switching pairs sized for gm/ID of 14 or more at I0/2, the headroom budget built down from the top pair, a replica bias that holds the clock and tail devices at their real voltages, and least DC figures stated per cell.
-     - Signoff bench latch_dc with rows latch_tail_vds, latch_tail_current and latch_swing at both locked corners; ``knurl.dcbench`` runs the same deck at ss with rppd bcs. Later stacked cells get their own DC bench.
+     - Signoff bench latch_dc with rows latch_tail_vds, latch_tail_current and latch_swing at both locked corners; ``knurl.dcbench`` runs the same deck at ss with rppd bcs. The stacked cells have their own benches, dff_dc and dffand_dc, the latter with the master's swing for A·B = 1 and for each A·B = 0 state.
    * - 2
      - With 8 fF per output and one cml_buf_2 on six clock pairs the prescaler divides 5.66 and 5.13 at 2 GHz at the slow corner, and the clock swing drops to 218 mV.
      - blocker
@@ -136,7 +136,7 @@ The findings below come from the design review of the plan, made before any cell
      - The cell's own buffer with an rppd common-mode resistor at wcs sets the clock high level at 0.781 V instead of the 0.840 V of an ideal source, and the drawn latch's tail falls to 0.143 V and 86.9 uA.
      - blocker
      - The replica derives the clock high level from a copy of the buffer, each buffer's tail is sized to carry its current at its own drain-source voltage, the LC shift is chosen at slow with rppd wcs and checked at bcs, and the DC figures of a point are taken through its own buffer.
-     - ``knurl.slicedeck.replica_subckt`` and ``sizes`` (two DC runs size each buffer's tail; tests/test_slicedeck.py checks the sized tails within 1% and the common-mode drop against a hand calculation). The LC shift is an axis of the search, which kept 160 mV: 200 and 240 mV leave the tail under 0.15 V at slow. ``python3 -m knurl.sizing classes`` gives the latch and the merged AND through their own buffer at slow and with rppd bcs. The DC benches latch_dc and dff_dc drive CK at L1 through the cell's own buffer and judge its tail voltage and current at the clock crossing and its LC shift with the clock high and low in rows latch_buffer_tail_vds, latch_buffer_current, latch_lc_shift and their dff counterparts. tests/test_dcbench.py compares them with a half buffer, the buffer's tail alone and the replica's copy of the buffer. cml_latch and cml_dff are drawn with their own buffer, at I0 rather than at the bench's 0.5 share, whose 4000 ohm loads the frame holds only folded (doc/cells.rst); benches/replica_bias.sp takes the clock high level from a copy of the drawn buffer.
+     - ``knurl.slicedeck.replica_subckt`` and ``sizes`` (two DC runs size each buffer's tail; tests/test_slicedeck.py checks the sized tails within 1% and the common-mode drop against a hand calculation). The LC shift is an axis of the search, which kept 160 mV: 200 and 240 mV leave the tail under 0.15 V at slow. ``python3 -m knurl.sizing classes`` gives the latch and the merged AND through their own buffer at slow and with rppd bcs. The DC benches latch_dc and dff_dc drive CK at L1 through the cell's own buffer and judge its tail voltage and current at the clock crossing and its LC shift with the clock high and low in rows latch_buffer_tail_vds, latch_buffer_current, latch_lc_shift and their dff and dffand counterparts; dffand_dc does the same for cml_dffand. tests/test_dcbench.py compares them with a half buffer, the buffer's tail alone and the replica's copy of the buffer. cml_latch and cml_dff are drawn with their own buffer, at I0 rather than at the bench's 0.5 share, whose 4000 ohm loads the frame holds only folded (Pair cells, Sizes); benches/replica_bias.sp takes the clock high level from a copy of the drawn buffer.
    * - 26
      - cml_dff's setup and hold search takes about 1,400 worker-seconds per corner, so the sequential cells alone would need 117 minutes on 2 cores.
      - blocker
