@@ -61,9 +61,24 @@ Toggle rate
 
 A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (250 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. ``python3 -m knurl.toggle CELL --at GHZ`` runs one point at that frequency instead of the search and exits 1 where a run does not pass; at 2.4 GHz at slow the extracted cml_dff with its own clock buffer divides but keeps 82.2 mV per side against 250 mV (signoff/pending, library:toggle:cml_dff). The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
 
+cml_dffand is searched twice at each corner, since either data pair of its merged AND can be the one that switches. In one run Q_N drives A and Q drives A_N while B is held high at its L1 levels (B at VDD, B_N 300 mV below it), so that the master passes A. In the other run the roles of A and B are swapped. The pin class check is made on the fed pin of each run. Both searches are written to build/toggle/cml_dffand/CORNER.json, each under its fed pin in the ``runs`` table, and ``--at GHZ`` runs both. The extracted cell toggles to the rates below, against 1.922 GHz for cml_dff at both corners, and takes 264 fJ per input cycle at 2 GHz at typ and 236 fJ at slow in either run, as cml_dff does. Neither run divides with the dynamic least swing at the design frequency, and with Q_N on B at slow the cell no longer divides at 2 GHz at all. The four searches make 106 ngspice runs, and took 246 and 293 worker-seconds on 2 workers when run twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Q_N on A, B high (GHz)
+     - Q_N on B, A high (GHz)
+   * - typ_1p20V_25C
+     - 1.625
+     - 1.469
+   * - slow_1p08V_125C
+     - 1.672
+     - 1.516
+
 ``make kitflop`` runs ``python3 -m knurl.kitflop``, the same search on the kit's sg13g2_dfrbp_1 as a divide-by-2 (Q_N to D, RESET_B high), extracted by ``signoff extract``, with a rail-to-rail clock of 20 ps 20 to 80% slew. A point passes where Q divides by 2, crossing VDD/2 once after every clock edge, and comes within 10% of VDD of each rail in every output period.
 
 Checks
 ------
 
-signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it.
+signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it. tests/test_toggle.py runs each toggle rate of cml_dffand again at the rate found and one resolution step above it, and compares its energy per input cycle with the supply charge over the measured cycles, counted on the clock, and with the three tails at I0.

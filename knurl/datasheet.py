@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from knurl import characterise, config, dcbench, kitflop, lef
-from knurl.toggle import dynamic_least_mv
+from knurl.toggle import dynamic_least_mv, runs
 from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,6 +94,25 @@ def toggle_figures(toggle, design, where):
     return toggle["rate_ghz"], toggle["energy_fj_at_design"]
 
 
+def run_figures(cell, toggle, design, where):
+    """Rate and energy of each divide-by-2 run of a cell, in the order of its fed pins."""
+    pins = runs(cell)
+    if pins == (None,):
+        return [toggle_figures(toggle, design, where)]
+    table = toggle.get("runs") if isinstance(toggle, dict) else None
+    if not isinstance(table, dict):
+        raise DatasheetError(f"{where} holds no runs")
+    missing = [pin for pin in pins if pin not in table]
+    if missing:
+        raise DatasheetError(f"{where} has no run with Q_N on {' '.join(missing)}")
+    figures = []
+    for pin in pins:
+        if table[pin].get("fed") != pin:
+            raise DatasheetError(f"the run under {pin} in {where} is fed on {table[pin].get('fed')!r}")
+        figures.append(toggle_figures(table[pin], design, f"{where} with Q_N on {pin}"))
+    return figures
+
+
 def cml_row(cell, corner, result, toggle, design, is_flip_flop):
     static = result["static"]
     states = [when for when in static["swing_mv"] if is_flip_flop or not when.startswith("!")]
@@ -116,10 +135,10 @@ def cml_row(cell, corner, result, toggle, design, is_flip_flop):
         if not found:
             raise DatasheetError(f"{cell} at {corner.name} has no {kind} table")
         constraints.append(max(found))
-    rate, energy = toggle_figures(toggle, design, f"the toggle run of {cell} at {corner.name}")
+    found = run_figures(cell, toggle, design, f"the toggle run of {cell} at {corner.name}")
     return [corner.name, figure(swing), figure(current), *delays,
-            f"{figure(constraints[0] * 1e3)} / {figure(constraints[1] * 1e3)}", figure(rate),
-            quantity(energy)], rate, energy
+            f"{figure(constraints[0] * 1e3)} / {figure(constraints[1] * 1e3)}",
+            *(figure(rate) for rate, _ in found), *(quantity(energy) for _, energy in found)], found
 
 
 def positive(value, where):
@@ -151,6 +170,8 @@ def dc_figures(cell, corner, dc_dir):
 
 
 def dc_rows(cell, spec, dc_dir):
+    if cell not in dcbench.SUPPLY_PARTS:
+        raise DatasheetError(f"the DC bench names no supply parts of {cell}")
     tails = [name for name in dcbench.SUPPLY_PARTS[cell] if name != "buffer_ua"]
     heads = {"tail_ua": "latch tail (uA)", "tail_master_ua": "master tail (uA)", "tail_slave_ua": "slave tail (uA)"}
     lines = ["| corner | clock buffer (uA) | " + " | ".join(heads[name] for name in tails)
@@ -169,22 +190,25 @@ def cml_section(cell, spec, char_dir, toggle_dir, dc_dir=DC):
     setup = config.cell(cell)
     is_flip_flop = flip_flop(cell)
     design = spec.toggle["design_ghz"]
-    rows, pins, summary = [], {}, {"rate": {}, "energy": {}}
+    fed = runs(cell)
+    rows, pins, summaries = [], {}, [{"rate": {}, "energy": {}} for _ in fed]
     for corner in spec.corners:
         paths = [Path(char_dir) / cell / f"{corner.name}.json", Path(toggle_dir) / cell / f"{corner.name}.json"]
         result, toggle = (read(path) for path in paths)
         try:
-            row, rate, energy = cml_row(cell, corner, result, toggle, design, is_flip_flop)
+            row, found = cml_row(cell, corner, result, toggle, design, is_flip_flop)
             capacitance = {pin: value["mean"] * 1e3 for pin, value in result["capacitance_pf"].items()}
-        except (KeyError, TypeError, IndexError) as error:
+        except (KeyError, TypeError, IndexError, AttributeError) as error:
             raise DatasheetError(f"{paths[0]} or {paths[1]} lacks {error}") from None
         rows.append(row)
-        summary["rate"][corner.name], summary["energy"][corner.name] = rate, energy
+        for summary, (rate, energy) in zip(summaries, found):
+            summary["rate"][corner.name], summary["energy"][corner.name] = rate, energy
         for pin, value in capacitance.items():
             pins.setdefault(pin, {})[corner.name] = value
     least = dynamic_least_mv()
     clock = pin_class(setup, "CK", spec.corners[0].vdd, spec)
     delay_heads = ["CK to Q (ps), rise / fall"]
+    held = ""
     if is_flip_flop:
         tail_parts = "the tails of both latches"
         states = "every static state"
@@ -198,8 +222,24 @@ def cml_section(cell, spec, char_dir, toggle_dir, dc_dir=DC):
         divider = "two latches, the slave's Q_N wired to the master's D"
         energy_of = "both latches, drawn from their own supply"
         edge = "falling"
-    heads = ["corner", "swing (mV)", "supply current (uA)", *delay_heads, "setup / hold (ps)", "toggle rate (GHz)",
-             f"energy per input cycle at {design:g} GHz (fJ)"]
+    dividers = [divider]
+    rate_heads = ["toggle rate (GHz)"]
+    energy_heads = [f"energy per input cycle at {design:g} GHz (fJ)"]
+    if fed != (None,):
+        dividers = [f"one flip-flop with Q_N wired to {pin}, {' '.join(other for other in fed if other != pin)} "
+                    "held high" for pin in fed]
+        divider = ", and of ".join(dividers)
+        rate_heads = [f"toggle rate, Q_N on {pin} (GHz)" for pin in fed]
+        energy_heads = [f"energy per input cycle at {design:g} GHz, Q_N on {pin} (fJ)" for pin in fed]
+        vdd = spec.corners[0].vdd
+        high = config.level(setup.levels[fed[0]][1], vdd)
+        low = config.level(setup.levels[f"{fed[0]}_N"][0], vdd)
+        shift = round((vdd - high) * 1000)
+        held = (f"Each run holds the other data pair high at its {pin_class(setup, fed[0], vdd, spec)} levels, the "
+                f"true pin {f'{shift:g} mV below VDD' if shift else 'at VDD'} and the complement "
+                f"{round((vdd - low) * 1000):g} mV below VDD. ")
+    heads = ["corner", "swing (mV)", "supply current (uA)", *delay_heads, "setup / hold (ps)", *rate_heads,
+             *energy_heads]
     lines = [f"## {cell}", "", "| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     lines += [
@@ -209,7 +249,7 @@ def cml_section(cell, spec, char_dir, toggle_dir, dc_dir=DC):
         f"Delays, setup and hold are quoted at an input slew of {SLEW_NS * 1e3:g} ps and a load of "
         f"{LOAD_PF * 1e3:g} fF on each output, setup and hold against the {edge} edge of CK. The toggle rate is the "
         f"top of the dividing band of a divide-by-2 of {divider}, in which every output swings by {least:g} mV or "
-        f"more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of "
+        f"more per side, the dynamic least swing of the sizing bench. {held}The energy per input cycle is that of "
         f"{energy_of}.",
         "",
         f"CK and CK_N are {clock} pins. The cell's own clock buffer, a CML stage whose loads hang from a "
@@ -237,13 +277,15 @@ def cml_section(cell, spec, char_dir, toggle_dir, dc_dir=DC):
         f"build/char/{cell}/CORNER.json |",
         f"| delays, setup, hold, pin capacitance | arc and constraint runs of `python3 -m knurl.characterise {cell}`, "
         "the same file |",
-        f"| toggle rate, energy | `python3 -m knurl.toggle {cell}`, build/toggle/{cell}/CORNER.json |",
+        f"| toggle rate, energy | `python3 -m knurl.toggle {cell}`, build/toggle/{cell}/CORNER.json"
+        + (", one search per run" if fed != (None,) else "") + " |",
         f"| clock buffer, tail and supply currents of the DC bench | `python3 -m knurl.dcbench {cell}`, "
         f"build/dc/{cell}/CORNER.json |",
         "",
     ]
-    summary.update(cell=cell, divider=divider, clock=f"CML at the {clock} levels")
-    return lines, summary
+    for summary, text in zip(summaries, dividers):
+        summary.update(cell=cell, divider=text, clock=f"CML at the {clock} levels")
+    return lines, summaries
 
 
 def kit_section(spec, toggle_dir, summaries):
@@ -390,8 +432,8 @@ def write(cells, char_dir=CHAR, toggle_dir=TOGGLE, out=OUT, dc_dir=DC, gds_dir=G
     sections, summaries = {}, []
     for cell in cells:
         if cell != kitflop.CELL:
-            sections[cell], summary = cml_section(cell, spec, char_dir, toggle_dir, dc_dir)
-            summaries.append(summary)
+            sections[cell], found = cml_section(cell, spec, char_dir, toggle_dir, dc_dir)
+            summaries.extend(found)
     if kitflop.CELL in cells:
         sections[kitflop.CELL] = kit_section(spec, toggle_dir, summaries)
     sizes = size_section(cells, gds_dir, lef_path)

@@ -18,6 +18,10 @@ CLOCK_STAGE = "knurl_clock_stage"
 # columns of the waveform file after time
 COLUMNS = ["ck", "ck_n", "m", "m_n", "q", "q_n", "i_cells"]
 
+# flip-flops with more than one data pin, and the pins that Q_N drives, one run each. The other data
+# pins of a run are held at their high level, so that the master passes the fed pin alone.
+FED_PINS = {"cml_dffand": ("A", "B")}
+
 
 class ToggleError(Exception):
     pass
@@ -43,31 +47,66 @@ def pin_classes(cell, path=None):
     return classes
 
 
-def feedback_check(cell, path=None):
-    """Q_N may drive D directly only where D and Q are of one pin class."""
+def feedback_check(cell, path=None, pin="D"):
+    """Q_N may drive a data pin directly only where that pin and Q are of one pin class."""
     classes = pin_classes(cell, path)
-    if "D" not in classes or "Q" not in classes:
-        raise ToggleError(f"[sizing.classes] of {cell} does not name both D and Q")
-    if classes["D"] != classes["Q"]:
-        raise ToggleError(f"{cell} takes D at {classes['D']} and drives Q at {classes['Q']}, so Q_N cannot "
-                          f"drive D without a level shift")
-    return classes["D"]
+    if pin not in classes or "Q" not in classes:
+        raise ToggleError(f"[sizing.classes] of {cell} does not name both {pin} and Q")
+    if classes[pin] != classes["Q"]:
+        raise ToggleError(f"{cell} takes {pin} at {classes[pin]} and drives Q at {classes['Q']}, so Q_N cannot "
+                          f"drive {pin} without a level shift")
+    return classes[pin]
 
 
-def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_nodes, least_vdd_swing, plan):
+def data_pins(cell):
+    """Data pins of a flip-flop, or None for a latch."""
+    if cell in FED_PINS:
+        return FED_PINS[cell]
+    recipe = characterise.family(cell)
+    return (recipe.data,) if isinstance(recipe, characterise.FlipFlop) else None
+
+
+def runs(cell):
+    """Fed pin of each divide-by-2 run of a cell; a cell with one data pin has one run, named None."""
+    return FED_PINS.get(cell, (None,))
+
+
+def fed_pin(cell, fed):
+    """The data pin that Q_N drives in a run of a flip-flop."""
+    pins = data_pins(cell)
+    if fed is None and len(pins) == 1:
+        return pins[0]
+    if fed not in pins:
+        raise ToggleError(f"{cell} divides with Q_N on one of {' '.join(pins)}, not on {fed}")
+    return fed
+
+
+def title(cell, fed):
+    if fed is None:
+        return cell
+    held = [pin for pin in FED_PINS[cell] if pin != fed]
+    return f"{cell} with Q_N on {fed} and {' '.join(held)} high"
+
+
+def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_nodes, least_vdd_swing, plan,
+                 fed=None):
     """A divide-by-2, clocked through a CML buffer stage with a common-mode shift.
 
     The buffer stage is driven by an ideal square wave at the L1 levels and shifts its output by
     the CK pins' shift below VDD, so the clock at the cells is the slew-limited output of a CML
     stage at the CK pins' levels, which are L1 now that each cell buffers its own clock. A latch cell makes the
     divider from two copies: the master is transparent while the clock is low, and its data is
-    the slave's complement output. A flip-flop makes it alone, with Q_N wired to D.
+    the slave's complement output. A flip-flop makes it alone, with Q_N wired to D, or to the data
+    pin fed, every other data pin held at its high level.
     """
-    flip_flop = isinstance(characterise.family(cell), characterise.FlipFlop)
+    flip_flop = data_pins(cell) is not None
+    if not flip_flop and fed is not None:
+        raise ToggleError(f"{cell} divides as a latch pair and takes no fed pin")
+    data = fed_pin(cell, fed) if flip_flop else "D"
     period = 1 / frequency
     vdd = corner.vdd
-    low = config.level(setup.levels["D"][0], vdd)
-    high = config.level(setup.levels["D"][1], vdd)
+    low = config.level(setup.levels[data][0], vdd)
+    high = config.level(setup.levels[data][1], vdd)
     shift = vdd - config.level(setup.levels["CK"][1], vdd)
     i0 = cml_spec.load().i0_ua * 1e-6
     edge = plan["clock_edge_ps"] * 1e-12
@@ -86,9 +125,23 @@ def divider_deck(cell, corner, frequency, setup, netlist, includes, fixture_node
         f"xclock in in_n ck ck_n vbn buf vss {CLOCK_STAGE}",
     ]
     if flip_flop:
-        level = feedback_check(cell)
-        lines += [f"* D and Q are both {level} pins, so Q_N drives D and Q drives D_N with no level shift",
-                  f"xdff q_n q ck ck_n q q_n vbn cells vss {cell}"]
+        level = feedback_check(cell, pin=data)
+        nets = {data: "q_n", f"{data}_N": "q", "CK": "ck", "CK_N": "ck_n", "Q": "q", "Q_N": "q_n", "VBN": "vbn",
+                "VDD": "cells", "VSS": "vss"}
+        lines.append(f"* {data} and Q are both {level} pins, so Q_N drives {data} and Q drives {data}_N with no "
+                     "level shift")
+        for pin in data_pins(cell):
+            if pin != data:
+                held = config.level(setup.levels[pin][1], vdd)
+                held_n = config.level(setup.levels[f"{pin}_N"][0], vdd)
+                nets[pin], nets[f"{pin}_N"] = f"hold_{pin.lower()}", f"hold_{pin.lower()}_n"
+                lines += [f"* {pin} held high, so the master passes {data}",
+                          f"vhold_{pin.lower()} hold_{pin.lower()} 0 {held:g}",
+                          f"vhold_{pin.lower()}_n hold_{pin.lower()}_n 0 {held_n:g}"]
+        unwired = [port for port in setup.ports if port not in nets]
+        if unwired:
+            raise ToggleError(f"the divide-by-2 of {cell} leaves {' '.join(unwired)} unwired")
+        lines.append(" ".join(["xdff"] + [nets[port] for port in setup.ports] + [cell]))
         master = ("xdff.m", "xdff.m_n")
     else:
         lines += [f"xmaster q_n q ck_n ck m m_n vbn cells vss {cell}",
@@ -139,17 +192,17 @@ def dynamic_least_mv():
     return least
 
 
-def point(cell, corner_name, frequency, folder, netlist=None):
+def point(cell, corner_name, frequency, folder, netlist=None, fed=None):
     spec, plan = settings()
     folder = Path(folder)
     ctx = characterise.context(cell, corner_name, folder, netlist)
     corner = ctx.corner
-    if isinstance(characterise.family(cell), characterise.FlipFlop):
+    if data_pins(cell) is not None:
         missing = dcbench.missing_nets(ctx.netlist, cell, ("M", "M_N"))
         if missing:
             raise ToggleError(f"{ctx.netlist} has no net {' '.join(missing)} in {cell}, which the divider reads")
     deck, stop = divider_deck(cell, corner, frequency, ctx.setup, ctx.netlist, ctx.includes, ctx.fixture_nodes,
-                              ctx.swing, plan)
+                              ctx.swing, plan, fed)
     ngspice.run(deck, folder / "run")
     table = ngspice.read_table(folder / "run" / "wave.txt", COLUMNS)
     verdict = judge(table, frequency, plan, dynamic_least_mv() / 1000)
@@ -165,15 +218,20 @@ def _point(arguments):
     return point(*arguments)
 
 
-def toggle(cell, corner_name, pool, out=OUT, netlist=None):
+def run_folder(out, cell, corner_name, fed):
+    folder = Path(out) / cell / corner_name
+    return folder if fed is None else folder / f"fed_{fed}"
+
+
+def toggle(cell, corner_name, pool, out=OUT, netlist=None, fed=None):
     """The search at one corner; its runs go to pool, a thread pool shared by the corners."""
     _, plan = settings()
-    folder = Path(out) / cell / corner_name
+    folder = run_folder(out, cell, corner_name, fed)
     grid = [value * 1e9 for value in plan["grid_ghz"]]
     records = []
 
     def evaluate_many(frequencies):
-        tasks = [(cell, corner_name, frequency, folder / f"{frequency * 1e-9:.6f}GHz", netlist)
+        tasks = [(cell, corner_name, frequency, folder / f"{frequency * 1e-9:.6f}GHz", netlist, fed)
                  for frequency in frequencies]
         found = list(pool.map(_point, tasks))
         records.extend(found)
@@ -181,25 +239,38 @@ def toggle(cell, corner_name, pool, out=OUT, netlist=None):
 
     result = measure.toggle_rate(evaluate_many, grid, plan["design_ghz"] * 1e9, plan["resolution_ghz"] * 1e9)
     design = [entry for entry in records if abs(entry["frequency_ghz"] - plan["design_ghz"]) < 1e-9]
-    return {"cell": cell, "corner": corner_name, "rate_ghz": result["rate"] * 1e-9,
-            "least_swing_mv": dynamic_least_mv(), "design_ghz": plan["design_ghz"],
-            "grid_ghz": plan["grid_ghz"], "passed": result["passed"],
-            "band_top_ghz": plan["grid_ghz"][result["top_index"]],
-            "energy_fj_at_design": design[0]["energy_fj"] if design else None,
-            "points": sorted(records, key=lambda entry: entry["frequency_ghz"])}
+    found = {"cell": cell, "corner": corner_name, "rate_ghz": result["rate"] * 1e-9,
+             "least_swing_mv": dynamic_least_mv(), "design_ghz": plan["design_ghz"],
+             "grid_ghz": plan["grid_ghz"], "passed": result["passed"],
+             "band_top_ghz": plan["grid_ghz"][result["top_index"]],
+             "energy_fj_at_design": design[0]["energy_fj"] if design else None,
+             "points": sorted(records, key=lambda entry: entry["frequency_ghz"])}
+    if fed is not None:
+        found.update(fed=fed, held=[pin for pin in FED_PINS[cell] if pin != fed])
+    return found
+
+
+def grouped(cell, corner_name, found):
+    """One file for a cell of several runs: each run's search under its fed pin."""
+    missing = [pin for pin in FED_PINS[cell] if pin not in found]
+    if missing:
+        raise ToggleError(f"{cell} at {corner_name} has no run with Q_N on {' '.join(missing)}")
+    return {"cell": cell, "corner": corner_name, "design_ghz": settings()[1]["design_ghz"],
+            "runs": {pin: found[pin] for pin in FED_PINS[cell]}}
 
 
 def one_frequency(searches, ghz, args, netlist=None):
     """One divide-by-2 run of each cell at each corner at ghz, printed; fails where one does not pass."""
     if not ghz > 0:
         raise ToggleError(f"--at takes a frequency above zero, not {ghz!r}")
-    tasks = [(cell, corner, ghz * 1e9, Path(args.out) / cell / corner / f"at_{ghz:.6f}GHz", netlist)
-             for cell, corner in searches]
+    tasks = [(cell, corner, ghz * 1e9, run_folder(args.out, cell, corner, fed) / f"at_{ghz:.6f}GHz", netlist, fed)
+             for cell, corner, fed in searches]
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         results = list(pool.map(_point, tasks))
     failed = 0
-    for (cell, corner), verdict in zip(searches, results):
-        print(f"{cell} at {corner}, {ghz:g} GHz: {'divides' if verdict['divides'] else 'does not divide'}, least swing "
+    for (cell, corner, fed), verdict in zip(searches, results):
+        print(f"{title(cell, fed)} at {corner}, {ghz:g} GHz: "
+              f"{'divides' if verdict['divides'] else 'does not divide'}, least swing "
               f"{verdict['least_swing_mv']:.1f} mV per side against {dynamic_least_mv():g} mV, "
               f"{verdict['energy_fj']:.0f} fJ per input cycle: {'passes' if verdict['passes'] else 'fails'}")
         failed += not verdict["passes"]
@@ -220,20 +291,28 @@ def main(argv=None):
         if known.netlist and len(args.cells) != 1:
             raise ToggleError("--netlist takes exactly one cell")
         corners = args.corner or [corner.name for corner in cml_spec.load().corners]
-        searches = [(cell, corner) for cell in args.cells for corner in corners]
+        searches = [(cell, corner, fed) for cell in args.cells for corner in corners for fed in runs(cell)]
         if known.at is not None:
             return one_frequency(searches, known.at, args, known.netlist)
         start = time.monotonic()
         # each run is an ngspice process, so threads are enough; the searches share the workers
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool, \
                 ThreadPoolExecutor(max_workers=len(searches)) as searchers:
-            results = list(searchers.map(lambda item: toggle(item[0], item[1], pool, args.out, known.netlist),
-                                         searches))
-        for (cell, corner), result in zip(searches, results):
-            save(args.out, cell, corner, result)
-            print(f"{cell} at {corner}: toggles to {result['rate_ghz']:.3f} GHz with every output at "
+            results = list(searchers.map(
+                lambda item: toggle(item[0], item[1], pool, args.out, known.netlist, item[2]), searches))
+        several = {}
+        for (cell, corner, fed), result in zip(searches, results):
+            if fed is None:
+                save(args.out, cell, corner, result)
+            else:
+                several.setdefault((cell, corner), {})[fed] = result
+            print(f"{title(cell, fed)} at {corner}: toggles to {result['rate_ghz']:.3f} GHz with every output at "
                   f"{result['least_swing_mv']:g} mV or more")
-        print(f"toggle searches took {time.monotonic() - start:.0f} s on {args.workers} workers")
+        for (cell, corner), found in several.items():
+            save(args.out, cell, corner, grouped(cell, corner, found))
+        runs_made, seconds = ngspice.work()
+        print(f"toggle searches took {time.monotonic() - start:.0f} s on {args.workers} workers: {runs_made} "
+              f"ngspice runs, {seconds:.0f} worker-seconds")
     except (ToggleError, characterise.CharacteriseError, DeckError, measure.MeasureError, ngspice.SpiceError,
             config.ConfigError, cml_spec.SpecError) as error:
         raise SystemExit(f"toggle: {error}")

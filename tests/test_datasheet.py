@@ -7,7 +7,7 @@ import gdstk
 import pytest
 
 from characterisation import CELL, OPAQUE, SLOW, TRANSPARENT, TYPICAL, result, save, toggle
-from knurl import config, datasheet, dcbench
+from knurl import characterise, config, datasheet, dcbench
 from knurl import spec as cml_spec
 from knurl.datasheet import DatasheetError
 from knurl.template import HEIGHT
@@ -20,10 +20,12 @@ KIT = "sg13g2_dfrbp_1"
 KIT_COLUMNS = ["corner", "rate", "energy", "divides"]
 DC_COLUMNS = ["corner", "buffer", "tail", "supply", "share"]
 DFF_DC_COLUMNS = ["corner", "buffer", "master", "slave", "supply", "share"]
+AND = "cml_dffand"
+AND_COLUMNS = ["corner", "swing", "current", "clock", "constraints", "rate_a", "rate_b", "energy_a", "energy_b"]
 SIZE_COLUMNS = ["cell", "width", "height", "area", "ratio", "source"]
 
 # drawn widths of the fixture cells (50 and 87 sites), not multiples of the kit flip-flop's 13.92 um
-WIDTH_UM = {CELL: 24.0, DFF: 41.76}
+WIDTH_UM = {CELL: 24.0, DFF: 41.76, AND: 144.96}
 
 # DC bench currents whose buffer share is far from a half, so that a swapped share shows
 DC_FIGURES = {
@@ -31,6 +33,8 @@ DC_FIGURES = {
            SLOW: {"tail_ua": 120.0, "buffer_ua": 140.0, "cell_ua": 261.0}},
     DFF: {TYPICAL: {"tail_master_ua": 150.0, "tail_slave_ua": 140.0, "buffer_ua": 144.0, "cell_ua": 435.0},
           SLOW: {"tail_master_ua": 146.0, "tail_slave_ua": 147.0, "buffer_ua": 145.0, "cell_ua": 438.0}},
+    AND: {TYPICAL: {"tail_master_ua": 152.0, "tail_slave_ua": 141.0, "buffer_ua": 107.0, "cell_ua": 400.0},
+          SLOW: {"tail_master_ua": 148.0, "tail_slave_ua": 146.0, "buffer_ua": 106.0, "cell_ua": 402.0}},
 }
 
 
@@ -620,3 +624,170 @@ def test_library_deterministic(tmp_path, library):
 def test_constraint_edge_named(tmp_path, library, cell, edge):
     text = " ".join(section(write_library(tmp_path, library), cell))
     assert f"setup and hold against the {edge} edge of CK" in text
+
+
+# flip-flop with the merged AND
+
+@pytest.fixture
+def and_library(monkeypatch, library):
+    # where the characterisation and the DC bench do not know cml_dffand yet, it stands in as cml_dff
+    if AND not in characterise.CELLS:
+        monkeypatch.setitem(characterise.CELLS, AND, characterise.FlipFlop(name=AND, data="A", clock="CK", output="Q"))
+    if AND not in dcbench.SUPPLY_PARTS:
+        monkeypatch.setitem(dcbench.SUPPLY_PARTS, AND, dcbench.SUPPLY_PARTS[DFF])
+    char, runs = {}, {}
+    for corner in (TYPICAL, SLOW):
+        data = case("datasheet_cml_dff_char.json", corner)
+        data["cell"] = AND
+        pins = data.pop("capacitance_pf")
+        data["capacitance_pf"] = {"A": pins["D"], "A_N": pins["D_N"], "B": dict(pins["D"], mean=0.0187),
+                                  "B_N": dict(pins["D_N"], mean=0.0188), "CK": pins["CK"], "CK_N": pins["CK_N"],
+                                  "VBN": pins["VBN"]}
+        char[corner] = data
+        single = case("datasheet_cml_dff_toggle.json", corner)
+        runs[corner] = {"cell": AND, "corner": corner, "design_ghz": 2.0,
+                        "runs": {fed: dict(single, cell=AND, fed=fed, held=[held])
+                                 for fed, held in (("A", "B"), ("B", "A"))}}
+    runs[TYPICAL]["runs"]["A"].update(rate_ghz=1.625, energy_fj_at_design=263.67)
+    runs[TYPICAL]["runs"]["B"].update(rate_ghz=1.46875, energy_fj_at_design=263.6)
+    runs[SLOW]["runs"]["A"].update(rate_ghz=1.671875, energy_fj_at_design=235.83)
+    runs[SLOW]["runs"]["B"].update(rate_ghz=1.515625, energy_fj_at_design=None)
+    library.update({("char", AND): char, ("toggle", AND): runs,
+                    ("dc", AND): {corner: dc_run(AND, corner) for corner in (TYPICAL, SLOW)}})
+    return library
+
+
+def write_and(tmp_path, library, cells=(CELL, DFF, AND, KIT)):
+    return write_library(tmp_path, library, cells)
+
+
+def test_and_rows_of_both_runs(tmp_path, and_library):
+    # rates to three figures: 1.625 is 1.62 (half to even), 1.46875 is 1.47
+    found = rows(write_and(tmp_path, and_library), AND, AND_COLUMNS)
+    assert found[TYPICAL] == {"corner": TYPICAL, "swing": "279", "current": "207", "clock": "123 / 136",
+                              "constraints": "21.1 / -4.2", "rate_a": "1.62", "rate_b": "1.47",
+                              "energy_a": "264", "energy_b": "264"}
+    assert [found[SLOW][key] for key in ("rate_a", "rate_b", "energy_a", "energy_b")] == \
+        ["1.67", "1.52", "236", "not run"]
+
+
+def test_and_heads_and_text(tmp_path, and_library):
+    lines = section(write_and(tmp_path, and_library), AND)
+    assert ("| corner | swing (mV) | supply current (uA) | CK to Q (ps), rise / fall | setup / hold (ps) | "
+            "toggle rate, Q_N on A (GHz) | toggle rate, Q_N on B (GHz) | "
+            "energy per input cycle at 2 GHz, Q_N on A (fJ) | energy per input cycle at 2 GHz, Q_N on B (fJ) |"
+            in lines)
+    text = " ".join(lines)
+    assert ("a divide-by-2 of one flip-flop with Q_N wired to A, B held high, and of one flip-flop with Q_N wired "
+            "to B, A held high, in which") in text
+    assert "the other data pair high at its L1 levels, the true pin at VDD and the complement 300 mV below VDD" in text
+    assert f"`python3 -m knurl.toggle {AND}`, build/toggle/{AND}/CORNER.json, one search per run" in text
+    assert f"`python3 -m knurl.dcbench {AND}`, build/dc/{AND}/CORNER.json" in text
+    assert "setup and hold against the rising edge of CK" in text
+
+
+def test_and_pins(tmp_path, and_library):
+    text = write_and(tmp_path, and_library)
+    assert "| A | L1 | 16.1 | 16.1 |" in text
+    assert "| B_N | L1 | 18.8 | 18.8 |" in text
+    assert "| VBN | bias | 287 | 287 |" in text
+
+
+def test_and_buffer_share_by_hand(tmp_path, and_library):
+    # 107 of 400 uA and 106 of 402 uA
+    found = rows(write_and(tmp_path, and_library), AND, DFF_DC_COLUMNS)
+    assert found[TYPICAL] == {"corner": TYPICAL, "buffer": "107", "master": "152", "slave": "141", "supply": "400",
+                              "share": "27%"}
+    assert found[SLOW]["share"] == "26%"
+
+
+def test_and_beside_the_kit(tmp_path, and_library):
+    lines = section(write_and(tmp_path, and_library), KIT)
+    table = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines if line.startswith(f"| {AND} ")]
+    assert table == [[AND, "one flip-flop with Q_N wired to A, B held high", "CML at the L1 levels", "1.62", "1.67",
+                      "264", "236"],
+                     [AND, "one flip-flop with Q_N wired to B, A held high", "CML at the L1 levels", "1.47", "1.52",
+                      "264", "not run"]]
+    dff = [line for line in lines if line.startswith(f"| {DFF} ")]
+    assert len(dff) == 1 and "| 2.48 | 2.19 | 104 | 104 |" in dff[0]
+
+
+def test_and_size_beside_the_kit(tmp_path, and_library):
+    # 144.96 um is 10.414 times 13.92 um, and 144.96 um by 7.56 um is 1095.9 um2
+    found = sizes(write_and(tmp_path, and_library), (AND, DFF, KIT))
+    assert found[AND] == {"cell": AND, "width": "144.96", "height": "7.56", "area": "1095.9", "ratio": "10.41",
+                          "source": f"prBoundary (189/4) of build/gds/{AND}.gds"}
+    assert (found[DFF]["ratio"], found[KIT]["ratio"]) == ("3.00", "1.00")
+
+
+@pytest.mark.parametrize("kind", ["char", "toggle", "dc"])
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_and_missing_input(tmp_path, and_library, kind, corner):
+    del and_library[(kind, AND)][corner]
+    with pytest.raises(DatasheetError, match=f"no result .*{kind}/{AND}/{corner}.json"):
+        write_and(tmp_path, and_library)
+
+
+@pytest.mark.parametrize("kind", ["char", "toggle", "dc"])
+def test_and_garbled_input(tmp_path, and_library, kind):
+    path = tmp_path / kind / AND / f"{SLOW}.json"
+    del and_library[(kind, AND)][SLOW]
+    path.parent.mkdir(parents=True)
+    path.write_text('{"runs": {"A": {"rate_ghz": 1.6')
+    with pytest.raises(DatasheetError, match="not JSON"):
+        write_and(tmp_path, and_library)
+
+
+@pytest.mark.parametrize("fed", ["A", "B"])
+def test_and_toggle_without_a_run(tmp_path, and_library, fed):
+    del and_library[("toggle", AND)][TYPICAL]["runs"][fed]
+    with pytest.raises(DatasheetError, match=f"no run with Q_N on {fed}"):
+        write_and(tmp_path, and_library)
+
+
+def test_and_toggle_of_one_run(tmp_path, and_library):
+    # a file of the cml_dff form, with no runs table, cannot stand for both runs
+    and_library[("toggle", AND)][TYPICAL] = case("datasheet_cml_dff_toggle.json", TYPICAL)
+    with pytest.raises(DatasheetError, match="holds no runs"):
+        write_and(tmp_path, and_library)
+
+
+def test_and_runs_swapped(tmp_path, and_library):
+    runs = and_library[("toggle", AND)][SLOW]["runs"]
+    runs["A"], runs["B"] = runs["B"], runs["A"]
+    with pytest.raises(DatasheetError, match="the run under A .* is fed on 'B'"):
+        write_and(tmp_path, and_library)
+
+
+@pytest.mark.parametrize("fed", ["A", "B"])
+def test_and_energy_at_other_frequency(tmp_path, and_library, fed):
+    and_library[("toggle", AND)][SLOW]["runs"][fed]["design_ghz"] = 2.4
+    with pytest.raises(DatasheetError, match=f"with Q_N on {fed} gives its energy at 2.4 GHz, not at 2 GHz"):
+        write_and(tmp_path, and_library)
+
+
+@pytest.mark.parametrize("key", ["rate_ghz", "energy_fj_at_design"])
+def test_and_run_without_a_figure(tmp_path, and_library, key):
+    del and_library[("toggle", AND)][TYPICAL]["runs"]["B"][key]
+    with pytest.raises(DatasheetError, match=key):
+        write_and(tmp_path, and_library)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_and_dc_parts_just_past_the_supply(tmp_path, and_library, sign):
+    # the parts add up to 400 uA at typ
+    and_library[("dc", AND)][TYPICAL]["figures"]["cell_ua"] = 400.0 / (1 - sign * dcbench.SPLIT_SHARE * (1 + 1e-6))
+    with pytest.raises(DatasheetError, match="add up to"):
+        write_and(tmp_path, and_library)
+
+
+def test_and_dc_parts_unknown(monkeypatch, tmp_path, and_library):
+    monkeypatch.delitem(dcbench.SUPPLY_PARTS, AND)
+    with pytest.raises(DatasheetError, match=f"the DC bench names no supply parts of {AND}"):
+        write_and(tmp_path, and_library)
+
+
+def test_and_recipe_unknown(monkeypatch, tmp_path, and_library):
+    monkeypatch.delitem(characterise.CELLS, AND)
+    with pytest.raises(DatasheetError, match=f"no characterisation recipe for cell {AND}"):
+        write_and(tmp_path, and_library)
