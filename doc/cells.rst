@@ -168,12 +168,12 @@ The sizing bench gives each cell of the slice the wiring of the extracted cml_la
      - 1.37 / 1.37
    * - cml_latch
      - CKI / CKI_N
-     - 8.70 / 8.64
-     - 25.20 / 25.03
+     - 8.64 / 8.58
+     - 25.03 / 24.86
    * - cml_latch
      - Q / Q_N
-     - 4.37 / 4.42
-     - 12.65 / 12.81
+     - 4.34 / 4.39
+     - 12.56 / 12.72
    * - cml_dff
      - D / D_N
      - 1.73 / 1.71
@@ -184,15 +184,15 @@ The sizing bench gives each cell of the slice the wiring of the extracted cml_la
      - 1.37 / 1.37
    * - cml_dff
      - CKI / CKI_N
-     - 21.42 / 21.48
-     - 36.53 / 36.63
+     - 21.32 / 21.38
+     - 36.36 / 36.46
    * - cml_dff
      - M / M_N
-     - 13.57 / 13.59
-     - 23.14 / 23.18
+     - 13.52 / 13.54
+     - 23.05 / 23.09
    * - cml_dff
      - Q / Q_N
-     - 7.30 / 7.39
-     - 12.45 / 12.61
+     - 7.25 / 7.34
+     - 12.36 / 12.52
 
-These figures come from ``python3 -m knurl.sizing wiring`` on the cells drawn with their clock buffer and the stage-twisted inner pairs. The drawn wiring is larger than the bench assumed, so ``python3 -m knurl.sizing figures --drawn`` reruns the slice with it; doc/sizing.rst (The drawn cells) gives the difference, 0.20 GHz lower f_max at slow.
+These figures come from ``python3 -m knurl.sizing wiring`` on the cells drawn with their clock buffer, the stage-twisted inner pairs and mirrored device terminals. The drawn wiring is larger than the bench assumed, so ``python3 -m knurl.sizing figures --drawn`` reruns the slice with it; the Sizing bench document (The drawn cells) gives the difference, 0.20 GHz lower f_max at slow.

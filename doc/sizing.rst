@@ -196,7 +196,7 @@ Device form and calibration
 The drawn cells
 ---------------
 
-The cells are drawn in one row with their clock buffer at I0 (doc/cells.rst), not in the two rows with the buffer at 0.5·I0 of the nearest point, so their wiring is larger than the bench gives them there. ``python3 -m knurl.sizing wiring`` gives the drawn cml_latch 2.9 times and the drawn cml_dff 1.71 times the bench's wiring on every net: for instance 25.2 against 8.7 fF on CKI of cml_latch, and 36.5 against 21.4 fF on CKI and 23.1 against 13.6 fF on M of cml_dff. ``python3 -m knurl.sizing figures --drawn`` runs the slice at the point of [bias], with the drawn cells' wiring unscaled (319 worker-seconds on 3 workers).
+The cells are drawn in one row with their clock buffer at I0 (Pair cells), not in the two rows with the buffer at 0.5·I0 of the nearest point, so their wiring is larger than the bench gives them there. ``python3 -m knurl.sizing wiring`` gives the drawn cml_latch 2.9 times and the drawn cml_dff 1.71 times the bench's wiring on every net: for instance 25.0 against 8.6 fF on CKI of cml_latch, and 36.4 against 21.3 fF on CKI and 23.1 against 13.5 fF on M of cml_dff. ``python3 -m knurl.sizing figures --drawn`` runs the slice at the point of [bias], with the drawn cells' wiring unscaled (305 worker-seconds on 3 workers). Its FF1 and FF2 take the drawn cml_dff's wiring, with B wired as A, and the merged AND with the 9 um B pair and the two dummies of the drawn cml_dffand; the drawn cml_dffand's own wiring is not used yet.
 
 .. list-table::
    :header-rows: 1
@@ -210,20 +210,20 @@ The cells are drawn in one row with their clock buffer at I0 (doc/cells.rst), no
      - 1.844
      - 744 at slow
    * - point of [bias] as drawn, one row, buffer at I0
-     - 1.828
+     - 1.813
      - 1.641
-     - 960 / 863
+     - 960 / 864
 
-The drawn form divides 0.21 GHz lower at typ and 0.20 GHz lower at slow, and takes 16% more core energy at slow (863 against 744 fJ), about what its three flip-flop buffers draw more at I0 than at 0.5·I0 (225 uA, 122 fJ per input cycle at 1.08 V and 2.0 GHz). Both figures stand in signoff/pending (library:sizing:drawn_wiring).
+The drawn form divides 0.23 GHz lower at typ and 0.20 GHz lower at slow, and takes 16% more core energy at slow (864 against 744 fJ), about what its three flip-flop buffers draw more at I0 than at 0.5·I0 (225 uA, 122 fJ per input cycle at 1.08 V and 2.0 GHz). Both figures stand in the pending list (library:sizing:drawn_wiring).
 
 Budget
 ------
 
-CI runs ``make sizing-point`` and ``make calibrate``: 8 and 57 ngspice runs, 23 and 59 worker-seconds on 8 workers, against the 1,000 worker-seconds of the slice's part of CI. The search, the band searches of ``figures`` (274 worker-seconds), the sensitivity (251) and ``confirm`` run outside CI.
+CI runs ``make sizing-point`` and ``make calibrate``: 8 and 57 ngspice runs, 23 and 59 worker-seconds on 8 workers, against the 1,000 worker-seconds of the slice's part of CI. The search, the band searches of ``figures`` (266 worker-seconds), the sensitivity (251) and ``confirm`` run outside CI.
 
 Search results
 --------------
 
-The tables of every point come from ``python3 -m knurl.sizing report`` after ``python3 -m knurl.sizing search`` on 7 workers (4361 worker-seconds), run with the specification and the extracted cells of the commit that added this text.
+The tables of every point come from ``python3 -m knurl.sizing report`` after ``python3 -m knurl.sizing search`` on 7 workers (4361 worker-seconds), run with the specification and the extracted cells of the commit that added this text. That search ran before the bench's merged AND took the drawn cml_dffand's two dummies, each gate on its own source, in place of one dummy with its gate on VSS. ``python3 -m knurl.sizing figures`` at the nearest point gives the same f_max (2.038 and 1.844 GHz) and core energy (744 fJ at slow) with the new dummies, and the search was not run again.
 
 .. include:: sizing_search.rst
