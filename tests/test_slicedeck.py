@@ -392,7 +392,9 @@ def test_stage_figures_of_a_stopped_clock(table):
 def test_drawn_point_takes_the_merged_and_pairs_of_bias():
     point = slicedeck.drawn_point()
     drawn = pairs.point()
-    assert (point.a_um, point.b_um) == (pytest.approx(0.09 * drawn.i0_ua), pytest.approx(0.045 * drawn.i0_ua))
+    assert (point.a_um, point.b_um) == (pytest.approx(drawn.a_um_per_ua * drawn.i0_ua),
+                                        pytest.approx(drawn.b_um_per_ua * drawn.i0_ua))
+    assert (drawn.a_um_per_ua, drawn.b_um_per_ua) == (0.09, 0.06)
     assert (point.buffer_share, point.form) == (drawn.buffer_share, "one_row")
 
 
