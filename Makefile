@@ -1,6 +1,6 @@
 PYTHON ?= python3
-CELLS := cml_latch cml_dff
-SEQUENTIAL := cml_latch cml_dff
+CELLS := cml_latch cml_dff cml_dffand
+SEQUENTIAL := cml_latch cml_dff cml_dffand
 # kit cell measured beside the library's flip-flops
 KIT_FLOP := sg13g2_dfrbp_1
 CONFIG := signoff/knurl.toml

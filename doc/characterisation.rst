@@ -25,7 +25,29 @@ Every run includes a copy of the extracted netlist in which the parallel fingers
 
 Each figure is the wall time of the cell's ngspice runs at that corner, so it moves with the machine's load. With only identical finger lines merged, the same cells printed 239 and 174 for cml_dff on 8 workers and 355 and 261 on 2 cores (``taskset -c 0,1``, 2 workers): merging whole devices brought them within the budget. Before the clock buffer, with identical lines merged, cml_dff printed 125 and 166 (``make liberty WORKERS=3`` with a load average of about 3).
 
+With each flip-flop copy started from the operating point of a copy alone, and the constraint runs grouped as below, ``make characterise WORKERS=4`` with other jobs sharing the 8 cores printed the following, in 155 s of wall time for the three cells.
+
+.. list-table:: Worker-seconds on 4 workers of a shared machine
+   :header-rows: 1
+
+   * - cell
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - cml_latch
+     - 34
+     - 37
+   * - cml_dff
+     - 68
+     - 59
+   * - cml_dffand
+     - 174
+     - 188
+
+cml_dffand spends 57 and 71 s in its clock runs and 113 s in its constraint searches at each corner. Its constraint runs hold twice the copies of those of cml_dff, and its clock run captures six edges against two.
+
 A deck holds one or more copies of the cell, each with its own supply source and its own loads, and one bias fixture that they share. The fixture's output is filtered far below the time scale of a run, so each copy sees the bias of a copy alone. The operating point starts from the fixture's own solution and from the stored state of each copy, so that the bistable latch starts where the run means it to.
+
+A flip-flop copy has a fixture of its own, and its outputs are held at the stored state while the operating point is found. The nodes inside each copy start from the operating point of one copy alone at the same input levels and held outputs, found once in a run of its own and kept under build/char/CELL/CORNER/points. ngspice then needs no gmin stepping: a constraint run of four copies of cml_dffand took 1.07 s against 2.12 s, and no node had moved by more than 2 nV at its end. The tables of cml_dff came out the same to 0.3 fs.
 
 Inputs are driven at the levels of their pin class by the edge of a CML buffer stage: a stage with the latch's input pair, tail and loads, driven by another such stage and loaded by one cml_latch data pair. ``make waveform`` measures that edge at the typical corner and prints it in units of its 20 to 80% slew. The same shape stands in the ``[models]`` table of signoff/knurl.toml, so that signoff drives the cell as the characteriser does. The edge is scaled to each slew of the tables.
 
@@ -41,11 +63,15 @@ Delay and slew tables are five input slews (20, 60, 120, 220 and 400 ps) by five
 
 Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). The flip-flop's constraints are the worst of four histories before the clock edge: the stored bit equal or opposite to the old data, and the clock at rest since the start or cycled once just before the edge. The latch has one history.
 
-Setup and hold of one data edge share every run, and a run holds one sense of data edge. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint. The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 3.5 ps plus 1% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 3.5 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it.
+A run holds one sense of data edge, and the copies whose clock is cycled go to a run apart from those whose clock rests, so that the resting copies do not run through the cycle (at 400 ps slews a run lasts 6.6 ns with the cycle and 2.9 ns without it). Setup and hold of one data edge, and the searches of every data pin, otherwise share their runs. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint. The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 6 ps plus 2% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 6 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history, in one run for each data edge. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it. Grouping the runs so moved three constraints of cml_dff at slow by one 1.5 ps step of the bisection and left the rest as they were.
+
+cml_dffand takes A AND B in its master. The constraints of each of A and B are taken with the other pin held high, in the flip-flop's four histories. The setup and hold of B lie far apart for its two data edges: a rising B reaches M through the A pair, a falling B through its own drain. At typ and 120 ps slews the setup of B is 30 ps with B rising and 3 ps with it falling, and 44 and -32 ps at 400 ps, so each falling edge is searched as the rising edge is, from the whole bracket at 120 ps and from its own result there at the other slews. The constraints of both pins also move by up to 25 ps from 120 to 20 ps slews and 37 ps to 400 ps, so the brackets at 20 and 400 ps are 6 ps plus 8% of the change in driver edge on either side.
 
 Pin capacitance is the charge that the input source delivers over an edge, divided by the step of its level, averaged over the edges with the latch open and closed. The capacitance of VBN is the charge over a 20 mV step from the fixture's level.
 
 The latch's timing arcs are D to Q and Q_N (combinational, while CK is high) and CK to Q and Q_N (rising edge). The state of a pair is one bit, so D_N and CK_N carry capacitance but no arc.
+
+The flip-flops have the CK arcs alone. The output of cml_dffand falls on CK in three states of A and B (A low, B low, or both), and its clock run captures each of them once, between three rising captures with both pins high. Every table point takes the delay of the slowest capture of that output edge, with its slew and energy, so that the table holds for any state of the other pins. The three states of a falling output differed by up to 2.2 ps at typ, with A high and B low the slowest. Every capture follows a clock that rested low for at least 2.6 ns beyond its two edges.
 
 Power
 -----
@@ -53,6 +79,29 @@ Power
 Leakage is the power of every source in four static states, the bias fixture's supply included, as signoff counts it; so the fixture's reference of I0 shows in every state. The datasheet gives the cell's own supply current apart from it, and splits that current between the clock buffer and the latch tails from the DC bench (build/dc/CELL/CORNER.json).
 
 The energy of an edge is the energy from the supplies over its window beyond the static power at the start of the window, less the C·VDD² of the load on the output that rises, as signoff defines pin energy. A CML cell draws its tail current whatever it does, so the supplies give nearly the same energy in every state, and what is left is close to the load term with its sign turned. The energy of the pair is carried by the true output alone, so that a tool that sums the pins counts it once. Energies of the data pin with the latch closed and of the clock pin with the output standing are written as input pin power.
+
+The input power of cml_dffand is written in these states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - when
+     - edges
+   * - A
+     - ``!CK&B``
+     - A moves M while the master is transparent
+   * - B
+     - ``!CK&A``
+     - B moves M while the master is transparent
+   * - CK
+     - ``(A&B&IQ)|(!A&!IQ)|(!B&!IQ)``
+     - the output stands
+   * - A, B
+     - ``CK``
+     - the master holds
+
+Its leakage is taken in six states, four with B high as those of cml_dff and two with B low.
 
 Toggle rate
 -----------
@@ -66,4 +115,4 @@ A point passes where every output, the master's included, divides by exactly 2, 
 Checks
 ------
 
-signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it.
+signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, the setup of B in cml_dffand at both corners with a deck of its own on an ideal VBN (taken 3 ps before the table's value and not taken 5 ps after it), and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it.

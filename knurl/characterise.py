@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 import os
 import re
@@ -32,9 +34,10 @@ BEND_POINTS = 2
 # from a bracket about the middle slew's result, of half width SEED_NS plus SEED_EDGE of the change
 # in driver edge, and each falling edge from one of SEED_NS about its rising edge. A bracket that
 # misses its boundary is moved by its own width, at most MARCHES times, so the brackets need only
-# hold the usual values: constraints of -54 to 69 ps in the extracted cells with their own clock
-# buffer, which moved by at most 18 ps from 0.12 to 0.4 ns slews (edges 0.84 ns apart) and by 5.3 ps
-# from one data edge to the other.
+# hold the usual values: constraints of -54 to 69 ps in the extracted cml_latch and cml_dff with
+# their own clock buffer, which moved by at most 18 ps from 0.12 to 0.4 ns slews (edges 0.84 ns
+# apart) and by 5.3 ps from one data edge to the other. A recipe whose data edges lie further apart
+# searches its falling edge as it does the rising one.
 BRACKET_NS = 0.075
 BRACKET_EDGE = 0.1
 RESOLUTION_NS = 0.002
@@ -95,34 +98,58 @@ class Sequential:
 
     Every deck starts with the clock at its idle level, and the constraints are taken against
     the edge that leaves it. plan() gives the clock arc run as (name, pin, high, length) steps,
-    the output moving in open_rise and open_fall alone. energies() names the steps written as
-    input pin power and the state they keep, and states() gives each static state as its
-    inputs, events and the stored bit at the start. prelude() gives what a constraint copy sees
-    before the clock edge after each of the recipe's histories.
+    the output moving in the steps of captures alone, which map each to the sense of the output.
+    energies() names the steps written as input pin power and the state they keep, and states()
+    gives each static state as its inputs, events and the stored bit at the start. prelude()
+    gives what a constraint copy sees before the clock edge after each of the recipe's histories.
     """
     idle = True
     data_arc = True
     isolated = False
     histories = (History(),)
     references = ()
+    captures = {"open_rise": True, "open_fall": False}
+    edges_alike = True
+    seed_edge = SEED_EDGE
+
+    @property
+    def data_pins(self):
+        return (self.data,)
 
     @property
     def inputs(self):
-        return (self.data, self.clock)
+        return self.data_pins + (self.clock,)
 
     @property
     def outputs(self):
         return (self.output, complement(self.output))
 
-    def start(self, data_high):
-        return {self.data: data_high, self.clock: self.idle}
+    def data_pin(self, pin=None):
+        """pin, checked against the data pins; the only data pin where none is named."""
+        if pin is None:
+            if len(self.data_pins) != 1:
+                raise CharacteriseError(f"{self.name} has data pins {' '.join(self.data_pins)}; a run must name one")
+            return self.data_pins[0]
+        if pin not in self.data_pins:
+            raise CharacteriseError(f"{self.name} has no data pin {pin}")
+        return pin
 
-    def prelude(self, history, old, close, slew, waveform):
+    def held(self, pin):
+        """The other data pins at the levels that let pin alone set the next state."""
+        return {}
+
+    def start(self, data_high):
+        levels = {pin: data_high for pin in self.data_pins}
+        levels[self.clock] = self.idle
+        return levels
+
+    def prelude(self, history, old, close, slew, waveform, pin=None):
         """Initial levels, the events before the clock edge at close, and the stored bit at the start
-        of a constraint copy whose data is old before its own edge."""
+        of a constraint copy whose data pin is old before its own edge."""
+        pin = self.data_pin(pin)
         if history != History():
             raise CharacteriseError(f"{self.name} has no constraint history {history.label}")
-        return self.start(old), [], old
+        return dict(self.start(old), **self.held(pin)), [], old
 
     def lead_in(self, slew, waveform):
         """Time that the preludes need ahead of the clock edge."""
@@ -192,16 +219,22 @@ class FlipFlop(Sequential):
     # taken against a copy that stops just before it
     references = ("open_quiet", "close_quiet")
 
-    def prelude(self, history, old, close, slew, waveform):
+    @property
+    def next_state(self):
+        return self.data
+
+    def prelude(self, history, old, close, slew, waveform, pin=None):
+        pin = self.data_pin(pin)
         stored = old != history.opposite
+        levels = dict(self.held(pin), **{pin: old, self.clock: False})
         if not history.cycled:
-            return {self.data: old, self.clock: False}, [], stored
+            return levels, [], stored
         rest = quiet_phase(waveform, slew, CYCLED_REST_NS * 1e-9)
         first = close - 2 * rest
         events = [(first, self.clock, True, slew), (close - rest, self.clock, False, slew)]
         if history.opposite:
-            events.append((first + rest / 2, self.data, old, slew))
-        return {self.data: stored, self.clock: False}, events, stored
+            events.append((first + rest / 2, pin, old, slew))
+        return dict(levels, **{pin: stored}), events, stored
 
     def lead_in(self, slew, waveform):
         return 2 * quiet_phase(waveform, slew, CYCLED_REST_NS * 1e-9)
@@ -236,9 +269,85 @@ class FlipFlop(Sequential):
         }
 
 
+@dataclass(frozen=True)
+class AndFlipFlop(FlipFlop):
+    """A flip-flop that takes the AND of two data pins, data and side, on the rising edge of clock.
+
+    The constraints of each pin are taken with the other held high. The output falls in three
+    side states, each captured once in the clock arc plan, and the tables take the slowest.
+    """
+    side: str = "B"
+    # side rising reaches M through the pair above it, and falling through its own drain: in the
+    # extracted cml_dffand at typ the side's setup is 30 ps with the data rising and 3 ps with it
+    # falling at 120 ps slews, and 44 and -32 ps at 400 ps. Its constraints move by up to 25 ps from
+    # 120 to 20 ps slews (edges 0.3 ns apart) and 37 ps to 400 ps, which brackets of 0.02 of the
+    # edge's change miss; 0.08 took the fewest rounds of 0.06 to 0.1 on the tables of both corners
+    edges_alike = False
+    seed_edge = 0.08
+    captures = {"open_rise": True, "open_fall": False, "open_rise_again": True, "open_fall_side": False,
+                "open_rise_last": True, "open_fall_both": False}
+
+    @property
+    def data_pins(self):
+        return (self.data, self.side)
+
+    @property
+    def next_state(self):
+        return f"({self.data}&{self.side})"
+
+    def held(self, pin):
+        return {other: True for other in self.data_pins if other != self.data_pin(pin)}
+
+    def start(self, data_high):
+        return dict(self.held(self.data), **{self.data: data_high, self.clock: False})
+
+    def plan(self):
+        data, side, clock = self.data, self.side, self.clock
+        # a step whose energy is taken, and every capture, follows a closed step. Short steps before
+        # the other captures moved no delay of the extracted cell by more than 0.25 ps, but a short
+        # step before the side's edges moved their energy by 13%
+        return [("open_quiet", clock, True, "closed"), ("close_quiet", clock, False, "closed"),
+                ("data_rise_closed", data, True, "closed"), ("open_rise", clock, True, "long"),
+                ("close_after_rise", clock, False, "closed"), ("data_fall_closed", data, False, "closed"),
+                ("open_fall", clock, True, "long"), ("close_after_fall", clock, False, "short"),
+                ("data_rise_again", data, True, "closed"), ("open_rise_again", clock, True, "long"),
+                ("close_after_rise_again", clock, False, "closed"), ("side_fall_closed", side, False, "closed"),
+                ("open_fall_side", clock, True, "long"), ("close_after_fall_side", clock, False, "closed"),
+                ("side_rise_closed", side, True, "closed"), ("open_rise_last", clock, True, "long"),
+                ("close_after_rise_last", clock, False, "short"), ("data_fall_last", data, False, "short"),
+                ("side_fall_blocked", side, False, "closed"), ("open_fall_both", clock, True, "long"),
+                ("data_rise_held", data, True, "short"), ("data_fall_held", data, False, "short"),
+                ("side_rise_held", side, True, "short"), ("side_fall_held", side, False, "short")]
+
+    def energies(self):
+        data, side, clock = self.data, self.side, self.clock
+        return [(data, "data_rise_closed", "data_fall_closed", f"!{clock}&{side}"),
+                (side, "side_rise_closed", "side_fall_closed", f"!{clock}&{data}"),
+                (clock, "open_quiet", "close_quiet", f"({data}&{side}&IQ)|(!{data}&!IQ)|(!{side}&!IQ)"),
+                (data, "data_rise_held", "data_fall_held", clock), (side, "side_rise_held", "side_fall_held", clock)]
+
+    def states(self, slew):
+        data, side, clock = self.data, self.side, self.clock
+        return {
+            f"{clock}&{data}&{side}&IQ": ({data: False, side: True, clock: False},
+                                          [(0.3e-9, data, True, slew), (1.0e-9, clock, True, slew)], False),
+            f"{clock}&!{data}&{side}&!IQ": ({data: True, side: True, clock: False},
+                                            [(0.3e-9, data, False, slew), (1.0e-9, clock, True, slew)], True),
+            f"!{clock}&{data}&{side}&!IQ": ({data: False, side: True, clock: False}, [(0.3e-9, data, True, slew)],
+                                            False),
+            f"!{clock}&!{data}&{side}&IQ": ({data: True, side: True, clock: False}, [(0.3e-9, data, False, slew)],
+                                            True),
+            f"{clock}&!{data}&!{side}&!IQ": ({data: False, side: True, clock: False},
+                                             [(0.3e-9, side, False, slew), (1.0e-9, clock, True, slew)], True),
+            f"!{clock}&{data}&!{side}&IQ": ({data: True, side: True, clock: False}, [(0.3e-9, side, False, slew)],
+                                            True),
+        }
+
+
 CELLS = {
     "cml_latch": Latch(name="cml_latch", data="D", enable="CK", output="Q"),
     "cml_dff": FlipFlop(name="cml_dff", data="D", clock="CK", output="Q"),
+    "cml_dffand": AndFlipFlop(name="cml_dffand", data="A", clock="CK", output="Q", side="B"),
 }
 
 
@@ -257,11 +366,17 @@ class IsolatedDeck(Deck):
     A slave that holds its state at the start has two stable points and a balanced one; from a
     nodeset alone ngspice can fall back to gmin stepping and end on the balanced point, so the
     outputs are held at their guesses while the operating point is found.
+
+    points, where given, gives the nodes inside a copy alone at its input levels and held outputs,
+    which then start every such copy. ngspice finds the operating point without gmin stepping:
+    a constraint run of four copies of cml_dffand took half the time, and no node moved by more
+    than 2 nV at its end.
     """
 
-    def __init__(self, *arguments):
+    def __init__(self, *arguments, points=None):
         super().__init__(*arguments)
         self.shared_nodes = dict(self.fixture_nodes)
+        self.points = points
 
     def own(self, node, instance):
         """A fixture node as the copy's own: a net of the fixture, or a node inside one of its subcircuits."""
@@ -299,12 +414,18 @@ class IsolatedDeck(Deck):
 
         held = [f"v({instance.node(pin)})={value:.6g}" for instance in self.instances
                 for pin, value in sorted(instance.guesses.items())]
-        if held:
+        inner = []
+        if self.points is not None:
+            for instance in self.instances:
+                inner += [f"v(x{instance.name}.{node})={value:.9g}"
+                          for node, value in sorted(self.points(instance.initial, instance.guesses).items())]
+        if held or inner:
             found = [index for index, line in enumerate(lines) if line.startswith(".nodeset ")]
             if len(found) != 1:
                 raise CharacteriseError(f"deck {self.title} has {len(found)} nodeset lines, not one")
-            kept = [word for word in lines[found[0]].split()[1:] if word not in held]
-            lines[found[0]:found[0] + 1] = ([".nodeset " + " ".join(kept)] if kept else []) + [".ic " + " ".join(held)]
+            kept = [word for word in lines[found[0]].split()[1:] if word not in held] + inner
+            lines[found[0]:found[0] + 1] = ([".nodeset " + " ".join(kept)] if kept else []) + \
+                ([".ic " + " ".join(held)] if held else [])
         return "\n".join(lines)
 
     def fixture_share(self):
@@ -326,9 +447,11 @@ class Context:
 
     def deck(self, title):
         recipe = family(self.cell)
-        kind = IsolatedDeck if recipe.isolated else Deck
-        return kind(title, self.setup, self.corner, self.netlist, self.includes, self.waveform, recipe.inputs,
-                    recipe.outputs, self.fixture_nodes)
+        arguments = (title, self.setup, self.corner, self.netlist, self.includes, self.waveform, recipe.inputs,
+                     recipe.outputs, self.fixture_nodes)
+        if recipe.isolated:
+            return IsolatedDeck(*arguments, points=lambda initial, guesses: operating_point(self, initial, guesses))
+        return Deck(*arguments)
 
     def guesses(self, state_high):
         """Starting voltages of the outputs for a stored state."""
@@ -339,6 +462,47 @@ class Context:
 
 
 FIXTURES = {}
+POINTS = {}
+
+
+def operating_point(ctx, initial, guesses):
+    """Nodes inside one copy of the cell alone, its inputs at the levels initial and its outputs held
+    at guesses, as {node: volts}. Each is found once, and kept in the context's folder for the other
+    workers."""
+    key = repr((ctx.cell, ctx.corner.name, str(ctx.netlist), sorted(initial.items()),
+                sorted((pin, round(value, 9)) for pin, value in guesses.items())))
+    if key in POINTS:
+        return POINTS[key]
+    path = ctx.folder / "points" / f"{hashlib.sha1(key.encode()).hexdigest()[:16]}.json"
+    if path.is_file():
+        POINTS[key] = json.loads(path.read_text())
+        return POINTS[key]
+
+    recipe = family(ctx.cell)
+    deck = IsolatedDeck(f"{ctx.cell} operating point at {ctx.corner.name}", ctx.setup, ctx.corner, ctx.netlist,
+                        ctx.includes, ctx.waveform, recipe.inputs, recipe.outputs, ctx.fixture_nodes)
+    instance = deck.add("p", initial, guesses=guesses)
+    lines = deck.render(1e-12, LARGEST_STEP).split("\n")
+    control = [index for index, line in enumerate(lines) if line.startswith(("tran ", "wrdata "))]
+    if len(control) != 2:
+        raise CharacteriseError(f"deck {deck.title} has {len(control)} tran and wrdata lines, not two")
+    lines[control[0]], lines[control[1]] = "op", "print all"
+    folder = path.parent / f"run_{os.getpid()}_{path.stem}"
+    output = ngspice.run("\n".join(lines), folder)
+    prefix = f"x{instance.name}."
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and match.group(1).startswith(prefix):
+            found[match.group(1)[len(prefix):]] = float(match.group(2))
+    if not found:
+        raise CharacteriseError(f"the operating point of {ctx.cell} gives no inner node: see {folder}/run.log")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    written = path.with_suffix(f".{os.getpid()}")
+    written.write_text(json.dumps(found, sort_keys=True))
+    os.replace(written, path)
+    POINTS[key] = found
+    return found
 
 
 def context(cell, corner_name, folder, netlist=None):
@@ -435,7 +599,7 @@ def clock_arc_run(ctx, slew, loads):
         earlier[name] = list(events)
         events.append((moment, pin, high, slew))
         windows[name] = (moment + lead - 0.05e-9, moment + lengths[length] + lead - 0.05e-9)
-        if name not in ("open_rise", "open_fall"):
+        if name not in recipe.captures:
             quiet_pins[name] = pin
         moment += lengths[length]
     stop = moment
@@ -444,8 +608,8 @@ def clock_arc_run(ctx, slew, loads):
     for index, load in enumerate(loads):
         deck.add(f"l{index}", recipe.start(False), events, {pin: load for pin in recipe.outputs}, ctx.guesses(False))
     waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, LARGEST_STEP)
-    arcs = measure_arcs(ctx, waves, deck, [windows["open_rise"] + (True,), windows["open_fall"] + (True,)],
-                        recipe.clock, loads, slew)
+    arcs = measure_arcs(ctx, waves, deck, [windows[name] + (True,) for name in recipe.captures], recipe.clock,
+                        loads, slew)
 
     # a referenced step is taken on a copy of the first load against a copy that stops before it,
     # in a deck that ends with the last referenced window; the flip-flop's come first in its plan,
@@ -513,12 +677,16 @@ def measure_arcs(ctx, waves, deck, windows, related, loads, slew):
 
 @dataclass(frozen=True)
 class Trial:
-    """One copy of a constraint run: its data edge lies offset before (setup) or after (hold) the clock edge."""
+    """One copy of a constraint run: its data edge lies offset before (setup) or after (hold) the clock edge.
+
+    pin is the data pin that moves, and may be left out for a recipe of one data pin.
+    """
     kind: str
     data_rises: bool
     slew: float
     offset: float
     history: History
+    pin: str = None
 
 
 def constraint_run(ctx, trials, folder):
@@ -533,17 +701,19 @@ def constraint_run(ctx, trials, folder):
     widest = max(trial.slew for trial in trials)
     lead, tail = duration(ctx.waveform, widest)
     reach = max(abs(trial.offset) for trial in trials)
-    close = 0.3e-9 - lead + max(reach, max(recipe.lead_in(trial.slew, ctx.waveform) for trial in trials))
+    lead_in = max([recipe.lead_in(trial.slew, ctx.waveform) for trial in trials if trial.history.cycled], default=0.0)
+    close = 0.3e-9 - lead + max(reach, lead_in)
     stop = close + reach + (tail - lead) + RESOLVE_NS * 1e-9
-    deck = ctx.deck(f"{ctx.cell} setup and hold of {recipe.data} at {ctx.corner.name}")
+    pins = [recipe.data_pin(trial.pin) for trial in trials]
+    deck = ctx.deck(f"{ctx.cell} setup and hold of {' and '.join(sorted(set(pins)))} at {ctx.corner.name}")
     expected = []
-    for index, trial in enumerate(trials):
+    for index, (trial, pin) in enumerate(zip(trials, pins)):
         old = not trial.data_rises
-        initial, events, stored = recipe.prelude(trial.history, old, close, trial.slew, ctx.waveform)
+        initial, events, stored = recipe.prelude(trial.history, old, close, trial.slew, ctx.waveform, pin)
         moment = close - trial.offset if trial.kind == "setup" else close + trial.offset
         events = events + [(close, recipe.clock, not recipe.idle, trial.slew),
-                           (moment, recipe.data, trial.data_rises, trial.slew)]
-        deck.add(f"c{index}", initial, events, {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs},
+                           (moment, pin, trial.data_rises, trial.slew)]
+        deck.add(f"c{index}", initial, events, {output: LOADS_PF[0] * 1e-12 for output in recipe.outputs},
                  ctx.guesses(stored))
         expected.append((stored, trial.data_rises if trial.kind == "setup" else old))
     waves = deck.run(folder, stop, LARGEST_STEP)
@@ -599,25 +769,31 @@ def seeded_bracket(ctx, slew, value, seed_slew):
     if not math.isfinite(value):
         raise CharacteriseError(f"a constraint seed is {value}")
     moved = abs(edge_length(ctx.waveform, slew) - edge_length(ctx.waveform, seed_slew))
-    half = SEED_NS * 1e-9 + SEED_EDGE * moved
+    half = SEED_NS * 1e-9 + family(ctx.cell).seed_edge * moved
     return measure.Bracket(value - half, value + half)
 
 
+def described(key):
+    pin, kind, rises = key
+    return f"{kind} search of {pin} with the data {'rising' if rises else 'falling'}"
+
+
 def seed_of(seeds, key):
-    """Value (s), slew (s) and history of the seed entry of one (kind, data_rises) search."""
-    kind, rises = key
+    """Value (s), slew (s) and history of the seed entry of one (pin, kind, data_rises) search."""
     entry = seeds.get(key)
     if entry is None:
-        raise CharacteriseError(f"no seed for the {kind} search with the data {'rising' if rises else 'falling'}")
+        raise CharacteriseError(f"no seed for the {described(key)}")
     if len(entry.get("slews_ns", [])) != 1 or len(entry.get("values_ns", [])) != 1 or "worst" not in entry:
-        raise CharacteriseError(f"the {kind} seed with the data {'rising' if rises else 'falling'} is not one "
-                                f"value at one slew in its worst history")
+        raise CharacteriseError(f"the seed of the {described(key)} is not one value at one slew in its worst history")
     return entry["values_ns"][0] * 1e-9, entry["slews_ns"][0] * 1e-9, entry["worst"]
 
 
 class ConstraintSearch:
     """The searches of one cell at one slew. Every deck holds one sense of data edge, so that its
-    copies' data edges lie a setup and a hold apart rather than a few ps."""
+    copies' data edges lie a setup and a hold apart rather than a few ps. The searches of all data
+    pins share their decks, each copy with its own pin moving and the others held. Copies with a
+    cycled clock go to a deck of their own, so that the rested ones do not run through the cycle's
+    lead-in: at 400 ps slews that is 6.6 ns against 2.9 ns."""
 
     def __init__(self, ctx, slew):
         self.ctx = ctx
@@ -629,20 +805,33 @@ class ConstraintSearch:
     def run(self, trials):
         if len({trial.data_rises for trial in trials}) != 1:
             raise CharacteriseError("a constraint deck must hold one sense of data edge")
-        self.count += 1
-        return constraint_run(self.ctx, trials, self.folder / f"step{self.count:02d}")
+        verdicts = [None] * len(trials)
+        for cycled in (False, True):
+            chosen = [index for index, trial in enumerate(trials) if trial.history.cycled == cycled]
+            if not chosen:
+                continue
+            self.count += 1
+            found = constraint_run(self.ctx, [trials[index] for index in chosen],
+                                   self.folder / f"step{self.count:02d}")
+            for index, works in zip(chosen, found):
+                verdicts[index] = works
+        return verdicts
+
+    def trial(self, key, offset, history):
+        pin, kind, rises = key
+        return Trial(kind, rises, self.slew, offset, history, pin)
 
     def search(self, keys, histories, brackets):
-        """Passing ends of searches of (kind, data_rises) keys, each in one history, from its bracket."""
+        """Passing ends of searches of (pin, kind, data_rises) keys, each in one history, from its bracket."""
         passing = [None] * len(keys)
         for rises in (True, False):
-            chosen = [index for index, key in enumerate(keys) if key[1] == rises]
+            chosen = [index for index, key in enumerate(keys) if key[2] == rises]
             if not chosen:
                 continue
 
             def evaluate(offsets):
                 active = [index for index, offset in zip(chosen, offsets) if offset is not None]
-                found = dict(zip(active, self.run([Trial(keys[index][0], rises, self.slew, offset, histories[index])
+                found = dict(zip(active, self.run([self.trial(keys[index], offset, histories[index])
                                                    for index, offset in zip(chosen, offsets)
                                                    if offset is not None])))
                 return [found.get(index) for index in chosen]
@@ -654,14 +843,19 @@ class ConstraintSearch:
         return passing
 
     def worst_of_histories(self, found):
-        """Each found value tried in the recipe's other histories, one deck for each; any history that
-        fails there is searched upward from it, and the entry takes the largest."""
+        """Each found value tried in the recipe's other histories, in one run for each data edge; any
+        history that fails there is searched upward from it, and the entry takes the largest."""
         checks, verdicts = [], []
-        for key, (value, searched) in found.items():
-            others = [history for history in self.recipe.histories if history != searched]
-            if others:
+        for rises in dict.fromkeys(key[2] for key in found):
+            trials = []
+            for key, (value, searched) in found.items():
+                if key[2] != rises:
+                    continue
+                others = [history for history in self.recipe.histories if history != searched]
                 checks += [(key, history) for history in others]
-                verdicts += self.run([Trial(key[0], key[1], self.slew, value, history) for history in others])
+                trials += [self.trial(key, value, history) for history in others]
+            if trials:
+                verdicts += self.run(trials)
         failed = [(key, history) for (key, history), works in zip(checks, verdicts) if not works]
         upward = self.search([key for key, _ in failed], [history for _, history in failed],
                              [measure.Bracket(found[key][0], found[key][0] + 2 * SEED_NS * 1e-9, failing_tried=True)
@@ -672,8 +866,8 @@ class ConstraintSearch:
             values = {searched.label: value}
             values.update({history.label: later for (other, history), later in zip(failed, upward) if other == key})
             largest, label = worst(values)
-            entries.append({"kind": key[0], "data_rises": key[1], "slews_ns": [round(self.slew * 1e9, 6)],
-                            "values_ns": [largest * 1e9], "worst": label,
+            entries.append({"pin": key[0], "kind": key[1], "data_rises": key[2],
+                            "slews_ns": [round(self.slew * 1e9, 6)], "values_ns": [largest * 1e9], "worst": label,
                             "searched": {name: values[name] * 1e9 for name in sorted(values)},
                             "checked": sorted(history.label for (other, history) in checks
                                               if other == key and history.label not in values)})
@@ -683,32 +877,45 @@ class ConstraintSearch:
 CONSTRAINT_KEYS = [(kind, rises) for rises in (True, False) for kind in ("setup", "hold")]
 
 
+def constraint_keys(recipe):
+    """(pin, kind, data_rises) of every search of a recipe."""
+    return [(pin, kind, rises) for pin in recipe.data_pins for kind, rises in CONSTRAINT_KEYS]
+
+
+def search_key(entry):
+    return entry["pin"], entry["kind"], entry["data_rises"]
+
+
 def constraint_search(ctx, slew, seeds=None):
-    """Setup and hold of both data edges at one slew, each the worst of the recipe's histories.
+    """Setup and hold of both data edges of every data pin at one slew, each the worst of the
+    recipe's histories.
 
     Without seeds, the rising data edge is bisected over the whole bracket, in the
-    recipe's first history for each kind. seeds holds the entries of a neighbouring slew; the
-    rising edge then starts from a bracket about its seed, in the history that was worst there.
-    The falling edge starts from a narrow bracket about the rising edge's result, and every
-    result is then tried in the other histories.
+    recipe's first history for each kind. seeds maps search keys to the entries of a neighbouring
+    slew; the rising edge then starts from a bracket about its seed, in the history that was worst
+    there. The falling edge starts from a narrow bracket about the rising edge's result, or where
+    the recipe's data edges are not alike, as the rising edge does. Every result is then tried in
+    the other histories.
     """
     search = ConstraintSearch(ctx, slew)
     recipe = search.recipe
-    rising = [key for key in CONSTRAINT_KEYS if key[1]]
-    falling = [key for key in CONSTRAINT_KEYS if not key[1]]
+    keys = constraint_keys(recipe)
+    falling = [key for key in keys if not key[2]]
+    first = [key for key in keys if key[2]] if recipe.edges_alike else keys
     if seeds is None:
         reach = BRACKET_NS * 1e-9 + BRACKET_EDGE * edge_length(ctx.waveform, slew)
-        histories = {key: recipe.first_history(key[0]) for key in CONSTRAINT_KEYS}
-        brackets = [measure.Bracket(-reach, reach) for _ in rising]
+        histories = {key: recipe.first_history(key[1]) for key in keys}
+        brackets = [measure.Bracket(-reach, reach) for _ in first]
     else:
-        seeded = {key: seed_of(seeds, key) for key in CONSTRAINT_KEYS}
+        seeded = {key: seed_of(seeds, key) for key in keys}
         histories = {key: history_named(recipe, label) for key, (_, _, label) in seeded.items()}
         brackets = [seeded_bracket(ctx, slew, value, seed_slew)
-                    for value, seed_slew, _ in (seeded[key] for key in rising)]
+                    for value, seed_slew, _ in (seeded[key] for key in first)]
 
-    found = dict(zip(rising, search.search(rising, [histories[key] for key in rising], brackets)))
-    brackets = [seeded_bracket(ctx, slew, found[(kind, True)], slew) for kind, _ in falling]
-    found.update(zip(falling, search.search(falling, [histories[key] for key in falling], brackets)))
+    found = dict(zip(first, search.search(first, [histories[key] for key in first], brackets)))
+    if recipe.edges_alike:
+        brackets = [seeded_bracket(ctx, slew, found[(pin, kind, True)], slew) for pin, kind, _ in falling]
+        found.update(zip(falling, search.search(falling, [histories[key] for key in falling], brackets)))
     return search.worst_of_histories({key: (value, histories[key]) for key, value in found.items()})
 
 
@@ -716,6 +923,9 @@ def constraint_table(parts, slews):
     """One constraint over the constraint slews, from one search result at each."""
     if not parts:
         raise CharacteriseError("a constraint with no search")
+    pins = {part.get("pin") for part in parts}
+    if len(pins) != 1 or None in pins:
+        raise CharacteriseError(f"{parts[0]['kind']} searches of data pins {sorted(map(str, pins))}, not of one")
     found = {}
     for part in parts:
         if len(part["slews_ns"]) != 1 or len(part["values_ns"]) != 1 or "worst" not in part:
@@ -727,9 +937,10 @@ def constraint_table(parts, slews):
     if missing or len(found) != len(slews):
         raise CharacteriseError(f"{parts[0]['kind']} searches at slews {sorted(found)} ns, not {list(slews)}")
     ordered = [found[slew] for slew in slews]
-    return {"kind": parts[0]["kind"], "data_rises": parts[0]["data_rises"], "slews_ns": list(slews),
-            "values_ns": [part["values_ns"][0] for part in ordered], "worst": [part["worst"] for part in ordered],
-            "searched": [part["searched"] for part in ordered], "checked": [part["checked"] for part in ordered]}
+    return {"pin": parts[0]["pin"], "kind": parts[0]["kind"], "data_rises": parts[0]["data_rises"],
+            "slews_ns": list(slews), "values_ns": [part["values_ns"][0] for part in ordered],
+            "worst": [part["worst"] for part in ordered], "searched": [part["searched"] for part in ordered],
+            "checked": [part["checked"] for part in ordered]}
 
 
 # static figures
@@ -786,7 +997,11 @@ def bias_capacitance_run(ctx):
 # the whole characterisation of one cell at one corner
 
 def tables_from(arc_runs):
-    """Delay, slew and energy tables (slew by load) of the true and false outputs."""
+    """Delay, slew and energy tables (slew by load) of the true and false outputs.
+
+    Where an output moves the same way in more than one edge of a run, in other side states,
+    each point takes the slew and energy of the edge with the longest delay.
+    """
     slews = sorted({run["slew_ns"] for run in arc_runs})
     result = {}
     for run in sorted(arc_runs, key=lambda run: run["slew_ns"]):
@@ -795,9 +1010,14 @@ def tables_from(arc_runs):
                 for pin, found in edge.items():
                     if not isinstance(found, dict) or "delay" not in found:
                         continue
+                    if not math.isfinite(found["delay"]):
+                        raise CharacteriseError(f"{pin} has a delay of {found['delay']} at slew {run['slew_ns']} "
+                                                f"ns and load {row['load_pf']} pF")
                     key = (pin, "rise" if found["rising"] else "fall")
                     table = result.setdefault(key, {"delay": {}, "slew": {}, "energy": {}})
                     point = (run["slew_ns"], row["load_pf"])
+                    if point in table["delay"] and table["delay"][point] >= found["delay"] * 1e9:
+                        continue
                     table["delay"][point] = found["delay"] * 1e9
                     table["slew"][point] = found["slew"] * 1e9
                     table["energy"][point] = edge["energy"] * 1e15
@@ -1000,7 +1220,7 @@ def characterise(cell, corner_name, pool, out=OUT, netlist=None):
     # the middle slew is searched first, and the others from brackets about its results
     middle = CONSTRAINT_SLEWS_NS[len(CONSTRAINT_SLEWS_NS) // 2]
     (anchor,) = pending.run([(job_constraint, (cell, corner_name, folder, middle * 1e-9, None, netlist))])
-    seeds = {(entry["kind"], entry["data_rises"]): entry for entry in anchor}
+    seeds = {search_key(entry): entry for entry in anchor}
     constraints = list(anchor)
     for found in pending.run([(job_constraint, (cell, corner_name, folder, slew * 1e-9, seeds, netlist))
                               for slew in CONSTRAINT_SLEWS_NS if slew != middle]):
@@ -1089,12 +1309,17 @@ def assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, stat
             result["arcs"].append(arc)
 
     constraint_slews = sorted({entry["slews_ns"][0] for entry in constraints})
-    for kind in ("setup", "hold"):
-        for edge_rises in (True, False):
-            parts = [entry for entry in constraints if entry["kind"] == kind and entry["data_rises"] == edge_rises]
-            if not parts:
-                raise CharacteriseError(f"no {kind} search with the data {'rising' if edge_rises else 'falling'}")
-            result["constraints"].append(constraint_table(parts, constraint_slews))
+    strays = {entry.get("pin") for entry in constraints} - set(recipe.data_pins)
+    if strays:
+        raise CharacteriseError(f"constraint searches of {sorted(map(str, strays))}, which are no data pins of {cell}")
+    for pin in recipe.data_pins:
+        for kind in ("setup", "hold"):
+            for edge_rises in (True, False):
+                key = (pin, kind, edge_rises)
+                parts = [entry for entry in constraints if search_key(entry) == key]
+                if not parts:
+                    raise CharacteriseError(f"no {described(key)}")
+                result["constraints"].append(constraint_table(parts, constraint_slews))
 
     # pin capacitance, charge over swing in every state measured
     charges = {}

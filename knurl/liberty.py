@@ -141,10 +141,24 @@ def check_arcs(result, recipe):
         raise LibertyError(f"{result['cell']} holds an arc twice")
 
 
+def constraint_pin(entry, recipe):
+    """The data pin of a constraint entry; an entry written before pins were named belongs to the
+    recipe's only data pin."""
+    pin = entry.get("pin")
+    if pin is None and len(recipe.data_pins) > 1:
+        raise LibertyError(f"a {entry['kind']} search of {recipe.name} names no data pin, and it has "
+                           f"{' and '.join(recipe.data_pins)}")
+    pin = recipe.data_pins[0] if pin is None else pin
+    if pin not in recipe.data_pins:
+        raise LibertyError(f"a {entry['kind']} search of {recipe.name} names {pin}, which is no data pin of it")
+    return pin
+
+
 def cell_group(result, area):
     cell = result["cell"]
     recipe = recipe_of(cell)
     check_arcs(result, recipe)
+    constraints = [(constraint_pin(entry, recipe), entry) for entry in result["constraints"]]
     leakage = result["static"]["leakage_nw"]
     clock, data, true_out = recipe.clock, recipe.data, recipe.output
     # constraints are taken against the clock edge that leaves the idle level: a latch closes, a flip-flop takes data
@@ -156,12 +170,13 @@ def cell_group(result, area):
     for when, value in sorted(leakage.items()):
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};", "    }"]
     if isinstance(recipe, characterise.FlipFlop):
-        lines += ["    ff (IQ, IQN) {", f'      next_state : "{data}";', f'      clocked_on : "{clock}";', "    }"]
+        lines += ["    ff (IQ, IQN) {", f'      next_state : "{recipe.next_state}";', f'      clocked_on : "{clock}";',
+                  "    }"]
     else:
         lines += ["    latch (IQ, IQN) {", f'      enable : "{clock}";', f'      data_in : "{data}";', "    }"]
 
     capacitance = result["capacitance_pf"]
-    inputs = [data, f"{data}_N", clock, f"{clock}_N"]
+    inputs = [name for pin in recipe.inputs for name in (pin, f"{pin}_N")]
     for pin in inputs + ["VBN"]:
         if pin not in capacitance:
             raise LibertyError(f"{cell} has no capacitance for pin {pin}")
@@ -183,11 +198,12 @@ def cell_group(result, area):
             lines += table("fall_power", f"input_energy_{count}", [value * 1e-3 for value in entry["fall"]],
                            entry["slews_ns"])
             lines.append("      }")
-        if pin == data:
+        if pin in recipe.data_pins:
             for kind in ("setup", "hold"):
-                found = {entry["data_rises"]: entry for entry in result["constraints"] if entry["kind"] == kind}
-                if set(found) != {True, False}:
-                    raise LibertyError(f"{cell} lacks a rising or falling {kind} search")
+                found = [entry for named, entry in constraints if named == pin and entry["kind"] == kind]
+                if sorted(entry["data_rises"] for entry in found) != [False, True]:
+                    raise LibertyError(f"{cell} lacks a rising or falling {kind} search of {pin}, or has one twice")
+                found = {entry["data_rises"]: entry for entry in found}
                 count = len(found[True]["slews_ns"])
                 lines += ["      timing () {", f'        related_pin : "{clock}";',
                           f"        timing_type : {kind}_{edge};"]

@@ -125,3 +125,38 @@ def lef(folder, width=12.5, height=4.0, cell=CELL):
     folder.mkdir(parents=True, exist_ok=True)
     path.write_text(f"VERSION 5.8 ;\nMACRO {cell}\n  CLASS BLOCK ;\n  SIZE {width} BY {height} ;\nEND {cell}\n")
     return path
+
+
+AND_FLIP_FLOP = "cml_dffand"
+AND_STATES = ("CK&A&B&IQ", "CK&!A&B&!IQ", "!CK&A&B&!IQ", "!CK&!A&B&IQ", "CK&!A&!B&!IQ", "!CK&A&!B&IQ")
+
+
+def and_flip_flop_result(corner=TYPICAL):
+    data = flip_flop_result(corner)
+    data["cell"] = AND_FLIP_FLOP
+    # the pins' constraints lie apart, so that one written on the other pin cannot pass
+    data["constraints"] = [dict(constraint(kind, rises, middle), pin=pin) for pin, kind, rises, middle in [
+        ("A", "setup", True, -0.054), ("A", "setup", False, -0.0613), ("A", "hold", True, 0.0677),
+        ("A", "hold", False, 0.0782), ("B", "setup", True, 0.0295), ("B", "setup", False, 0.0025),
+        ("B", "hold", True, -0.0081), ("B", "hold", False, 0.0099)]]
+    data["capacitance_pf"] = {"A": capacitance(0.0221), "A_N": capacitance(0.0222), "B": capacitance(0.0179),
+                              "B_N": capacitance(0.0155), "CK": capacitance(0.0091), "CK_N": capacitance(0.0092),
+                              "VBN": capacitance(0.262)}
+    data["input_energy"] = [
+        {"pin": "A", "when": "!CK&B", "slews_ns": list(SLEWS), "rise": [1.2, 1.1, 1.0, 0.9, 0.8],
+         "fall": [-2.7, -2.6, -2.5, -2.4, -2.3]},
+        {"pin": "B", "when": "!CK&A", "slews_ns": list(SLEWS), "rise": [-12.4, -12.3, -12.2, -12.1, -12.0],
+         "fall": [10.2, 10.3, 10.4, 10.5, 10.6]},
+        {"pin": "CK", "when": "(A&B&IQ)|(!A&!IQ)|(!B&!IQ)", "slews_ns": list(SLEWS),
+         "rise": [-2.0, -2.1, -2.2, -2.3, -2.4], "fall": [-5.8, -5.7, -5.6, -5.5, -5.4]},
+        {"pin": "A", "when": "CK", "slews_ns": list(SLEWS), "rise": [-0.4, -0.5, -0.6, -0.7, -0.8],
+         "fall": [-0.2, -0.3, -0.4, -0.5, -0.6]},
+        {"pin": "B", "when": "CK", "slews_ns": list(SLEWS), "rise": [0.36, 0.37, 0.38, 0.39, 0.4],
+         "fall": [0.38, 0.39, 0.4, 0.41, 0.42]},
+    ]
+    data["static"] = {
+        "cell_current_ua": dict(zip(AND_STATES, (450.1, 450.2, 449.9, 449.8, 450.3, 450.0))),
+        "leakage_nw": dict(zip(AND_STATES, (720100.0, 720200.0, 719900.0, 719800.0, 720300.0, 720000.0))),
+        "swing_mv": dict(zip(AND_STATES, (299.2, 299.3, 297.6, 297.5, 298.1, 297.9))),
+    }
+    return data

@@ -449,7 +449,7 @@ def after_edge(recipe, levels, stored, pin, high):
     clock_rises = pin == recipe.clock and high and not levels[pin]
     levels = dict(levels, **{pin: high})
     if isinstance(recipe, characterise.FlipFlop):
-        return levels, levels[recipe.data] if clock_rises else stored
+        return levels, all(levels[data] for data in recipe.data_pins) if clock_rises else stored
     return levels, levels[recipe.data] if levels[recipe.clock] else stored
 
 
@@ -471,7 +471,9 @@ def walk(recipe):
 
 @pytest.mark.parametrize("cell", ["cml_latch", FLIP_FLOP])
 def test_plan_moves_the_output_in_the_arc_steps_alone(cell):
-    steps = walk(characterise.family(cell))
+    recipe = characterise.family(cell)
+    assert recipe.captures == {"open_rise": True, "open_fall": False}
+    steps = walk(recipe)
     for name, (pin, high, (levels, stored), (_, after)) in steps.items():
         # a deck drops an edge to the level a pin already has, so every step must move its pin
         assert levels[pin] != high, name
@@ -582,7 +584,7 @@ def test_pin_capacitance_is_charge_over_the_level_step():
     data_runs = [charged_run(slew, "D", deck, 7.2e-15) for slew in (0.02, 0.12)]
     clock_runs = [dict(charged_run(slew, "CK", deck, 4.0e-15), quiet=quiet) for slew in (0.02, 0.12)]
     (history,) = recipe.histories
-    constraints = [{"kind": kind, "data_rises": rises, "worst": history.label, "slews_ns": [slew],
+    constraints = [{"pin": "D", "kind": kind, "data_rises": rises, "worst": history.label, "slews_ns": [slew],
                     "values_ns": [0.05], "searched": {history.label: 0.05}, "checked": []}
                    for kind in ("setup", "hold") for rises in (True, False) for slew in (0.02, 0.12)]
     result = characterise.assemble("cml_latch", TYPICAL, recipe, data_runs, clock_runs, constraints, {},
@@ -663,8 +665,8 @@ def test_worst_refuses_garbled_values(found, message):
         characterise.worst(found)
 
 
-def table_part(kind, rises, slew, value, label="same cycled"):
-    return {"kind": kind, "data_rises": rises, "slews_ns": [slew], "values_ns": [value], "worst": label,
+def table_part(kind, rises, slew, value, label="same cycled", pin="D"):
+    return {"pin": pin, "kind": kind, "data_rises": rises, "slews_ns": [slew], "values_ns": [value], "worst": label,
             "searched": {label: value}, "checked": []}
 
 
@@ -699,7 +701,7 @@ def test_flip_flop_assembly_lacking_a_constraint_search_fails():
     run["quiet"] = quiet_steps(recipe, 0.016, 0.010)
     constraints = [table_part(kind, rises, 0.02, 0.05)
                    for kind in ("setup", "hold") for rises in (True, False) if (kind, rises) != ("hold", False)]
-    with pytest.raises(CharacteriseError, match="no hold search with the data falling"):
+    with pytest.raises(CharacteriseError, match="no hold search of D with the data falling"):
         characterise.assemble(FLIP_FLOP, TYPICAL, recipe, [], [run], constraints, {}, {"VBN": 0.25e-12})
 
 
@@ -794,8 +796,7 @@ def test_search_climbs_to_a_worse_history_in_either_order(known_context, monkeyp
 def test_search_from_seeds_at_the_middle_slew(known_context, monkeypatch, slew):
     cell = KnownCell(flip_flop_boundaries)
     monkeypatch.setattr(characterise, "constraint_run", cell)
-    seeds = {(entry["kind"], entry["data_rises"]): entry
-             for entry in characterise.constraint_search(known_context, 0.12e-9)}
+    seeds = {characterise.search_key(entry): entry for entry in characterise.constraint_search(known_context, 0.12e-9)}
     cell.decks.clear()
     check_entries(characterise.constraint_search(known_context, slew, seeds), cell, slew)
     assert len(cell.trials()) < 2 * 7 + 2 * falling_steps() + 4 * 3
@@ -811,27 +812,28 @@ def test_search_from_a_seed_just_past_its_bracket(known_context, monkeypatch):
     for kind, rises in characterise.CONSTRAINT_KEYS:
         history = characterise.family(FLIP_FLOP).first_history(kind).label
         value = flip_flop_boundaries(kind, rises, history, slew) + half * (1.01 if kind == "setup" else -1.01)
-        seeds[(kind, rises)] = table_part(kind, rises, 0.12, value * 1e9, history)
+        seeds[("D", kind, rises)] = table_part(kind, rises, 0.12, value * 1e9, history)
     check_entries(characterise.constraint_search(known_context, slew, seeds), cell, slew)
 
     # each rising search tried the end that its boundary lies past, and moved its bracket once
     tried = [trial.offset for trial in cell.trials() if trial.data_rises]
     for kind in ("setup", "hold"):
-        value = seeds[(kind, True)]["values_ns"][0] * 1e-9
+        value = seeds[("D", kind, True)]["values_ns"][0] * 1e-9
         assert value + (-half if kind == "setup" else half) in tried
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda seeds: seeds.pop(("hold", False)), "no seed for the hold search with the data falling"),
-    (lambda seeds: seeds[("setup", True)].update(values_ns=[0.07, 0.06]), "is not one value at one slew"),
-    (lambda seeds: seeds[("setup", True)].pop("worst"), "is not one value at one slew"),
-    (lambda seeds: seeds[("setup", True)].update(values_ns=[math.nan]), "seed is nan"),
-    (lambda seeds: seeds[("setup", True)].update(worst="quiet"), "no constraint history quiet"),
+    (lambda seeds: seeds.pop(("D", "hold", False)), "no seed for the hold search of D with the data falling"),
+    (lambda seeds: seeds[("D", "setup", True)].update(values_ns=[0.07, 0.06]), "is not one value at one slew"),
+    (lambda seeds: seeds[("D", "setup", True)].pop("worst"), "is not one value at one slew"),
+    (lambda seeds: seeds[("D", "setup", True)].update(values_ns=[math.nan]), "seed is nan"),
+    (lambda seeds: seeds[("D", "setup", True)].update(worst="quiet"), "no constraint history quiet"),
 ])
 def test_search_refuses_garbled_seeds(known_context, monkeypatch, change, message):
     cell = KnownCell(flip_flop_boundaries)
     monkeypatch.setattr(characterise, "constraint_run", cell)
-    seeds = {key: table_part(key[0], key[1], 0.12, 0.05, "same cycled") for key in characterise.CONSTRAINT_KEYS}
+    seeds = {("D",) + key: table_part(key[0], key[1], 0.12, 0.05, "same cycled")
+             for key in characterise.CONSTRAINT_KEYS}
     change(seeds)
     with pytest.raises(CharacteriseError, match=message):
         characterise.constraint_search(known_context, 0.4e-9, seeds)
@@ -1062,8 +1064,6 @@ def test_flip_flop_quiet_clock_energy_against_edges_far_apart(flip_flop_context,
     assert found == pytest.approx(far, rel=0.15), (found, far)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss library:characterisation:boundary_noise: the hold of the schematic "
-                                      "flip-flop found at 6.94 ps fails when run again beside the other trials")
 def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path):
     slew = 0.12e-9
     recipe = characterise.family(FLIP_FLOP)
@@ -1169,3 +1169,456 @@ def test_isolated_deck_without_a_copy_line_fails(monkeypatch):
         line for line in render(self, *arguments).splitlines() if not line.startswith("xc1 ")))
     with pytest.raises(CharacteriseError, match="0 lines for copy c1"):
         isolated_deck(2).render(1e-9, 20e-12)
+
+
+# flip-flop with two data pins ANDed
+
+AND_FLIP_FLOP = "cml_dffand"
+AND_PORTS = ("A", "A_N", "B", "B_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VDD", "VSS")
+
+
+def test_and_flip_flop_recipe():
+    recipe = characterise.family(AND_FLIP_FLOP)
+    assert isinstance(recipe, characterise.FlipFlop) and not recipe.data_arc and recipe.isolated
+    assert recipe.data_pins == ("A", "B") and recipe.inputs == ("A", "B", "CK") and recipe.outputs == ("Q", "Q_N")
+    assert recipe.next_state == "(A&B)"
+    assert recipe.start(False) == {"A": False, "B": True, "CK": False}
+    assert recipe.held("A") == {"B": True} and recipe.held("B") == {"A": True}
+    assert characterise.family(FLIP_FLOP).held("D") == {}
+
+
+@pytest.mark.parametrize("cell, pin, message", [
+    (AND_FLIP_FLOP, None, "has data pins A B; a run must name one"),
+    (AND_FLIP_FLOP, "D", "cml_dffand has no data pin D"),
+    (FLIP_FLOP, "A", "cml_dff has no data pin A"),
+])
+def test_data_pin_refuses_a_pin_it_cannot_tell(cell, pin, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.family(cell).data_pin(pin)
+
+
+def test_and_flip_flop_plan_captures_every_side_state_of_a_falling_output():
+    recipe = characterise.family(AND_FLIP_FLOP)
+    steps = walk(recipe)
+    assert set(recipe.captures) <= set(steps)
+    sides = []
+    for name, (pin, high, (levels, stored), (_, after)) in steps.items():
+        assert levels[pin] != high, name
+        if name in recipe.captures:
+            assert pin == recipe.clock and (stored, after) == (not recipe.captures[name], recipe.captures[name]), name
+            if not recipe.captures[name]:
+                sides.append((levels["A"], levels["B"]))
+        else:
+            assert after == stored, name
+    # the tables take the slowest of the three states that let the output fall
+    assert sorted(sides) == [(False, False), (False, True), (True, False)]
+
+
+def test_and_flip_flop_input_energy_steps_keep_their_state():
+    recipe = characterise.family(AND_FLIP_FLOP)
+    steps = walk(recipe)
+    pins = []
+    for pin, rise, fall, when in recipe.energies():
+        pins.append(pin)
+        for name, sense in ((rise, True), (fall, False)):
+            moved, high, before, after = steps[name]
+            assert (moved, high) == (pin, sense), name
+            assert holds(when, *before) and holds(when, *after), (name, when)
+    assert sorted(pins) == ["A", "A", "B", "B", "CK"]
+
+
+def test_and_flip_flop_quiet_clock_fits_the_next_state():
+    recipe = characterise.family(AND_FLIP_FLOP)
+    (when,) = [when for pin, _, _, when in recipe.energies() if pin == "CK"]
+    for a in (False, True):
+        for b in (False, True):
+            for stored in (False, True):
+                assert holds(when, {"A": a, "B": b, "CK": False}, stored) == (stored == (a and b)), (a, b, stored)
+
+
+def test_and_flip_flop_static_states_end_where_their_names_say():
+    recipe = characterise.family(AND_FLIP_FLOP)
+    states = recipe.states(0.02e-9)
+    assert len(states) == 6
+    ends = set()
+    for when, (levels, events, stored) in states.items():
+        assert set(re.findall(r"[A-Z]+", when)) == {"A", "B", "CK", "IQ"}, when
+        for _, pin, high, _ in sorted(events):
+            assert levels[pin] != high, when
+            levels, stored = after_edge(recipe, levels, stored, pin, high)
+        assert holds(when, levels, stored), when
+        ends.add((levels["A"], levels["B"]))
+    assert ends == {(True, True), (False, True), (True, False), (False, False)}
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+@pytest.mark.parametrize("history", characterise.family(AND_FLIP_FLOP).histories)
+@pytest.mark.parametrize("old", [False, True])
+def test_and_flip_flop_prelude_holds_the_other_pin_high(pin, history, old):
+    recipe = characterise.family(AND_FLIP_FLOP)
+    other = "B" if pin == "A" else "A"
+    close, slew = 10e-9, 0.12e-9
+    levels, events, stored = recipe.prelude(history, old, close, slew, config.waveform(), pin)
+    assert stored == (old != history.opposite)
+    assert levels[other] and all(event[1] != other for event in events)
+    for moment, moved, high, _ in sorted(events):
+        assert levels[moved] != high and moment < close
+        levels, stored_after = after_edge(recipe, levels, stored, moved, high)
+        assert stored_after == stored
+    assert levels == {pin: old, other: True, "CK": False}
+
+
+def test_and_flip_flop_prelude_needs_its_pin():
+    recipe = characterise.family(AND_FLIP_FLOP)
+    with pytest.raises(CharacteriseError, match="a run must name one"):
+        recipe.prelude(characterise.History(), True, 1e-9, 0.02e-9, config.waveform())
+
+
+# slowest side state
+
+def side_state_run(first, second, slew=0.12):
+    """One load of a clock run whose output falls twice, first and second ps after the clock."""
+    edges = []
+    for delay in (first, second):
+        found = {"delay": delay * 1e-12, "slew": 2 * delay * 1e-12, "rising": False, "swing": 0.3}
+        edges.append({"Q": found, "Q_N": dict(found, rising=True, delay=(delay - 20) * 1e-12), "energy": -delay * 1e-15,
+                      "charge": {}, "step": 0.3})
+    return {"slew_ns": slew, "related": "CK", "rows": [{"load_pf": 0.001, "edges": edges}]}
+
+
+@pytest.mark.parametrize("first, second", [(244.76, 243.87), (243.87, 244.76)])
+def test_tables_take_the_slowest_side_state_in_either_order(first, second):
+    _, _, tables = characterise.tables_from([side_state_run(first, second)])
+    point = (0.12, 0.001)
+    fall = tables[("Q", "fall")]
+    # the slew and energy of the slowest edge go with its delay
+    assert (fall["delay"][point], fall["slew"][point], fall["energy"][point]) == pytest.approx(
+        (0.24476, 0.48952, -244.76))
+    assert tables[("Q_N", "rise")]["delay"][point] == pytest.approx(0.22476)
+
+
+@pytest.mark.parametrize("first, second, taken", [(244.0, 244.001, 244.001), (244.001, 244.0, 244.001),
+                                                  (244.0, 244.0, 244.0)])
+def test_tables_slowest_side_state_just_apart(first, second, taken):
+    _, _, tables = characterise.tables_from([side_state_run(first, second)])
+    assert tables[("Q", "fall")]["delay"][(0.12, 0.001)] == pytest.approx(taken * 1e-3, rel=1e-9)
+    assert tables[("Q", "fall")]["energy"][(0.12, 0.001)] == pytest.approx(-taken, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_tables_refuse_a_delay_that_is_not_finite(value):
+    run = side_state_run(244.0, 243.0)
+    run["rows"][0]["edges"][1]["Q"]["delay"] = value
+    with pytest.raises(CharacteriseError, match=f"Q has a delay of {value}"):
+        characterise.tables_from([run])
+
+
+# constraints of two data pins
+
+@pytest.mark.parametrize("parts, message", [
+    ([table_part("setup", True, 0.02, 0.03, pin="A"), table_part("setup", True, 0.12, 0.03, pin="B")],
+     r"setup searches of data pins \['A', 'B'\], not of one"),
+    ([{key: value for key, value in table_part("hold", True, 0.02, 0.03).items() if key != "pin"}],
+     r"hold searches of data pins \['None'\]"),
+])
+def test_constraint_table_refuses_searches_of_other_pins(parts, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.constraint_table(parts, [0.02, 0.12])
+
+
+def and_quiet_steps(recipe):
+    return {name: {"energy": 1e-15, "step": 0.3,
+                   "charge": {pin: 0.3 * 0.02e-12, characterise.complement(pin): -0.3 * 0.02e-12}}
+            for name, pin, _, _ in recipe.plan() if name not in recipe.captures}
+
+
+def and_constraints(drop=None, pins=("A", "B")):
+    return [table_part(kind, rises, slew, {"A": -0.05, "B": 0.03}.get(pin, 0.01) + slew / 10, pin=pin)
+            for pin in pins for slew in (0.02, 0.12) for kind in ("setup", "hold") for rises in (True, False)
+            if (pin, kind, rises) != drop]
+
+
+def test_and_flip_flop_assembles_both_pins():
+    recipe = characterise.family(AND_FLIP_FLOP)
+    run = dict(side_state_run(244.0, 245.0, 0.02), quiet=and_quiet_steps(recipe))
+    run["rows"][0]["edges"][0]["Q"]["rising"] = True
+    run["rows"][0]["edges"][0]["Q_N"]["rising"] = False
+    result = characterise.assemble(AND_FLIP_FLOP, TYPICAL, recipe, [], [run], and_constraints(), {},
+                                   {"VBN": 0.9e-12})
+    assert [(entry["pin"], entry["kind"], entry["data_rises"]) for entry in result["constraints"]] == [
+        (pin, kind, rises) for pin in ("A", "B") for kind in ("setup", "hold") for rises in (True, False)]
+    assert [entry["values_ns"] for entry in result["constraints"][:1] + result["constraints"][4:5]] == [
+        pytest.approx([-0.048, -0.038]), pytest.approx([0.032, 0.042])]
+    assert set(result["capacitance_pf"]) == {"A", "A_N", "B", "B_N", "CK", "CK_N", "VBN"}
+    assert [(entry["pin"], entry["when"]) for entry in result["input_energy"]] == [
+        ("A", "!CK&B"), ("B", "!CK&A"), ("CK", "(A&B&IQ)|(!A&!IQ)|(!B&!IQ)"), ("A", "CK"), ("B", "CK")]
+
+
+@pytest.mark.parametrize("constraints, message", [
+    (and_constraints(drop=("B", "hold", False)), "no hold search of B with the data falling"),
+    (and_constraints(pins=("A",)), "no setup search of B with the data rising"),
+    (and_constraints() + [table_part("setup", True, 0.02, 0.03, pin="D")], r"searches of \['D'\], which are no data"),
+])
+def test_and_flip_flop_assembly_with_other_searches_fails(constraints, message):
+    recipe = characterise.family(AND_FLIP_FLOP)
+    run = dict(side_state_run(244.0, 245.0, 0.02), quiet=and_quiet_steps(recipe))
+    run["rows"][0]["edges"][0]["Q"]["rising"] = True
+    run["rows"][0]["edges"][0]["Q_N"]["rising"] = False
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.assemble(AND_FLIP_FLOP, TYPICAL, recipe, [], [run], constraints, {}, {"VBN": 0.9e-12})
+
+
+class KnownAndCell(KnownCell):
+    def boundary(self, trial):
+        return self.boundaries(trial.pin, trial.kind, trial.data_rises, trial.history.label, trial.slew)
+
+
+def and_boundaries(pin, kind, rises, label, slew):
+    """Constraints (s) shaped as the extracted cml_dffand's at typ: the pin B's data edges some 26 ps
+    apart at 120 ps slews and further at 400 ps, its worst hold in opposite cycled."""
+    base = {("A", "setup", True): -0.0538, ("A", "setup", False): -0.0612, ("A", "hold", True): 0.0677,
+            ("A", "hold", False): 0.0781, ("B", "setup", True): 0.0295, ("B", "setup", False): 0.0035,
+            ("B", "hold", True): -0.0081, ("B", "hold", False): 0.0104}[(pin, kind, rises)]
+    slope = {("B", "setup", False): -0.127, ("B", "hold", False): 0.112}.get((pin, kind, rises), 0.05)
+    worst = {"setup": "same cycled", "hold": "opposite cycled" if pin == "B" else "opposite rested"}[kind]
+    lower = 0.0 if label == worst else 0.004 + 0.001 * len(label)
+    return (base + slope * (slew * 1e9 - 0.12) - lower) * 1e-9
+
+
+def check_and_entries(entries, cell, slew):
+    recipe = characterise.family(AND_FLIP_FLOP)
+    resolution = characterise.RESOLUTION_NS * 1e-9
+    assert sorted(characterise.search_key(entry) for entry in entries) == sorted(characterise.constraint_keys(recipe))
+    for entry in entries:
+        found = {history.label: cell.boundaries(entry["pin"], entry["kind"], entry["data_rises"], history.label, slew)
+                 for history in recipe.histories}
+        value = entry["values_ns"][0] * 1e-9
+        assert max(found.values()) <= value < max(found.values()) + resolution, entry
+        assert entry["worst"] == max(found, key=found.get)
+
+
+def test_and_flip_flop_searches_share_their_decks(known_context, monkeypatch):
+    known_context.cell = AND_FLIP_FLOP
+    cell = KnownAndCell(and_boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    entries = characterise.constraint_search(known_context, 0.12e-9)
+    check_and_entries(entries, cell, 0.12e-9)
+
+    # the first round holds the setup of both pins in one deck and their hold in another, with the
+    # clock cycled and at rest
+    first = [sorted((trial.pin, trial.kind) for trial in deck) for deck in cell.decks[:2]]
+    assert first == [[("A", "hold"), ("B", "hold")], [("A", "setup"), ("B", "setup")]]
+    assert all(len({trial.history.cycled for trial in deck}) == 1 for deck in cell.decks)
+
+    # the falling edge of B lies 26 ps from its rising edge and is searched from the whole bracket,
+    # so no bracket had to be moved
+    reach = characterise.BRACKET_NS * 1e-9 + characterise.BRACKET_EDGE * characterise.edge_length(
+        config.waveform(), 0.12e-9)
+    assert {trial.offset for trial in cell.trials() if not trial.data_rises} >= {0.0}
+    assert all(abs(trial.offset) <= reach for trial in cell.trials())
+
+
+@pytest.mark.parametrize("slew", [0.02e-9, 0.4e-9])
+def test_and_flip_flop_search_from_seeds(known_context, monkeypatch, slew):
+    known_context.cell = AND_FLIP_FLOP
+    cell = KnownAndCell(and_boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    seeds = {characterise.search_key(entry): entry for entry in characterise.constraint_search(known_context, 0.12e-9)}
+    cell.decks.clear()
+    characterise.constraint_search(known_context, slew)
+    unseeded = len(cell.trials())
+    cell.decks.clear()
+    check_and_entries(characterise.constraint_search(known_context, slew, seeds), cell, slew)
+    assert len(cell.trials()) < unseeded
+
+
+def test_and_flip_flop_other_histories_are_tried_in_one_run_for_each_edge(known_context, monkeypatch):
+    known_context.cell = AND_FLIP_FLOP
+    cell = KnownAndCell(and_boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    search = characterise.ConstraintSearch(known_context, 0.12e-9)
+    recipe = search.recipe
+    found = {key: (and_boundaries(*key, recipe.first_history(key[1]).label, 0.12e-9) + 1e-12,
+                   recipe.first_history(key[1])) for key in characterise.constraint_keys(recipe)}
+    search.worst_of_histories(found)
+    # each edge's checks go to one deck with the clock at rest and one with it cycled, before any
+    # upward search
+    checks = [deck for deck in cell.decks if len(deck) > 2][:4]
+    assert [(deck[0].data_rises, deck[0].history.cycled) for deck in checks] == [
+        (True, False), (True, True), (False, False), (False, True)]
+    assert sum(len(deck) for deck in checks) == 8 * 3
+
+
+# setup of the side pin against a deck of its own
+
+def and_liberty_cell(corner):
+    library = verilog.parse(built(BUILD / "lib" / f"knurl_{corner}.lib").read_text())
+    (cell,) = verilog.find(library, "cell", AND_FLIP_FLOP)
+    return cell
+
+
+def own_side_setup_deck(ctx, offset, slew, folder):
+    """One extracted cml_dffand on an ideal VBN at the fixture's level, A high: B rises offset before
+    the second rising edge of CK, after one clock cycle as in the same cycled history. Returns the
+    differential output shortly after the start and at the end."""
+    vdd = ctx.corner.vdd
+    shape = measure.scaled_waveform(config.waveform(), slew)
+    length = shape[-1][0] - shape[0][0]
+    rest = characterise.CYCLED_REST_NS * 1e-9 + length
+    close = 0.5e-9 + 2 * rest
+    stop = close + length + 1.5e-9
+
+    def source(pin, crossings, high_first):
+        low, high = (config.level(text, vdd) for text in ctx.setup.levels[pin])
+        points, level = [(0.0, high if high_first else low)], high_first
+        for moment in crossings:
+            first, last = (high, low) if level else (low, high)
+            points += [(moment + offset_time, first + share * (last - first)) for offset_time, share in shape]
+            level = not level
+        return " ".join(f"{when:.6e} {value:.6f}" for when, value in points)
+
+    clock = [close - 2 * rest, close - rest, close]
+    lines = ["* cml_dffand setup of B, own deck"] + ngspice.header(ctx.corner)
+    lines += [f".include {path.resolve()}" for path in ctx.includes + [ctx.netlist]]
+    lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vbn vbn 0 {ctx.fixture_nodes['vbn']}",
+              f"va a 0 pwl({source('A', [], True)})", f"van an 0 pwl({source('A', [], False)})",
+              f"vb b 0 pwl({source('B', [close - offset], False)})",
+              f"vbn_ bn 0 pwl({source('B', [close - offset], True)})",
+              f"vck ck 0 pwl({source('CK', clock, False)})", f"vckn ckn 0 pwl({source('CK', clock, True)})",
+              "x1 a an b bn ck ckn q qn vbn vdd vss cml_dffand", "cq q 0 1f", "cqn qn 0 1f",
+              f".nodeset v(q)={vdd - 0.3} v(qn)={vdd}", ".option method=gear reltol=1e-4", ".control",
+              "set wr_singlescale", "set numdgt=15", f"tran 0.5p {stop} 0 5p", "wrdata wave.txt v(q) v(qn)",
+              "quit", ".endc", ".end", ""]
+    ngspice.run("\n".join(lines), folder)
+    table = np.loadtxt(folder / "wave.txt")
+    difference = table[:, 1] - table[:, 2]
+    return float(np.interp(0.2e-9, table[:, 0], difference)), float(difference[-1])
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, "slow_1p08V_125C"])
+def test_side_setup_against_own_deck(corner, tmp_path):
+    (pin,) = verilog.find(and_liberty_cell(corner), "pin", "B")
+    (timing,) = [group for group in verilog.find(pin, "timing") if group["attributes"]["timing_type"] == "setup_rising"]
+    (setup,) = verilog.find(timing, "rise_constraint")
+    (values,) = verilog.values(setup)
+    slews = [float(value) for value in setup["attributes"]["index_1"][0].split(",")]
+    value = values[slews.index(0.12)] * 1e-9
+    ctx = characterise.context(AND_FLIP_FLOP, corner, tmp_path, ROOT / "build" / "extracted" / f"{AND_FLIP_FLOP}.spice")
+
+    # taken 3 ps before the table's setup, and not 5 ps after it: a table off by a factor of 2 either
+    # way (about 15 ps), or holding the falling edge's setup (about 27 ps less), misses one of them
+    early = own_side_setup_deck(ctx, value + 3e-12, 0.12e-9, tmp_path / "early")
+    late = own_side_setup_deck(ctx, value - 5e-12, 0.12e-9, tmp_path / "late")
+    assert early[0] < -0.2 and late[0] < -0.2
+    assert early[1] > 0.2, (value, early)
+    assert late[1] < -0.2, (value, late)
+
+
+# constraints of the schematic cml_dffand just past each limit
+
+@pytest.fixture(scope="module")
+def and_flip_flop_context(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("and_flip_flop")
+    return characterise.context(AND_FLIP_FLOP, TYPICAL, folder / "runs", schematic.write(AND_FLIP_FLOP, folder))
+
+
+def test_and_flip_flop_constraints_just_past_each_limit(and_flip_flop_context):
+    slew = 0.12e-9
+    recipe = characterise.family(AND_FLIP_FLOP)
+    entries = characterise.constraint_search(and_flip_flop_context, slew)
+    step = characterise.RESOLUTION_NS * 1e-9
+    search = characterise.ConstraintSearch(and_flip_flop_context, slew)
+    search.folder = search.folder.parent / "check"
+    for rises in (True, False):
+        chosen = [entry for entry in entries if entry["data_rises"] == rises]
+        trials = []
+        for entry in chosen:
+            value, history = entry["values_ns"][0] * 1e-9, characterise.history_named(recipe, entry["worst"])
+            trials += [search.trial(characterise.search_key(entry), value, history),
+                       search.trial(characterise.search_key(entry), value - step, history)]
+        found = search.run(trials)
+        assert found == [True, False] * len(chosen), [(characterise.search_key(entry), entry["values_ns"][0])
+                                                       for entry in chosen]
+
+
+# copies started from the operating point of a copy alone
+
+def test_isolated_deck_starts_each_copy_from_its_point():
+    recipe = characterise.family(FLIP_FLOP)
+    asked = []
+
+    def points(initial, guesses):
+        asked.append((dict(initial), dict(guesses)))
+        return {"m": 1.1 if initial["D"] else 0.9, "x44.dt": 0.0}
+
+    deck = characterise.IsolatedDeck("points", config.cell(FLIP_FLOP), cml_spec.load().corner(TYPICAL),
+                                     Path("cml_dff.spice"), [], config.waveform(), recipe.inputs, recipe.outputs,
+                                     {"vbn": 0.36}, points=points)
+    for index in range(2):
+        deck.add(f"c{index}", recipe.start(index == 1), guesses={"Q": 0.9, "Q_N": 1.2})
+    (nodeset,) = deck_lines(deck, ".nodeset")
+    assert nodeset.split()[1:] == ["v(vbn_c0)=0.36", "v(vbn_c1)=0.36", "v(xc0.m)=0.9", "v(xc0.x44.dt)=0",
+                                   "v(xc1.m)=1.1", "v(xc1.x44.dt)=0"]
+    assert deck_lines(deck, ".ic") == [".ic v(q_c0)=0.9 v(q_n_c0)=1.2 v(q_c1)=0.9 v(q_n_c1)=1.2"]
+    assert asked[:2] == [({"D": False, "CK": False}, {"Q": 0.9, "Q_N": 1.2}),
+                         ({"D": True, "CK": False}, {"Q": 0.9, "Q_N": 1.2})]
+
+
+@pytest.fixture
+def point_context(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "POINTS", {})
+    ctx = characterise.Context(cell=FLIP_FLOP, corner=cml_spec.load().corner(TYPICAL), setup=config.cell(FLIP_FLOP),
+                               netlist=Path("cml_dff.spice"), includes=[], waveform=config.waveform(), folder=tmp_path,
+                               swing=0.3, fixture_nodes={"vbn": 0.36})
+    return ctx
+
+
+def test_operating_point_is_run_once_and_read_back(point_context, monkeypatch):
+    decks = []
+
+    def run(text, folder):
+        decks.append(text)
+        return "xp.m = 1.15\nxp.m_n = 9.0e-01\nq_p = 0.9\nn.xp.x0.nsg13_lv_nmos#gp = 0.4\nxp.sam = nan\n"
+
+    monkeypatch.setattr(ngspice, "run", run)
+    initial, guesses = {"D": True, "CK": False}, {"Q": 1.2, "Q_N": 0.9}
+    found = characterise.operating_point(point_context, initial, guesses)
+    assert found == {"m": 1.15, "m_n": 0.9}
+    (text,) = decks
+    assert "\nop\nprint all\n" in text and "tran " not in text and ".ic v(q_p)=1.2 v(q_n_p)=0.9" in text
+
+    # another worker reads the kept point, and another state is run afresh
+    monkeypatch.setattr(characterise, "POINTS", {})
+    assert characterise.operating_point(point_context, dict(initial), dict(guesses)) == found
+    assert len(decks) == 1
+    characterise.operating_point(point_context, {"D": False, "CK": False}, guesses)
+    assert len(decks) == 2
+
+
+def test_operating_point_without_inner_nodes_fails(point_context, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda text, folder: "q_p = 0.9\nxbias.rd = 0.87\nxp.m = ?\n")
+    with pytest.raises(CharacteriseError, match="gives no inner node"):
+        characterise.operating_point(point_context, {"D": True, "CK": False}, {"Q": 1.2, "Q_N": 0.9})
+
+
+def test_copies_from_their_points_run_as_from_gmin_stepping(flip_flop_context, tmp_path):
+    recipe = characterise.family(FLIP_FLOP)
+    found = []
+    for name, points in (("stepped", None), ("started", True)):
+        deck = flip_flop_context.deck(f"{FLIP_FLOP} {name}")
+        if points is None:
+            deck.points = None
+        copies = [deck.add(f"c{index}", recipe.start(index == 1),
+                           [(0.3e-9, "D", index != 1, 0.12e-9), (0.8e-9, "CK", True, 0.12e-9)],
+                           {pin: 0.001e-12 for pin in recipe.outputs}, flip_flop_context.guesses(index == 1))
+                  for index in range(2)]
+        text = deck.render(2e-9, characterise.LARGEST_STEP)
+        assert ("v(xc0." in text) == (points is not None)
+        waves = deck.run(tmp_path / name, 2e-9, characterise.LARGEST_STEP)
+        found.append([waves.differential(copy, "Q") for copy in copies])
+
+    # the operating point is the same, so the runs agree to far below a mV
+    for stepped, started in zip(*found):
+        assert abs(started[0] - stepped[0]) < 1e-6 and abs(started[-1] - stepped[-1]) < 1e-6
+        assert abs(stepped[-1]) > 0.2
+    assert found[0][0][-1] > 0.2 and found[0][1][-1] < -0.2

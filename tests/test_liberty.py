@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from characterisation import CELL, FLIP_FLOP, LOADS, SLEWS, SLOW, TYPICAL, flip_flop_result, lef, result, save
+from characterisation import (AND_FLIP_FLOP, CELL, FLIP_FLOP, LOADS, SLEWS, SLOW, TYPICAL, and_flip_flop_result,
+                             flip_flop_result, lef, result, save)
 from knurl import liberty, verilog
 from knurl.liberty import LibertyError
 
@@ -543,3 +544,96 @@ def test_built_flip_flop_characterisation_reads_back(flip_flop_folders):
         (setups,) = verilog.values(setup[name])
         (holds,) = verilog.values(hold[name])
         assert all(first > 0 > second for first, second in zip(setups, holds))
+
+
+# flip-flop with two data pins ANDed
+
+@pytest.fixture
+def and_folders(tmp_path):
+    lef(tmp_path / "lef", 30.24, 7.56, AND_FLIP_FLOP)
+    return tmp_path
+
+
+def run_and(folders, data, corner=TYPICAL):
+    save(folders / "char", data, corner, AND_FLIP_FLOP)
+    return liberty.write(corner, [AND_FLIP_FLOP], folders / "char", folders / "lib", folders / "lef")
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_and_flip_flop_group(and_folders, corner):
+    _, cell = read(run_and(and_folders, and_flip_flop_result(corner), corner), AND_FLIP_FLOP)
+    (group,) = verilog.find(cell, "ff")
+    assert group["attributes"] == {"next_state": "(A&B)", "clocked_on": "CK"}
+    assert [pin["name"] for pin in verilog.find(cell, "pin")] == ["A", "A_N", "B", "B_N", "CK", "CK_N", "VBN", "Q",
+                                                                 "Q_N"]
+    for name, mean in (("A_N", 0.0222), ("B_N", 0.0155), ("CK_N", 0.0092)):
+        assert float(pin_of(cell, name)["attributes"]["capacitance"]) == pytest.approx(mean)
+        assert pin_of(cell, name)["groups"] == []
+    states = {group["attributes"]["when"] for group in verilog.find(cell, "leakage_power")}
+    assert len(states) == 6 and "!CK&A&!B&IQ" in states
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_and_flip_flop_constraints_on_their_own_pin(and_folders, pin, kind):
+    data = and_flip_flop_result()
+    entries = {(entry["pin"], entry["kind"], entry["data_rises"]): entry for entry in data["constraints"]}
+    _, cell = read(run_and(and_folders, data), AND_FLIP_FLOP)
+    found = timing(cell, pin, "CK", f"{kind}_rising")
+    assert verilog.values(found["rise_constraint"]) == [entries[(pin, kind, True)]["values_ns"]]
+    assert verilog.values(found["fall_constraint"]) == [entries[(pin, kind, False)]["values_ns"]]
+    kinds = sorted(group["attributes"]["timing_type"] for group in verilog.find(pin_of(cell, pin), "timing"))
+    assert kinds == ["hold_rising", "setup_rising"]
+
+
+def test_and_flip_flop_input_energy_by_pin_and_state(and_folders):
+    data = and_flip_flop_result()
+    _, cell = read(run_and(and_folders, data), AND_FLIP_FLOP)
+    for pin, whens in (("A", {"!CK&B", "CK"}), ("B", {"!CK&A", "CK"}), ("CK", {"(A&B&IQ)|(!A&!IQ)|(!B&!IQ)"})):
+        assert {group["attributes"]["when"] for group in verilog.find(pin_of(cell, pin), "internal_power")} == whens
+    (rise,) = verilog.values(power(cell, "B", "when", "!CK&A")["rise_power"])
+    assert rise == pytest.approx([-12.4e-3, -12.3e-3, -12.2e-3, -12.1e-3, -12.0e-3], rel=1e-5)
+
+
+def unnamed_pin(data):
+    del data["constraints"][5]["pin"]
+
+
+def stray_pin(data):
+    data["constraints"][5]["pin"] = "D"
+
+
+def lost_search(data):
+    del data["constraints"][7]
+
+
+def doubled_search(data):
+    data["constraints"][7] = dict(data["constraints"][6], data_rises=True)
+
+
+@pytest.mark.parametrize("change, message", [
+    (unnamed_pin, "names no data pin, and it has A and B"),
+    (stray_pin, "names D, which is no data pin"),
+    (lost_search, "lacks a rising or falling hold search of B"),
+    (doubled_search, "lacks a rising or falling hold search of B, or has one twice"),
+])
+def test_and_flip_flop_garbled_constraints(and_folders, change, message):
+    data = and_flip_flop_result()
+    change(data)
+    with pytest.raises(LibertyError, match=message):
+        run_and(and_folders, data)
+    assert not (and_folders / "lib" / f"knurl_{TYPICAL}.lib").exists()
+
+
+def test_and_flip_flop_lacking_a_pin_capacitance(and_folders):
+    data = and_flip_flop_result()
+    del data["capacitance_pf"]["B_N"]
+    with pytest.raises(LibertyError, match="no capacitance for pin B_N"):
+        run_and(and_folders, data)
+
+
+def test_constraint_without_a_pin_belongs_to_the_only_data_pin(flip_flop_folders):
+    data = flip_flop_result()
+    assert all("pin" not in entry for entry in data["constraints"])
+    _, cell = read(run_flip_flop(flip_flop_folders, data), FLIP_FLOP)
+    assert timing(cell, "D", "CK", "setup_rising")

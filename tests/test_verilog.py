@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from characterisation import CELL, FLIP_FLOP, TYPICAL, flip_flop_result, lef, result, save
+from characterisation import (AND_FLIP_FLOP, CELL, FLIP_FLOP, TYPICAL, and_flip_flop_result, flip_flop_result, lef,
+                             result, save)
 from knurl import liberty, verilog
 from knurl.verilog import VerilogError
 
@@ -298,3 +299,112 @@ def test_ff_group_without_clock_fails(tmp_path):
 def test_cell_without_storage_group_fails(tmp_path):
     with pytest.raises(VerilogError, match="0 latch and ff groups"):
         edited_write(tmp_path, "    ff (IQ, IQN) {", "    statetable (IQ, IQN) {")
+
+
+# flip-flop with two data pins ANDed
+
+def and_flip_flop_library(tmp_path, data):
+    save(tmp_path / "char", data, cell=AND_FLIP_FLOP)
+    lef(tmp_path / "lef", cell=AND_FLIP_FLOP)
+    return liberty.write(TYPICAL, [AND_FLIP_FLOP], tmp_path / "char", tmp_path / "lib", tmp_path / "lef")
+
+
+def and_flip_flop_model(tmp_path, data):
+    (path,) = verilog.write([AND_FLIP_FLOP], and_flip_flop_library(tmp_path, data), tmp_path / "verilog")
+    return path.read_text()
+
+
+def set_pin_middle(data, pin, kind, data_rises, value):
+    (entry,) = [entry for entry in data["constraints"]
+                if (entry["pin"], entry["kind"], entry["data_rises"]) == (pin, kind, data_rises)]
+    entry["values_ns"][len(entry["values_ns"]) // 2] = value
+
+
+def test_and_flip_flop_module(tmp_path):
+    text = and_flip_flop_model(tmp_path, and_flip_flop_result())
+    assert f"module {AND_FLIP_FLOP} (A, A_N, B, B_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);" in text
+    assert "  input A, A_N, B, B_N, CK, CK_N;" in text
+    assert "  always @(posedge CK)\n    state <= (A&B);\n" in text
+    assert "initial state = 1'b0;" in text
+
+
+def test_and_flip_flop_specify(tmp_path):
+    data = and_flip_flop_result()
+    paths, checks = specify(and_flip_flop_model(tmp_path, data), "posedge")
+    assert set(paths) == {("CK", "Q"), ("CK", "Q_N")}
+    # each pin's window is the larger middle of its own rising and falling tables
+    assert checks == [("CK", "A", "-0.0540", "0.0782"), ("CK", "B", "0.0295", "0.0099")]
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+@pytest.mark.parametrize("rising, falling", [(0.0410, 0.0400), (0.0400, 0.0410)])
+def test_and_flip_flop_setup_is_larger_middle_of_its_pin(tmp_path, pin, rising, falling):
+    data = and_flip_flop_result()
+    set_pin_middle(data, pin, "setup", True, rising)
+    set_pin_middle(data, pin, "setup", False, falling)
+    _, checks = specify(and_flip_flop_model(tmp_path, data), "posedge")
+    found = {check[1]: float(check[2]) for check in checks}
+    assert found[pin] == 0.041
+    assert found["B" if pin == "A" else "A"] == {"A": 0.0295, "B": -0.054}[pin]
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+@pytest.mark.parametrize("rising, falling", [(0.0110, 0.0100), (0.0100, 0.0110)])
+def test_and_flip_flop_hold_is_larger_middle_of_its_pin(tmp_path, pin, rising, falling):
+    data = and_flip_flop_result()
+    set_pin_middle(data, pin, "hold", True, rising)
+    set_pin_middle(data, pin, "hold", False, falling)
+    _, checks = specify(and_flip_flop_model(tmp_path, data), "posedge")
+    found = {check[1]: float(check[3]) for check in checks}
+    assert found[pin] == 0.011
+    assert found["B" if pin == "A" else "A"] == {"A": 0.0099, "B": 0.0782}[pin]
+
+
+def and_edited_write(tmp_path, old, new, count=1):
+    path = and_flip_flop_library(tmp_path, and_flip_flop_result())
+    text = path.read_text()
+    assert text.count(old) >= count
+    path.write_text(text.replace(old, new, count))
+    return verilog.write([AND_FLIP_FLOP], path, tmp_path / "verilog")
+
+
+@pytest.mark.parametrize("function, message", [
+    ("(A+B)", "has no Verilog form"),
+    ("(A&B", "unbalanced parentheses"),
+    ("A&B)(", "unbalanced parentheses"),
+    ("()", "has no Verilog form"),
+])
+def test_and_flip_flop_garbled_function_fails(tmp_path, function, message):
+    with pytest.raises(VerilogError, match=message):
+        and_edited_write(tmp_path, 'next_state : "(A&B)";', f'next_state : "{function}";')
+
+
+def test_and_flip_flop_negated_function():
+    assert verilog.expression("(!A&B)|(A^B)") == "(~A&B)|(A^B)"
+
+
+def edited_library(tmp_path, change):
+    path = and_flip_flop_library(tmp_path, and_flip_flop_result())
+    text = path.read_text()
+    changed = change(text)
+    assert changed != text
+    path.write_text(changed)
+    return verilog.write([AND_FLIP_FLOP], path, tmp_path / "verilog")
+
+
+def test_and_flip_flop_pin_with_two_setups_fails(tmp_path):
+    # the last hold group is the pin B's
+    def change(text):
+        head, _, tail = text.rpartition("timing_type : hold_rising;")
+        return head + "timing_type : setup_rising;" + tail
+
+    with pytest.raises(VerilogError, match="2 setup and 0 hold checks of B"):
+        edited_library(tmp_path, change)
+
+
+def test_and_flip_flop_pin_without_a_port_fails(tmp_path):
+    def change(text):
+        return re.sub(r"    pin \(B_N\) \{.*?\n    \}\n", "", text, count=1, flags=re.S)
+
+    with pytest.raises(VerilogError, match=r"ports \['B_N'\] are no pins"):
+        edited_library(tmp_path, change)
