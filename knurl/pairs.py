@@ -577,13 +577,14 @@ def build(name, stages, pins, rules, at=None):
     return canvas
 
 
-def height_pairs(ordered):
+def height_pairs(ordered, upper_first=False, close=True):
     """Two line heights, lower first where ordered: pairs 1 um or more apart first, then by order
-    of use; pairs that take the landing height come after all others."""
+    of use; pairs that take the landing height come after all others. With upper_first, pairs above
+    the VBN rail come before those beside it; without close, pairs under 1 um apart are left out."""
     def choices(heights):
         found = [(one, other) for one in heights for other in heights
-                 if (one < other if ordered else one != other)]
-        return sorted(found, key=lambda h: (abs(h[1] - h[0]) < 1.0,
+                 if (one < other if ordered else one != other) and (close or abs(one - other) >= 1.0)]
+        return sorted(found, key=lambda h: (upper_first and min(h) < template.VBN_CENTRE, abs(h[1] - h[0]) < 1.0,
                                              ALL_HEIGHTS.index(h[0]) + ALL_HEIGHTS.index(h[1])))
     first = choices(HEIGHTS)
     return first + [pair for pair in choices(ALL_HEIGHTS) if pair not in first]
@@ -603,7 +604,19 @@ def pairs_of(pins, stages):
 
 def plan_routes(routes, lines, *arguments, trials=PLAN_TRIALS):
     """Heights of every route in turn, each taking its first choice that leaves the later routes a
-    choice too; where none does, the earlier routes take their next choices."""
+    choice too; where none does, the earlier routes take their next choices. Two heights under 1 um
+    apart couple a pair's nets strongly, so they are tried only where no plan without them is found."""
+    for close in (False, True):
+        for route in routes:
+            route.close = close
+        found = plan_heights(routes, lines, arguments, trials)
+        if found is not None:
+            return found
+    first, second = routes[plan_heights.deepest].nets
+    raise PairError(f"no Metal3 heights left for the pair {first}/{second}")
+
+
+def plan_heights(routes, lines, arguments, trials):
     count = 0
     deepest = [0]
 
@@ -622,9 +635,7 @@ def plan_routes(routes, lines, *arguments, trials=PLAN_TRIALS):
         return None
 
     found = solve(0, lines)
-    if found is None:
-        first, second = routes[deepest[0]].nets
-        raise PairError(f"no Metal3 heights left for the pair {first}/{second}")
+    plan_heights.deepest = deepest[0]
     return found
 
 
@@ -680,6 +691,7 @@ class Route:
         self.twist = None
         self.twists = []
         self.extent = {}
+        self.close = True
 
     def bars(self, net):
         return [gate.bar for gate in self.gates if gate.net == net]
@@ -772,7 +784,7 @@ class Route:
         for twist in twists:
             if any(abs(x - twist) < TWIST_BRIDGE for x in [self.column[second]] + self.mirrors_of(second)):
                 raise PairError(f"the column of {second} lies under its bridge at the twist x = {twist:g} um")
-        for lower, upper in height_pairs(ordered=True):
+        for lower, upper in height_pairs(ordered=True, upper_first=self.upper_first(), close=self.close):
             metal4 = [box for number, twist in enumerate(twists)
                       for box in twist_metal4(twist, lower, upper, bridge_low=number % 2 == 1)]
             if (lines.free(lower, x0, x1) and lines.free(upper, x0, x1)
@@ -794,13 +806,13 @@ class Route:
         middle = round((low + high) / 2 / template.SITE) * template.SITE
         for shift in range(0, 6):
             for twist in {snap(middle + shift * template.SITE), snap(middle - shift * template.SITE)}:
-                if abs(self.column[second] - twist) < TWIST_BRIDGE:
+                if any(abs(x - twist) < TWIST_BRIDGE for x in [self.column[second]] + self.mirrors_of(second)):
                     continue
                 reach = max(twist - low, high - twist) + TWIST_BRIDGE
                 x0, x1 = twist - reach, twist + reach
                 if x0 < HALF_PAD or x1 > width - HALF_PAD:
                     continue
-                for lower, upper in height_pairs(ordered=True):
+                for lower, upper in height_pairs(ordered=True, close=self.close):
                     metal4 = twist_metal4(twist, lower, upper)
                     if (lines.free(lower, x0, x1) and lines.free(upper, x0, x1)
                             and all(lines.free4(box) for box in metal4)):
@@ -829,13 +841,18 @@ class Route:
     def apart_options(self, lines, a, b):
         """Inner nets on two heights, each over its own extent."""
         first, second = self.nets
-        for one, other in height_pairs(ordered=False):
+        for one, other in height_pairs(ordered=False, upper_first=self.upper_first(), close=self.close):
             if lines.free(one, *a) and lines.free(other, *b):
                 trial = lines.copy()
                 trial.take(one, *a)
                 trial.take(other, *b)
                 self.heights, self.extent = (one, other), {first: a, second: b}
                 yield trial
+
+    def upper_first(self):
+        """A latch's outputs keep off the heights beside the VBN rail, where a line over a cell's
+        length has about 19 fF to VBN; a clock buffer's outputs drive that more easily."""
+        return not any(gate.role == "clock" for gate in self.gates)
 
     def rank(self, pin_nets):
         """Cross-coupled pairs take the nearest heights, then side-by-side pairs, then the rest,

@@ -410,6 +410,53 @@ def test_plan_routes_goes_back_when_a_later_route_is_left_nothing():
     assert lines.metal3[5.55] == [(0.0, 10.0)] and lines.metal3[6.55] == [(0.0, 10.0)]
 
 
+class CloseRoute(FakeRoute):
+    """A route of two heights that keeps to pairs 1 um or more apart while it may."""
+
+    def options(self, lines, *arguments):
+        for one, other in self.wanted:
+            if abs(one - other) < 1.0 and self.close is False:
+                continue
+            if lines.free(one, *self.span) and lines.free(other, *self.span):
+                trial = lines.copy()
+                trial.take(one, *self.span)
+                trial.take(other, *self.span)
+                self.heights = (one, other)
+                yield trial
+
+
+def test_plan_routes_keeps_pairs_apart_before_taking_a_close_one():
+    # the first choice of the first route leaves the second only a close pair
+    first = CloseRoute(("A", "A_N"), [(5.55, 6.55), (3.0, 4.55)])
+    second = CloseRoute(("B", "B_N"), [(6.55, 7.05), (5.55, 6.55)])
+    pairs.plan_routes([first, second], pairs.Lines())
+    assert first.heights == (3.0, 4.55) and second.heights == (5.55, 6.55)
+
+
+def test_plan_routes_takes_a_close_pair_where_nothing_else_fits():
+    first = CloseRoute(("A", "A_N"), [(5.55, 6.55)])
+    second = CloseRoute(("B", "B_N"), [(3.0, 5.55), (4.55, 5.05)])
+    pairs.plan_routes([first, second], pairs.Lines())
+    assert first.heights == (5.55, 6.55) and second.heights == (4.55, 5.05)
+
+
+@pytest.mark.parametrize("close", [True, False])
+def test_height_pairs_close_or_apart(close):
+    found = pairs.height_pairs(ordered=True, close=close)
+    assert any(abs(high - low) < 1.0 for low, high in found) is close
+    assert (6.05, 7.05) in found and (3.0, 4.55) in found
+
+
+def test_height_pairs_upper_first_puts_the_vbn_side_last():
+    found = pairs.height_pairs(ordered=True, upper_first=True)
+    six = [pair for pair in found if pairs.LANDING not in pair]
+    beside = [index for index, pair in enumerate(six) if min(pair) < pairs.template.VBN_CENTRE]
+    above = [index for index, pair in enumerate(six) if min(pair) > pairs.template.VBN_CENTRE]
+    assert above and beside and max(above) < min(beside)
+    plain = pairs.height_pairs(ordered=True)
+    assert sorted(plain) == sorted(found) and plain != found
+
+
 def test_plan_routes_with_no_way_names_the_route_left_without_heights():
     routes = [FakeRoute(("A", "A_N"), [5.55]), FakeRoute(("B", "B_N"), [5.55]), FakeRoute(("C", "C_N"), [6.55])]
     with pytest.raises(pairs.PairError, match="no Metal3 heights left for the pair B/B_N"):
@@ -437,7 +484,8 @@ def test_landing_height_comes_after_every_other_pair():
 
 def test_dffand_b_pair_takes_the_landing_height(rules):
     """The master holds the A pins' line, the B pair's twist, and the twists of M and CKI, seven
-    heights: only the landing height, free of crossed pairs outside the slave, leaves room."""
+    heights: only the landing height, free of crossed pairs outside the slave, leaves room. M keeps
+    off the VBN rail, and no pair runs on two heights under 1 um apart."""
     captured = []
     original = pairs.plan_routes
 
@@ -454,3 +502,6 @@ def test_dffand_b_pair_takes_the_landing_height(rules):
     heights = {route.nets: route.heights for route in captured}
     assert pairs.LANDING in heights[("B", "B_N")]
     assert all(pairs.LANDING not in value for nets, value in heights.items() if nets not in (("B", "B_N"), ("Q", "Q_N")))
+    assert min(heights[("M", "M_N")]) > pairs.template.VBN_CENTRE
+    assert all(abs(value[1] - value[0]) >= 1.0 for nets, value in heights.items() if len(value) == 2
+               and nets != ("Q", "Q_N"))
