@@ -16,8 +16,8 @@ module cml_dff (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = ~state;
 
   specify
-    (CK => Q) = (0.2388, 0.2666);
-    (CK => Q_N) = (0.2401, 0.2663);
+    (CK => Q) = (0.2384, 0.2664);
+    (CK => Q_N) = (0.2400, 0.2660);
     $setuphold(posedge CK, D, -0.0295, 0.0462);
   endspecify
 endmodule

@@ -17,10 +17,10 @@ module cml_latch (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (0.1182, 0.1160);
-    (CK => Q) = (0.2068, 0.2305);
-    (D => Q_N) = (0.1186, 0.1162);
-    (CK => Q_N) = (0.2082, 0.2289);
+    (D => Q) = (0.1180, 0.1159);
+    (CK => Q) = (0.2063, 0.2293);
+    (D => Q_N) = (0.1185, 0.1161);
+    (CK => Q_N) = (0.2081, 0.2286);
     $setuphold(negedge CK, D, -0.0347, 0.0397);
   endspecify
 endmodule
