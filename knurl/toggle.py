@@ -223,12 +223,21 @@ def run_folder(out, cell, corner_name, fed):
     return folder if fed is None else folder / f"fed_{fed}"
 
 
+def merged(cell, netlist, folder):
+    """The cell's netlist with each device's parallel fingers written once, as characterisation
+    runs it; a divide-by-2 run on it takes about a quarter of the time."""
+    source = Path(netlist or characterise.ROOT / "build" / "extracted" / f"{cell}.spice")
+    characterise.check_netlist(source, cell, config.cell(cell).ports)
+    return str(characterise.merged_netlist(source, Path(folder) / "netlist" / f"{cell}.spice"))
+
+
 def toggle(cell, corner_name, pool, out=OUT, netlist=None, fed=None):
     """The search at one corner; its runs go to pool, a thread pool shared by the corners."""
     _, plan = settings()
     folder = run_folder(out, cell, corner_name, fed)
     grid = [value * 1e9 for value in plan["grid_ghz"]]
     records = []
+    netlist = merged(cell, netlist, folder)
 
     def evaluate_many(frequencies):
         tasks = [(cell, corner_name, frequency, folder / f"{frequency * 1e-9:.6f}GHz", netlist, fed)
@@ -263,7 +272,8 @@ def one_frequency(searches, ghz, args, netlist=None):
     """One divide-by-2 run of each cell at each corner at ghz, printed; fails where one does not pass."""
     if not ghz > 0:
         raise ToggleError(f"--at takes a frequency above zero, not {ghz!r}")
-    tasks = [(cell, corner, ghz * 1e9, run_folder(args.out, cell, corner, fed) / f"at_{ghz:.6f}GHz", netlist, fed)
+    tasks = [(cell, corner, ghz * 1e9, run_folder(args.out, cell, corner, fed) / f"at_{ghz:.6f}GHz",
+              merged(cell, netlist, run_folder(args.out, cell, corner, fed) / f"at_{ghz:.6f}GHz"), fed)
              for cell, corner, fed in searches]
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         results = list(pool.map(_point, tasks))
