@@ -110,7 +110,7 @@ Toggle rate
 
 A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (250 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. ``python3 -m knurl.toggle CELL --at GHZ`` runs one point at that frequency instead of the search and exits 1 where a run does not pass; at 2.4 GHz at slow the extracted cml_dff with its own clock buffer divides but keeps 82.2 mV per side against 250 mV (signoff/pending, library:toggle:cml_dff). The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
 
-cml_dffand is searched twice at each corner, since either data pair of its merged AND can be the one that switches. In one run Q_N drives A and Q drives A_N while B is held high at its L1 levels (B at VDD, B_N 300 mV below it), so that the master passes A. In the other run the roles of A and B are swapped. The pin class check is made on the fed pin of each run. Both searches are written to build/toggle/cml_dffand/CORNER.json, each under its fed pin in the ``runs`` table, and ``--at GHZ`` runs both. The extracted cell toggles to the rates below, against 1.922 GHz for cml_dff at both corners, and takes 264 fJ per input cycle at 2 GHz at typ and 236 fJ at slow in either run, as cml_dff does. Neither run divides with the dynamic least swing at the design frequency, and with Q_N on B at slow the cell no longer divides at 2 GHz at all. The four searches make 106 ngspice runs, and took 246 and 293 worker-seconds on 2 workers when run twice.
+cml_dffand is searched twice at each corner, since either data pair of its merged AND can be the one that switches. In one run Q_N drives A and Q drives A_N while B is held high at its L1 levels (B at VDD, B_N 300 mV below it), so that the master passes A. In the other run the roles of A and B are swapped. The pin class check is made on the fed pin of each run. Both searches are written to build/toggle/cml_dffand/CORNER.json, each under its fed pin in the ``runs`` table, and ``--at GHZ`` runs both. The extracted cell toggles to the rates below, against 1.922 GHz (typ) and 1.938 GHz (slow) for cml_dff, and takes 264 fJ per input cycle at 2 GHz at typ and 236 fJ at slow in either run, as cml_dff does. Neither run divides with the dynamic least swing at the design frequency (library:toggle:cml_dffand in the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +119,13 @@ cml_dffand is searched twice at each corner, since either data pair of its merge
      - Q_N on A, B high (GHz)
      - Q_N on B, A high (GHz)
    * - typ_1p20V_25C
-     - 1.625
+     - 1.594
      - 1.469
    * - slow_1p08V_125C
-     - 1.672
-     - 1.516
+     - 1.641
+     - 1.500
+
+Each search runs on the merged netlist of the characterisation (Runs). In two runs of cml_dffand at slow, at 1.0 and 1.6 GHz, it moved the least swing by 0.06 mV and the energy by under 1 aJ against the extracted netlist, in a quarter of the time. ``python3 -m knurl.toggle cml_latch cml_dff cml_dffand --workers 2`` on 2 cores (``taskset -c 2,3``) made 210 ngspice runs in 187 worker-seconds, and ``python3 -m knurl.kitflop --workers 2`` took 20 s of wall time there, against the 300 worker-seconds that the plan (Budgets) gives both.
 
 ``make kitflop`` runs ``python3 -m knurl.kitflop``, the same search on the kit's sg13g2_dfrbp_1 as a divide-by-2 (Q_N to D, RESET_B high), extracted by ``signoff extract``, with a rail-to-rail clock of 20 ps 20 to 80% slew. A point passes where Q divides by 2, crossing VDD/2 once after every clock edge, and comes within 10% of VDD of each rail in every output period.
 
