@@ -139,6 +139,8 @@ Cells
      - 13.92 by 3.78
      - 52.6
 
+The kit's KLayout LVS deck, run by hand on the GDS of each cell against its CDL (``python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/CELL.gds --netlist=cells/CELL.cdl --topcell=CELL``), reports that the netlists match for all three cells as drawn; CI runs signoff's LVS, not this deck.
+
 Every signal pin is L1. The clock buffer stage is 33.6 um wide, 42% of cml_latch and 26% of cml_dff, mostly its tail: 22 fingers of 0.5 um length at most 2 um wide. In cml_dff it stands first, because between the master and the slave it lengthens M and M_N: with it in the middle, the extracted cml_dff kept 223 mV per side at 2.0 GHz at slow, against 253 mV with it first (one run each of ``knurl.toggle.point`` at 2.0 GHz, inner pairs routed apart).
 
 Merged-AND flip-flop
