@@ -1,7 +1,10 @@
+import copy
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from knurl import spec as cml_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "knurl.toml"
@@ -42,7 +45,7 @@ def level(text, vdd):
 def load(path=CONFIG):
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
+        return copy.deepcopy(cml_spec.parsed(path.read_text()))
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ConfigError(f"cannot read {path}: {error}") from None
 

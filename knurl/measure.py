@@ -17,17 +17,26 @@ def _window(time, start, stop):
 
 
 def crossing(time, value, level, rising, start=None, stop=None):
-    """First time in [start, stop] at which value passes level in the given direction."""
+    """First time in [start, stop] at which value passes level in the given direction.
+
+    Samples are taken in order: those that end before start are passed over, and the search ends
+    at the first later one that begins after stop."""
     start, stop = _window(time, start, stop)
-    for index in range(1, len(time)):
-        if time[index] < start:
-            continue
-        if time[index - 1] > stop:
-            break
-        before, after = value[index - 1], value[index]
-        passed = before < level <= after if rising else before > level >= after
-        if passed:
-            moment = time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
+    times = np.asarray(time, dtype=float)
+    values = np.asarray(value, dtype=float)
+    if len(values) < len(times):
+        raise MeasureError(f"{len(values)} samples for {len(times)} times")
+    values = values[:len(times)]
+    if len(times) > 1:
+        earlier, later = times[:-1], times[1:]
+        before, after = values[:-1], values[1:]
+        considered = ~(later < start)
+        ended = np.flatnonzero(considered & (earlier > stop))
+        limit = ended[0] if len(ended) else len(later)
+        passed = (before < level) & (level <= after) if rising else (before > level) & (level >= after)
+        for index in np.flatnonzero(considered[:limit] & passed[:limit]) + 1:
+            low, high = values[index - 1], values[index]
+            moment = times[index - 1] + (level - low) / (high - low) * (times[index] - times[index - 1])
             if start <= moment <= stop:
                 return moment
     sense = "rising" if rising else "falling"

@@ -1,5 +1,6 @@
 import math
 import stat
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -117,7 +118,9 @@ def test_hand_check_limit():
 @pytest.fixture(scope="module")
 def extracted(rules, tmp_path_factory):
     folder = tmp_path_factory.mktemp("channel")
-    return {variant: channel.measure(variant, folder, rules)[0] for variant in channel.VARIANTS}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = {variant: pool.submit(channel.measure, variant, folder, rules) for variant in channel.VARIANTS}
+        return {variant: future.result()[0] for variant, future in found.items()}
 
 
 @pytest.mark.parametrize("variant", channel.VARIANTS)

@@ -1,6 +1,7 @@
 import json
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,12 +13,16 @@ from knurl import spec as cml_spec
 from knurl.benchdeck import Deck, DeckError, check_netlist
 from knurl.characterise import CharacteriseError
 
+pytestmark = pytest.mark.usefixtures("shared_runs")
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 BUILD = ROOT / "build"
 NETLIST = BUILD / "extracted" / "cml_latch.spice"
 PORTS = ("D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VDD", "VSS")
 TYPICAL = "typ_1p20V_25C"
+# independent runs of a test go two at a time, one for each core of the CI machine
+WORKERS = 2
 
 
 def built(path):
@@ -53,8 +58,10 @@ def schematic_arcs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
     netlist = schematic.write("cml_latch", folder)
     ctx = characterise.context("cml_latch", TYPICAL, folder / "runs", netlist)
-    return {"data": characterise.data_arc_run(ctx, 0.12e-9, [0.016e-12]),
-            "clock": characterise.clock_arc_run(ctx, 0.12e-9, [0.016e-12])}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        data = pool.submit(characterise.data_arc_run, ctx, 0.12e-9, [0.016e-12])
+        clock = pool.submit(characterise.clock_arc_run, ctx, 0.12e-9, [0.016e-12])
+        return {"data": data.result(), "clock": clock.result()}
 
 
 def schematic_delays(run):
@@ -119,8 +126,8 @@ def test_energy_figures_are_femtojoules_in_the_result():
 
 # pin capacitance of the bias input: a second method
 
-def test_bias_capacitance_against_ac(tmp_path):
-    ctx = characterise.context("cml_latch", TYPICAL, tmp_path)
+def test_bias_capacitance_against_ac(tmp_path, merged):
+    ctx = characterise.context("cml_latch", TYPICAL, tmp_path, merged("cml_latch"))
     transient = characterise.bias_capacitance_run(ctx)["VBN"]
 
     corner = ctx.corner
@@ -259,11 +266,15 @@ def test_recorded_divider_least_swing_by_hand():
 
 
 @pytest.mark.parametrize("corner", [TYPICAL])
-def test_toggle_rate_by_fixed_frequency_runs(tmp_path, corner):
+def test_toggle_rate_by_fixed_frequency_runs(tmp_path, merged, corner):
     result = json.loads(built(BUILD / "toggle" / "cml_latch" / f"{corner}.json").read_text())
     rate = result["rate_ghz"] * 1e9
-    assert toggle.point("cml_latch", corner, 0.95 * rate, tmp_path / "under")["passes"]
-    assert not toggle.point("cml_latch", corner, 1.05 * rate, tmp_path / "over")["passes"]
+    netlist = merged("cml_latch")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        under, over = pool.map(lambda name, share: toggle.point("cml_latch", corner, share * rate, tmp_path / name,
+                                                                netlist), ("under", "over"), (0.95, 1.05))
+    assert under["passes"]
+    assert not over["passes"]
 
 
 # datasheet figures against a hand calculation
@@ -331,10 +342,10 @@ def test_schematic_garbled(text, message):
 
 # driver waveform
 
-def test_committed_waveform_is_the_measured_one(tmp_path):
+def test_committed_waveform_is_the_measured_one(tmp_path, merged):
     from knurl import driver
 
-    measured = driver.measure_waveform(TYPICAL, tmp_path)["points"]
+    measured = driver.measure_waveform(TYPICAL, tmp_path, merged("cml_latch"))["points"]
     committed = config.waveform()
     assert [share for _, share in committed] == [share for _, share in measured]
     for (first, _), (second, _) in zip(committed, measured):
@@ -898,8 +909,8 @@ def test_merged_netlist_keeps_every_extracted_finger(tmp_path):
 def test_merged_netlist_runs_as_the_extracted_one(tmp_path):
     recipe = characterise.family(FLIP_FLOP)
     source = built(BUILD / "extracted" / f"{FLIP_FLOP}.spice")
-    found = []
-    for name, netlist in (("extracted", source), ("merged", characterise.merged_netlist(source, tmp_path / "m.spice"))):
+
+    def one(name, netlist):
         ctx = characterise.context(FLIP_FLOP, TYPICAL, tmp_path / name, netlist)
         deck = ctx.deck(f"{FLIP_FLOP} {name}")
         instance = deck.add("c0", recipe.start(False), [(0.1e-9, "D", True, 0.02e-9), (0.4e-9, "CK", True, 0.02e-9)],
@@ -907,8 +918,12 @@ def test_merged_netlist_runs_as_the_extracted_one(tmp_path):
         # a 2 ps largest step, so that the two runs' own time steps do not set them apart
         waves = deck.run(tmp_path / name / "run", 2e-9, 2e-12)
         difference = waves.differential(instance, "Q")
-        found.append({"flip": measure.crossing(waves.time, difference, 0.0, True, 0.4e-9, 2e-9),
-                      "power": waves.supply_power(instance)[-1], "difference": difference[-1]})
+        return {"flip": measure.crossing(waves.time, difference, 0.0, True, 0.4e-9, 2e-9),
+                "power": waves.supply_power(instance)[-1], "difference": difference[-1]}
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(one, ("extracted", "merged"),
+                              (source, characterise.merged_netlist(source, tmp_path / "m.spice"))))
 
     # at 50 ps steps the flip times differ by 0.25 ps, and at 2 ps by about 1 fs
     extracted, merged = found
@@ -1021,14 +1036,23 @@ def own_clock_deck(ctx, slew, load, folder):
 
 
 @pytest.fixture(scope="module")
-def flip_flop_clock_run(flip_flop_context):
-    return characterise.clock_arc_run(flip_flop_context, 0.12e-9, [0.016e-12])
+def flip_flop_clock_runs(flip_flop_context, tmp_path_factory):
+    """The clock arc run at 120 ps and 16 fF, and the own deck of the same edge, run at once."""
+    folder = tmp_path_factory.mktemp("own")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        run = pool.submit(characterise.clock_arc_run, flip_flop_context, 0.12e-9, [0.016e-12])
+        own = pool.submit(own_clock_deck, flip_flop_context, 0.12e-9, 0.016e-12, folder)
+        return run.result(), own.result()
 
 
-def test_flip_flop_clock_arc_against_own_deck(flip_flop_context, flip_flop_clock_run, tmp_path):
-    slew, load = 0.12e-9, 0.016e-12
-    found = schematic_delays(flip_flop_clock_run)
-    own = own_clock_deck(flip_flop_context, slew, load, tmp_path / "own")
+@pytest.fixture(scope="module")
+def flip_flop_clock_run(flip_flop_clock_runs):
+    return flip_flop_clock_runs[0]
+
+
+def test_flip_flop_clock_arc_against_own_deck(flip_flop_clock_runs):
+    run, own = flip_flop_clock_runs
+    found = schematic_delays(run)
 
     # the own deck holds the data for 1 ns, not 2, before the clock; that moves the delay by about 1%
     for edge in ("rise", "fall"):
@@ -1064,24 +1088,54 @@ def test_flip_flop_quiet_clock_energy_against_edges_far_apart(flip_flop_context,
     assert found == pytest.approx(far, rel=0.15), (found, far)
 
 
-def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path):
-    slew = 0.12e-9
-    recipe = characterise.family(FLIP_FLOP)
-    entries = characterise.constraint_search(flip_flop_context, slew)
+def built_constraints(cell, slew):
+    """Each characterised constraint of a cell at typ and one slew: its search key, value and worst history."""
+    result = json.loads(built(BUILD / "char" / cell / f"{TYPICAL}.json").read_text())
+    recipe = characterise.family(cell)
+    found = []
+    for entry in result["constraints"]:
+        index = entry["slews_ns"].index(round(slew * 1e9, 6))
+        found.append((characterise.search_key(entry), entry["values_ns"][index] * 1e-9,
+                      characterise.history_named(recipe, entry["worst"][index])))
+    assert len(found) == len(characterise.constraint_keys(recipe))
+    return found
+
+
+def just_past_each_limit(cell, netlist, folder, entries, slew):
+    """Verdicts at each constraint and one resolution step past it, in decks as the search makes them.
+
+    The two senses of data edge run at once, each in a context of its own: an operating point that
+    both need would otherwise be run twice in one folder, which is named by the process alone."""
     step = characterise.RESOLUTION_NS * 1e-9
-    trials = []
-    for entry in entries:
-        value, history = entry["values_ns"][0] * 1e-9, characterise.history_named(recipe, entry["worst"])
-        trials += [characterise.Trial(entry["kind"], entry["data_rises"], slew, value, history),
-                   characterise.Trial(entry["kind"], entry["data_rises"], slew, value - step, history)]
-    assert characterise.constraint_run(flip_flop_context, trials, tmp_path / "check") == [True, False] * len(entries)
+
+    def sense(rises):
+        ctx = characterise.context(cell, TYPICAL, folder / ("rising" if rises else "falling"), netlist)
+        search = characterise.ConstraintSearch(ctx, slew)
+        chosen = [(key, value, history) for key, value, history in entries if key[2] == rises]
+        trials = []
+        for key, value, history in chosen:
+            trials += [search.trial(key, value, history), search.trial(key, value - step, history)]
+        verdicts = search.run(trials)
+        return {key: (verdicts[2 * index], verdicts[2 * index + 1]) for index, (key, _, _) in enumerate(chosen)}
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rising, falling = pool.map(sense, (True, False))
+    return {**rising, **falling}
+
+
+# the library's constraints at the middle slew, on the netlist that characterisation ran
+
+def test_flip_flop_constraints_just_past_each_limit(merged, tmp_path):
+    slew = 0.12e-9
+    entries = built_constraints(FLIP_FLOP, slew)
+    found = just_past_each_limit(FLIP_FLOP, merged(FLIP_FLOP), tmp_path, entries, slew)
+    assert found == {key: (True, False) for key, _, _ in entries}, entries
 
     # the master closes on the clock edge at its clock pairs, which the cell's own buffer delays from
     # the CK pin, so data may arrive a little after the pin's edge and must stay about until it; a
     # slave that holds the new data glitches while the master is still on its way there
-    for entry in entries:
-        value = entry["values_ns"][0] * 1e-9
-        assert (-0.1e-9 < value < 0.3e-9) if entry["kind"] == "setup" else (-0.15e-9 < value < 0.1e-9), entry
+    for (_, kind, _), value, _ in entries:
+        assert (-0.1e-9 < value < 0.3e-9) if kind == "setup" else (-0.15e-9 < value < 0.1e-9), (kind, value)
 
 
 def test_flip_flop_static_states(flip_flop_context):
@@ -1458,7 +1512,7 @@ def and_liberty_cell(corner):
 
 
 def own_side_setup_deck(ctx, offset, slew, folder):
-    """One extracted cml_dffand on an ideal VBN at the fixture's level, A high: B rises offset before
+    """One cml_dffand on an ideal VBN at the fixture's level, A high: B rises offset before
     the second rising edge of CK, after one clock cycle as in the same cycled history. Returns the
     differential output shortly after the start and at the end."""
     vdd = ctx.corner.vdd
@@ -1496,49 +1550,32 @@ def own_side_setup_deck(ctx, offset, slew, folder):
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, "slow_1p08V_125C"])
-def test_side_setup_against_own_deck(corner, tmp_path):
+def test_side_setup_against_own_deck(corner, tmp_path, merged):
     (pin,) = verilog.find(and_liberty_cell(corner), "pin", "B")
     (timing,) = [group for group in verilog.find(pin, "timing") if group["attributes"]["timing_type"] == "setup_rising"]
     (setup,) = verilog.find(timing, "rise_constraint")
     (values,) = verilog.values(setup)
     slews = [float(value) for value in setup["attributes"]["index_1"][0].split(",")]
     value = values[slews.index(0.12)] * 1e-9
-    ctx = characterise.context(AND_FLIP_FLOP, corner, tmp_path, ROOT / "build" / "extracted" / f"{AND_FLIP_FLOP}.spice")
+    ctx = characterise.context(AND_FLIP_FLOP, corner, tmp_path, merged(AND_FLIP_FLOP))
 
     # taken 3 ps before the table's setup, and not 5 ps after it: a table off by a factor of 2 either
     # way (about 15 ps), or holding the falling edge's setup (about 27 ps less), misses one of them
-    early = own_side_setup_deck(ctx, value + 3e-12, 0.12e-9, tmp_path / "early")
-    late = own_side_setup_deck(ctx, value - 5e-12, 0.12e-9, tmp_path / "late")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        early, late = pool.map(lambda offset, name: own_side_setup_deck(ctx, offset, 0.12e-9, tmp_path / name),
+                               (value + 3e-12, value - 5e-12), ("early", "late"))
     assert early[0] < -0.2 and late[0] < -0.2
     assert early[1] > 0.2, (value, early)
     assert late[1] < -0.2, (value, late)
 
 
-# constraints of the schematic cml_dffand just past each limit
+# the library's constraints of cml_dffand just past each limit
 
-@pytest.fixture(scope="module")
-def and_flip_flop_context(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("and_flip_flop")
-    return characterise.context(AND_FLIP_FLOP, TYPICAL, folder / "runs", schematic.write(AND_FLIP_FLOP, folder))
-
-
-def test_and_flip_flop_constraints_just_past_each_limit(and_flip_flop_context):
+def test_and_flip_flop_constraints_just_past_each_limit(merged, tmp_path):
     slew = 0.12e-9
-    recipe = characterise.family(AND_FLIP_FLOP)
-    entries = characterise.constraint_search(and_flip_flop_context, slew)
-    step = characterise.RESOLUTION_NS * 1e-9
-    search = characterise.ConstraintSearch(and_flip_flop_context, slew)
-    search.folder = search.folder.parent / "check"
-    for rises in (True, False):
-        chosen = [entry for entry in entries if entry["data_rises"] == rises]
-        trials = []
-        for entry in chosen:
-            value, history = entry["values_ns"][0] * 1e-9, characterise.history_named(recipe, entry["worst"])
-            trials += [search.trial(characterise.search_key(entry), value, history),
-                       search.trial(characterise.search_key(entry), value - step, history)]
-        found = search.run(trials)
-        assert found == [True, False] * len(chosen), [(characterise.search_key(entry), entry["values_ns"][0])
-                                                       for entry in chosen]
+    entries = built_constraints(AND_FLIP_FLOP, slew)
+    found = just_past_each_limit(AND_FLIP_FLOP, merged(AND_FLIP_FLOP), tmp_path, entries, slew)
+    assert found == {key: (True, False) for key, _, _ in entries}, entries
 
 
 # copies started from the operating point of a copy alone
@@ -1603,8 +1640,9 @@ def test_operating_point_without_inner_nodes_fails(point_context, monkeypatch):
 
 def test_copies_from_their_points_run_as_from_gmin_stepping(flip_flop_context, tmp_path):
     recipe = characterise.family(FLIP_FLOP)
-    found = []
-    for name, points in (("stepped", None), ("started", True)):
+
+    # only the started deck runs operating points, so the two can run at once
+    def one(name, points):
         deck = flip_flop_context.deck(f"{FLIP_FLOP} {name}")
         if points is None:
             deck.points = None
@@ -1615,7 +1653,10 @@ def test_copies_from_their_points_run_as_from_gmin_stepping(flip_flop_context, t
         text = deck.render(2e-9, characterise.LARGEST_STEP)
         assert ("v(xc0." in text) == (points is not None)
         waves = deck.run(tmp_path / name, 2e-9, characterise.LARGEST_STEP)
-        found.append([waves.differential(copy, "Q") for copy in copies])
+        return [waves.differential(copy, "Q") for copy in copies]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(one, ("stepped", "started"), (None, True)))
 
     # the operating point is the same, so the runs agree to far below a mV
     for stepped, started in zip(*found):

@@ -3,6 +3,7 @@ import json
 import math
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -10,13 +11,17 @@ import pytest
 from knurl import dcbench, ngspice, pairs, rules as kit_rules, schematic, slicedeck, spec as cml_spec
 from knurl.dcbench import BenchError
 
+pytestmark = pytest.mark.usefixtures("shared_runs")
+
+# independent runs go two at a time, one for each core of the CI machine
+WORKERS = 2
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = ROOT / "benches" / "latch_dc.sp"
 REPLICA = ROOT / "benches" / "replica_bias.sp"
 SCHEMATIC = ROOT / "cells" / "cml_latch.cdl"
 NETLIST = ROOT / "build" / "extracted" / "cml_latch.spice"
-DFF_NETLIST = ROOT / "build" / "extracted" / "cml_dff.spice"
 LEAST = {"swing_mv": 250.0, "swing_bcs_mv": 250.0, "tail_vds_v": 0.15, "tail_current_ua": 90.0,
          "buffer_tail_vds_v": 0.2, "buffer_current_ua": 95.0, "lc_shift_mv": 120.0}
 AT_LEAST = {"tail_vds_v": 0.15, "tail_ua": 90.0, "swing_mv": 250.0, "buffer_tail_vds_v": 0.2, "buffer_ua": 95.0,
@@ -647,20 +652,23 @@ def test_dff_least_missing_figure(name):
         dcbench.least_of(figures, dcbench.LEAST_OF["cml_dff"])
 
 
-def dff_netlist(kind, schematic_netlist):
-    if kind == "schematic":
-        return schematic_netlist
-    assert DFF_NETLIST.is_file(), f"{DFF_NETLIST} is missing: run make extract"
-    return DFF_NETLIST
+@pytest.fixture(scope="module")
+def dff_benches(tmp_path_factory, bcs, dff_schematic, merged):
+    """The bench on the schematic and on the extraction, run at once."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    pdk_root = ngspice.pdk_root()
+    netlists = {"schematic": dff_schematic, "extracted": merged("cml_dff")}
+    decks = {kind: dcbench.deck_text(DFF_BENCH, netlist, bcs, pdk_root, dcbench.spice_includes())
+             for kind, netlist in netlists.items()}
+    folders = {kind: tmp_path_factory.mktemp("dff_bench") for kind in netlists}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {kind: pool.submit(dcbench.run, deck, folders[kind], pdk_root) for kind, deck in decks.items()}
+        return {kind: run.result() for kind, run in runs.items()}
 
 
 @pytest.fixture(scope="module", params=["schematic", "extracted"])
-def dff_measured(request, tmp_path_factory, bcs, dff_schematic):
-    netlist = dff_netlist(request.param, dff_schematic)
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    pdk_root = ngspice.pdk_root()
-    deck = dcbench.deck_text(DFF_BENCH, netlist, bcs, pdk_root, dcbench.spice_includes())
-    return dcbench.run(deck, tmp_path_factory.mktemp("dff_bench"), pdk_root)
+def dff_measured(request, dff_benches):
+    return dff_benches[request.param]
 
 
 def test_dff_bench_least_and_split(dff_measured):
@@ -737,11 +745,10 @@ def test_dff_main_garbled_netlist(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def latch_extracted(tmp_path_factory, bcs):
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extract"
+def latch_extracted(tmp_path_factory, bcs, merged):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     pdk_root = ngspice.pdk_root()
-    deck = dcbench.deck_text(BENCH, NETLIST, bcs, pdk_root, dcbench.spice_includes())
+    deck = dcbench.deck_text(BENCH, merged("cml_latch"), bcs, pdk_root, dcbench.spice_includes())
     return dcbench.run(deck, tmp_path_factory.mktemp("latch_extracted"), pdk_root)
 
 
@@ -756,7 +763,6 @@ def test_latch_bench_on_the_extraction(latch_extracted, measured):
 # flip-flop with the merged AND: the least of its two latches in every state of A and B
 
 DFFAND_BENCH = ROOT / "benches" / "dffand_dc.sp"
-DFFAND_NETLIST = ROOT / "build" / "extracted" / "cml_dffand.spice"
 ZERO_STATES = ("a0b1", "a1b0", "a0b0")
 CLOCKS = ("high", "low")
 MASTER_ONE = tuple(f"swing_master_a1b1_{clock}_mv" for clock in CLOCKS)
@@ -865,14 +871,22 @@ def dffand_run(netlist, corner, folder, bench=DFFAND_BENCH):
     return dcbench.run(deck, folder, pdk_root)
 
 
+@pytest.fixture(scope="module")
+def dffand_runs(tmp_path_factory, bcs, dffand_schematic, merged):
+    """The bench on the schematic and on the extraction, and the sizing deck's merged-AND master,
+    two at a time."""
+    netlists = {"schematic": dffand_schematic, "extracted": merged("cml_dffand")}
+    folders = {kind: tmp_path_factory.mktemp("dffand_bench") for kind in netlists}
+    master = tmp_path_factory.mktemp("and_dc")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {kind: pool.submit(dffand_run, netlist, bcs, folders[kind]) for kind, netlist in netlists.items()}
+        runs["master"] = pool.submit(slicedeck.and_dc, slicedeck.drawn_point(), "slow_rppd_bcs", master)
+        return {kind: run.result() for kind, run in runs.items()}
+
+
 @pytest.fixture(scope="module", params=["schematic", "extracted"])
-def dffand_measured(request, tmp_path_factory, bcs, dffand_schematic):
-    if request.param == "schematic":
-        netlist = dffand_schematic
-    else:
-        assert DFFAND_NETLIST.is_file(), f"{DFFAND_NETLIST} is missing: run signoff extract"
-        netlist = DFFAND_NETLIST
-    return dffand_run(netlist, bcs, tmp_path_factory.mktemp("dffand_bench"))
+def dffand_measured(request, dffand_runs):
+    return dffand_runs[request.param]
 
 
 def test_dffand_bench_least_and_split(dffand_measured):
@@ -885,8 +899,8 @@ def test_dffand_bench_least_and_split(dffand_measured):
 
 
 @pytest.fixture(scope="module")
-def and_master(tmp_path_factory):
-    return slicedeck.and_dc(slicedeck.drawn_point(), "slow_rppd_bcs", tmp_path_factory.mktemp("and_dc"))
+def and_master(dffand_runs):
+    return dffand_runs["master"]
 
 
 def test_dffand_master_against_the_sizing_deck(dffand_measured, and_master):

@@ -251,5 +251,8 @@ def test_rate_by_fixed_frequency_runs(tmp_path, corner):
     path = BUILD / "toggle" / kitflop.CELL / f"{corner}.json"
     assert path.is_file(), f"{path} is missing: run make kitflop"
     rate = json.loads(path.read_text())["rate_ghz"] * 1e9
-    assert kitflop.point(corner, 0.95 * rate, tmp_path / "under")["passes"]
-    assert not kitflop.point(corner, 1.05 * rate, tmp_path / "over")["passes"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        under, over = pool.map(lambda name, share: kitflop.point(corner, share * rate, tmp_path / name),
+                               ("under", "over"), (0.95, 1.05))
+    assert under["passes"]
+    assert not over["passes"]

@@ -294,7 +294,9 @@ def test_trunk_capacitance_is_length_times_the_channel_figures(point):
 def test_core_energy_against_the_tail_currents(tmp_path, point, table):
     """Six latch tails at I0, three flip-flop buffers at their share and the input buffer at 2·I0,
     times VDD over the input frequency."""
-    result = slicedeck.point_run(point, slicedeck.SLOW, 2.0e9, tmp_path / "slice", table=table)
+    # the supply currents settle within a cycle, so the run skips most of the settling
+    short = dict(table, start_cycles=1, settle_periods=0)
+    result = slicedeck.point_run(point, slicedeck.SLOW, 2.0e9, tmp_path / "slice", table=short)
     tails = (6 + 3 * point.buffer_share + 2) * point.i0_ua * 1e-6
     expected = 1.08 * tails / 2.0e9 * 1e15
     assert result["core_fj"] == pytest.approx(expected, rel=0.05)

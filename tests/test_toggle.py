@@ -10,10 +10,11 @@ from knurl import characterise, config, measure, ngspice, pairs, schematic, togg
 from knurl import spec as cml_spec
 from knurl.toggle import ToggleError
 
+pytestmark = pytest.mark.usefixtures("shared_runs")
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 BUILD = ROOT / "build"
-EXTRACTED = BUILD / "extracted" / "cml_dff.spice"
 RECORDED = CASES / "toggle_cml_dff_schematic_typ.json"
 TYPICAL = "typ_1p20V_25C"
 SLOW = "slow_1p08V_125C"
@@ -30,13 +31,6 @@ def dff_schematic(tmp_path_factory):
 @pytest.fixture(scope="module")
 def and_schematic(tmp_path_factory):
     return schematic.write(AND, tmp_path_factory.mktemp("schematic"))
-
-
-def netlist_of(kind, schematic_netlist):
-    if kind == "schematic":
-        return schematic_netlist
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make extract"
-    return EXTRACTED
 
 
 def deck_lines(cell="cml_dff", frequency=2e9, fed=None, corner=TYPICAL):
@@ -170,8 +164,8 @@ def test_and_feedback_class_missing(monkeypatch, tmp_path, fed, held):
 # runs
 
 @pytest.mark.parametrize("kind", ["schematic", "extracted"])
-def test_start_state_taken_by_the_netlist(tmp_path, dff_schematic, kind):
-    netlist = netlist_of(kind, dff_schematic)
+def test_start_state_taken_by_the_netlist(tmp_path, dff_schematic, merged, kind):
+    netlist = dff_schematic if kind == "schematic" else merged("cml_dff")
     ctx = characterise.context("cml_dff", TYPICAL, tmp_path, netlist)
     frequency = 1e9
     plan = dict(cml_spec.load().toggle, settle_cycles=1, measure_cycles=4)
@@ -277,9 +271,12 @@ def test_recorded_schematic_rate_by_fixed_frequency_runs(tmp_path, dff_schematic
     result = json.loads(RECORDED.read_text())
     assert (result["cell"], result["corner"]) == ("cml_dff", TYPICAL)
     rate = result["rate_ghz"] * 1e9
-    assert toggle.point("cml_dff", TYPICAL, 0.95 * rate, tmp_path / "under", dff_schematic)["passes"], \
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        under, over = pool.map(lambda name, share: toggle.point("cml_dff", TYPICAL, share * rate, tmp_path / name,
+                                                                dff_schematic), ("under", "over"), (0.95, 1.05))
+    assert under["passes"], \
         f"{RECORDED.name} is stale: rerun python3 -m knurl.toggle cml_dff --netlist on the schematic"
-    assert not toggle.point("cml_dff", TYPICAL, 1.05 * rate, tmp_path / "over", dff_schematic)["passes"]
+    assert not over["passes"]
 
 
 def test_recorded_schematic_energy(tmp_path, dff_schematic):
@@ -314,15 +311,19 @@ def test_one_frequency_must_be_above_zero(tmp_path, dff_schematic, value):
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, "slow_1p08V_125C"])
-def test_built_rate_by_fixed_frequency_runs(tmp_path, corner):
+def test_built_rate_by_fixed_frequency_runs(tmp_path, merged, corner):
     path = BUILD / "toggle" / "cml_dff" / f"{corner}.json"
     assert path.is_file(), f"{path} is missing: run make toggle"
     rate = json.loads(path.read_text())["rate_ghz"] * 1e9
-    assert toggle.point("cml_dff", corner, 0.95 * rate, tmp_path / "under")["passes"]
-    assert not toggle.point("cml_dff", corner, 1.05 * rate, tmp_path / "over")["passes"]
+    netlist = merged("cml_dff")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        under, over = pool.map(lambda name, share: toggle.point("cml_dff", corner, share * rate, tmp_path / name,
+                                                                netlist), ("under", "over"), (0.95, 1.05))
+    assert under["passes"]
+    assert not over["passes"]
 
 
-# the flip-flop with the merged AND, extracted
+# the flip-flop with the merged AND, extracted, on the netlist that the search ran
 
 def built_and(corner):
     path = BUILD / "toggle" / AND / f"{corner}.json"
@@ -331,27 +332,28 @@ def built_and(corner):
 
 
 def _and_point(arguments):
-    corner, frequency, folder, fed = arguments
-    return toggle.point(AND, corner, frequency, folder, None, fed)
+    corner, frequency, folder, netlist, fed = arguments
+    return toggle.point(AND, corner, frequency, folder, netlist, fed)
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
 @pytest.mark.parametrize("fed", ["A", "B"])
-def test_and_built_rate_just_inside_and_past(tmp_path, corner, fed):
+def test_and_built_rate_just_inside_and_past(tmp_path, merged, corner, fed):
     rate = built_and(corner)[fed]["rate_ghz"] * 1e9
     resolution = cml_spec.load().toggle["resolution_ghz"] * 1e9
+    netlist = merged(AND)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        inside, past = pool.map(_and_point, [(corner, rate, tmp_path / "inside", fed),
-                                             (corner, rate + resolution, tmp_path / "past", fed)])
+        inside, past = pool.map(_and_point, [(corner, rate, tmp_path / "inside", netlist, fed),
+                                             (corner, rate + resolution, tmp_path / "past", netlist, fed)])
     assert inside["passes"]
     assert not past["passes"]
 
 
 @pytest.mark.parametrize("fed", ["A", "B"])
-def test_and_energy_by_hand(tmp_path, fed):
+def test_and_energy_by_hand(tmp_path, merged, fed):
     plan = cml_spec.load().toggle
     design = plan["design_ghz"] * 1e9
-    verdict = toggle.point(AND, TYPICAL, design, tmp_path, None, fed)
+    verdict = toggle.point(AND, TYPICAL, design, tmp_path, merged(AND), fed)
     table = ngspice.read_table(tmp_path / "run" / "wave.txt", toggle.COLUMNS)
 
     # supply charge over the measured cycles times VDD, over the input cycles counted on the clock
