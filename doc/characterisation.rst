@@ -130,4 +130,4 @@ cml_dffand is searched twice at each corner, since either data pair of its merge
 Checks
 ------
 
-signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, the setup of B in cml_dffand at both corners with a deck of its own on an ideal VBN (taken 3 ps before the table's value and not taken 5 ps after it), and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it. tests/test_toggle.py runs each toggle rate of cml_dffand again at the rate found and one resolution step above it, and compares its energy per input cycle with the supply charge over the measured cycles, counted on the clock, and with the three tails at I0.
+signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, the setup of B in cml_dffand at both corners with a deck of its own on an ideal VBN (taken 3 ps before the table's value and not taken 5 ps after it), and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it. Every setup and hold of cml_dff and cml_dffand at the middle slew is run again on the merged netlist at its value, which must pass, and one resolution step short of it, which must fail. tests/test_toggle.py runs each toggle rate of cml_dffand again at the rate found and one resolution step above it, and compares its energy per input cycle with the supply charge over the measured cycles, counted on the clock, and with the three tails at I0.

@@ -910,9 +910,11 @@ def test_merged_netlist_runs_as_the_extracted_one(tmp_path):
     recipe = characterise.family(FLIP_FLOP)
     source = built(BUILD / "extracted" / f"{FLIP_FLOP}.spice")
 
+    # both start from gmin stepping, which spares the extracted netlist an operating point run of its own
     def one(name, netlist):
         ctx = characterise.context(FLIP_FLOP, TYPICAL, tmp_path / name, netlist)
         deck = ctx.deck(f"{FLIP_FLOP} {name}")
+        deck.points = None
         instance = deck.add("c0", recipe.start(False), [(0.1e-9, "D", True, 0.02e-9), (0.4e-9, "CK", True, 0.02e-9)],
                             {pin: 0.001e-12 for pin in recipe.outputs}, ctx.guesses(False))
         # a 2 ps largest step, so that the two runs' own time steps do not set them apart
