@@ -6,48 +6,43 @@ Every timing, power and capacitance figure of the Liberty libraries comes from n
 Runs
 ----
 
-Each run is one ngspice process held to one thread, in a folder of its own under build/char/CELL/CORNER. The runs of every corner go to one pool of ``nproc`` workers. A run that prints an ngspice error, exits non-zero or writes no waveform stops the characterisation with a message; no table entry is ever left at zero.
+Each run is one ngspice analysis held to one thread, in a folder of its own under build/char/CELL/CORNER. The jobs of every corner go to one pool of ``nproc`` workers: per cell and corner one job of constraint searches, one of clock arc runs (and one of data arc runs for the latch) over every slew, one of static states and one of the VBN capacitance. A run that prints an ngspice error, exits non-zero or writes no waveform stops the characterisation with a message; no table entry is ever left at zero.
 
-Every run includes a copy of the extracted netlist in which the parallel fingers of each device (the same gate, bulk, width, length and diffusion nets) are written once, with m set to their count and the mean of their junction areas and perimeters, each finger turned to the first one's drain and source (build/char/CELL/CORNER/CELL.spice). The junction charge and current are linear in area and perimeter and the fingers share their bias, so the circuit is the same: the extracted cml_dff with its clock buffer has 24 devices to evaluate instead of 140 fingers. One flip-flop run at typ with a 2 ps largest step put Q's crossing 1 fs apart on the two netlists, and took 1.61 s against 7.38 s; at the 50 ps largest step of the tables the crossings differ by 0.25 ps, the time steps' own noise. Characterising with only identical finger lines merged, and with whole devices merged, gave delays and slews within 2.3 ps (1.6%) and constraints within 1.6 ps of each other. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner.
+The runs of one job whose decks hold the same circuit, so that they differ only in their title, the values of their PWL sources and the stop time, run in one ngspice process in pipe mode that keeps the circuit loaded. Each later run sets the sources that changed with ``alter`` and runs the control block again in its own folder, where run.sp holds the whole deck and run.log what ngspice printed for it. The kit's model library and each subcircuit instance are then parsed once: a constraint trial of one cml_dffand copy takes about 0.3 s in a kept circuit against 0.6 s as a process of its own. Every transient analysis starts from a fresh operating point, and a run in a kept circuit writes the same waveforms to the last digit as the same deck run alone. A job keeps at most 16 circuits and closes them when it ends.
 
-.. list-table:: Worker-seconds of the cells with their own clock buffer, printed by ``make library WORKERS=8`` on 8 cores with nothing else running
+Every run includes a copy of the extracted netlist in which the parallel fingers of each device (the same gate, bulk, width, length and diffusion nets) are written once, with m set to their count and the mean of their junction areas and perimeters, each finger turned to the first one's drain and source (build/char/CELL/CORNER/CELL.spice). The junction charge and current are linear in area and perimeter and the fingers share their bias, so the circuit is the same: the extracted cml_dff with its clock buffer has 24 devices to evaluate instead of 140 fingers. One flip-flop run at typ with a 2 ps largest step put Q's crossing 1 fs apart on the two netlists, and took 1.61 s against 7.38 s; at the 50 ps largest step of the tables the crossings differ by 0.25 ps, the time steps' own noise. Characterising with only identical finger lines merged, and with whole devices merged, gave delays and slews within 2.3 ps (1.6%) and constraints within 1.6 ps of each other. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner, on the 2 cores that CI may have.
+
+.. list-table:: Worker-seconds printed by ``taskset -c 0,1 make characterise WORKERS=2`` (cores 0 and 1, while other jobs used the other six cores), and by ``make characterise WORKERS=8`` on the 8 cores of the same busy machine
    :header-rows: 1
 
    * - cell
-     - typ_1p20V_25C
-     - slow_1p08V_125C
+     - typ_1p20V_25C, 2 cores
+     - slow_1p08V_125C, 2 cores
+     - typ_1p20V_25C, 8 workers
+     - slow_1p08V_125C, 8 workers
    * - cml_latch
-     - 32
-     - 35
+     - @LT2@
+     - @LS2@
+     - @LT8@
+     - @LS8@
    * - cml_dff
-     - 99
-     - 75
-
-Each figure is the wall time of the cell's ngspice runs at that corner, so it moves with the machine's load. With only identical finger lines merged, the same cells printed 239 and 174 for cml_dff on 8 workers and 355 and 261 on 2 cores (``taskset -c 0,1``, 2 workers): merging whole devices brought them within the budget. Before the clock buffer, with identical lines merged, cml_dff printed 125 and 166 (``make liberty WORKERS=3`` with a load average of about 3).
-
-With each flip-flop copy started from the operating point of a copy alone, and the constraint runs grouped as below, ``make characterise WORKERS=4`` with other jobs sharing the 8 cores printed the following, in 155 s of wall time for the three cells.
-
-.. list-table:: Worker-seconds on 4 workers of a shared machine
-   :header-rows: 1
-
-   * - cell
-     - typ_1p20V_25C
-     - slow_1p08V_125C
-   * - cml_latch
-     - 34
-     - 37
-   * - cml_dff
-     - 68
-     - 59
+     - @FT2@
+     - @FS2@
+     - @FT8@
+     - @FS8@
    * - cml_dffand
-     - 174
-     - 188
+     - @AT2@
+     - @AS2@
+     - @AT8@
+     - @AS8@
 
-cml_dffand spends 57 and 71 s in its clock runs and 113 s in its constraint searches at each corner. Its constraint runs hold twice the copies of those of cml_dff, and its clock run captures six edges against two.
+Each figure is the wall time of the cell's ngspice runs at that corner, so it moves with the machine's load. @BREAKDOWN@ Before kept circuits, trials of one copy and the other loads' shorter clock decks, the same command printed 283 and 278 for cml_dffand on 2 cores (clock runs 100 and 101 s, constraint searches 175 and 170 s), and 270 and 291 on 8 busy workers. With only identical finger lines merged, cml_dff printed 239 and 174 on 8 workers and 355 and 261 on 2 cores: merging whole devices brought it within the budget.
 
 A deck holds one or more copies of the cell, each with its own supply source and its own loads, and one bias fixture that they share. The fixture's output is filtered far below the time scale of a run, so each copy sees the bias of a copy alone. The operating point starts from the fixture's own solution and from the stored state of each copy, so that the bistable latch starts where the run means it to.
 
 A flip-flop copy has a fixture of its own, and its outputs are held at the stored state while the operating point is found. The nodes inside each copy start from the operating point of one copy alone at the same input levels and held outputs, found once in a run of its own and kept under build/char/CELL/CORNER/points. ngspice then needs no gmin stepping: a constraint run of four copies of cml_dffand took 1.07 s against 2.12 s, and no node had moved by more than 2 nV at its end. The tables of cml_dff came out the same to 0.3 fs.
+
+As each flip-flop copy has a fixture of its own, its clock arc run takes the first load alone through the whole plan, and the other loads in a deck that stops with the last capture's window, since the steps after it are taken at the first load only. The other loads' deck takes its time steps from their own edges alone: the tables of cml_dff and cml_dffand so made differ from those of one deck of every load by at most @CLOCKDELAY@ in delay, @CLOCKSLEW@ in slew and @CLOCKENERGY@ in energy, the last where two captures within 0.1 ps of each other swapped which was the slowest. The latch's copies share their fixture, so its clock arc keeps every load in one deck.
 
 Inputs are driven at the levels of their pin class by the edge of a CML buffer stage: a stage with the latch's input pair, tail and loads, driven by another such stage and loaded by one cml_latch data pair. ``make waveform`` measures that edge at the typical corner and prints it in units of its 20 to 80% slew. The same shape stands in the ``[models]`` table of signoff/knurl.toml, so that signoff drives the cell as the characteriser does. The edge is scaled to each slew of the tables.
 
@@ -61,11 +56,11 @@ Tables
 
 Delay and slew tables are five input slews (20, 60, 120, 220 and 400 ps) by five loads on each output of the pair (1, 6, 16, 35 and 70 fF). Where the second difference along either axis shows that a straight line between two points misses the curve by more than 3%, the midpoint joins the table, at most two on each axis.
 
-Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). The flip-flop's constraints are the worst of four histories before the clock edge: the stored bit equal or opposite to the old data, and the clock at rest since the start or cycled once just before the edge. The latch has one history.
+Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). A flip-flop's setup is the worst of four histories before the clock edge: the stored bit equal or opposite to the old data, and the clock at rest since the start or cycled once just before the edge. Its hold is the worst of the two with the stored bit opposite. With the bit equal, the slave passes the bit that it already holds as the master closes, whereas a slave that flips pulls the master's outputs together through the gate-drain charge of its data pair just as the master regenerates. Searched in all four histories at both corners and every constraint slew, the holds with the bit equal lay 6 to 37 ps below the worst in the extracted cml_dffand and 8 to 16 ps below it in the extracted cml_dff. The latch has one history.
 
-A run holds one sense of data edge, and the copies whose clock is cycled go to a run apart from those whose clock rests, so that the resting copies do not run through the cycle (at 400 ps slews a run lasts 6.6 ns with the cycle and 2.9 ns without it). Setup and hold of one data edge, and the searches of every data pin, otherwise share their runs. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint. The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 6 ps plus 2% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 6 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history, in one run for each data edge. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it. Grouping the runs so moved three constraints of cml_dff at slow by one 1.5 ps step of the bisection and left the rest as they were.
+A copy among others in one deck takes the time steps of all their edges, so each trial runs as a deck of one copy, in the kept circuit of its data pin, data edge and history, which the setup and hold searches of every slew share. The trials of one step of the searches with one sense of data edge and the clock at rest share the moment of the clock edge and the end of the run, set by the trial farthest from the edge, and so do those whose clock is cycled, so that the resting copies do not run through the cycle (at 400 ps slews a run lasts 6.6 ns with the cycle and 2.9 ns without it). The three slews are searched one after another in one job. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint. The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 6 ps plus 2% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 6 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history of its constraint, in one step for each data edge. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it. Grouping the runs so moved three constraints of cml_dff at slow by one 1.5 ps step of the bisection and left the rest as they were. Trials of one copy, against decks of several, left every constraint of cml_latch and cml_dff as it was and moved seven of cml_dffand by one step of the bisection, at most 1.9 ps.
 
-cml_dffand takes A AND B in its master. The constraints of each of A and B are taken with the other pin held high, in the flip-flop's four histories. The setup and hold of B lie far apart for its two data edges: a rising B reaches M through the A pair, a falling B through its own drain. At typ and 120 ps slews the setup of B is 30 ps with B rising and 3 ps with it falling, and 44 and -32 ps at 400 ps, so each falling edge is searched as the rising edge is, from the whole bracket at 120 ps and from its own result there at the other slews. The constraints of both pins also move by up to 25 ps from 120 to 20 ps slews and 37 ps to 400 ps, so the brackets at 20 and 400 ps are 6 ps plus 8% of the change in driver edge on either side.
+cml_dffand takes A AND B in its master. The constraints of each of A and B are taken with the other pin held high, in the flip-flop's histories. The setup and hold of B lie far apart for its two data edges: a rising B reaches M through the A pair, a falling B through its own drain. At typ and 120 ps slews the setup of B is 30 ps with B rising and 3 ps with it falling, and 44 and -32 ps at 400 ps, so each falling edge is searched as the rising edge is, from the whole bracket at 120 ps and from its own result there at the other slews. The constraints of both pins also move by up to 25 ps from 120 to 20 ps slews and 37 ps to 400 ps, so the brackets at 20 and 400 ps are 6 ps plus 8% of the change in driver edge on either side.
 
 Pin capacitance is the charge that the input source delivers over an edge, divided by the step of its level, averaged over the edges with the latch open and closed. The capacitance of VBN is the charge over a 20 mV step from the fixture's level.
 

@@ -202,9 +202,13 @@ class Deck:
         ]
         return "\n".join(lines)
 
-    def run(self, folder, stop, largest_step):
+    def run(self, folder, stop, largest_step, sessions=None):
+        """The deck's waveforms; with sessions, in a kept circuit where one holds this deck's."""
         deck = self.render(stop, largest_step)
-        ngspice.run(deck, folder)
+        if sessions is None:
+            ngspice.run(deck, folder)
+        else:
+            sessions.run(deck, folder)
         names = self.vectors()
         table = ngspice.read_table(Path(folder) / "wave.txt", names)
         return Waves(table, self)

@@ -65,9 +65,10 @@ CLOSED_NS = 2.0
 
 # static states of copies with a fixture each: the fixture's 1 us filter must recover from the
 # kick that the input edges give VBN, which alone moved the tail current by 0.9%. Steps of 20 ns
-# gave the static figures of cml_dff at slow to nine digits of those with 5 ns, in half the time.
+# gave the static figures of cml_dff at slow to nine digits of those with 5 ns, in half the time,
+# and steps of 50 ns those of cml_dff and cml_dffand to twelve digits of those with 20 ns.
 SETTLED_STATIC_NS = 5000.0
-SETTLED_STATIC_STEP = 20e-9
+SETTLED_STATIC_STEP = 50e-9
 
 # largest time step; the source breakpoints set the step along each edge. 20 ps moved no delay or
 # slew of the clock arc by more than 0.4 ps against 10 ps, which was within 0.2 ps of 2 ps. The
@@ -159,6 +160,10 @@ class Sequential:
         """The history in which a constraint is searched first; every other is tried at its result."""
         return self.histories[0]
 
+    def histories_of(self, kind):
+        """The histories whose worst is a constraint of kind."""
+        return self.histories
+
     def energies(self):
         data, clock = self.data, self.clock
         return [(data, "data_rise_closed", "data_fall_closed", f"!{clock}"),
@@ -243,6 +248,16 @@ class FlipFlop(Sequential):
         # the worst histories of the extracted cml_dff at both corners; another choice gives the
         # same tables after more runs
         return History(opposite=False, cycled=True) if kind == "setup" else History(opposite=True, cycled=False)
+
+    def histories_of(self, kind):
+        # with the stored bit equal to the old data, the slave passes the bit that it holds as the
+        # master closes; a slave that flips pulls the master's outputs together through its data
+        # pair just as the master regenerates, so a hold is never worst with the bit equal. Searched
+        # in every history, those of the extracted cml_dff and cml_dffand lay 6 ps or more below
+        # the worst at both corners and every constraint slew
+        if kind == "hold":
+            return tuple(history for history in self.histories if history.opposite)
+        return self.histories
 
     def plan(self):
         data, clock = self.data, self.clock
@@ -567,7 +582,7 @@ def edge_charge(waves, instance, pin, start, stop):
 
 # arcs
 
-def data_arc_run(ctx, slew, loads):
+def data_arc_run(ctx, slew, loads, sessions=None):
     """Data edges with the latch transparent: one rising and one falling edge of the data pair."""
     recipe = family(ctx.cell)
     lead, _ = duration(ctx.waveform, slew)
@@ -580,12 +595,12 @@ def data_arc_run(ctx, slew, loads):
         deck.add(f"l{index}", recipe.start(False),
                  [(first, recipe.data, True, slew), (second, recipe.data, False, slew)],
                  {pin: load for pin in recipe.outputs}, ctx.guesses(False))
-    waves = deck.run(ctx.folder / f"data_{slew * 1e12:g}ps", stop, LARGEST_STEP)
+    waves = deck.run(ctx.folder / f"data_{slew * 1e12:g}ps", stop, LARGEST_STEP, sessions)
     windows = [(first + lead - 0.05e-9, second + lead - 0.05e-9, True), (second + lead - 0.05e-9, stop, False)]
     return measure_arcs(ctx, waves, deck, windows, recipe.data, loads, slew)
 
 
-def clock_arc_run(ctx, slew, loads):
+def clock_arc_run(ctx, slew, loads, sessions=None):
     """Clock edges that move the output, and the input edges of the recipe's plan that leave it standing."""
     recipe = family(ctx.cell)
     lead, _ = duration(ctx.waveform, slew)
@@ -604,12 +619,24 @@ def clock_arc_run(ctx, slew, loads):
         moment += lengths[length]
     stop = moment
     title = f"{ctx.cell} {recipe.clock} to {recipe.output} at {ctx.corner.name}, slew {slew * 1e12:g} ps"
+    captures = [windows[name] + (True,) for name in recipe.captures]
+    # the steps after the last capture are taken at the first load alone, so where each copy has a
+    # fixture of its own the other loads go to a deck that stops with the last capture's window
+    alone = loads[:1] if recipe.isolated else loads
     deck = ctx.deck(title)
-    for index, load in enumerate(loads):
+    for index, load in enumerate(alone):
         deck.add(f"l{index}", recipe.start(False), events, {pin: load for pin in recipe.outputs}, ctx.guesses(False))
-    waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, LARGEST_STEP)
-    arcs = measure_arcs(ctx, waves, deck, [windows[name] + (True,) for name in recipe.captures], recipe.clock,
-                        loads, slew)
+    waves = deck.run(ctx.folder / f"clock_{slew * 1e12:g}ps", stop, LARGEST_STEP, sessions)
+    arcs = measure_arcs(ctx, waves, deck, captures, recipe.clock, alone, slew)
+    if len(loads) > len(alone):
+        end = max(window[1] for window in captures)
+        others = ctx.deck(f"{title}, other loads")
+        for index, load in enumerate(loads[len(alone):], len(alone)):
+            others.add(f"l{index}", recipe.start(False), [event for event in events if event[0] < end],
+                       {pin: load for pin in recipe.outputs}, ctx.guesses(False))
+        other_waves = others.run(ctx.folder / f"clock_{slew * 1e12:g}ps_loads", end, LARGEST_STEP, sessions)
+        arcs["rows"] += measure_arcs(ctx, other_waves, others, captures, recipe.clock, loads[len(alone):],
+                                     slew)["rows"]
 
     # a referenced step is taken on a copy of the first load against a copy that stops before it,
     # in a deck that ends with the last referenced window; the flip-flop's come first in its plan,
@@ -623,7 +650,7 @@ def clock_arc_run(ctx, slew, loads):
                              ctx.guesses(False))
         references = {name: early.add(f"r{index}", recipe.start(False), earlier[name], loaded, ctx.guesses(False))
                       for index, name in enumerate(recipe.references)}
-        early_waves = early.run(ctx.folder / f"clock_{slew * 1e12:g}ps_referenced", last, LARGEST_STEP)
+        early_waves = early.run(ctx.folder / f"clock_{slew * 1e12:g}ps_referenced", last, LARGEST_STEP, sessions)
         reference_energy = {name: edge_energy(early_waves, measured, *windows[name])
                             - edge_energy(early_waves, reference, *windows[name])
                             for name, reference in references.items()}
@@ -689,21 +716,34 @@ class Trial:
     pin: str = None
 
 
-def constraint_run(ctx, trials, folder):
-    """One step of the constraint searches: one copy of the cell for each trial.
-
-    The clock leaves its idle level at the same moment in every copy, closing a latch or
-    clocking a flip-flop. A copy works where its output ends at the data it must take, the
-    new data (setup) or the old (hold): an output that must flip ends past CAPTURE_SHARE of its
-    swing on the other side, and one that must stand moves by no more than HOLD_SHARE of it.
-    """
+def constraint_timing(ctx, trials):
+    """The clock edge and the end of a constraint deck that holds every one of trials."""
     recipe = family(ctx.cell)
+    if not trials:
+        raise CharacteriseError("a constraint deck with no trial")
     widest = max(trial.slew for trial in trials)
     lead, tail = duration(ctx.waveform, widest)
     reach = max(abs(trial.offset) for trial in trials)
     lead_in = max([recipe.lead_in(trial.slew, ctx.waveform) for trial in trials if trial.history.cycled], default=0.0)
     close = 0.3e-9 - lead + max(reach, lead_in)
-    stop = close + reach + (tail - lead) + RESOLVE_NS * 1e-9
+    return close, close + reach + (tail - lead) + RESOLVE_NS * 1e-9
+
+
+def constraint_run(ctx, trials, folder, timing=None, sessions=None):
+    """One step of the constraint searches: one copy of the cell for each trial.
+
+    The clock leaves its idle level at the same moment in every copy, closing a latch or
+    clocking a flip-flop; timing, where given, sets that moment and the end of the run in place
+    of the trials' own. A copy works where its output ends at the data it must take, the
+    new data (setup) or the old (hold): an output that must flip ends past CAPTURE_SHARE of its
+    swing on the other side, and one that must stand moves by no more than HOLD_SHARE of it.
+    """
+    recipe = family(ctx.cell)
+    own = constraint_timing(ctx, trials)
+    close, stop = timing or own
+    if close < own[0] or stop < own[1]:
+        raise CharacteriseError(f"a constraint deck clocked at {close:.4g} s and ending at {stop:.4g} s cannot hold "
+                                f"trials that need {own[0]:.4g} and {own[1]:.4g} s")
     pins = [recipe.data_pin(trial.pin) for trial in trials]
     deck = ctx.deck(f"{ctx.cell} setup and hold of {' and '.join(sorted(set(pins)))} at {ctx.corner.name}")
     expected = []
@@ -716,7 +756,7 @@ def constraint_run(ctx, trials, folder):
         deck.add(f"c{index}", initial, events, {output: LOADS_PF[0] * 1e-12 for output in recipe.outputs},
                  ctx.guesses(stored))
         expected.append((stored, trial.data_rises if trial.kind == "setup" else old))
-    waves = deck.run(folder, stop, LARGEST_STEP)
+    waves = deck.run(folder, stop, LARGEST_STEP, sessions)
     start = 0.1e-9
     verdicts = []
     for instance, (stored, taken) in zip(deck.instances, expected):
@@ -752,11 +792,11 @@ def worst(found):
     return found[label], label
 
 
-def history_named(recipe, label):
-    for history in recipe.histories:
+def history_named(recipe, label, kind=None):
+    for history in recipe.histories if kind is None else recipe.histories_of(kind):
         if history.label == label:
             return history
-    raise CharacteriseError(f"{recipe.name} has no constraint history {label}")
+    raise CharacteriseError(f"{recipe.name} has no {kind or 'constraint'} history {label}")
 
 
 def edge_length(waveform, slew):
@@ -789,17 +829,19 @@ def seed_of(seeds, key):
 
 
 class ConstraintSearch:
-    """The searches of one cell at one slew. Every deck holds one sense of data edge, so that its
-    copies' data edges lie a setup and a hold apart rather than a few ps. The searches of all data
-    pins share their decks, each copy with its own pin moving and the others held. Copies with a
-    cycled clock go to a deck of their own, so that the rested ones do not run through the cycle's
-    lead-in: at 400 ps slews that is 6.6 ns against 2.9 ns."""
+    """The searches of one cell at one slew, a step at a time. A copy among others takes the time
+    steps of every copy's edges, so each trial runs as a deck of one copy, in the kept circuit of its
+    data pin, data edge and history that the searches of setup and hold share. The trials of a step
+    with one sense of data edge and the clock at rest share the moment of the clock edge and the end
+    of the run, set by the trial farthest from the edge, and so do the cycled ones, which run
+    through the cycle's lead-in: at 400 ps slews that is 6.6 ns against 2.9 ns."""
 
-    def __init__(self, ctx, slew):
+    def __init__(self, ctx, slew, sessions=None):
         self.ctx = ctx
         self.slew = slew
         self.recipe = family(ctx.cell)
         self.folder = ctx.folder / f"constraint_{slew * 1e12:g}ps"
+        self.sessions = sessions
         self.count = 0
 
     def run(self, trials):
@@ -811,10 +853,11 @@ class ConstraintSearch:
             if not chosen:
                 continue
             self.count += 1
-            found = constraint_run(self.ctx, [trials[index] for index in chosen],
-                                   self.folder / f"step{self.count:02d}")
-            for index, works in zip(chosen, found):
-                verdicts[index] = works
+            timing = constraint_timing(self.ctx, [trials[index] for index in chosen])
+            for index in chosen:
+                (verdicts[index],) = constraint_run(self.ctx, [trials[index]],
+                                                    self.folder / f"step{self.count:02d}" / f"c{index}", timing,
+                                                    self.sessions)
         return verdicts
 
     def trial(self, key, offset, history):
@@ -851,7 +894,7 @@ class ConstraintSearch:
             for key, (value, searched) in found.items():
                 if key[2] != rises:
                     continue
-                others = [history for history in self.recipe.histories if history != searched]
+                others = [history for history in self.recipe.histories_of(key[1]) if history != searched]
                 checks += [(key, history) for history in others]
                 trials += [self.trial(key, value, history) for history in others]
             if trials:
@@ -886,7 +929,7 @@ def search_key(entry):
     return entry["pin"], entry["kind"], entry["data_rises"]
 
 
-def constraint_search(ctx, slew, seeds=None):
+def constraint_search(ctx, slew, seeds=None, sessions=None):
     """Setup and hold of both data edges of every data pin at one slew, each the worst of the
     recipe's histories.
 
@@ -897,7 +940,10 @@ def constraint_search(ctx, slew, seeds=None):
     the recipe's data edges are not alike, as the rising edge does. Every result is then tried in
     the other histories.
     """
-    search = ConstraintSearch(ctx, slew)
+    if sessions is None:
+        with ngspice.Sessions() as own:
+            return constraint_search(ctx, slew, seeds, own)
+    search = ConstraintSearch(ctx, slew, sessions)
     recipe = search.recipe
     keys = constraint_keys(recipe)
     falling = [key for key in keys if not key[2]]
@@ -908,7 +954,7 @@ def constraint_search(ctx, slew, seeds=None):
         brackets = [measure.Bracket(-reach, reach) for _ in first]
     else:
         seeded = {key: seed_of(seeds, key) for key in keys}
-        histories = {key: history_named(recipe, label) for key, (_, _, label) in seeded.items()}
+        histories = {key: history_named(recipe, label, key[1]) for key, (_, _, label) in seeded.items()}
         brackets = [seeded_bracket(ctx, slew, value, seed_slew)
                     for value, seed_slew, _ in (seeded[key] for key in first)]
 
@@ -917,6 +963,20 @@ def constraint_search(ctx, slew, seeds=None):
         brackets = [seeded_bracket(ctx, slew, found[(pin, kind, True)], slew) for pin, kind, _ in falling]
         found.update(zip(falling, search.search(falling, [histories[key] for key in falling], brackets)))
     return search.worst_of_histories({key: (value, histories[key]) for key, value in found.items()})
+
+
+def constraint_searches(ctx):
+    """The searches of every constraint slew, the middle one first and the others from brackets about
+    its results, in one set of kept circuits: a circuit's text differs from one slew to the next in
+    its sources alone."""
+    middle = CONSTRAINT_SLEWS_NS[len(CONSTRAINT_SLEWS_NS) // 2]
+    with ngspice.Sessions() as sessions:
+        found = constraint_search(ctx, middle * 1e-9, sessions=sessions)
+        seeds = {search_key(entry): entry for entry in found}
+        for slew in CONSTRAINT_SLEWS_NS:
+            if slew != middle:
+                found = found + constraint_search(ctx, slew * 1e-9, seeds, sessions)
+    return found
 
 
 def constraint_table(parts, slews):
@@ -1085,16 +1145,24 @@ class Jobs:
         return self.collect(self.start(jobs))
 
 
-def job_data(cell, corner, folder, slew, loads, netlist=None):
-    return dict(data_arc_run(context(cell, corner, folder, netlist), slew, loads), cell=cell)
+def arc_runs(run, cell, corner, folder, points, netlist):
+    """One run of each (slew, loads) point, one after another in the same kept circuits: their decks
+    differ in their sources alone."""
+    ctx = context(cell, corner, folder, netlist)
+    with ngspice.Sessions() as sessions:
+        return [dict(run(ctx, slew, loads, sessions), cell=cell) for slew, loads in points]
 
 
-def job_clock(cell, corner, folder, slew, loads, netlist=None):
-    return dict(clock_arc_run(context(cell, corner, folder, netlist), slew, loads), cell=cell)
+def job_data(cell, corner, folder, points, netlist=None):
+    return arc_runs(data_arc_run, cell, corner, folder, points, netlist)
 
 
-def job_constraint(cell, corner, folder, slew, seeds, netlist=None):
-    return constraint_search(context(cell, corner, folder, netlist), slew, seeds)
+def job_clock(cell, corner, folder, points, netlist=None):
+    return arc_runs(clock_arc_run, cell, corner, folder, points, netlist)
+
+
+def job_constraint(cell, corner, folder, netlist=None):
+    return constraint_searches(context(cell, corner, folder, netlist))
 
 
 def job_static(cell, corner, folder, netlist=None):
@@ -1207,28 +1275,19 @@ def characterise(cell, corner_name, pool, out=OUT, netlist=None):
     loads = [value * 1e-12 for value in LOADS_PF]
     arc_jobs = (job_data, job_clock) if recipe.data_arc else (job_clock,)
 
-    jobs = []
-    for slew in slews:
-        for function in arc_jobs:
-            jobs.append((function, (cell, corner_name, folder, slew, loads, netlist)))
+    jobs = [(function, (cell, corner_name, folder, [(slew, loads) for slew in slews], netlist))
+            for function in arc_jobs]
     jobs.append((job_static, (cell, corner_name, folder, netlist)))
     jobs.append((job_bias, (cell, corner_name, folder, netlist)))
     ledger = []
     pending = Jobs(pool, ledger)
+    # the constraint searches are the longest job, so they start first
+    searches = pending.start([(job_constraint, (cell, corner_name, folder, netlist))])
     started = pending.start(jobs)
-
-    # the middle slew is searched first, and the others from brackets about its results
-    middle = CONSTRAINT_SLEWS_NS[len(CONSTRAINT_SLEWS_NS) // 2]
-    (anchor,) = pending.run([(job_constraint, (cell, corner_name, folder, middle * 1e-9, None, netlist))])
-    seeds = {search_key(entry): entry for entry in anchor}
-    constraints = list(anchor)
-    for found in pending.run([(job_constraint, (cell, corner_name, folder, slew * 1e-9, seeds, netlist))
-                              for slew in CONSTRAINT_SLEWS_NS if slew != middle]):
-        constraints += found
-
+    (constraints,) = pending.collect(searches)
     results = pending.collect(started)
-    data_runs = [result for (function, _), result in zip(jobs, results) if function is job_data]
-    clock_runs = [result for (function, _), result in zip(jobs, results) if function is job_clock]
+    data_runs = [run for (function, _), result in zip(jobs, results) if function is job_data for run in result]
+    clock_runs = [run for (function, _), result in zip(jobs, results) if function is job_clock for run in result]
     static = [result for (function, _), result in zip(jobs, results) if function is job_static][0]
     bias = [result for (function, _), result in zip(jobs, results) if function is job_bias][0]
 
@@ -1246,16 +1305,14 @@ def characterise(cell, corner_name, pool, out=OUT, netlist=None):
     extra_loads = sorted(extra_loads)[:BEND_POINTS]
     if extra_slews or extra_loads:
         all_loads = sorted(set(LOADS_PF) | set(extra_loads))
-        jobs = []
+        points = []
         for slew_ns in list(SLEWS_NS) + extra_slews:
             needed = all_loads if slew_ns in extra_slews else extra_loads
-            if not needed:
-                continue
-            for function in arc_jobs:
-                jobs.append((function, (cell, corner_name, folder / "extra", slew_ns * 1e-9,
-                                        [value * 1e-12 for value in needed], netlist)))
+            if needed:
+                points.append((slew_ns * 1e-9, [value * 1e-12 for value in needed]))
+        jobs = [(function, (cell, corner_name, folder / "extra", points, netlist)) for function in arc_jobs]
         for (function, _), result in zip(jobs, pending.run(jobs)):
-            (data_runs if function is job_data else clock_runs).append(result)
+            (data_runs if function is job_data else clock_runs).extend(result)
 
     result = assemble(cell, corner_name, recipe, data_runs, clock_runs, constraints, static, bias)
     seconds = {}

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import threading
 import time
+from collections import OrderedDict
 from pathlib import Path
 
 import numpy as np
@@ -79,26 +80,174 @@ def work():
         return WORK["runs"], WORK["seconds"]
 
 
+def count_work(start):
+    with WORK_LOCK:
+        WORK["runs"] += 1
+        WORK["seconds"] += time.monotonic() - start
+
+
+def environment(root):
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    return dict(os.environ, PDK_ROOT=str(root), PDK=KIT, OMP_NUM_THREADS="1")
+
+
 def run(deck, folder, root=None):
     """Run one deck in batch mode in its own folder; returns what ngspice printed."""
     root = Path(root or pdk_root())
     folder = prepare(folder, root)
     (folder / "run.sp").write_text(deck)
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK_ROOT=str(root), PDK=KIT, OMP_NUM_THREADS="1")
+    settings = environment(root)
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True)
-    with WORK_LOCK:
-        WORK["runs"] += 1
-        WORK["seconds"] += time.monotonic() - start
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=settings, capture_output=True, text=True)
+    count_work(start)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     errors = error_lines(output)
     if result.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed in {folder} (exit {result.returncode}): {' | '.join(errors[:3])}")
     return output
+
+
+# kept circuits
+
+PWL_LINE = re.compile(r"^(\S+) (\S+ \S+) pwl\((.*)\)$")
+SESSION_LIMIT = 16
+
+
+def deck_parts(deck):
+    """(key, circuit, sources, commands) of a deck of one transient run, or None for any other deck.
+
+    The key is the deck without its title, the values of its pwl sources and its tran line: decks
+    of one key hold the same circuit. sources maps each pwl source to its values, and commands are
+    the lines of the control block that a kept circuit runs again, without its quit.
+    """
+    lines = deck.split("\n")
+    if lines.count(".control") != 1 or lines.count(".endc") != 1:
+        return None
+    start, end = lines.index(".control"), lines.index(".endc")
+    control = lines[start + 1:end]
+    if not control or control[-1] != "quit" or sum(line.startswith("tran ") for line in control) != 1 \
+            or "quit" in control[:-1]:
+        return None
+    shape, sources = [], {}
+    for line in lines[1:start]:
+        match = PWL_LINE.match(line)
+        if match is None:
+            shape.append(line)
+            continue
+        name, nodes, values = match.groups()
+        if name in sources:
+            return None
+        sources[name] = values.split()
+        shape.append(f"{name} {nodes} pwl[{len(sources[name])}]")
+    commands = control[:-1]
+    key = "\n".join(shape + [line for line in commands if not line.startswith("tran ")] + lines[end:])
+    return key, lines[:start] + [".end", ""], sources, commands
+
+
+class Session:
+    """One ngspice process in pipe mode with a circuit loaded from the folder of its first run.
+
+    Each run sets the pwl sources that differ from the run before with alter, and runs the deck's
+    control block again in its own folder. A tran of a kept circuit starts from a fresh operating
+    point, and gives the same waveforms to the last digit as a deck run alone.
+    """
+
+    def __init__(self, circuit, sources, folder, root):
+        (folder / "circuit.sp").write_text("\n".join(circuit))
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment(root), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.sources = dict(sources)
+        self.pending = ["source circuit.sp"]
+        self.count = 0
+
+    def run(self, sources, commands, folder):
+        if set(sources) != set(self.sources):
+            raise SpiceError(f"a kept circuit has sources {sorted(self.sources)}, not {sorted(sources)}")
+        changed = [f"alter @{name}[pwl] = [ {' '.join(values)} ]" for name, values in sources.items()
+                   if values != self.sources[name]]
+        self.sources = dict(sources)
+        lines, self.pending = self.pending + changed + [f"cd {folder}"] + commands + ["destroy all"], []
+        return self.send(lines)
+
+    def send(self, lines):
+        self.count += 1
+        marker = f"knurl_done_{self.count}"
+        output = []
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError("a kept ngspice process has ended") from None
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                return "".join(output)
+            output.append(line)
+        raise SpiceError(f"a kept ngspice process ended (exit {self.process.wait()}): {''.join(output[-3:]).strip()}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self.process.wait()
+        self.process.stdout.close()
+
+
+class Sessions:
+    """Kept circuits of one job, at most SESSION_LIMIT at a time. A deck whose circuit is kept runs
+    in it; any other deck of one transient run starts a session of its own, and every other deck
+    runs alone in batch mode."""
+
+    def __init__(self, root=None, limit=SESSION_LIMIT):
+        if limit < 1:
+            raise SpiceError(f"a limit of {limit} kept circuits keeps none")
+        self.root = root
+        self.limit = limit
+        self.kept = OrderedDict()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        while self.kept:
+            self.kept.popitem()[1].close()
+
+    def run(self, deck, folder):
+        parts = deck_parts(deck)
+        if parts is None:
+            return run(deck, folder, self.root)
+        key, circuit, sources, commands = parts
+        root = Path(self.root or pdk_root())
+        folder = prepare(folder, root).resolve()
+        (folder / "run.sp").write_text(deck)
+        start = time.monotonic()
+        session = self.kept.pop(key, None)
+        try:
+            if session is None:
+                while len(self.kept) >= self.limit:
+                    self.kept.popitem(last=False)[1].close()
+                session = Session(circuit, sources, folder, root)
+            output = session.run(sources, commands, folder)
+        except BaseException:
+            if session is not None:
+                session.close()
+            raise
+        finally:
+            count_work(start)
+        (folder / "run.log").write_text(output)
+        errors = error_lines(output)
+        if errors:
+            session.close()
+            raise SpiceError(f"ngspice failed in {folder}: {' | '.join(errors[:3])}")
+        self.kept[key] = session
+        return output
 
 
 def parse_figures(text):

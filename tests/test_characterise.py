@@ -714,13 +714,22 @@ class KnownCell:
     def __init__(self, boundaries):
         self.boundaries = boundaries
         self.decks = []
+        self.steps = {}
+        self.sessions = set()
 
     def boundary(self, trial):
         return self.boundaries(trial.kind, trial.data_rises, trial.history.label, trial.slew)
 
-    def __call__(self, ctx, trials, folder):
+    def __call__(self, ctx, trials, folder, timing=None, sessions=None):
         assert len({trial.data_rises for trial in trials}) == 1
+        if timing is not None:
+            own = characterise.constraint_timing(ctx, trials)
+            assert timing[0] >= own[0] and timing[1] >= own[1]
         self.decks.append(list(trials))
+        step = self.steps.setdefault(Path(folder).parent, {"trials": [], "timings": set()})
+        step["trials"] += trials
+        step["timings"].add(timing)
+        self.sessions.add(id(sessions))
         return [trial.offset >= self.boundary(trial) for trial in trials]
 
     def trials(self):
@@ -750,7 +759,7 @@ def check_entries(entries, cell, slew):
     for entry in entries:
         value = entry["values_ns"][0] * 1e-9
         found = {history.label: cell.boundaries(entry["kind"], entry["data_rises"], history.label, slew)
-                 for history in recipe.histories}
+                 for history in recipe.histories_of(entry["kind"])}
         # every history works at the value, and the worst fails just short of it
         assert max(found.values()) <= value < max(found.values()) + resolution, entry
         assert entry["worst"] == max(found, key=found.get)
@@ -768,10 +777,11 @@ def test_search_at_the_middle_slew_takes_the_worst_history(known_context, monkey
     entries = characterise.constraint_search(known_context, 0.12e-9)
     check_entries(entries, cell, 0.12e-9)
 
-    # the recipe's first histories were the worst, so each other history was tried once, at the result;
-    # each falling edge halves a bracket of twice SEED_NS down to the resolution
+    # the recipe's first histories were the worst, so each other history was tried once, at the result:
+    # three for setup and the other one with the stored bit opposite for hold. Each falling edge halves
+    # a bracket of twice SEED_NS down to the resolution
     assert all(len(entry["searched"]) == 1 for entry in entries)
-    assert len(cell.trials()) == 2 * 7 + 2 * falling_steps() + 4 * 3
+    assert len(cell.trials()) == 2 * 7 + 2 * falling_steps() + 2 * 3 + 2 * 1
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -799,7 +809,7 @@ def test_search_from_seeds_at_the_middle_slew(known_context, monkeypatch, slew):
     seeds = {characterise.search_key(entry): entry for entry in characterise.constraint_search(known_context, 0.12e-9)}
     cell.decks.clear()
     check_entries(characterise.constraint_search(known_context, slew, seeds), cell, slew)
-    assert len(cell.trials()) < 2 * 7 + 2 * falling_steps() + 4 * 3
+    assert len(cell.trials()) < 2 * 7 + 2 * falling_steps() + 2 * 3 + 2 * 1
 
 
 def test_search_from_a_seed_just_past_its_bracket(known_context, monkeypatch):
@@ -827,17 +837,29 @@ def test_search_from_a_seed_just_past_its_bracket(known_context, monkeypatch):
     (lambda seeds: seeds[("D", "setup", True)].update(values_ns=[0.07, 0.06]), "is not one value at one slew"),
     (lambda seeds: seeds[("D", "setup", True)].pop("worst"), "is not one value at one slew"),
     (lambda seeds: seeds[("D", "setup", True)].update(values_ns=[math.nan]), "seed is nan"),
-    (lambda seeds: seeds[("D", "setup", True)].update(worst="quiet"), "no constraint history quiet"),
+    (lambda seeds: seeds[("D", "setup", True)].update(worst="quiet"), "no setup history quiet"),
+    (lambda seeds: seeds[("D", "hold", False)].update(worst="same rested"), "no hold history same rested"),
 ])
 def test_search_refuses_garbled_seeds(known_context, monkeypatch, change, message):
     cell = KnownCell(flip_flop_boundaries)
     monkeypatch.setattr(characterise, "constraint_run", cell)
-    seeds = {("D",) + key: table_part(key[0], key[1], 0.12, 0.05, "same cycled")
+    recipe = characterise.family(FLIP_FLOP)
+    seeds = {("D",) + key: table_part(key[0], key[1], 0.12, 0.05, recipe.first_history(key[0]).label)
              for key in characterise.CONSTRAINT_KEYS}
     change(seeds)
     with pytest.raises(CharacteriseError, match=message):
         characterise.constraint_search(known_context, 0.4e-9, seeds)
     assert not cell.decks
+
+
+def test_flip_flop_hold_is_the_worst_of_the_opposite_histories():
+    recipe = characterise.family(FLIP_FLOP)
+    assert recipe.histories_of("setup") == recipe.histories
+    assert [history.label for history in recipe.histories_of("hold")] == ["opposite rested", "opposite cycled"]
+    for kind in ("setup", "hold"):
+        assert recipe.first_history(kind) in recipe.histories_of(kind)
+    latch = characterise.family("cml_latch")
+    assert latch.histories_of("hold") == latch.histories_of("setup") == (characterise.History(),)
 
 
 def test_constraint_deck_refuses_both_data_edges(known_context):
@@ -846,6 +868,48 @@ def test_constraint_deck_refuses_both_data_edges(known_context):
     with pytest.raises(CharacteriseError, match="one sense of data edge"):
         search.run([characterise.Trial("setup", True, 0.12e-9, 0.05e-9, history),
                     characterise.Trial("setup", False, 0.12e-9, 0.05e-9, history)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_timing_takes_the_farthest_trial_in_either_order(known_context, order):
+    rested, cycled = characterise.History(), characterise.History(cycled=True)
+    near, far = (characterise.Trial("hold", True, 0.12e-9, offset, rested) for offset in (0.01e-9, -0.09e-9))
+    assert characterise.constraint_timing(known_context, [near, far][::order]) == \
+        characterise.constraint_timing(known_context, [far])
+    assert characterise.constraint_timing(known_context, [far])[0] > characterise.constraint_timing(known_context, [near])[0]
+
+    # a cycled copy's lead-in is longer than any reach, and the farthest trial still sets the end
+    lead = characterise.Trial("setup", True, 0.12e-9, 0.01e-9, cycled)
+    close, stop = characterise.constraint_timing(known_context, [lead, far][::order])
+    assert close == characterise.constraint_timing(known_context, [lead])[0]
+    assert stop > characterise.constraint_timing(known_context, [lead])[1]
+
+
+def test_constraint_timing_of_no_trial_fails(known_context):
+    with pytest.raises(CharacteriseError, match="no trial"):
+        characterise.constraint_timing(known_context, [])
+
+
+@pytest.mark.parametrize("short", [(1e-15, 0.0), (0.0, 1e-15)])
+def test_constraint_run_refuses_a_timing_just_short_of_its_trial(known_context, tmp_path, short):
+    trial = characterise.Trial("setup", True, 0.12e-9, 0.05e-9, characterise.History(cycled=True))
+    close, stop = characterise.constraint_timing(known_context, [trial])
+    with pytest.raises(CharacteriseError, match="cannot hold"):
+        characterise.constraint_run(known_context, [trial], tmp_path, (close - short[0], stop - short[1]))
+
+
+def test_searches_of_every_slew_share_one_set_of_kept_circuits(known_context, monkeypatch):
+    cell = KnownCell(flip_flop_boundaries)
+    monkeypatch.setattr(characterise, "constraint_run", cell)
+    entries = characterise.constraint_searches(known_context)
+    assert len(cell.sessions) == 1 and cell.sessions != {id(None)}
+    assert all(len(deck) == 1 for deck in cell.decks)
+
+    # the middle slew goes first, and the others start from its results
+    order = list(dict.fromkeys(deck[0].slew for deck in cell.decks))
+    assert order == pytest.approx([0.12e-9, 0.02e-9, 0.4e-9])
+    for slew in order:
+        check_entries([entry for entry in entries if entry["slews_ns"] == [round(slew * 1e9, 6)]], cell, slew)
 
 
 # merged netlist
@@ -1076,12 +1140,72 @@ def test_flip_flop_constraints_just_past_each_limit(flip_flop_context, tmp_path)
                    characterise.Trial(entry["kind"], entry["data_rises"], slew, value - step, history)]
     assert characterise.constraint_run(flip_flop_context, trials, tmp_path / "check") == [True, False] * len(entries)
 
+    # each trial alone in a kept circuit, with the timing of the deck of them all, as a search runs it
+    timing = characterise.constraint_timing(flip_flop_context, trials)
+    with ngspice.Sessions() as sessions:
+        alone = [characterise.constraint_run(flip_flop_context, [trial], tmp_path / f"alone{index}", timing, sessions)
+                 for index, trial in enumerate(trials)]
+        assert len(sessions.kept) == len({(trial.data_rises, trial.history) for trial in trials})
+    assert alone == [[True], [False]] * len(entries)
+
+    # the trial just past its limit ran second in its kept circuit, and gives the waveforms of a deck
+    # of its own run alone to the last digit
+    characterise.constraint_run(flip_flop_context, [trials[1]], tmp_path / "fresh", timing)
+    kept, fresh = (np.loadtxt(tmp_path / name / "wave.txt") for name in ("alone1", "fresh"))
+    assert np.array_equal(kept, fresh)
+
+    # a hold with the stored bit equal to the old data works two steps short of the table's value
+    same = [characterise.Trial("hold", entry["data_rises"], slew, entry["values_ns"][0] * 1e-9 - 2 * step, history)
+            for entry in entries if entry["kind"] == "hold"
+            for history in recipe.histories if not history.opposite]
+    assert characterise.constraint_run(flip_flop_context, same, tmp_path / "same") == [True] * len(same)
+
     # the master closes on the clock edge at its clock pairs, which the cell's own buffer delays from
     # the CK pin, so data may arrive a little after the pin's edge and must stay about until it; a
     # slave that holds the new data glitches while the master is still on its way there
     for entry in entries:
         value = entry["values_ns"][0] * 1e-9
         assert (-0.1e-9 < value < 0.3e-9) if entry["kind"] == "setup" else (-0.15e-9 < value < 0.1e-9), entry
+
+
+def test_flip_flop_other_loads_stop_with_the_last_capture(flip_flop_context, flip_flop_clock_run):
+    ctx = flip_flop_context
+    slew, loads = 0.12e-9, [0.001e-12, 0.016e-12]
+    run = characterise.clock_arc_run(ctx, slew, loads)
+    assert [row["load_pf"] for row in run["rows"]] == [0.001, 0.016]
+
+    # the deck of the other loads ends with the falling capture's window, before the held data edges
+    folder = ctx.folder / f"clock_{slew * 1e12:g}ps_loads"
+    deck = (folder / "run.sp").read_text()
+    end = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    full = float(re.search(r"^tran \S+ (\S+)", (folder.parent / f"clock_{slew * 1e12:g}ps" / "run.sp").read_text(),
+                           re.M).group(1))
+    assert end < full
+    assert "xl0 " not in deck and "xl1 " in deck
+    for points in re.findall(r"^vd\S* \S+ 0 pwl\((.*)\)$", deck, re.M):
+        assert float(points.split()[-2]) < end
+
+    # the load alone over the whole plan, in the deck of the fixture, agrees to its time steps
+    own, alone = run["rows"][1]["edges"], flip_flop_clock_run["rows"][0]["edges"]
+    for found, expected in zip(own, alone):
+        for pin in ("Q", "Q_N"):
+            assert found[pin]["delay"] == pytest.approx(expected[pin]["delay"], abs=0.5e-12)
+            assert found[pin]["slew"] == pytest.approx(expected[pin]["slew"], abs=1.5e-12)
+
+
+def test_arc_runs_of_every_point_share_their_kept_circuits(monkeypatch):
+    monkeypatch.setattr(characterise, "context", lambda cell, corner, folder, netlist: "ctx")
+    found = []
+
+    def run(ctx, slew, loads, sessions):
+        found.append((ctx, slew, loads, sessions))
+        return {"slew_ns": slew}
+
+    points = [(0.02e-9, [1e-15]), (0.4e-9, [1e-15, 2e-15])]
+    runs = characterise.arc_runs(run, FLIP_FLOP, TYPICAL, Path("runs"), points, None)
+    assert runs == [{"slew_ns": 0.02e-9, "cell": FLIP_FLOP}, {"slew_ns": 0.4e-9, "cell": FLIP_FLOP}]
+    assert [entry[1:3] for entry in found] == points
+    assert found[0][3] is found[1][3] and isinstance(found[0][3], ngspice.Sessions)
 
 
 def test_flip_flop_static_states(flip_flop_context):
@@ -1391,7 +1515,7 @@ def check_and_entries(entries, cell, slew):
     assert sorted(characterise.search_key(entry) for entry in entries) == sorted(characterise.constraint_keys(recipe))
     for entry in entries:
         found = {history.label: cell.boundaries(entry["pin"], entry["kind"], entry["data_rises"], history.label, slew)
-                 for history in recipe.histories}
+                 for history in recipe.histories_of(entry["kind"])}
         value = entry["values_ns"][0] * 1e-9
         assert max(found.values()) <= value < max(found.values()) + resolution, entry
         assert entry["worst"] == max(found, key=found.get)
@@ -1404,11 +1528,15 @@ def test_and_flip_flop_searches_share_their_decks(known_context, monkeypatch):
     entries = characterise.constraint_search(known_context, 0.12e-9)
     check_and_entries(entries, cell, 0.12e-9)
 
-    # the first round holds the setup of both pins in one deck and their hold in another, with the
-    # clock cycled and at rest
-    first = [sorted((trial.pin, trial.kind) for trial in deck) for deck in cell.decks[:2]]
+    # each trial runs alone; the first round's step holds the hold of both pins with the clock at rest,
+    # and their setup with it cycled, each with the timing of one deck of them both
+    assert all(len(deck) == 1 for deck in cell.decks)
+    steps = list(cell.steps.values())
+    first = [sorted((trial.pin, trial.kind) for trial in step["trials"]) for step in steps[:2]]
     assert first == [[("A", "hold"), ("B", "hold")], [("A", "setup"), ("B", "setup")]]
-    assert all(len({trial.history.cycled for trial in deck}) == 1 for deck in cell.decks)
+    for step in steps:
+        assert len({trial.history.cycled for trial in step["trials"]}) == 1
+        assert step["timings"] == {characterise.constraint_timing(known_context, step["trials"])}
 
     # the falling edge of B lies 26 ps from its rising edge and is searched from the whole bracket,
     # so no bracket had to be moved
@@ -1432,7 +1560,7 @@ def test_and_flip_flop_search_from_seeds(known_context, monkeypatch, slew):
     assert len(cell.trials()) < unseeded
 
 
-def test_and_flip_flop_other_histories_are_tried_in_one_run_for_each_edge(known_context, monkeypatch):
+def test_and_flip_flop_other_histories_are_tried_in_one_step_for_each_edge(known_context, monkeypatch):
     known_context.cell = AND_FLIP_FLOP
     cell = KnownAndCell(and_boundaries)
     monkeypatch.setattr(characterise, "constraint_run", cell)
@@ -1441,12 +1569,12 @@ def test_and_flip_flop_other_histories_are_tried_in_one_run_for_each_edge(known_
     found = {key: (and_boundaries(*key, recipe.first_history(key[1]).label, 0.12e-9) + 1e-12,
                    recipe.first_history(key[1])) for key in characterise.constraint_keys(recipe)}
     search.worst_of_histories(found)
-    # each edge's checks go to one deck with the clock at rest and one with it cycled, before any
+    # each edge's checks share one step with the clock at rest and one with it cycled, before any
     # upward search
-    checks = [deck for deck in cell.decks if len(deck) > 2][:4]
-    assert [(deck[0].data_rises, deck[0].history.cycled) for deck in checks] == [
+    checks = [step["trials"] for step in cell.steps.values() if len(step["trials"]) > 2][:4]
+    assert [(trials[0].data_rises, trials[0].history.cycled) for trials in checks] == [
         (True, False), (True, True), (False, False), (False, True)]
-    assert sum(len(deck) for deck in checks) == 8 * 3
+    assert sum(len(trials) for trials in checks) == 4 * 3 + 4 * 1
 
 
 # setup of the side pin against a deck of its own
@@ -1539,6 +1667,11 @@ def test_and_flip_flop_constraints_just_past_each_limit(and_flip_flop_context):
         found = search.run(trials)
         assert found == [True, False] * len(chosen), [(characterise.search_key(entry), entry["values_ns"][0])
                                                        for entry in chosen]
+
+        # a hold with the stored bit equal to the old data works two steps short of the table's value
+        same = [search.trial(characterise.search_key(entry), entry["values_ns"][0] * 1e-9 - 2 * step, history)
+                for entry in chosen if entry["kind"] == "hold" for history in recipe.histories if not history.opposite]
+        assert search.run(same) == [True] * len(same)
 
 
 # copies started from the operating point of a copy alone

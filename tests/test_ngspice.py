@@ -216,3 +216,116 @@ def test_prepare_without_spiceinit(tmp_path):
     (tmp_path / "ihp-sg13g2").mkdir()
     with pytest.raises(SpiceError, match="spiceinit is missing"):
         ngspice.prepare(tmp_path / "run", tmp_path)
+
+
+# kept circuits
+
+def rc_deck(title="rc", ohms="1k", edge="1e-10 0 2e-10 1", tran="tran 1e-12 1e-9", vectors="v(out)"):
+    return "\n".join([f"* {title}", f"vin in 0 pwl(0 0 {edge})", f"r1 in out {ohms}", "c1 out 0 100f",
+                      ".control", "set wr_singlescale", "set numdgt=15", tran, f"wrdata wave.txt {vectors}",
+                      "quit", ".endc", ".end", ""])
+
+
+def test_deck_parts_key_leaves_out_title_source_values_and_tran():
+    key, circuit, sources, commands = ngspice.deck_parts(rc_deck())
+    assert key == ngspice.deck_parts(rc_deck("other", edge="3e-10 0 4e-10 1", tran="tran 1e-12 2e-9"))[0]
+    assert key != ngspice.deck_parts(rc_deck(ohms="2k"))[0]
+    # a source with more points is another circuit
+    assert key != ngspice.deck_parts(rc_deck(edge="1e-10 0 2e-10 1 3e-10 0"))[0]
+    assert sources == {"vin": ["0", "0", "1e-10", "0", "2e-10", "1"]}
+    assert commands == ["set wr_singlescale", "set numdgt=15", "tran 1e-12 1e-9", "wrdata wave.txt v(out)"]
+    assert circuit[0] == "* rc" and circuit[-2:] == [".end", ""]
+    assert ".control" not in circuit
+
+
+@pytest.mark.parametrize("change", [
+    lambda deck: deck.replace("tran 1e-12 1e-9", "op"),
+    lambda deck: deck.replace("tran 1e-12 1e-9", "tran 1e-12 1e-9\ntran 1e-12 2e-9"),
+    lambda deck: deck.replace("quit\n", ""),
+    lambda deck: deck.replace(".endc\n", ""),
+    lambda deck: deck.replace("r1 in out 1k", "vin out 0 pwl(0 0 1e-9 1)"),
+])
+def test_deck_parts_of_any_other_deck(change):
+    assert ngspice.deck_parts(change(rc_deck())) is None
+
+
+def run_tables(deck, folder, sessions=None):
+    if sessions is None:
+        ngspice.run(deck, folder, fake_kit_root(folder.parent))
+    else:
+        sessions.run(deck, folder)
+    return np.loadtxt(folder / "wave.txt")
+
+
+def fake_kit_root(folder):
+    root = folder / "pdk"
+    if not root.exists():
+        fake_kit(root)
+    return root
+
+
+def test_kept_circuit_runs_as_the_deck_alone(tmp_path):
+    root = fake_kit_root(tmp_path)
+    first, second = rc_deck(edge="1e-10 0 2e-10 1"), rc_deck(edge="4e-10 0 6e-10 1", tran="tran 1e-12 2e-9")
+    alone = [run_tables(deck, tmp_path / f"alone{index}") for index, deck in enumerate((first, second))]
+    runs = ngspice.work()[0]
+    with ngspice.Sessions(root) as sessions:
+        kept = [run_tables(deck, tmp_path / f"kept{index}", sessions) for index, deck in enumerate((first, second, first))]
+        assert len(sessions.kept) == 1
+    assert ngspice.work()[0] == runs + 3
+    for found, expected in zip(kept, alone + alone[:1]):
+        assert np.array_equal(found, expected)
+    assert (tmp_path / "kept1" / "run.sp").read_text() == second
+
+
+def test_sessions_just_past_their_limit_close_the_oldest(tmp_path):
+    root = fake_kit_root(tmp_path)
+    with ngspice.Sessions(root, limit=2) as sessions:
+        for index, ohms in enumerate(["1k", "2k"]):
+            sessions.run(rc_deck(ohms=ohms), tmp_path / f"r{index}")
+        oldest, newer = sessions.kept.values()
+        sessions.run(rc_deck(ohms="3k"), tmp_path / "r2")
+        assert list(sessions.kept) == [ngspice.deck_parts(rc_deck(ohms=ohms))[0] for ohms in ["2k", "3k"]]
+        assert oldest.process.poll() is not None and newer.process.poll() is None
+        # a run in a kept circuit makes it the newest
+        sessions.run(rc_deck(ohms="2k", edge="3e-10 0 4e-10 1"), tmp_path / "r3")
+        assert list(sessions.kept) == [ngspice.deck_parts(rc_deck(ohms=ohms))[0] for ohms in ["3k", "2k"]]
+    assert newer.process.poll() is not None
+
+
+def test_sessions_keep_at_least_one():
+    with pytest.raises(SpiceError, match="keeps none"):
+        ngspice.Sessions(limit=0)
+
+
+def test_kept_run_with_an_error_fails_and_is_not_kept(tmp_path):
+    root = fake_kit_root(tmp_path)
+    with ngspice.Sessions(root) as sessions:
+        sessions.run(rc_deck(), tmp_path / "good")
+        with pytest.raises(SpiceError, match="no such vector"):
+            sessions.run(rc_deck(vectors="v(nowhere)"), tmp_path / "bad")
+        assert len(sessions.kept) == 1
+
+
+def test_kept_process_that_has_ended_fails(tmp_path):
+    root = fake_kit_root(tmp_path)
+    with ngspice.Sessions(root) as sessions:
+        sessions.run(rc_deck(), tmp_path / "first")
+        (session,) = sessions.kept.values()
+        session.process.kill()
+        session.process.wait()
+        with pytest.raises(SpiceError, match="kept ngspice process"):
+            sessions.run(rc_deck(edge="3e-10 0 4e-10 1"), tmp_path / "second")
+        assert not sessions.kept
+
+
+def test_kept_circuit_refuses_other_sources(tmp_path):
+    root = fake_kit_root(tmp_path)
+    key, circuit, sources, commands = ngspice.deck_parts(rc_deck())
+    folder = ngspice.prepare(tmp_path / "run", root)
+    session = ngspice.Session(circuit, sources, folder, root)
+    try:
+        with pytest.raises(SpiceError, match="has sources"):
+            session.run({"vother": ["0", "0"]}, commands, folder)
+    finally:
+        session.close()
