@@ -21,28 +21,28 @@ Every run includes a copy of the extracted netlist in which the parallel fingers
      - typ_1p20V_25C, 8 workers
      - slow_1p08V_125C, 8 workers
    * - cml_latch
-     - @LT2@
-     - @LS2@
-     - @LT8@
-     - @LS8@
+     - 26
+     - 26
+     - 36
+     - 34
    * - cml_dff
-     - @FT2@
-     - @FS2@
-     - @FT8@
-     - @FS8@
+     - 47
+     - 48
+     - 61
+     - 61
    * - cml_dffand
-     - @AT2@
-     - @AS2@
-     - @AT8@
-     - @AS8@
+     - 148
+     - 138
+     - 155
+     - 170
 
-Each figure is the wall time of the cell's ngspice runs at that corner, so it moves with the machine's load. @BREAKDOWN@ Before kept circuits, trials of one copy and the other loads' shorter clock decks, the same command printed 283 and 278 for cml_dffand on 2 cores (clock runs 100 and 101 s, constraint searches 175 and 170 s), and 270 and 291 on 8 busy workers. With only identical finger lines merged, cml_dff printed 239 and 174 on 8 workers and 355 and 261 on 2 cores: merging whole devices brought it within the budget.
+Each figure is the wall time of the cell's ngspice runs at that corner, so it moves with the machine's load. On 2 cores cml_dffand spent 64 and 57 s in its clock runs and 80 and 77 s in its constraint searches, in 243 and 264 ngspice runs, and the three cells took 226 s of wall time; on 8 workers they took 104 s. Before kept circuits, trials of one copy and the other loads' shorter clock decks, the same command printed 283 and 278 for cml_dffand on 2 cores (clock runs 100 and 101 s, constraint searches 175 and 170 s), and 270 and 291 on 8 busy workers. With only identical finger lines merged, cml_dff printed 239 and 174 on 8 workers and 355 and 261 on 2 cores: merging whole devices brought it within the budget.
 
 A deck holds one or more copies of the cell, each with its own supply source and its own loads, and one bias fixture that they share. The fixture's output is filtered far below the time scale of a run, so each copy sees the bias of a copy alone. The operating point starts from the fixture's own solution and from the stored state of each copy, so that the bistable latch starts where the run means it to.
 
 A flip-flop copy has a fixture of its own, and its outputs are held at the stored state while the operating point is found. The nodes inside each copy start from the operating point of one copy alone at the same input levels and held outputs, found once in a run of its own and kept under build/char/CELL/CORNER/points. ngspice then needs no gmin stepping: a constraint run of four copies of cml_dffand took 1.07 s against 2.12 s, and no node had moved by more than 2 nV at its end. The tables of cml_dff came out the same to 0.3 fs.
 
-As each flip-flop copy has a fixture of its own, its clock arc run takes the first load alone through the whole plan, and the other loads in a deck that stops with the last capture's window, since the steps after it are taken at the first load only. The other loads' deck takes its time steps from their own edges alone: the tables of cml_dff and cml_dffand so made differ from those of one deck of every load by at most @CLOCKDELAY@ in delay, @CLOCKSLEW@ in slew and @CLOCKENERGY@ in energy, the last where two captures within 0.1 ps of each other swapped which was the slowest. The latch's copies share their fixture, so its clock arc keeps every load in one deck.
+As each flip-flop copy has a fixture of its own, its clock arc run takes the first load alone through the whole plan, and the other loads in a deck that stops with the last capture's window, since the steps after it are taken at the first load only. The other loads' deck takes its time steps from their own edges alone: the tables of cml_dff and cml_dffand so made differ from those of one deck of every load by at most 1.0 ps in delay, 1.1 ps in slew and 0.8 fJ in energy, the last where two captures within 0.1 ps of each other swapped which was the slowest. The latch's copies share their fixture, so its clock arc keeps every load in one deck.
 
 Inputs are driven at the levels of their pin class by the edge of a CML buffer stage: a stage with the latch's input pair, tail and loads, driven by another such stage and loaded by one cml_latch data pair. ``make waveform`` measures that edge at the typical corner and prints it in units of its 20 to 80% slew. The same shape stands in the ``[models]`` table of signoff/knurl.toml, so that signoff drives the cell as the characteriser does. The edge is scaled to each slew of the tables.
 
@@ -58,7 +58,7 @@ Delay and slew tables are five input slews (20, 60, 120, 220 and 400 ps) by five
 
 Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). A flip-flop's setup is the worst of four histories before the clock edge: the stored bit equal or opposite to the old data, and the clock at rest since the start or cycled once just before the edge. Its hold is the worst of the two with the stored bit opposite. With the bit equal, the slave passes the bit that it already holds as the master closes, whereas a slave that flips pulls the master's outputs together through the gate-drain charge of its data pair just as the master regenerates. Searched in all four histories at both corners and every constraint slew, the holds with the bit equal lay 6 to 37 ps below the worst in the extracted cml_dffand and 8 to 16 ps below it in the extracted cml_dff. The latch has one history.
 
-A copy among others in one deck takes the time steps of all their edges, so each trial runs as a deck of one copy, in the kept circuit of its data pin, data edge and history, which the setup and hold searches of every slew share. The trials of one step of the searches with one sense of data edge and the clock at rest share the moment of the clock edge and the end of the run, set by the trial farthest from the edge, and so do those whose clock is cycled, so that the resting copies do not run through the cycle (at 400 ps slews a run lasts 6.6 ns with the cycle and 2.9 ns without it). The three slews are searched one after another in one job. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint. The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 6 ps plus 2% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 6 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history of its constraint, in one step for each data edge. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it. Grouping the runs so moved three constraints of cml_dff at slow by one 1.5 ps step of the bisection and left the rest as they were. Trials of one copy, against decks of several, left every constraint of cml_latch and cml_dff as it was and moved seven of cml_dffand by one step of the bisection, at most 1.9 ps.
+A copy among others in one deck takes the time steps of all their edges, so each trial runs as a deck of one copy, in the kept circuit of its data pin, data edge and history, which the setup and hold searches of every slew share. The trials of one step of the searches with one sense of data edge and the clock at rest share the moment of the clock edge and the end of the run, set by the trial farthest from the edge, and so do those whose clock is cycled, so that the resting copies do not run through the cycle (at 400 ps slews a run lasts 6.6 ns with the cycle and 2.9 ns without it). The three slews are searched one after another in one job. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint. The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 6 ps plus 2% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 6 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history of its constraint, in one step for each data edge. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it. Grouping the runs so moved three constraints of cml_dff at slow by one 1.5 ps step of the bisection and left the rest as they were. Trials of one copy, against decks of several, left every constraint of cml_latch and cml_dff as it was and moved 12 values of seven constraint tables of cml_dffand by up to one step of the bisection, at most 1.9 ps.
 
 cml_dffand takes A AND B in its master. The constraints of each of A and B are taken with the other pin held high, in the flip-flop's histories. The setup and hold of B lie far apart for its two data edges: a rising B reaches M through the A pair, a falling B through its own drain. At typ and 120 ps slews the setup of B is 30 ps with B rising and 3 ps with it falling, and 44 and -32 ps at 400 ps, so each falling edge is searched as the rising edge is, from the whole bracket at 120 ps and from its own result there at the other slews. The constraints of both pins also move by up to 25 ps from 120 to 20 ps slews and 37 ps to 400 ps, so the brackets at 20 and 400 ps are 6 ps plus 8% of the change in driver edge on either side.
 
@@ -125,4 +125,4 @@ cml_dffand is searched twice at each corner, since either data pair of its merge
 Checks
 ------
 
-signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, the setup of B in cml_dffand at both corners with a deck of its own on an ideal VBN (taken 3 ps before the table's value and not taken 5 ps after it), and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it. tests/test_toggle.py runs each toggle rate of cml_dffand again at the rate found and one resolution step above it, and compares its energy per input cycle with the supply charge over the measured cycles, counted on the clock, and with the three tails at I0.
+signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, the setup of B in cml_dffand at both corners with a deck of its own on an ideal VBN (taken 3 ps before the table's value and not taken 5 ps after it), and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it. They also run a constraint trial of the schematic cml_dff in a kept circuit against the same deck run alone (the waveforms must match to the last digit), the hold of each flip-flop with the stored bit equal to the old data two steps short of its table's value (it must work there), and a clock arc run of two loads, whose second load must agree with a run of that load alone through the whole plan within 0.5 ps in delay and 1.5 ps in slew. tests/test_toggle.py runs each toggle rate of cml_dffand again at the rate found and one resolution step above it, and compares its energy per input cycle with the supply charge over the measured cycles, counted on the clock, and with the three tails at I0.

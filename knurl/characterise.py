@@ -217,7 +217,7 @@ class FlipFlop(Sequential):
     isolated = True
     # the master decides on the clock edge, but a slave that flips kicks the master's outputs
     # through its data pair, and the floating common sources of both latches remember how long
-    # the clock has rested; constraints are the worst of these histories
+    # the clock has rested; constraints are the worst of these histories (see histories_of)
     histories = tuple(History(opposite, cycled) for cycled in (False, True) for opposite in (False, True))
     # the supply current settles for nanoseconds after a clock edge, and after the start too, whose
     # held outputs miss the levels of the slow corner by about 30 mV; each quiet clock edge is therefore
