@@ -876,7 +876,8 @@ def test_constraint_timing_takes_the_farthest_trial_in_either_order(known_contex
     near, far = (characterise.Trial("hold", True, 0.12e-9, offset, rested) for offset in (0.01e-9, -0.09e-9))
     assert characterise.constraint_timing(known_context, [near, far][::order]) == \
         characterise.constraint_timing(known_context, [far])
-    assert characterise.constraint_timing(known_context, [far])[0] > characterise.constraint_timing(known_context, [near])[0]
+    timing = {trial: characterise.constraint_timing(known_context, [trial]) for trial in (near, far)}
+    assert timing[far][0] > timing[near][0]
 
     # a cycled copy's lead-in is longer than any reach, and the farthest trial still sets the end
     lead = characterise.Trial("setup", True, 0.12e-9, 0.01e-9, cycled)
@@ -1185,7 +1186,7 @@ def test_flip_flop_other_loads_stop_with_the_last_capture(flip_flop_context, fli
     for points in re.findall(r"^vd\S* \S+ 0 pwl\((.*)\)$", deck, re.M):
         assert float(points.split()[-2]) < end
 
-    # the load alone over the whole plan, in the deck of the fixture, agrees to its time steps
+    # the second load agrees, to within its time steps, with a run of that load alone through the whole plan
     own, alone = run["rows"][1]["edges"], flip_flop_clock_run["rows"][0]["edges"]
     for found, expected in zip(own, alone):
         for pin in ("Q", "Q_N"):

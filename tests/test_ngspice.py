@@ -270,7 +270,8 @@ def test_kept_circuit_runs_as_the_deck_alone(tmp_path):
     alone = [run_tables(deck, tmp_path / f"alone{index}") for index, deck in enumerate((first, second))]
     runs = ngspice.work()[0]
     with ngspice.Sessions(root) as sessions:
-        kept = [run_tables(deck, tmp_path / f"kept{index}", sessions) for index, deck in enumerate((first, second, first))]
+        kept = [run_tables(deck, tmp_path / f"kept{index}", sessions)
+                for index, deck in enumerate((first, second, first))]
         assert len(sessions.kept) == 1
     assert ngspice.work()[0] == runs + 3
     for found, expected in zip(kept, alone + alone[:1]):
