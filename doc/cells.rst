@@ -110,7 +110,7 @@ Gates reach Metal3 lines on Metal2 stubs that stand on the 0.48 um track grid, e
      - any other inner pair
      - two heights, each net over its own extent, made even about the centre of each stage's pin pairs, as far as their gates reach and 2 um more, and about the middle of each pin pair whose gates span stages
 
-The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. The landing height of the crossed pairs, 5.05 um, also carries lines, but only where no choice of the other six heights is left and never where a crossed pair lands. Cross-coupled pairs take their heights first, then centred split pairs, clock pairs, other pin pairs and inner pairs. Each pair takes its first choice that leaves every later pair a choice too. Where a later pair is left none, the earlier pairs take their next choices, up to 20,000 choices in all. Two heights under 1 um apart are tried only where no plan without them is found, and a latch's outputs try the heights above the VBN rail before those beside it. The master of cml_dffand needs all of this, because it holds the A pins' line and the twists of the B pins, of M and of CKI, seven heights near its centre. The B pair takes 5.05 and 6.55 um and twists 1.92 um left of the centre, clear of the Metal4 turns of M (6.05 and 7.05 um) and CKI (3.0 and 4.55 um) there. Earlier plans of the same cell show what this is worth. With M on 6.55 and 7.05 um, 0.5 um apart, M and M_N had 17.6 fF between them against 6.3 fF, and with M beside the VBN rail 18.9 fF to VBN. The extracted cell then toggled at 1.23 to 1.45 GHz at typ, against 1.59 GHz as drawn (``python3 -m knurl.toggle cml_dffand`` on each plan). The price is the symmetry of the B pins, whose lines are even about the twist and not about the master's centre (library:symmetry:cml_dffand in the pending list). The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair, the inner nets of the clock pair and the twists themselves. The symmetry check (``python3 -m knurl.symmetry``) compares the extracted capacitance of each pin pair, and of each inner pair that the extraction names NET and NET_N (the buffer's outputs CKI/CKI_N, the master's outputs M/M_N), to VDD, VSS and VBN. Routed apart, the inner pairs missed by up to 95%: the net of a pair on the height beside the VBN rail had up to 11.1 fF to VBN against 0.6 fF for the other. Twisted at each stage's centre, every inner pair is within 5%, and the cml_dff toggles to 1.92 GHz at slow, against 2.02 GHz with the inner pairs apart, because their lines now run over each stage whole. Eight pin rows stay over the tolerance, each of a D, B or CK pin pair beside an inner pair's twist at its stage's centre or, for B, twisted off it, the largest 0.07 fF apart (library:symmetry in the pending list). The twist is not a mirror image of itself, and moving it 1.92 um off the centre turned the CK pins' difference over instead of removing it.
+The Metal3 heights are 5.55, 6.55, 7.05 and 6.05 um above the gate bars and 4.55 and 3.0 um beside the VBN rail, in that order of use. The landing height of the crossed pairs, 5.05 um, also carries lines, but only where no choice of the other six heights is left and never where a crossed pair lands. Cross-coupled pairs take their heights first, then centred split pairs, clock pairs, other pin pairs and inner pairs. Each pair takes its first choice that leaves every later pair a choice too. Where a later pair is left none, the earlier pairs take their next choices, up to 20,000 choices in all. Two heights under 1 um apart are tried only where no plan without them is found, and a latch's outputs try the heights above the VBN rail before those beside it. The master of cml_dffand needs all of this, because it holds the A pins' line and the twists of the B pins, of M and of CKI, seven heights near its centre. The B pair takes 5.05 and 6.55 um and twists 1.92 um left of the centre, clear of the Metal4 turns of M (6.05 and 7.05 um) and CKI (3.0 and 4.55 um) there. Earlier plans of the same cell show what this is worth. With M on 6.55 and 7.05 um, 0.5 um apart, M and M_N had 17.6 fF between them against 6.3 fF, and with M beside the VBN rail 18.9 fF to VBN. The extracted cell then toggled at 1.23 to 1.45 GHz at typ, against 1.59 GHz as drawn (``python3 -m knurl.toggle cml_dffand`` on each plan). The price is the symmetry of the B pins, whose lines are even about the twist and not about the master's centre (library:symmetry:cml_dffand in the pending list). The result of these rules is a cell that is a mirror image of itself for each pair of pins, apart from the crossing of a hold pair, the inner nets of the clock pair and the twists themselves. The symmetry check (``python3 -m knurl.symmetry``) compares the extracted capacitance of each pin pair, and of each inner pair that the extraction names NET and NET_N (the buffer's outputs CKI/CKI_N, the master's outputs M/M_N), to VDD, VSS and VBN. Routed apart, the inner pairs missed by up to 95%: the net of a pair on the height beside the VBN rail had up to 11.1 fF to VBN against 0.6 fF for the other. Twisted at each stage's centre, every inner pair is within 5%, and the cml_dff toggled to 1.92 GHz at slow, against 2.02 GHz with the inner pairs apart, because their lines now run over each stage whole (1.938 GHz with the mirrored device terminals, ``make toggle``). Eight pin rows stay over the tolerance, each of a D, B or CK pin pair beside an inner pair's twist at its stage's centre or, for B, twisted off it, the largest 0.07 fF apart (library:symmetry in the pending list). The twist is not a mirror image of itself, and moving it 1.92 um off the centre turned the CK pins' difference over instead of removing it.
 
 Cells
 -----

@@ -103,7 +103,7 @@ Toggle rate
 
 ``make toggle`` runs ``python3 -m knurl.toggle``. For cml_latch two extracted cells form a divide-by-2: the master is open while the clock is low and takes the slave's complement output. For cml_dff one extracted flip-flop takes its own complement output (Q_N to D and Q to D_N); D and Q are both of class L1, so no level shift is needed. The clock comes from a CML buffer stage driven by a square wave with 20 ps edges at the L1 levels. The stage shifts its output by the CK pins' shift below VDD in signoff/knurl.toml, which is 0 mV now that CK is an L1 pin, so it drives the cells' own clock buffers at the L1 levels. The run starts from a stated state (Q low, and the master passing its complement), skips the settling cycles of the ``[toggle]`` table of spec/cml.toml and judges the measured cycles.
 
-A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (250 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. ``python3 -m knurl.toggle CELL --at GHZ`` runs one point at that frequency instead of the search and exits 1 where a run does not pass; at 2.4 GHz at slow the extracted cml_dff with its own clock buffer divides but keeps 82.2 mV per side against 250 mV (signoff/pending, library:toggle:cml_dff). The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
+A point passes where every output, the master's included, divides by exactly 2, crossing once after every clock edge, and swings per side by at least the dynamic least swing of spec/cml.toml (250 mV). The search runs every point of the grid, takes the dividing band that holds the design frequency (or the nearest band below it), and bisects the grid interval above that band to the stated resolution. A search in which no point divides fails. ``python3 -m knurl.toggle CELL --at GHZ`` runs one point at that frequency instead of the search and exits 1 where a run does not pass; at 2.4 GHz at slow the extracted cml_dff with its own clock buffer no longer divides, with 63.8 mV per side against 250 mV (library:toggle:cml_dff in the pending list). The energy per input cycle at the design frequency is VDD times the average supply current of the cells over the measured cycles, divided by the frequency.
 
 cml_dffand is searched twice at each corner, since either data pair of its merged AND can be the one that switches. In one run Q_N drives A and Q drives A_N while B is held high at its L1 levels (B at VDD, B_N 300 mV below it), so that the master passes A. In the other run the roles of A and B are swapped. The pin class check is made on the fed pin of each run. Both searches are written to build/toggle/cml_dffand/CORNER.json, each under its fed pin in the ``runs`` table, and ``--at GHZ`` runs both. The extracted cell toggles to the rates below, against 1.922 GHz (typ) and 1.938 GHz (slow) for cml_dff, and takes 264 fJ per input cycle at 2 GHz at typ and 236 fJ at slow in either run, as cml_dff does. Neither run divides with the dynamic least swing at the design frequency (library:toggle:cml_dffand in the pending list).
 
