@@ -1198,31 +1198,55 @@ def test_flip_flop_constraints_just_past_each_limit(merged, tmp_path):
     found = just_past_each_limit(FLIP_FLOP, merged(FLIP_FLOP), tmp_path, entries, slew)
     assert found == {key: (True, False) for key, _, _ in entries}, entries
 
-    # each trial alone in a kept circuit, with the timing of the deck of them all, as a search runs it
-    timing = characterise.constraint_timing(flip_flop_context, trials)
-    with ngspice.Sessions() as sessions:
-        alone = [characterise.constraint_run(flip_flop_context, [trial], tmp_path / f"alone{index}", timing, sessions)
-                 for index, trial in enumerate(trials)]
-        assert len(sessions.kept) == len({(trial.data_rises, trial.history) for trial in trials})
-    assert alone == [[True], [False]] * len(entries)
-
-    # the trial just past its limit ran second in its kept circuit, and gives the waveforms of a deck
-    # of its own run alone to the last digit
-    characterise.constraint_run(flip_flop_context, [trials[1]], tmp_path / "fresh", timing)
-    kept, fresh = (np.loadtxt(tmp_path / name / "wave.txt") for name in ("alone1", "fresh"))
-    assert np.array_equal(kept, fresh)
-
-    # a hold with the stored bit equal to the old data works two steps short of the table's value
-    same = [characterise.Trial("hold", entry["data_rises"], slew, entry["values_ns"][0] * 1e-9 - 2 * step, history)
-            for entry in entries if entry["kind"] == "hold"
-            for history in recipe.histories if not history.opposite]
-    assert characterise.constraint_run(flip_flop_context, same, tmp_path / "same") == [True] * len(same)
-
     # the master closes on the clock edge at its clock pairs, which the cell's own buffer delays from
     # the CK pin, so data may arrive a little after the pin's edge and must stay about until it; a
     # slave that holds the new data glitches while the master is still on its way there
     for (_, kind, _), value, _ in entries:
         assert (-0.1e-9 < value < 0.3e-9) if kind == "setup" else (-0.15e-9 < value < 0.1e-9), (kind, value)
+
+
+def built_trials(cell, slew, step):
+    """Each built constraint at slew and one step past it, in its worst history, as search trials."""
+    trials = []
+    for (pin, kind, rises), value, history in built_constraints(cell, slew):
+        trials += [characterise.Trial(kind, rises, slew, value, history, pin),
+                   characterise.Trial(kind, rises, slew, value - step, history, pin)]
+    return trials
+
+
+@pytest.mark.parametrize("cell", ["cml_dff", "cml_dffand"])
+def test_constraint_trials_alone_in_kept_circuits(cell, merged, tmp_path):
+    slew, step = 0.12e-9, characterise.RESOLUTION_NS * 1e-9
+    ctx = characterise.context(cell, TYPICAL, tmp_path / "context", merged(cell))
+    trials = built_trials(cell, slew, step)
+
+    # each trial alone in a kept circuit, with the timing of the deck of them all, as a search runs it
+    timing = characterise.constraint_timing(ctx, trials)
+    with ngspice.Sessions() as sessions:
+        alone = [characterise.constraint_run(ctx, [trial], tmp_path / f"alone{index}", timing, sessions)
+                 for index, trial in enumerate(trials)]
+        assert len(sessions.kept) == len({(trial.pin, trial.data_rises, trial.history) for trial in trials})
+    assert alone == [[True], [False]] * (len(trials) // 2)
+
+    # the trial just past its limit ran second in its kept circuit, and gives the waveforms of a deck
+    # of its own run alone to the last digit
+    characterise.constraint_run(ctx, [trials[1]], tmp_path / "fresh", timing)
+    kept, fresh = (np.loadtxt(tmp_path / name / "wave.txt") for name in ("alone1", "fresh"))
+    assert np.array_equal(kept, fresh)
+
+
+@pytest.mark.parametrize("cell", ["cml_dff", "cml_dffand"])
+def test_hold_in_equal_histories_works_short_of_the_table(cell, merged, tmp_path):
+    """Hold is searched only where the stored bit is opposite the old data; with the bit equal it
+    works two steps short of the table's value."""
+    slew, step = 0.12e-9, characterise.RESOLUTION_NS * 1e-9
+    recipe = characterise.family(cell)
+    ctx = characterise.context(cell, TYPICAL, tmp_path / "context", merged(cell))
+    same = [characterise.Trial("hold", rises, slew, value - 2 * step, history, pin)
+            for (pin, kind, rises), value, _ in built_constraints(cell, slew) if kind == "hold"
+            for history in recipe.histories if not history.opposite]
+    assert same
+    assert characterise.constraint_run(ctx, same, tmp_path / "same") == [True] * len(same)
 
 
 def test_flip_flop_other_loads_stop_with_the_last_capture(flip_flop_context, flip_flop_clock_run):
@@ -1707,11 +1731,6 @@ def test_and_flip_flop_constraints_just_past_each_limit(merged, tmp_path):
     entries = built_constraints(AND_FLIP_FLOP, slew)
     found = just_past_each_limit(AND_FLIP_FLOP, merged(AND_FLIP_FLOP), tmp_path, entries, slew)
     assert found == {key: (True, False) for key, _, _ in entries}, entries
-
-        # a hold with the stored bit equal to the old data works two steps short of the table's value
-        same = [search.trial(characterise.search_key(entry), entry["values_ns"][0] * 1e-9 - 2 * step, history)
-                for entry in chosen if entry["kind"] == "hold" for history in recipe.histories if not history.opposite]
-        assert search.run(same) == [True] * len(same)
 
 
 # copies started from the operating point of a copy alone
