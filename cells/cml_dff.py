@@ -7,12 +7,7 @@ PINS = pairs.pin_pairs(PIN_USE)
 
 # the clock buffer, then the master, transparent while CK is low, then the slave
 STAGES = (
-    pairs.stage(
-        pairs.pair("buffer", "MB CKI_N CK TB", "MBN CKI CK_N TB"),
-        pairs.pair("buffer_tail", "MTB TB VBN VSS", "MTB TB VBN VSS"),
-        loads="RBL CKI_N RBR CKI",
-        shift="RCL RCR CMB",
-    ),
+    pairs.clock_buffer(),
     pairs.stage(
         pairs.pair("hold", "MLM M_N M SBM", "MLNM M M_N SBM"),
         pairs.pair("input", "MDM M_N D SAM", "MDNM M D_N SAM"),

@@ -9,12 +9,7 @@ PINS = pairs.pin_pairs(PIN_USE)
 # master the B pair steers the track current to the A pair (MBM) or onto M (MBNM). The dummies,
 # each gate on its own source, mirror them: MBDM drains M_N and MBEM drains SAM.
 STAGES = (
-    pairs.stage(
-        pairs.pair("buffer", "MB CKI_N CK TB", "MBN CKI CK_N TB"),
-        pairs.pair("buffer_tail", "MTB TB VBN VSS", "MTB TB VBN VSS"),
-        loads="RBL CKI_N RBR CKI",
-        shift="RCL RCR CMB",
-    ),
+    pairs.clock_buffer(),
     pairs.stage(
         pairs.pair("hold", "MLM M_N M SBM", "MLNM M M_N SBM"),
         pairs.pair("a_pair", "MAM M_N A SAM", "MANM M A_N SAM"),

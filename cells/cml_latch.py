@@ -7,12 +7,7 @@ PINS = pairs.pin_pairs(PIN_USE)
 
 # clock buffer, then the latch, transparent while CK is high
 STAGES = (
-    pairs.stage(
-        pairs.pair("buffer", "MB CKI_N CK TB", "MBN CKI CK_N TB"),
-        pairs.pair("buffer_tail", "MTB TB VBN VSS", "MTB TB VBN VSS"),
-        loads="RBL CKI_N RBR CKI",
-        shift="RCL RCR CMB",
-    ),
+    pairs.clock_buffer(),
     pairs.stage(
         pairs.pair("hold", "ML Q_N Q SB", "MLN Q Q_N SB"),
         pairs.pair("input", "MD Q_N D SA", "MDN Q D_N SA"),

@@ -173,6 +173,17 @@ def stage(*pairs, loads, shift=None):
     return Stage(tuple(pairs), (words[0], words[2]), (words[1], words[3]), (names[0], names[1]))
 
 
+def clock_buffer():
+    """The clock buffer stage of a clocked cell: CK at L1 in, CKI and CKI_N at the LC levels out, its
+    loads hung from CMB below VDD."""
+    return stage(
+        pair("buffer", "MB CKI_N CK TB", "MBN CKI CK_N TB"),
+        pair("buffer_tail", "MTB TB VBN VSS", "MTB TB VBN VSS"),
+        loads="RBL CKI_N RBR CKI",
+        shift="RCL RCR CMB",
+    )
+
+
 def pin_use(inputs, outputs):
     """LEF direction and use of each pin of a pair cell: every signal pin with its complement,
     then the bias and the rails."""
