@@ -1,4 +1,7 @@
 import json
+from concurrent.futures import ThreadPoolExecutor
+
+from knurl import toggle as toggle_search
 
 CELL = "cml_latch"
 FLIP_FLOP = "cml_dff"
@@ -160,3 +163,10 @@ def and_flip_flop_result(corner=TYPICAL):
         "swing_mv": dict(zip(AND_STATES, (299.2, 299.3, 297.6, 297.5, 298.1, 297.9))),
     }
     return data
+
+
+def rates_either_side(cell, corner, rate, folder, netlist, workers=2):
+    """Divide-by-2 runs of a cell at 0.95 and 1.05 times its toggle rate, two at a time."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda name, share: toggle_search.point(cell, corner, share * rate, folder / name, netlist),
+                             ("under", "over"), (0.95, 1.05)))

@@ -13,6 +13,8 @@ from knurl import spec as cml_spec
 from knurl.benchdeck import Deck, DeckError, check_netlist
 from knurl.characterise import CharacteriseError
 
+from characterisation import rates_either_side
+
 pytestmark = pytest.mark.usefixtures("shared_runs")
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -269,10 +271,7 @@ def test_recorded_divider_least_swing_by_hand():
 def test_toggle_rate_by_fixed_frequency_runs(tmp_path, merged, corner):
     result = json.loads(built(BUILD / "toggle" / "cml_latch" / f"{corner}.json").read_text())
     rate = result["rate_ghz"] * 1e9
-    netlist = merged("cml_latch")
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        under, over = pool.map(lambda name, share: toggle.point("cml_latch", corner, share * rate, tmp_path / name,
-                                                                netlist), ("under", "over"), (0.95, 1.05))
+    under, over = rates_either_side("cml_latch", corner, rate, tmp_path, merged("cml_latch"), WORKERS)
     assert under["passes"]
     assert not over["passes"]
 

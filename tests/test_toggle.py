@@ -10,6 +10,8 @@ from knurl import characterise, config, measure, ngspice, pairs, schematic, togg
 from knurl import spec as cml_spec
 from knurl.toggle import ToggleError
 
+from characterisation import rates_either_side
+
 pytestmark = pytest.mark.usefixtures("shared_runs")
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -315,10 +317,7 @@ def test_built_rate_by_fixed_frequency_runs(tmp_path, merged, corner):
     path = BUILD / "toggle" / "cml_dff" / f"{corner}.json"
     assert path.is_file(), f"{path} is missing: run make toggle"
     rate = json.loads(path.read_text())["rate_ghz"] * 1e9
-    netlist = merged("cml_dff")
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        under, over = pool.map(lambda name, share: toggle.point("cml_dff", corner, share * rate, tmp_path / name,
-                                                                netlist), ("under", "over"), (0.95, 1.05))
+    under, over = rates_either_side("cml_dff", corner, rate, tmp_path, merged("cml_dff"), WORKERS)
     assert under["passes"]
     assert not over["passes"]
 

@@ -212,14 +212,14 @@ def test_start_missing_output():
 
 # flip-flop
 
-def flip_flop_library(tmp_path, data):
-    save(tmp_path / "char", data, cell=FLIP_FLOP)
-    lef(tmp_path / "lef", cell=FLIP_FLOP)
-    return liberty.write(TYPICAL, [FLIP_FLOP], tmp_path / "char", tmp_path / "lib", tmp_path / "lef")
+def flip_flop_library(tmp_path, data, cell=FLIP_FLOP):
+    save(tmp_path / "char", data, cell=cell)
+    lef(tmp_path / "lef", cell=cell)
+    return liberty.write(TYPICAL, [cell], tmp_path / "char", tmp_path / "lib", tmp_path / "lef")
 
 
-def flip_flop_model(tmp_path, data):
-    (path,) = verilog.write([FLIP_FLOP], flip_flop_library(tmp_path, data), tmp_path / "verilog")
+def flip_flop_model(tmp_path, data, cell=FLIP_FLOP):
+    (path,) = verilog.write([cell], flip_flop_library(tmp_path, data, cell), tmp_path / "verilog")
     return path.read_text()
 
 
@@ -304,14 +304,11 @@ def test_cell_without_storage_group_fails(tmp_path):
 # flip-flop with two data pins ANDed
 
 def and_flip_flop_library(tmp_path, data):
-    save(tmp_path / "char", data, cell=AND_FLIP_FLOP)
-    lef(tmp_path / "lef", cell=AND_FLIP_FLOP)
-    return liberty.write(TYPICAL, [AND_FLIP_FLOP], tmp_path / "char", tmp_path / "lib", tmp_path / "lef")
+    return flip_flop_library(tmp_path, data, AND_FLIP_FLOP)
 
 
 def and_flip_flop_model(tmp_path, data):
-    (path,) = verilog.write([AND_FLIP_FLOP], and_flip_flop_library(tmp_path, data), tmp_path / "verilog")
-    return path.read_text()
+    return flip_flop_model(tmp_path, data, AND_FLIP_FLOP)
 
 
 def set_pin_middle(data, pin, kind, data_rises, value):
