@@ -9,7 +9,7 @@ WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup library gds lef extract dc characterise toggle kitflop liberty verilog datasheet views waveform loopgain sizing sizing-point calibrate channel \
+.PHONY: setup library gds lef extract dc characterise toggle kitflop liberty verilog datasheet views waveform loopgain convergence sizing sizing-point calibrate channel \
 	check test symmetry signoff clean
 
 library: setup gds lef extract dc characterise toggle kitflop liberty verilog datasheet
@@ -68,6 +68,10 @@ waveform: extract
 
 loopgain:
 	$(PYTHON) -m knurl.loopgain cml_latch
+
+# constraints of the built library again at a finer step and a longer running clock; outside CI
+convergence: characterise
+	$(PYTHON) -m knurl.convergence $(SEQUENTIAL) --workers $(WORKERS)
 
 # the sizing search of the prescaler slice, its report and the sensitivity of its point; outside CI
 sizing: extract

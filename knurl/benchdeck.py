@@ -73,9 +73,17 @@ class Instance:
     initial: dict = field(default_factory=dict)
     loads: dict = field(default_factory=dict)
     guesses: dict = field(default_factory=dict)
+    state: dict = None
 
     def node(self, port):
         return f"{port.lower()}_{self.name}"
+
+    def held(self):
+        """The copy's stored state as .ic terms: its outputs, and every node inside it."""
+        if self.state is None:
+            return []
+        return ([f"v({self.node(pin)})={value:.9g}" for pin, value in sorted(self.state["outputs"].items())]
+                + [f"v(x{self.name}.{node})={value:.9g}" for node, value in sorted(self.state["inner"].items())])
 
 
 class Deck:
@@ -97,17 +105,22 @@ class Deck:
         self.fixture_nodes = dict(fixture_nodes or {})
         self.instances = []
 
-    def add(self, name, initial, events=(), loads=None, guesses=None):
+    def add(self, name, initial, events=(), loads=None, guesses=None, state=None):
         """initial maps each true input pin to True (high) or False; an event is (t50, pin, high, slew).
 
         guesses maps output pins to their starting voltages, so that the operating point of a
-        bistable cell starts from the intended state.
+        bistable cell starts from the intended state. state, where given, holds the voltages of the
+        outputs and of every node inside the copy, as {"outputs": {pin: V}, "inner": {node: V}};
+        the operating point then holds them all, and the run starts from that state.
         """
         missing = [pin for pin in self.inputs if pin not in initial]
         if missing:
             raise DeckError(f"instance {name} has no initial level for {' '.join(missing)}")
+        if state is not None and (set(state) != {"outputs", "inner"} or set(state["outputs"]) != set(self.outputs)
+                                  or not state["inner"]):
+            raise DeckError(f"instance {name} has a stored state without its outputs and inner nodes")
         instance = Instance(name=name, events=sorted(events), initial=dict(initial), loads=dict(loads or {}),
-                            guesses=dict(guesses or {}))
+                            guesses=dict(guesses or {}), state=state)
         self.instances.append(instance)
         return instance
 
@@ -184,9 +197,13 @@ class Deck:
                     lines.append(f"c{instance.node(pin)} {instance.node(pin)} 0 {load:.6e}")
         guesses = [f"v({node})={value:.6g}" for node, value in sorted(self.fixture_nodes.items())]
         for instance in self.instances:
-            guesses += [f"v({instance.node(pin)})={value:.6g}" for pin, value in sorted(instance.guesses.items())]
+            if instance.state is None:
+                guesses += [f"v({instance.node(pin)})={value:.6g}" for pin, value in sorted(instance.guesses.items())]
         if guesses:
             lines.append(".nodeset " + " ".join(guesses))
+        held = [term for instance in self.instances for term in instance.held()]
+        if held:
+            lines.append(".ic " + " ".join(held))
         lines.append(OPTIONS)
         lines += [
             ".control",

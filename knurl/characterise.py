@@ -35,8 +35,8 @@ BEND_POINTS = 2
 # in driver edge, and each falling edge from one of SEED_NS about its rising edge. A bracket that
 # misses its boundary is moved by its own width, at most MARCHES times, so the brackets need only
 # hold the usual values: constraints of -54 to 69 ps in the extracted cml_latch and cml_dff with
-# their own clock buffer, which moved by at most 18 ps from 0.12 to 0.4 ns slews (edges 0.84 ns
-# apart) and by 5.3 ps from one data edge to the other. A recipe whose data edges lie further apart
+# their own clock buffer, which moved by at most 19 ps from 0.12 to 0.4 ns slews (edges 0.84 ns
+# apart) and by 6.0 ps from one data edge to the other. A recipe whose data edges lie further apart
 # searches its falling edge as it does the rising one.
 BRACKET_NS = 0.075
 BRACKET_EDGE = 0.1
@@ -45,11 +45,17 @@ SEED_NS = 0.006
 SEED_EDGE = 0.02
 MARCHES = 4
 
-# a cycled history holds the clock high and then low for this long past each edge before the
-# capturing edge, as the short steps of the clock arc plan do. The tables hold for clock phases
-# no shorter: the master has not settled by then, and the hold of the extracted cml_dff (typ,
-# 20 ps) grows from -60 ps at 0.68 ns phases to -33 ps at 0.48 ns and +12 ps at 0.28 ns.
-CYCLED_REST_NS = 0.6
+# a running history holds the clock away from its idle level and back for this long past each
+# edge, as the short steps of the clock arc plan do. The tables hold for clock phases no shorter:
+# the master has not settled by then, and the hold of the extracted cml_dff (typ, 20 ps) grows
+# from -60 ps at 0.68 ns phases to -33 ps at 0.48 ns and +12 ps at 0.28 ns.
+RUNNING_REST_NS = 0.6
+
+# the clock of a running history runs for at least this long before its last cycle, which starts
+# each copy from a steady clock: the common source of the A pair of cml_dffand floats while B is
+# low and follows the clock for nanoseconds. Twice as long moved no constraint by more than 0.4 ps
+# (python3 -m knurl.convergence)
+RUNNING_NS = 20.0
 
 # a standing output may move by half its swing (hold); a captured one ends past half its swing
 HOLD_SHARE = 0.5
@@ -70,12 +76,18 @@ CLOSED_NS = 2.0
 SETTLED_STATIC_NS = 5000.0
 SETTLED_STATIC_STEP = 50e-9
 
-# largest time step; the source breakpoints set the step along each edge. 20 ps moved no delay or
-# slew of the clock arc by more than 0.4 ps against 10 ps, which was within 0.2 ps of 2 ps. The
-# tables of both cells made with 50 ps differ from those made with 20 ps by at most 1.1 ps (0.5%)
-# in delay, 3.4 ps (1.7%) in slew and 0.1 fJ in energy at both corners, and the time is up to a
-# quarter less
+# largest time step of the arc, static and bias runs; the source breakpoints set the step along
+# each edge. 20 ps moved no delay or slew of the clock arc by more than 0.4 ps against 10 ps, which
+# was within 0.2 ps of 2 ps. The tables of both cells made with 50 ps differ from those made with
+# 20 ps by at most 1.1 ps (0.5%) in delay, 3.4 ps (1.7%) in slew and 0.1 fJ in energy at both
+# corners, and the time is up to a quarter less
 LARGEST_STEP = 50e-12
+
+# largest time step of the constraint runs. A setup or hold boundary is a point of regeneration,
+# where the outputs part from a difference too small for the truncation error to see, so the
+# boundary moves with the step; at 1 ps no constraint moved by more than 0.2 ps from its place at
+# 5 ps (python3 -m knurl.convergence)
+CONSTRAINT_STEP = 5e-12
 
 
 class CharacteriseError(Exception):
@@ -85,13 +97,14 @@ class CharacteriseError(Exception):
 @dataclass(frozen=True)
 class History:
     """What a constraint copy went through before the clock edge: a stored bit opposite to the data
-    held before it, and one clock cycle shortly before it rather than a clock at rest since the start."""
+    held before it, and a clock running at its shortest phases up to the edge rather than a clock
+    at rest since the start."""
     opposite: bool = False
-    cycled: bool = False
+    running: bool = False
 
     @property
     def label(self):
-        return " ".join(["opposite" if self.opposite else "same", "cycled" if self.cycled else "rested"])
+        return " ".join(["opposite" if self.opposite else "same", "running" if self.running else "rested"])
 
 
 class Sequential:
@@ -107,7 +120,7 @@ class Sequential:
     idle = True
     data_arc = True
     isolated = False
-    histories = (History(),)
+    histories = (History(), History(running=True))
     references = ()
     captures = {"open_rise": True, "open_fall": False}
     edges_alike = True
@@ -146,19 +159,37 @@ class Sequential:
 
     def prelude(self, history, old, close, slew, waveform, pin=None):
         """Initial levels, the events before the clock edge at close, and the stored bit at the start
-        of a constraint copy whose data pin is old before its own edge."""
+        of a constraint copy whose data pin is old before its own edge.
+
+        A running copy starts from the state of a copy whose clock has run up to that moment (see
+        running_point), and its last cycle lies in its own run: the clock leaves its idle level two
+        rests before close and returns one rest before it. With the stored bit opposite, the data
+        pin holds the stored bit until half way through the first rest and then takes the old data.
+        """
         pin = self.data_pin(pin)
-        if history != History():
+        if history not in self.histories:
             raise CharacteriseError(f"{self.name} has no constraint history {history.label}")
-        return dict(self.start(old), **self.held(pin)), [], old
+        stored = old != history.opposite
+        levels = dict(self.start(old), **self.held(pin))
+        levels[pin] = old
+        if not history.running:
+            return levels, [], stored
+        rest = quiet_phase(waveform, slew, RUNNING_REST_NS * 1e-9)
+        first = close - 2 * rest
+        events = [(first, self.clock, not self.idle, slew), (close - rest, self.clock, self.idle, slew)]
+        if history.opposite:
+            events.append((first + rest / 2, pin, old, slew))
+        return dict(levels, **{pin: stored}), events, stored
 
     def lead_in(self, slew, waveform):
-        """Time that the preludes need ahead of the clock edge."""
-        return 0.0
+        """Time that a running prelude needs ahead of the clock edge."""
+        return 2 * quiet_phase(waveform, slew, RUNNING_REST_NS * 1e-9)
 
     def first_history(self, kind):
         """The history in which a constraint is searched first; every other is tried at its result."""
-        return self.histories[0]
+        # the histories that set most constraints of the extracted cells at both corners; another
+        # choice gives the same tables after more runs
+        return History(running=True) if kind == "setup" else History()
 
     def histories_of(self, kind):
         """The histories whose worst is a constraint of kind."""
@@ -216,9 +247,9 @@ class FlipFlop(Sequential):
     data_arc = False
     isolated = True
     # the master decides on the clock edge, but a slave that flips kicks the master's outputs
-    # through its data pair, and the floating common sources of both latches remember how long
-    # the clock has rested; constraints are the worst of these histories (see histories_of)
-    histories = tuple(History(opposite, cycled) for cycled in (False, True) for opposite in (False, True))
+    # through its data pair, and the floating common sources of both latches remember how the
+    # clock has run; constraints are the worst of these histories (see histories_of)
+    histories = tuple(History(opposite, running) for running in (False, True) for opposite in (False, True))
     # the supply current settles for nanoseconds after a clock edge, and after the start too, whose
     # held outputs miss the levels of the slow corner by about 30 mV; each quiet clock edge is therefore
     # taken against a copy that stops just before it
@@ -228,33 +259,15 @@ class FlipFlop(Sequential):
     def next_state(self):
         return self.data
 
-    def prelude(self, history, old, close, slew, waveform, pin=None):
-        pin = self.data_pin(pin)
-        stored = old != history.opposite
-        levels = dict(self.held(pin), **{pin: old, self.clock: False})
-        if not history.cycled:
-            return levels, [], stored
-        rest = quiet_phase(waveform, slew, CYCLED_REST_NS * 1e-9)
-        first = close - 2 * rest
-        events = [(first, self.clock, True, slew), (close - rest, self.clock, False, slew)]
-        if history.opposite:
-            events.append((first + rest / 2, pin, old, slew))
-        return dict(levels, **{pin: stored}), events, stored
-
-    def lead_in(self, slew, waveform):
-        return 2 * quiet_phase(waveform, slew, CYCLED_REST_NS * 1e-9)
-
     def first_history(self, kind):
-        # the worst histories of the extracted cml_dff at both corners; another choice gives the
-        # same tables after more runs
-        return History(opposite=False, cycled=True) if kind == "setup" else History(opposite=True, cycled=False)
+        return History(running=True) if kind == "setup" else History(opposite=True)
 
     def histories_of(self, kind):
         # with the stored bit equal to the old data, the slave passes the bit that it holds as the
         # master closes; a slave that flips pulls the master's outputs together through its data
-        # pair just as the master regenerates, so a hold is never worst with the bit equal. Searched
-        # in every history, those of the extracted cml_dff and cml_dffand lay 6 ps or more below
-        # the worst at both corners and every constraint slew
+        # pair just as the master regenerates, so a hold is not worst with the bit equal. Every
+        # hold of cml_dff and cml_dffand works with the bit equal two resolution steps short of its
+        # table, at both corners and every constraint slew (python3 -m knurl.convergence)
         if kind == "hold":
             return tuple(history for history in self.histories if history.opposite)
         return self.histories
@@ -293,10 +306,10 @@ class AndFlipFlop(FlipFlop):
     """
     side: str = "B"
     # side rising reaches M through the pair above it, and falling through its own drain: in the
-    # extracted cml_dffand at typ the side's setup is 30 ps with the data rising and 3 ps with it
-    # falling at 120 ps slews, and 44 and -32 ps at 400 ps. Its constraints move by up to 25 ps from
+    # extracted cml_dffand at typ the side's setup is 26 ps with the data rising and 2 ps with it
+    # falling at 120 ps slews, and 41 and -33 ps at 400 ps. Its constraints move by up to 28 ps from
     # 120 to 20 ps slews (edges 0.3 ns apart) and 37 ps to 400 ps, which brackets of 0.02 of the
-    # edge's change miss; 0.08 took the fewest rounds of 0.06 to 0.1 on the tables of both corners
+    # edge's change miss and brackets of 0.08 hold
     edges_alike = False
     seed_edge = 0.08
     captures = {"open_rise": True, "open_fall": False, "open_rise_again": True, "open_fall_side": False,
@@ -427,11 +440,13 @@ class IsolatedDeck(Deck):
                 lines[found[0]] = " ".join(self.own(word, instance) if word in nets else word
                                            for word in lines[found[0]].split())
 
-        held = [f"v({instance.node(pin)})={value:.6g}" for instance in self.instances
+        # a copy with a stored state is held at it by the base deck's .ic line
+        started = [instance for instance in self.instances if instance.state is None]
+        held = [f"v({instance.node(pin)})={value:.6g}" for instance in started
                 for pin, value in sorted(instance.guesses.items())]
         inner = []
         if self.points is not None:
-            for instance in self.instances:
+            for instance in started:
                 inner += [f"v(x{instance.name}.{node})={value:.9g}"
                           for node, value in sorted(self.points(instance.initial, instance.guesses).items())]
         if held or inner:
@@ -480,44 +495,116 @@ FIXTURES = {}
 POINTS = {}
 
 
-def operating_point(ctx, initial, guesses):
-    """Nodes inside one copy of the cell alone, its inputs at the levels initial and its outputs held
-    at guesses, as {node: volts}. Each is found once, and kept in the context's folder for the other
-    workers."""
-    key = repr((ctx.cell, ctx.corner.name, str(ctx.netlist), sorted(initial.items()),
-                sorted((pin, round(value, 9)) for pin, value in guesses.items())))
+def kept_point(ctx, key, compute):
+    """A point found once and kept in the context's folder for the other workers."""
     if key in POINTS:
         return POINTS[key]
     path = ctx.folder / "points" / f"{hashlib.sha1(key.encode()).hexdigest()[:16]}.json"
     if path.is_file():
         POINTS[key] = json.loads(path.read_text())
         return POINTS[key]
-
-    recipe = family(ctx.cell)
-    deck = IsolatedDeck(f"{ctx.cell} operating point at {ctx.corner.name}", ctx.setup, ctx.corner, ctx.netlist,
-                        ctx.includes, ctx.waveform, recipe.inputs, recipe.outputs, ctx.fixture_nodes)
-    instance = deck.add("p", initial, guesses=guesses)
-    lines = deck.render(1e-12, LARGEST_STEP).split("\n")
-    control = [index for index, line in enumerate(lines) if line.startswith(("tran ", "wrdata "))]
-    if len(control) != 2:
-        raise CharacteriseError(f"deck {deck.title} has {len(control)} tran and wrdata lines, not two")
-    lines[control[0]], lines[control[1]] = "op", "print all"
-    folder = path.parent / f"run_{os.getpid()}_{path.stem}"
-    output = ngspice.run("\n".join(lines), folder)
-    prefix = f"x{instance.name}."
-    found = {}
-    for line in output.splitlines():
-        match = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match and match.group(1).startswith(prefix):
-            found[match.group(1)[len(prefix):]] = float(match.group(2))
-    if not found:
-        raise CharacteriseError(f"the operating point of {ctx.cell} gives no inner node: see {folder}/run.log")
+    found = compute(path.parent / f"run_{os.getpid()}_{path.stem}")
     path.parent.mkdir(parents=True, exist_ok=True)
     written = path.with_suffix(f".{os.getpid()}")
     written.write_text(json.dumps(found, sort_keys=True))
     os.replace(written, path)
     POINTS[key] = found
     return found
+
+
+def point_deck(ctx, title):
+    """An empty deck for one copy of the cell alone, with a fixture of its own."""
+    recipe = family(ctx.cell)
+    deck = IsolatedDeck(f"{ctx.cell} {title} at {ctx.corner.name}", ctx.setup, ctx.corner, ctx.netlist,
+                        ctx.includes, ctx.waveform, recipe.inputs, recipe.outputs, ctx.fixture_nodes)
+    return deck
+
+
+def control_lines(deck, lines):
+    """Indices of the tran and wrdata lines of a rendered deck, which a point run replaces."""
+    control = [index for index, line in enumerate(lines) if line.startswith(("tran ", "wrdata "))]
+    if len(control) != 2:
+        raise CharacteriseError(f"deck {deck.title} has {len(control)} tran and wrdata lines, not two")
+    return control
+
+
+def operating_point(ctx, initial, guesses):
+    """Nodes inside one copy of the cell alone, its inputs at the levels initial and its outputs held
+    at guesses, as {node: volts}."""
+    key = repr((ctx.cell, ctx.corner.name, str(ctx.netlist), sorted(initial.items()),
+                sorted((pin, round(value, 9)) for pin, value in guesses.items())))
+
+    def compute(folder):
+        deck = point_deck(ctx, "operating point")
+        instance = deck.add("p", initial, guesses=guesses)
+        lines = deck.render(1e-12, LARGEST_STEP).split("\n")
+        tran, write = control_lines(deck, lines)
+        lines[tran], lines[write] = "op", "print all"
+        output = ngspice.run("\n".join(lines), folder)
+        prefix = f"x{instance.name}."
+        found = {}
+        for line in output.splitlines():
+            match = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match and match.group(1).startswith(prefix):
+                found[match.group(1)[len(prefix):]] = float(match.group(2))
+        if not found:
+            raise CharacteriseError(f"the operating point of {ctx.cell} gives no inner node: see {folder}/run.log")
+        return found
+
+    return kept_point(ctx, key, compute)
+
+
+def running_cycles(rest, running_ns):
+    return max(1, math.ceil(running_ns * 1e-9 / (2 * rest) - 1e-9))
+
+
+def running_point(ctx, initial, stored, slew, first, step=CONSTRAINT_STEP, running_ns=RUNNING_NS):
+    """The state of one copy of the cell alone whose clock has run for at least running_ns at the
+    shortest phases, its other inputs at the levels initial and its stored bit stored, as
+    {"outputs": {pin: V}, "inner": {node: V}}: the state at the moment first before the clock next
+    leaves its idle level, so that a copy started from it and clocked at first runs on at the same
+    phases."""
+    recipe = family(ctx.cell)
+    rest = quiet_phase(ctx.waveform, slew, RUNNING_REST_NS * 1e-9)
+    lead, tail = duration(ctx.waveform, slew)
+    if not -lead <= first < rest - tail:
+        raise CharacteriseError(f"a running copy clocked {first * 1e12:.4g} ps after its start leaves no room "
+                                f"for the last edge before it ({(rest - tail) * 1e12:.4g} ps)")
+    key = repr(("running", ctx.cell, ctx.corner.name, str(ctx.netlist), sorted(initial.items()), stored,
+                round(slew * 1e15), round(first * 1e15), step, running_ns))
+
+    def compute(folder):
+        start = 0.3e-9 - lead
+        cycles = running_cycles(rest, running_ns)
+        events = []
+        for cycle in range(cycles):
+            events += [(start + 2 * cycle * rest, recipe.clock, not recipe.idle, slew),
+                       (start + (2 * cycle + 1) * rest, recipe.clock, recipe.idle, slew)]
+        stop = start + 2 * cycles * rest - first
+        deck = point_deck(ctx, "running clock")
+        instance = deck.add("p", initial, events, {pin: LOADS_PF[0] * 1e-12 for pin in recipe.outputs},
+                            ctx.guesses(stored))
+        lines = deck.render(stop, step).split("\n")
+        tran, write = control_lines(deck, lines)
+        # only the last points are kept, from which the state is read
+        lines[tran] = f"tran 1e-12 {stop:.9e} {stop - step:.9e} {step:.4e}"
+        lines[write:write + 1] = ["set filetype=ascii", "write running.raw"]
+        ngspice.run("\n".join(lines), folder)
+        values = ngspice.last_point(folder / "running.raw")
+        outputs = {pin: values.get(f"v({instance.node(pin)})") for pin in recipe.outputs}
+        prefix = f"v(x{instance.name}."
+        inner = {name[len(prefix):-1]: value for name, value in values.items()
+                 if name.startswith(prefix) and name.endswith(")") and "#" not in name}
+        if None in outputs.values() or not inner:
+            raise CharacteriseError(f"the running clock of {ctx.cell} leaves no state of its outputs and inner "
+                                    f"nodes: see {folder}/run.log")
+        difference = outputs[recipe.output] - outputs[complement(recipe.output)]
+        if abs(difference) < 0.05 or (difference > 0) != stored:
+            raise CharacteriseError(f"the running clock of {ctx.cell} ends with the stored bit lost "
+                                    f"({difference * 1e3:.3g} mV): see {folder}/run.log")
+        return {"outputs": outputs, "inner": inner}
+
+    return kept_point(ctx, key, compute)
 
 
 def context(cell, corner_name, folder, netlist=None):
@@ -724,19 +811,20 @@ def constraint_timing(ctx, trials):
     widest = max(trial.slew for trial in trials)
     lead, tail = duration(ctx.waveform, widest)
     reach = max(abs(trial.offset) for trial in trials)
-    lead_in = max([recipe.lead_in(trial.slew, ctx.waveform) for trial in trials if trial.history.cycled], default=0.0)
+    lead_in = max([recipe.lead_in(trial.slew, ctx.waveform) for trial in trials if trial.history.running], default=0.0)
     close = 0.3e-9 - lead + max(reach, lead_in)
     return close, close + reach + (tail - lead) + RESOLVE_NS * 1e-9
 
 
-def constraint_run(ctx, trials, folder, timing=None, sessions=None):
+def constraint_run(ctx, trials, folder, timing=None, sessions=None, step=CONSTRAINT_STEP, running_ns=RUNNING_NS):
     """One step of the constraint searches: one copy of the cell for each trial.
 
     The clock leaves its idle level at the same moment in every copy, closing a latch or
     clocking a flip-flop; timing, where given, sets that moment and the end of the run in place
-    of the trials' own. A copy works where its output ends at the data it must take, the
-    new data (setup) or the old (hold): an output that must flip ends past CAPTURE_SHARE of its
-    swing on the other side, and one that must stand moves by no more than HOLD_SHARE of it.
+    of the trials' own. A copy of a running history starts from the state of its running clock.
+    A copy works where its output ends at the data it must take, the new data (setup) or the old
+    (hold): an output that must flip ends past CAPTURE_SHARE of its swing on the other side, and
+    one that must stand moves by no more than HOLD_SHARE of it.
     """
     recipe = family(ctx.cell)
     own = constraint_timing(ctx, trials)
@@ -753,10 +841,14 @@ def constraint_run(ctx, trials, folder, timing=None, sessions=None):
         moment = close - trial.offset if trial.kind == "setup" else close + trial.offset
         events = events + [(close, recipe.clock, not recipe.idle, trial.slew),
                            (moment, pin, trial.data_rises, trial.slew)]
+        state = None
+        if trial.history.running:
+            first = close - recipe.lead_in(trial.slew, ctx.waveform)
+            state = running_point(ctx, initial, stored, trial.slew, first, step, running_ns)
         deck.add(f"c{index}", initial, events, {output: LOADS_PF[0] * 1e-12 for output in recipe.outputs},
-                 ctx.guesses(stored))
+                 ctx.guesses(stored), state)
         expected.append((stored, trial.data_rises if trial.kind == "setup" else old))
-    waves = deck.run(folder, stop, LARGEST_STEP, sessions)
+    waves = deck.run(folder, stop, step, sessions)
     start = 0.1e-9
     verdicts = []
     for instance, (stored, taken) in zip(deck.instances, expected):
@@ -833,23 +925,29 @@ class ConstraintSearch:
     steps of every copy's edges, so each trial runs as a deck of one copy, in the kept circuit of its
     data pin, data edge and history that the searches of setup and hold share. The trials of a step
     with one sense of data edge and the clock at rest share the moment of the clock edge and the end
-    of the run, set by the trial farthest from the edge, and so do the cycled ones, which run
-    through the cycle's lead-in: at 400 ps slews that is 6.6 ns against 2.9 ns."""
+    of the run, set by the trial farthest from the edge, and so do the running ones, which run
+    through the last cycle: at 400 ps slews that is 6.6 ns against 2.9 ns.
 
-    def __init__(self, ctx, slew, sessions=None):
+    step, running_ns and resolution stand in for the characteriser's own in a study of their effect."""
+
+    def __init__(self, ctx, slew, sessions=None, step=CONSTRAINT_STEP, running_ns=RUNNING_NS,
+                 resolution=RESOLUTION_NS * 1e-9, folder=None):
         self.ctx = ctx
         self.slew = slew
         self.recipe = family(ctx.cell)
-        self.folder = ctx.folder / f"constraint_{slew * 1e12:g}ps"
+        self.folder = Path(folder or ctx.folder / f"constraint_{slew * 1e12:g}ps")
         self.sessions = sessions
+        self.step = step
+        self.running_ns = running_ns
+        self.resolution = resolution
         self.count = 0
 
     def run(self, trials):
         if len({trial.data_rises for trial in trials}) != 1:
             raise CharacteriseError("a constraint deck must hold one sense of data edge")
         verdicts = [None] * len(trials)
-        for cycled in (False, True):
-            chosen = [index for index, trial in enumerate(trials) if trial.history.cycled == cycled]
+        for running in (False, True):
+            chosen = [index for index, trial in enumerate(trials) if trial.history.running == running]
             if not chosen:
                 continue
             self.count += 1
@@ -857,7 +955,7 @@ class ConstraintSearch:
             for index in chosen:
                 (verdicts[index],) = constraint_run(self.ctx, [trials[index]],
                                                     self.folder / f"step{self.count:02d}" / f"c{index}", timing,
-                                                    self.sessions)
+                                                    self.sessions, self.step, self.running_ns)
         return verdicts
 
     def trial(self, key, offset, history):
@@ -879,8 +977,7 @@ class ConstraintSearch:
                                                    if offset is not None])))
                 return [found.get(index) for index in chosen]
 
-            ends = measure.march_search(evaluate, [brackets[index] for index in chosen], RESOLUTION_NS * 1e-9,
-                                        MARCHES)
+            ends = measure.march_search(evaluate, [brackets[index] for index in chosen], self.resolution, MARCHES)
             for index, (_, value) in zip(chosen, ends):
                 passing[index] = value
         return passing

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -268,6 +269,40 @@ def parse_figures(text):
     if not figures:
         raise SpiceError("the run printed no figures")
     return figures
+
+
+def last_point(path):
+    """Every vector of an ASCII raw file at its last point, as {name: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    heads = {}
+    for index, line in enumerate(lines):
+        name, colon, value = line.partition(":")
+        if colon and name in ("No. Variables", "No. Points", "Variables", "Values") and name not in heads:
+            heads[name] = (index, value.strip())
+    missing = [name for name in ("No. Variables", "No. Points", "Variables", "Values") if name not in heads]
+    if missing:
+        raise SpiceError(f"{path} has no {', '.join(missing)} line; not an ASCII raw file")
+    try:
+        count, points = int(heads["No. Variables"][1]), int(heads["No. Points"][1])
+    except ValueError:
+        raise SpiceError(f"{path} gives no whole number of variables and points") from None
+    first, values = heads["Variables"][0], heads["Values"][0]
+    names = [line.split()[1] for line in lines[first + 1:values] if len(line.split()) >= 2]
+    if count < 1 or points < 1 or len(names) != count:
+        raise SpiceError(f"{path} lists {len(names)} variables of {count}, at {points} points")
+    words = " ".join(lines[values + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise SpiceError(f"{path} holds {len(words)} values, not {points} points of {count}")
+    try:
+        last = [float(word) for word in words[-count:]]
+    except ValueError:
+        raise SpiceError(f"{path} holds a value that is not a number") from None
+    if int(float(words[-count - 1])) != points - 1 or not all(math.isfinite(value) for value in last):
+        raise SpiceError(f"{path} ends with a garbled point")
+    return dict(zip(names, last))
 
 
 def read_table(path, names):

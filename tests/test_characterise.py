@@ -4,6 +4,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -536,7 +537,7 @@ def test_flip_flop_assembles_as_the_latch_does():
         run = synthetic_run(slew, [0.001, 0.016], related="CK")
         run["quiet"] = quiet_steps(recipe, 0.016, 0.010)
         runs.append(run)
-    constraints = [table_part(kind, rises, slew, 0.05 - slew / 10, "same rested" if slew < 0.1 else "opposite cycled")
+    constraints = [table_part(kind, rises, slew, 0.05 - slew / 10, "same rested" if slew < 0.1 else "opposite running")
                    for slew in (0.12, 0.02) for kind in ("setup", "hold") for rises in (True, False)]
     static = {"leakage_nw": {"CK&D&IQ": 1.0}, "swing_mv": {"CK&D&IQ": 300.0}, "cell_current_ua": {"CK&D&IQ": 200.0}}
     result = characterise.assemble(FLIP_FLOP, TYPICAL, recipe, [], runs, constraints, static, {"VBN": 0.25e-12})
@@ -546,7 +547,7 @@ def test_flip_flop_assembles_as_the_latch_does():
         ("setup", True, [0.02, 0.12]), ("setup", False, [0.02, 0.12]),
         ("hold", True, [0.02, 0.12]), ("hold", False, [0.02, 0.12])]
     assert [entry["values_ns"] for entry in result["constraints"]] == [pytest.approx([0.048, 0.038])] * 4
-    assert [entry["worst"] for entry in result["constraints"]] == [["same rested", "opposite cycled"]] * 4
+    assert [entry["worst"] for entry in result["constraints"]] == [["same rested", "opposite running"]] * 4
     assert [(entry["pin"], entry["when"], entry["rise"]) for entry in result["input_energy"]] == [
         ("D", "!CK", [2.0, 2.0]), ("CK", "(D&IQ)|(!D&!IQ)", [2.0, 2.0]), ("D", "CK", [1.0, 1.0])]
 
@@ -593,7 +594,7 @@ def test_pin_capacitance_is_charge_over_the_level_step():
                                   characterise.complement(pin): -charge if high else charge}}
     data_runs = [charged_run(slew, "D", deck, 7.2e-15) for slew in (0.02, 0.12)]
     clock_runs = [dict(charged_run(slew, "CK", deck, 4.0e-15), quiet=quiet) for slew in (0.02, 0.12)]
-    (history,) = recipe.histories
+    history = recipe.histories[0]
     constraints = [{"pin": "D", "kind": kind, "data_rises": rises, "worst": history.label, "slews_ns": [slew],
                     "values_ns": [0.05], "searched": {history.label: 0.05}, "checked": []}
                    for kind in ("setup", "hold") for rises in (True, False) for slew in (0.02, 0.12)]
@@ -628,26 +629,33 @@ def test_flip_flop_prelude_leaves_the_stored_bit_and_the_old_data(history, old):
         assert stored_after == stored, history.label
     assert levels == {"D": old, "CK": False}
 
-    # the clock rests from the start, or rises and falls once within the prelude's lead
-    assert len([event for event in events if event[1] == "CK"]) == (2 if history.cycled else 0)
-    if history.cycled:
+    # the clock rests from the start, or its last cycle lies within the prelude's lead
+    assert len([event for event in events if event[1] == "CK"]) == (2 if history.running else 0)
+    if history.running:
         first = min(moment for moment, _, _, _ in events)
         assert close - first == pytest.approx(recipe.lead_in(slew, config.waveform()))
         assert start["D"] == stored
 
 
-def test_latch_has_one_history_and_refuses_another():
+def test_latch_histories_and_a_refused_one():
     latch = characterise.family("cml_latch")
-    assert latch.histories == (characterise.History(),)
-    assert latch.prelude(characterise.History(), True, 1e-9, 0.02e-9, config.waveform()) == (
-        {"D": True, "CK": True}, [], True)
+    waveform = config.waveform()
+    assert latch.histories == (characterise.History(), characterise.History(running=True))
+    assert latch.prelude(characterise.History(), True, 1e-9, 0.02e-9, waveform) == ({"D": True, "CK": True}, [], True)
+
+    # running: the latch closes two rests before its closing edge and opens one rest before it
+    close, slew = 5e-9, 0.02e-9
+    levels, events, stored = latch.prelude(characterise.History(running=True), False, close, slew, waveform)
+    rest = characterise.quiet_phase(waveform, slew, characterise.RUNNING_REST_NS * 1e-9)
+    assert (levels, stored) == ({"D": False, "CK": True}, False)
+    assert events == [(close - 2 * rest, "CK", False, slew), (close - rest, "CK", True, slew)]
     with pytest.raises(CharacteriseError, match="no constraint history opposite rested"):
-        latch.prelude(characterise.History(opposite=True), True, 1e-9, 0.02e-9, config.waveform())
+        latch.prelude(characterise.History(opposite=True), True, 1e-9, 0.02e-9, waveform)
 
 
 def test_flip_flop_histories_are_every_stored_bit_and_clock():
     labels = [history.label for history in characterise.family(FLIP_FLOP).histories]
-    assert labels == ["same rested", "opposite rested", "same cycled", "opposite cycled"]
+    assert labels == ["same rested", "opposite rested", "same running", "opposite running"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -675,7 +683,7 @@ def test_worst_refuses_garbled_values(found, message):
         characterise.worst(found)
 
 
-def table_part(kind, rises, slew, value, label="same cycled", pin="D"):
+def table_part(kind, rises, slew, value, label="same running", pin="D"):
     return {"pin": pin, "kind": kind, "data_rises": rises, "slews_ns": [slew], "values_ns": [value], "worst": label,
             "searched": {label: value}, "checked": []}
 
@@ -683,11 +691,11 @@ def table_part(kind, rises, slew, value, label="same cycled", pin="D"):
 @pytest.mark.parametrize("order", [1, -1])
 def test_constraint_table_orders_its_slews(order):
     parts = [table_part("hold", False, slew, value, label) for slew, value, label in
-             [(0.4, -0.0447, "opposite rested"), (0.02, -0.0596, "opposite cycled"), (0.12, -0.0585, "same rested")]]
+             [(0.4, -0.0447, "opposite rested"), (0.02, -0.0596, "opposite running"), (0.12, -0.0585, "same rested")]]
     entry = characterise.constraint_table(parts[::order], [0.02, 0.12, 0.4])
     assert entry["slews_ns"] == [0.02, 0.12, 0.4]
     assert entry["values_ns"] == [-0.0596, -0.0585, -0.0447]
-    assert entry["worst"] == ["opposite cycled", "same rested", "opposite rested"]
+    assert entry["worst"] == ["opposite running", "same rested", "opposite rested"]
     assert (entry["kind"], entry["data_rises"]) == ("hold", False)
 
 
@@ -730,7 +738,7 @@ class KnownCell:
     def boundary(self, trial):
         return self.boundaries(trial.kind, trial.data_rises, trial.history.label, trial.slew)
 
-    def __call__(self, ctx, trials, folder, timing=None, sessions=None):
+    def __call__(self, ctx, trials, folder, timing=None, sessions=None, step=None, running_ns=None):
         assert len({trial.data_rises for trial in trials}) == 1
         if timing is not None:
             own = characterise.constraint_timing(ctx, trials)
@@ -747,11 +755,12 @@ class KnownCell:
 
 
 def flip_flop_boundaries(kind, rises, label, slew):
-    """Constraints (s) shaped as the extracted cml_dff's at typ: the worst setup in same cycled, the
+    """Constraints (s) shaped as the extracted cml_dff's at typ: the worst setup in same running, the
     worst hold in opposite rested, both shrinking with the slew."""
     base = {"setup": 0.0700, "hold": -0.0590}[kind] - 0.04 * (slew * 1e9 - 0.02) + (0 if rises else 0.0012)
-    lower = {"setup": {"same cycled": 0.0, "same rested": 0.0021, "opposite cycled": 0.0071, "opposite rested": 0.009},
-             "hold": {"opposite rested": 0.0, "opposite cycled": 0.0019, "same cycled": 0.0091,
+    lower = {"setup": {"same running": 0.0, "same rested": 0.0021, "opposite running": 0.0071,
+                       "opposite rested": 0.009},
+             "hold": {"opposite rested": 0.0, "opposite running": 0.0019, "same running": 0.0091,
                       "same rested": 0.0066}}[kind][label]
     return (base - lower) * 1e-9
 
@@ -798,9 +807,9 @@ def test_search_at_the_middle_slew_takes_the_worst_history(known_context, monkey
 def test_search_climbs_to_a_worse_history_in_either_order(known_context, monkeypatch, order):
     # two other histories are worse than the first for setup with the data rising, by 5 and 3 ps
     def boundaries(kind, rises, label, slew):
-        worse = dict(zip(["opposite cycled", "same rested"][::order], [5e-12, 3e-12]))
+        worse = dict(zip(["opposite running", "same rested"][::order], [5e-12, 3e-12]))
         if (kind, rises) == ("setup", True) and label in worse:
-            return flip_flop_boundaries(kind, rises, "same cycled", slew) + worse[label]
+            return flip_flop_boundaries(kind, rises, "same running", slew) + worse[label]
         return flip_flop_boundaries(kind, rises, label, slew)
 
     cell = KnownCell(boundaries)
@@ -808,8 +817,8 @@ def test_search_climbs_to_a_worse_history_in_either_order(known_context, monkeyp
     entries = characterise.constraint_search(known_context, 0.12e-9)
     check_entries(entries, cell, 0.12e-9)
     (entry,) = [entry for entry in entries if (entry["kind"], entry["data_rises"]) == ("setup", True)]
-    assert entry["worst"] == ["opposite cycled", "same rested"][::order][0]
-    assert sorted(entry["searched"]) == ["opposite cycled", "same cycled", "same rested"]
+    assert entry["worst"] == ["opposite running", "same rested"][::order][0]
+    assert sorted(entry["searched"]) == ["opposite running", "same rested", "same running"]
 
 
 @pytest.mark.parametrize("slew", [0.02e-9, 0.4e-9])
@@ -865,11 +874,11 @@ def test_search_refuses_garbled_seeds(known_context, monkeypatch, change, messag
 def test_flip_flop_hold_is_the_worst_of_the_opposite_histories():
     recipe = characterise.family(FLIP_FLOP)
     assert recipe.histories_of("setup") == recipe.histories
-    assert [history.label for history in recipe.histories_of("hold")] == ["opposite rested", "opposite cycled"]
+    assert [history.label for history in recipe.histories_of("hold")] == ["opposite rested", "opposite running"]
     for kind in ("setup", "hold"):
         assert recipe.first_history(kind) in recipe.histories_of(kind)
     latch = characterise.family("cml_latch")
-    assert latch.histories_of("hold") == latch.histories_of("setup") == (characterise.History(),)
+    assert latch.histories_of("hold") == latch.histories_of("setup") == latch.histories
 
 
 def test_constraint_deck_refuses_both_data_edges(known_context):
@@ -882,15 +891,15 @@ def test_constraint_deck_refuses_both_data_edges(known_context):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_constraint_timing_takes_the_farthest_trial_in_either_order(known_context, order):
-    rested, cycled = characterise.History(), characterise.History(cycled=True)
+    rested, running = characterise.History(), characterise.History(running=True)
     near, far = (characterise.Trial("hold", True, 0.12e-9, offset, rested) for offset in (0.01e-9, -0.09e-9))
     assert characterise.constraint_timing(known_context, [near, far][::order]) == \
         characterise.constraint_timing(known_context, [far])
     timing = {trial: characterise.constraint_timing(known_context, [trial]) for trial in (near, far)}
     assert timing[far][0] > timing[near][0]
 
-    # a cycled copy's lead-in is longer than any reach, and the farthest trial still sets the end
-    lead = characterise.Trial("setup", True, 0.12e-9, 0.01e-9, cycled)
+    # a running copy's lead-in is longer than any reach, and the farthest trial still sets the end
+    lead = characterise.Trial("setup", True, 0.12e-9, 0.01e-9, running)
     close, stop = characterise.constraint_timing(known_context, [lead, far][::order])
     assert close == characterise.constraint_timing(known_context, [lead])[0]
     assert stop > characterise.constraint_timing(known_context, [lead])[1]
@@ -903,7 +912,7 @@ def test_constraint_timing_of_no_trial_fails(known_context):
 
 @pytest.mark.parametrize("short", [(1e-15, 0.0), (0.0, 1e-15)])
 def test_constraint_run_refuses_a_timing_just_short_of_its_trial(known_context, tmp_path, short):
-    trial = characterise.Trial("setup", True, 0.12e-9, 0.05e-9, characterise.History(cycled=True))
+    trial = characterise.Trial("setup", True, 0.12e-9, 0.05e-9, characterise.History(running=True))
     close, stop = characterise.constraint_timing(known_context, [trial])
     with pytest.raises(CharacteriseError, match="cannot hold"):
         characterise.constraint_run(known_context, [trial], tmp_path, (close - short[0], stop - short[1]))
@@ -1375,6 +1384,60 @@ def test_isolated_deck_without_a_copy_line_fails(monkeypatch):
         isolated_deck(2).render(1e-9, 20e-12)
 
 
+STATE = {"outputs": {"Q": 0.93, "Q_N": 1.17}, "inner": {"m": 0.74, "sam": 0.7397}}
+
+
+def test_isolated_deck_holds_a_copy_at_its_stored_state():
+    deck = isolated_deck(2)
+    deck.instances[1].state = STATE
+    deck.points = lambda initial, guesses: {"m": 0.5}
+    (held, stored) = deck_lines(deck, ".ic")
+    assert stored == ".ic v(q_c1)=0.93 v(q_n_c1)=1.17 v(xc1.m)=0.74 v(xc1.sam)=0.7397"
+    assert held == ".ic v(q_c0)=0.9 v(q_n_c0)=1.2"
+    # the copy held at its state takes no guess and no point of its own
+    (nodeset,) = deck_lines(deck, ".nodeset")
+    assert "v(xc0.m)=0.5" in nodeset.split() and not any("c1." in word or "q_c1" in word for word in nodeset.split()[1:]
+                                                          if not word.startswith(("v(vbn", "v(xbias")))
+
+
+def test_deck_holds_a_latch_copy_at_its_stored_state():
+    recipe = characterise.family("cml_latch")
+    deck = Deck("latch", config.cell("cml_latch"), cml_spec.load().corner(TYPICAL), Path("cml_latch.spice"), [],
+                config.waveform(), recipe.inputs, recipe.outputs)
+    deck.add("c0", recipe.start(True), guesses={"Q": 0.9, "Q_N": 1.2}, state=STATE)
+    assert deck_lines(deck, ".ic") == [".ic v(q_c0)=0.93 v(q_n_c0)=1.17 v(xc0.m)=0.74 v(xc0.sam)=0.7397"]
+    assert deck_lines(deck, ".nodeset") == []
+
+
+@pytest.mark.parametrize("state", [{"outputs": {"Q": 0.9}, "inner": {"m": 0.7}}, {"outputs": STATE["outputs"]},
+                                   {"outputs": STATE["outputs"], "inner": {}}])
+def test_deck_refuses_a_stored_state_without_its_nodes(state):
+    recipe = characterise.family(FLIP_FLOP)
+    with pytest.raises(DeckError, match="stored state without its outputs and inner nodes"):
+        isolated_deck(0).add("c0", recipe.start(True), state=state)
+
+
+@pytest.mark.parametrize("cell", ["cml_latch", FLIP_FLOP])
+def test_running_point_needs_room_for_the_last_edge(cell, monkeypatch):
+    ctx = SimpleNamespace(cell=cell, waveform=config.waveform(), corner=SimpleNamespace(name=TYPICAL), netlist="x")
+    slew = 0.02e-9
+    rest = characterise.quiet_phase(ctx.waveform, slew, characterise.RUNNING_REST_NS * 1e-9)
+    lead, tail = characterise.duration(ctx.waveform, slew)
+    monkeypatch.setattr(characterise, "kept_point", lambda ctx, key, compute: key)
+    assert characterise.running_point(ctx, {}, False, slew, rest - tail - 1e-15)
+    assert characterise.running_point(ctx, {}, False, slew, -lead)
+    for first in (rest - tail, -lead - 1e-15):
+        with pytest.raises(CharacteriseError, match="leaves no room"):
+            characterise.running_point(ctx, {}, False, slew, first)
+
+
+def test_running_cycles_cover_the_lead_in():
+    assert characterise.running_cycles(0.66e-9, 20.0) == 16
+    assert characterise.running_cycles(1.0e-9, 20.0) == 10
+    assert characterise.running_cycles(1.0e-9, 20.001) == 11
+    assert characterise.running_cycles(30e-9, 20.0) == 1
+
+
 # flip-flop with two data pins ANDed
 
 AND_FLIP_FLOP = "cml_dffand"
@@ -1579,12 +1642,12 @@ class KnownAndCell(KnownCell):
 
 def and_boundaries(pin, kind, rises, label, slew):
     """Constraints (s) shaped as the extracted cml_dffand's at typ: the pin B's data edges some 26 ps
-    apart at 120 ps slews and further at 400 ps, its worst hold in opposite cycled."""
+    apart at 120 ps slews and further at 400 ps, its worst hold in opposite running."""
     base = {("A", "setup", True): -0.0538, ("A", "setup", False): -0.0612, ("A", "hold", True): 0.0677,
             ("A", "hold", False): 0.0781, ("B", "setup", True): 0.0295, ("B", "setup", False): 0.0035,
             ("B", "hold", True): -0.0081, ("B", "hold", False): 0.0104}[(pin, kind, rises)]
     slope = {("B", "setup", False): -0.127, ("B", "hold", False): 0.112}.get((pin, kind, rises), 0.05)
-    worst = {"setup": "same cycled", "hold": "opposite cycled" if pin == "B" else "opposite rested"}[kind]
+    worst = {"setup": "same running", "hold": "opposite running" if pin == "B" else "opposite rested"}[kind]
     lower = 0.0 if label == worst else 0.004 + 0.001 * len(label)
     return (base + slope * (slew * 1e9 - 0.12) - lower) * 1e-9
 
@@ -1609,13 +1672,13 @@ def test_and_flip_flop_searches_share_their_decks(known_context, monkeypatch):
     check_and_entries(entries, cell, 0.12e-9)
 
     # each trial runs alone; the first round's step holds the hold of both pins with the clock at rest,
-    # and their setup with it cycled, each with the timing of one deck of them both
+    # and their setup with it running, each with the timing of one deck of them both
     assert all(len(deck) == 1 for deck in cell.decks)
     steps = list(cell.steps.values())
     first = [sorted((trial.pin, trial.kind) for trial in step["trials"]) for step in steps[:2]]
     assert first == [[("A", "hold"), ("B", "hold")], [("A", "setup"), ("B", "setup")]]
     for step in steps:
-        assert len({trial.history.cycled for trial in step["trials"]}) == 1
+        assert len({trial.history.running for trial in step["trials"]}) == 1
         assert step["timings"] == {characterise.constraint_timing(known_context, step["trials"])}
 
     # the falling edge of B lies 26 ps from its rising edge and is searched from the whole bracket,
@@ -1649,12 +1712,54 @@ def test_and_flip_flop_other_histories_are_tried_in_one_step_for_each_edge(known
     found = {key: (and_boundaries(*key, recipe.first_history(key[1]).label, 0.12e-9) + 1e-12,
                    recipe.first_history(key[1])) for key in characterise.constraint_keys(recipe)}
     search.worst_of_histories(found)
-    # each edge's checks share one step with the clock at rest and one with it cycled, before any
+    # each edge's checks share one step with the clock at rest and one with it running, before any
     # upward search
     checks = [step["trials"] for step in cell.steps.values() if len(step["trials"]) > 2][:4]
-    assert [(trials[0].data_rises, trials[0].history.cycled) for trials in checks] == [
+    assert [(trials[0].data_rises, trials[0].history.running) for trials in checks] == [
         (True, False), (True, True), (False, False), (False, True)]
     assert sum(len(trials) for trials in checks) == 4 * 3 + 4 * 1
+
+
+# a running copy against the whole run of its clock
+
+def test_running_start_against_the_whole_run(merged, tmp_path):
+    """The setup of B in cml_dffand at slow, started from the state of its running clock, against one
+    deck that runs every cycle from the operating point. The common source of the A pair floats with
+    B low and follows the clock for nanoseconds, so a start that lost it shows here."""
+    corner, slew = "slow_1p08V_125C", 0.02e-9
+    ctx = characterise.context(AND_FLIP_FLOP, corner, tmp_path / "context", merged(AND_FLIP_FLOP))
+    recipe = characterise.family(AND_FLIP_FLOP)
+    history = characterise.History(running=True)
+    trials = [characterise.Trial("setup", True, slew, offset, history, "B") for offset in (0.05e-9, 0.02e-9)]
+    close, stop = characterise.constraint_timing(ctx, trials)
+    rest = characterise.quiet_phase(ctx.waveform, slew, characterise.RUNNING_REST_NS * 1e-9)
+    lead, _ = characterise.duration(ctx.waveform, slew)
+    cycles = characterise.running_cycles(rest, characterise.RUNNING_NS)
+    shift = 0.3e-9 - lead + 2 * cycles * rest - (close - 2 * rest)
+
+    started, whole = [], []
+    for index, trial in enumerate(trials):
+        (works,) = characterise.constraint_run(ctx, [trial], tmp_path / f"started{index}", (close, stop))
+        initial, events, stored = recipe.prelude(history, False, close, slew, ctx.waveform, "B")
+        deck = ctx.deck(f"cml_dffand whole run {index}")
+        events = [(0.3e-9 - lead + cycle * rest, "CK", cycle % 2 == 0, slew) for cycle in range(2 * cycles)] + [
+            (moment + shift, pin, high, edge) for moment, pin, high, edge in
+            events + [(close, "CK", True, slew), (close - trial.offset, "B", True, slew)]]
+        copy = deck.add("c0", initial, events, {pin: 1e-15 for pin in recipe.outputs}, ctx.guesses(stored))
+        waves = deck.run(tmp_path / f"whole{index}", stop + shift, characterise.CONSTRAINT_STEP)
+        names = deck.vectors()
+        table = ngspice.read_table(tmp_path / f"started{index}" / "wave.txt", names)
+        inside = waves.time >= shift + 0.1e-9
+        own = np.interp(waves.time[inside] - shift, table["time"], table["v(q_c0)"] - table["v(q_n_c0)"])
+        started.append((works, own))
+        whole.append(waves.differential(copy, "Q")[inside])
+
+    # the first setup is taken and the second not, in either run
+    assert [works for works, _ in started] == [True, False]
+    assert whole[0][-1] > 0.2 > -0.2 > whole[1][-1]
+    for (_, own), full in zip(started, whole):
+        # 0.09 mV apart as written, and 32 mV apart where the trial starts from its operating point instead
+        assert np.max(np.abs(own - full)) < 0.002, np.max(np.abs(own - full))
 
 
 # setup of the side pin against a deck of its own
@@ -1666,14 +1771,15 @@ def and_liberty_cell(corner):
 
 
 def own_side_setup_deck(ctx, offset, slew, folder):
-    """One cml_dffand on an ideal VBN at the fixture's level, A high: B rises offset before
-    the second rising edge of CK, after one clock cycle as in the same cycled history. Returns the
-    differential output shortly after the start and at the end."""
+    """One cml_dffand on an ideal VBN at the fixture's level, A high: B rises offset before a rising
+    edge of CK, after the clock has run at its shortest phases as in the same running history.
+    Returns the differential output shortly after the start and at the end."""
     vdd = ctx.corner.vdd
     shape = measure.scaled_waveform(config.waveform(), slew)
     length = shape[-1][0] - shape[0][0]
-    rest = characterise.CYCLED_REST_NS * 1e-9 + length
-    close = 0.5e-9 + 2 * rest
+    rest = characterise.RUNNING_REST_NS * 1e-9 + length
+    cycles = characterise.running_cycles(rest, characterise.RUNNING_NS) + 1
+    close = 0.5e-9 + 2 * cycles * rest
     stop = close + length + 1.5e-9
 
     def source(pin, crossings, high_first):
@@ -1685,7 +1791,7 @@ def own_side_setup_deck(ctx, offset, slew, folder):
             level = not level
         return " ".join(f"{when:.6e} {value:.6f}" for when, value in points)
 
-    clock = [close - 2 * rest, close - rest, close]
+    clock = [close - (2 * cycles - index) * rest for index in range(2 * cycles)] + [close]
     lines = ["* cml_dffand setup of B, own deck"] + ngspice.header(ctx.corner)
     lines += [f".include {path.resolve()}" for path in ctx.includes + [ctx.netlist]]
     lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vbn vbn 0 {ctx.fixture_nodes['vbn']}",

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -330,3 +331,48 @@ def test_kept_circuit_refuses_other_sources(tmp_path):
             session.run({"vother": ["0", "0"]}, commands, folder)
     finally:
         session.close()
+
+
+# last point of a raw file
+
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    ngspice.run(case("rc_last_point.sp"), folder)
+    return (folder / "rc_last_point.raw").read_text()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "run.raw"
+    path.write_text(text)
+    return path
+
+
+def test_last_point_of_an_rc_step_by_hand(rc_raw, tmp_path):
+    found = ngspice.last_point(write(tmp_path, rc_raw))
+    assert sorted(found) == ["i(v1)", "time", "v(in)", "v(out)"]
+    # 1 V step into 1 kohm and 1 pF: 1 - exp(-2) at 2 ns, the input's 1 ps ramp aside
+    assert found["time"] == pytest.approx(2e-9, rel=1e-9)
+    assert found["v(out)"] == pytest.approx(1 - np.exp(-2), abs=2e-3)
+    assert found["i(v1)"] == pytest.approx(-np.exp(-2) * 1e-3, rel=2e-2)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("Values:", "Points:"), "no Values line"),
+    (lambda text: text.replace("No. Points:", "No. Rows:"), "no No. Points line"),
+    (lambda text: re.sub(r"No. Variables: *4", "No. Variables: four", text), "no whole number"),
+    (lambda text: text.rstrip().rsplit("\n", 1)[0], "holds .* values, not"),
+    (lambda text: text.replace("\t3\ti(v1)\tcurrent\n", ""), "lists 3 variables of 4"),
+    (lambda text: text[:text.rindex("e-")] + "x" + text[text.rindex("e-") + 2:], "not a number"),
+    (lambda text: text.replace(" 5\t2.000000000000000e-09", " 4\t2.000000000000000e-09"), "garbled point"),
+])
+def test_last_point_of_a_garbled_raw_fails(rc_raw, tmp_path, change, message):
+    garbled = change(rc_raw)
+    assert garbled != rc_raw
+    with pytest.raises(SpiceError, match=message):
+        ngspice.last_point(write(tmp_path, garbled))
+
+
+def test_last_point_of_a_missing_raw_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no raw file"):
+        ngspice.last_point(tmp_path / "missing.raw")

@@ -15,6 +15,8 @@ make check
 
 The committed views (lef/, lib/, verilog/ and doc/datasheet.md) are copies of what `make library` builds. `make views` refreshes them after a change, and CI never runs it, so signoff's rebuilt check compares each committed view with the one just built. `make waveform` measures the edge of a CML buffer stage and prints the driver waveform of the `[models]` table in signoff/knurl.toml. `make loopgain` prints the small-signal loop gain of the latch's hold pair at the slow corner and at slow with rppd bcs, and each scaled to the least swing of cml_latch.
 
+`make convergence` searches every setup and hold of the built library again at a finer time step and with a longer running clock, and tries each flip-flop hold with the stored bit equal to the old data (doc/characterisation.rst, Tables). It takes longer than CI allows, so CI never runs it.
+
 `make sizing` runs the sizing search of the prescaler slice, writes its report and measures the sensitivity of its point (doc/sizing.rst). It takes far longer than CI allows, so CI never runs it. `make sizing-point` runs the point of [sizing] in spec/cml.toml at 2.4 GHz at both corners and `make calibrate` compares the sizing bench's latch with the extracted cml_latch; `make check` runs both, and each prints its worker-seconds. `make channel` extracts the channel test structures with Magic and rewrites spec/channel.toml. `python3 -m knurl.sizing buffers` prints the tail of each buffer stage sized to carry its current at slow, which sets buffer_tail_um_per_ua in [bias]. `python3 -m knurl.sizing bpair` runs the merged-AND master at ss with rppd bcs for each B pair density of [sizing.b_pair] and prints the least one whose A·B = 1 swing clears the least swing by the margin, which sets b_um_per_ua in [bias]. `python3 -m knurl.sizing figures --drawn` runs the slice at the point of [bias] with the drawn cells' own wiring.
 
 The project needs these tools on the machine: `signoff`, ngspice 45, Magic, Netgen and KLayout, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` counts as signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
@@ -36,6 +38,7 @@ CI runs `.ci/run`, which installs the packages that the flow uses and then calls
 | knurl/dcbench.py | DC bench runs at the corners and the extra DC cases, or at those named with --case, and their figures |
 | knurl/symmetry.py | capacitance of each pair to the rails, from the extracted netlist |
 | knurl/characterise.py, knurl/benchdeck.py, knurl/measure.py, knurl/ngspice.py | characterisation runs on the extracted netlist, deck writer, waveform measurements, ngspice runner |
+| knurl/convergence.py | constraints of the built library searched again at a finer step and a longer running clock |
 | knurl/toggle.py, knurl/driver.py, knurl/kitflop.py | toggle-rate search of a divide-by-2, CML buffer stage and its driver waveform, the kit flip-flop's toggle rate |
 | knurl/liberty.py, knurl/verilog.py, knurl/datasheet.py | Liberty per corner, Verilog with specify delays from the typical Liberty, datasheet with cell sizes beside the kit flip-flop's |
 | knurl/schematic.py | ngspice netlist of a cell's CDL, for the second simulation in the tests |
