@@ -8,11 +8,11 @@ Runs
 
 Each run is one ngspice analysis held to one thread, in a folder of its own under build/char/CELL/CORNER. The jobs of every corner go to one pool of ``nproc`` workers: per cell and corner one job of constraint searches, one of clock arc runs (and one of data arc runs for the latch) over every slew, one of static states and one of the VBN capacitance. A run that prints an ngspice error, exits non-zero or writes no waveform stops the characterisation with a message; no table entry is ever left at zero.
 
-The runs of one job whose decks hold the same circuit, so that they differ only in their title, the values of their PWL sources and the stop time, run in one ngspice process in pipe mode that keeps the circuit loaded. Each later run sets the sources that changed with ``alter`` and runs the control block again in its own folder, where run.sp holds the whole deck and run.log what ngspice printed for it. The kit's model library and each subcircuit instance are then parsed once: a constraint trial of one cml_dffand copy takes about 0.3 s in a kept circuit against 0.6 s as a process of its own. Every transient analysis starts from a fresh operating point, and a run in a kept circuit writes the same waveforms to the last digit as the same deck run alone. A job keeps at most 16 circuits and closes them when it ends.
+The runs of one job whose decks hold the same circuit, so that they differ only in their title, the values of their PWL sources and the stop time, run in one ngspice process in pipe mode that keeps the circuit loaded. Each later run sets the sources that changed with ``alter`` and runs the control block again in its own folder, where run.sp holds the whole deck and run.log what ngspice printed for it. The kit's model library and each subcircuit instance are then parsed once. Every transient analysis starts from a fresh operating point, and a run in a kept circuit writes the same waveforms to the last digit as the same deck run alone. A job keeps at most 16 circuits and closes them when it ends.
 
-Every run includes a copy of the extracted netlist in which the parallel fingers of each device (the same gate, bulk, width, length and diffusion nets) are written once, with m set to their count and the mean of their junction areas and perimeters, each finger turned to the first one's drain and source (build/char/CELL/CORNER/CELL.spice). The junction charge and current are linear in area and perimeter and the fingers share their bias, so the circuit is the same: the extracted cml_dff with its clock buffer has 24 devices to evaluate instead of 140 fingers. One flip-flop run at typ with a 2 ps largest step put Q's crossing 1 fs apart on the two netlists, and took 1.61 s against 7.38 s; at the 50 ps largest step of the tables the crossings differ by 0.25 ps, the time steps' own noise. Characterising with only identical finger lines merged, and with whole devices merged, gave delays and slews within 2.3 ps (1.6%) and constraints within 1.6 ps of each other. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner, on the 2 cores that CI may have.
+Every run includes a copy of the extracted netlist in which the parallel fingers of each device (the same gate, bulk, width, length and diffusion nets) are written once, with m set to their count and the mean of their junction areas and perimeters, each finger turned to the first one's drain and source (build/char/CELL/CORNER/CELL.spice). The junction charge and current are linear in area and perimeter and the fingers share their bias, so the circuit is the same: the extracted cml_dff with its clock buffer has 24 devices to evaluate instead of 140 fingers. One flip-flop run at typ with a 2 ps largest step put Q's crossing 1 fs apart on the two netlists, and took 1.61 s against 7.38 s; at the 50 ps largest step of the arc runs the crossings differ by 0.25 ps, the time steps' own noise. Characterising with only identical finger lines merged, and with whole devices merged, gave delays and slews within 2.3 ps (1.6%) and constraints within 1.6 ps of each other. ``make characterise`` prints, for each cell and corner, its ngspice runs and their worker-seconds by kind of run. The budget is 200 worker-seconds for each latch or flip-flop and corner, on the 2 cores that CI may have.
 
-.. list-table:: Worker-seconds printed by ``taskset -c 0,1 make characterise WORKERS=2`` (cores 0 and 1, while other jobs used the other six cores), and by ``make characterise WORKERS=8`` on the 8 cores of the same busy machine
+.. list-table:: Worker-seconds printed by ``taskset -c 0,1 python3 -m knurl.characterise cml_latch cml_dff cml_dffand --workers 2`` (cores 0 and 1, while pytest and signoff used the other six cores), and by ``make characterise WORKERS=8`` within ``make library`` on the 8 cores of the same machine
    :header-rows: 1
 
    * - cell
@@ -21,22 +21,22 @@ Every run includes a copy of the extracted netlist in which the parallel fingers
      - typ_1p20V_25C, 8 workers
      - slow_1p08V_125C, 8 workers
    * - cml_latch
-     - 26
-     - 26
-     - 36
-     - 34
+     - 69
+     - 65
+     - 72
+     - 71
    * - cml_dff
-     - 47
-     - 48
-     - 61
-     - 61
+     - 117
+     - 111
+     - 118
+     - 122
    * - cml_dffand
-     - 148
-     - 138
-     - 155
-     - 170
+     - 294
+     - 295
+     - 309
+     - 314
 
-Each figure is the wall time of the cell's ngspice runs at that corner, so it moves with the machine's load. On 2 cores cml_dffand spent 64 and 57 s in its clock runs and 80 and 77 s in its constraint searches, in 243 and 264 ngspice runs, and the three cells took 226 s of wall time; on 8 workers they took 104 s. Before kept circuits, trials of one copy and the other loads' shorter clock decks, the same command printed 283 and 278 for cml_dffand on 2 cores (clock runs 100 and 101 s, constraint searches 175 and 170 s), and 270 and 291 on 8 busy workers. With only identical finger lines merged, cml_dff printed 239 and 174 on 8 workers and 355 and 261 on 2 cores: merging whole devices brought it within the budget.
+Each figure is the wall time of the cell's ngspice runs at that corner, so it moves with the machine's load. cml_dffand takes about half as much again as the budget of 200 (library:budget:cml_dffand in the pending list). On 2 cores it spent 68 and 67 s in its clock runs and 222 and 224 s in its constraint searches, in 253 and 272 ngspice runs, and the three cells took 491 s of wall time; on 8 workers they took 282 s, most of it in the constraint job of cml_dffand. The constraint searches take most of the time because they run at the 5 ps step and each running copy runs its last clock cycle (Tables).
 
 A deck holds one or more copies of the cell, each with its own supply source and its own loads, and one bias fixture that they share. The fixture's output is filtered far below the time scale of a run, so each copy sees the bias of a copy alone. The operating point starts from the fixture's own solution and from the stored state of each copy, so that the bistable latch starts where the run means it to.
 
@@ -56,11 +56,15 @@ Tables
 
 Delay and slew tables are five input slews (20, 60, 120, 220 and 400 ps) by five loads on each output of the pair (1, 6, 16, 35 and 70 fF). Where the second difference along either axis shows that a straight line between two points misses the curve by more than 3%, the midpoint joins the table, at most two on each axis.
 
-Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). A flip-flop's setup is the worst of four histories before the clock edge: the stored bit equal or opposite to the old data, and the clock at rest since the start or cycled once just before the edge. Its hold is the worst of the two with the stored bit opposite. With the bit equal, the slave passes the bit that it already holds as the master closes, whereas a slave that flips pulls the master's outputs together through the gate-drain charge of its data pair just as the master regenerates. Searched in all four histories at both corners and every constraint slew, the holds with the bit equal lay 6 to 37 ps below the worst in the extracted cml_dffand and 8 to 16 ps below it in the extracted cml_dff. The latch has one history.
+Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). Each constraint is the worst of the recipe's histories before the clock edge. In a rested history the clock rests at its idle level from the start. In a running history it has run at its shortest phases, 0.6 ns plus the clock edge each way (0.66 ns at 20 ps slews, 1.8 ns at 400 ps), for at least 20 ns before a last cycle that ends at the clock edge. The tables hold for no shorter phases. A flip-flop's histories also set the stored bit equal or opposite to the old data, and its hold is the worst of the two with the bit opposite. With the bit equal, the slave passes the bit that it already holds as the master closes, whereas a slave that flips pulls the master's outputs together through the gate-drain charge of its data pair just as the master regenerates. The latch has the rested and the running history with the bit equal.
 
-A copy among others in one deck takes the time steps of all their edges, so each trial runs as a deck of one copy, in the kept circuit of its data pin, data edge and history, which the setup and hold searches of every slew share. The trials of one step of the searches with one sense of data edge and the clock at rest share the moment of the clock edge and the end of the run, set by the trial farthest from the edge, and so do those whose clock is cycled, so that the resting copies do not run through the cycle (at 400 ps slews a run lasts 6.6 ns with the cycle and 2.9 ns without it). The three slews are searched one after another in one job. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint. The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 6 ps plus 2% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 6 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history of its constraint, in one step for each data edge. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it. Grouping the runs so moved three constraints of cml_dff at slow by one 1.5 ps step of the bisection and left the rest as they were. Trials of one copy, against decks of several, left every constraint of cml_latch and cml_dff as it was and moved 12 values of seven constraint tables of cml_dffand by up to one step of the bisection, at most 1.9 ps.
+A running copy starts from the state of its running clock. One run for each data level, stored bit and slew lets the clock run for 20 ns from the operating point and keeps every node voltage of the copy at the moment that the trial starts (``running_point``). The trial holds those voltages while ngspice finds its operating point (an ``.ic`` line), so it runs the last cycle alone. The common source of the A pair of cml_dffand floats while B is low and follows the clock for nanoseconds, so the running history sets the setup of B (37.0 ps at slow and 20 ps slews).
 
-cml_dffand takes A AND B in its master. The constraints of each of A and B are taken with the other pin held high, in the flip-flop's histories. The setup and hold of B lie far apart for its two data edges: a rising B reaches M through the A pair, a falling B through its own drain. At typ and 120 ps slews the setup of B is 30 ps with B rising and 3 ps with it falling, and 44 and -32 ps at 400 ps, so each falling edge is searched as the rising edge is, from the whole bracket at 120 ps and from its own result there at the other slews. The constraints of both pins also move by up to 25 ps from 120 to 20 ps slews and 37 ps to 400 ps, so the brackets at 20 and 400 ps are 6 ps plus 8% of the change in driver edge on either side.
+Constraint runs take a largest step of 5 ps, and the arc, static and bias runs take 50 ps. A setup or hold boundary is a point of regeneration, where the outputs part from a difference too small for the truncation error to see, so the boundary moves with the step. ``make convergence`` (``python3 -m knurl.convergence``) searches every constraint of the built library again to 0.25 ps, in the history that set it, at 5 ps and at 1 ps, and for a running history with the clock running for 40 ns. It also tries every flip-flop hold with the bit equal two resolution steps short of its table. On the tables of this library it moved no boundary by more than 0.19 ps with the finer step and 0.37 ps with the longer clock (the setup of B rising at typ and 20 ps), put every table value on the passing side of its boundary within the study's resolution, and found every equal-bit hold working. It made 1598 ngspice runs in 3141 worker-seconds on 7 workers.
+
+A copy among others in one deck takes the time steps of all their edges, so each trial runs as a deck of one copy, in the kept circuit of its data pin, data edge and history. The trials of one step of the searches with one sense of data edge and the clock at rest share the moment of the clock edge and the end of the run, set by the trial farthest from the edge, and so do those whose clock is running, so that the resting copies do not run through the last cycle (at 400 ps slews a run lasts 6.6 ns with the cycle and 2.9 ns without it). The three slews are searched one after another in one job. At 120 ps the rising data edge is bisected from a bracket of 75 ps plus a tenth of the driver edge on either side of the clock edge until 2 ps are left, in the history that the cell's recipe names first for each constraint (the running one for setup). The rising edge at 20 and 400 ps starts from a bracket about the 120 ps result, 6 ps plus 2% of the change in driver edge on either side, in the history that was worst at 120 ps. Each falling edge starts from 6 ps on either side of the rising edge's result at its slew. A search whose middles all give one verdict tries the end beyond them, and where that end gives the same verdict its bracket is moved by its own width, at most four times. Each result is then tried once in every other history of its constraint, in one step for each data edge. A history that fails there is searched upward from it, and the table takes the largest result, so every history works at the table value and the worst fails within 2 ps below it.
+
+cml_dffand takes A AND B in its master. The constraints of each of A and B are taken with the other pin held high, in the flip-flop's histories. The setup and hold of B lie far apart for its two data edges: a rising B reaches M through the A pair, a falling B through its own drain. At typ and 120 ps slews the setup of B is 26 ps with B rising and 2 ps with it falling, and 41 and -33 ps at 400 ps, so each falling edge is searched as the rising edge is, from the whole bracket at 120 ps and from its own result there at the other slews. The constraints of both pins also move by up to 28 ps from 120 to 20 ps slews and 37 ps to 400 ps, so the brackets at 20 and 400 ps are 6 ps plus 8% of the change in driver edge on either side.
 
 Pin capacitance is the charge that the input source delivers over an edge, divided by the step of its level, averaged over the edges with the latch open and closed. The capacitance of VBN is the charge over a 20 mV step from the fixture's level.
 
@@ -127,4 +131,4 @@ Each search runs on the merged netlist of the characterisation (Runs). In two ru
 Checks
 ------
 
-signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, the setup of B in cml_dffand at both corners with a deck of its own on an ideal VBN (taken 3 ps before the table's value and not taken 5 ps after it), and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it. Every setup and hold of cml_dff and cml_dffand at the middle slew is run again on the merged netlist at its value, which must pass, and one resolution step short of it, which must fail. They also run a constraint trial of the schematic cml_dff in a kept circuit against the same deck run alone (the waveforms must match to the last digit), the hold of each flip-flop with the stored bit equal to the old data two steps short of its table's value (it must work there), and a clock arc run of two loads, whose second load must agree with a run of that load alone through the whole plan within 0.5 ps in delay and 1.5 ps in slew. tests/test_toggle.py runs each toggle rate of cml_dffand again at the rate found and one resolution step above it, and compares its energy per input cycle with the supply charge over the measured cycles, counted on the clock, and with the three tails at I0.
+signoff's liberty and arcs checks simulate the Liberty again. The tests of tests/test_characterise.py compare one delay of each arc with a second simulation on the schematic netlist written from the CDL, the data arc's energy with the load term worked out by hand at both corners, the VBN capacitance with an AC analysis, the swing with the tail current times the load resistance, a clock edge of cml_dff on the merged netlist with the same edge on the extracted one, the setup of B in cml_dffand at both corners with a deck of its own on an ideal VBN whose clock runs as in the running history (taken 3 ps before the table's value and not taken 5 ps after it), a running copy of cml_dffand at slow started from its running clock with one deck that runs every cycle from the operating point (the outputs must agree within 2 mV), and the typical toggle rate with fixed-frequency runs at 0.95 and 1.05 times it. Every setup and hold of cml_dff and cml_dffand at the middle slew is run again on the merged netlist at its value, which must pass, and one resolution step short of it, which must fail. They also run a constraint trial of the schematic cml_dff in a kept circuit against the same deck run alone (the waveforms must match to the last digit), the hold of each flip-flop with the stored bit equal to the old data two steps short of its table's value (it must work there), and a clock arc run of two loads, whose second load must agree with a run of that load alone through the whole plan within 0.5 ps in delay and 1.5 ps in slew. tests/test_converged_setup.py runs four setups at 20 ps slews again at a 1 ps largest step, each from a history of its own: cml_latch with D falling at typ and with D rising and falling at slow, open for 1.5 ns before its closing edge, and cml_dffand with B rising at slow, A high and the clock running eight cycles of 0.76 ns phases. Each must be taken 2 ps beyond its table and not 10 ps short of it. tests/test_toggle.py runs each toggle rate of cml_dffand again at the rate found and one resolution step above it, and compares its energy per input cycle with the supply charge over the measured cycles, counted on the clock, and with the three tails at I0.

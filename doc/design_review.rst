@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any cell was drawn, in which concrete cases were worked through as schematic ngspice decks with estimated capacitances. Cases 15 to 17 come from a second reading of the plan, cases 18 to 22 from a second review after the first cell was extracted, and cases 23 to 30 from a third review after the first sizing sweep, when every clocked cell was given its own clock buffer. Each row keeps the failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the cell or step that will carry it, and the item stands in signoff/pending.
+The findings below come from the design review of the plan, made before any cell was drawn, in which concrete cases were worked through as schematic ngspice decks with estimated capacitances. Cases 15 to 17 come from a second reading of the plan, cases 18 to 22 from a second review after the first cell was extracted, cases 23 to 30 from a third review after the first sizing sweep, when every clocked cell was given its own clock buffer, and case 31 from a rerun of the Liberty setups. Each row keeps the failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the cell or step that will carry it, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ The findings below come from the design review of the plan, made before any cell
      - cml_dff's setup and hold search takes about 1,400 worker-seconds per corner, so the sequential cells alone would need 117 minutes on 2 cores.
      - blocker
      - Budgets in worker-seconds: 2,400 for characterisation, 1,000 for the slice's benches in CI, and the sizing search, band search and sensitivity outside CI.
-     - ``make sizing-point`` and ``make calibrate`` print their worker-seconds, and ``make characterise`` prints them for each cell and corner. The constraint searches start from the middle slew's results and try every other history once, and each device's parallel fingers run as one, which keeps each sequential cell within its 200 worker-seconds per corner: with their own clock buffer, cml_dff prints 99 and 75 and cml_latch 32 and 35 at typ and slow (doc/characterisation.rst).
+     - ``make sizing-point`` and ``make calibrate`` print their worker-seconds, and ``make characterise`` prints them for each cell and corner. The constraint searches start from the middle slew's results and try every other history once, and each device's parallel fingers run as one, which keeps cml_latch and cml_dff within their 200 worker-seconds per corner: on 2 cores cml_latch prints 69 and 65 and cml_dff 117 and 111 at typ and slow. cml_dffand prints 294 and 295, over its budget (pending row library:budget:cml_dffand, doc/characterisation.rst).
    * - 27
      - The hold pair at half its drawn density gives a loop gain of 1.23 to 1.26 scaled to the 250 mV least swing, under the plan's 1.5.
      - major
@@ -162,3 +162,8 @@ The findings below come from the design review of the plan, made before any cell
      - minor
      - The input buffer counts in the core energy.
      - ``knurl.slicedeck.judge`` puts the input buffer on the core supply; tests/test_slicedeck.py compares the core energy with six latch tails, three flip-flop buffers and the input buffer by hand.
+   * - 31
+     - Rerun at a 1 ps step, four Liberty setups of cml_latch and cml_dffand, searched at 50 ps, failed 2.1 to 3.0 ps beyond their tables.
+     - major
+     - Constraint runs at 5 ps, with running-clock histories.
+     - tests/test_converged_setup.py and ``make convergence``.

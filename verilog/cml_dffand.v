@@ -18,7 +18,7 @@ module cml_dffand (A, A_N, B, B_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   specify
     (CK => Q) = (0.2436, 0.2725);
     (CK => Q_N) = (0.2447, 0.2718);
-    $setuphold(posedge CK, A, -0.0538, 0.0781);
-    $setuphold(posedge CK, B, 0.0226, 0.0104);
+    $setuphold(posedge CK, A, -0.0523, 0.0781);
+    $setuphold(posedge CK, B, 0.0260, 0.0104);
   endspecify
 endmodule

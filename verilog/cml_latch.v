@@ -21,6 +21,6 @@ module cml_latch (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
     (CK => Q) = (0.2063, 0.2293);
     (D => Q_N) = (0.1185, 0.1161);
     (CK => Q_N) = (0.2081, 0.2286);
-    $setuphold(negedge CK, D, -0.0347, 0.0397);
+    $setuphold(negedge CK, D, -0.0330, 0.0397);
   endspecify
 endmodule

@@ -18,8 +18,8 @@ Width and height are those of each cell's placement boundary, and each width is 
 
 | corner | swing (mV) | supply current (uA) | D to Q (ps), rise / fall | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 292 | 298 | 118 / 116 | 206 / 229 | -34.7 / 39.7 | 2.38 | 352 |
-| slow_1p08V_125C | 313 | 299 | 130 / 128 | 224 / 255 | -39.9 / 43.2 | 2.28 | 316 |
+| typ_1p20V_25C | 292 | 298 | 118 / 116 | 206 / 229 | -33 / 39.7 | 2.38 | 352 |
+| slow_1p08V_125C | 313 | 299 | 130 / 128 | 224 / 255 | -38.2 / 43.2 | 2.28 | 316 |
 
 The swing is the least and the supply current the largest over the transparent states (CK high). The supply current is the cell's own, its clock buffer included. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the falling edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of two latches, the slave's Q_N wired to the master's D, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of both latches, drawn from their own supply.
 
@@ -50,7 +50,7 @@ CK and CK_N are L1 pins. The cell's own clock buffer, a CML stage whose loads ha
 | corner | swing (mV) | supply current (uA) | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate (GHz) | energy per input cycle at 2 GHz (fJ) |
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 292 | 449 | 238 / 266 | -29.5 / 46.2 | 1.92 | 264 |
-| slow_1p08V_125C | 323 | 451 | 260 / 296 | -31.2 / 51.4 | 1.94 | 236 |
+| slow_1p08V_125C | 323 | 451 | 260 / 296 | -31.2 / 49.9 | 1.94 | 236 |
 
 The swing is the least and the supply current the largest over every static state. The supply current is the cell's own, its clock buffer included. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the rising edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of one flip-flop with Q_N wired to D, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. The energy per input cycle is that of the flip-flop, drawn from its own supply.
 
@@ -80,8 +80,8 @@ CK and CK_N are L1 pins. The cell's own clock buffer, a CML stage whose loads ha
 
 | corner | swing (mV) | supply current (uA) | CK to Q (ps), rise / fall | setup / hold (ps) | toggle rate, Q_N on A (GHz) | toggle rate, Q_N on B (GHz) | energy per input cycle at 2 GHz, Q_N on A (fJ) | energy per input cycle at 2 GHz, Q_N on B (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 292 | 451 | 244 / 273 | 22.6 / 78.1 | 1.59 | 1.47 | 264 | 264 |
-| slow_1p08V_125C | 323 | 452 | 266 / 303 | 26 / 86.8 | 1.64 | 1.5 | 236 | 236 |
+| typ_1p20V_25C | 292 | 451 | 244 / 273 | 26 / 78.1 | 1.59 | 1.47 | 264 | 264 |
+| slow_1p08V_125C | 323 | 452 | 266 / 303 | 29.5 / 86.8 | 1.64 | 1.5 | 236 | 236 |
 
 The swing is the least and the supply current the largest over every static state. The supply current is the cell's own, its clock buffer included. Delays, setup and hold are quoted at an input slew of 120 ps and a load of 16 fF on each output, setup and hold against the rising edge of CK. The toggle rate is the top of the dividing band of a divide-by-2 of one flip-flop with Q_N wired to A, B held high, and of one flip-flop with Q_N wired to B, A held high, in which every output swings by 250 mV or more per side, the dynamic least swing of the sizing bench. Each run holds the other data pair high at its L1 levels, the true pin at VDD and the complement 300 mV below VDD. The energy per input cycle is that of the flip-flop, drawn from its own supply.
 
