@@ -56,7 +56,7 @@ Tables
 
 Delay and slew tables are five input slews (20, 60, 120, 220 and 400 ps) by five loads on each output of the pair (1, 6, 16, 35 and 70 fF). Where the second difference along either axis shows that a straight line between two points misses the curve by more than 3%, the midpoint joins the table, at most two on each axis.
 
-Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). Each constraint is the worst of the recipe's histories before the clock edge. In a rested history the clock rests at its idle level from the start. In a running history it has run at its shortest phases, 0.6 ns plus the clock edge each way (0.66 ns at 20 ps slews, 1.8 ns at 400 ps), for at least 20 ns before a last cycle that ends at the clock edge. The tables hold for no shorter phases. A flip-flop's histories also set the stored bit equal or opposite to the old data, and its hold is the worst of the two with the bit opposite. With the bit equal, the slave passes the bit that it already holds as the master closes, whereas a slave that flips pulls the master's outputs together through the gate-drain charge of its data pair just as the master regenerates. The latch has the rested and the running history with the bit equal.
+Setup and hold are tables over the clock slew (20, 120 and 400 ps), with the data slew equal to the clock slew and 1 fF on each output. A data edge near the closing edge of the clock either is taken (setup works where the output ends on the new data) or is not (hold works where no output moves by more than half its swing). Each constraint is the worst of the recipe's histories before the clock edge. In a rested history the clock rests at its idle level from the start. In a running history it has run at its shortest phases, 0.6 ns plus the clock edge each way (0.66 ns at 20 ps slews, 1.8 ns at 400 ps), for at least 20 ns before a last cycle that ends at the clock edge. The setup and hold tables of the latch and of both flip-flops hold only for clock phases this long or longer, and the Liberty states no min_pulse_width. A flip-flop's histories also set the stored bit equal or opposite to the old data, and its hold is the worst of the two with the bit opposite. With the bit equal, the slave passes the bit that it already holds as the master closes, whereas a slave that flips pulls the master's outputs together through the gate-drain charge of its data pair just as the master regenerates. The latch has the rested and the running history with the bit equal.
 
 A running copy starts from the state of its running clock. One run for each data level, stored bit and slew lets the clock run for 20 ns from the operating point and keeps every node voltage of the copy at the moment that the trial starts (``running_point``). The trial holds those voltages while ngspice finds its operating point (an ``.ic`` line), so it runs the last cycle alone. The common source of the A pair of cml_dffand floats while B is low and follows the clock for nanoseconds, so the running history sets the setup of B (37.0 ps at slow and 20 ps slews).
 
