@@ -515,9 +515,8 @@ def kept_point(ctx, key, compute):
 def point_deck(ctx, title):
     """An empty deck for one copy of the cell alone, with a fixture of its own."""
     recipe = family(ctx.cell)
-    deck = IsolatedDeck(f"{ctx.cell} {title} at {ctx.corner.name}", ctx.setup, ctx.corner, ctx.netlist,
+    return IsolatedDeck(f"{ctx.cell} {title} at {ctx.corner.name}", ctx.setup, ctx.corner, ctx.netlist,
                         ctx.includes, ctx.waveform, recipe.inputs, recipe.outputs, ctx.fixture_nodes)
-    return deck
 
 
 def control_lines(deck, lines):

@@ -108,9 +108,14 @@ def search_job(cell, corner, netlist, folder, slew, setting, entries):
         return search.search([entry.key for entry in entries], [entry.history for entry in entries], brackets)
 
 
+def skipped(recipe):
+    """The histories that the recipe's hold searches leave out."""
+    return [history for history in recipe.histories if history not in recipe.histories_of("hold")]
+
+
 def equal_job(cell, corner, netlist, folder, slew, entries):
-    """Verdicts of every hold of entries in the histories with the stored bit equal to the old data,
-    EQUAL_SHORT short of the table, as [(entry, history label, works)]."""
+    """Verdicts of every hold of entries in the histories that the hold searches leave out (those with
+    the stored bit equal to the old data), EQUAL_SHORT short of the table, as [(entry, history label, works)]."""
     ctx = characterise.context(cell, corner, folder, netlist)
     recipe = characterise.family(cell)
     with ngspice.Sessions() as sessions:
@@ -118,7 +123,7 @@ def equal_job(cell, corner, netlist, folder, slew, entries):
         found = []
         for rises in (True, False):
             checks = [(entry, history) for entry in entries if entry.data_rises == rises
-                      for history in recipe.histories if not history.opposite]
+                      for history in skipped(recipe)]
             if checks:
                 verdicts = search.run([search.trial(entry.key, entry.value - EQUAL_SHORT, history)
                                        for entry, history in checks])
@@ -128,7 +133,7 @@ def equal_job(cell, corner, netlist, folder, slew, entries):
 
 def plan(cell, corner, entries):
     """Jobs of one cell and corner: (name, slew, setting or None, entries), one search per slew and
-    setting, and one equal-bit check per slew where the recipe's holds take only opposite histories."""
+    setting, and one equal-bit check per slew where the recipe's hold searches leave out a history."""
     recipe = characterise.family(cell)
     jobs = []
     for slew in sorted({entry.slew for entry in entries}):
@@ -138,8 +143,7 @@ def plan(cell, corner, entries):
             if chosen:
                 jobs.append((f"{setting.name.replace(' ', '_')}_{slew * 1e12:g}ps", slew, setting, chosen))
         holds = [entry for entry in at if entry.kind == "hold"]
-        if holds and any(not history.opposite for history in recipe.histories) \
-                and set(recipe.histories_of("hold")) != set(recipe.histories):
+        if holds and skipped(recipe):
             jobs.append((f"equal_bit_{slew * 1e12:g}ps", slew, None, holds))
     return jobs
 

@@ -146,3 +146,9 @@ def test_largest_move_in_either_order(order):
     row, size = convergence.largest(rows, "longer clock")
     assert (row["entry"], size) == ("c", pytest.approx(0.4))
     assert convergence.largest(rows[:0], "fine step") == (None, 0.0)
+
+
+def test_skipped_histories_are_the_equal_bit_ones_of_a_flip_flop():
+    assert [history.label for history in convergence.skipped(characterise.family(FLIP_FLOP))] == [
+        "same rested", "same running"]
+    assert convergence.skipped(characterise.family("cml_latch")) == []
